@@ -1,0 +1,28 @@
+# Weylock build and benches
+
+CORNER ?= tt
+BUILD := build
+BENCH := $(BUILD)/bin/weylock-bench
+
+.PHONY: all deps build check loop osc pump monitor signoff clean
+
+all: build
+
+deps:
+	scripts/install-deps
+
+build: deps
+	cmake -S . -B $(BUILD) -G "Unix Makefiles" -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $$(nproc)
+
+check: build
+	cd $(BUILD) && ctest --output-on-failure
+
+loop osc pump monitor: build
+	$(BENCH) $@ --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/weylock.toml
+
+clean:
+	rm -rf $(BUILD)

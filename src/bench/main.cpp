@@ -1,0 +1,43 @@
+// Weylock bench driver
+
+#include "benches.hpp"
+#include "waveform.hpp"
+
+#include <cstdio>
+#include <cstring>
+#include <functional>
+#include <map>
+#include <string>
+
+int main(int argc, char** argv) {
+    const std::map<std::string, std::function<void(const std::string&)>> benches{
+        {"osc", weylock::osc_bench},
+        {"pump", weylock::pump_bench},
+        {"monitor", weylock::monitor_bench},
+        {"loop", weylock::loop_bench},
+    };
+
+    std::string corner = "tt";
+    std::string bench;
+    for (int i = 1; i < argc; ++i) {
+        if (!std::strcmp(argv[i], "--corner") && i + 1 < argc)
+            corner = argv[++i];
+        else if (bench.empty())
+            bench = argv[i];
+        else
+            bench = "?";
+    }
+    if (!benches.count(bench)) {
+        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|loop [--corner tt|ss|ff]\n");
+        return 2;
+    }
+
+    try {
+        benches.at(bench)(corner);
+    } catch (const std::exception& failure) {
+        std::fprintf(stderr, "weylock-bench %s failed: %s\n", bench.c_str(), failure.what());
+        std::printf("bench %s stopped without figures\n", bench.c_str());
+        return 1;
+    }
+    return 0;
+}

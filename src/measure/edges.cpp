@@ -1,0 +1,113 @@
+// Edge times and frequency
+
+#include "edges.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace weylock {
+
+std::vector<double> crossings(const Trace& trace, double level, Edge edge, double hysteresis) {
+    const auto& t = trace.time;
+    const auto& v = trace.value;
+    if (t.size() != v.size() || t.size() < 2)
+        throw MeasureError("a trace needs two or more samples");
+
+    std::vector<double> found;
+    double sign = edge == Edge::rising ? 1.0 : -1.0;
+    bool armed = sign * (v[0] - level) < -hysteresis;
+
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double before = sign * (v[i - 1] - level);
+        double after = sign * (v[i] - level);
+        if (!armed) {
+            armed = after < -hysteresis;
+            continue;
+        }
+        if (before < 0 && after >= 0) {
+            double share = before / (before - after);
+            found.push_back(t[i - 1] + share * (t[i] - t[i - 1]));
+            armed = false;
+        }
+    }
+    return found;
+}
+
+std::vector<double> window(const std::vector<double>& edges, double from, double to) {
+    std::vector<double> kept;
+    std::copy_if(edges.begin(), edges.end(), std::back_inserter(kept), [&](double t) { return t >= from && t <= to; });
+    return kept;
+}
+
+double mean_period(const std::vector<double>& edges) {
+    if (edges.size() < 2)
+        throw MeasureError("a period needs two or more edges, found " + std::to_string(edges.size()));
+    return (edges.back() - edges.front()) / double(edges.size() - 1);
+}
+
+double frequency(const std::vector<double>& edges) { return 1.0 / mean_period(edges); }
+
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling) {
+    if (rising.size() < 2 || falling.empty())
+        throw MeasureError("a duty cycle needs two rising edges and a falling one");
+    double period = mean_period(rising);
+    double high = 0;
+    int counted = 0;
+    for (std::size_t i = 0; i + 1 < rising.size(); ++i) {
+        auto next = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        if (next == falling.end() || *next > rising[i + 1])
+            continue;
+        high += *next - rising[i];
+        ++counted;
+    }
+    if (counted == 0)
+        throw MeasureError("no falling edge lies between two rising ones");
+    return high / counted / period;
+}
+
+double average(const Trace& trace, double from, double to) {
+    if (!(to > from))
+        throw MeasureError("an average needs a window of positive length");
+    const auto& t = trace.time;
+    const auto& v = trace.value;
+    if (t.empty() || from < t.front() || to > t.back())
+        throw MeasureError("the averaging window lies outside the trace");
+
+    auto at = [&](double time) {
+        auto upper = std::upper_bound(t.begin(), t.end(), time);
+        if (upper == t.begin())
+            return v.front();
+        if (upper == t.end())
+            return v.back();
+        std::size_t i = upper - t.begin();
+        double share = (time - t[i - 1]) / (t[i] - t[i - 1]);
+        return v[i - 1] + share * (v[i] - v[i - 1]);
+    };
+
+    double area = 0;
+    double last_time = from;
+    double last_value = at(from);
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] <= from || t[i] >= to)
+            continue;
+        area += 0.5 * (last_value + v[i]) * (t[i] - last_time);
+        last_time = t[i];
+        last_value = v[i];
+    }
+    area += 0.5 * (last_value + at(to)) * (to - last_time);
+    return area / (to - from);
+}
+
+double worst_magnitude(const std::vector<double>& values) {
+    if (values.empty())
+        throw MeasureError("no figure to take the worst of");
+    double worst = 0;
+    for (double value : values) {
+        if (!std::isfinite(value))
+            throw MeasureError("a figure is not finite");
+        worst = std::max(worst, std::fabs(value));
+    }
+    return worst;
+}
+
+}  // namespace weylock

@@ -1,0 +1,32 @@
+// Edge times and frequency
+#pragma once
+
+#include "waveform.hpp"
+
+#include <vector>
+
+namespace weylock {
+
+enum class Edge { rising, falling };
+
+// Times at which the trace crosses level, interpolated between samples. A crossing counts
+// only after the trace has been beyond level by hysteresis on the other side.
+std::vector<double> crossings(const Trace& trace, double level, Edge edge, double hysteresis = 0.05);
+
+// Edges inside [from, to]
+std::vector<double> window(const std::vector<double>& edges, double from, double to);
+
+// Mean period from the first to the last edge
+double mean_period(const std::vector<double>& edges);
+double frequency(const std::vector<double>& edges);
+
+// High time over period, from rising and falling edges of one trace
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling);
+
+// Mean of a trace over [from, to], trapezoidal
+double average(const Trace& trace, double from, double to);
+
+// Largest magnitude of signed figures, so that -300 outranks +40
+double worst_magnitude(const std::vector<double>& values);
+
+}  // namespace weylock

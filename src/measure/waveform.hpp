@@ -1,0 +1,38 @@
+// Waveform files written by ngspice
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace weylock {
+
+// Raised for any input that a measurement cannot trust
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Trace {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+// Table of vectors that share one time axis
+class Waveforms {
+public:
+    // Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames set
+    static Waveforms read(const std::string& path);
+    static Waveforms parse(const std::string& text, const std::string& origin);
+
+    const Trace& operator[](const std::string& name) const;
+    bool has(const std::string& name) const;
+    std::vector<std::string> names() const;
+    std::size_t size() const { return time_.size(); }
+
+private:
+    std::vector<double> time_;
+    std::map<std::string, Trace> traces_;
+};
+
+}  // namespace weylock

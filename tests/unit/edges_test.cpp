@@ -1,0 +1,77 @@
+// Edge and frequency tests
+
+#include "edges.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace weylock;
+
+namespace {
+
+// Sampled square wave with linear edges of 50 ps, high for `duty` of each period
+Trace square(double period, double duty, double delay, double stop, double step = 5e-12) {
+    Trace trace;
+    const double edge = 50e-12;
+    for (double t = 0; t <= stop; t += step) {
+        double phase = std::fmod(t - delay + 10 * period, period);
+        double v;
+        if (phase < edge)
+            v = 1.8 * phase / edge;
+        else if (phase < duty * period)
+            v = 1.8;
+        else if (phase < duty * period + edge)
+            v = 1.8 * (1 - (phase - duty * period) / edge);
+        else
+            v = 0;
+        trace.time.push_back(t);
+        trace.value.push_back(v);
+    }
+    return trace;
+}
+
+}  // namespace
+
+TEST(Edges, FrequencyOfKnownSquareWave) {
+    auto trace = square(1.25e-9, 0.5, 0.1e-9, 40e-9);
+    auto rising = crossings(trace, 0.9, Edge::rising);
+    EXPECT_NEAR(frequency(rising), 800e6, 800e6 * 1e-4);
+}
+
+TEST(Edges, RisingAndFallingAreNotSwapped) {
+    auto trace = square(2e-9, 0.3, 0.2e-9, 10e-9);
+    auto rising = crossings(trace, 0.9, Edge::rising);
+    auto falling = crossings(trace, 0.9, Edge::falling);
+    ASSERT_FALSE(rising.empty());
+    // The rising midpoint lies half an edge after the start of the period
+    EXPECT_NEAR(rising.front(), 0.2e-9 + 25e-12, 1e-13);
+    EXPECT_NEAR(falling.front(), 0.2e-9 + 0.6e-9 + 25e-12, 1e-13);
+    EXPECT_NEAR(duty_cycle(rising, falling), 0.3, 0.01);
+}
+
+TEST(Edges, HysteresisIgnoresGlitches) {
+    Trace trace{{0, 1, 2, 3, 4, 5}, {0, 0.92, 0.88, 0.93, 1.8, 1.8}};
+    EXPECT_EQ(crossings(trace, 0.9, Edge::rising).size(), 1u);
+}
+
+TEST(Edges, NeedsEnoughEdges) {
+    EXPECT_THROW(mean_period({1e-9}), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0}, {0}}, 0.9, Edge::rising), MeasureError);
+}
+
+TEST(Edges, AverageOfRamp) {
+    Trace ramp{{0, 1, 2}, {0, 1, 2}};
+    EXPECT_NEAR(average(ramp, 0, 2), 1.0, 1e-12);
+    EXPECT_NEAR(average(ramp, 0.5, 1.5), 1.0, 1e-12);
+    EXPECT_THROW(average(ramp, 1, 3), MeasureError);
+}
+
+TEST(Edges, WorstMagnitudeInBothOrders) {
+    EXPECT_DOUBLE_EQ(worst_magnitude({-300, 40}), 300);
+    EXPECT_DOUBLE_EQ(worst_magnitude({40, -300}), 300);
+    EXPECT_DOUBLE_EQ(worst_magnitude({12, 7}), 12);
+    EXPECT_DOUBLE_EQ(worst_magnitude({7, 12}), 12);
+    EXPECT_THROW(worst_magnitude({}), MeasureError);
+    EXPECT_THROW(worst_magnitude({1, NAN}), MeasureError);
+}

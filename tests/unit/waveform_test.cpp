@@ -1,0 +1,36 @@
+// Waveform reader tests
+
+#include "waveform.hpp"
+
+#include <gtest/gtest.h>
+
+using weylock::MeasureError;
+using weylock::Waveforms;
+
+TEST(Waveforms, ReadsNamedColumns) {
+    auto table = Waveforms::parse(" time v(a) v(b)\n 0 0 1.8\n 1e-9 0.9 0.5\n 2e-9 1.8 0\n", "case");
+    ASSERT_EQ(table.size(), 3u);
+    EXPECT_DOUBLE_EQ(table["v(a)"].value[1], 0.9);
+    EXPECT_DOUBLE_EQ(table["V(B)"].value[2], 0.0);
+    EXPECT_DOUBLE_EQ(table["v(b)"].time[2], 2e-9);
+}
+
+TEST(Waveforms, DropsRepeatedTimePoints) {
+    auto table = Waveforms::parse("time v(a)\n0 0\n1e-9 1\n1e-9 1\n2e-9 2\n", "case");
+    EXPECT_EQ(table.size(), 3u);
+}
+
+TEST(Waveforms, RefusesGarbledInput) {
+    EXPECT_THROW(Waveforms::parse("", "empty"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n", "header only"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n0 0\n1e-9 x\n", "word"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n0 0\n1e-9 1 2\n", "columns"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n0 0\n2e-9 1\n1e-9 1\n", "time falls"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n0 0\n1e-9 nan\n", "nan"), MeasureError);
+    EXPECT_THROW(Waveforms::read("/nonexistent/wave.txt"), MeasureError);
+}
+
+TEST(Waveforms, RefusesUnknownVector) {
+    auto table = Waveforms::parse("time v(a)\n0 0\n1e-9 1\n", "case");
+    EXPECT_THROW(table["v(c)"], MeasureError);
+}
