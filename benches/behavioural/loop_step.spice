@@ -8,11 +8,11 @@
 .func par(x) {frc(x)*(1-frc(x))/2}
 .func fdiv(v) {(f0+kvco*(v-vlock))/n}
 
-* Divided phase minus reference phase, in cycles
+* Integrate fdiv phase against ref, in cycles
 cphi phi 0 1n
 bphi 0 phi i={1n*(fdiv(v(vctrl))-fref)}
 
-* Tri-state PFD and pump
+* Pump through a tri-state PFD
 * The pump charge is split into a smooth current and the time derivative of a
 * continuous phase function. The derivative goes through a capacitor, so every
 * up or down pulse delivers its exact charge whatever the time step.
@@ -22,12 +22,12 @@ vsense grid gridc 0
 cgrid gridc 0 {cg}
 fpump 0 vctrl vsense 1
 
-* Loop filter
+* Filter the pump current
 rf1 vctrl vz {r1}
 cf1 vz 0 {c1}
 cf2 vctrl 0 {c2}
 
-* Linear phase-domain model, phases in cycles
+* Model the loop in the phase domain, in cycles
 vin lin_in 0 dc 0 ac 1 pwl(0 0 1p {perr0*fref})
 glin_pump 0 lin_vctrl lin_in lin_div {icp}
 rl1 lin_vctrl lin_vz {r1}
@@ -39,7 +39,7 @@ cl_vco lin_vco 0 1n
 rl_vco lin_vco 0 1e15
 elin_div lin_div 0 lin_vco 0 {1/n}
 
-* Open loop for the phase margin
+* Open the loop for the phase margin
 vol ol_in 0 dc 0 ac 1
 gol_pump 0 ol_vctrl ol_in 0 {icp}
 ro1 ol_vctrl ol_vz {r1}

@@ -1,10 +1,98 @@
-// pump bench
+// Pump bench: lock point of the PFD and charge pump across the control window
 
 #include "benches.hpp"
+#include "edges.hpp"
 #include "spice.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <vector>
 
 namespace weylock {
 
-void pump_bench(const std::string&) { throw MeasureError("the pump bench is not written yet"); }
+namespace {
+
+const std::vector<std::string> pump_cells{"pfd", "charge_pump", "loop_filter", "bias"};
+
+constexpr double period = 20e-9;
+constexpr double first_edge = 5e-9;
+constexpr double offset = 20e-12;     // feedback early, then late, by this much
+constexpr int cycles_each = 10;
+constexpr int skipped = 2;            // cycles left to settle after each change
+constexpr double c1_nominal = 32.06e-12;
+constexpr double c2_nominal = 1.598e-12;
+
+struct Point {
+    const char* name;
+    int copy;
+};
+
+// Feedback source: falls (so the driven clock rises) at each edge time plus its offset
+std::string feedback_source(double vdd) {
+    std::ostringstream pwl;
+    pwl.precision(12);
+    pwl << "vfb_src fb_src 0 pwl(0 " << vdd;
+    for (int k = 0; k < 2 * cycles_each; ++k) {
+        double edge = first_edge + k * period + (k < cycles_each ? -offset : offset);
+        pwl << " " << edge << " " << vdd << " " << edge + 100e-12 << " 0";
+        pwl << " " << edge + 0.5 * period - 100e-12 << " 0 " << edge + 0.5 * period << " " << vdd;
+    }
+    pwl << ")";
+    return pwl.str();
+}
+
+}  // namespace
+
+void pump_bench(const std::string& corner) {
+    Setting setting = setting_for("pump", pump_cells, corner);
+    const double vdd = setting.corner.vdd;
+    progress("pump bench at " + setting.corner.name);
+
+    Deck deck(setting, "pump");
+    deck.body("benches/pump.sp");
+    deck.line(feedback_source(vdd));
+    double stop = first_edge + 2 * cycles_each * period;
+    deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 100p");
+    std::string vectors;
+    for (int copy = 1; copy <= 5; ++copy)
+        vectors += " v(vctrl" + std::to_string(copy) + ") v(xfilter" + std::to_string(copy) + ".zero)";
+    deck.control("wrdata pump.txt" + vectors);
+    deck.run();
+    auto table = Waveforms::read(deck.path("pump.txt"));
+
+    // Net charge a cycle, from the filter's voltages with its nominal capacitors. A common
+    // scale error of the capacitors does not move the zero crossing.
+    const Point points[] = {{"0.25 vdd", 1}, {"0.5 vdd", 2}, {"0.75 vdd", 3}, {"0.6 V", 4}, {"0.8 V", 5}};
+    std::vector<double> offsets;
+    for (const auto& point : points) {
+        const auto& top = table["v(vctrl" + std::to_string(point.copy) + ")"];
+        const auto& zero = table["v(xfilter" + std::to_string(point.copy) + ".zero)"];
+        auto charge = [&](double time) {
+            return c1_nominal * average(zero, time - 1e-9, time) + c2_nominal * average(top, time - 1e-9, time);
+        };
+        auto per_cycle = [&](int first, int last) {
+            double start = first_edge + first * period - 0.25 * period;
+            double end = first_edge + last * period - 0.25 * period;
+            return (charge(end) - charge(start)) / (last - first);
+        };
+        double early = per_cycle(skipped, cycles_each);
+        double late = per_cycle(cycles_each + skipped, 2 * cycles_each);
+
+        // A working pump gives about Icp times 40 ps between the two, and late feedback pumps up
+        double slope = (late - early) / (2 * offset);
+        if (!(slope > 5e-6 && slope < 50e-6))
+            throw MeasureError("the net charge does not follow the phase offset at " + std::string(point.name) +
+                               ": " + std::to_string(slope * 1e6) + " uA");
+        double zero_at = -offset + 2 * offset * early / (early - late);
+        offsets.push_back(zero_at);
+        char line[160];
+        std::snprintf(line, sizeof line, "%s: %.2f fC early, %.2f fC late a cycle, lock point %+.1f ps (feedback late is positive)",
+                      point.name, early * 1e15, late * 1e15, zero_at * 1e12);
+        progress(line);
+    }
+
+    figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
+}
 
 }  // namespace weylock
