@@ -8,6 +8,7 @@ Weylock jitter monitor bench
 .param code_count=16
 .param cal_stop=150n
 .param sample_cycles=33
+.param code=64
 .csparam cal_mode={cal}
 .csparam first={code_first}
 .csparam step={code_step}
@@ -32,6 +33,9 @@ xrefp2 ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xrefn2 ref refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * divider output from fdiv.pwl (time and level 0 or 1), held low in calibration
+* Edge k of fdiv rises at 10 ns + 20 ns k plus its displacement. Edge 0 is a warm-up edge
+* without displacement, because the first cycle after the operating point is offset by
+* 20 to 30 ps. Sample k is q just before reference edge k + 1.
 afdiv %v([fdivs]) fdiv_file
 .model fdiv_file filesource (file="fdiv.pwl" amploffset=[0] amplscale=[{vdd*(1-cal)}] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 xfdivp1 fdivb fdivs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -40,6 +44,7 @@ xfdivp2 fdiv fdivb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xfdivn2 fdiv fdivb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * calibration closes the ring 2 ns after the start
+* Periods are read after 20 ns, once the ring and its bias have settled.
 vcals cals 0 pwl(0 0 2n 0 2.05n {vdd*cal})
 xcalp1 calb cals vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xcaln1 calb cals vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -48,7 +53,6 @@ xcaln2 cal calb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * static controls from the logic
 ven en 0 {vdd*en}
-.param code=64
 vd0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vd2 d2 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -6,10 +6,10 @@ xmp1 iin iin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=3 as=0.58 ad=0.58 ps=5.1
 xmp2 vbn iin vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=10 as=1.74 ad=1.45 ps=15.48 pd=12.9 $ 10 fingers against 3 in mp1
 
 * tail reference
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit of the cell tails
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit of the cell tails
 
 * replica half cell
-xmn2 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16 $ copy of the cell tail
+xmn2 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16 $ copy of the cell tail
 xmn3 vbp vdd rt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of the conducting input device
 xmp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of the diode half
 xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of the biased half, at the low output level

@@ -6,7 +6,7 @@ xmn1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 xmn2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches mn1
 
 * tail source
-xmn3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16 $ 4 fingers of the bias diode, long for supply rejection
+xmn3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16 $ 4 fingers of the bias diode, long for supply rejection
 
 * symmetric loads
 xmp1 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode half, sets the swing with mp2

@@ -6,7 +6,7 @@ xmn1 m inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 p
 xmn2 o1 inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the cell input pair
 xmp1 m m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror diode
 xmp2 o1 m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror output, equal to the diode
-xmn3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32 $ twice a cell current for fast edges
+xmn3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32 $ twice a cell current for fast edges
 
 * hold o1 high while idle
 xmp5 o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, off in operation

@@ -8,6 +8,11 @@ xmn0 t clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn1 xa d t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gain on the data edge, light kickback
 xmn2 xb db t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches mn1
 
+* Each input device has a clocked bypass, so a data input that swings to ground during the
+* evaluation cannot cut off its side and leave the latch stalled for nanoseconds.
+xmn5 xa clk t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small against mn1, keeps the input gain
+xmn6 xb clk t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches mn5
+
 * cross-coupled pair
 xmn3 ra rb xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ regeneration
 xmn4 rb ra xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches mn3

@@ -1,4 +1,4 @@
-* TSPC divide-by-16 prescaler
+* Divide-by-16 prescaler
 .subckt prescaler in out vdd vss
 
 * toggle at the full clock rate
@@ -24,6 +24,7 @@ xmn2d q2 c2 h2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.1
 xmn2e h2 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ matches the clocked nmos
 
 * toggle stage 3, static
+* Stages 3 and 4 are static because a TSPC stage clocked below about 15 MHz loses its dynamic nodes at the fast hot corner.
 xmp3k cb3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ local inverted clock, four gates
 xmn3k cb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum width
 xmn3a m3 cb3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum pass gate

@@ -64,7 +64,7 @@ cw_vres vres vss 3f $ pass to resistor
 cw_comp comp vss 1.5f $ local
 
 * ring bias
-* The p sources carry 0.8 of the n current. A stronger p side ties the frequency to the
+* The p sources carry 0.68 of the n current. A stronger p side ties the frequency to the
 * p threshold, which compresses band 0 at the hot corners.
 Xn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same fingers as the ring sources
 Xp_sink vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies n_diode
@@ -77,8 +77,8 @@ cw_vbp vbp vss 16f $ along the ring sources
 * compresses at the hot corners.
 
 * stage 1
-Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.7 nf=33 ad=9.86 as=9.86 pd=77.86 ps=77.86 $ twice lmin, lvt for headroom
-Xsource_n1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=41 l=0.3 nf=41 ad=6.09 as=6.09 pd=54.18 ps=54.18 $ twice lmin
+Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xenable_p1 n1 en sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high when stopped
 Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ doubled for the series pair
@@ -99,8 +99,8 @@ cw_bank11 bank11 vss 1.3f $ cap to switch
 cw_bank12 bank12 vss 1.3f $ cap to switch
 
 * stage 2
-Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.7 nf=33 ad=9.86 as=9.86 pd=77.86 ps=77.86 $ twice lmin, lvt for headroom
-Xsource_n2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=41 l=0.3 nf=41 ad=6.09 as=6.09 pd=54.18 ps=54.18 $ twice lmin
+Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
 XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
@@ -118,8 +118,8 @@ cw_bank21 bank21 vss 1.3f $ cap to switch
 cw_bank22 bank22 vss 1.3f $ cap to switch
 
 * stage 3
-Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.7 nf=33 ad=9.86 as=9.86 pd=77.86 ps=77.86 $ twice lmin, lvt for headroom
-Xsource_n3 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=41 l=0.3 nf=41 ad=6.09 as=6.09 pd=54.18 ps=54.18 $ twice lmin
+Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n3 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
 XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
@@ -137,7 +137,9 @@ cw_bank31 bank31 vss 1.3f $ cap to switch
 cw_bank32 bank32 vss 1.3f $ cap to switch
 
 * level restore
-Xrestore1_p restore n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on n3
+* Equal widths in the first inverter put its trip point below mid-rail, which squares up
+* the duty cycle against the slower rising edges of the ring.
+Xrestore1_p restore n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on n3, low trip point
 Xrestore1_n restore n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on n3
 Xrestore2_p out restore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives outbuf and div2
 Xrestore2_n out restore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives outbuf and div2

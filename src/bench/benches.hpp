@@ -1,7 +1,11 @@
 // Command benches
 #pragma once
 
+#include "spice.hpp"
+
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace weylock {
 
@@ -9,5 +13,10 @@ void osc_bench(const std::string& corner);
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void loop_bench(const std::string& corner);
+void tuning_bench(const std::string& corner);
+
+// Oscillator frequency for each (band, control voltage) pair, from the osc deck in one ngspice process
+std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
+                                     const std::string& name);
 
 }  // namespace weylock

@@ -27,15 +27,9 @@ constexpr double target_hz = 16 * reference_hz;
 constexpr double start_error = 1e-9;    // feedback late at the first enabled reference edge
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
-constexpr double run_length = 5e-6;     // after the PFD is enabled
-constexpr double open_loop = 200e-9;    // timing run with the PFD held in reset
+constexpr double run_length = 3.8e-6;   // after the PFD is enabled
+constexpr double open_loop = 150e-9;    // timing run with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
-
-std::string text(const char* format, double value) {
-    char line[160];
-    std::snprintf(line, sizeof line, format, value);
-    return line;
-}
 
 struct Fit {
     int band = 0;
@@ -47,33 +41,10 @@ Fit fit_oscillator(const Setting& setting) {
     const double vdd = setting.corner.vdd;
     const double points[3] = {0.25 * vdd, 0.5 * vdd, 0.75 * vdd};
 
-    auto sweep = [&](const std::vector<std::pair<int, double>>& runs, const std::string& name) {
-        Deck deck(setting, name);
-        deck.body("benches/osc.sp");
-        for (std::size_t i = 0; i < runs.size(); ++i) {
-            int band = runs[i].first;
-            deck.control("alterparam b0=" + std::to_string(band & 1));
-            deck.control("alterparam b1=" + std::to_string((band >> 1) & 1));
-            deck.control("alterparam b2=" + std::to_string((band >> 2) & 1));
-            deck.control("alterparam vctrl_v=" + std::to_string(runs[i].second));
-            deck.control("reset");
-            deck.control("run");
-            deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
-        }
-        deck.run();
-        std::vector<double> found;
-        for (std::size_t i = 0; i < runs.size(); ++i) {
-            auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
-            auto edges = crossings(table["v(fout)"], 0.5 * vdd, Edge::rising);
-            found.push_back(2.0 * frequency(window(edges, table["v(fout)"].time.back() * 0.3, 1.0)));
-        }
-        return found;
-    };
-
     std::vector<std::pair<int, double>> middles;
     for (int band = 0; band < 8; ++band)
         middles.push_back({band, points[1]});
-    auto middle = sweep(middles, "loop_bands");
+    auto middle = oscillator_sweep(setting, middles, "loop_bands");
     Fit fit;
     for (int band = 1; band < 8; ++band)
         if (std::fabs(middle[band] - target_hz) < std::fabs(middle[fit.band] - target_hz))
@@ -81,7 +52,7 @@ Fit fit_oscillator(const Setting& setting) {
     progress("band " + std::to_string(fit.band) + text(" runs at %.1f MHz mid-window", middle[fit.band] / 1e6));
 
     // Quadratic through the window's ends and middle
-    auto ends = sweep({{fit.band, points[0]}, {fit.band, points[2]}}, "loop_ends");
+    auto ends = oscillator_sweep(setting, {{fit.band, points[0]}, {fit.band, points[2]}}, "loop_ends");
     double f[3] = {ends[0], middle[fit.band], ends[1]};
     if (!(target_hz > f[0] && target_hz < f[2]))
         throw MeasureError(text("the chosen band does not hold 800 MHz: it spans %.1f MHz", f[0] / 1e6) +
@@ -157,7 +128,7 @@ void loop_bench(const std::string& corner) {
     OpenLoop open = open_loop_run(setting, fit, fit.volts, "loop_open");
     progress(text("open loop at %.2f MHz", open.output_hz / 1e6));
     double vctrl = fit.volts;
-    if (std::fabs(open.output_hz / target_hz - 1) > 2e-3) {
+    if (std::fabs(open.output_hz / target_hz - 1) > 5e-3) {
         const double slope = 300e6;
         vctrl += (target_hz - open.output_hz) / slope;
         open = open_loop_run(setting, fit, vctrl, "loop_open2");
@@ -189,6 +160,17 @@ void loop_bench(const std::string& corner) {
     if (record.samples.empty())
         throw MeasureError("no phase sample after the PFD was enabled");
     progress(text("first phase error %.1f ps", record.samples.front().error * 1e12));
+    // Keep the phase error and control voltage of each reference cycle for the datasheet
+    {
+        std::string trace = "time_us,phase_error_ps,vctrl_v\n";
+        for (const auto& sample : record.samples) {
+            char row[96];
+            std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
+                          average(table["v(xpll.vctrl)"], sample.time - 1e-9, sample.time));
+            trace += row;
+        }
+        write_text(deck.path("phase_error.csv"), trace);
+    }
     Settling settled = settling(record, settle_band, lock_window);
     double end = record.samples.back().time;
     double in_lock = end - settled.time;

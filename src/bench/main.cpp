@@ -15,6 +15,7 @@ int main(int argc, char** argv) {
         {"pump", weylock::pump_bench},
         {"monitor", weylock::monitor_bench},
         {"loop", weylock::loop_bench},
+        {"tuning", weylock::tuning_bench},
     };
 
     std::string corner = "tt";
@@ -28,7 +29,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|loop [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|loop|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

@@ -16,46 +16,51 @@ const std::vector<std::string> osc_cells{"vco", "outbuf", "div2", "bias"};
 
 }  // namespace
 
+std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
+                                     const std::string& name) {
+    Deck deck(setting, name);
+    deck.body("benches/osc.sp");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        int band = runs[i].first;
+        deck.control("alterparam b0=" + std::to_string(band & 1));
+        deck.control("alterparam b1=" + std::to_string((band >> 1) & 1));
+        deck.control("alterparam b2=" + std::to_string((band >> 2) & 1));
+        deck.control("alterparam vctrl_v=" + std::to_string(runs[i].second));
+        deck.control("reset");
+        deck.control("run");
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
+    }
+    deck.run();
+
+    // Frequency from the divided output, after the start-up
+    std::vector<double> found;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
+        const auto& divided = table["v(fout)"];
+        auto edges = crossings(divided, 0.5 * setting.corner.vdd, Edge::rising);
+        found.push_back(2.0 * frequency(window(edges, divided.time.back() * 0.3, divided.time.back())));
+    }
+    return found;
+}
+
 void osc_bench(const std::string& corner) {
     Setting setting = setting_for("osc", osc_cells, corner);
     const double vdd = setting.corner.vdd;
     const double low = 0.25 * vdd;
     const double high = 0.75 * vdd;
-    progress("osc bench at " + setting.corner.name + ", window " + std::to_string(low) + " to " + std::to_string(high) + " V");
+    progress("osc bench at " + setting.corner.name + text(", temperature %.0f C", setting.corner.temp));
 
-    // Sweep every band at both ends of the window in one ngspice process
-    Deck deck(setting, "osc");
-    deck.body("benches/osc.sp");
-    for (int band = 0; band < 8; ++band)
-        for (int end = 0; end < 2; ++end) {
-            char file[64];
-            std::snprintf(file, sizeof file, "osc_b%d_%d.txt", band, end);
-            deck.control("alterparam b0=" + std::to_string(band & 1));
-            deck.control("alterparam b1=" + std::to_string((band >> 1) & 1));
-            deck.control("alterparam b2=" + std::to_string((band >> 2) & 1));
-            deck.control("alterparam vctrl_v=" + std::to_string(end ? high : low));
-            deck.control("reset");
-            deck.control("run");
-            deck.control(std::string("wrdata ") + file + " v(out) v(fout)");
-        }
-    deck.run();
-
-    // Frequency from the divided output, which the full-rate load also sees
+    // Every band at both ends of the window
+    std::vector<std::pair<int, double>> runs;
+    for (int band = 0; band < 8; ++band) {
+        runs.push_back({band, low});
+        runs.push_back({band, high});
+    }
+    auto found = oscillator_sweep(setting, runs, "osc");
     std::vector<BandRange> bands;
     for (int band = 0; band < 8; ++band) {
-        double f[2];
-        for (int end = 0; end < 2; ++end) {
-            char file[64];
-            std::snprintf(file, sizeof file, "osc_b%d_%d.txt", band, end);
-            auto table = Waveforms::read(deck.path(file));
-            auto edges = crossings(table["v(fout)"], 0.5 * vdd, Edge::rising);
-            double settle = table["v(fout)"].time.back() * 0.3;
-            f[end] = 2.0 * frequency(window(edges, settle, 1.0));
-        }
-        bands.push_back({f[0] / 1e6, f[1] / 1e6});
-        char line[128];
-        std::snprintf(line, sizeof line, "band %d: %.1f MHz to %.1f MHz", band, f[0] / 1e6, f[1] / 1e6);
-        progress(line);
+        bands.push_back({found[2 * band] / 1e6, found[2 * band + 1] / 1e6});
+        progress("band " + std::to_string(band) + text(": %.1f MHz", bands.back().low) + text(" to %.1f MHz", bands.back().high));
     }
 
     double lowest = bands.front().low, highest = bands.front().high;
@@ -69,11 +74,28 @@ void osc_bench(const std::string& corner) {
 
     // Gain of each band that holds 800 MHz
     for (int band = 0; band < 8; ++band)
-        if (bands[band].low <= 800 && bands[band].high >= 800) {
-            char line[96];
-            std::snprintf(line, sizeof line, "band %d holds 800 MHz with %.0f MHz/V", band, gain(bands[band], low, high));
-            progress(line);
-        }
+        if (bands[band].low <= 800 && bands[band].high >= 800)
+            progress("band " + std::to_string(band) + text(" holds 800 MHz with %.0f MHz/V", gain(bands[band], low, high)));
+}
+
+void tuning_bench(const std::string& corner) {
+    Setting setting = setting_for("tuning", osc_cells, corner);
+    const double vdd = setting.corner.vdd;
+    progress("tuning curves at " + setting.corner.name);
+    std::vector<std::pair<int, double>> runs;
+    for (int band = 0; band < 8; ++band)
+        for (int point = 0; point <= 6; ++point)
+            runs.push_back({band, vdd * (0.2 + 0.1 * point)});
+    auto found = oscillator_sweep(setting, runs, "tuning");
+
+    std::string table = "band,vctrl_v,f_mhz\n";
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        char row[64];
+        std::snprintf(row, sizeof row, "%d,%.4f,%.2f\n", runs[i].first, runs[i].second, found[i] / 1e6);
+        table += row;
+    }
+    write_text(setting.folder + "/tuning.csv", table);
+    progress("wrote " + setting.folder + "/tuning.csv");
 }
 
 }  // namespace weylock

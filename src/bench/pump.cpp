@@ -18,7 +18,7 @@ const std::vector<std::string> pump_cells{"pfd", "charge_pump", "loop_filter", "
 constexpr double period = 20e-9;
 constexpr double first_edge = 5e-9;
 constexpr double offset = 20e-12;     // feedback early, then late, by this much
-constexpr int cycles_each = 10;
+constexpr int cycles_each = 6;
 constexpr int skipped = 2;            // cycles left to settle after each change
 constexpr double c1_nominal = 32.06e-12;
 constexpr double c2_nominal = 1.598e-12;

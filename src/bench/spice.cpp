@@ -198,6 +198,12 @@ double measured(const std::map<std::string, double>& values, const std::string& 
     return found->second;
 }
 
+std::string text(const char* format, double value) {
+    char line[160];
+    std::snprintf(line, sizeof line, format, value);
+    return line;
+}
+
 void figure(const std::string& name, double value) {
     if (!std::isfinite(value))
         throw MeasureError("the figure " + name + " is not finite");

@@ -57,6 +57,9 @@ void write_text(const std::string& path, const std::string& text);
 std::map<std::string, double> measured(const std::string& log);
 double measured(const std::map<std::string, double>& values, const std::string& name);
 
+// One number put into a printf format
+std::string text(const char* format, double value);
+
 // Print a figure for signoff, and a progress line that is no figure
 void figure(const std::string& name, double value);
 void progress(const std::string& text);
