@@ -12,6 +12,7 @@ namespace weylock {
 void osc_bench(const std::string& corner);
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
+void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150, 0 and +150 ps
 void loop_bench(const std::string& corner);
 void tuning_bench(const std::string& corner);
 

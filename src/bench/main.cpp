@@ -14,6 +14,7 @@ int main(int argc, char** argv) {
         {"osc", weylock::osc_bench},
         {"pump", weylock::pump_bench},
         {"monitor", weylock::monitor_bench},
+        {"monitor-offsets", weylock::monitor_offsets_bench},
         {"loop", weylock::loop_bench},
         {"tuning", weylock::tuning_bench},
     };
@@ -29,7 +30,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|loop|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|monitor-offsets|loop|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

@@ -24,9 +24,7 @@ constexpr double first_edge = 10e-9;         // reference source edges at first_
 constexpr double sigma_true = 10e-12;
 constexpr int sweep_codes = 16;
 constexpr double sweep_span = 50e-12;        // the sweep covers +-25 ps or more
-constexpr double ring_run = 130e-9;
 constexpr int highest_code = 127;
-constexpr double means[] = {-150e-12, 0.0, 150e-12};
 
 // Displacements in seconds, from the committed set
 std::vector<double> displacement_set(const Setting& setting) {
@@ -141,17 +139,22 @@ struct Calibration {
 };
 
 // Ring period at each code, taken from the prescaler output as the logic counts it
-Calibration calibrate(const Setting& setting, const std::vector<int>& codes, const std::string& name) {
+Calibration calibrate(const Setting& setting, const std::vector<int>& codes, const std::string& name,
+                      double ring_period) {
     const double vdd = setting.corner.vdd;
     Deck deck = monitor_deck(setting, name);
     static_code(deck);
     deck.line("vfdivs fdivs 0 0");
     deck.param("cal", 1);
     deck.line(".save v(xmon.ring) v(mon_clk)");
+
+    // Start-up, then two prescaler periods, with 50 time steps a ring period
+    const double start = 10e-9;
+    const double ring_run = start + 2.2 * 16 * ring_period;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         deck.control("alterparam code=" + std::to_string(codes[i]));
         deck.control("reset");
-        deck.control("tran 5p " + std::to_string(ring_run * 1e9) + "n 0 20p");
+        deck.control("tran 5p " + std::to_string(ring_run * 1e9) + "n 0 " + std::to_string(ring_period / 50 * 1e12) + "p");
         deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(xmon.ring) v(mon_clk)");
     }
     deck.run();
@@ -159,7 +162,7 @@ Calibration calibrate(const Setting& setting, const std::vector<int>& codes, con
     Calibration result{codes, {}};
     for (std::size_t i = 0; i < codes.size(); ++i) {
         auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
-        double from = 0.3 * ring_run;
+        double from = start;
         auto clock = window(crossings(table["v(mon_clk)"], 0.5 * vdd, Edge::rising), from, ring_run);
         auto ring = window(crossings(table["v(xmon.ring)"], 0.5 * vdd, Edge::rising), from, ring_run);
         double divided = mean_period(clock) / 16.0;
@@ -186,7 +189,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     int centre = coarse_search(setting, mean, tag + "_coarse");
     progress("  coarse search ends at code " + std::to_string(centre));
     int low = std::max(0, centre - 8), high = std::min(highest_code, centre + 8);
-    auto trial = calibrate(setting, {low, high}, tag + "_trial");
+    auto trial = calibrate(setting, {low, high}, tag + "_trial", 4e-9);
     double step = std::fabs(trial.ring_periods[1] - trial.ring_periods[0]) / 2 / (high - low);
     if (!(step > 0))
         throw MeasureError("the ring period does not move with code");
@@ -199,7 +202,8 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     progress("  sweep from code " + std::to_string(codes.front()) + " by " + std::to_string(stride));
 
     // Calibrate every code of the sweep
-    auto calibration = calibrate(setting, codes, tag + "_cal");
+    double longest = *std::max_element(trial.ring_periods.begin(), trial.ring_periods.end());
+    auto calibration = calibrate(setting, codes, tag + "_cal", longest + 16.0 * stride * step);
     DelayFit fit(calibration.codes, calibration.ring_periods);
 
     // Sample the displaced edges, one settling cycle and 32 counted cycles a code
@@ -249,7 +253,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
 
 }  // namespace
 
-void monitor_bench(const std::string& corner) {
+void monitor_bench(const std::string& corner, const std::vector<double>& means) {
     Setting setting = setting_for("monitor", monitor_cells, corner);
     progress("monitor bench at " + setting.corner.name);
     auto displacements = displacement_set(setting);
@@ -263,5 +267,9 @@ void monitor_bench(const std::string& corner) {
     }
     figure("sigma_error_pct", worst_magnitude(errors));
 }
+
+void monitor_bench(const std::string& corner) { monitor_bench(corner, {0.0}); }
+
+void monitor_offsets_bench(const std::string& corner) { monitor_bench(corner, {-150e-12, 0.0, 150e-12}); }
 
 }  // namespace weylock
