@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 BENCH := $(BUILD)/bin/weylock-bench
 
-.PHONY: all deps build check loop osc pump monitor signoff clean
+.PHONY: all deps build check loop osc pump monitor monitor-offsets tuning plots signoff clean
 
 all: build
 
@@ -18,8 +18,11 @@ build: deps
 check: build
 	cd $(BUILD) && ctest --output-on-failure
 
-loop osc pump monitor: build
+loop osc pump monitor monitor-offsets tuning: build
 	$(BENCH) $@ --corner $(CORNER)
+
+plots:
+	scripts/plots
 
 signoff: build
 	signoff run signoff/weylock.toml

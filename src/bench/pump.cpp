@@ -87,8 +87,8 @@ void pump_bench(const std::string& corner) {
         double zero_at = -offset + 2 * offset * early / (early - late);
         offsets.push_back(zero_at);
         char line[160];
-        std::snprintf(line, sizeof line, "%s: %.2f fC early, %.2f fC late a cycle, lock point %+.1f ps (feedback late is positive)",
-                      point.name, early * 1e15, late * 1e15, zero_at * 1e12);
+        std::snprintf(line, sizeof line, "%s: pump current %.2f uA, lock point %+.1f ps (feedback late is positive)",
+                      point.name, slope * 1e6, zero_at * 1e12);
         progress(line);
     }
 

@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that was kept. Figures come from schematic runs with junction areas
+and estimated wire loads, and each names the deck or bench that made it.
+
+Oscillator
+----------
+
+V-to-I headroom
+   An NMOS follower for the V-to-I needs its gate near vctrl plus 0.45 V, which
+   is about 1.8 V at the top of the control window and above the 1.71 V supply
+   of the slow corner. The pass device is a PMOS, driven by a rail-to-rail
+   amplifier that forces vctrl across res_high_po.
+
+Amplifier offset at the window ends
+   With the outputs of the NMOS and PMOS input halves tied together, the
+   amplifier could not reach the pass gate at the ends of the window (72 mV of
+   error at 0.45 V). Each pair now folds into the other's loads, which brought
+   the error down to 4.5 mV at tt and 13.5 mV at 0.45 V, ff and 125 C.
+
+Mirror error of wide single fingers
+   A mirror of one wide finger against narrow ones copied 18% high, and the
+   error moved with the corner. Every mirror in the VCO uses fingers of equal
+   width.
+
+Weak ring sources at ff and -40 C
+   Standard PMOS sources at L = 0.3 um carried 1.5 uA at ff -40 C against 47 uA
+   at ss 125 C for the same gate drive. The ring PMOS sources are LVT devices at
+   L = 0.7 um.
+
+Band 0 compression when hot
+   With the PMOS sources at 1.29 times the NMOS current, band 0 compressed at
+   the hot corners and the band 0 to 1 overlap fell to 4.6% at ff 125 C 1.89 V.
+   The PMOS sources now carry 0.68 of the NMOS current, which gives 17.7%.
+
+Band 0 to 1 overlap at ss
+   With exact 1 : 2 : 4 bank weights the band 0 to 1 overlap was 8 to 12% at
+   ss. The smallest capacitor is trimmed to 0.85 unit, and a fixed 14 fF MIM on
+   each ring node makes the bank spacing vary less over the capacitor corners.
+   The code stays binary.
+
+Phase-frequency detector and charge pump
+----------------------------------------
+
+Lock point moved by the simulator's tolerance
+   At ngspice's default reltol of 1e-3 the measured lock point moved by up to
+   25 ps. The pump bench runs at reltol 1e-4. Note that ``reset`` in an ngspice
+   control block restores the default options, so the bench sets them in the
+   netlist and runs one transient.
+
+Lock point across the window
+   The lock point drifted from -71 ps at the bottom of the window to +4 ps at
+   the top, because the replica amplifier's offset near its rails charges the
+   switch nodes. Longer amplifier devices halved it to -40 ps (pump bench, tt).
+
+Bias start-up at ss and -40 C
+   With the start-up leg tied to the NMOS gate line the beta multiplier stayed
+   off at ss -40 C. The start-up leg now pulls the PMOS gate line to vss.
+
+Charge pump current against 14 uA
+   Icp is a fraction of vdd across res_high_po matched to R1, so Icp times R1
+   holds within 1.3% of its nominal at every corner and Icp itself follows 1/R.
+   Against a fixed 14 uA the pump runs from -21% (ss) to +26% (ff -40 C). Up and
+   down stay within 2.2% of each other and within 1.3% of the bias's own Icp.
+   The loop gain is set by Icp R1, so this follows the design review and the
+   fixed 10% budget of the plan is not applied.
+
+Dividers
+--------
+
+False edge from a TSPC output
+   A TSPC output stage dips at each clock edge while it holds a one, which
+   would give the PFD a false rising edge on fb. The output register of divn is
+   a C2MOS stage.
+
+Prescaler at low frequency when hot
+   With four TSPC stages the fourth miscounted at ff, 1.71 V and 125 C with
+   100 MHz in, because its dynamic nodes leak while it is clocked at 12.5 MHz.
+   Stages 3 and 4 are static master-slave flip-flops.
+
+Simulator stall on two pulse sources
+   ngspice stopped with "timestep too small" at the breakpoints of two
+   unrelated pulse sources and at pulse times with fractions of a picosecond.
+   The divider testbench uses one clock source and whole-picosecond edges.
+
+Jitter monitor
+--------------
+
+Ring step against clock-path step
+   A ring that closed through a delay cell gave a step 9 to 38% away from the
+   clock path's step at the corners, because a cell's delay depends on its input
+   slope and the cells do not settle inside a ring half-period. The ring now
+   closes through the clock converter and a copy of the reference converter, so
+   it holds exactly the parts of the clock path. The error is 1.4% or less.
+
+Latch stall
+   With full-swing data the sense-amplifier latch could stay half decided for 11
+   to 19 ns. Small clocked bypass devices were added, and it resolves in under
+   0.5 ns.
+
+Mirror ratios
+   A single wide PMOS mirrored 1.87 times a 1 um device where 6 was meant. The
+   monitor's mirrors use repeated fingers.
+
+Span at the fast-hot crossing
+   At ff, 1.71 V and 125 C the variable chain spans 350 ps, under the plan's
+   400 ps. It still covers 150 ps of phase error on either side of the sampling
+   point, but the budget is not met there (listed in the datasheet).
+
+Loop bench
+----------
+
+Device bypass
+   ngspice's device bypass (``.options bypass=1``) made the transistor loop run
+   40% faster, but the VCO then ran at 1150 MHz where the plain run gave
+   895 MHz. The option is not used.
+
+Run time of the whole transistor loop
+   The idle monitor doubles the device count of the loop deck and about triples
+   the cost of each time point, because every device is evaluated at every
+   point. A nanosecond of the whole deck costs 0.8 to 1.1 s of CPU at tt on a
+   loaded machine, so the run is kept to the open-loop start, 3.8 us of settling
+   and 1 us in lock.
