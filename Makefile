@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 BENCH := $(BUILD)/bin/weylock-bench
 
-.PHONY: all deps build check loop osc pump monitor monitor-offsets tuning plots signoff clean
+.PHONY: all deps build check loop loop-whole osc pump monitor monitor-offsets tuning plots signoff clean
 
 all: build
 
@@ -18,7 +18,7 @@ build: deps
 check: build
 	cd $(BUILD) && ctest --output-on-failure
 
-loop osc pump monitor monitor-offsets tuning: build
+loop loop-whole osc pump monitor monitor-offsets tuning: build
 	$(BENCH) $@ --corner $(CORNER)
 
 plots:

@@ -51,6 +51,9 @@ xpll ref pfd_en hold sel0 sel1 band0 band1 band2 vco_en m0 m1 m2 m3
 * pad load
 cload clk_out 0 0.5p
 
+* A 100 pS shunt on every node lets the operating point converge at ff and -40 C with the
+* preset held, where ngspice otherwise falls back to a transient start that drops the .ic.
+* Its 90 pA on vctrl is worth 0.1 ps of phase against the pump current.
 .ic v(xpll.vctrl)={vctrl0} v(xpll.xfilter.zero)={vctrl0}
-.options method=trap
+.options method=trap rshunt=1e10
 .save v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)

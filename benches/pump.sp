@@ -4,9 +4,11 @@
 
 vsup vdd 0 {vdd}
 
-* Tie the static controls through inverters
-xtie_high_p en 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xtie_high_n en 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* Hold the PFD in reset until 2 ns, so that it starts from a known state whatever its
+* operating point, then tie the static controls through inverters
+ven_src en_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xtie_high_p en en_src vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xtie_high_n en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xtie_low_p tie_low vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xtie_low_n tie_low vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 

@@ -110,3 +110,54 @@ First review
      - Minor
      - Run time recorded, split form where a corner projects past 25 minutes.
      - loop bench run times in the datasheet
+
+Second set of cases
+-------------------
+
+These cases came from a reading of the plan and the specification. Each was
+checked against the first cut with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - N is written before the first lock. The search has picked a band that
+       cannot reach the new target, loss of lock is armed only after lock, and
+       the loop hangs.
+     - Serious
+     - The search restarts on every write of N and whenever lock is not
+       declared within 10 us of releasing hold. The slip total is cleared and
+       loss of lock armed when lock is declared.
+     - not built yet (logic bench cases: N written before lock, and no lock
+       within 10 us)
+   * - 2
+     - Signed errors pass a one-sided limit however large they are, and a worst
+       taken as the maximum keeps +40 ps over -300 ps.
+     - Serious
+     - phase_offset_ps, phase_error_ps and sigma_error_pct are magnitudes, and
+       the worst over the window or runs is the largest magnitude.
+       model_error_pct will follow the same rule.
+     - unit test ``Edges.WorstMagnitudeInBothOrders``; pump, loop and monitor
+       benches
+   * - 3
+     - Calibration by the ring period alone passes although the prescaler,
+       which the chip counts, misses edges.
+     - Serious
+     - The monitor bench takes each code's period from the prescaler output
+       over a full output period and fails unless it is 16 ring periods.
+     - monitor bench at every corner
+   * - 4
+     - The step shrinks where the delay is short, so 16 codes around a 50%
+       point moved by 150 ps cover too little of the distribution.
+     - Serious
+     - The DAC makes 1/iout linear in the code, so the delay step stays nearly
+       even, and the sweep takes its code stride from the calibration so that
+       16 codes cover at least 50 ps.
+     - monitor bench (stride); ``make monitor-offsets`` runs the edge at -150,
+       0 and +150 ps, outside CI because it triples the bench's run time

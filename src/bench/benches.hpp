@@ -14,6 +14,7 @@ void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150, 0 and +150 ps
 void loop_bench(const std::string& corner);
+void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);
 
 // Oscillator frequency for each (band, control voltage) pair, from the osc deck in one ngspice process

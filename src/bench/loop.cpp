@@ -34,6 +34,7 @@ constexpr double frequency_tolerance = 1e-4;
 struct Fit {
     int band = 0;
     double volts = 0;
+    double slope = 0;  // Hz per volt at the preset
 };
 
 // Pick the band whose middle lies nearest 800 MHz, then the control voltage for it
@@ -72,9 +73,10 @@ Fit fit_oscillator(const Setting& setting) {
             slope += derivative;
         }
         volts = std::clamp(volts - (value - target_hz) / slope, points[0], points[2]);
+        fit.slope = slope;
     }
     fit.volts = volts;
-    progress(text("vctrl preset %.4f V", volts));
+    progress(text("vctrl preset %.4f V", volts) + text(", gain %.0f MHz/V", fit.slope / 1e6));
     return fit;
 }
 
@@ -102,10 +104,15 @@ Deck loop_deck(const Setting& setting, const std::string& name, const Fit& fit, 
 OpenLoop open_loop_run(const Setting& setting, const Fit& fit, double vctrl, const std::string& name) {
     Deck deck = loop_deck(setting, name, fit, vctrl, 10e-9, 1.0);
     deck.control("tran 5p " + std::to_string(open_loop * 1e9) + "n 0 20p");
-    deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out)");
+    deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
     double half = 0.5 * setting.corner.vdd;
+
+    // The run must start from the preset, which a failed operating point would have lost
+    double start = table["v(xpll.vctrl)"].value.front();
+    if (std::fabs(start - vctrl) > 0.01)
+        throw MeasureError(text("vctrl starts at %.4f V", start) + text(" instead of the preset %.4f V", vctrl));
     OpenLoop result;
     result.reference = crossings(table["v(ref)"], half, Edge::rising);
     result.feedback = crossings(table["v(fdiv)"], half, Edge::rising);
@@ -116,8 +123,18 @@ OpenLoop open_loop_run(const Setting& setting, const Fit& fit, double vctrl, con
 
 }  // namespace
 
-void loop_bench(const std::string& corner) {
+void loop_bench(const std::string& corner) { loop_bench(corner, false); }
+
+void loop_bench(const std::string& corner, bool whole) {
     Setting setting = setting_for("loop", loop_cells, corner);
+
+    // The whole transistor deck takes about an hour a corner, so corners other than tt are run
+    // in the split form, which is not built yet. A run by hand can still ask for the whole deck.
+    if (setting.corner.name != "tt" && !whole) {
+        progress("the whole transistor loop at " + setting.corner.name +
+                 " projects past 30 minutes, and its split form is not built yet");
+        throw MeasureError("no split-form loop run at " + setting.corner.name);
+    }
     const double half = 0.5 * setting.corner.vdd;
     progress("loop bench at " + setting.corner.name);
 
@@ -129,8 +146,7 @@ void loop_bench(const std::string& corner) {
     progress(text("open loop at %.2f MHz", open.output_hz / 1e6));
     double vctrl = fit.volts;
     if (std::fabs(open.output_hz / target_hz - 1) > 5e-3) {
-        const double slope = 300e6;
-        vctrl += (target_hz - open.output_hz) / slope;
+        vctrl += (target_hz - open.output_hz) / fit.slope;
         open = open_loop_run(setting, fit, vctrl, "loop_open2");
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.2f MHz", open.output_hz / 1e6));
     }

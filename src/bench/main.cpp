@@ -15,8 +15,9 @@ int main(int argc, char** argv) {
         {"pump", weylock::pump_bench},
         {"monitor", weylock::monitor_bench},
         {"monitor-offsets", weylock::monitor_offsets_bench},
-        {"loop", weylock::loop_bench},
+        {"loop", [](const std::string& corner) { weylock::loop_bench(corner); }},
         {"tuning", weylock::tuning_bench},
+        {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
     };
 
     std::string corner = "tt";
@@ -30,7 +31,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|monitor-offsets|loop|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 
