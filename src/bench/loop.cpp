@@ -27,7 +27,7 @@ constexpr double target_hz = 16 * reference_hz;
 constexpr double start_error = 1e-9;    // feedback late at the first enabled reference edge
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
-constexpr double run_length = 3.8e-6;   // after the PFD is enabled
+constexpr double run_length = 5e-6;     // after the PFD is enabled
 constexpr double open_loop = 150e-9;    // timing run with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
 
