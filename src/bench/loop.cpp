@@ -28,7 +28,7 @@ constexpr double start_error = 1e-9;    // feedback late at the first enabled re
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
 constexpr double run_length = 5e-6;     // after the PFD is enabled
-constexpr double open_loop = 150e-9;    // timing run with the PFD held in reset
+constexpr double open_loop = 200e-9;    // timing run with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
 
 struct Fit {
@@ -145,7 +145,7 @@ void loop_bench(const std::string& corner, bool whole) {
     OpenLoop open = open_loop_run(setting, fit, fit.volts, "loop_open");
     progress(text("open loop at %.2f MHz", open.output_hz / 1e6));
     double vctrl = fit.volts;
-    if (std::fabs(open.output_hz / target_hz - 1) > 5e-3) {
+    if (std::fabs(open.output_hz / target_hz - 1) > 2e-3) {
         vctrl += (target_hz - open.output_hz) / fit.slope;
         open = open_loop_run(setting, fit, vctrl, "loop_open2");
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.2f MHz", open.output_hz / 1e6));

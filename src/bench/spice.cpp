@@ -160,7 +160,9 @@ std::string Deck::run() const {
     std::string command = "cd '" + setting_.folder + "' && stdbuf -oL ngspice -b '" + deck + "' > '" + log + "' 2>&1";
     int status = std::system(command.c_str());
     std::string output = read_text(log);
-    if (status != 0)
+    if (status == -1 || !WIFEXITED(status))
+        throw MeasureError("ngspice did not finish normally (wait status " + std::to_string(status) + ") in " + log);
+    if (WEXITSTATUS(status) != 0)
         throw MeasureError("ngspice stopped with status " + std::to_string(WEXITSTATUS(status)) + " in " + log);
 
     // Refuse a run that ngspice itself distrusts
