@@ -55,6 +55,13 @@ Lock point across the window
    the top, because the replica amplifier's offset near its rails charges the
    switch nodes. Longer amplifier devices halved it to -40 ps (pump bench, tt).
 
+Pump bench start under mismatch
+   Two of ten mismatch samples gave a pump gain of 3 to 4 uA where 16 was
+   expected. Their operating point left the PFD with up asserted, and the first
+   2.6 ns pulse put 36 fC into the filter, whose redistribution between C2 and
+   C1 then upset the charge count. The bench now holds the PFD in reset until
+   2 ns, and all ten samples give 30 to 61 ps.
+
 Bias start-up at ss and -40 C
    With the start-up leg tied to the NMOS gate line the beta multiplier stayed
    off at ss -40 C. The start-up leg now pulls the PMOS gate line to vss.
@@ -116,6 +123,20 @@ Device bypass
    ngspice's device bypass (``.options bypass=1``) made the transistor loop run
    40% faster, but the VCO then ran at 1150 MHz where the plain run gave
    895 MHz. The option is not used.
+
+Operating point at ff and -40 C
+   The loop deck's operating point failed at ff -40 C, and ngspice's transient
+   fallback dropped the initial condition on vctrl, so the loop started at
+   0.35 V instead of its 0.87 V preset and ran at 603 MHz. A 100 pS shunt on
+   every node (``rshunt=1e10``) lets the operating point converge with the
+   preset held. Its 90 pA on vctrl is worth 0.1 ps of phase. The loop bench
+   now fails when vctrl does not start at its preset.
+
+Slow settling tail
+   The transistor loop at tt settled within 5 ps at 3.47 us where the
+   behavioural loop settles in 2.4 us, and vctrl drifts by about 0.3 mV/us for
+   the whole run. The drift is not traced yet. A run of 3.8 us after the PFD
+   was enabled would have left only 0.3 us in lock, so the bench runs 5 us.
 
 Run time of the whole transistor loop
    The idle monitor doubles the device count of the loop deck and about triples

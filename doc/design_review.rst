@@ -35,8 +35,8 @@ First review
      - Serious
      - Icp is a fraction of vdd across res_high_po matched to R1. Loop values
        Icp 14 uA, R1 21.8 kOhm, C1 32 pF, C2 1.6 pF.
-     - Icp R1 measured by the pump bench; model rows bandwidth and peaking
-       (not built yet)
+     - pump bench (pump gain at each corner); model rows bandwidth and
+       peaking (not built yet)
    * - 3
      - At ss and 125 C neither an NMOS nor a PMOS input pair follows vctrl
        across the window, so the dummy node stops tracking.
@@ -109,7 +109,9 @@ First review
        30 minutes.
      - Minor
      - Run time recorded, split form where a corner projects past 25 minutes.
-     - loop bench run times in the datasheet
+       The whole deck took 82 minutes of CPU at tt, so ss and ff wait for the
+       split form.
+     - loop bench run time in the datasheet; split form not built yet
 
 Second set of cases
 -------------------

@@ -199,10 +199,15 @@ void loop_bench(const std::string& corner, bool whole) {
     progress(text("output %.4f MHz", output_hz / 1e6));
     bool locked = settled.settled && in_lock >= lock_window && std::fabs(output_hz / target_hz - 1) < frequency_tolerance;
 
+    // A static phase error and a spur exist only in lock, so an unlocked run gives neither
     figure("locked", locked ? 1 : 0);
-    figure("phase_error_ps", std::fabs(settled.final_error) * 1e12);
-    progress(text("signed static phase error %.2f ps (positive: feedback late)", settled.final_error * 1e12));
-    figure("spur_dbc", reference_spur_dbc(output, reference_hz));
+    if (locked) {
+        figure("phase_error_ps", std::fabs(settled.final_error) * 1e12);
+        progress(text("signed static phase error %.2f ps (positive: feedback late)", settled.final_error * 1e12));
+        figure("spur_dbc", reference_spur_dbc(output, reference_hz));
+    } else {
+        progress("not locked, so no static phase error or spur is given");
+    }
 
     // Power of the IP over the lock window; the supply source's current flows in at its positive node
     double current = -average(table["i(vip)"], end - lock_window, end);

@@ -33,19 +33,13 @@ std::vector<double> displacement_set(const Setting& setting) {
     if (!file)
         throw MeasureError("cannot read " + path);
     std::vector<double> values;
+    int count = 0;
     for (std::string line; std::getline(file, line);) {
+        ++count;
+        line.erase(line.find_last_not_of(" \t\r") + 1);
         if (line.empty() || line[0] == '#')
             continue;
-        std::size_t used = 0;
-        double value = 0;
-        try {
-            value = std::stod(line, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || line.find_first_not_of(" \t\r", used) != std::string::npos)
-            throw MeasureError(path + ": not a number: '" + line + "'");
-        values.push_back(value * 1e-12);
+        values.push_back(parse_number(line, path + ":" + std::to_string(count)) * 1e-12);
     }
     if (values.size() != 32)
         throw MeasureError(path + " must hold 32 displacements, not " + std::to_string(values.size()));

@@ -17,7 +17,9 @@ std::string lowered(std::string text) {
     return text;
 }
 
-double number(const std::string& word, const std::string& origin, std::size_t line) {
+}  // namespace
+
+double parse_number(const std::string& word, const std::string& where) {
     std::size_t used = 0;
     double value = 0;
     try {
@@ -25,12 +27,10 @@ double number(const std::string& word, const std::string& origin, std::size_t li
     } catch (const std::exception&) {
         used = 0;
     }
-    if (used != word.size() || !std::isfinite(value))
-        throw MeasureError(origin + ":" + std::to_string(line) + ": not a number: '" + word + "'");
+    if (used == 0 || used != word.size() || !std::isfinite(value))
+        throw MeasureError(where + ": not a number: '" + word + "'");
     return value;
 }
-
-}  // namespace
 
 Waveforms Waveforms::read(const std::string& path) {
     std::ifstream file(path);
@@ -73,7 +73,7 @@ Waveforms Waveforms::parse(const std::string& text, const std::string& origin) {
             throw MeasureError(origin + ":" + std::to_string(count) + ": " + std::to_string(fields.size()) +
                                " columns where the header has " + std::to_string(header.size()));
         for (std::size_t i = 0; i < fields.size(); ++i)
-            columns[i].push_back(number(fields[i], origin, count));
+            columns[i].push_back(parse_number(fields[i], origin + ":" + std::to_string(count)));
     }
 
     if (header.empty() || columns[0].size() < 2)

@@ -13,6 +13,9 @@ struct MeasureError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// One whole word as a finite number, or MeasureError naming where it was read
+double parse_number(const std::string& word, const std::string& where);
+
 struct Trace {
     std::vector<double> time;
     std::vector<double> value;

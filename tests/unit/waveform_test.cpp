@@ -34,3 +34,10 @@ TEST(Waveforms, RefusesUnknownVector) {
     auto table = Waveforms::parse("time v(a)\n0 0\n1e-9 1\n", "case");
     EXPECT_THROW(table["v(c)"], MeasureError);
 }
+
+TEST(Waveforms, ParsesWholeNumbersOnly) {
+    EXPECT_DOUBLE_EQ(weylock::parse_number("-9.5e-12", "case"), -9.5e-12);
+    EXPECT_THROW(weylock::parse_number("1.5x", "case"), MeasureError);
+    EXPECT_THROW(weylock::parse_number("", "case"), MeasureError);
+    EXPECT_THROW(weylock::parse_number("inf", "case"), MeasureError);
+}

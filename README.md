@@ -28,7 +28,34 @@ the drawn VCO are not built yet (see [Status](#status)).
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with junction areas and estimated wire loads. No block is
+drawn yet, and the loop model is not built, so no figure comes from an extracted layout
+or from the model. "CI" is `signoff run signoff/weylock.toml` in `.ci/run` on a clean
+clone; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
+(1.89 V, -40 C, passives low), and the oscillator rows run at -40 and 125 C at each.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Lock at N=16, tt (lock_typical) | locked | LOCKED | loop bench, CI, tt |
+| Static phase error, tt | at most 150 ps | PHASE | loop bench, CI, tt |
+| Reference spur at 800 MHz, tt | at most -35 dBc | SPUR | loop bench, CI, tt |
+| Power at 800 MHz, monitor idle | at most 14 mW | POWER | loop bench, CI, tt |
+| Lowest frequency (range_low) | at most 500 MHz | LOWF | osc bench, CI, worst of 6 |
+| Highest frequency (range_high) | at least 1000 MHz | HIGHF | osc bench, CI, worst of 6 |
+| Adjacent band overlap | at least 10% | OVERLAP | osc bench, CI, worst of 6 |
+| Lock point across the window | at most 150 ps | OFFSET | pump bench, CI, worst of tt, ss, ff |
+| Lock point under mismatch | at most 150 ps | MISMATCH | pump bench, CI, 10 samples at tt |
+| Monitor sigma error | at most 20% | SIGMA | monitor bench, CI, worst of tt, ss, ff |
+| Monitor step (stretch) | at most 3 ps | STEP | monitor bench, CI, tt / ss / ff |
+| Lock, phase error and spur at ss and ff | as above | open | split form of the loop run not built |
+| Bandwidth, peaking, jitter, lock time, model agreement | 0.6 to 3 MHz, 3 dB, 12 ps, 30 us, 20% | open | loop model not built |
+
+At tt the pump bench measures a pump gain of 16.3 to 17.9 uA across the control window
+(the change of net charge per cycle for each picosecond of phase offset, above the 14 uA
+DC current because the switch nodes deliver their charge on each pulse), and the osc
+bench measures 370 MHz/V in band 2 and 315 MHz/V in band 3, the two bands that hold
+800 MHz (by hand at tt, `make pump` and `make osc`). The datasheet, `doc/datasheet.rst`,
+has the figures of every corner with the runs that made them.
 
 ## Tools
 
@@ -91,7 +118,17 @@ codes and differentiates the distribution.
 
 ## Status
 
-SIGNOFF_STATUS
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. This version ends
+with `SIGNOFF OPEN`: every row that is not met, and every part of the specification that
+is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
+The parts not built yet are the logic (start-up, band search, lock detect, monitor sweep
+and registers), its self-checking bench, reset test and OpenROAD flow, the event-driven
+loop model and its bench, the split form of the loop run for ss and ff, the supply ripple
+bench, the drawn VCO, and three of the four planted faults. The fault that swaps band
+bits 1 and 2 in the VCO (`tests/faults/`) is built and must fail the band overlap row.
+
+The whole transistor loop takes about 80 minutes of CPU at tt, so CI takes over an hour
+on 8 cores, against an aim of 30 minutes.
 
 ## Documents
 
