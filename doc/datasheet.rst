@@ -176,7 +176,7 @@ corners and temperature ends, the band holding 800 MHz has 312 to 432 MHz/V (osc
 signoff sim). The ring runs faster when hot, by about 13% on band 0 from -40 to 125 C at
 tt, so the loop model will need a fit at each temperature end.
 
-The plan asked band 7 to bottom under 450 MHz at ff. It bottoms at 457 MHz at -40 C and
+The band plan of the Weylock architecture (Blocks) asks band 7 to bottom under 450 MHz at ff. It bottoms at 457 MHz at -40 C and
 462 MHz at 125 C, still under the 500 MHz of the specification.
 
 Phase detector and charge pump
@@ -223,8 +223,8 @@ Loop
 Lock at tt from the loop bench (by hand, before the 100 pS operating-point shunt was
 added to the deck). The PFD is enabled with the feedback edge 1 ns late. The error
 overshoots to -287 ps and settles within 5 ps of its final -23.3 ps at 3.47 us, then
-holds for 1.52 us with the output at 800.0006 MHz. The behavioural loop with the plan's
-values settles in 2.4 us. The slower tail follows a drift of vctrl of about 0.3 mV/us
+holds for 1.52 us with the output at 800.0006 MHz. The behavioural loop with the loop values of the Weylock architecture (Loop) settles in
+2.4 us. The slower tail follows a drift of vctrl of about 0.3 mV/us
 that lasts the whole run, whose source is not traced yet. The VCO's reference filter,
 with its 6 us time constant, is the first suspect.
 
@@ -301,7 +301,7 @@ minutes of CPU at tt on a loaded machine.
 
 The stretch step of 3 ps per code is not reached, and conflicts with a span of 400 ps
 over 127 steps, which needs 3.15 ps. The span is 500 ps at tt, exactly 400 ps at ss and
-350 ps at ff, 1.71 V and 125 C, a crossing where the plan's 400 ps is missed. There the
+350 ps at ff, 1.71 V and 125 C, a crossing where the 400 ps of the Weylock architecture (Blocks) is missed. There the
 chain still covers 150 ps of phase error on either side of the sampling point.
 
 Area of the published macro's chains and latch is 3200 um2. Weylock's area is not

@@ -72,7 +72,7 @@ Charge pump current against 14 uA
    Against a fixed 14 uA the pump runs from -21% (ss) to +26% (ff -40 C). Up and
    down stay within 2.2% of each other and within 1.3% of the bias's own Icp.
    The loop gain is set by Icp R1, so this follows the design review and the
-   fixed 10% budget of the plan is not applied.
+   fixed 10% budget of the Weylock architecture (Blocks) is not applied.
 
 Dividers
 --------
@@ -112,8 +112,8 @@ Mirror ratios
    monitor's mirrors use repeated fingers.
 
 Span at the fast-hot crossing
-   At ff, 1.71 V and 125 C the variable chain spans 350 ps, under the plan's
-   400 ps. It still covers 150 ps of phase error on either side of the sampling
+   At ff, 1.71 V and 125 C the variable chain spans 350 ps, under the 400 ps
+   of the Weylock architecture (Blocks). It still covers 150 ps of phase error on either side of the sampling
    point, but the budget is not met there (listed in the datasheet).
 
 Loop bench

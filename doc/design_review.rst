@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the
-requirements and the plan, and each finding was worked through a concrete
-failing case. A second set of cases came later from a reading of the plan and
-the specification, without simulation. The tables below keep each finding, its
+The Weylock architecture was reviewed before design work began, with only the
+requirements and the architecture at hand, and each finding was worked through
+a concrete failing case. A second set of cases came later from a reading of the
+architecture and the specification, without simulation. The tables below keep each finding, its
 severity, the fix taken and the test or run that covers it. A finding whose
 covering part is not built yet says so, and that part stands in
 ``signoff/pending``.
@@ -93,7 +93,8 @@ First review
      - Holding vctrl from a discharged C1 needs 41 uA through R1.
      - Minor
      - Hold driver sources 50 uA, and the first count waits 2 us.
-     - pump block runs; model lock_time (not built yet)
+     - hold drive of 50 uA checked on the pump's design decks, which are not
+       in the repository; model lock_time (not built yet)
    * - 13
      - The buffer needs 2.0 mW, not 1.7.
      - Minor
@@ -116,7 +117,7 @@ First review
 Second set of cases
 -------------------
 
-These cases came from a reading of the plan and the specification. Each was
+These cases came from a reading of the architecture and the specification. Each was
 checked against the first cut with the shortest run that shows it.
 
 .. list-table::
