@@ -83,5 +83,5 @@ xfilter5 vctrl5 0 loop_filter
 .ic v(vctrl5)={0.8} v(xfilter5.zero)={0.8}
 
 .options method=trap reltol=1e-4 chgtol=1e-16
-.save v(vctrl1) v(vctrl2) v(vctrl3) v(vctrl4) v(vctrl5)
+.save v(up2) v(dn2) v(vctrl1) v(vctrl2) v(vctrl3) v(vctrl4) v(vctrl5)
 + v(xfilter1.zero) v(xfilter2.zero) v(xfilter3.zero) v(xfilter4.zero) v(xfilter5.zero)

@@ -2,6 +2,7 @@
 
 #include "benches.hpp"
 #include "edges.hpp"
+#include "phase.hpp"
 #include "spice.hpp"
 
 #include <cmath>
@@ -54,7 +55,7 @@ void pump_bench(const std::string& corner) {
     deck.line(feedback_source(vdd));
     double stop = first_edge + 2 * cycles_each * period;
     deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 100p");
-    std::string vectors;
+    std::string vectors = " v(up2) v(dn2)";
     for (int copy = 1; copy <= 5; ++copy)
         vectors += " v(vctrl" + std::to_string(copy) + ") v(xfilter" + std::to_string(copy) + ".zero)";
     deck.control("wrdata pump.txt" + vectors);
@@ -79,18 +80,33 @@ void pump_bench(const std::string& corner) {
         double early = per_cycle(skipped, cycles_each);
         double late = per_cycle(cycles_each + skipped, 2 * cycles_each);
 
-        // A working pump gives about Icp times 40 ps between the two, and late feedback pumps up
-        double slope = (late - early) / (2 * offset);
+        // A working pump gives about Icp for each second of offset
+        auto point_result = lock_point(early, late, offset);
+        double slope = point_result.gain;
         if (!(slope > 5e-6 && slope < 50e-6))
             throw MeasureError("the net charge does not follow the phase offset at " + std::string(point.name) +
                                ": " + std::to_string(slope * 1e6) + " uA");
-        double zero_at = -offset + 2 * offset * early / (early - late);
+        double zero_at = point_result.offset;
         offsets.push_back(zero_at);
         char line[160];
-        std::snprintf(line, sizeof line, "%s: pump current %.2f uA, lock point %+.1f ps (feedback late is positive)",
+        std::snprintf(line, sizeof line, "%s: pump gain %.2f uA, lock point %+.1f ps (feedback late is positive)",
                       point.name, slope * 1e6, zero_at * 1e12);
         progress(line);
     }
+
+    // Reset pulse: the shorter of the two pulses, up with early feedback and down with late
+    auto widths = [&](const std::string& name, int first, int last) {
+        const auto& trace = table[name];
+        double from = first_edge + first * period - 0.25 * period, to = first_edge + last * period - 0.25 * period;
+        auto found = pulse_widths(window(crossings(trace, 0.5 * vdd, Edge::rising), from, to),
+                                  window(crossings(trace, 0.5 * vdd, Edge::falling), from, to + 0.5 * period));
+        double sum = 0;
+        for (double width : found)
+            sum += width;
+        return sum / found.size();
+    };
+    double reset = 0.5 * (widths("v(up2)", skipped, cycles_each) + widths("v(dn2)", cycles_each + skipped, 2 * cycles_each));
+    progress(text("PFD reset pulse %.0f ps at 0.5 vdd", reset * 1e12));
 
     figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
 }

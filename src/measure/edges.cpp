@@ -65,6 +65,21 @@ double duty_cycle(const std::vector<double>& rising, const std::vector<double>& 
     return high / counted / period;
 }
 
+std::vector<double> pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling) {
+    std::vector<double> widths;
+    for (std::size_t i = 0; i < rising.size(); ++i) {
+        auto next = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        if (next == falling.end())
+            break;
+        if (i + 1 < rising.size() && *next > rising[i + 1])
+            throw MeasureError("two rising edges without a falling edge between them");
+        widths.push_back(*next - rising[i]);
+    }
+    if (widths.empty())
+        throw MeasureError("no complete pulse");
+    return widths;
+}
+
 double average(const Trace& trace, double from, double to) {
     if (!(to > from))
         throw MeasureError("an average needs a window of positive length");

@@ -23,6 +23,9 @@ double frequency(const std::vector<double>& edges);
 // High time over period, from rising and falling edges of one trace
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling);
 
+// Width of each high pulse: every rising edge paired with the next falling edge
+std::vector<double> pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling);
+
 // Mean of a trace over [from, to], trapezoidal
 double average(const Trace& trace, double from, double to);
 

@@ -67,4 +67,13 @@ Settling settling(const PhaseRecord& record, double band, double last) {
     return result;
 }
 
+LockPoint lock_point(double early_charge, double late_charge, double offset) {
+    if (!(offset > 0) || !std::isfinite(early_charge) || !std::isfinite(late_charge))
+        throw MeasureError("the lock point needs finite charges and a positive offset");
+    double gain = (late_charge - early_charge) / (2 * offset);
+    if (!(gain > 0))
+        throw MeasureError("the net charge does not rise as the feedback moves later");
+    return {-offset - early_charge / gain, gain};
+}
+
 }  // namespace weylock

@@ -30,4 +30,12 @@ struct Settling {
 // Settling of the error to within band of its mean over the last `last` seconds
 Settling settling(const PhaseRecord& record, double band, double last);
 
+// Offset of zero net charge from the net charge a cycle at two feedback offsets, -offset
+// (early) and +offset (late). Late feedback must pump up, so the gain must be positive.
+struct LockPoint {
+    double offset;  // feedback minus reference at zero net charge
+    double gain;    // net charge a cycle per second of offset, in amperes
+};
+LockPoint lock_point(double early_charge, double late_charge, double offset);
+
 }  // namespace weylock

@@ -75,3 +75,12 @@ TEST(Edges, WorstMagnitudeInBothOrders) {
     EXPECT_THROW(worst_magnitude({}), MeasureError);
     EXPECT_THROW(worst_magnitude({1, NAN}), MeasureError);
 }
+
+TEST(Edges, PulseWidthsOfKnownPulses) {
+    auto trace = square(2e-9, 0.25, 0.1e-9, 10e-9);
+    auto widths = pulse_widths(crossings(trace, 0.9, Edge::rising), crossings(trace, 0.9, Edge::falling));
+    ASSERT_GE(widths.size(), 3u);
+    EXPECT_NEAR(widths[1], 0.5e-9, 1e-13);
+    EXPECT_THROW(pulse_widths({1e-9, 2e-9}, {3e-9}), MeasureError);
+    EXPECT_THROW(pulse_widths({5e-9}, {1e-9}), MeasureError);
+}

@@ -68,3 +68,21 @@ TEST(Phase, RefusesMissingEdges) {
     EXPECT_THROW(phase_errors(clock(20e-9, 0, 10), {}), MeasureError);
     EXPECT_THROW(phase_errors({1e-9}, {1e-9}), MeasureError);
 }
+
+TEST(Phase, LockPointOfALinearPump) {
+    // 14 uA of gain with zero net charge at feedback 30 ps early
+    const double gain = 14e-6, zero = -30e-12, offset = 20e-12;
+    auto charge = [&](double x) { return gain * (x - zero); };
+    auto point = lock_point(charge(-offset), charge(offset), offset);
+    EXPECT_NEAR(point.offset, zero, 1e-15);
+    EXPECT_NEAR(point.gain, gain, 1e-12);
+
+    auto late = lock_point(gain * (-offset - 45e-12), gain * (offset - 45e-12), offset);
+    EXPECT_NEAR(late.offset, 45e-12, 1e-15);
+}
+
+TEST(Phase, LockPointRefusesSwappedCharges) {
+    EXPECT_THROW(lock_point(1e-16, -1e-16, 20e-12), MeasureError);
+    EXPECT_THROW(lock_point(NAN, 1e-16, 20e-12), MeasureError);
+    EXPECT_THROW(lock_point(-1e-16, 1e-16, 0), MeasureError);
+}
