@@ -183,7 +183,8 @@ Phase detector and charge pump
 ------------------------------
 
 The PFD is a nine-NAND three-state detector whose reset passes through the 4-input NAND,
-an enable gate and an inverter, which gives a reset pulse of about 244 ps at tt. The
+an enable gate and an inverter, which gives a reset pulse of 236 ps at tt (pump bench, by
+hand, at 0.5 vdd). The
 charge pump steers its currents between vctrl and a dummy node that a replica amplifier
 with complementary LVT inputs holds at vctrl. Icp is a quarter of vdd across six R1
 segments, so Icp times R1 follows vdd.

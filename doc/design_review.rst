@@ -88,7 +88,7 @@ First review
      - The PFD reset delay moves from 190 to 470 ps over the corners.
      - Minor
      - Reset pulse budget of 150 to 500 ps.
-     - pump bench
+     - pump bench, which prints the reset pulse at every corner
    * - 12
      - Holding vctrl from a discharged C1 needs 41 uA through R1.
      - Minor
