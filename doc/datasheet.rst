@@ -9,9 +9,10 @@ after calibrating its delay chain as a ring.
 Every figure below is from a simulation of the schematic with junction areas and
 estimated wire loads, and names the run that made it. Nothing here is from an extracted
 layout, because no block is drawn yet, and nothing is from the loop model, which is not
-built yet. Runs named "signoff sim" used signoff's corner headers (passives high at ss,
-low at ff). Runs named "by hand" used ``weylock-bench`` with the kit's section for the
-process and nominal passives, which is the same as signoff's tt corner.
+built yet. "CI" is the ``signoff run`` of ``.ci/run`` on a clean clone, and "signoff sim"
+a run of single benches with the same corner headers (passives high at ss, low at ff).
+Runs named "by hand" used ``weylock-bench`` with the kit's section for the process and
+nominal passives, which is the same as signoff's tt corner.
 
 Conditions
 ----------
@@ -59,31 +60,31 @@ Summary
      - 308.0 / 330.2
      - 211.2 / 241.1
      - 457.1 / 461.9
-     - osc bench, signoff sim, at -40 / 125 C
+     - osc bench, CI, at -40 / 125 C
    * - Highest frequency (range_high)
      - at least 1000 MHz
      - 1656.7 / 1878.8
      - 1157.2 / 1355.7
      - 2502.8 / 2534.6
-     - osc bench, signoff sim, at -40 / 125 C
+     - osc bench, CI, at -40 / 125 C
    * - Band overlap (band_overlap)
      - at least 10%
      - 31.4 / 21.8
      - 31.1 / 16.8
      - 31.2 / 27.8
-     - osc bench, signoff sim, at -40 / 125 C
+     - osc bench, CI, at -40 / 125 C
    * - Lock point (phase_offset)
      - at most 150 ps
      - 39.7 ps
      - 49.0 ps
-     - 58.0 ps
-     - pump bench, signoff sim
+     - 29.0 ps
+     - pump bench, CI
    * - Lock point under mismatch
      - at most 150 ps
      - 29.8 to 60.8 ps (10 samples)
      - not run
      - not run
-     - pump bench, signoff sim with 10 samples
+     - pump bench, CI, 10 samples
    * - Lock at N=16 (lock_typical, lock)
      - locked
      - locked, settled at 3.47 us
@@ -113,13 +114,13 @@ Summary
      - 9.1%
      - 7.6%
      - 17.5%
-     - monitor bench: by hand at tt, signoff sim at ss and ff
+     - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
      - 3.71 ps
      - 3.58 ps
      - 3.46 ps
-     - monitor bench, as above
+     - monitor bench, CI
 
 The loop rows at ss and ff, bandwidth, peaking, jitter, lock time and the model's
 agreement with the transistors are open (``signoff/pending``). The CI run of
@@ -173,7 +174,7 @@ control window, 0.25 vdd to 0.75 vdd.
 
 Bands 2 and 3 hold 800 MHz at tt, with 370 and 315 MHz/V over the window. Over the
 corners and temperature ends, the band holding 800 MHz has 312 to 432 MHz/V (osc bench,
-signoff sim). The ring runs faster when hot, by about 13% on band 0 from -40 to 125 C at
+signoff sim of the same deck as CI). The ring runs faster when hot, by about 13% on band 0 from -40 to 125 C at
 tt, so the loop model will need a fit at each temperature end.
 
 The band plan of the Weylock architecture (Blocks) asks band 7 to bottom under 450 MHz at ff. It bottoms at 457 MHz at -40 C and
@@ -189,7 +190,7 @@ charge pump steers its currents between vctrl and a dummy node that a replica am
 with complementary LVT inputs holds at vctrl. Icp is a quarter of vdd across six R1
 segments, so Icp times R1 follows vdd.
 
-.. list-table:: Lock point across the window at tt (pump bench, signoff sim)
+.. list-table:: Lock point across the window at tt (pump bench, by hand)
    :header-rows: 1
 
    * - vctrl
@@ -271,7 +272,7 @@ the monitored edge, and sweeping the delay traces out the cumulative distributio
        through a TSPC divide-by-16 against the reference
      - A ring through a bare cell gave a step 9 to 38% away from the clock path's
 
-.. list-table:: Monitor figures (monitor bench)
+.. list-table:: Monitor figures (monitor bench, CI)
    :header-rows: 1
 
    * - Corner
@@ -297,8 +298,8 @@ the monitored edge, and sweeping the delay traces out the cumulative distributio
 
 The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes. The
 recovered sigma is low at every corner, most at ff, where a few samples near the
-threshold come out of order against their displacement. The monitor bench took 49
-minutes of CPU at tt on a loaded machine.
+threshold come out of order against their displacement. The monitor bench took about
+40 to 50 minutes a corner in CI, with eight runs sharing the machine.
 
 The stretch step of 3 ps per code is not reached, and conflicts with a span of 400 ps
 over 127 steps, which needs 3.15 ps. The span is 500 ps at tt, exactly 400 ps at ss and

@@ -31,22 +31,23 @@ the drawn VCO are not built yet (see [Status](#status)).
 Figures from the schematic with junction areas and estimated wire loads. No block is
 drawn yet, and the loop model is not built, so no figure comes from an extracted layout
 or from the model. "CI" is `signoff run signoff/weylock.toml` in `.ci/run` on a clean
-clone; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
+clone. The loop rows come from the same loop bench run by hand at tt (`make loop`), before
+a 100 pS operating-point shunt was added to its deck; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
 (1.89 V, -40 C, passives low), and the oscillator rows run at -40 and 125 C at each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lock at N=16, tt (lock_typical) | locked | LOCKED | loop bench, CI, tt |
-| Static phase error, tt | at most 150 ps | PHASE | loop bench, CI, tt |
-| Reference spur at 800 MHz, tt | at most -35 dBc | SPUR | loop bench, CI, tt |
-| Power at 800 MHz, monitor idle | at most 14 mW | POWER | loop bench, CI, tt |
-| Lowest frequency (range_low) | at most 500 MHz | LOWF | osc bench, CI, worst of 6 |
-| Highest frequency (range_high) | at least 1000 MHz | HIGHF | osc bench, CI, worst of 6 |
-| Adjacent band overlap | at least 10% | OVERLAP | osc bench, CI, worst of 6 |
-| Lock point across the window | at most 150 ps | OFFSET | pump bench, CI, worst of tt, ss, ff |
-| Lock point under mismatch | at most 150 ps | MISMATCH | pump bench, CI, 10 samples at tt |
-| Monitor sigma error | at most 20% | SIGMA | monitor bench, CI, worst of tt, ss, ff |
-| Monitor step (stretch) | at most 3 ps | STEP | monitor bench, CI, tt / ss / ff |
+| Lock at N=16, tt (lock_typical) | locked | locked, settled within 5 ps at 3.47 us | loop bench by hand at tt |
+| Static phase error, tt | at most 150 ps | 23.3 ps (feedback early) | loop bench by hand at tt |
+| Reference spur at 800 MHz, tt | at most -35 dBc | -61.4 dBc | loop bench by hand at tt |
+| Power at 800 MHz, monitor idle | at most 14 mW | 4.00 mW | loop bench by hand at tt |
+| Lowest frequency (range_low) | at most 500 MHz | 461.9 MHz (ff, 125 C) | osc bench, CI, worst of 6 |
+| Highest frequency (range_high) | at least 1000 MHz | 1157.2 MHz (ss, -40 C) | osc bench, CI, worst of 6 |
+| Adjacent band overlap | at least 10% | 16.8% (ss, 125 C) | osc bench, CI, worst of 6 |
+| Lock point across the window | at most 150 ps | 49.0 ps (ss); tt 39.7, ff 29.0 | pump bench, CI, worst of tt, ss, ff |
+| Lock point under mismatch | at most 150 ps | 60.8 ps worst of 10 | pump bench, CI, 10 samples at tt |
+| Monitor sigma error | at most 20% | 17.5% (ff); tt 9.1, ss 7.6 | monitor bench, CI, worst of tt, ss, ff |
+| Monitor step (stretch) | at most 3 ps | 3.71 / 3.58 / 3.46 ps, not met (stretch) | monitor bench, CI, tt / ss / ff |
 | Lock, phase error and spur at ss and ff | as above | open | split form of the loop run not built |
 | Bandwidth, peaking, jitter, lock time, model agreement | 0.6 to 3 MHz, 3 dB, 12 ps, 30 us, 20% | open | loop model not built |
 
