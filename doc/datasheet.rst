@@ -87,28 +87,28 @@ Summary
      - pump bench, CI, 10 samples
    * - Lock at N=16 (lock_typical, lock)
      - locked
-     - locked, settled at 3.47 us
+     - locked, settled at 3.87 us
      - not run (split form)
      - not run (split form)
-     - loop bench by hand at tt
+     - loop bench, CI
    * - Static phase error
      - at most 150 ps
-     - 23.3 ps (feedback early)
+     - 11.5 ps (feedback early)
      - not run
      - not run
-     - loop bench by hand at tt
+     - loop bench, CI
    * - Reference spur
      - at most -35 dBc
-     - -61.4 dBc
+     - -69.3 dBc
      - not run
      - not run
-     - loop bench by hand at tt
+     - loop bench, CI
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
      - 4.00 mW
      -
      -
-     - loop bench by hand at tt
+     - loop bench, CI
    * - Monitor sigma error (monitor_sigma)
      - at most 20%
      - 9.1%
@@ -230,8 +230,10 @@ holds for 1.52 us with the output at 800.0006 MHz. The behavioural loop with the
 that lasts the whole run, whose source is not traced yet. The VCO's reference filter,
 with its 6 us time constant, is the first suspect.
 
-The whole transistor deck took 82 minutes of CPU at tt on a loaded machine (0.8 to
-1.1 s of CPU for each nanosecond). Every corner therefore projects past 30 minutes, and
+In CI the same bench, with the shunt, settled within 5 ps at 3.87 us and held 1.12 us
+in lock, with a static phase error of 11.5 ps (feedback early) and a spur of -69.3 dBc.
+The whole transistor deck took 82 minutes of CPU at tt on a loaded machine by hand and
+77 minutes in CI (0.8 to 1.1 s of CPU for each nanosecond). Every corner therefore projects past 30 minutes, and
 the loop rows at ss and ff wait for the split form of the run.
 
 Power at tt, 800 MHz, monitor idle, is 4.00 mW from the loop bench, against a budget of

@@ -31,16 +31,15 @@ the drawn VCO are not built yet (see [Status](#status)).
 Figures from the schematic with junction areas and estimated wire loads. No block is
 drawn yet, and the loop model is not built, so no figure comes from an extracted layout
 or from the model. "CI" is `signoff run signoff/weylock.toml` in `.ci/run` on a clean
-clone. The loop rows come from the same loop bench run by hand at tt (`make loop`), before
-a 100 pS operating-point shunt was added to its deck; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
+clone, which ended `SIGNOFF OPEN` with every miss on the pending list; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
 (1.89 V, -40 C, passives low), and the oscillator rows run at -40 and 125 C at each.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lock at N=16, tt (lock_typical) | locked | locked, settled within 5 ps at 3.47 us | loop bench by hand at tt |
-| Static phase error, tt | at most 150 ps | 23.3 ps (feedback early) | loop bench by hand at tt |
-| Reference spur at 800 MHz, tt | at most -35 dBc | -61.4 dBc | loop bench by hand at tt |
-| Power at 800 MHz, monitor idle | at most 14 mW | 4.00 mW | loop bench by hand at tt |
+| Lock at N=16, tt (lock_typical) | locked | locked, settled within 5 ps at 3.87 us, then 1.12 us in lock | loop bench, CI, tt |
+| Static phase error, tt | at most 150 ps | 11.5 ps (feedback early) | loop bench, CI, tt |
+| Reference spur at 800 MHz, tt | at most -35 dBc | -69.3 dBc | loop bench, CI, tt |
+| Power at 800 MHz, monitor idle | at most 14 mW | 4.00 mW | loop bench, CI, tt |
 | Lowest frequency (range_low) | at most 500 MHz | 461.9 MHz (ff, 125 C) | osc bench, CI, worst of 6 |
 | Highest frequency (range_high) | at least 1000 MHz | 1157.2 MHz (ss, -40 C) | osc bench, CI, worst of 6 |
 | Adjacent band overlap | at least 10% | 16.8% (ss, 125 C) | osc bench, CI, worst of 6 |
@@ -128,7 +127,7 @@ loop model and its bench, the split form of the loop run for ss and ff, the supp
 bench, the drawn VCO, and three of the four planted faults. The fault that swaps band
 bits 1 and 2 in the VCO (`tests/faults/`) is built and must fail the band overlap row.
 
-The whole transistor loop takes about 80 minutes of CPU at tt, so CI takes over an hour
+The whole transistor loop took 77 minutes of CPU at tt in CI, so CI takes over an hour
 on 8 cores, against an aim of 30 minutes.
 
 ## Documents
