@@ -55,5 +55,5 @@ cload clk_out 0 0.5p
 * preset held, where ngspice otherwise falls back to a transient start that drops the .ic.
 * Its 90 pA on vctrl is worth 0.1 ps of phase against the pump current.
 .ic v(xpll.vctrl)={vctrl0} v(xpll.xfilter.zero)={vctrl0}
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 klu
 .save v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)

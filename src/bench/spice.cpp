@@ -36,15 +36,42 @@ void make_folders(const std::string& path) {
         throw MeasureError("cannot make the folder " + path);
 }
 
-// Corners of the project, for runs by hand
+// Corners of the project and the crossings of its ranges, for runs by hand
 Corner corner_named(const std::string& name) {
-    if (name == "tt")
-        return {"tt", 1.8, 27};
-    if (name == "ss")
-        return {"ss", 1.71, 125};
-    if (name == "ff")
-        return {"ff", 1.89, -40};
-    throw MeasureError("unknown corner " + name + " (tt, ss or ff)");
+    static const std::vector<Corner> corners{
+        {"tt", 1.8, 27, "tt", "nom"},
+        {"ss", 1.71, 125, "ss", "high"},
+        {"ff", 1.89, -40, "ff", "low"},
+        {"ss_lowrc", 1.71, 125, "ss", "low"},    // slow transistors, low passives
+        {"ff_highrc", 1.89, -40, "ff", "high"},  // fast transistors, high passives
+        {"ss_cold", 1.71, -40, "ss", "high"},
+        {"ff_hot_low", 1.71, 125, "ff", "low"},  // fast and hot at low supply
+    };
+    for (const auto& corner : corners)
+        if (corner.name == name)
+            return corner;
+    throw MeasureError("unknown corner " + name + " (tt, ss, ff, ss_lowrc, ff_highrc, ss_cold or ff_hot_low)");
+}
+
+// Model set of one corner, as the kit's combined library assembles its sections
+std::string corner_header(const Corner& corner, const std::string& kit) {
+    const std::string base = kit + "/sky130A/libs.tech/combined/";
+    const std::string rescap = corner.passives == "nom" ? "res_typical__cap_typical" : "res_" + corner.passives + "__cap_" + corner.passives;
+    std::ostringstream header;
+    header << "* " << corner.name << " by hand: " << corner.process << " transistors, " << corner.passives << " passives\n"
+           << ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+           << ".param process_mc_factor=1\n.param mismatch_factor=1\n";
+    for (const std::string& part :
+         {"continuous/parameters_fet_" + corner.process + ".spice", "continuous/parameters_res_" + corner.passives + ".spice",
+          "continuous/parameters_cap_" + corner.passives + ".spice", std::string("continuous/models_global.spice"),
+          std::string("continuous/models_fet.spice"), std::string("continuous/models_bjt.spice"),
+          std::string("continuous/models_diodes.spice"), std::string("continuous/models_resistors.spice"),
+          std::string("continuous/models_capacitors.spice"), "corners/" + corner.process + ".spice",
+          "corners/" + corner.process + "/specialized_cells.spice", "rescap/" + rescap + ".spice",
+          "rescap/" + rescap + "__lin.spice"})
+        header << ".include " << base << part << "\n";
+    header << ".temp " << corner.temp << "\n.param vdd=" << corner.vdd << "\n";
+    return header.str();
 }
 
 }  // namespace
@@ -89,7 +116,7 @@ Setting setting_for(const std::string& bench, const std::vector<std::string>& ce
         return setting;
     }
 
-    // By hand: the kit's models for the process, passives nominal, and the schematics
+    // By hand: the kit's models of the corner, and the schematics
     setting.standalone = true;
     setting.corner = corner_named(corner_name);
     setting.folder = setting.root + "/build/run/" + bench + "/" + setting.corner.name;
@@ -97,12 +124,8 @@ Setting setting_for(const std::string& bench, const std::vector<std::string>& ce
     std::string kit = environment("PDK_ROOT");
     if (kit.empty())
         throw MeasureError("PDK_ROOT is not set");
-    std::ostringstream header;
-    header << "* " << setting.corner.name << " by hand, passives nominal\n"
-           << ".lib " << kit << "/sky130A/libs.tech/combined/sky130.lib.spice " << setting.corner.name << "\n"
-           << ".temp " << setting.corner.temp << "\n.param vdd=" << setting.corner.vdd << "\n";
     setting.header = setting.folder + "/header.spice";
-    write_text(setting.header, header.str());
+    write_text(setting.header, corner_header(setting.corner, kit));
     std::string netlist = "* The cells of bench " + bench + "\n";
     for (const auto& cell : cells)
         netlist += read_text(setting.root + "/circuits/" + cell + ".spice") + "\n";

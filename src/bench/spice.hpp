@@ -13,6 +13,8 @@ struct Corner {
     std::string name;
     double vdd = 1.8;
     double temp = 27;
+    std::string process = "tt";
+    std::string passives = "nom";  // res and cap together: low, nom or high
 };
 
 // Where a bench runs: set by signoff, or by the bench itself when run by hand
