@@ -32,6 +32,6 @@ xfload_p fload fout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xfload_n fload fout 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 .ic v(vctrl)={vctrl_v}
-.options method=trap
+.options method=trap klu
 .save v(out) v(fout) v(clk_out) i(vdd)
 .tran 5p 25n 0 20p

@@ -14,7 +14,7 @@ xtie_low_n tie_low vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * Clock sources with 100 ps edges
 * Each source is inverted by its own driver, so the falling source edge makes the rising clock edge.
-* The feedback source is a PWL written by the bench driver, early for ten cycles and then late.
+* The feedback source is a PWL written by the bench driver, early for six cycles and then late.
 vref_src ref_src 0 pulse({vdd} 0 {first_edge} 100p 100p {period/2-100p} {period})
 
 * Control point low
@@ -82,6 +82,6 @@ xpump5 up5 upb5 dn5 dnb5 tie_low tie_low tie_low icp5 vpre0_5 vpre1_5 vpre2_5 vc
 xfilter5 vctrl5 0 loop_filter
 .ic v(vctrl5)={0.8} v(xfilter5.zero)={0.8}
 
-.options method=trap reltol=1e-4 chgtol=1e-16
-.save v(up2) v(dn2) v(vctrl1) v(vctrl2) v(vctrl3) v(vctrl4) v(vctrl5)
+.options method=trap klu reltol=1e-4 chgtol=1e-16
+.save v(up1) v(dn1) v(up2) v(dn2) v(up3) v(dn3) v(up4) v(dn4) v(up5) v(dn5) v(vctrl1) v(vctrl2) v(vctrl3) v(vctrl4) v(vctrl5)
 + v(xfilter1.zero) v(xfilter2.zero) v(xfilter3.zero) v(xfilter4.zero) v(xfilter5.zero)

@@ -18,8 +18,10 @@ xmb4 bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=1
 
 * Start the beta multiplier
 * The kick pulls bp to vss rather than to bn, because a PMOS and an NMOS diode in series need more than 1.71 V when slow and cold.
-xmst1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak pull-up, under 1 uA
-xmst2 start bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ overpowers the pull-up once running
+* The pull-down must sink several times what the pull-up sources at every corner. A half-unit pull-down left start at 0.52 V
+* at ff, -40 C with high passives, and the kick fed 0.8 uA into bp.
+xmst1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak pull-up, 0.8 to 1.6 uA over the corners
+xmst2 start bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ two core units, four times the pull-up at worst, start within 20 mV of vss
 xmst3 bp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pulls bp low to turn the mirror on
 
 * Force a quarter of vdd across the matched resistor
@@ -46,10 +48,10 @@ xmimon imon gate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 as=10.44 ad=10.44 ps=7
 cw_vpre0 vpre0 vss 7f $ divider to pump
 cw_vpre1 vpre1 vss 7f $ divider to pump
 cw_vpre2 vpre2 vss 7f $ divider to pump
-cw_bn bn vss 2.5f $ within the core
+cw_bn bn vss 3f $ core and start-up pull-down
 cw_bp bp vss 3f $ core, start, tail
 cw_bsrc bsrc vss 1.5f $ short local hop
-cw_start start vss 1.5f $ short local hop
+cw_start start vss 2f $ across the wider pull-down
 cw_otail otail vss 1.5f $ short local hop
 cw_oa oa vss 1.5f $ short local hop
 cw_gate gate vss 7f $ across the output mirrors

@@ -1,5 +1,5 @@
 * Behavioural VCO and divider check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include vco_model.spice
 .include divider_model.spice
 .param vsupply=1.8 f0=800meg k1=300meg k2=-50meg
@@ -40,7 +40,7 @@ bfit_a fit_a 0 v={(f0+k1*(0.45-0.9)+k2*(0.45-0.9)*(0.45-0.9))/1meg}
 bfit_b fit_b 0 v={f0/1meg}
 bfit_c fit_c 0 v={(f0+k1*(1.35-0.9)+k2*(1.35-0.9)*(1.35-0.9))/1meg}
 
-.options method=trap reltol=1e-4
+.options method=trap klu reltol=1e-4
 .control
 set num_threads=1
 echo "running 400 ns"

@@ -5,6 +5,7 @@
 #include "phase.hpp"
 #include "spice.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -55,9 +56,11 @@ void pump_bench(const std::string& corner) {
     deck.line(feedback_source(vdd));
     double stop = first_edge + 2 * cycles_each * period;
     deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 100p");
-    std::string vectors = " v(up2) v(dn2)";
-    for (int copy = 1; copy <= 5; ++copy)
-        vectors += " v(vctrl" + std::to_string(copy) + ") v(xfilter" + std::to_string(copy) + ".zero)";
+    std::string vectors;
+    for (int copy = 1; copy <= 5; ++copy) {
+        std::string number = std::to_string(copy);
+        vectors += " v(vctrl" + number + ") v(xfilter" + number + ".zero) v(up" + number + ") v(dn" + number + ")";
+    }
     deck.control("wrdata pump.txt" + vectors);
     deck.run();
     auto table = Waveforms::read(deck.path("pump.txt"));
@@ -94,7 +97,7 @@ void pump_bench(const std::string& corner) {
         progress(line);
     }
 
-    // Reset pulse: the shorter of the two pulses, up with early feedback and down with late
+    // Reset pulse: the shorter of up and down in each half, at every point
     auto widths = [&](const std::string& name, int first, int last) {
         const auto& trace = table[name];
         double from = first_edge + first * period - 0.25 * period, to = first_edge + last * period - 0.25 * period;
@@ -105,10 +108,24 @@ void pump_bench(const std::string& corner) {
             sum += width;
         return sum / found.size();
     };
-    double reset = 0.5 * (widths("v(up2)", skipped, cycles_each) + widths("v(dn2)", cycles_each + skipped, 2 * cycles_each));
-    progress(text("PFD reset pulse %.0f ps at 0.5 vdd", reset * 1e12));
+    std::vector<double> resets;
+    for (const auto& point : points) {
+        std::string number = std::to_string(point.copy);
+        double early = std::min(widths("v(up" + number + ")", skipped, cycles_each),
+                                widths("v(dn" + number + ")", skipped, cycles_each));
+        double late = std::min(widths("v(up" + number + ")", cycles_each + skipped, 2 * cycles_each),
+                               widths("v(dn" + number + ")", cycles_each + skipped, 2 * cycles_each));
+        resets.push_back(early);
+        resets.push_back(late);
+        char line[160];
+        std::snprintf(line, sizeof line, "%s: PFD reset pulse %.0f ps with feedback early, %.0f ps late", point.name,
+                      early * 1e12, late * 1e12);
+        progress(line);
+    }
 
     figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
+    figure("reset_pulse_ps", *std::min_element(resets.begin(), resets.end()) * 1e12);
+    figure("reset_pulse_ps", *std::max_element(resets.begin(), resets.end()) * 1e12);
 }
 
 }  // namespace weylock

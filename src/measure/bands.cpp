@@ -9,10 +9,20 @@
 
 namespace weylock {
 
+namespace {
+
+void check_band(const BandRange& band) {
+    if (!std::isfinite(band.low) || !std::isfinite(band.high))
+        throw MeasureError("a band's frequency is not finite");
+    if (!(band.high > band.low) || !(band.low > 0))
+        throw MeasureError("a band must rise with control voltage and stay above zero");
+}
+
+}  // namespace
+
 double overlap_pct(const BandRange& a, const BandRange& b) {
-    for (const auto* band : {&a, &b})
-        if (!(band->high > band->low) || !(band->low > 0))
-            throw MeasureError("a band must rise with control voltage and stay above zero");
+    check_band(a);
+    check_band(b);
     double shared = std::min(a.high, b.high) - std::max(a.low, b.low);
     double narrower = std::min(a.high - a.low, b.high - b.low);
     return 100.0 * shared / narrower;
@@ -28,8 +38,9 @@ double worst_overlap_pct(const std::vector<BandRange>& bands) {
 }
 
 double gain(const BandRange& band, double low_volts, double high_volts) {
-    if (!(high_volts > low_volts))
-        throw MeasureError("the control window must have positive width");
+    check_band(band);
+    if (!std::isfinite(low_volts) || !std::isfinite(high_volts) || !(high_volts > low_volts))
+        throw MeasureError("the control window must be finite and of positive width");
     return (band.high - band.low) / (high_volts - low_volts);
 }
 

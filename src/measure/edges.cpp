@@ -8,10 +8,11 @@
 namespace weylock {
 
 std::vector<double> crossings(const Trace& trace, double level, Edge edge, double hysteresis) {
+    check_trace(trace, 2, "crossings");
+    if (!std::isfinite(level) || !std::isfinite(hysteresis) || hysteresis < 0)
+        throw MeasureError("crossings need a finite level and a finite, non-negative hysteresis");
     const auto& t = trace.time;
     const auto& v = trace.value;
-    if (t.size() != v.size() || t.size() < 2)
-        throw MeasureError("a trace needs two or more samples");
 
     std::vector<double> found;
     double sign = edge == Edge::rising ? 1.0 : -1.0;
@@ -34,22 +35,24 @@ std::vector<double> crossings(const Trace& trace, double level, Edge edge, doubl
 }
 
 std::vector<double> window(const std::vector<double>& edges, double from, double to) {
+    check_times(edges, 0, "window");
+    if (!std::isfinite(from) || !std::isfinite(to) || to < from)
+        throw MeasureError("a window needs finite ends in order");
     std::vector<double> kept;
     std::copy_if(edges.begin(), edges.end(), std::back_inserter(kept), [&](double t) { return t >= from && t <= to; });
     return kept;
 }
 
 double mean_period(const std::vector<double>& edges) {
-    if (edges.size() < 2)
-        throw MeasureError("a period needs two or more edges, found " + std::to_string(edges.size()));
+    check_times(edges, 2, "a period");
     return (edges.back() - edges.front()) / double(edges.size() - 1);
 }
 
 double frequency(const std::vector<double>& edges) { return 1.0 / mean_period(edges); }
 
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling) {
-    if (rising.size() < 2 || falling.empty())
-        throw MeasureError("a duty cycle needs two rising edges and a falling one");
+    check_times(rising, 2, "a duty cycle's rising edges");
+    check_times(falling, 1, "a duty cycle's falling edges");
     double period = mean_period(rising);
     double high = 0;
     int counted = 0;
@@ -66,6 +69,8 @@ double duty_cycle(const std::vector<double>& rising, const std::vector<double>& 
 }
 
 std::vector<double> pulse_widths(const std::vector<double>& rising, const std::vector<double>& falling) {
+    check_times(rising, 1, "pulse widths' rising edges");
+    check_times(falling, 1, "pulse widths' falling edges");
     std::vector<double> widths;
     for (std::size_t i = 0; i < rising.size(); ++i) {
         auto next = std::upper_bound(falling.begin(), falling.end(), rising[i]);
@@ -81,11 +86,12 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 }
 
 double average(const Trace& trace, double from, double to) {
-    if (!(to > from))
-        throw MeasureError("an average needs a window of positive length");
+    check_trace(trace, 2, "an average");
+    if (!std::isfinite(from) || !std::isfinite(to) || !(to > from))
+        throw MeasureError("an average needs a finite window of positive length");
     const auto& t = trace.time;
     const auto& v = trace.value;
-    if (t.empty() || from < t.front() || to > t.back())
+    if (from < t.front() || to > t.back())
         throw MeasureError("the averaging window lies outside the trace");
 
     auto at = [&](double time) {

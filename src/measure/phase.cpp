@@ -9,11 +9,28 @@
 
 namespace weylock {
 
+namespace {
+
+// Refuse samples out of time order and figures that are not finite
+void check_record(const PhaseRecord& record, std::size_t fewest, const std::string& what) {
+    if (record.samples.size() < fewest)
+        throw MeasureError(what + " needs " + std::to_string(fewest) + " or more phase samples, found " +
+                           std::to_string(record.samples.size()));
+    std::vector<double> times;
+    for (std::size_t i = 0; i < record.samples.size(); ++i) {
+        if (!std::isfinite(record.samples[i].error))
+            throw MeasureError(what + ": phase sample " + std::to_string(i) + " is not finite");
+        times.push_back(record.samples[i].time);
+    }
+    check_times(times, 0, what);
+    check_times(record.slips, 0, what + " (slips)");
+}
+
+}  // namespace
+
 PhaseRecord phase_errors(const std::vector<double>& reference, const std::vector<double>& feedback) {
-    if (reference.size() < 3)
-        throw MeasureError("phase error needs three or more reference edges");
-    if (feedback.empty())
-        throw MeasureError("phase error needs feedback edges, found none");
+    check_times(reference, 3, "phase error (reference)");
+    check_times(feedback, 1, "phase error (feedback)");
 
     PhaseRecord record;
     for (std::size_t i = 0; i < reference.size(); ++i) {
@@ -33,6 +50,9 @@ PhaseRecord phase_errors(const std::vector<double>& reference, const std::vector
 }
 
 double mean_error(const PhaseRecord& record, double from, double to) {
+    check_record(record, 1, "mean phase error");
+    if (!std::isfinite(from) || !std::isfinite(to) || to < from)
+        throw MeasureError("mean phase error needs a finite window with its ends in order");
     double sum = 0;
     int count = 0;
     for (const auto& sample : record.samples)
@@ -46,8 +66,9 @@ double mean_error(const PhaseRecord& record, double from, double to) {
 }
 
 Settling settling(const PhaseRecord& record, double band, double last) {
-    if (record.samples.size() < 3)
-        throw MeasureError("settling needs three or more phase samples");
+    check_record(record, 3, "settling");
+    if (!std::isfinite(band) || !(band > 0) || !std::isfinite(last) || !(last > 0))
+        throw MeasureError("settling needs a positive band and a positive final window");
     double end = record.samples.back().time;
 
     Settling result;
@@ -68,7 +89,7 @@ Settling settling(const PhaseRecord& record, double band, double last) {
 }
 
 LockPoint lock_point(double early_charge, double late_charge, double offset) {
-    if (!(offset > 0) || !std::isfinite(early_charge) || !std::isfinite(late_charge))
+    if (!(offset > 0) || !std::isfinite(offset) || !std::isfinite(early_charge) || !std::isfinite(late_charge))
         throw MeasureError("the lock point needs finite charges and a positive offset");
     double gain = (late_charge - early_charge) / (2 * offset);
     if (!(gain > 0))

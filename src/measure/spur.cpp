@@ -11,13 +11,35 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 
 namespace weylock {
 
+namespace {
+
+// An interval this far from the median period means a missing or an extra edge
+constexpr double gap_share = 0.25;
+
+}  // namespace
+
 std::vector<double> time_interval_error(const std::vector<double>& edges) {
+    check_times(edges, 3, "TIE");
     const auto count = static_cast<Eigen::Index>(edges.size());
-    if (count < 3)
-        throw MeasureError("TIE needs three or more edges");
+
+    // Refuse gaps and extra edges
+    std::vector<double> intervals;
+    for (std::size_t i = 1; i < edges.size(); ++i)
+        intervals.push_back(edges[i] - edges[i - 1]);
+    std::vector<double> sorted = intervals;
+    std::nth_element(sorted.begin(), sorted.begin() + sorted.size() / 2, sorted.end());
+    double median = sorted[sorted.size() / 2];
+    for (std::size_t i = 0; i < intervals.size(); ++i)
+        if (std::fabs(intervals[i] - median) > gap_share * median) {
+            char ratio[32];
+            std::snprintf(ratio, sizeof ratio, "%.2f", intervals[i] / median);
+            throw MeasureError("TIE: the interval after edge " + std::to_string(i) + " is " + ratio +
+                               " periods, so an edge is missing or extra");
+        }
 
     Eigen::MatrixXd basis(count, 2);
     Eigen::VectorXd times(count);
@@ -32,8 +54,10 @@ std::vector<double> time_interval_error(const std::vector<double>& edges) {
 }
 
 double reference_spur_dbc(const std::vector<double>& edges, double reference_hz) {
-    if (edges.size() < 16)
-        throw MeasureError("the spur needs sixteen or more edges");
+    check_times(edges, 16, "the spur");
+    if (!std::isfinite(reference_hz) || !(reference_hz > 0))
+        throw MeasureError("the spur needs a positive, finite reference frequency");
+    time_interval_error(edges);
 
     // Use the edges of whole reference periods only
     double span = edges.back() - edges.front();

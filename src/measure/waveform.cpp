@@ -32,6 +32,33 @@ double parse_number(const std::string& word, const std::string& where) {
     return value;
 }
 
+void check_times(const std::vector<double>& times, std::size_t fewest, const std::string& what) {
+    if (times.size() < fewest)
+        throw MeasureError(what + " needs " + std::to_string(fewest) + " or more edges, found " +
+                           std::to_string(times.size()));
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        if (!std::isfinite(times[i]))
+            throw MeasureError(what + ": time " + std::to_string(i) + " is not finite");
+        if (i > 0 && times[i] == times[i - 1])
+            throw MeasureError(what + ": time " + std::to_string(i) + " repeats the one before");
+        if (i > 0 && times[i] < times[i - 1])
+            throw MeasureError(what + ": time " + std::to_string(i) + " comes before the one before it");
+    }
+}
+
+void check_trace(const Trace& trace, std::size_t fewest, const std::string& what) {
+    if (trace.time.size() != trace.value.size())
+        throw MeasureError(what + ": the trace has " + std::to_string(trace.time.size()) + " times and " +
+                           std::to_string(trace.value.size()) + " values");
+    if (trace.time.size() < fewest)
+        throw MeasureError(what + " needs " + std::to_string(fewest) + " or more samples, found " +
+                           std::to_string(trace.time.size()));
+    check_times(trace.time, 0, what);
+    for (std::size_t i = 0; i < trace.value.size(); ++i)
+        if (!std::isfinite(trace.value[i]))
+            throw MeasureError(what + ": sample " + std::to_string(i) + " is not finite");
+}
+
 Waveforms Waveforms::read(const std::string& path) {
     std::ifstream file(path);
     if (!file)
@@ -65,6 +92,9 @@ Waveforms Waveforms::parse(const std::string& text, const std::string& origin) {
                 name = lowered(name);
             if (header.size() < 2)
                 throw MeasureError(origin + ": the header names no vector");
+            for (std::size_t i = 1; i < header.size(); ++i)
+                if (std::find(header.begin(), header.begin() + i, header[i]) != header.begin() + i)
+                    throw MeasureError(origin + ": the header names " + header[i] + " twice");
             columns.resize(header.size());
             continue;
         }
@@ -88,6 +118,8 @@ Waveforms Waveforms::parse(const std::string& text, const std::string& origin) {
         if (step > 0)
             kept.push_back(i);
     }
+    if (kept.size() < 2)
+        throw MeasureError(origin + ": the time axis never moves");
     for (auto& column : columns) {
         std::vector<double> thinned;
         for (auto i : kept)

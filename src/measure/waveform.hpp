@@ -21,6 +21,13 @@ struct Trace {
     std::vector<double> value;
 };
 
+// Refuse fewer than `fewest` times, and times that are not finite or do not strictly rise
+void check_times(const std::vector<double>& times, std::size_t fewest, const std::string& what);
+
+// Refuse a trace of fewer than `fewest` samples, axes of unequal length, a time axis that
+// does not strictly rise, and values that are not finite
+void check_trace(const Trace& trace, std::size_t fewest, const std::string& what);
+
 // Table of vectors that share one time axis
 class Waveforms {
 public:

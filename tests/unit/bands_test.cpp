@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 using namespace weylock;
 
 TEST(Bands, OverlapOfNarrowerBand) {
@@ -39,4 +41,19 @@ TEST(Bands, RefusesFallingBand) {
 
 TEST(Bands, GainOverTheWindow) {
     EXPECT_NEAR(gain({650e6, 950e6}, 0.45, 1.35), 333.33e6, 1e4);
+}
+
+TEST(Bands, RefusesNonFiniteBands) {
+    EXPECT_THROW(overlap_pct({NAN, 1000}, {700, 900}), MeasureError);
+    EXPECT_THROW(overlap_pct({900, INFINITY}, {700, 900}), MeasureError);
+    EXPECT_THROW(overlap_pct({900, 1000}, {700, NAN}), MeasureError);
+    EXPECT_THROW(worst_overlap_pct({{1000, 1400}, {800, NAN}, {650, 820}}), MeasureError);
+    EXPECT_THROW(worst_overlap_pct({{1000, 1400}, {1100, 800}, {650, 820}}), MeasureError);
+}
+
+TEST(Bands, GainRefusesGarbledInput) {
+    EXPECT_THROW(gain({950e6, 650e6}, 0.45, 1.35), MeasureError);
+    EXPECT_THROW(gain({650e6, NAN}, 0.45, 1.35), MeasureError);
+    EXPECT_THROW(gain({650e6, 950e6}, NAN, 1.35), MeasureError);
+    EXPECT_THROW(gain({650e6, 950e6}, 1.35, 0.45), MeasureError);
 }

@@ -84,3 +84,58 @@ TEST(Edges, PulseWidthsOfKnownPulses) {
     EXPECT_THROW(pulse_widths({1e-9, 2e-9}, {3e-9}), MeasureError);
     EXPECT_THROW(pulse_widths({5e-9}, {1e-9}), MeasureError);
 }
+
+TEST(Edges, CrossingsRefuseGarbledTrace) {
+    EXPECT_THROW(crossings(Trace{{0, 2, 1, 3}, {0, 1.8, 0, 1.8}}, 0.9, Edge::rising), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0, 1, 1, 3}, {0, 1.8, 0, 1.8}}, 0.9, Edge::rising), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0, 1, 2, 3}, {0, NAN, 0, 1.8}}, 0.9, Edge::rising), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0, 1, 2}, {0, 1.8}}, 0.9, Edge::rising), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0, 1}, {0, 1.8}}, NAN, Edge::rising), MeasureError);
+    EXPECT_THROW(crossings(Trace{{0, 1}, {0, 1.8}}, 0.9, Edge::rising, -0.1), MeasureError);
+}
+
+TEST(Edges, WindowRefusesGarbledEdges) {
+    EXPECT_EQ(window({1, 2, 3, 4}, 1.5, 3.5).size(), 2u);
+    EXPECT_THROW(window({1, 3, 2, 4}, 0, 5), MeasureError);
+    EXPECT_THROW(window({1, 2, 2, 4}, 0, 5), MeasureError);
+    EXPECT_THROW(window({1, NAN, 4}, 0, 5), MeasureError);
+    EXPECT_THROW(window({1, 2}, 5, 0), MeasureError);
+}
+
+TEST(Edges, UnsortedEdgesGiveNoPeriod) {
+    // Reversed edges once gave a period of -1 ns
+    EXPECT_THROW(mean_period({3e-9, 2e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(mean_period({1e-9, 1e-9, 2e-9}), MeasureError);
+    EXPECT_THROW(mean_period({1e-9, 2e-9, INFINITY}), MeasureError);
+    EXPECT_THROW(frequency({3e-9, 2e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(frequency({1e-9, NAN, 3e-9}), MeasureError);
+    EXPECT_NEAR(frequency({1e-9, 2e-9, 3e-9}), 1e9, 1);
+}
+
+TEST(Edges, DutyCycleRefusesGarbledEdges) {
+    EXPECT_NEAR(duty_cycle({0, 4e-9, 8e-9}, {1e-9, 5e-9}), 0.25, 1e-9);
+    EXPECT_THROW(duty_cycle({4e-9, 0, 8e-9}, {1e-9, 5e-9}), MeasureError);
+    EXPECT_THROW(duty_cycle({0, 4e-9, 8e-9}, {5e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(duty_cycle({0, 4e-9, 8e-9}, {1e-9, NAN}), MeasureError);
+    EXPECT_THROW(duty_cycle({0}, {1e-9}), MeasureError);
+    EXPECT_THROW(duty_cycle({0, 4e-9}, {}), MeasureError);
+}
+
+TEST(Edges, PulseWidthsRefuseGarbledEdges) {
+    EXPECT_THROW(pulse_widths({0, 4e-9}, {5e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(pulse_widths({0, 0, 4e-9}, {1e-9, 5e-9}), MeasureError);
+    EXPECT_THROW(pulse_widths({0, NAN}, {1e-9, 5e-9}), MeasureError);
+    EXPECT_THROW(pulse_widths({}, {1e-9}), MeasureError);
+}
+
+TEST(Edges, AverageRefusesGarbledTrace) {
+    EXPECT_THROW(average(Trace{{0, 2, 1}, {0, 1, 2}}, 0, 1), MeasureError);
+    EXPECT_THROW(average(Trace{{0, 1, 2}, {0, NAN, 2}}, 0, 2), MeasureError);
+    EXPECT_THROW(average(Trace{{0, 1, 2}, {0, 1, 2}}, NAN, 2), MeasureError);
+    EXPECT_THROW(average(Trace{{0, 1, 2}, {0, 1, 2}}, 1.5, 0.5), MeasureError);
+}
+
+TEST(Edges, WorstMagnitudeRefusesInfinity) {
+    EXPECT_THROW(worst_magnitude({INFINITY, 1}), MeasureError);
+    EXPECT_THROW(worst_magnitude({1, -INFINITY}), MeasureError);
+}

@@ -86,3 +86,51 @@ TEST(Phase, LockPointRefusesSwappedCharges) {
     EXPECT_THROW(lock_point(NAN, 1e-16, 20e-12), MeasureError);
     EXPECT_THROW(lock_point(-1e-16, 1e-16, 0), MeasureError);
 }
+
+TEST(Phase, PhaseErrorsRefuseGarbledEdges) {
+    auto reference = clock(20e-9, 10e-9, 20);
+    auto feedback = clock(20e-9, 10e-9 + 30e-12, 20);
+    auto unsorted = feedback;
+    std::swap(unsorted[5], unsorted[6]);
+    EXPECT_THROW(phase_errors(reference, unsorted), MeasureError);
+    auto repeated = reference;
+    repeated[3] = repeated[2];
+    EXPECT_THROW(phase_errors(repeated, feedback), MeasureError);
+    auto broken = feedback;
+    broken[10] = NAN;
+    EXPECT_THROW(phase_errors(reference, broken), MeasureError);
+}
+
+TEST(Phase, MeanErrorRefusesGarbledRecord) {
+    auto record = phase_errors(clock(20e-9, 10e-9, 20), clock(20e-9, 10e-9 + 30e-12, 20));
+    EXPECT_THROW(mean_error(record, 1, 0), MeasureError);
+    EXPECT_THROW(mean_error(record, 0, NAN), MeasureError);
+    record.samples[4].error = NAN;
+    EXPECT_THROW(mean_error(record, 0, 1), MeasureError);
+    EXPECT_THROW(mean_error(PhaseRecord{}, 0, 1), MeasureError);
+}
+
+TEST(Phase, NanInTheLockWindowIsNotSettled) {
+    std::vector<double> reference = clock(20e-9, 20e-9, 100), feedback;
+    for (double t : reference)
+        feedback.push_back(t + 10e-12);
+    auto record = phase_errors(reference, feedback);
+    ASSERT_TRUE(settling(record, 5e-12, 0.5e-6).settled);
+
+    auto broken = record;
+    broken.samples[90].error = NAN;
+    EXPECT_THROW(settling(broken, 5e-12, 0.5e-6), MeasureError);
+    auto unsorted = record;
+    std::swap(unsorted.samples[50], unsorted.samples[51]);
+    EXPECT_THROW(settling(unsorted, 5e-12, 0.5e-6), MeasureError);
+    EXPECT_THROW(settling(record, 0, 0.5e-6), MeasureError);
+    EXPECT_THROW(settling(record, 5e-12, NAN), MeasureError);
+
+    feedback[90] = NAN;
+    EXPECT_THROW(phase_errors(reference, feedback), MeasureError);
+}
+
+TEST(Phase, LockPointRefusesInfiniteOffset) {
+    EXPECT_THROW(lock_point(-1e-16, 1e-16, INFINITY), MeasureError);
+    EXPECT_THROW(lock_point(-1e-16, INFINITY, 20e-12), MeasureError);
+}

@@ -55,3 +55,34 @@ TEST(Spur, RefusesShortRecords) {
     EXPECT_THROW(reference_spur_dbc({1e-9, 2e-9, 3e-9}, 50e6), MeasureError);
     EXPECT_THROW(time_interval_error({1e-9}), MeasureError);
 }
+
+TEST(Spur, MissingEdgesGiveNoSpur) {
+    // Five edges dropped from a 1 ps record once gave -17.5 dBc for a -52 dBc truth
+    auto edges = modulated(1e-12);
+    for (int k : {700, 500, 300, 200, 100})
+        edges.erase(edges.begin() + k);
+    EXPECT_THROW(reference_spur_dbc(edges, 50e6), MeasureError);
+    EXPECT_THROW(time_interval_error(edges), MeasureError);
+}
+
+TEST(Spur, ExtraEdgeGivesNoSpur) {
+    auto edges = modulated(1e-12);
+    edges.insert(edges.begin() + 400, edges[400] - 0.3e-9);
+    EXPECT_THROW(reference_spur_dbc(edges, 50e6), MeasureError);
+}
+
+TEST(Spur, RefusesGarbledEdges) {
+    auto unsorted = modulated(1e-12);
+    std::swap(unsorted[10], unsorted[11]);
+    EXPECT_THROW(reference_spur_dbc(unsorted, 50e6), MeasureError);
+    auto repeated = modulated(1e-12);
+    repeated[11] = repeated[10];
+    EXPECT_THROW(reference_spur_dbc(repeated, 50e6), MeasureError);
+    auto broken = modulated(1e-12);
+    broken[400] = NAN;
+    EXPECT_THROW(reference_spur_dbc(broken, 50e6), MeasureError);
+    EXPECT_THROW(time_interval_error(broken), MeasureError);
+    EXPECT_THROW(time_interval_error({3e-9, 2e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(reference_spur_dbc(modulated(1e-12), 0), MeasureError);
+    EXPECT_THROW(reference_spur_dbc(modulated(1e-12), NAN), MeasureError);
+}

@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 using weylock::MeasureError;
 using weylock::Waveforms;
 
@@ -40,4 +42,27 @@ TEST(Waveforms, ParsesWholeNumbersOnly) {
     EXPECT_THROW(weylock::parse_number("1.5x", "case"), MeasureError);
     EXPECT_THROW(weylock::parse_number("", "case"), MeasureError);
     EXPECT_THROW(weylock::parse_number("inf", "case"), MeasureError);
+}
+
+TEST(Waveforms, RefusesRepeatedNamesAndStillTime) {
+    EXPECT_THROW(Waveforms::parse("time v(a) V(A)\n0 0 0\n1e-9 1 1\n", "names"), MeasureError);
+    EXPECT_THROW(Waveforms::parse("time v(a)\n1e-9 0\n1e-9 1\n", "still"), MeasureError);
+}
+
+TEST(Waveforms, CheckTimesRefusesGarbledEdges) {
+    EXPECT_NO_THROW(weylock::check_times({1e-9, 2e-9, 3e-9}, 3, "case"));
+    EXPECT_THROW(weylock::check_times({1e-9, 2e-9}, 3, "too few"), MeasureError);
+    EXPECT_THROW(weylock::check_times({1e-9, 3e-9, 2e-9}, 0, "unsorted"), MeasureError);
+    EXPECT_THROW(weylock::check_times({1e-9, 2e-9, 2e-9}, 0, "repeated"), MeasureError);
+    EXPECT_THROW(weylock::check_times({1e-9, NAN, 3e-9}, 0, "nan"), MeasureError);
+    EXPECT_THROW(weylock::check_times({1e-9, INFINITY}, 0, "inf"), MeasureError);
+}
+
+TEST(Waveforms, CheckTraceRefusesGarbledSamples) {
+    EXPECT_NO_THROW(weylock::check_trace({{0, 1, 2}, {0, 1, 0}}, 2, "case"));
+    EXPECT_THROW(weylock::check_trace({{0, 1, 2}, {0, 1}}, 2, "lengths"), MeasureError);
+    EXPECT_THROW(weylock::check_trace({{0}, {0}}, 2, "too few"), MeasureError);
+    EXPECT_THROW(weylock::check_trace({{0, 2, 1}, {0, 1, 0}}, 2, "time falls"), MeasureError);
+    EXPECT_THROW(weylock::check_trace({{0, 1, 1}, {0, 1, 0}}, 2, "time repeats"), MeasureError);
+    EXPECT_THROW(weylock::check_trace({{0, 1, 2}, {0, NAN, 0}}, 2, "nan"), MeasureError);
 }
