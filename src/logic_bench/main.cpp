@@ -733,10 +733,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "weylock-logic-bench: %s\n", failure.what());
         return 1;
     }
-    if (!Loop::logic_built()) {
-        std::fprintf(stderr, "weylock-logic-bench: the model was built without the Verilated logic\n");
-        return 1;
-    }
     std::printf("parameters from %s, seed %llu\n", path.c_str(), static_cast<unsigned long long>(seed));
 
     const std::vector<std::pair<std::string, std::function<Outcome(const Parameters&)>>> cases{

@@ -1,0 +1,348 @@
+// Block runs for the loop model
+
+#include "blocks.hpp"
+
+#include "benches.hpp"
+#include "block_fits.hpp"
+#include "edges.hpp"
+#include "phase.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <sstream>
+
+namespace weylock {
+
+const std::vector<std::string> block_cells{"pfd", "charge_pump", "loop_filter", "vco", "div2", "divn", "bias", "outbuf"};
+
+namespace {
+
+constexpr double target_hz = 800e6;
+
+// Oscillator fractions of vdd: the window's ends and middle for every band, and the whole
+// curve a little past the window for the bands that hold 800 MHz
+const double coarse_points[] = {0.25, 0.5, 0.75};
+const double fine_points[] = {0.2, 0.3, 0.35, 0.4, 0.45, 0.55, 0.6, 0.65, 0.7, 0.8};
+
+// Pump sweep, as fractions of vdd
+constexpr double sweep_low = 0.15;
+constexpr double sweep_high = 0.85;
+constexpr double sweep_step = 0.05;
+
+// Filter fit frequencies
+constexpr double filter_low_hz = 10e3;
+constexpr double filter_fit_hz = 1.3e6;
+
+// PFD run
+constexpr double period = 20e-9;
+constexpr double first_edge = 5e-9;
+constexpr double offset = 30e-12;
+constexpr int cycles_each = 4;
+
+// Divider counts
+constexpr double divider_margin = 1.3;
+constexpr int divider_periods = 6;
+
+struct Filter {
+    double r1, c1, c2;
+};
+
+std::string number_text(double value) {
+    std::ostringstream out;
+    out.precision(12);
+    out << value;
+    return out.str();
+}
+
+// Oscillator tables
+
+void measure_oscillator(const Setting& setting, model::Parameters& parameters, double& band0_top) {
+    const double vdd = setting.corner.vdd;
+    std::vector<std::pair<int, double>> runs;
+    for (int band = 0; band < 8; ++band)
+        for (double share : coarse_points)
+            runs.push_back({band, share * vdd});
+    auto found = oscillator_sweep(setting, runs, "blocks_osc");
+
+    std::vector<std::vector<std::pair<double, double>>> points(8);
+    for (std::size_t i = 0; i < runs.size(); ++i)
+        points[runs[i].first].push_back({runs[i].second, found[i]});
+
+    // Whole curve for each band that holds the target inside the window
+    std::vector<std::pair<int, double>> more;
+    for (int band = 0; band < 8; ++band) {
+        double low = points[band].front().second, high = points[band].back().second;
+        if (std::min(low, high) <= target_hz && target_hz <= std::max(low, high))
+            for (double share : fine_points)
+                more.push_back({band, share * vdd});
+    }
+    if (more.empty())
+        throw MeasureError("no band holds 800 MHz inside the control window");
+    auto extra = oscillator_sweep(setting, more, "blocks_osc_curve");
+    for (std::size_t i = 0; i < more.size(); ++i)
+        points[more[i].first].push_back({more[i].second, extra[i]});
+
+    band0_top = 0;
+    for (int band = 0; band < 8; ++band) {
+        std::sort(points[band].begin(), points[band].end());
+        auto& table = parameters.bands[band];
+        table.vctrl.clear();
+        table.frequency.clear();
+        for (const auto& point : points[band]) {
+            if (!(point.second > 0))
+                throw MeasureError("band " + std::to_string(band) + " does not oscillate at " + number_text(point.first) + " V");
+            table.vctrl.push_back(point.first);
+            table.frequency.push_back(point.second);
+        }
+        if (band == 0)
+            band0_top = *std::max_element(table.frequency.begin(), table.frequency.end());
+        progress("band " + std::to_string(band) + text(": %.1f MHz", table.frequency.front() / 1e6) +
+                 text(" to %.1f MHz", table.frequency.back() / 1e6) + " over " + std::to_string(table.vctrl.size()) +
+                 " points");
+    }
+}
+
+// Pump currents, hold drive and presets at DC
+
+void measure_pump(const Setting& setting, model::Parameters& parameters) {
+    const double vdd = setting.corner.vdd;
+    Deck deck(setting, "blocks_pump_dc");
+    deck.body("benches/blocks_pump_dc.sp");
+    deck.control("dc vctrl_src " + number_text(sweep_low * vdd) + " " + number_text((sweep_high + 1e-6) * vdd) + " " +
+                 number_text(sweep_step * vdd));
+    deck.control("wrdata blocks_pump_dc.txt i(vmeas_up) i(vmeas_dn) i(vmeas_hold) i(vmeas_off) v(held0) v(held1) v(held2)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("blocks_pump_dc.txt"));
+    const auto& up = table["i(vmeas_up)"];
+    const auto& down = table["i(vmeas_dn)"];
+    const auto& hold = table["i(vmeas_hold)"];
+    const auto& off = table["i(vmeas_off)"];
+
+    // Current out of the pump is positive for up, into it for down, net of the idle pump
+    parameters.pump_vctrl = up.time;
+    parameters.pump_up.clear();
+    parameters.pump_down.clear();
+    for (std::size_t i = 0; i < up.time.size(); ++i) {
+        parameters.pump_up.push_back(-(up.value[i] - off.value[i]));
+        parameters.pump_down.push_back(down.value[i] - off.value[i]);
+    }
+
+    // Hold drive at the window's ends, pulling towards the middle preset
+    auto at = [&](const Trace& trace, double volts) {
+        auto index = std::min_element(trace.time.begin(), trace.time.end(), [&](double a, double b) {
+                         return std::fabs(a - volts) < std::fabs(b - volts);
+                     }) - trace.time.begin();
+        return std::make_pair(trace.value[index], off.value[index]);
+    };
+    auto low = at(hold, 0.25 * vdd), high = at(hold, 0.75 * vdd);
+    double sourced = -(low.first - low.second), sunk = high.first - high.second;
+    progress(text("hold driver sources %.1f uA", sourced * 1e6) + text(" at 0.25 vdd and sinks %.1f uA at 0.75 vdd", sunk * 1e6));
+    if (!(sourced > 0 && sunk > 0))
+        throw MeasureError("the hold driver does not pull vctrl towards its preset");
+    parameters.hold_current = std::min(sourced, sunk);
+
+    for (int preset = 0; preset < 3; ++preset)
+        parameters.presets[preset] = table["v(held" + std::to_string(preset) + ")"].value.front();
+    progress(text("held presets %.4f V,", parameters.presets[0]) + text(" %.4f V", parameters.presets[1]) +
+             text(" and %.4f V", parameters.presets[2]));
+
+    auto up_mid = at(up, 0.5 * vdd), down_mid = at(down, 0.5 * vdd);
+    progress(text("pump at 0.5 vdd: up %.2f uA", -(up_mid.first - up_mid.second) * 1e6) +
+             text(", down %.2f uA (DC)", (down_mid.first - down_mid.second) * 1e6));
+}
+
+// Loop filter from its admittance
+
+Filter measure_filter(const Setting& setting) {
+    Deck deck(setting, "blocks_filter");
+    deck.body("benches/blocks_filter.sp");
+    deck.control("ac dec 20 1k 100meg");
+    deck.control("let zr = real(v(vctrl))");
+    deck.control("let zi = imag(v(vctrl))");
+    deck.control("wrdata blocks_filter.txt zr zi");
+    deck.run();
+    auto table = Waveforms::read(deck.path("blocks_filter.txt"));
+    const auto& real = table["zr"];
+    const auto& imag = table["zi"];
+    std::vector<std::complex<double>> impedance;
+    for (std::size_t i = 0; i < real.value.size(); ++i)
+        impedance.emplace_back(real.value[i], imag.value[i]);
+
+    Filter filter;
+    try {
+        auto fit = model::fit_filter(real.time, impedance, filter_low_hz, filter_fit_hz);
+        filter = {fit.r1, fit.c1, fit.c2};
+    } catch (const model::ModelError& failure) {
+        throw MeasureError(failure.what());
+    }
+    progress(text("filter R1 %.2f kOhm,", filter.r1 / 1e3) + text(" C1 %.2f pF,", filter.c1 * 1e12) +
+             text(" C2 %.3f pF", filter.c2 * 1e12));
+    return filter;
+}
+
+// PFD reset pulse and pump charge a cycle
+
+std::string feedback_source(double vdd) {
+    std::ostringstream pwl;
+    pwl.precision(12);
+    pwl << "vfb_src fb_src 0 pwl(0 " << vdd;
+    for (int k = 0; k < 2 * cycles_each; ++k) {
+        double edge = first_edge + k * period + (k < cycles_each ? -offset : offset);
+        pwl << " " << edge << " " << vdd << " " << edge + 100e-12 << " 0";
+        pwl << " " << edge + 0.5 * period - 100e-12 << " 0 " << edge + 0.5 * period << " " << vdd;
+    }
+    pwl << ")";
+    return pwl.str();
+}
+
+void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters, double& charge_gain) {
+    const double vdd = setting.corner.vdd;
+    Deck deck(setting, "blocks_pfd");
+    deck.body("benches/blocks_pfd.sp");
+    deck.line(feedback_source(vdd));
+    double stop = first_edge + 2 * cycles_each * period;
+    deck.control("tran 5p " + number_text(stop * 1e9) + "n 0 20p");
+    deck.control("wrdata blocks_pfd.txt v(up) v(dn) v(vctrl) v(xfilter.zero)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("blocks_pfd.txt"));
+
+    // Net charge a cycle from the filter's own fitted capacitors
+    const auto& top = table["v(vctrl)"];
+    const auto& zero = table["v(xfilter.zero)"];
+    auto charge = [&](int cycle) {
+        double time = first_edge + cycle * period - 0.25 * period;
+        return filter.c1 * average(zero, time - 1e-9, time) + filter.c2 * average(top, time - 1e-9, time);
+    };
+    double early = (charge(cycles_each) - charge(1)) / (cycles_each - 1);
+    double late = (charge(2 * cycles_each) - charge(cycles_each + 1)) / (cycles_each - 1);
+    auto point = lock_point(early, late, offset);
+    charge_gain = point.gain;
+    progress(text("pump charge gain %.2f uA at 0.5 vdd,", point.gain * 1e6) +
+             text(" lock point %+.1f ps", point.offset * 1e12));
+
+    // Reset pulse: up with early feedback and down with late, each the later of the pair
+    auto widths = [&](const std::string& name, int first, int last) {
+        const auto& trace = table[name];
+        double from = first_edge + first * period - 0.25 * period, to = first_edge + last * period - 0.25 * period;
+        auto found = pulse_widths(window(crossings(trace, 0.5 * vdd, Edge::rising), from, to),
+                                  window(crossings(trace, 0.5 * vdd, Edge::falling), from, to + 0.5 * period));
+        if (found.empty())
+            throw MeasureError("no " + name + " pulse in the PFD run");
+        double sum = 0;
+        for (double width : found)
+            sum += width;
+        return sum / found.size();
+    };
+    parameters.reset_pulse = 0.5 * (widths("v(up)", 1, cycles_each) + widths("v(dn)", cycles_each + 1, 2 * cycles_each));
+    progress(text("PFD reset pulse %.0f ps", parameters.reset_pulse * 1e12));
+}
+
+// Divider counts at every modulus, and the delay at 800 MHz
+
+std::string modulus_bits(int m) {
+    std::string text;
+    for (int bit = 0; bit < 4; ++bit)
+        text += "alterparam m" + std::to_string(bit) + "v=" + std::to_string((m >> bit) & 1) + "\n";
+    return text;
+}
+
+void measure_divider(const Setting& setting, double test_hz, BlockRuns& runs) {
+    const double half = 0.5 * setting.corner.vdd;
+    Deck deck(setting, "blocks_div");
+    deck.body("benches/blocks_div.sp");
+    double fast = 1 / test_hz;
+    for (int m = 5; m <= 10; ++m) {
+        std::istringstream lines(modulus_bits(m));
+        for (std::string line; std::getline(lines, line);)
+            deck.control(line);
+        deck.control("alterparam tclk=" + number_text(fast));
+        deck.control("reset");
+        double stop = (2 * m * (divider_periods + 2) + 10) * fast;
+        deck.control("tran " + number_text(fast / 100) + " " + number_text(stop) + " 0 " + number_text(fast / 50));
+        deck.control("wrdata blocks_div_" + std::to_string(m) + ".txt v(in) v(fdiv)");
+    }
+    std::istringstream lines(modulus_bits(8));
+    for (std::string line; std::getline(lines, line);)
+        deck.control(line);
+    deck.control("alterparam tclk=1.25n");
+    deck.control("reset");
+    deck.control("tran 10p 60n 0 20p");
+    deck.control("wrdata blocks_div_delay.txt v(in) v(fdiv)");
+    deck.run();
+
+    // Input edges between consecutive fdiv edges, after the first two
+    runs.divider.clear();
+    runs.divider_test_hz = test_hz;
+    for (int m = 5; m <= 10; ++m) {
+        auto table = Waveforms::read(deck.path("blocks_div_" + std::to_string(m) + ".txt"));
+        auto input = crossings(table["v(in)"], half, Edge::rising);
+        auto output = crossings(table["v(fdiv)"], half, Edge::rising);
+        auto check = model::check_divider(input, output, 2 * m, divider_periods - 2);
+        progress("modulus " + std::to_string(m) + text(" at %.0f MHz: ", test_hz / 1e6) + std::to_string(check.periods) +
+                 " fdiv periods, " + (check.correct ? "counts right" : "miscounts") + text(", period ratio %.4f", check.ratio));
+        runs.divider.push_back({m, check.ratio, check.correct});
+    }
+
+    auto table = Waveforms::read(deck.path("blocks_div_delay.txt"));
+    auto input = crossings(table["v(in)"], half, Edge::rising);
+    auto output = window(crossings(table["v(fdiv)"], half, Edge::rising), 20e-9, 60e-9);
+    runs.parameters.divider_delay = model::edge_delay(input, output);
+    progress(text("divider delay %.0f ps at 800 MHz with modulus 8", runs.parameters.divider_delay * 1e12));
+}
+
+}  // namespace
+
+void synthetic_monitor(model::Parameters& parameters) {
+    // Delay a + b / (code + c) over 400 ps, falling as the DAC current rises
+    const double c = 40, span = 400e-12, base = 800e-12;
+    const double b = span / (1 / c - 1 / (127 + c));
+    for (int code = 0; code < 128; ++code)
+        parameters.chain_delay[code] = base + b / (code + c);
+    for (int code = 0; code < 128; ++code)
+        parameters.ring_period[code] = 4e-9 * parameters.chain_delay[code] / parameters.chain_delay[64];
+    parameters.fixed_delay = 0.5 * (parameters.chain_delay[0] + parameters.chain_delay[127]);
+    parameters.latch_delay = 300e-12;
+}
+
+BlockRuns measure_blocks(const Setting& setting) {
+    BlockRuns runs;
+    auto& parameters = runs.parameters;
+    parameters.vdd = setting.corner.vdd;
+    parameters.reference_hz = 50e6;
+
+    double band0_top = 0;
+    progress("oscillator curves");
+    measure_oscillator(setting, parameters, band0_top);
+    progress("pump currents, hold drive and presets");
+    measure_pump(setting, parameters);
+    progress("loop filter");
+    Filter filter = measure_filter(setting);
+    parameters.r1 = filter.r1;
+    parameters.c1 = filter.c1;
+    parameters.c2 = filter.c2;
+    progress("PFD and pump charge a cycle");
+    measure_pfd(setting, filter, parameters, runs.pump_charge_gain);
+
+    // The loop integrates the pump's charge a cycle, which exceeds its DC current, so the DC
+    // curves are scaled to the charge gain at mid window and keep their shape over vctrl
+    double mid = 0.5 * setting.corner.vdd;
+    double dc = 0.5 * (model::pump_up(parameters, mid) + model::pump_down(parameters, mid));
+    double scale = runs.pump_charge_gain / dc;
+    progress(text("pump currents scaled by %.3f to the charge gain", scale));
+    if (!(scale > 0.5 && scale < 2))
+        throw MeasureError("the pump's charge gain and DC current disagree by over a factor of 2");
+    for (auto& current : parameters.pump_up)
+        current *= scale;
+    for (auto& current : parameters.pump_down)
+        current *= scale;
+
+    progress("divider counts and delay");
+    measure_divider(setting, divider_margin * band0_top, runs);
+
+    synthetic_monitor(parameters);
+    parameters.check();
+    return runs;
+}
+
+}  // namespace weylock
