@@ -7,6 +7,7 @@
 
 #include <sys/resource.h>
 
+#include <algorithm>
 #include <cmath>
 
 namespace weylock {
@@ -59,6 +60,9 @@ void run_model(const model::Parameters& parameters) {
                      text(" then %.1f ps mean phase error", result.final_error * 1e12) +
                      text(" within %.1f ps,", result.spread * 1e12) +
                      text(" settled within 5 ps of it at %.2f us", result.settle_time * 1e6));
+
+            // Count the loop as locked once the flag is up and the phase has settled
+            result.time = std::max(result.time, result.settle_time);
         }
         figure("lock_time_us", result.time * 1e6);
     }
