@@ -1,5 +1,5 @@
 * Weylock closed loop at N=16
-.param b0=0 b1=0 b2=0 vctrl0=0.9 ref_delay=10n pfd_on=1 vco_on=2n
+.param b0=0 b1=0 b2=0 vctrl0=0.9 vzero0=0.9 ref_delay=10n pfd_on=1 vco_on=2n
 
 * supplies of the IP and of the bench's drivers
 vip vdd 0 {vdd}
@@ -54,6 +54,6 @@ cload clk_out 0 0.5p
 * A 100 pS shunt on every node lets the operating point converge at ff and -40 C with the
 * preset held, where ngspice otherwise falls back to a transient start that drops the .ic.
 * Its 90 pA on vctrl is worth 0.1 ps of phase against the pump current.
-.ic v(xpll.vctrl)={vctrl0} v(xpll.xfilter.zero)={vctrl0}
-.options method=trap rshunt=1e10 klu
+.ic v(xpll.vctrl)={vctrl0} v(xpll.xfilter.zero)={vzero0}
+.options method=trap rshunt=1e10 reltol=1e-3 klu
 .save v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)

@@ -1,83 +1,289 @@
 // Closed-loop bench on transistors
 
 #include "benches.hpp"
+#include "blocks.hpp"
 #include "edges.hpp"
+#include "loop_model.hpp"
 #include "phase.hpp"
 #include "spice.hpp"
 #include "spur.hpp"
+#include "step_compare.hpp"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <cstdio>
-#include <sys/times.h>
-#include <unistd.h>
+#include <filesystem>
+#include <future>
+#include <sys/resource.h>
 #include <vector>
 
 namespace weylock {
 
 namespace {
 
-const std::vector<std::string> loop_cells{"pfd", "charge_pump", "loop_filter", "vco", "div2", "divn", "bias", "outbuf",
-                                          "mon_dac", "mon_cell", "mon_bias", "mon_mux", "mon_latch", "mon_ctrl", "mon_s2d", "mon_d2s", "prescaler"};
+// Every leaf in circuits/ for a run by hand. The deck includes the two levels above them.
+std::vector<std::string> loop_cells() {
+    std::vector<std::string> cells;
+    for (const auto& entry : std::filesystem::directory_iterator("circuits")) {
+        std::string stem = entry.path().stem().string();
+        if (entry.path().extension() == ".spice" && stem != "monitor" && stem != "weylock")
+            cells.push_back(stem);
+    }
+    std::sort(cells.begin(), cells.end());
+    return cells;
+}
 
 constexpr double reference_hz = 50e6;
 constexpr double reference_period = 1 / reference_hz;
-constexpr double target_hz = 16 * reference_hz;
-constexpr double start_error = 1e-9;    // feedback late at the first enabled reference edge
+constexpr int divide_by = 16;
+constexpr double target_hz = divide_by * reference_hz;
+constexpr double start_error = 1e-9;      // feedback late at the first enabled reference edge
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
-constexpr double run_length = 5e-6;     // after the PFD is enabled
-constexpr double open_loop = 200e-9;    // timing run with the PFD held in reset
+constexpr double run_length = 5e-6;       // after the PFD is enabled
+constexpr double open_loop = 200e-9;      // timing run of the whole deck with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
+constexpr double step_offset = 100e-12;   // feedback moved late and early in the ten-cycle runs
+constexpr int step_cycles = 10;
+constexpr double step_open_loop = 70e-9;
+constexpr double step_start = 40e-9;      // earliest feedback edge that a ten-cycle run starts on
+constexpr double driver_guess = 140e-12;  // reference source start to the PFD pin, before one is measured
+constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
+const std::string transient = "tran 5p %.4fn 0 20p";
 
-struct Fit {
+double child_cpu_minutes() {
+    struct rusage used;
+    getrusage(RUSAGE_CHILDREN, &used);
+    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
+}
+
+std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
+
+// Oscillator frequency over the control window for one band
+struct BandCurve {
     int band = 0;
-    double volts = 0;
-    double slope = 0;  // Hz per volt at the preset
+    std::vector<double> volts;
+    std::vector<double> hertz;
 };
 
-// Pick the band whose middle lies nearest 800 MHz, then the control voltage for it
-Fit fit_oscillator(const Setting& setting) {
+// Measure every band mid-window, then the band nearest 800 MHz at nine points across the window
+BandCurve fit_band(const Setting& setting) {
     const double vdd = setting.corner.vdd;
-    const double points[3] = {0.25 * vdd, 0.5 * vdd, 0.75 * vdd};
-
     std::vector<std::pair<int, double>> middles;
     for (int band = 0; band < 8; ++band)
-        middles.push_back({band, points[1]});
+        middles.push_back({band, 0.5 * vdd});
     auto middle = oscillator_sweep(setting, middles, "loop_bands");
-    Fit fit;
-    for (int band = 1; band < 8; ++band)
-        if (std::fabs(middle[band] - target_hz) < std::fabs(middle[fit.band] - target_hz))
-            fit.band = band;
-    progress("band " + std::to_string(fit.band) + text(" runs at %.1f MHz mid-window", middle[fit.band] / 1e6));
 
-    // Quadratic through the window's ends and middle
-    auto ends = oscillator_sweep(setting, {{fit.band, points[0]}, {fit.band, points[2]}}, "loop_ends");
-    double f[3] = {ends[0], middle[fit.band], ends[1]};
-    if (!(target_hz > f[0] && target_hz < f[2]))
-        throw MeasureError(text("the chosen band does not hold 800 MHz: it spans %.1f MHz", f[0] / 1e6) +
-                           text(" to %.1f MHz", f[2] / 1e6));
-    double volts = points[1];
-    for (int step = 0; step < 40; ++step) {
-        double x = volts;
-        double value = 0, slope = 0;
-        for (int i = 0; i < 3; ++i) {
-            double term = f[i], derivative = 0;
-            for (int j = 0; j < 3; ++j)
-                if (j != i) {
-                    derivative = derivative * (x - points[j]) / (points[i] - points[j]) + term / (points[i] - points[j]);
-                    term *= (x - points[j]) / (points[i] - points[j]);
-                }
-            value += term;
-            slope += derivative;
-        }
-        volts = std::clamp(volts - (value - target_hz) / slope, points[0], points[2]);
-        fit.slope = slope;
+    BandCurve curve;
+    for (int band = 1; band < 8; ++band)
+        if (std::fabs(middle[band] - target_hz) < std::fabs(middle[curve.band] - target_hz))
+            curve.band = band;
+    progress("band " + std::to_string(curve.band) + text(" runs at %.1f MHz mid-window", middle[curve.band] / 1e6));
+
+    std::vector<std::pair<int, double>> runs;
+    for (int point = 0; point <= 8; ++point)
+        if (point != 4)
+            runs.push_back({curve.band, vdd * (0.25 + 0.0625 * point)});
+    auto found = oscillator_sweep(setting, runs, "loop_curve");
+    found.insert(found.begin() + 4, middle[curve.band]);
+    for (int point = 0; point <= 8; ++point) {
+        curve.volts.push_back(vdd * (0.25 + 0.0625 * point));
+        curve.hertz.push_back(found[point]);
     }
-    fit.volts = volts;
-    progress(text("vctrl preset %.4f V", volts) + text(", gain %.0f MHz/V", fit.slope / 1e6));
-    return fit;
+    for (std::size_t i = 1; i < curve.hertz.size(); ++i)
+        if (!(curve.hertz[i] > curve.hertz[i - 1]))
+            throw MeasureError(text("band frequency does not rise with vctrl near %.3f V", curve.volts[i]));
+    if (!(target_hz > curve.hertz.front() && target_hz < curve.hertz.back()))
+        throw MeasureError(text("the chosen band does not hold 800 MHz: it spans %.1f MHz", curve.hertz.front() / 1e6) +
+                           text(" to %.1f MHz", curve.hertz.back() / 1e6));
+    return curve;
+}
+
+// Band that holds 800 MHz nearest mid-window in the block runs, with the model's own curve
+// sampled every 10 mV so that the behavioural oscillator follows it
+BandCurve curve_from(const model::Parameters& parameters) {
+    auto holding = model::bands_holding(parameters, target_hz);
+    if (holding.empty())
+        throw MeasureError("no band of the block runs holds 800 MHz");
+    BandCurve curve;
+    curve.band = holding.front();
+    for (int band : holding)
+        if (std::fabs(model::lock_point(parameters, band, divide_by).vctrl - 0.5 * parameters.vdd) <
+            std::fabs(model::lock_point(parameters, curve.band, divide_by).vctrl - 0.5 * parameters.vdd))
+            curve.band = band;
+
+    const auto& table = parameters.bands[curve.band];
+    double low = table.vctrl.front(), high = table.vctrl.back();
+    int points = std::max(2, int(std::ceil((high - low) / 0.01)) + 1);
+    for (int i = 0; i < points; ++i) {
+        double volts = low + (high - low) * i / (points - 1);
+        curve.volts.push_back(volts);
+        curve.hertz.push_back(model::band_frequency(table, volts));
+    }
+    for (std::size_t i = 1; i < curve.hertz.size(); ++i)
+        if (!(curve.hertz[i] > curve.hertz[i - 1]))
+            throw MeasureError(text("band frequency does not rise with vctrl near %.3f V", curve.volts[i]));
+    progress("band " + std::to_string(curve.band) + text(" holds 800 MHz over %.0f measured points", double(table.vctrl.size())) +
+             text(" from %.3f V", low) + text(" to %.3f V", high));
+    return curve;
+}
+
+// Segment of the curve that holds hz
+std::size_t segment_holding(const BandCurve& curve, double hz) {
+    for (std::size_t i = 1; i < curve.hertz.size(); ++i)
+        if (hz <= curve.hertz[i])
+            return i;
+    return curve.hertz.size() - 1;
+}
+
+double preset_for(const BandCurve& curve, double hz) {
+    std::size_t i = segment_holding(curve, hz);
+    return curve.volts[i - 1] + (hz - curve.hertz[i - 1]) * (curve.volts[i] - curve.volts[i - 1]) /
+                                    (curve.hertz[i] - curve.hertz[i - 1]);
+}
+
+double gain_at(const BandCurve& curve, double hz) {
+    std::size_t i = segment_holding(curve, hz);
+    return (curve.hertz[i] - curve.hertz[i - 1]) / (curve.volts[i] - curve.volts[i - 1]);
+}
+
+// The fitted curve as the function that the behavioural oscillator reads
+std::string band_function(const BandCurve& curve) {
+    std::string line = ".func fband(v) {pwl(v";
+    for (std::size_t i = 0; i < curve.volts.size(); ++i) {
+        char point[64];
+        std::snprintf(point, sizeof point, ", %.6f, %.6e", curve.volts[i], curve.hertz[i]);
+        line += point;
+    }
+    return line + ")}";
+}
+
+// Times at which the oscillator phase phase0 + rate t + slip(t) passes a whole cycle
+std::vector<double> phase_edges(const Trace& slip, double phase0, double rate, double from, double to) {
+    std::vector<double> edges;
+    for (std::size_t i = 0; i + 1 < slip.time.size(); ++i) {
+        double t0 = slip.time[i], t1 = slip.time[i + 1];
+        if (t1 < from || t0 > to)
+            continue;
+        double p0 = phase0 + rate * t0 + slip.value[i];
+        double p1 = phase0 + rate * t1 + slip.value[i + 1];
+        for (double cycle = std::floor(p0) + 1; cycle <= p1; ++cycle) {
+            double t = t0 + (cycle - p0) / (p1 - p0) * (t1 - t0);
+            if (t >= from && t <= to)
+                edges.push_back(t);
+        }
+    }
+    return edges;
+}
+
+struct SettlingRun {
+    bool locked = false;
+    double first_error = 0;
+    double final_error = 0;
+    double spur_dbc = 0;
+    double vctrl = 0;
+    double vzero = 0;
+    std::vector<double> errors;
+    std::vector<double> slips;
+};
+
+// Transistor PFD, pump, filter and bias around the behavioural oscillator and divider
+SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double preset) {
+    const double half = 0.5 * setting.corner.vdd;
+    const double phase0 = -0.25 * divide_by;
+
+    // The oscillator starts exactly on the fit, so its fdiv edges fall 5 ns plus whole periods
+    // in. The reference is placed 1 ns ahead of the third, and stays quiet before.
+    double first_edge = (-phase0 + 2 * divide_by) / target_hz + stage_guess - start_error;
+    double pfd_on = first_edge - 0.25 * reference_period;
+    double stop = pfd_on + run_length;
+
+    Deck deck(setting, "loop_settle");
+    deck.include("benches/behavioural/osc_divider.spice");
+    deck.line(band_function(curve));
+    deck.body("benches/loop_settle.sp");
+    deck.param("vctrl0", preset);
+    deck.param("vzero0", preset);
+    deck.param("fnom", target_hz);
+    deck.param("phase0", phase0);
+    deck.param("ref_delay", first_edge - reference_period - driver_guess);
+    deck.param("pfd_on", pfd_on);
+    deck.control(run_for(stop));
+    deck.control("wrdata loop_settle.txt v(ref) v(fdiv) v(vctrl) v(xfilter.zero) v(xosc.slip)");
+    double cpu = child_cpu_minutes();
+    deck.run();
+    progress(text("settling run took %.2f CPU min", child_cpu_minutes() - cpu));
+    auto table = Waveforms::read(deck.path("loop_settle.txt"));
+
+    // Run from the preset, which a failed operating point would have lost
+    double start = table["v(vctrl)"].value.front();
+    if (std::fabs(start - preset) > 0.01)
+        throw MeasureError(text("vctrl starts at %.4f V", start) + text(" instead of the preset %.4f V", preset));
+    double slip = table["v(xosc.slip)"].value.front();
+    if (std::fabs(slip) > 1e-3)
+        throw MeasureError(text("the behavioural oscillator starts %.4f cycles off its set phase", slip));
+
+    // Phase error at the PFD inputs
+    auto reference = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
+    auto feedback = crossings(table["v(fdiv)"], half, Edge::rising);
+    auto record = phase_errors(reference, feedback);
+    if (record.samples.empty())
+        throw MeasureError("no phase sample after the PFD was enabled in the settling run");
+    SettlingRun result;
+    result.first_error = record.samples.front().error;
+    progress(text("settling run starts with the feedback %.1f ps late", result.first_error * 1e12));
+
+    // Keep the phase error and control voltage of each reference cycle for the datasheet
+    std::string trace = "time_us,phase_error_ps,vctrl_v\n";
+    for (const auto& sample : record.samples) {
+        char row[96];
+        std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
+                      average(table["v(vctrl)"], sample.time - 1e-9, sample.time));
+        trace += row;
+        result.errors.push_back(sample.error);
+    }
+    write_text(deck.path("phase_error.csv"), trace);
+
+    Settling settled = settling(record, settle_band, lock_window);
+    double end = record.samples.back().time;
+    double in_lock = end - settled.time;
+    progress(text("settling run settled within 5 ps at %.3f us", (settled.time - pfd_on) * 1e6) +
+             text(", then %.3f us in lock", in_lock * 1e6));
+    result.slips = record.slips;
+    if (!record.slips.empty())
+        progress(text("settling run slipped %.0f cycles", double(record.slips.size())));
+
+    // Output edges from the integrated phase over the lock window
+    auto output = phase_edges(table["v(xosc.slip)"], phase0, target_hz, end - lock_window, end);
+    double output_hz = frequency(output);
+    progress(text("settling run output %.4f MHz", output_hz / 1e6));
+    result.locked = settled.settled && record.slips.empty() && in_lock >= lock_window &&
+                    std::fabs(output_hz / target_hz - 1) < frequency_tolerance;
+    result.final_error = settled.final_error;
+    if (result.locked)
+        result.spur_dbc = reference_spur_dbc(output, reference_hz);
+
+    // End state for the whole deck, read in the quiet part of the last cycle
+    result.vctrl = average(table["v(vctrl)"], end - 6e-9, end - 1e-9);
+    result.vzero = average(table["v(xfilter.zero)"], end - 6e-9, end - 1e-9);
+    progress(text("settling run ends at vctrl %.4f V", result.vctrl) + text(", C1 at %.4f V", result.vzero));
+    return result;
+}
+
+Deck whole_deck(const Setting& setting, const std::string& name, int band, double vctrl, double vzero,
+                double ref_delay, double pfd_on) {
+    Deck deck(setting, name);
+    deck.include("circuits/monitor.spice");
+    deck.include("circuits/weylock.spice");
+    deck.body("benches/loop.sp");
+    deck.param("b0", band & 1);
+    deck.param("b1", (band >> 1) & 1);
+    deck.param("b2", (band >> 2) & 1);
+    deck.param("vctrl0", vctrl);
+    deck.param("vzero0", vzero);
+    deck.param("ref_delay", ref_delay);
+    deck.param("pfd_on", pfd_on);
+    return deck;
 }
 
 struct OpenLoop {
@@ -86,74 +292,235 @@ struct OpenLoop {
     double output_hz = 0;
 };
 
-Deck loop_deck(const Setting& setting, const std::string& name, const Fit& fit, double vctrl, double ref_delay,
-               double pfd_on) {
-    Deck deck(setting, name);
-    deck.include("circuits/monitor.spice");
-    deck.include("circuits/weylock.spice");
-    deck.body("benches/loop.sp");
-    deck.param("b0", fit.band & 1);
-    deck.param("b1", (fit.band >> 1) & 1);
-    deck.param("b2", (fit.band >> 2) & 1);
-    deck.param("vctrl0", vctrl);
-    deck.param("ref_delay", ref_delay);
-    deck.param("pfd_on", pfd_on);
-    return deck;
-}
-
-OpenLoop open_loop_run(const Setting& setting, const Fit& fit, double vctrl, const std::string& name) {
-    Deck deck = loop_deck(setting, name, fit, vctrl, 10e-9, 1.0);
-    deck.control("tran 5p " + std::to_string(open_loop * 1e9) + "n 0 20p");
+// Whole deck with the PFD held in reset, from the given control and C1 voltages
+OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
+                       const std::string& name) {
+    Deck deck = whole_deck(setting, name, band, vctrl, vzero, 10e-9, 1.0);
+    deck.control(run_for(length));
     deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
     double half = 0.5 * setting.corner.vdd;
 
-    // The run must start from the preset, which a failed operating point would have lost
     double start = table["v(xpll.vctrl)"].value.front();
     if (std::fabs(start - vctrl) > 0.01)
         throw MeasureError(text("vctrl starts at %.4f V", start) + text(" instead of the preset %.4f V", vctrl));
     OpenLoop result;
     result.reference = crossings(table["v(ref)"], half, Edge::rising);
     result.feedback = crossings(table["v(fdiv)"], half, Edge::rising);
+    if (result.reference.empty())
+        throw MeasureError("the open-loop run " + name + " gave no reference edge");
     auto output = crossings(table["v(clk_out)"], half, Edge::rising);
-    result.output_hz = frequency(window(output, 0.4 * open_loop, open_loop));
+    result.output_hz = frequency(window(output, 0.4 * length, length));
     return result;
 }
 
-}  // namespace
+struct StepRun {
+    bool counts = false;         // sixteen output cycles in every feedback cycle, no slip
+    std::vector<double> errors;  // at each reference edge from the first enabled one
+    double power_w = 0;
+};
 
-void loop_bench(const std::string& corner) { loop_bench(corner, false); }
+// One ten-cycle run of the whole deck
+StepRun step_run(const std::string& name, const Setting& setting, Deck deck, double pfd_on, double stop) {
+    deck.run();
+    auto table = Waveforms::read(deck.path(name + ".txt"));
+    double half = 0.5 * setting.corner.vdd;
 
-void loop_bench(const std::string& corner, bool whole) {
-    Setting setting = setting_for("loop", loop_cells, corner);
+    auto reference = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
+    auto feedback = crossings(table["v(fdiv)"], half, Edge::rising);
+    auto output = crossings(table["v(clk_out)"], half, Edge::rising);
+    if (reference.size() != step_cycles + 1)
+        throw MeasureError("the run " + name + text(" holds %.0f reference edges", double(reference.size())));
+    StepRun result;
+    auto record = phase_errors(reference, feedback);
+    for (double slip : record.slips)
+        progress("run " + name + text(" has no feedback edge near the reference edge at %.2f ns", slip * 1e9));
+    for (const auto& sample : record.samples)
+        result.errors.push_back(sample.error);
 
-    // The whole transistor deck takes about an hour a corner, so corners other than tt are run
-    // in the split form, which is not built yet. A run by hand can still ask for the whole deck.
-    if (setting.corner.name != "tt" && !whole) {
-        progress("the whole transistor loop at " + setting.corner.name +
-                 " projects past 30 minutes, and its split form is not built yet");
-        throw MeasureError("no split-form loop run at " + setting.corner.name);
+    // Count the output cycles of every feedback cycle
+    auto counted = window(feedback, reference.front() - 0.5 * reference_period, reference.back() + 0.5 * reference_period);
+    result.counts = record.slips.empty() && counted.size() == step_cycles + 1;
+    for (std::size_t i = 0; i + 1 < counted.size(); ++i) {
+        auto cycles = window(output, counted[i], counted[i + 1] - 1e-15).size();
+        if (cycles != divide_by) {
+            progress("run " + name + text(" shows %.0f output cycles", double(cycles)) + text(" in feedback cycle %.0f", double(i)));
+            result.counts = false;
+        }
     }
+    progress("run " + name + (result.counts ? " shows" : " does not show") + " sixteen output cycles in each of its ten reference cycles");
+
+    // Power over whole reference cycles; the supply source's current flows in at its positive node
+    result.power_w = -average(table["i(vip)"], reference.front(), reference.back()) * setting.corner.vdd;
+    return result;
+}
+
+struct StepPair {
+    bool corrects = false;
+    std::vector<double> half;  // half the difference of the late and early runs
+    double power_w = 0;
+};
+
+// Whole deck started in lock: an open-loop run places the reference, then the feedback runs
+// 100 ps late in one run and 100 ps early in the other, side by side
+StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero) {
+    double cpu = child_cpu_minutes();
+    OpenLoop open = open_loop_run(setting, band, vctrl, vzero, step_open_loop, "loop_step_open");
+    progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
+    auto target = std::lower_bound(open.feedback.begin(), open.feedback.end(), step_start);
+    if (target == open.feedback.end() || *target > step_open_loop - 5e-9)
+        throw MeasureError("the open-loop run gave no feedback edge to start the ten-cycle runs from");
+    double driver_delay = open.reference.front() - 10e-9;
+    double first_edge = *target;
+    double pfd_on = first_edge - 0.25 * reference_period;
+    double stop = first_edge + step_cycles * reference_period + 3e-9;
+    progress(text("reference driver delay %.1f ps", driver_delay * 1e12) +
+             text(", feedback edge at %.3f ns", first_edge * 1e9));
+
+    // The reference starts one period before the first enabled edge, so both runs repeat the
+    // open-loop run exactly until then.
+    auto prepare = [&](const std::string& name, double offset) {
+        double reference = first_edge - offset;
+        Deck deck = whole_deck(setting, name, band, vctrl, vzero, reference - reference_period - driver_delay, pfd_on);
+        deck.control(run_for(stop));
+        deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) i(vip)");
+        return deck;
+    };
+    Deck late_deck = prepare("loop_step_late", step_offset);
+    Deck early_deck = prepare("loop_step_early", -step_offset);
+    auto late_future = std::async(std::launch::async, step_run, "loop_step_late", std::cref(setting), late_deck, pfd_on, stop);
+    auto early_future = std::async(std::launch::async, step_run, "loop_step_early", std::cref(setting), early_deck, pfd_on, stop);
+    StepRun early = early_future.get();
+    StepRun late = late_future.get();
+    progress(text("whole-deck runs took %.2f CPU min", child_cpu_minutes() - cpu));
+
+    StepPair result;
+    result.power_w = 0.5 * (late.power_w + early.power_w);
+    progress(text("power of the late run %.3f mW", late.power_w * 1e3) + text(", early run %.3f mW", early.power_w * 1e3));
+    if (!late.counts || !early.counts)
+        return result;
+    result.half = half_difference(late.errors, early.errors);
+    std::string line = "half-difference of the late and early runs (ps):";
+    for (double error : result.half)
+        line += text(" %.1f", error * 1e12);
+    progress(line);
+    progress(text("late run starts %.1f ps", late.errors.front() * 1e12) +
+             text(", early run %.1f ps", early.errors.front() * 1e12) +
+             text(", common drift at the last edge %.1f ps", 0.5 * (late.errors.back() + early.errors.back()) * 1e12));
+    result.corrects = result.half.front() > 0 && shrinks(result.half);
+    return result;
+}
+
+// Model against both parts, as the larger percentage of its step
+bool compare_with_model(const model::Parameters& parameters, int band, double preset, const SettlingRun& settle,
+                        const StepPair& step, double& worst_pct) {
+    if (!settle.slips.empty() || step.half.empty()) {
+        progress("a run slipped or stopped, so the model comparison is not made");
+        return false;
+    }
+
+    // Settling run from the same start state
+    model::StepStart start;
+    start.band = band;
+    start.n = divide_by;
+    start.vctrl = preset;
+    start.vc1 = preset;
+    start.first_error = settle.first_error;
+    auto predicted = model::phase_step(parameters, start, int(settle.errors.size()));
+    double settle_pct = step_difference_pct(settle.errors, predicted, settle.first_error);
+    progress(text("settling run against the model: %.2f%% of the first error at worst", settle_pct));
+
+    // Half-difference of the ten-cycle runs, with the model stepped late and early alike
+    double offset = step.half.front();
+    auto model_half = half_difference(model::step_in_lock(parameters, band, offset),
+                                      model::step_in_lock(parameters, band, -offset));
+    if (model_half.size() > step.half.size())
+        throw MeasureError("the model's step response is longer than the ten-cycle runs");
+    std::vector<double> measured(step.half.begin(), step.half.begin() + model_half.size());
+    double step_pct = step_difference_pct(measured, model_half, offset);
+    std::string line = "model half-difference for the same step (ps):";
+    for (double error : model_half)
+        line += text(" %.1f", error * 1e12);
+    progress(line);
+    progress(text("ten-cycle runs against the model: %.2f%% of the step at worst", step_pct));
+
+    worst_pct = std::max(settle_pct, step_pct);
+    return true;
+}
+
+void split_loop(const Setting& setting) {
+    double cpu = child_cpu_minutes();
+    progress("split loop bench at " + setting.corner.name);
+
+    // Block runs of this corner, which the model and the behavioural oscillator share
+    BlockRuns blocks = measure_blocks(setting);
+    BandCurve curve = curve_from(blocks.parameters);
+    double preset = model::lock_point(blocks.parameters, curve.band, divide_by).vctrl;
+    progress("band " + std::to_string(curve.band) + text(": preset %.4f V", preset) +
+             text(", gain %.0f MHz/V at 800 MHz from the whole curve", gain_at(curve, target_hz) / 1e6));
+    progress(text("block runs took %.2f CPU min", child_cpu_minutes() - cpu));
+
+    // Settling run with the behavioural oscillator
+    double simulations = child_cpu_minutes();
+    SettlingRun settle = settling_run(setting, curve, preset);
+
+    // Ten-cycle runs of the whole deck
+    StepPair step = step_runs(setting, curve.band, settle.vctrl, settle.vzero);
+    progress(std::string("the whole deck ") + (step.corrects ? "corrects" : "does not correct") +
+             " the step with the right sign in every cycle");
+    double model_pct = 0;
+    bool compared = false;
+    try {
+        compared = compare_with_model(blocks.parameters, curve.band, preset, settle, step, model_pct);
+    } catch (const model::ModelError& failure) {
+        progress(std::string("the model could not follow the runs (") + failure.what() + "), so no model_error_pct is given");
+    }
+
+    figure("locked", settle.locked && step.corrects ? 1 : 0);
+    progress("locked needs both the settling run and the ten-cycle runs of the whole deck");
+    if (settle.locked) {
+        figure("phase_error_ps", std::fabs(settle.final_error) * 1e12);
+        progress(text("phase_error_ps from the settling run, signed %.2f ps (positive: feedback late)",
+                      settle.final_error * 1e12));
+        figure("spur_dbc", settle.spur_dbc);
+        progress("spur_dbc from the settling run, the behavioural oscillator's phase over its last 1 us");
+    } else {
+        progress("the settling run did not lock, so no static phase error or spur is given");
+    }
+    figure("power_mw", step.power_w * 1e3);
+    progress("power_mw from the whole deck, mean of the late and early runs over ten reference cycles");
+    if (compared) {
+        figure("model_error_pct", model_pct);
+        progress("model_error_pct is the larger of the settling run's and the ten-cycle runs' comparisons");
+    }
+    progress(text("settling and whole-deck runs took %.2f CPU min", child_cpu_minutes() - simulations));
+    progress(text("bench took %.2f CPU min in all", child_cpu_minutes() - cpu));
+}
+
+// Whole transistor deck from a 1 ns phase error to 1 us in lock
+void whole_loop(const Setting& setting) {
     const double half = 0.5 * setting.corner.vdd;
-    progress("loop bench at " + setting.corner.name);
+    progress("whole transistor loop at " + setting.corner.name);
 
     // Band and preset from the oscillator's own runs
-    Fit fit = fit_oscillator(setting);
+    BandCurve curve = fit_band(setting);
+    double vctrl = preset_for(curve, target_hz);
+    double gain = gain_at(curve, target_hz);
+    progress(text("vctrl preset %.4f V", vctrl) + text(", gain %.0f MHz/V", gain / 1e6));
 
     // Open-loop timing, with one correction of the preset
-    OpenLoop open = open_loop_run(setting, fit, fit.volts, "loop_open");
+    OpenLoop open = open_loop_run(setting, curve.band, vctrl, vctrl, open_loop, "loop_open");
     progress(text("open loop at %.2f MHz", open.output_hz / 1e6));
-    double vctrl = fit.volts;
     if (std::fabs(open.output_hz / target_hz - 1) > 2e-3) {
-        vctrl += (target_hz - open.output_hz) / fit.slope;
-        open = open_loop_run(setting, fit, vctrl, "loop_open2");
+        vctrl += (target_hz - open.output_hz) / gain;
+        open = open_loop_run(setting, curve.band, vctrl, vctrl, open_loop, "loop_open2");
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.2f MHz", open.output_hz / 1e6));
     }
 
     // Place a reference edge 1 ns ahead of a feedback edge near the end of the open-loop run
     auto target = std::lower_bound(open.feedback.begin(), open.feedback.end(), 0.6 * open_loop);
-    if (target == open.feedback.end() || open.reference.empty())
+    if (target == open.feedback.end())
         throw MeasureError("the open-loop run gave no feedback edge to start from");
     double driver_delay = open.reference.front() - 10e-9;
     double first_edge = *target - start_error;
@@ -162,9 +529,9 @@ void loop_bench(const std::string& corner, bool whole) {
     progress(text("reference driver delay %.1f ps", driver_delay * 1e12));
 
     // Closed loop
-    Deck deck = loop_deck(setting, "loop", fit, vctrl, ref_delay, pfd_on);
+    Deck deck = whole_deck(setting, "loop", curve.band, vctrl, vctrl, ref_delay, pfd_on);
     double stop = pfd_on + run_length;
-    deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 20p");
+    deck.control(run_for(stop));
     deck.control("wrdata loop.txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)");
     deck.run();
     auto table = Waveforms::read(deck.path("loop.txt"));
@@ -176,17 +543,14 @@ void loop_bench(const std::string& corner, bool whole) {
     if (record.samples.empty())
         throw MeasureError("no phase sample after the PFD was enabled");
     progress(text("first phase error %.1f ps", record.samples.front().error * 1e12));
-    // Keep the phase error and control voltage of each reference cycle for the datasheet
-    {
-        std::string trace = "time_us,phase_error_ps,vctrl_v\n";
-        for (const auto& sample : record.samples) {
-            char row[96];
-            std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
-                          average(table["v(xpll.vctrl)"], sample.time - 1e-9, sample.time));
-            trace += row;
-        }
-        write_text(deck.path("phase_error.csv"), trace);
+    std::string trace = "time_us,phase_error_ps,vctrl_v\n";
+    for (const auto& sample : record.samples) {
+        char row[96];
+        std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
+                      average(table["v(xpll.vctrl)"], sample.time - 1e-9, sample.time));
+        trace += row;
     }
+    write_text(deck.path("phase_error.csv"), trace);
     Settling settled = settling(record, settle_band, lock_window);
     double end = record.samples.back().time;
     double in_lock = end - settled.time;
@@ -199,7 +563,6 @@ void loop_bench(const std::string& corner, bool whole) {
     progress(text("output %.4f MHz", output_hz / 1e6));
     bool locked = settled.settled && in_lock >= lock_window && std::fabs(output_hz / target_hz - 1) < frequency_tolerance;
 
-    // A static phase error and a spur exist only in lock, so an unlocked run gives neither
     figure("locked", locked ? 1 : 0);
     if (locked) {
         figure("phase_error_ps", std::fabs(settled.final_error) * 1e12);
@@ -208,15 +571,21 @@ void loop_bench(const std::string& corner, bool whole) {
     } else {
         progress("not locked, so no static phase error or spur is given");
     }
-
-    // Power of the IP over the lock window; the supply source's current flows in at its positive node
     double current = -average(table["i(vip)"], end - lock_window, end);
     figure("power_mw", current * setting.corner.vdd * 1e3);
+    progress(text("CPU time of the bench and its ngspice runs %.1f min", child_cpu_minutes()));
+}
 
-    struct tms used;
-    times(&used);
-    double cpu = double(used.tms_utime + used.tms_stime + used.tms_cutime + used.tms_cstime) / sysconf(_SC_CLK_TCK);
-    progress(text("CPU time of the bench and its ngspice runs %.1f min", cpu / 60));
+}  // namespace
+
+void loop_bench(const std::string& corner) { loop_bench(corner, false); }
+
+void loop_bench(const std::string& corner, bool whole) {
+    Setting setting = setting_for(whole ? "loop-whole" : "loop", loop_cells(), corner);
+    if (whole)
+        whole_loop(setting);
+    else
+        split_loop(setting);
 }
 
 }  // namespace weylock

@@ -27,6 +27,44 @@ reference edge after which the phase error stays within 5 ps.
 
 The values are for a 1 ns late fdiv edge. An early edge settles 20 ns later.
 
+## Oscillator and divider of the split loop run
+
+`osc_divider_beh vctrl fdiv vdd vss` in `osc_divider.spice` replaces vco, div2 and divn in
+the settling run of the loop bench (`benches/loop_settle.sp`). It integrates the oscillator
+phase from the fitted curve of one band and raises fdiv each time that phase divided by n
+passes a whole number. The edge is restored by two kit inverters, so the PFD sees a real
+edge. vctrl carries the gate load of the ring's V-to-I inputs and nothing else.
+
+A deck that uses it must define the band's curve as a function of vctrl in volts, returning
+the oscillator frequency in Hz:
+
+```
+.func fband(v) {pwl(v, 0.45, 6.21e8, 0.46, 6.29e8, ...)}
+```
+
+The loop bench writes this line from the block runs of its corner, sampled every 10 mV over
+the measured range of the band, so the block follows the same curve as the loop model. pwl
+continues along the end slopes beyond the table.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| n | 16 | Division ratio from the oscillator to fdiv |
+| fnom | 800meg | Rate subtracted from the integrated phase (Hz) |
+| phase0 | -4 | Oscillator phase at time zero, in cycles |
+| sharp | 120 | Steepness of the internal fdiv edge, about 60 ps at 50 MHz |
+
+The internal node `slip` holds the phase less fnom times the time, in cycles, so it stays
+near zero in lock and the solver tolerances never scale with the thousands of cycles of a
+long run. The oscillator phase at any time is phase0 + fnom t + v(slip). The block produces
+no 800 MHz waveform, so take the output edges, and the reference spur, from this phase, as
+the loop bench does. The integrator is off in the operating point. Otherwise any difference
+between fband and fnom at the preset charges `slip` through the 100 pS shunts of the loop
+decks to hundreds of cycles, and the first fdiv edge lands anywhere.
+
+With phase0 = -n/4 the first fdiv edge falls at n / (4 fnom) plus the output stage delay, 5 ns
+at the defaults, and each later edge a reference period after it while vctrl holds the
+preset. The output stage adds about 120 ps at tt.
+
 ## VCO model
 
 `vco_model.spice` defines `vco_beh` with the ports of `vco`. The frequency is
