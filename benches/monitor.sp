@@ -43,4 +43,4 @@ xqload_n qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 xcload_p cload mon_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xcload_n cload mon_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu

@@ -11,7 +11,7 @@ xbiasv iv vbnv vbpv vdd vss mon_bias
 * fixed bias at code 64
 * Both DACs share imon, so each reference leg carries half of it. The fixed chain copies the
 * variable one at code 64, which puts the sampling point near mid code at every corner.
-xdacf vss vss vss vss vss vss vdd imon if vdd vss mon_dac
+xdacf imon if vdd vss mon_dac_fixed
 xbiasf if vbnf vbpf vdd vss mon_bias
 
 * reference path

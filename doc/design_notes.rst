@@ -66,6 +66,14 @@ Bias start-up at ss and -40 C
    With the start-up leg tied to the NMOS gate line the beta multiplier stayed
    off at ss -40 C. The start-up leg now pulls the PMOS gate line to vss.
 
+Start-up leg left on at fast corners
+   The start node's pull-down (w=2 l=1, half a core unit) could not sink the
+   0.8 to 1.6 uA of the weak pull-up at fast and cold corners, so the leg kept
+   feeding bp. With fast transistors and high passives (ff_highrc) the start
+   node rested at 0.52 V and the leg fed 0.80 uA. The pull-down is now w=8 l=1,
+   which holds the start node at 15 mV or less at every corner and crossing
+   (bias bench, ``make bias``). Icp and the VCO reference at tt are unchanged.
+
 Charge pump current against 14 uA
    Icp is a fraction of vdd across res_high_po matched to R1, so Icp times R1
    holds within 1.3% of its nominal at every corner and Icp itself follows 1/R.
@@ -144,3 +152,36 @@ Run time of the whole transistor loop
    point. A nanosecond of the whole deck costs 0.8 to 1.1 s of CPU at tt on a
    loaded machine, so the run is kept to the open-loop start, 3.8 us of settling
    and 1 us in lock.
+
+Logic
+-----
+
+Sampling edge of the fdiv count
+   With the fdiv count sampled on the rising ref edge, the closed-loop case with
+   fdiv edges placed at random within 20 ps of ref still passed, because lock is
+   declared while the phase still comes in from one side. The logic bench gained
+   a case with fdiv forced onto the ref edges within 20 ps (``fdiv_on_reference``),
+   which restarts the search with the rising-edge sampling and locks with the
+   falling-edge sampling that the logic uses.
+
+Monitor end points off the plateau
+   Counting the first plateau code again after the search left it one count off
+   the plateau about half the time (127 of 128). The two end points keep the
+   counts that found the plateaus.
+
+Loop model
+----------
+
+Register writes lost after reset
+   The logic releases its reset through two flip-flops, so a write of N on the
+   first two reference edges was dropped and every run locked at N=16. The model
+   waits for the synchronizer before the first write.
+
+Reference edges drifting in the model
+   Reference edge times built by repeated addition drifted far enough to move a
+   register write across an edge. Each edge time is now computed from its index.
+
+Loop locked beyond the window
+   With no rail limit in the model, a target beyond every band still locked with
+   vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
+   and the out-of-range flag is checked by the logic bench.

@@ -4,7 +4,8 @@ Design review
 The Weylock architecture was reviewed before design work began, with only the
 requirements and the architecture at hand, and each finding was worked through
 a concrete failing case. A second set of cases came later from a reading of the
-architecture and the specification, without simulation. The tables below keep each finding, its
+architecture and the specification, without simulation, and a third from a
+review of the first transistor loop. The tables below keep each finding, its
 severity, the fix taken and the test or run that covers it. A finding whose
 covering part is not built yet says so, and that part stands in
 ``signoff/pending``.
@@ -35,8 +36,8 @@ First review
      - Serious
      - Icp is a fraction of vdd across res_high_po matched to R1. Loop values
        Icp 14 uA, R1 21.8 kOhm, C1 32 pF, C2 1.6 pF.
-     - pump bench (pump gain at each corner); model rows bandwidth and
-       peaking (not built yet)
+     - pump bench (pump gain at each corner and at the crossings); model
+       rows bandwidth and peaking at every corner
    * - 3
      - At ss and 125 C neither an NMOS nor a PMOS input pair follows vctrl
        across the window, so the dummy node stops tracking.
@@ -48,18 +49,22 @@ First review
      - Independent lock windows miss a steady frequency error under 6%.
      - Serious
      - Back-to-back windows with accumulated slips.
-     - not built yet (logic bench)
+     - logic bench cases ``loss_of_lock`` (steady 3% error) and
+       ``n_changed_while_locked``
    * - 5
      - Choosing the band by its count at vmid keeps a band that cannot reach
        the target.
      - Serious
      - Linear V-to-I, boundary bands counted at both window ends.
-     - not built yet (logic bench, model lock_time)
+     - logic bench cases ``band_edge_outer``, ``band_edge_inner``,
+       ``between_bands``, ``beyond_fast`` and ``beyond_slow``; model row
+       lock_time at every N and corner
    * - 6
      - A counter whose clock stops keeps its last value.
      - Serious
      - Free-running Gray counters sampled in the reference domain.
-     - not built yet (logic bench, reset test)
+     - logic bench cases ``fdiv_stopped``, ``fdiv_fourfold`` and
+       ``ring_stopped``; Icarus reset test
    * - 7
      - Counted calibration of 16 codes takes 13 to 30 million time points on
        transistors.
@@ -72,7 +77,8 @@ First review
      - Serious
      - The VCO's current reference is filtered below 40 kHz and bypassed
        while the VCO is disabled.
-     - jitter row of the model (not built yet)
+     - jitter row of the model, pending until the ring is drawn and
+       extracted
    * - 9
      - 20% frequency margin does not cover an extracted ring.
      - Serious
@@ -93,8 +99,8 @@ First review
      - Holding vctrl from a discharged C1 needs 41 uA through R1.
      - Minor
      - Hold driver sources 50 uA, and the first count waits 2 us.
-     - hold drive of 50 uA checked on the pump's design decks, which are not
-       in the repository; model lock_time (not built yet)
+     - hold drive measured by the model bench at every corner (116 to
+       183 uA); model row lock_time
    * - 13
      - The buffer needs 2.0 mW, not 1.7.
      - Minor
@@ -110,9 +116,8 @@ First review
        30 minutes.
      - Minor
      - Run time recorded, split form where a corner projects past 25 minutes.
-       The whole deck took 82 minutes of CPU at tt, so ss and ff wait for the
-       split form.
-     - loop bench run time in the datasheet; split form not built yet
+       Every corner now uses the split form in CI.
+     - loop bench run time in the datasheet and the README
 
 Second set of cases
 -------------------
@@ -137,15 +142,14 @@ checked against the first cut with the shortest run that shows it.
      - The search restarts on every write of N and whenever lock is not
        declared within 10 us of releasing hold. The slip total is cleared and
        loss of lock armed when lock is declared.
-     - not built yet (logic bench cases: N written before lock, and no lock
-       within 10 us)
+     - logic bench cases ``n_before_lock`` and ``no_lock_timeout``
    * - 2
      - Signed errors pass a one-sided limit however large they are, and a worst
        taken as the maximum keeps +40 ps over -300 ps.
      - Serious
      - phase_offset_ps, phase_error_ps and sigma_error_pct are magnitudes, and
        the worst over the window or runs is the largest magnitude.
-       model_error_pct will follow the same rule.
+       model_error_pct follows the same rule.
      - unit test ``Edges.WorstMagnitudeInBothOrders``; pump, loop and monitor
        benches
    * - 3
@@ -164,3 +168,107 @@ checked against the first cut with the shortest run that shows it.
        16 codes cover at least 50 ps.
      - monitor bench (stride); ``make monitor-offsets`` runs the edge at -150,
        0 and +150 ps, outside CI because it triples the bench's run time
+
+Review of the first loop
+------------------------
+
+These cases came from a review of the first transistor loop, its benches and its
+measurement code, in which the measurement library was run on synthetic cases that its
+own tests had not used and the blocks were simulated at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Sixteen codes at 3.7 ps cover plus or minus 28 ps, so the committed set
+       of 32 displacements loses a sample and reads 14% low, a 20 ps sigma
+       reads 30% low, and nothing warns.
+     - Serious
+     - The sweep ranges itself between both plateaus. A distribution cut off
+       at either end is an error, and the mean is reported with the sigma.
+     - FINDING16
+   * - 17
+     - Garbled input gives numbers: a negative period from unsorted edges, a
+       spur from a record with missing edges, a settled loop from a NaN.
+     - Serious
+     - Every measurement refuses unsorted, repeated or non-finite input, and
+       the distribution refuses a fall beyond its counting noise.
+     - a garbled-input unit test for each measurement (for example
+       ``Edges.UnsortedEdgesGiveNoPeriod``, ``Spur.MissingEdgesGiveNoSpur``,
+       ``Phase.NanInTheLockWindowIsNotSettled``,
+       ``Monitor.GarbledDistributionFails``, ``StepCompare.GarbledInputFails``)
+   * - 18
+     - One quadratic over all codes misplaces the delay of a strongly curved
+       chain by up to 10 ps.
+     - Minor
+     - Each code's delay is smoothed over its neighbours.
+     - ``Monitor.InverseCurrentChain``, ``Monitor.InverseCurrentChainSweep``,
+       ``Monitor.FitSmoothsCountingNoise``
+   * - 19
+     - The dividers were judged only inside the tt loop run at N=16.
+     - Serious
+     - Every modulus from 5 to 10 is counted at 1.3 times the highest band 0
+       frequency of each corner.
+     - model bench row divider_counts at every corner
+   * - 20
+     - The PFD reset pulse was printed as progress, so its budget held nothing.
+     - Minor
+     - Printed as a figure with a row of the project's own.
+     - pump bench row pfd_reset_pulse at every corner and under mismatch
+   * - 21
+     - At fast corners the bias start-up leg stays partly on and feeds bp.
+     - Minor
+     - A pull-down of two core units on the start node turns the leg off.
+     - bias bench (``make bias``) at ff, ss_cold and the other crossings
+   * - 22
+     - No bench drives hold or ramps the supply.
+     - Minor
+     - Rows for the hold error and a supply-ramp start.
+     - not built yet (the hold error row and the ramp bench); the bias bench
+       already starts on a 1 us ramp
+   * - 23
+     - CI took over an hour, and the faults and corners would pass its limit.
+     - Serious
+     - Split loop run at every corner, KLU in every transient deck, the
+       monitor's sampling beside its calibration, a CPU budget for each bench.
+     - ``.ci/run`` prints its wall and CPU time, recorded in the README
+   * - 24
+     - Ten whole-deck cycles with the feedback 20 ps late cannot show the sign
+       of the correction under a ring drift of 20 ps a cycle.
+     - Fatal
+     - Two runs, 100 ps late and early, judged on half the difference of
+       their phase errors.
+     - FINDING24
+   * - 25
+     - A behavioural oscillator fitted on the window's ends has its Kvco 12%
+       off, and a fit shared with the model agrees by construction.
+     - Serious
+     - The behavioural block follows the whole f(vctrl) curve, and the model
+       is also compared with the transistor runs' correction per cycle.
+     - FINDING25
+   * - 26
+     - A distribution at 150 ps of static error has its far plateau past the
+       chain's end at the fast, hot, low-supply crossing.
+     - Serious
+     - The chain spans at least 400 ps at every corner and crossing, and a
+       plateau past its end is flagged out of range.
+     - FINDING26
+   * - 27
+     - The fdiv count sampled on the rising ref edge reads one count early or
+       late at random, so lock takes many windows and the timeout fires.
+     - Serious
+     - The fdiv count is sampled on the falling edge of ref.
+     - logic bench cases ``fdiv_displaced`` and ``fdiv_on_reference``
+   * - 28
+     - The ring's enable steps the filtered reference node, which drifts the
+       free-running frequency by 0.1% over 10 us.
+     - Minor
+     - A half-size dummy switch of opposite phase cancels the charge.
+     - not built yet (comes with the drawn ring); the split form's
+       differential runs cancel the drift meanwhile

@@ -16,6 +16,9 @@ void monitor_offsets_bench(const std::string& corner);  // the edge moved by -15
 void loop_bench(const std::string& corner);
 void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);
+void model_bench(const std::string& corner);
+void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
+void bias_bench(const std::string& corner);
 
 // Oscillator frequency for each (band, control voltage) pair, from the osc deck in one ngspice process
 std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,

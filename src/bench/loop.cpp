@@ -41,6 +41,8 @@ constexpr double start_error = 1e-9;      // feedback late at the first enabled 
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
 constexpr double run_length = 5e-6;       // after the PFD is enabled
+// The whole deck settled at 4.07 us at ss, which left 0.92 us of the 1 us lock window in a 5 us run
+constexpr double whole_run_length = 7e-6;
 constexpr double open_loop = 200e-9;      // timing run of the whole deck with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
 constexpr double step_offset = 100e-12;   // feedback moved late and early in the ten-cycle runs
@@ -530,7 +532,7 @@ void whole_loop(const Setting& setting) {
 
     // Closed loop
     Deck deck = whole_deck(setting, "loop", curve.band, vctrl, vctrl, ref_delay, pfd_on);
-    double stop = pfd_on + run_length;
+    double stop = pfd_on + whole_run_length;
     deck.control(run_for(stop));
     deck.control("wrdata loop.txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)");
     deck.run();

@@ -17,6 +17,9 @@ int main(int argc, char** argv) {
         {"monitor-offsets", weylock::monitor_offsets_bench},
         {"loop", [](const std::string& corner) { weylock::loop_bench(corner); }},
         {"tuning", weylock::tuning_bench},
+        {"model", weylock::model_bench},
+        {"model-case", weylock::model_case_bench},
+        {"bias", weylock::bias_bench},
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
     };
 
@@ -31,7 +34,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|pump|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|pump|bias|model|model-case|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

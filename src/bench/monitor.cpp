@@ -1,14 +1,17 @@
-// Monitor bench: calibration by ring period, then the edge distribution of a known displacement set
+// Monitor bench
 
 #include "benches.hpp"
 #include "edges.hpp"
 #include "monitor.hpp"
 #include "spice.hpp"
 
+#include <sys/resource.h>
+
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <fstream>
+#include <future>
+#include <set>
 #include <sstream>
 #include <vector>
 
@@ -16,15 +19,22 @@ namespace weylock {
 
 namespace {
 
-const std::vector<std::string> monitor_cells{"mon_dac",  "mon_cell", "mon_bias", "mon_mux",   "mon_latch",
+const std::vector<std::string> monitor_cells{"mon_dac", "mon_dac_fixed", "mon_cell", "mon_bias", "mon_mux",   "mon_latch",
                                              "mon_ctrl", "mon_s2d",  "mon_d2s",  "prescaler", "bias"};
 
 constexpr double period = 20e-9;
-constexpr double first_edge = 10e-9;         // reference source edges at first_edge + k period
+constexpr double first_edge = 10e-9;  // reference source edges cross mid-swing at first_edge + k period
 constexpr double sigma_true = 10e-12;
 constexpr int sweep_codes = 16;
-constexpr double sweep_span = 50e-12;        // the sweep covers +-25 ps or more
 constexpr int highest_code = 127;
+constexpr int set_size = 32;
+constexpr double slope_tolerance = 0.05;
+
+double cpu_minutes() {
+    struct rusage used;
+    getrusage(RUSAGE_CHILDREN, &used);
+    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
+}
 
 // Displacements in seconds, from the committed set
 std::vector<double> displacement_set(const Setting& setting) {
@@ -41,7 +51,7 @@ std::vector<double> displacement_set(const Setting& setting) {
             continue;
         values.push_back(parse_number(line, path + ":" + std::to_string(count)) * 1e-12);
     }
-    if (values.size() != 32)
+    if (values.size() != set_size)
         throw MeasureError(path + " must hold 32 displacements, not " + std::to_string(values.size()));
     double mean = 0, variance = 0;
     for (double value : values)
@@ -53,7 +63,6 @@ std::vector<double> displacement_set(const Setting& setting) {
     return values;
 }
 
-// Deck with the monitor's level above its leaves
 Deck monitor_deck(const Setting& setting, const std::string& name) {
     Deck deck(setting, name);
     deck.include("circuits/monitor.spice");
@@ -70,29 +79,49 @@ void static_code(Deck& deck) {
     }
 }
 
-// Divider output source: rises with the reference source at each listed offset
+// Code bits that step to the next code half a period before each block of cycles
+void stepped_code(Deck& deck, const std::vector<int>& codes, int block, double vdd) {
+    for (int bit = 0; bit < 7; ++bit) {
+        std::ostringstream pwl;
+        pwl.precision(15);
+        pwl << "vd" << bit << " sd" << bit << " 0 pwl(0 " << vdd * ((codes[0] >> bit) & 1);
+        for (std::size_t i = 1; i < codes.size(); ++i) {
+            double change = first_edge + (i * block) * period - 0.5 * period;
+            pwl << " " << change << " " << vdd * ((codes[i - 1] >> bit) & 1) << " " << change + 100e-12 << " "
+                << vdd * ((codes[i] >> bit) & 1);
+        }
+        pwl << ")";
+        deck.line(pwl.str());
+    }
+}
+
+// Divider output source that crosses mid-swing at each reference edge plus its offset
 std::string divider_source(const std::vector<double>& offsets, double vdd) {
     std::ostringstream pwl;
     pwl.precision(15);
     pwl << "vfdivs fdivs 0 pwl(0 0";
+
+    // Fall with the reference, so both chains settle from one burst of edges and not two
     for (std::size_t k = 0; k < offsets.size(); ++k) {
         double edge = first_edge - 50e-12 + k * period + offsets[k];
+        double fall = first_edge - 50e-12 + k * period + 0.5 * period;
         pwl << " " << edge << " 0 " << edge + 100e-12 << " " << vdd;
-        pwl << " " << edge + 5e-9 << " " << vdd << " " << edge + 5e-9 + 100e-12 << " 0";
+        pwl << " " << fall << " " << vdd << " " << fall + 100e-12 << " 0";
     }
     pwl << ")";
     return pwl.str();
 }
 
 // Binary search for the code at which the sampled bit changes, as the logic's coarse search does
-int coarse_search(const Setting& setting, double mean, const std::string& name) {
+Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     const double vdd = setting.corner.vdd;
     Deck deck = monitor_deck(setting, name);
     static_code(deck);
     deck.line(divider_source(std::vector<double>(4, mean), vdd));
     deck.line(".save v(q)");
     std::string sample = std::to_string((first_edge + 3 * period - 1e-9) * 1e9) + "n";
-    // Control variables made by set outlive each analysis's plot, where vectors do not
+
+    // Keep results in control variables, which outlive each analysis's plot
     auto run_at = [&](const std::string& code, const std::string& into) {
         deck.control("alterparam code=" + code);
         deck.control("reset");
@@ -118,55 +147,176 @@ int coarse_search(const Setting& setting, double mean, const std::string& name) 
     deck.control("echo \"search_first = $q_first\"");
     deck.control("echo \"search_last = $q_last\"");
     deck.control("echo \"search_high = $high\"");
-    auto values = measured(deck.run());
+    return deck;
+}
 
+struct Search {
+    int centre;     // first code past the change
+    bool ones_low;  // the bit reads one at code 0
+};
+
+Search coarse_result(const Setting& setting, const std::string& log, double mean) {
+    const double vdd = setting.corner.vdd;
+    auto values = measured(log);
     bool first = measured(values, "search_first") > 0.5 * vdd;
     bool last = measured(values, "search_last") > 0.5 * vdd;
     if (first == last)
-        throw MeasureError(text("the code range does not reach the edge at a mean of %+.0f ps", mean * 1e12));
-    return int(std::lround(measured(values, "search_high")));
+        throw MeasureError(text("out of range: the code range does not reach the edge at a mean of %+.0f ps", mean * 1e12));
+    return {int(std::lround(measured(values, "search_high"))), first};
 }
 
-struct Calibration {
-    std::vector<int> codes;
-    std::vector<double> ring_periods;
+// Ring period at each code, from the prescaler output as the logic counts it
+class Calibration {
+public:
+    Calibration(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& guesses,
+                const std::string& name)
+        : setting_(setting), codes_(codes), name_(name), deck_(monitor_deck(setting, name)) {
+        static_code(deck_);
+        deck_.line("vfdivs fdivs 0 0");
+        deck_.param("cal", 1);
+        deck_.line(".save v(xmon.ring) v(mon_clk)");
+
+        // Start-up, then two prescaler periods at 50 time steps a ring period
+        for (std::size_t i = 0; i < codes.size(); ++i) {
+            stops_.push_back(start + 2.1 * 16 * guesses[i]);
+            deck_.control("alterparam code=" + std::to_string(codes[i]));
+            deck_.control("reset");
+            deck_.control("tran 5p " + std::to_string(stops_[i] * 1e9) + "n 0 " +
+                          std::to_string(guesses[i] / 50 * 1e12) + "p");
+            deck_.control("wrdata " + file(i) + " v(xmon.ring) v(mon_clk)");
+        }
+    }
+
+    void run() const { deck_.run(); }
+
+    // Each period must show exactly 16 ring periods between prescaler edges
+    std::vector<double> periods() const {
+        const double vdd = setting_.corner.vdd;
+        std::vector<double> found;
+        for (std::size_t i = 0; i < codes_.size(); ++i) {
+            auto table = Waveforms::read(deck_.path(file(i)));
+            auto clock = window(crossings(table["v(mon_clk)"], 0.5 * vdd, Edge::rising), start, stops_[i]);
+            auto ring = window(crossings(table["v(xmon.ring)"], 0.5 * vdd, Edge::rising), start, stops_[i]);
+            if (clock.size() < 2)
+                throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler gave no whole period");
+            double divided = mean_period(clock) / 16.0;
+            double direct = mean_period(ring);
+            if (std::fabs(divided / direct - 1) > 0.01)
+                throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler output is " +
+                                   text("%.2f ring periods, not 16", 16.0 * divided / direct));
+            found.push_back(divided);
+        }
+        return found;
+    }
+
+private:
+    static constexpr double start = 10e-9;
+    std::string file(std::size_t i) const { return name_ + "_" + std::to_string(i) + ".txt"; }
+
+    const Setting& setting_;
+    std::vector<int> codes_;
+    std::string name_;
+    Deck deck_;
+    std::vector<double> stops_;
 };
 
-// Ring period at each code, taken from the prescaler output as the logic counts it
-Calibration calibrate(const Setting& setting, const std::vector<int>& codes, const std::string& name,
-                      double ring_period) {
-    const double vdd = setting.corner.vdd;
-    Deck deck = monitor_deck(setting, name);
-    static_code(deck);
-    deck.line("vfdivs fdivs 0 0");
-    deck.param("cal", 1);
-    deck.line(".save v(xmon.ring) v(mon_clk)");
+// Blocks of reference cycles, one block a code, the first cycle of each for settling
+class Replay {
+public:
+    Replay(const Setting& setting, const std::vector<int>& codes, const std::vector<std::vector<double>>& offsets,
+           const std::string& name, bool timing)
+        : setting_(setting), codes_(codes), offsets_(offsets), name_(name), deck_(monitor_deck(setting, name)) {
+        block_ = int(offsets.front().size());
+        std::vector<double> edges;
+        for (const auto& block : offsets) {
+            if (int(block.size()) != block_)
+                throw MeasureError("replay blocks differ in length");
+            edges.insert(edges.end(), block.begin(), block.end());
+        }
+        const double vdd = setting.corner.vdd;
+        stepped_code(deck_, codes, block_, vdd);
+        deck_.line(divider_source(edges, vdd));
+        std::string saved = timing ? " v(xmon.clk) v(xmon.d) v(xmon.db)" : "";
+        deck_.line(".save v(q)" + saved);
 
-    // Start-up, then two prescaler periods, with 50 time steps a ring period
-    const double start = 10e-9;
-    const double ring_run = start + 2.2 * 16 * ring_period;
-    for (std::size_t i = 0; i < codes.size(); ++i) {
-        deck.control("alterparam code=" + std::to_string(codes[i]));
-        deck.control("reset");
-        deck.control("tran 5p " + std::to_string(ring_run * 1e9) + "n 0 " + std::to_string(ring_period / 50 * 1e12) + "p");
-        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(xmon.ring) v(mon_clk)");
+        // Decisions hold from one clock edge to the next, so a 1 ns step keeps every one
+        double stop = first_edge + (codes.size() * block_ + 1) * period;
+        deck_.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 1n");
+        deck_.control("wrdata " + name + ".txt v(q)" + saved);
     }
-    deck.run();
 
-    Calibration result{codes, {}};
-    for (std::size_t i = 0; i < codes.size(); ++i) {
-        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
-        double from = start;
-        auto clock = window(crossings(table["v(mon_clk)"], 0.5 * vdd, Edge::rising), from, ring_run);
-        auto ring = window(crossings(table["v(xmon.ring)"], 0.5 * vdd, Edge::rising), from, ring_run);
-        double divided = mean_period(clock) / 16.0;
-        double direct = mean_period(ring);
-        if (std::fabs(divided / direct - 1) > 0.01)
-            throw MeasureError("at code " + std::to_string(codes[i]) + " the prescaler output is " +
-                               text("%.2f ring periods, not 16", 16.0 * divided / direct));
-        result.ring_periods.push_back(divided);
+    void run() const { deck_.run(); }
+
+    // Latch decisions, read just before the next reference edge as the logic does
+    std::vector<std::vector<bool>> decisions() {
+        read();
+        const double vdd = setting_.corner.vdd;
+        const auto& q = table_["v(q)"];
+        std::vector<std::vector<bool>> found(codes_.size());
+        for (std::size_t i = 0; i < codes_.size(); ++i)
+            for (int k = 0; k < block_; ++k) {
+                double time = first_edge + (i * block_ + k + 1) * period - 1e-9;
+                found[i].push_back(average(q, time - 50e-12, time) > 0.5 * vdd);
+            }
+        return found;
     }
-    return result;
+
+    // Clock lead over the data edge at each code, with the displacement taken out
+    std::vector<double> skews() {
+        read();
+        const double vdd = setting_.corner.vdd;
+        Trace difference = table_["v(xmon.d)"];
+        const auto& inverse = table_["v(xmon.db)"].value;
+        for (std::size_t n = 0; n < difference.value.size(); ++n)
+            difference.value[n] -= inverse[n];
+        auto clock = crossings(table_["v(xmon.clk)"], 0.5 * vdd, Edge::rising);
+        auto data = crossings(difference, 0.0, Edge::rising);
+        auto next = [](const std::vector<double>& edges, double from, double to) {
+            auto found = std::lower_bound(edges.begin(), edges.end(), from);
+            if (found == edges.end() || *found > to)
+                throw MeasureError("a clock or data edge is missing from the replay");
+            return *found;
+        };
+        std::vector<double> found;
+        for (std::size_t i = 0; i < codes_.size(); ++i) {
+            double sum = 0;
+            for (int k = 1; k < block_; ++k) {
+                double reference = first_edge + (i * block_ + k) * period;
+                double offset = offsets_[i][k];
+                sum += next(clock, reference, reference + 0.5 * period) -
+                       next(data, reference + offset - 1e-9, reference + 0.5 * period) + offset;
+            }
+            found.push_back(sum / (block_ - 1));
+        }
+        return found;
+    }
+
+private:
+    void read() {
+        if (table_.size() == 0)
+            table_ = Waveforms::read(deck_.path(name_ + ".txt"));
+    }
+
+    const Setting& setting_;
+    std::vector<int> codes_;
+    std::vector<std::vector<double>> offsets_;
+    std::string name_;
+    Deck deck_;
+    int block_ = 0;
+    Waveforms table_;
+};
+
+// Run two decks at once, one ngspice process each
+template <typename First, typename Second>
+void side_by_side(const First& first, const Second& second) {
+    auto other = std::async(std::launch::async, [&] { second.run(); });
+    try {
+        first.run();
+    } catch (...) {
+        other.wait();
+        throw;
+    }
+    other.get();
 }
 
 struct Recovered {
@@ -174,75 +324,161 @@ struct Recovered {
     double step;
 };
 
-Recovered measure_at(const Setting& setting, const std::vector<double>& displacements, double mean, int index) {
-    const double vdd = setting.corner.vdd;
-    std::string tag = "monitor" + std::to_string(index);
-    progress(text("mean displacement %+.0f ps", mean * 1e12));
+struct Plateaus {
+    int low, high;
+};
 
-    // Find the edge, then space 16 codes to cover the distribution
-    int centre = coarse_search(setting, mean, tag + "_coarse");
-    progress("  coarse search ends at code " + std::to_string(centre));
-    int low = std::max(0, centre - 8), high = std::min(highest_code, centre + 8);
-    auto trial = calibrate(setting, {low, high}, tag + "_trial", 4e-9);
-    double step = std::fabs(trial.ring_periods[1] - trial.ring_periods[0]) / 2 / (high - low);
-    if (!(step > 0))
-        throw MeasureError("the ring period does not move with code");
-    int stride = std::max(1, int(std::ceil(sweep_span / ((sweep_codes - 1) * step))));
+// Widen the stride from the centre until the earliest or latest edge sits on a plateau
+Plateaus find_plateaus(const Setting& setting, const Search& search, double mean, double earliest, double latest,
+                       const std::string& tag) {
+    // The zeros plateau holds the earliest edge late, the ones plateau the latest edge early
+    auto settled = [&](int code, const std::vector<bool>& bits) {
+        bool ones_side = (code < search.centre) == search.ones_low;
+        return ones_side ? bool(bits[2]) : !bits[1];
+    };
+    auto probe = [&](const std::vector<int>& codes, const std::string& name) {
+        std::vector<std::vector<double>> offsets(codes.size(), {mean, mean + earliest, mean + latest});
+        Replay replay(setting, codes, offsets, name, false);
+        replay.run();
+        return replay.decisions();
+    };
+
+    // Probe both sides at strides of 2, 4, 8 and on to the chain's ends
+    std::vector<int> codes;
+    for (int stride = 2;; stride *= 2) {
+        int below = std::max(0, search.centre - stride), above = std::min(highest_code, search.centre - 1 + stride);
+        codes.push_back(below);
+        codes.push_back(above);
+        if (below == 0 && above == highest_code)
+            break;
+    }
+    std::sort(codes.begin(), codes.end());
+    codes.erase(std::unique(codes.begin(), codes.end()), codes.end());
+    auto bits = probe(codes, tag + "_plateaus");
+
+    // Bracket each plateau's edge between the last code off it and the first on it
+    int low_on = -1, high_on = -1;
+    for (std::size_t i = codes.size(); i-- > 0;)
+        if (codes[i] < search.centre && settled(codes[i], bits[i])) {
+            low_on = codes[i];
+            break;
+        }
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        if (codes[i] >= search.centre && settled(codes[i], bits[i])) {
+            high_on = codes[i];
+            break;
+        }
+    if (low_on < 0 || high_on < 0)
+        throw MeasureError(text("out of range: a plateau of the distribution at %+.0f ps lies past the chain's end",
+                                mean * 1e12));
+    auto nearest_off = [&](int on, int direction) {
+        int off = search.centre - (direction < 0 ? 1 : 0);
+        for (int code : codes)
+            if ((code - on) * direction < 0 && (code - off) * direction > 0)
+                off = code;
+        return off;
+    };
+    int low_off = nearest_off(low_on, -1), high_off = nearest_off(high_on, 1);
+
+    // Refine each bracket with up to eight codes
+    std::vector<int> inner;
+    for (auto [from, to] : {std::pair{low_on, low_off}, std::pair{high_off, high_on}}) {
+        int stride = std::max(1, (to - from + 7) / 8);
+        for (int code = from + stride; code < to; code += stride)
+            inner.push_back(code);
+    }
+    if (!inner.empty()) {
+        auto refined = probe(inner, tag + "_refine");
+        for (std::size_t i = 0; i < inner.size(); ++i) {
+            if (!settled(inner[i], refined[i]))
+                continue;
+            if (inner[i] < search.centre)
+                low_on = std::max(low_on, inner[i]);
+            else
+                high_on = std::min(high_on, inner[i]);
+        }
+    }
+    return {low_on, high_on};
+}
+
+Recovered measure_at(const Setting& setting, const std::vector<double>& displacements, double mean,
+                     const std::string& tag, const std::string& coarse_log, const std::vector<double>& span_periods) {
+    // Find the 50% code and both plateaus
+    auto search = coarse_result(setting, coarse_log, mean);
+    progress("  coarse search ends at code " + std::to_string(search.centre));
+    double earliest = *std::min_element(displacements.begin(), displacements.end());
+    double latest = *std::max_element(displacements.begin(), displacements.end());
+    auto plateaus = find_plateaus(setting, search, mean, earliest, latest, tag);
+    progress("  plateaus at codes " + std::to_string(plateaus.low) + " and " + std::to_string(plateaus.high));
+
+    // Spread 16 codes from plateau to plateau
+    int low = plateaus.low, high = plateaus.high;
+    while (high - low < sweep_codes - 1) {
+        if (low > 0)
+            --low;
+        if (high - low < sweep_codes - 1 && high < highest_code)
+            ++high;
+    }
     std::vector<int> codes;
     for (int i = 0; i < sweep_codes; ++i)
-        codes.push_back(centre + (i - sweep_codes / 2) * stride);
-    if (codes.front() < 0 || codes.back() > highest_code)
-        throw MeasureError("the sweep around code " + std::to_string(centre) + " leaves the code range");
-    progress("  sweep from code " + std::to_string(codes.front()) + " by " + std::to_string(stride));
+        codes.push_back(low + int(std::lround(double(i) * (high - low) / (sweep_codes - 1))));
+    progress("  sweep from code " + std::to_string(codes.front()) + " to " + std::to_string(codes.back()));
 
-    // Calibrate every code of the sweep
-    double longest = *std::max_element(trial.ring_periods.begin(), trial.ring_periods.end());
-    auto calibration = calibrate(setting, codes, tag + "_cal", longest + 16.0 * stride * step);
-    DelayFit fit(calibration.codes, calibration.ring_periods);
-
-    // Sample the displaced edges, one settling cycle and 32 counted cycles a code
-    const int block = int(displacements.size()) + 1;
-    std::vector<double> offsets;
-    Deck deck = monitor_deck(setting, tag + "_sample");
-    for (int bit = 0; bit < 7; ++bit) {
-        std::ostringstream pwl;
-        pwl.precision(15);
-        pwl << "vd" << bit << " sd" << bit << " 0 pwl(0 " << vdd * ((codes[0] >> bit) & 1);
-        for (int i = 1; i < sweep_codes; ++i) {
-            double change = first_edge + (i * block) * period - 0.5 * period;
-            pwl << " " << change << " " << vdd * ((codes[i - 1] >> bit) & 1) << " " << change + 100e-12 << " "
-                << vdd * ((codes[i] >> bit) & 1);
-        }
-        pwl << ")";
-        deck.line(pwl.str());
+    // Calibrate beside the replay of the displacement set
+    std::vector<double> guesses;
+    for (int code : codes)
+        guesses.push_back(1.03 * (span_periods[0] + (span_periods[1] - span_periods[0]) * code / highest_code));
+    Calibration calibration(setting, codes, guesses, tag + "_cal");
+    std::vector<std::vector<double>> offsets;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        offsets.push_back({mean});
+        for (double displacement : displacements)
+            offsets.back().push_back(mean + displacement);
     }
-    for (int i = 0; i < sweep_codes; ++i)
-        for (int k = 0; k < block; ++k)
-            offsets.push_back(mean + (k == 0 ? 0.0 : displacements[k - 1]));
-    deck.line(divider_source(offsets, vdd));
-    deck.line(".save v(q)");
-    double stop = first_edge + (sweep_codes * block + 1) * period;
-    deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 200p");
-    deck.control("wrdata " + tag + "_sample.txt v(q)");
-    deck.run();
-    auto table = Waveforms::read(deck.path(tag + "_sample.txt"));
-    const auto& q = table["v(q)"];
+    Replay replay(setting, codes, offsets, tag + "_sample", true);
+    side_by_side(replay, calibration);
+    DelayFit fit(codes, calibration.periods());
 
-    // Read each sample before the next reference edge, as the logic does
-    auto level_at = [&](double time) { return average(q, time - 50e-12, time); };
+    // Count the ones at each code, in rising order of delay
+    auto bits = replay.decisions();
     std::vector<CdfPoint> cdf;
-    for (int i = 0; i < sweep_codes; ++i) {
-        int ones = 0;
-        for (int k = 1; k < block; ++k) {
-            double read = first_edge + (i * block + k + 1) * period - 1e-9;
-            ones += level_at(read) > 0.5 * vdd;
-        }
-        cdf.push_back({fit.delay(codes[i]), double(ones) / (block - 1)});
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        int ones = int(std::count(bits[i].begin() + 1, bits[i].end(), true));
+        cdf.push_back({fit.delay(codes[i]), double(ones) / set_size});
     }
-    auto distribution = differentiate(cdf);
-    progress(text("  recovered sigma %.2f ps", distribution.sigma * 1e12) +
-             text(", step %.2f ps a code", std::fabs(fit.step(centre)) * 1e12));
-    return {distribution.sigma, std::fabs(fit.step(centre))};
+    if (fit.direction() < 0)
+        std::reverse(cdf.begin(), cdf.end());
+    auto distribution = differentiate(cdf, set_size);
+
+    // Check the calibrated delay against the clock lead over the data edge in the replay
+    auto skews = replay.skews();
+    double mean_delay = 0, mean_skew = 0;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        mean_delay += fit.delay(codes[i]) / codes.size();
+        mean_skew += skews[i] / codes.size();
+    }
+    double covariance = 0, variance = 0;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        double delay = fit.delay(codes[i]) - mean_delay;
+        covariance += delay * (skews[i] - mean_skew);
+        variance += delay * delay;
+    }
+    double slope = covariance / variance;
+    if (!(std::fabs(slope - 1) <= slope_tolerance))
+        throw MeasureError(text("the calibrated delay moves %.3f times the clock lead across the sweep", slope));
+
+    // The undisplaced edge turns over between the coarse search's last two codes, which places
+    // the set's own mean on the delay axis. The latch still takes data that comes a little after
+    // its clock, so the clock lead alone would misplace it by that aperture.
+    double turnover = 0.5 * (fit.delay(search.centre - 1) + fit.delay(search.centre));
+    double step = std::fabs(fit.step(search.centre));
+    double aperture = mean - (turnover + mean_skew - mean_delay);
+    progress(text("  clock lead moves %.3f times the calibrated delay", slope) +
+             text(", latch aperture %.1f ps", aperture * 1e12));
+    progress(text("  recovered sigma %.2f ps", distribution.sigma * 1e12) + text(", step %.2f ps a code", step * 1e12) +
+             text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12));
+    check_mean(distribution, turnover, 1.5 * step);
+    return {distribution.sigma, step};
 }
 
 }  // namespace
@@ -251,15 +487,41 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
     Setting setting = setting_for("monitor", monitor_cells, corner);
     progress("monitor bench at " + setting.corner.name);
     auto displacements = displacement_set(setting);
+    double cpu_before = cpu_minutes();
 
-    std::vector<double> errors;
-    int index = 0;
-    for (double mean : means) {
-        auto recovered = measure_at(setting, displacements, mean, index++);
+    // Take the span from the ring at both ends of the code range, beside the first coarse search
+    Calibration ends(setting, {0, highest_code}, {3.5e-9, 6e-9}, "monitor_span");
+    std::vector<double> span_periods;
+    std::vector<double> errors, steps;
+    for (std::size_t i = 0; i < means.size(); ++i) {
+        std::string tag = "monitor" + std::to_string(i);
+        progress(text("edge offset %+.0f ps", means[i] * 1e12));
+        Deck coarse = coarse_deck(setting, means[i], tag + "_coarse");
+        std::string coarse_log;
+        if (i == 0) {
+            auto other = std::async(std::launch::async, [&] { ends.run(); });
+            try {
+                coarse_log = coarse.run();
+            } catch (...) {
+                other.wait();
+                throw;
+            }
+            other.get();
+            span_periods = ends.periods();
+            progress(text("  chain span %.0f ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12));
+        } else {
+            coarse_log = coarse.run();
+        }
+        auto recovered = measure_at(setting, displacements, means[i], tag, coarse_log, span_periods);
         errors.push_back(100.0 * (recovered.sigma - sigma_true) / sigma_true);
-        figure("step_ps", recovered.step * 1e12);
+        steps.push_back(recovered.step);
     }
+    progress(text("monitor bench took %.1f CPU minutes", cpu_minutes() - cpu_before));
+
+    for (double step : steps)
+        figure("step_ps", step * 1e12);
     figure("sigma_error_pct", worst_magnitude(errors));
+    figure("span_ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12);
 }
 
 void monitor_bench(const std::string& corner) { monitor_bench(corner, {0.0}); }

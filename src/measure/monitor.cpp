@@ -8,64 +8,111 @@
 
 #include <algorithm>
 #include <cmath>
-#include <numeric>
+#include <cstdio>
+#include <string>
 
 namespace weylock {
 
-DelayFit::DelayFit(const std::vector<int>& codes, const std::vector<double>& ring_periods) {
+namespace {
+
+constexpr std::size_t neighbours = 5;
+
+std::string text(const char* format, double value) {
+    char line[64];
+    std::snprintf(line, sizeof line, format, value);
+    return line;
+}
+
+}  // namespace
+
+DelayFit::DelayFit(const std::vector<int>& codes, const std::vector<double>& ring_periods)
+    : codes_(codes) {
     if (codes.size() != ring_periods.size())
         throw MeasureError("the calibration has unequal numbers of codes and periods");
     if (codes.size() < 4)
         throw MeasureError("the calibration fit needs four or more codes");
-    for (double period : ring_periods)
+    for (std::size_t i = 1; i < codes.size(); ++i)
+        if (codes[i] <= codes[i - 1])
+            throw MeasureError("the calibrated codes do not rise strictly");
+    for (double period : ring_periods) {
         if (!(period > 0) || !std::isfinite(period))
             throw MeasureError("a ring period is not a positive number");
+        delays_.push_back(0.5 * period);
+    }
 
-    // Fit a quadratic about the sweep centre by least squares
-    const auto count = static_cast<Eigen::Index>(codes.size());
-    centre_ = std::accumulate(codes.begin(), codes.end(), 0.0) / double(count);
+    // Check that the delay moves one way
+    double total = delays_.back() - delays_.front();
+    if (!(std::fabs(total) > 1e-9 * std::fabs(delays_.front())))
+        throw MeasureError("the ring period does not change with code");
+    direction_ = total > 0 ? 1 : -1;
+    for (std::size_t i = 0; i < codes_.size(); ++i) {
+        double slope = step(codes_[i]);
+        if (!(slope * direction_ > 0))
+            throw MeasureError("the chain delay turns back near code " + std::to_string(codes_[i]));
+    }
+}
+
+DelayFit::Local DelayFit::local(double code) const {
+    // Take the nearest calibrated codes
+    std::size_t count = std::min(neighbours, codes_.size());
+    std::ptrdiff_t nearest = std::lower_bound(codes_.begin(), codes_.end(), code) - codes_.begin();
+    if (nearest == std::ptrdiff_t(codes_.size()) || (nearest > 0 && code - codes_[nearest - 1] < codes_[nearest] - code))
+        --nearest;
+    std::ptrdiff_t first = std::clamp<std::ptrdiff_t>(nearest - std::ptrdiff_t(count / 2), 0,
+                                                      std::ptrdiff_t(codes_.size() - count));
+
+    // Fit a quadratic about their centre
+    Local fit{0, 0, 0, 0};
+    for (std::size_t i = 0; i < count; ++i)
+        fit.centre += codes_[first + i] / double(count);
     Eigen::MatrixXd basis(count, 3);
     Eigen::VectorXd delay(count);
-    for (Eigen::Index i = 0; i < count; ++i) {
-        double x = codes[i] - centre_;
+    for (std::size_t i = 0; i < count; ++i) {
+        double x = codes_[first + i] - fit.centre;
         basis(i, 0) = 1.0;
         basis(i, 1) = x;
         basis(i, 2) = x * x;
-        delay(i) = 0.5 * ring_periods[i];
+        delay(i) = delays_[first + i];
     }
-    Eigen::Vector3d fit = basis.colPivHouseholderQr().solve(delay);
-    c0_ = fit(0);
-    c1_ = fit(1);
-    c2_ = fit(2);
-    if (!(std::fabs(c1_) > 1e-9 * std::fabs(c0_)))
-        throw MeasureError("the ring period does not change with code");
+    Eigen::Vector3d solved = basis.colPivHouseholderQr().solve(delay);
+    fit.c0 = solved(0);
+    fit.c1 = solved(1);
+    fit.c2 = solved(2);
+    return fit;
 }
 
 double DelayFit::delay(double code) const {
-    double x = code - centre_;
-    return c0_ + c1_ * x + c2_ * x * x;
+    auto fit = local(code);
+    double x = code - fit.centre;
+    return fit.c0 + fit.c1 * x + fit.c2 * x * x;
 }
 
-double DelayFit::step(double code) const { return c1_ + 2.0 * c2_ * (code - centre_); }
+double DelayFit::step(double code) const {
+    auto fit = local(code);
+    return fit.c1 + 2.0 * fit.c2 * (code - fit.centre);
+}
 
-EdgeDistribution differentiate(std::vector<CdfPoint> cdf) {
+EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples) {
+    if (samples < 1)
+        throw MeasureError("each point of the distribution needs one or more samples");
     if (cdf.size() < 4)
         throw MeasureError("the distribution needs four or more points");
     for (const auto& point : cdf)
         if (!std::isfinite(point.delay) || !(point.share >= 0 && point.share <= 1))
-            throw MeasureError("a distribution point is not a share between 0 and 1");
-
-    std::sort(cdf.begin(), cdf.end(), [](const CdfPoint& a, const CdfPoint& b) { return a.delay < b.delay; });
+            throw MeasureError("a distribution point is not a finite delay with a share between 0 and 1");
     for (std::size_t i = 1; i < cdf.size(); ++i)
         if (!(cdf[i].delay > cdf[i - 1].delay))
-            throw MeasureError("two points of the distribution share one delay");
+            throw MeasureError("the delays of the distribution do not rise strictly");
 
-    // Turn a falling distribution into a rising one
-    if (cdf.back().share < cdf.front().share)
-        for (auto& point : cdf)
-            point.share = 1.0 - point.share;
-    if (cdf.front().share > 0.1 || cdf.back().share < 0.9)
-        throw MeasureError("the sweep does not cover the distribution: its ends are at " +
+    // Refuse a fall beyond one count and ends off the plateaus
+    const double count = 1.0 / samples;
+    const double slack = 1e-9;
+    for (std::size_t i = 1; i < cdf.size(); ++i)
+        if (cdf[i].share < cdf[i - 1].share - count - slack)
+            throw MeasureError("the distribution falls by more than one count at point " +
+                               std::to_string(i));
+    if (cdf.front().share > count + slack || cdf.back().share < 1 - count - slack)
+        throw MeasureError("the sweep does not reach both plateaus: its ends are at " +
                            std::to_string(cdf.front().share) + " and " + std::to_string(cdf.back().share));
 
     // Moments of the derivative, one bin between each pair of points
@@ -77,11 +124,19 @@ EdgeDistribution differentiate(std::vector<CdfPoint> cdf) {
         first += weight * middle;
         second += weight * middle * middle;
     }
-    if (!(mass > 0))
+    if (!(mass > 0.5))
         throw MeasureError("the distribution has no mass");
     double mean = first / mass;
     double variance = second / mass - mean * mean;
     return {mean, std::sqrt(std::max(variance, 0.0))};
+}
+
+void check_mean(const EdgeDistribution& found, double expected, double tolerance) {
+    if (!std::isfinite(found.mean) || !std::isfinite(expected) || !(tolerance > 0))
+        throw MeasureError("the mean check needs finite values");
+    if (std::fabs(found.mean - expected) > tolerance)
+        throw MeasureError("the recovered mean is " + text("%.4g", found.mean) + " where " + text("%.4g", expected) +
+                           " was applied");
 }
 
 }  // namespace weylock

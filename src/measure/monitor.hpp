@@ -5,22 +5,31 @@
 
 namespace weylock {
 
-// Local fit of the variable chain's delay against code, from the ring period at each
-// code of the sweep. The chain closed into a ring passes each edge twice a period, so
-// the chain delay is half the ring period.
+// Chain delay against code from the ring period at each calibrated code. The ring passes
+// each edge through the chain twice a period, so the chain delay is half the ring period.
+// Each code is smoothed over its nearest neighbours by a local quadratic, because delay
+// follows 1/I and one curve over the whole sweep misplaces the codes at its ends.
 class DelayFit {
 public:
+    // Codes must rise strictly, and the delay must move the same way at every code
     DelayFit(const std::vector<int>& codes, const std::vector<double>& ring_periods);
 
-    double delay(double code) const;  // chain delay at code, less a constant
+    double delay(double code) const;  // chain delay at code
     double step(double code) const;   // delay per code at code
+    int direction() const { return direction_; }  // +1 when delay rises with code
 
 private:
-    double centre_ = 0;
-    double c0_ = 0, c1_ = 0, c2_ = 0;
+    struct Local {
+        double centre, c0, c1, c2;
+    };
+    Local local(double code) const;
+
+    std::vector<int> codes_;
+    std::vector<double> delays_;
+    int direction_ = 0;
 };
 
-// One point of the cumulative distribution: the share of samples at one delay
+// One point of the cumulative distribution: the share of ones at one clock delay
 struct CdfPoint {
     double delay;
     double share;
@@ -31,8 +40,14 @@ struct EdgeDistribution {
     double sigma;
 };
 
-// Differentiate the sampled cumulative distribution and take its first two moments.
-// The distribution may rise or fall with delay, and its ends must reach 0.1 and 0.9 or past them.
-EdgeDistribution differentiate(std::vector<CdfPoint> cdf);
+// Differentiate a sampled cumulative distribution into the mean and sigma of the edge.
+// The points must be in rising order of delay, and the share must rise from the zeros
+// plateau to the ones plateau. Each share counts `samples` decisions, and one count is the
+// counting noise: a first point above one count, a last point below all but one count, or
+// a fall of more than one count is refused.
+EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples);
+
+// Refuse a recovered mean further than tolerance from the mean that was applied
+void check_mean(const EdgeDistribution& found, double expected, double tolerance);
 
 }  // namespace weylock

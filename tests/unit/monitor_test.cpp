@@ -6,75 +6,273 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <random>
+#include <string>
 
 using namespace weylock;
 
 namespace {
 
-// Share of edges earlier than each delay, for a fixed set of displacements
-std::vector<CdfPoint> sampled(const std::vector<double>& displacements, double first, double step, int codes) {
+constexpr int sweep_codes = 16;
+constexpr int set_size = 32;
+
+// Share of ones at each delay, where the latch reads one for an edge that comes first
+std::vector<CdfPoint> sampled(const std::vector<double>& edges, const std::vector<double>& delays) {
     std::vector<CdfPoint> cdf;
-    for (int code = 0; code < codes; ++code) {
-        double delay = first + code * step;
+    for (double delay : delays) {
         int ones = 0;
-        for (double d : displacements)
-            ones += d < delay;
-        cdf.push_back({delay, double(ones) / displacements.size()});
+        for (double edge : edges)
+            ones += edge < delay;
+        cdf.push_back({delay, double(ones) / edges.size()});
     }
     return cdf;
 }
 
-std::vector<double> gaussian(double mean, double sigma, int count) {
-    std::mt19937 generator(7);
-    std::normal_distribution<double> normal(0, 1);
-    std::vector<double> values;
-    for (int i = 0; i < count; ++i)
-        values.push_back(normal(generator));
-    // Normalise to exactly the mean and sigma
+// Sixteen delays from the last all-zeros delay to the first all-ones one, as the bench spaces its codes
+std::vector<double> spread(const std::vector<double>& edges, double step) {
+    auto [low, high] = std::minmax_element(edges.begin(), edges.end());
+    double first = step * std::floor(*low / step);
+    double last = step * std::ceil(*high / step);
+    std::vector<double> delays;
+    for (int i = 0; i < sweep_codes; ++i)
+        delays.push_back(first + (last - first) * i / (sweep_codes - 1));
+    return delays;
+}
+
+std::vector<double> normalised(std::vector<double> values, double mean, double sigma) {
     double m = 0, s = 0;
     for (double v : values)
-        m += v / count;
+        m += v / values.size();
     for (double v : values)
-        s += (v - m) * (v - m) / count;
+        s += (v - m) * (v - m) / values.size();
     for (double& v : values)
         v = mean + sigma * (v - m) / std::sqrt(s);
     return values;
 }
 
+// The bench's own displacement set in ps
+std::vector<double> committed_set() {
+    std::ifstream file(std::string(WEYLOCK_SOURCE_DIR) + "/tests/cases/monitor_displacements.txt");
+    std::vector<double> values;
+    for (std::string line; std::getline(file, line);)
+        if (!line.empty() && line[0] != '#')
+            values.push_back(parse_number(line, "monitor_displacements.txt"));
+    return values;
+}
+
+std::vector<double> scaled(const std::vector<double>& set, double mean, double sigma) {
+    std::vector<double> values;
+    for (double v : set)
+        values.push_back(mean + v * sigma / 10.0);
+    return values;
+}
+
+void report(const std::string& what, const EdgeDistribution& found, double mean, double sigma) {
+    std::printf("  %s: mean error %+.3f ps, sigma error %+.2f%%\n", what.c_str(), found.mean - mean,
+                100.0 * (found.sigma - sigma) / sigma);
+}
+
 }  // namespace
 
-TEST(Monitor, RecoversKnownSigma) {
-    auto edges = gaussian(0, 10, 4000);
-    auto result = differentiate(sampled(edges, -40, 1, 81));
-    EXPECT_NEAR(result.sigma, 10, 0.3);
-    EXPECT_NEAR(result.mean, 0, 0.3);
+TEST(Monitor, CommittedSetIsExact) {
+    auto set = committed_set();
+    ASSERT_EQ(set.size(), std::size_t(set_size));
+    auto same = normalised(set, 0, 10);
+    for (std::size_t i = 0; i < set.size(); ++i)
+        EXPECT_NEAR(set[i], same[i], 1e-5);
 }
 
-TEST(Monitor, MeanFollowsTheSignOfTheShift) {
-    auto later = differentiate(sampled(gaussian(6, 10, 4000), -40, 1, 81));
-    auto earlier = differentiate(sampled(gaussian(-6, 10, 4000), -40, 1, 81));
-    EXPECT_NEAR(later.mean, 6, 0.3);
-    EXPECT_NEAR(earlier.mean, -6, 0.3);
+TEST(Monitor, RecoversSigmaAndMeanAcrossTheRange) {
+    auto set = committed_set();
+    for (double sigma : {5.0, 10.0, 20.0})
+        for (double mean : {-150.0, 0.0, 150.0}) {
+            auto edges = scaled(set, mean, sigma);
+            auto found = differentiate(sampled(edges, spread(edges, 1.0)), set_size);
+            report("sigma " + std::to_string(int(sigma)) + " ps at " + std::to_string(int(mean)) + " ps", found,
+                   mean, sigma);
+            EXPECT_NEAR(found.mean, mean, 0.1 * sigma);
+            EXPECT_NEAR(found.sigma, sigma, 0.08 * sigma);
+        }
 }
 
-TEST(Monitor, FallingDistributionGivesTheSameSigma) {
-    auto cdf = sampled(gaussian(0, 5, 4000), -20, 0.5, 81);
-    for (auto& point : cdf)
-        point.share = 1 - point.share;
-    EXPECT_NEAR(differentiate(cdf).sigma, 5, 0.2);
+TEST(Monitor, RecoversALargeGaussianSet) {
+    std::mt19937 generator(7);
+    std::normal_distribution<double> normal(0, 1);
+    std::vector<double> values(4000);
+    for (double& v : values)
+        v = normal(generator);
+    auto edges = normalised(values, 20, 10);
+    std::vector<double> delays;
+    for (double delay = -30; delay <= 70; delay += 1)
+        delays.push_back(delay);
+    auto found = differentiate(sampled(edges, delays), 4000);
+    report("4000 Gaussian edges, 1 ps steps", found, 20, 10);
+    EXPECT_NEAR(found.mean, 20, 0.1);
+    EXPECT_NEAR(found.sigma, 10, 0.2);
+}
+
+TEST(Monitor, RecoversASkewedSet) {
+    // Exponential edges with mean 10 ps, sigma 10 ps and a long late tail
+    std::mt19937 generator(11);
+    std::exponential_distribution<double> tail(1.0);
+    std::vector<double> values(set_size);
+    for (double& v : values)
+        v = tail(generator);
+    auto edges = normalised(values, 10, 10);
+    auto found = differentiate(sampled(edges, spread(edges, 1.0)), set_size);
+    report("skewed set", found, 10, 10);
+    EXPECT_NEAR(found.mean, 10, 1.0);
+    EXPECT_NEAR(found.sigma, 10, 0.8);
+}
+
+TEST(Monitor, CommittedSetAtTheChainStep) {
+    // 16 codes at a 3.7 ps step cover the set plateau to plateau
+    auto set = committed_set();
+    auto found = differentiate(sampled(set, spread(set, 3.7)), set_size);
+    report("committed set at 3.7 ps a code", found, 0, 10);
+    EXPECT_NEAR(found.mean, 0, 1.0);
+    EXPECT_NEAR(found.sigma, 10, 0.8);
+}
+
+TEST(Monitor, InverseCurrentChain) {
+    // Delay proportional to 1/(I0 + k code) over a strongly curved range
+    auto chain = [](double code) { return 25600.0 / (32.0 + code); };
+    std::vector<int> codes;
+    std::vector<double> periods;
+    for (int i = 0; i < sweep_codes; ++i) {
+        codes.push_back(10 + 3 * i);
+        periods.push_back(2 * chain(codes.back()));
+    }
+    DelayFit fit(codes, periods);
+    double worst = 0, between = 0;
+    for (int code : codes)
+        worst = std::max(worst, std::fabs(fit.delay(code) - chain(code)));
+    for (int code = codes.front(); code <= codes.back(); ++code)
+        between = std::max(between, std::fabs(fit.delay(code) - chain(code)));
+    std::printf("  1/I chain from %.0f to %.0f ps: worst delay error %.3f ps at the calibrated codes, %.3f ps between\n",
+                chain(codes.front()), chain(codes.back()), worst, between);
+    EXPECT_LT(worst, 0.5);
+    EXPECT_LT(between, 2.0);
+    EXPECT_EQ(fit.direction(), -1);
+    double exact = (chain(40.01) - chain(39.99)) / 0.02;
+    EXPECT_NEAR(fit.step(40), exact, 0.03 * std::fabs(exact));
+
+    // Read in code order, the delays fall and the distribution is refused
+    auto set = scaled(committed_set(), chain(55), 10);
+    std::vector<CdfPoint> cdf;
+    for (int code : codes) {
+        int ones = 0;
+        for (double edge : set)
+            ones += edge < chain(code);
+        cdf.push_back({fit.delay(code), double(ones) / set_size});
+    }
+    EXPECT_THROW(differentiate(cdf, set_size), MeasureError);
+}
+
+TEST(Monitor, InverseCurrentChainSweep) {
+    // Sixteen codes between the plateaus of the committed set on a 1/I chain
+    auto chain = [](double code) { return 10000.0 / (20.0 + code); };
+    auto set = scaled(committed_set(), chain(64), 10);
+    std::vector<int> codes;
+    for (int i = 0; i < sweep_codes; ++i)
+        codes.push_back(44 + 4 * i);
+    ASSERT_LT(chain(codes.back()), *std::min_element(set.begin(), set.end()));
+    ASSERT_GT(chain(codes.front()), *std::max_element(set.begin(), set.end()));
+    std::vector<double> periods;
+    for (int code : codes)
+        periods.push_back(2 * chain(code));
+    DelayFit fit(codes, periods);
+
+    // Delay falls with code, so read the codes downwards
+    std::vector<CdfPoint> cdf;
+    for (int i = sweep_codes - 1; i >= 0; --i) {
+        int ones = 0;
+        for (double edge : set)
+            ones += edge < chain(codes[i]);
+        cdf.push_back({fit.delay(codes[i]), double(ones) / set_size});
+    }
+    auto found = differentiate(cdf, set_size);
+    report("committed set on a 1/I chain", found, chain(64), 10);
+    EXPECT_NEAR(found.sigma, 10, 0.8);
+    EXPECT_NO_THROW(check_mean(found, chain(64), 2.0));
 }
 
 TEST(Monitor, TruncatedSweepFails) {
-    auto edges = gaussian(0, 10, 4000);
-    EXPECT_THROW(differentiate(sampled(edges, -5, 1, 16)), MeasureError);
-    EXPECT_THROW(differentiate({{0, 0}, {1, 0.5}, {1, 1}, {2, 1}}), MeasureError);
-    EXPECT_THROW(differentiate({{0, 0}, {1, 0.5}, {2, 1.5}, {3, 1}}), MeasureError);
+    auto set = committed_set();
+    auto delays = spread(set, 1.0);
+
+    // Cut off at the late end, at the early end, and at shares 0.1 and 0.9
+    auto cdf = sampled(set, delays);
+    auto early = std::find_if(cdf.begin(), cdf.end(), [](const CdfPoint& p) { return p.share > 0.1; });
+    auto late = std::find_if(cdf.begin(), cdf.end(), [](const CdfPoint& p) { return p.share > 0.9; });
+    EXPECT_NO_THROW(differentiate(cdf, set_size));
+    EXPECT_THROW(differentiate({early, cdf.end()}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({cdf.begin(), late}, set_size), MeasureError);
+    std::vector<double> inner;
+    for (int i = 0; i < sweep_codes; ++i)
+        inner.push_back(-12.8 + 25.6 * i / (sweep_codes - 1));
+    EXPECT_THROW(differentiate(sampled(set, inner), set_size), MeasureError);
+}
+
+TEST(Monitor, SwappedDelaySignIsCaught) {
+    auto edges = scaled(committed_set(), 150, 10);
+    auto cdf = sampled(edges, spread(edges, 1.0));
+
+    // Negated delays come in falling order
+    auto swapped = cdf;
+    for (auto& point : swapped)
+        point.delay = -point.delay;
+    EXPECT_THROW(differentiate(swapped, set_size), MeasureError);
+
+    // Sorted again they fall from one to zero
+    std::reverse(swapped.begin(), swapped.end());
+    EXPECT_THROW(differentiate(swapped, set_size), MeasureError);
+
+    // With the shares turned over too, the sigma survives and only the mean shows the swap
+    for (auto& point : swapped)
+        point.share = 1.0 - point.share;
+    auto found = differentiate(swapped, set_size);
+    report("swapped delay axis", found, 150, 10);
+    EXPECT_NEAR(found.sigma, 10, 0.8);
+    EXPECT_NEAR(found.mean, -150, 1.0);
+    EXPECT_THROW(check_mean(found, 150, 10), MeasureError);
+    EXPECT_NO_THROW(check_mean(differentiate(cdf, set_size), 150, 10));
+}
+
+TEST(Monitor, OneCountOutOfOrderIsAccepted) {
+    std::vector<CdfPoint> cdf{{0, 0}, {1, 0}, {2, 0.25}, {3, 0.21875}, {4, 0.75}, {5, 1}, {6, 1}};
+    EXPECT_NO_THROW(differentiate(cdf, set_size));
+    cdf[3].share = 0.1875;
+    EXPECT_THROW(differentiate(cdf, set_size), MeasureError);
+}
+
+TEST(Monitor, GarbledDistributionFails) {
+    const std::vector<CdfPoint> good{{0, 0}, {1, 0.25}, {2, 0.5}, {3, 0.75}, {4, 1}};
+    EXPECT_NO_THROW(differentiate(good, set_size));
+
+    // Unsorted, repeated and non-finite delays
+    EXPECT_THROW(differentiate({{0, 0}, {2, 0.25}, {1, 0.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({{0, 0}, {1, 0.25}, {1, 0.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({{0, 0}, {NAN, 0.25}, {2, 0.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({{0, 0}, {1, 0.25}, {INFINITY, 0.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+
+    // Shares outside 0 to 1, not finite, or alternating
+    EXPECT_THROW(differentiate({{0, 0}, {1, 0.25}, {2, 1.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({{0, 0}, {1, NAN}, {2, 0.5}, {3, 0.75}, {4, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({{0, 0}, {1, 1}, {2, 0}, {3, 1}, {4, 0}, {5, 1}}, set_size), MeasureError);
+
+    // Too few points or no samples
+    EXPECT_THROW(differentiate({{0, 0}, {1, 0.5}, {2, 1}}, set_size), MeasureError);
+    EXPECT_THROW(differentiate({}, set_size), MeasureError);
+    EXPECT_THROW(differentiate(good, 0), MeasureError);
 }
 
 TEST(Monitor, FitGivesHalfTheRingPeriod) {
-    // Chain delay 600 ps plus 3 ps a code; the ring period is twice that
+    // Chain delay of 600 ps plus 3 ps a code, and a ring period of twice that
     std::vector<int> codes;
     std::vector<double> periods;
     for (int code = 40; code < 56; ++code) {
@@ -84,26 +282,35 @@ TEST(Monitor, FitGivesHalfTheRingPeriod) {
     DelayFit fit(codes, periods);
     EXPECT_NEAR(fit.step(48), 3e-12, 1e-15);
     EXPECT_NEAR(fit.delay(50) - fit.delay(40), 30e-12, 1e-15);
+    EXPECT_NEAR(fit.delay(44), 600e-12 + 3e-12 * 44, 1e-15);
+    EXPECT_EQ(fit.direction(), 1);
 }
 
-TEST(Monitor, FitFollowsACurvedLaw) {
-    // Delay inversely proportional to current, as in a starved chain
+TEST(Monitor, FitSmoothsCountingNoise) {
+    // Half a count of 1 ps of delay on each code, at a 3.7 ps step
+    std::mt19937 generator(3);
+    std::uniform_real_distribution<double> noise(-0.5e-12, 0.5e-12);
     std::vector<int> codes;
     std::vector<double> periods;
-    auto law = [](double code) { return 400e-12 * 64.0 / (32.0 + code); };
-    for (int code = 20; code < 36; ++code) {
-        codes.push_back(code);
-        periods.push_back(2 * law(code));
+    for (int i = 0; i < sweep_codes; ++i) {
+        codes.push_back(56 + i);
+        periods.push_back(2 * (1.2e-9 + 3.7e-12 * codes.back() + noise(generator)));
     }
     DelayFit fit(codes, periods);
-    double exact = (law(28.01) - law(27.99)) / 0.02;
-    EXPECT_NEAR(fit.step(28), exact, std::fabs(exact) * 0.02);
-    EXPECT_LT(fit.step(28), 0);
+    double worst = 0;
+    for (int code : codes)
+        worst = std::max(worst, std::fabs(fit.delay(code) - (1.2e-9 + 3.7e-12 * code)));
+    std::printf("  counting noise of 0.5 ps: worst delay error %.3f ps\n", worst * 1e12);
+    EXPECT_LT(worst, 0.5e-12);
 }
 
 TEST(Monitor, FitRefusesBadInput) {
     EXPECT_THROW(DelayFit({1, 2, 3}, {1e-9, 2e-9, 3e-9}), MeasureError);
     EXPECT_THROW(DelayFit({1, 2, 3, 4}, {1e-9, 2e-9, 3e-9}), MeasureError);
     EXPECT_THROW(DelayFit({1, 2, 3, 4}, {1e-9, -2e-9, 3e-9, 4e-9}), MeasureError);
+    EXPECT_THROW(DelayFit({1, 2, 3, 4}, {1e-9, NAN, 3e-9, 4e-9}), MeasureError);
     EXPECT_THROW(DelayFit({1, 2, 3, 4}, {1e-9, 1e-9, 1e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(DelayFit({1, 3, 2, 4}, {1e-9, 2e-9, 3e-9, 4e-9}), MeasureError);
+    EXPECT_THROW(DelayFit({1, 2, 2, 4}, {1e-9, 2e-9, 3e-9, 4e-9}), MeasureError);
+    EXPECT_THROW(DelayFit({1, 2, 3, 4, 5, 6}, {1e-9, 2e-9, 3e-9, 2e-9, 1e-9, 0.5e-9}), MeasureError);
 }
