@@ -6,13 +6,13 @@ Weylock multiplies a 50 MHz reference by an even N from 10 to 20 and delivers 50
 against a delayed reference once per reference cycle and recovers the edge distribution
 after calibrating its delay chain as a ring.
 
-Every figure below is from a simulation of the schematic with junction areas and
-estimated wire loads, and names the run that made it. Nothing here is from an extracted
-layout, because no block is drawn yet, and nothing is from the loop model, which is not
-built yet. "CI" is the ``signoff run`` of ``.ci/run`` on a clean clone, and "signoff sim"
-a run of single benches with the same corner headers (passives high at ss, low at ff).
-Runs named "by hand" used ``weylock-bench`` with the kit's section for the process and
-nominal passives, which is the same as signoff's tt corner.
+Every figure below names the run that made it and says what it comes from: the
+schematic with junction areas and estimated wire loads, or the loop model fitted to
+schematic block runs at the same corner. Nothing here is from an extracted layout,
+because no block is drawn yet. "CI" is the ``signoff run`` of ``.ci/run`` on a clean
+clone, and "by hand" a run of ``weylock-bench`` with the same model set as signoff's
+corner. Random jitter is not given yet: its estimate from the ring's impulse sensitivity
+and device noise waits for the drawn ring.
 
 Conditions
 ----------
@@ -41,7 +41,37 @@ Conditions
      - -40 C
      - resistors and capacitors low
 
-The oscillator rows are held at both ends of the temperature range at each corner.
+The oscillator rows are held at both ends of the temperature range at each corner. The
+crossings of the specification's ranges were run by hand, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_lowrc
+     - slow
+     - 1.71 V
+     - 125 C
+     - low
+   * - ff_highrc
+     - fast
+     - 1.89 V
+     - -40 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - fast
+     - 1.71 V
+     - 125 C
+     - low
 
 Summary
 -------
@@ -180,15 +210,37 @@ tt, so the loop model will need a fit at each temperature end.
 The band plan of the Weylock architecture (Blocks) asks band 7 to bottom under 450 MHz at ff. It bottoms at 457 MHz at -40 C and
 462 MHz at 125 C, still under the 500 MHz of the specification.
 
+.. list-table:: Oscillator at the crossings (osc bench, by hand, at each crossing's own temperature)
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Smallest overlap
+   * - ss_lowrc
+     - 374.5
+     - 1676.7
+     - 19.6%
+   * - ff_highrc
+     - 279.8
+     - 1909.8
+     - 22.1%
+   * - ss_cold
+     - 211.2
+     - 1157.1
+     - 31.1%
+   * - ff_hot_low
+     - 428.3
+     - 2216.2
+     - 24.9%
+
 Phase detector and charge pump
 ------------------------------
 
 The PFD is a nine-NAND three-state detector whose reset passes through the 4-input NAND,
-an enable gate and an inverter, which gives a reset pulse of 236 ps at tt (pump bench, by
-hand, at 0.5 vdd). The
-charge pump steers its currents between vctrl and a dummy node that a replica amplifier
-with complementary LVT inputs holds at vctrl. Icp is a quarter of vdd across six R1
-segments, so Icp times R1 follows vdd.
+an enable gate and an inverter. The charge pump steers its currents between vctrl and a
+dummy node that a replica amplifier with complementary LVT inputs holds at vctrl. Icp is a
+quarter of vdd across six R1 segments, so Icp times R1 follows vdd.
 
 .. list-table:: Lock point across the window at tt (pump bench, by hand)
    :header-rows: 1
@@ -213,34 +265,165 @@ segments, so Icp times R1 follows vdd.
      - 16.4
 
 A positive lock point means the feedback edge arrives late in lock. The pump gain is the
-change of net charge per cycle for each picosecond of phase offset. It exceeds the DC
-pump current of 14 uA because the switch nodes deliver their charge on each pulse. The
-loop's bandwidth is set by this gain, which the loop model will take from this bench.
+change of net charge per cycle for each second of phase offset. It exceeds the DC pump
+current of 14 uA because the switch nodes deliver their charge on each pulse, and the loop
+model takes this gain (1.22 to 1.27 times the DC current at every corner, model bench).
+
+The reset pulse is the width of the shorter output pulse at lock, taken at all five points
+of the window. The pump bench prints its shortest and longest value.
+
+.. list-table:: PFD reset pulse and lock point (pump bench, by hand)
+   :header-rows: 1
+
+   * - Corner
+     - Reset pulse (ps)
+     - Worst lock point (ps)
+     - Pump gain (uA)
+   * - tt
+     - 229.5 to 241.1
+     - 39.7
+     - 16.3 to 17.9
+   * - ss
+     - 294.9 to 308.1
+     - 49.0
+     -
+   * - ff
+     - 181.7 to 192.4
+     - 29.0
+     -
+   * - ss_lowrc
+     - 295.1 to 308.1
+     - 42.3
+     -
+   * - ff_highrc
+     - 181.6 to 192.4
+     - 37.8
+     -
+   * - ss_cold
+     - 308.0 to 319.2
+     - 47.7
+     - 11.96 (lowest)
+   * - ff_hot_low
+     - 219.3 to 229.6
+     - 46.4
+     - 22.10 (highest)
+
+Bias
+----
+
+The beta multiplier starts through a weak pull-up on a start node that pulls the PMOS gate
+line low. Once the core runs, a pull-down of two core units holds the start node near vss,
+which turns the leg off at every corner and crossing. The bias bench (``make bias``) ramps
+the supply in 1 us and averages over the last 1 us of a 5 us run.
+
+.. list-table:: Bias after a 1 us supply ramp (bias bench, by hand)
+   :header-rows: 1
+
+   * - Corner
+     - Start node (V)
+     - Leg current
+     - Icp (uA)
+     - VCO reference (uA)
+     - Start time (us)
+   * - tt
+     - 0.009
+     - 0.12 pA
+     - 13.98
+     - 20.89
+     - 1.20
+   * - ff (1.89 V, -40 C)
+     - 0.011
+     - under 1 fA
+     - 17.53
+     - 26.18
+     - 1.21
+   * - ss_cold
+     - 0.007
+     - under 1 fA
+     - 11.95
+     - 17.85
+     - 1.57
+   * - ff_highrc
+     - 0.015
+     - 1 fA
+     - 13.17
+     - 19.66
+     - 1.38
+
+Before the pull-down was widened, the leg fed 0.80 uA into bp at ff_highrc, with the start
+node at 0.52 V. At ss, ss_lowrc and ff_hot_low the start node rests at 8 mV or less and
+Icp is 11.16, 14.83 and 14.67 uA.
+
+Loop model
+----------
+
+The loop model is an event-driven simulator built around the Verilated logic. Reference
+edges, their falling edges and fdiv edges are its events. Between events the loop filter is
+solved exactly for the piecewise-constant pump current, and the VCO phase integrates the
+measured f(vctrl) table of the selected band. Each corner's parameters come from the model
+bench's own block runs at that corner: VCO frequency against vctrl for every band, pump
+currents against vctrl scaled to the pump's charge gain, the PFD reset pulse, the
+divider's delay and counts, and R1, C1 and C2 from an AC run of the filter. Bandwidth and
+peaking come from the closed-loop phase transfer at the lock point of each band that holds
+800 MHz, and the lock time from a run from reset through the band search, counted until
+the lock flag is up and the phase error has settled within 5 ps.
+
+MODEL_TABLE
 
 Loop
 ----
 
 .. image:: lock.png
 
-Lock at tt from the loop bench (by hand, before the 100 pS operating-point shunt was
-added to the deck). The PFD is enabled with the feedback edge 1 ns late. The error
-overshoots to -287 ps and settles within 5 ps of its final -23.3 ps at 3.47 us, then
-holds for 1.52 us with the output at 800.0006 MHz. The behavioural loop with the loop values of the Weylock architecture (Loop) settles in
-2.4 us. The slower tail follows a drift of vctrl of about 0.3 mV/us
-that lasts the whole run, whose source is not traced yet. The VCO's reference filter,
-with its 6 us time constant, is the first suspect.
+LOCK_PLOT_TEXT
 
-In CI the same bench, with the shunt, settled within 5 ps at 3.87 us and held 1.12 us
-in lock, with a static phase error of 11.5 ps (feedback early) and a spur of -69.3 dBc.
-The whole transistor deck took 82 minutes of CPU at tt on a loaded machine by hand and
-77 minutes in CI (0.8 to 1.1 s of CPU for each nanosecond). Every corner therefore projects past 30 minutes, and
-the loop rows at ss and ff wait for the split form of the run.
+LOOP_TABLE
 
-Power at tt, 800 MHz, monitor idle, is 4.00 mW from the loop bench, against a budget of
-6.9 mW and the specification's 14 mW. The block-level design decks, which are not in the
-repository, gave VCO 1.70 mW, output buffer 1.87 mW, dividers 0.16 mW and bias, PFD and
-pump 0.33 mW at tt. The monitor draws 16 nA while idle, and its 10 uA reference is
-shunted to ground inside it.
+The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
+phase error to lock outside CI (``make loop-whole``, with KLU, at the circuits of the first
+split-form commit, before the bias and monitor changes of this version).
+
+.. list-table:: Whole transistor deck from a 1 ns phase error (make loop-whole, by hand)
+   :header-rows: 1
+
+   * - Corner
+     - Run after enable
+     - Settled within 5 ps
+     - Locked
+     - Static error
+     - Spur
+     - Power
+     - CPU
+   * - ff
+     - 5 us
+     - 2.31 us, then 2.68 us in lock
+     - yes
+     - 6.1 ps (feedback early)
+     - -63.8 dBc
+     - 4.89 mW
+     - 46.5 min
+   * - ss
+     - 5 us
+     - 4.07 us, then 0.92 us in lock
+     - no, 0.08 us short of the 1 us lock window
+     -
+     -
+     - 3.38 mW
+     - 41.6 min
+   * - ss
+     - 7 us
+     - 5.51 us, then 1.48 us in lock
+     - yes
+     - 25.4 ps (feedback early)
+     - -72.1 dBc
+     - 3.38 mW
+     - 54.3 min
+
+The run at ss missed the lock window by 0.08 us in 5 us, so ``make loop-whole`` now runs
+7 us after the PFD is enabled. The settling point moved later in the longer run, because
+vctrl drifts slowly for the whole run and the settling band is taken about the error of
+the last 1 us. The drift follows the release of the VCO reference filter's bypass, which
+the drawn ring's dummy switch is planned to cancel.
 
 Jitter monitor
 --------------
@@ -262,11 +445,13 @@ the monitored edge, and sweeping the delay traces out the cumulative distributio
      - A system on chip offers no separate supply for the chain, and the prototype's
        inverters were not immune to supply noise
    * - Differential edge-triggered latch
-     - Sense-amplifier latch with an SR latch after it and small clocked bypass devices,
-       sized for 1.8 V
-     - Full-swing data could hold the sense amplifier half decided for up to 19 ns
+     - Sense-amplifier latch whose two outputs each drive an equal inverter into a NOR
+       set-reset latch, sized for 1.8 V
+     - Full-swing data could hold the sense amplifier half decided, and a set-reset latch
+       straight on the sense nodes moved the threshold by 8 to 10 ps with the last decision
    * - Data taken straight to the latch
-     - Data through a fixed chain of the same cells and converters, biased at mid code
+     - Data through a fixed chain of the same cells and converters, biased by a copy of
+       the DAC at code 64
      - Places the sampling point near mid code at every corner, with the converter
        delays matched
    * - Calibration by converting the chain to a ring oscillator
@@ -274,39 +459,45 @@ the monitored edge, and sweeping the delay traces out the cumulative distributio
        through a TSPC divide-by-16 against the reference
      - A ring through a bare cell gave a step 9 to 38% away from the clock path's
 
-.. list-table:: Monitor figures (monitor bench, CI)
+The DAC is built from one resistor type, each unit worth eight codes, in series above
+bit 3 and in parallel below it, so the bit weights hold over temperature. The monitor holds
+41 kit resistors where the first cut held 258. A DC sweep of all 128 codes is monotonic at
+every corner and crossing, with the DNL of 1/I within -0.27 and +0.21 codes.
+
+The sweep ranges itself. A binary search finds the code where the undisplaced edge flips,
+the plateaus of the displacement set are found with a widening stride, and 16 codes are
+spread from plateau to plateau. A distribution cut off at either end, or a plateau past
+the chain's end, is refused.
+
+MONITOR_TABLE
+
+.. list-table:: Span of the variable chain, code 0 to 127 (ring period at both ends, by hand)
    :header-rows: 1
 
    * - Corner
-     - 50% code
-     - Step (ps/code)
-     - Recovered sigma (ps)
-     - Error
+     - Span (ps)
    * - tt
-     - 71
-     - 3.71
-     - 9.09
-     - 9.1%
+     - 695
    * - ss
-     - 69
-     - 3.58
-     - 9.24
-     - 7.6%
+     - 687
    * - ff
-     - 74
-     - 3.46
-     - 8.25
-     - 17.5%
+     - 631
+   * - ss_lowrc
+     - 515
+   * - ff_highrc
+     - 840
+   * - ss_cold
+     - 986
+   * - ff_hot_low
+     - 466
 
-The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes. The
-recovered sigma is low at every corner, most at ff, where a few samples near the
-threshold come out of order against their displacement. The monitor bench took about
-40 to 50 minutes a corner in CI, with eight runs sharing the machine.
+The chain reaches 150 ps of static phase error on either side of the sampling point with
+4 sigma of a 10 ps distribution beyond it wherever the span is 400 ps or more, which holds
+at every corner and crossing. A distribution whose plateau lies past the chain's end is
+flagged out of range and not measured.
 
-The stretch step of 3 ps per code is not reached, and conflicts with a span of 400 ps
-over 127 steps, which needs 3.15 ps. The span is 500 ps at tt, exactly 400 ps at ss and
-350 ps at ff, 1.71 V and 125 C, a crossing where the 400 ps of the Weylock architecture (Blocks) is missed. There the
-chain still covers 150 ps of phase error on either side of the sampling point.
+The stretch step of 3 ps per code is not reached (5.0 to 5.3 ps at the corners). It
+conflicts with the 400 ps span, which 127 steps of 3 ps cannot give.
 
 Area of the published macro's chains and latch is 3200 um2. Weylock's area is not
 reported yet, because no block is drawn.
@@ -314,8 +505,7 @@ reported yet, because no block is drawn.
 Not characterised yet
 ---------------------
 
-Bandwidth, peaking, integrated jitter, lock time and supply ripple need the loop model
-and the ripple bench. Each block was run at the crossings of slow transistors cold and
-fast transistors hot at low supply on its own design decks (see the design notes), but
-the crossing of passives against transistors was not run, and the drawn VCO does not
-exist yet.
+Integrated jitter waits for the drawn and extracted ring, and supply ripple for the ripple
+bench. The logic has not been through the OpenROAD flow, so its timing and power are not
+given. The monitor bench with the edge at -150 and +150 ps (``make monitor-offsets``)
+has not been run.

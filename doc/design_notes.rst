@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
+Each entry is a failure met while the design was built, with its cause
 and the fix that was kept. Figures come from schematic runs with junction areas
 and estimated wire loads, and each names the deck or bench that made it.
 
@@ -119,10 +119,30 @@ Mirror ratios
    A single wide PMOS mirrored 1.87 times a 1 um device where 6 was meant. The
    monitor's mirrors use repeated fingers.
 
-Span at the fast-hot crossing
-   At ff, 1.71 V and 125 C the variable chain spans 350 ps, under the 400 ps
-   of the Weylock architecture (Blocks). It still covers 150 ps of phase error on either side of the sampling
-   point, but the budget is not met there (listed in the datasheet).
+Span at hot crossings with low passives
+   The first DAC gave the chain a span of 318 ps at ff_hot_low and 349 ps at
+   ss_lowrc, because low res_high_po at high temperature gives the largest DAC
+   current and the smallest delay per code. A code step of 1.45 kOhm (from
+   1.0) brings the smallest span to 466 ps (ring period at codes 0 and 127).
+
+DAC segments of unequal length
+   Resistors of unequal length did not keep their ratio over temperature,
+   because the kit's head and body resistance move differently. Every DAC
+   segment is now one resistor type, in series above bit 3 and in parallel
+   below it, and the monitor holds 41 kit resistors instead of 258.
+
+Latch hysteresis
+   With the set-reset latch straight on the sense nodes, the previous decision
+   moved the threshold by 8 to 10 ps at ff_hot_low, and a 10 ps sigma came out
+   as 6.8 ps. Each sense node now drives an equal inverter into a NOR latch, so
+   both see the same load whatever the stored bit, and the bench recovers
+   10.08 ps there.
+
+Latch aperture
+   The latch takes data up to 23 to 58 ps after the clock's mid-swing crossing,
+   depending on the corner, so the clock-to-data timing cannot place the mean
+   on its own. The bench checks the recovered mean against the code where the
+   undisplaced edge flips in the coarse search.
 
 Loop bench
 ----------
@@ -145,6 +165,25 @@ Slow settling tail
    behavioural loop settles in 2.4 us, and vctrl drifts by about 0.3 mV/us for
    the whole run. The drift is not traced yet. A run of 3.8 us after the PFD
    was enabled would have left only 0.3 us in lock, so the bench runs 5 us.
+
+Behavioural integrator in the operating point
+   In the settling run of the split form, the behavioural oscillator's phase
+   node charged through the 100 pS shunts to hundreds of cycles during the
+   operating point, so the first fdiv edge came 7.5 ns early. The integrator's
+   source is off in the operating point, and the bench refuses a start more
+   than 0.001 cycle off its set phase.
+
+Whole deck short of the lock window at ss
+   Run from a 1 ns error, the whole transistor deck at ss settled within 5 ps
+   at 4.07 us, which left 0.92 us of the 1 us lock window in a 5 us run. The
+   whole-deck run now lasts 7 us, and locked at ss with a static error of
+   25.4 ps.
+
+Oscillator sweep during start-up
+   The ring runs 0.2 to 1.2% slower in the whole deck than the oscillator sweep
+   says at the same vctrl, because the sweep's 25 ns runs measure partly during
+   the ring's start-up. The drift of up to 235 ps a cycle that this gives in the
+   ten-cycle runs cancels in their half-difference.
 
 Run time of the whole transistor loop
    The idle monitor doubles the device count of the loop deck and about triples

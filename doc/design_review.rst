@@ -192,7 +192,11 @@ own tests had not used and the blocks were simulated at the corners and crossing
      - Serious
      - The sweep ranges itself between both plateaus. A distribution cut off
        at either end is an error, and the mean is reported with the sigma.
-     - FINDING16
+     - unit tests ``Monitor.RecoversSigmaAndMeanAcrossTheRange`` (sigma 5, 10
+       and 20 ps at -150, 0 and +150 ps), ``Monitor.RecoversASkewedSet``,
+       ``Monitor.CommittedSetIsExact``, ``Monitor.TruncatedSweepFails`` and
+       ``Monitor.SwappedDelaySignIsCaught``; the monitor bench's mean and
+       slope checks at every corner
    * - 17
      - Garbled input gives numbers: a negative period from unsorted edges, a
        spur from a record with missing edges, a settled loop from a NaN.
@@ -244,21 +248,26 @@ own tests had not used and the blocks were simulated at the corners and crossing
      - Fatal
      - Two runs, 100 ps late and early, judged on half the difference of
        their phase errors.
-     - FINDING24
+     - loop bench at every corner (half-difference of the late and early
+       ten-cycle runs); unit test ``StepCompare.HalfDifferenceCancelsDrift``
    * - 25
      - A behavioural oscillator fitted on the window's ends has its Kvco 12%
        off, and a fit shared with the model agrees by construction.
      - Serious
      - The behavioural block follows the whole f(vctrl) curve, and the model
        is also compared with the transistor runs' correction per cycle.
-     - FINDING25
+     - loop bench row model_agreement at every corner; unit test
+       ``StepCompare.TrueModelPassesAndHalfGainFails``
    * - 26
      - A distribution at 150 ps of static error has its far plateau past the
        chain's end at the fast, hot, low-supply crossing.
      - Serious
      - The chain spans at least 400 ps at every corner and crossing, and a
        plateau past its end is flagged out of range.
-     - FINDING26
+     - monitor bench row monitor_span at every corner; span at the four
+       crossings by hand (466 ps or more); logic bench case
+       ``plateau_past_end``; the run at -150 and +150 ps (``make
+       monitor-offsets``) is not done yet
    * - 27
      - The fdiv count sampled on the rising ref edge reads one count early or
        late at random, so lock takes many windows and the timeout fires.

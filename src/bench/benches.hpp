@@ -20,6 +20,9 @@ void model_bench(const std::string& corner);
 void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
 void bias_bench(const std::string& corner);
 
+// Early-then-late feedback clock source of the pump decks
+std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each);
+
 // Oscillator frequency for each (band, control voltage) pair, from the osc deck in one ngspice process
 std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
                                      const std::string& name);

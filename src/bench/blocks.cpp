@@ -183,24 +183,11 @@ Filter measure_filter(const Setting& setting) {
 
 // PFD reset pulse and pump charge a cycle
 
-std::string feedback_source(double vdd) {
-    std::ostringstream pwl;
-    pwl.precision(12);
-    pwl << "vfb_src fb_src 0 pwl(0 " << vdd;
-    for (int k = 0; k < 2 * cycles_each; ++k) {
-        double edge = first_edge + k * period + (k < cycles_each ? -offset : offset);
-        pwl << " " << edge << " " << vdd << " " << edge + 100e-12 << " 0";
-        pwl << " " << edge + 0.5 * period - 100e-12 << " 0 " << edge + 0.5 * period << " " << vdd;
-    }
-    pwl << ")";
-    return pwl.str();
-}
-
 void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters, double& charge_gain) {
     const double vdd = setting.corner.vdd;
     Deck deck(setting, "blocks_pfd");
     deck.body("benches/blocks_pfd.sp");
-    deck.line(feedback_source(vdd));
+    deck.line(feedback_source(vdd, first_edge, period, offset, cycles_each));
     double stop = first_edge + 2 * cycles_each * period;
     deck.control("tran 5p " + number_text(stop * 1e9) + "n 0 20p");
     deck.control("wrdata blocks_pfd.txt v(up) v(dn) v(vctrl) v(xfilter.zero)");

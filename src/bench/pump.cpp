@@ -30,8 +30,11 @@ struct Point {
     int copy;
 };
 
-// Feedback source: falls (so the driven clock rises) at each edge time plus its offset
-std::string feedback_source(double vdd) {
+}  // namespace
+
+// Feedback source: falls (so the driven clock rises) at each edge time, early by offset for
+// cycles_each cycles and then late by offset for as many
+std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each) {
     std::ostringstream pwl;
     pwl.precision(12);
     pwl << "vfb_src fb_src 0 pwl(0 " << vdd;
@@ -44,8 +47,6 @@ std::string feedback_source(double vdd) {
     return pwl.str();
 }
 
-}  // namespace
-
 void pump_bench(const std::string& corner) {
     Setting setting = setting_for("pump", pump_cells, corner);
     const double vdd = setting.corner.vdd;
@@ -53,7 +54,7 @@ void pump_bench(const std::string& corner) {
 
     Deck deck(setting, "pump");
     deck.body("benches/pump.sp");
-    deck.line(feedback_source(vdd));
+    deck.line(feedback_source(vdd, first_edge, period, offset, cycles_each));
     double stop = first_edge + 2 * cycles_each * period;
     deck.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 100p");
     std::string vectors;

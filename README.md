@@ -16,6 +16,7 @@ its calibration).
                ▲  ▲  hold ──┘   ▲ vpre                             │ band[2:0], en
                │  └──────── fdiv ◄── divn (5..10) ◄── div2 ◄───────┘
                │                          bias ─► icp, ivco, imon, vpre
+ logic (ref domain) ◄─ fdiv, mon_q, mon_clk ; ─► band, m, hold, pfd_en, vco_en, mon_*
  monitor: fdiv ─► fixed chain ─► latch data ; ref ─► variable chain (mon_dac) ─► latch clock
           ring mode ─► prescaler (÷16) ─► mon_clk
 ```
@@ -23,39 +24,49 @@ its calibration).
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, one leaf a file,
 with junction areas on every device and an estimated wire load on every net.
 `circuits/monitor.spice` and `circuits/weylock.spice` are the levels above the leaves.
-The start-up, band-search, lock-detect and monitor logic, the event-driven loop model and
-the drawn VCO are not built yet (see [Status](#status)).
+The logic (start-up, band search, lock detect, monitor sweep and registers) is
+synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop model in
+`src/model/` is an event-driven simulator built around the Verilated logic. No block is
+drawn yet (see [Status](#status)).
 
 ## Results
 
-Figures from the schematic with junction areas and estimated wire loads. No block is
-drawn yet, and the loop model is not built, so no figure comes from an extracted layout
-or from the model. "CI" is `signoff run signoff/weylock.toml` in `.ci/run` on a clean
-clone, which ended `SIGNOFF OPEN` with every miss on the pending list; the corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
-(1.89 V, -40 C, passives low), and the oscillator rows run at -40 and 125 C at each.
+Figures from the schematic with junction areas and estimated wire loads, or from the loop
+model fitted to schematic block runs of the same corner, as each row says. No block is
+drawn yet, so no figure comes from an extracted layout. "CI" is `signoff run
+signoff/weylock.toml` in `.ci/run` on a clean clone of commit CI_COMMIT, which ended
+`SIGNOFF OPEN` with every miss on the pending list. The corners are tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the oscillator
+rows run at -40 and 125 C at each.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Lock at N=16, tt (lock_typical) | locked | locked, settled within 5 ps at 3.87 us, then 1.12 us in lock | loop bench, CI, tt |
-| Static phase error, tt | at most 150 ps | 11.5 ps (feedback early) | loop bench, CI, tt |
-| Reference spur at 800 MHz, tt | at most -35 dBc | -69.3 dBc | loop bench, CI, tt |
-| Power at 800 MHz, monitor idle | at most 14 mW | 4.00 mW | loop bench, CI, tt |
-| Lowest frequency (range_low) | at most 500 MHz | 461.9 MHz (ff, 125 C) | osc bench, CI, worst of 6 |
-| Highest frequency (range_high) | at least 1000 MHz | 1157.2 MHz (ss, -40 C) | osc bench, CI, worst of 6 |
-| Adjacent band overlap | at least 10% | 16.8% (ss, 125 C) | osc bench, CI, worst of 6 |
-| Lock point across the window | at most 150 ps | 49.0 ps (ss); tt 39.7, ff 29.0 | pump bench, CI, worst of tt, ss, ff |
-| Lock point under mismatch | at most 150 ps | 60.8 ps worst of 10 | pump bench, CI, 10 samples at tt |
-| Monitor sigma error | at most 20% | 17.5% (ff); tt 9.1, ss 7.6 | monitor bench, CI, worst of tt, ss, ff |
-| Monitor step (stretch) | at most 3 ps | 3.71 / 3.58 / 3.46 ps, not met (stretch) | monitor bench, CI, tt / ss / ff |
-| Lock, phase error and spur at ss and ff | as above | open | split form of the loop run not built |
-| Bandwidth, peaking, jitter, lock time, model agreement | 0.6 to 3 MHz, 3 dB, 12 ps, 30 us, 20% | open | loop model not built |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (range_low) | at most 500 MHz | 330.1 MHz | 241.1 MHz | 461.9 MHz | osc bench, CI, worst of -40 and 125 C, schematic |
+| Highest frequency (range_high) | at least 1000 MHz | 1656.9 MHz | 1157.1 MHz | 2503.3 MHz | osc bench, CI, worst of -40 and 125 C, schematic |
+| Adjacent band overlap | at least 10% | 21.8% | 16.8% | 27.8% | osc bench, CI, worst of -40 and 125 C, schematic |
+| Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs, schematic |
+| Static phase error | at most 150 ps | 18.5 ps | 25.7 ps | 10.5 ps | loop bench, CI, settling run (feedback early at every corner), schematic |
+| Reference spur at 800 MHz | at most -35 dBc | -92.6 dBc | -93.9 dBc | -90.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase, schematic |
+| Power at 800 MHz, monitor idle | at most 14 mW | 3.99 mW | 3.37 mW | 4.88 mW | loop bench, CI, ten-cycle whole-deck runs, schematic (held at tt) |
+| Model against transistors (model_agreement) | at most 20% | 12.5% | 12.2% | 11.5% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.67 to 1.97 MHz (bands 2, 3) | 1.96 MHz (band 1) | 1.83 to 2.04 MHz (bands 4, 5) | model bench, CI, model |
+| Peaking at N=16 | at most 3 dB | 1.28 dB | 0.96 dB | 1.47 dB | model bench, CI, model |
+| Lock from reset, band search included | at most 30 us | 19.9 us | 22.3 us | 18.2 us | model bench, CI, worst of N = 10 to 20, model |
+| Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10, schematic |
+| Lock point across the window | at most 150 ps | 39.7 ps | 49.0 ps | 29.0 ps | pump bench, CI, schematic |
+| Lock point under mismatch | at most 150 ps | 29.8 to 60.8 ps | | | pump bench, CI, 10 samples at tt, schematic |
+| PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.1 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI, schematic (220.9 to 249.5 ps under mismatch) |
+| Monitor sigma error | at most 20% | 4.1% | 7.9% | 10.9% | monitor bench, CI, schematic |
+| Monitor span (project row) | at least 400 ps | 694 ps | 687 ps | 632 ps | monitor bench, CI, schematic |
+| Monitor step (stretch) | at most 3 ps | 5.26 ps | 5.33 ps | 5.00 ps | monitor bench, CI, not met (stretch) |
+| Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
+| Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | open | | estimate waits for the drawn ring |
+| Flow rows and total power | | open | | | the logic's OpenROAD flow is not built |
 
-At tt the pump bench measures a pump gain of 16.3 to 17.9 uA across the control window
-(the change of net charge per cycle for each picosecond of phase offset, above the 14 uA
-DC current because the switch nodes deliver their charge on each pulse), and the osc
-bench measures 370 MHz/V in band 2 and 315 MHz/V in band 3, the two bands that hold
-800 MHz (by hand at tt, `make pump` and `make osc`). The datasheet, `doc/datasheet.rst`,
-has the figures of every corner with the runs that made them.
+Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the VCO
+(band_overlap), the charge pump's output mirror four times too wide (bandwidth, FAULT_BW)
+and the band search comparison inverted (logic bench, FAULT_LOGIC).
 
 ## Tools
 
@@ -64,9 +75,11 @@ The project needs these tools on the machine:
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off. It runs the benches at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. |
-| ngspice 45 | Every bench |
-| SKY130 under `$PDK_ROOT` | Device models (`sky130A/libs.tech/combined/sky130.lib.spice`) |
-| g++, CMake, Eigen, FFTW, GoogleTest, gnuplot | Bench driver, measurement library, unit tests and plots, installed from Debian by `scripts/install-deps` |
+| ngspice 45 | Every transistor bench |
+| SKY130 under `$PDK_ROOT` | Device models (`sky130A/libs.tech/combined`) |
+| Verilator 5 | Lint of `rtl/` with `-Wall` in every build, and the Verilated logic inside the loop model |
+| Icarus Verilog 13 | Reset test of the logic |
+| g++, CMake, Eigen, FFTW, GoogleTest, gnuplot | Bench driver, model, measurement library, unit tests and plots, installed from Debian by `scripts/install-deps` |
 
 ## Getting started
 
@@ -74,65 +87,81 @@ Two commands do all the set-up on a fresh machine. Each installs the Debian pack
 that it needs and builds the code first.
 
 ```
-make check    # builds everything and runs the unit tests
-make loop     # runs the transistor loop at tt and prints its figures
+make check    # builds everything, lints the RTL and runs the unit tests
+make loop     # runs the split loop bench at tt and prints its figures
 ```
 
-`make osc`, `make pump`, `make monitor` and `make tuning` run the other benches, and
-`CORNER=ss` or `CORNER=ff` selects a corner. Runs by hand use the kit's section for the
-process with nominal passives, and leave their decks and waveforms in `build/run/`.
+`make osc`, `make pump`, `make bias`, `make monitor`, `make model` and `make tuning` run
+the other transistor benches, and `CORNER=ss` or `CORNER=ff` selects a corner. The
+crossings `ss_lowrc`, `ff_highrc`, `ss_cold` and `ff_hot_low` are corners too (slow
+transistors with low passives, fast transistors with high passives, slow and cold, and
+fast and hot at 1.71 V). Runs by hand build the same model set as signoff for each corner
+and leave their decks and waveforms in `build/run/`. `make logic` and `make reset` run the
+logic bench and the reset test, `make loop-whole` runs the whole transistor deck from a
+1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150, 0 and
-+150 ps, and `make plots` draws the datasheet plots from the tuning and loop runs.
-The whole check is `signoff run signoff/weylock.toml`, which CI runs through
-`.ci/run`.
++150 ps. `make plots` draws the datasheet plots from the tuning and loop runs. The whole
+check is `signoff run signoff/weylock.toml`, which CI runs through `.ci/run`.
 
 ## Benches
 
-One program, `build/bin/weylock-bench`, runs every bench. It writes plain ngspice decks
-from `benches/`, includes the header and netlist that signoff gives it
-(`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), runs one ngspice thread in `$SIGNOFF_DIR`, and
-prints each figure as `name = number`. The measurements live in `src/measure/` and have
-their own unit tests.
+One program, `build/bin/weylock-bench`, runs every transistor bench. It writes plain
+ngspice decks from `benches/`, includes the header and netlist that signoff gives it
+(`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), runs one ngspice thread for each run in
+`$SIGNOFF_DIR`, and prints each figure as `name = number`. Every transient deck uses KLU.
+The measurements live in `src/measure/` and have their own unit tests.
 
-| Bench | Cells | Figures |
-|---|---|---|
-| osc | vco, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps`, the largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V |
-| monitor | monitor cells, prescaler, bias | `sigma_error_pct`, `step_ps` |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw` |
+| Bench | Cells | Figures | CPU minutes a corner |
+|---|---|---|---|
+| osc | vco, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | OSC_CPU |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps` | PUMP_CPU |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts` | 1.9 to 2.5 |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 13.9 to 15.6 (blocks 2.5 to 3.1, settling run 5.0 to 5.1, whole deck 5.2 to 7.5) |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 19.6 to 23.8 (its two runs side by side) |
+| logic | none | `failures`, `cases` | under 1 |
+| reset | none | `unknown_bits`, `checked_bits` | under 1 |
+| bias (by hand) | bias | start-up leg current, Icp and the VCO reference after a 1 us supply ramp | under 0.1 |
 
-The loop bench picks the band nearest 800 MHz from its own oscillator runs, presets vctrl
-near lock with an initial condition, measures the divider's phase in an open-loop run with
-the PFD held in reset, and then enables the PFD 1 ns ahead of a feedback edge. Lock is
-judged from the phase error at the PFD inputs and the output frequency, never from a
-flag: the error must settle within 5 ps of its final value and stay there for 1 us, with
-the output within 100 ppm of 800 MHz. The spur is the sideband at 50 MHz of the
-time-interval error of the output edges over the last 1 us.
+The loop bench runs the split form of the closed loop at every corner. It first measures
+the blocks as the model bench does and picks the band that holds 800 MHz nearest the
+middle of the window. The settling run keeps the transistor PFD, charge pump, loop filter
+and bias, and replaces the VCO and dividers by one behavioural block that integrates its
+phase from the whole measured f(vctrl) curve of that band. The reference edge is placed
+1 ns ahead of the third feedback edge, the PFD is enabled a quarter of a reference period
+before it, and the run lasts 5 us. It gives the lock, the static phase error at the PFD
+inputs and the reference spur of the integrated phase. The whole transistor deck, with
+every block and the idle monitor, then starts from the settling run's final vctrl and C1
+voltage. A 70 ns run with the PFD held in reset places the reference against the
+transistor divider's own feedback edge, and two runs of ten reference cycles follow side by
+side, one with the feedback 100 ps late and one 100 ps early. Half the difference of their
+phase errors must shrink in every cycle with the sign that removes the error, and each run
+must show sixteen output cycles per reference cycle. Both parts must lock for `locked = 1`.
+`model_error_pct` is the larger of the model's two disagreements with the transistors (the
+settling run's phase step and the ten-cycle correction), as a percentage of each step.
 
-The monitor bench finds the code of the 50% point by a binary search, as the logic's
-coarse search will, spaces 16 codes so that they cover at least 50 ps, and calibrates each
-code by the ring period taken from the prescaler output. The run fails unless that period
-is 16 ring periods. It then replays the fixed set of 32 displacements in
-`tests/cases/monitor_displacements.txt` (sigma exactly 10 ps, mean 0) at each of the 16
-codes and differentiates the distribution.
+The monitor bench finds the 50% code of the undisplaced edge by a binary search, then both
+plateaus of the 32-displacement set in `tests/cases/monitor_displacements.txt` (sigma
+exactly 10 ps, mean 0), and spreads 16 codes between them. It calibrates each code from
+the ring period taken at the prescaler output, which must be 16 ring periods, while the
+sampling run replays the set at the 16 codes beside it. The recovered mean must sit at the
+undisplaced edge, and a distribution cut off at either end is refused.
 
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. This version ends
 with `SIGNOFF OPEN`: every row that is not met, and every part of the specification that
 is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
-The parts not built yet are the logic (start-up, band search, lock detect, monitor sweep
-and registers), its self-checking bench, reset test and OpenROAD flow, the event-driven
-loop model and its bench, the split form of the loop run for ss and ff, the supply ripple
-bench, the drawn VCO, and three of the four planted faults. The fault that swaps band
-bits 1 and 2 in the VCO (`tests/faults/`) is built and must fail the band overlap row.
+The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, the drawn
+VCO with its layout fault, and the hold-error and supply-ramp rows. The jitter estimate
+waits for the drawn ring, whose loads set both the impulse sensitivity and the noise.
 
-The whole transistor loop took 77 minutes of CPU at tt in CI, so CI takes over an hour
-on 8 cores, against an aim of 30 minutes.
+CI_TIME
 
 ## Documents
 
-- `doc/datasheet.rst`: figures by corner, tuning curves, lock transient
+- `doc/datasheet.rst`: figures by corner and crossing, tuning curves, lock transient
 - `doc/design_review.rst`: review findings with their fixes and covering runs
 - `doc/design_notes.rst`: design failures with their causes and fixes
-- `benches/behavioural/README.md`: behavioural loop check and the stand-ins for the split form of the loop run
+- `rtl/README.md`: the logic's sequences and registers
+- `benches/behavioural/README.md`: the behavioural loop check and the oscillator-and-divider
+  block of the split loop run
