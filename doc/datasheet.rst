@@ -87,22 +87,76 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 308.0 / 330.2
+     - 308.0 / 330.1
      - 211.2 / 241.1
      - 457.1 / 461.9
      - osc bench, CI, at -40 / 125 C
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1656.7 / 1878.8
-     - 1157.2 / 1355.7
-     - 2502.8 / 2534.6
+     - 1656.9 / 1878.8
+     - 1157.1 / 1355.7
+     - 2503.3 / 2534.5
      - osc bench, CI, at -40 / 125 C
    * - Band overlap (band_overlap)
      - at least 10%
-     - 31.4 / 21.8
+     - 31.5 / 21.8
      - 31.1 / 16.8
-     - 31.2 / 27.8
+     - 31.3 / 27.8
      - osc bench, CI, at -40 / 125 C
+   * - Lock at N=16 (lock_typical, lock)
+     - locked
+     - locked
+     - locked
+     - locked
+     - loop bench, CI, settling run and ten-cycle whole-deck runs
+   * - Static phase error
+     - at most 150 ps
+     - 18.5 ps
+     - 25.7 ps
+     - 10.5 ps
+     - loop bench, CI, settling run
+   * - Reference spur
+     - at most -35 dBc
+     - -92.6 dBc
+     - -93.9 dBc
+     - -90.5 dBc
+     - loop bench, CI, settling run
+   * - Power at 800 MHz, monitor idle
+     - at most 14 mW
+     - 3.99 mW
+     - 3.37 mW
+     - 4.88 mW
+     - loop bench, CI, ten-cycle whole-deck runs (held at tt)
+   * - Model against transistors
+     - at most 20%
+     - 12.5%
+     - 12.2%
+     - 11.5%
+     - loop bench, CI, against the model
+   * - Bandwidth at N=16
+     - 0.6 to 3 MHz
+     - 1.67 to 1.97 MHz
+     - 1.96 MHz
+     - 1.83 to 2.04 MHz
+     - model bench, CI, model
+   * - Peaking at N=16
+     - at most 3 dB
+     - 1.28 dB
+     - 0.96 dB
+     - 1.47 dB
+     - model bench, CI, model
+   * - Lock from reset
+     - at most 30 us
+     - 19.9 us
+     - 22.3 us
+     - 18.2 us
+     - model bench, CI, model, worst N
+   * - Divider miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - model bench, CI
    * - Lock point (phase_offset)
      - at most 150 ps
      - 39.7 ps
@@ -111,50 +165,44 @@ Summary
      - pump bench, CI
    * - Lock point under mismatch
      - at most 150 ps
-     - 29.8 to 60.8 ps (10 samples)
-     - not run
-     - not run
-     - pump bench, CI, 10 samples
-   * - Lock at N=16 (lock_typical, lock)
-     - locked
-     - locked, settled at 3.87 us
-     - not run (split form)
-     - not run (split form)
-     - loop bench, CI
-   * - Static phase error
-     - at most 150 ps
-     - 11.5 ps (feedback early)
-     - not run
-     - not run
-     - loop bench, CI
-   * - Reference spur
-     - at most -35 dBc
-     - -69.3 dBc
-     - not run
-     - not run
-     - loop bench, CI
-   * - Power at 800 MHz, monitor idle
-     - at most 14 mW
-     - 4.00 mW
+     - 29.8 to 60.8 ps
      -
      -
-     - loop bench, CI
-   * - Monitor sigma error (monitor_sigma)
+     - pump bench, CI, 10 samples at tt
+   * - PFD reset pulse (project row)
+     - 150 to 500 ps
+     - 229.5 to 241.1 ps
+     - 294.9 to 308.1 ps
+     - 181.7 to 192.4 ps
+     - pump bench, CI
+   * - Monitor sigma error
      - at most 20%
-     - 9.1%
-     - 7.6%
-     - 17.5%
+     - 4.1%
+     - 7.9%
+     - 10.9%
+     - monitor bench, CI
+   * - Monitor span (project row)
+     - at least 400 ps
+     - 694 ps
+     - 687 ps
+     - 632 ps
      - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
-     - 3.71 ps
-     - 3.58 ps
-     - 3.46 ps
-     - monitor bench, CI
+     - 5.26 ps
+     - 5.33 ps
+     - 5.00 ps
+     - monitor bench, CI, not met
+   * - Integrated jitter at ss
+     - at most 12 ps
+     -
+     - not given
+     -
+     - waits for the drawn ring
 
-The loop rows at ss and ff, bandwidth, peaking, jitter, lock time and the model's
-agreement with the transistors are open (``signoff/pending``). The CI run of
-``signoff run`` repeats the rows above and its own figures are in the README.
+Figures of the loop model come from the model fitted to schematic block runs of the same
+corner. Every other figure comes from the schematic. The logic's flow rows are open
+(``signoff/pending``).
 
 Oscillator
 ----------
@@ -368,16 +416,113 @@ peaking come from the closed-loop phase transfer at the lock point of each band 
 800 MHz, and the lock time from a run from reset through the band search, counted until
 the lock flag is up and the phase error has settled within 5 ps.
 
-MODEL_TABLE
+.. list-table:: Loop model at N=16 and lock from reset (model bench, CI, model)
+   :header-rows: 1
+
+   * - Corner
+     - Bands holding 800 MHz
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Lock time, N = 10 to 20 (us)
+   * - tt
+     - 2, 3
+     - 1.97, 1.67
+     - 1.15, 1.28
+     - 18.2 to 19.9
+   * - ss
+     - 1
+     - 1.96
+     - 0.96
+     - 19.6 to 22.3
+   * - ff
+     - 4, 5
+     - 2.04, 1.83
+     - 1.36, 1.47
+     - 17.0 to 18.2
+
+At tt the fitted filter is R1 21.80 kOhm, C1 32.00 pF and C2 1.599 pF, the pump's DC
+currents are 13.92 uA (up) and 14.00 uA (down) against a charge gain of 17.39 uA, the PFD
+reset pulse is 233 ps, the divider delay 271 ps, and the held presets are 0.458, 0.899 and
+1.340 V (model bench, by hand). The lock flag comes up 16.3 to 19.5 us after reset at every
+corner and N. The lock time also waits for the phase error to settle within 5 ps, which
+takes up to 3.3 us longer at ss. Every modulus from 5 to 10 counts right at 1.3 times the
+highest band 0 frequency of each corner (model bench, CI).
+
+With the charge pump's output mirror four times too wide, the model bench gives 5.59 to
+7.11 MHz over the corners and bands, and the bandwidth row fails (planted fault, CI).
 
 Loop
 ----
 
 .. image:: lock.png
 
-LOCK_PLOT_TEXT
+Lock at tt from the settling run of the split loop bench (``make loop`` at tt, commit
+7ac5763): transistor PFD, charge pump, loop filter and bias around the behavioural
+oscillator and divider, with the PFD enabled and the feedback 1 ns late.
 
-LOOP_TABLE
+Every corner runs the split form of the loop in CI. The settling run keeps the transistor
+PFD, charge pump, loop filter and bias and replaces the VCO and dividers by a behavioural
+block on the whole measured f(vctrl) curve of the band. The whole transistor deck, with
+every block and the idle monitor, then runs ten reference cycles from the settling run's
+end state with the feedback 100 ps late and 100 ps early, side by side, and half the
+difference of their phase errors must shrink in every cycle with the right sign.
+
+.. list-table:: Split loop run at N=16 (loop bench, CI)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Band and first error
+     - band 2, 1001 ps late
+     - band 1, 1013 ps late
+     - band 4, 992 ps late
+     - settling run
+   * - Settled within 5 ps, then in lock
+     - 2.33 us, 2.66 us
+     - 2.83 us, 2.16 us
+     - 1.75 us, 3.24 us
+     - settling run
+   * - Static phase error (feedback early)
+     - 18.5 ps
+     - 25.7 ps
+     - 10.5 ps
+     - settling run
+   * - Reference spur
+     - -92.6 dBc
+     - -93.9 dBc
+     - -90.5 dBc
+     - settling run, behavioural oscillator's phase
+   * - Correction in every cycle, right sign
+     - yes
+     - yes
+     - yes
+     - ten-cycle whole-deck runs
+   * - Power, monitor idle
+     - 3.99 mW
+     - 3.37 mW
+     - 4.88 mW
+     - ten-cycle whole-deck runs
+   * - Model error (settling, ten-cycle)
+     - 12.5% (11.4, 12.5)
+     - 12.2% (10.8, 12.2)
+     - 11.5% (11.5, 10.3)
+     - both against the model
+   * - CPU minutes (blocks, settling, whole deck)
+     - 2.8, 5.1, 6.1
+     - 2.5, 5.1, 5.2
+     - 3.1, 5.0, 7.5
+     - CI, with the machine shared by every bench
+
+The reference spur of the settling run is pessimistic in the way of its behavioural
+oscillator, which turns the pump's ripple into phase at once. The half-difference of the
+ten-cycle runs at tt falls from 100.5 ps to 15.2 ps, where the model gives 8.6 ps at the
+ninth cycle: the model corrects faster than the transistors in the later cycles and slower
+in the first (loop bench, by hand). The ring runs 0.2 to 1.2% slower in the whole deck than
+the oscillator sweep at the same vctrl, and the drift that this gives cancels in the
+half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
 phase error to lock outside CI (``make loop-whole``, with KLU, at the circuits of the first
@@ -469,7 +614,47 @@ the plateaus of the displacement set are found with a widening stride, and 16 co
 spread from plateau to plateau. A distribution cut off at either end, or a plateau past
 the chain's end, is refused.
 
-MONITOR_TABLE
+.. list-table:: Monitor figures (monitor bench, CI, and ff_hot_low by hand)
+   :header-rows: 1
+
+   * - Corner
+     - Span (ps)
+     - Step (ps/code)
+     - Recovered sigma (ps)
+     - Mean error (ps)
+     - Sigma error
+     - CPU minutes
+   * - tt
+     - 694
+     - 5.26
+     - 10.41
+     - -2.1
+     - 4.1%
+     - 21.7
+   * - ss
+     - 687
+     - 5.33
+     - 10.79
+     - -0.6
+     - 7.9%
+     - 19.6
+   * - ff
+     - 632
+     - 5.00
+     - 11.09
+     - -5.2
+     - 10.9%
+     - 23.8
+   * - ff_hot_low
+     - 468
+     - 3.72
+     - 10.08
+     - -2.3
+     - 0.8%
+     - 15.1
+
+The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes, and its
+sampling run (8 to 11 CPU minutes) runs beside its calibration. MONITOR_CROSSINGS
 
 .. list-table:: Span of the variable chain, code 0 to 127 (ring period at both ends, by hand)
    :header-rows: 1

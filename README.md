@@ -34,7 +34,7 @@ drawn yet (see [Status](#status)).
 Figures from the schematic with junction areas and estimated wire loads, or from the loop
 model fitted to schematic block runs of the same corner, as each row says. No block is
 drawn yet, so no figure comes from an extracted layout. "CI" is `signoff run
-signoff/weylock.toml` in `.ci/run` on a clean clone of commit CI_COMMIT, which ended
+signoff/weylock.toml` in `.ci/run` on a clean clone of commit 7ac5763, which ended
 `SIGNOFF OPEN` with every miss on the pending list. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the oscillator
 rows run at -40 and 125 C at each.
@@ -65,8 +65,8 @@ rows run at -40 and 125 C at each.
 | Flow rows and total power | | open | | | the logic's OpenROAD flow is not built |
 
 Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the VCO
-(band_overlap), the charge pump's output mirror four times too wide (bandwidth, FAULT_BW)
-and the band search comparison inverted (logic bench, FAULT_LOGIC).
+(band_overlap), the charge pump's output mirror four times too wide (bandwidth, 5.59 to 7.11 MHz)
+and the band search comparison inverted (logic bench, 15 failures).
 
 ## Tools
 
@@ -113,11 +113,11 @@ The measurements live in `src/measure/` and have their own unit tests.
 
 | Bench | Cells | Figures | CPU minutes a corner |
 |---|---|---|---|
-| osc | vco, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | OSC_CPU |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps` | PUMP_CPU |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts` | 1.9 to 2.5 |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 13.9 to 15.6 (blocks 2.5 to 3.1, settling run 5.0 to 5.1, whole deck 5.2 to 7.5) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 19.6 to 23.8 (its two runs side by side) |
+| osc | vco, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | about 0.3 a temperature end (by hand) |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps` | about 1.5 (by hand) |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts` | 1.9 to 2.5 (by hand) |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 14.2 to 15.4 in CI, 14.4 by hand at tt (blocks about 3, settling run about 5, whole deck 5 to 7.5) |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 21.5 to 27.5 in CI, 15 to 21 by hand (its two runs side by side) |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias (by hand) | bias | start-up leg current, Icp and the VCO reference after a 1 us supply ramp | under 0.1 |
@@ -155,7 +155,14 @@ The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, 
 VCO with its layout fault, and the hold-error and supply-ramp rows. The jitter estimate
 waits for the drawn ring, whose loads set both the impulse sensitivity and the noise.
 
-CI_TIME
+The CI run of commit 7ac5763 on a clean clone, with an empty HOME and `CI=true`, took
+35 min 12 s of wall time on 8 cores and 161 minutes of CPU, while two to four other
+ngspice runs of the crossing and plot runs shared the machine. An earlier run of the same
+benches at commit 49d67a3, with nothing else running, took 27 min 9 s and 149 minutes of
+CPU. `.ci/run` prints both times at its end. The CPU minutes of each bench in CI are
+higher than by hand because every bench runs at once there, and the monitor bench at ff
+is the longest single bench. Its sampling run, the longest single ngspice run, took
+16 minutes of wall time in that CI run and 10.3 CPU minutes by hand.
 
 ## Documents
 
