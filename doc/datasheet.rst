@@ -614,7 +614,7 @@ the plateaus of the displacement set are found with a widening stride, and 16 co
 spread from plateau to plateau. A distribution cut off at either end, or a plateau past
 the chain's end, is refused.
 
-.. list-table:: Monitor figures (monitor bench, CI, and ff_hot_low by hand)
+.. list-table:: Monitor figures (monitor bench: tt, ss and ff in CI at commit 49d67a3, the crossings by hand at commit 49d67a3)
    :header-rows: 1
 
    * - Corner
@@ -645,6 +645,27 @@ the chain's end, is refused.
      - -5.2
      - 10.9%
      - 23.8
+   * - ss_lowrc
+     - 515
+     - 3.99
+     - 10.62
+     - -1.8
+     - 6.2%
+     - 18.2
+   * - ff_highrc
+     - 839
+     - 6.47
+     - 11.60
+     - -0.3
+     - 16.0%
+     - 26.9
+   * - ss_cold
+     - 986
+     - 7.52
+     - 11.34
+     - +4.6
+     - 13.4%
+     - 23.1
    * - ff_hot_low
      - 468
      - 3.72
@@ -654,7 +675,10 @@ the chain's end, is refused.
      - 15.1
 
 The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes, and its
-sampling run (8 to 11 CPU minutes) runs beside its calibration. MONITOR_CROSSINGS
+sampling run (8 to 11 CPU minutes) runs beside its calibration. The CPU minutes of the
+crossings were taken with other runs sharing the machine. No row is missed at a crossing.
+The largest error is 16.0% at ff_highrc, where the step is 6.47 ps a code and a distribution
+of 10 ps sigma spans only about 10 codes.
 
 .. list-table:: Span of the variable chain, code 0 to 127 (ring period at both ends, by hand)
    :header-rows: 1

@@ -264,8 +264,8 @@ own tests had not used and the blocks were simulated at the corners and crossing
      - Serious
      - The chain spans at least 400 ps at every corner and crossing, and a
        plateau past its end is flagged out of range.
-     - monitor bench row monitor_span at every corner; span at the four
-       crossings by hand (466 ps or more); logic bench case
+     - monitor bench row monitor_span at every corner; monitor bench at the
+       four crossings by hand (span 466 ps or more); logic bench case
        ``plateau_past_end``; the run at -150 and +150 ps (``make
        monitor-offsets``) is not done yet
    * - 27

@@ -64,6 +64,13 @@ rows run at -40 and 125 C at each.
 | Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | open | | estimate waits for the drawn ring |
 | Flow rows and total power | | open | | | the logic's OpenROAD flow is not built |
 
+The osc, pump, bias and monitor benches were also run by hand at the four crossings of the
+specification's ranges (slow transistors with low passives, fast transistors with high
+passives, slow and cold, fast and hot at 1.71 V), and no row is missed there. The whole
+transistor deck was run from a 1 ns error at ss and ff outside CI. Both are recorded, with
+the one failure (a 5 us run at ss that held lock 0.08 us too briefly), in
+`doc/datasheet.rst`.
+
 Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the VCO
 (band_overlap), the charge pump's output mirror four times too wide (bandwidth, 5.59 to 7.11 MHz)
 and the band search comparison inverted (logic bench, 15 failures).
