@@ -178,6 +178,18 @@ std::vector<double> phase_edges(const Trace& slip, double phase0, double rate, d
     return edges;
 }
 
+// Phase error and control voltage of each reference cycle, for the datasheet's plot
+void write_phase_trace(const std::string& path, const PhaseRecord& record, const Trace& vctrl, double pfd_on) {
+    std::string trace = "time_us,phase_error_ps,vctrl_v\n";
+    for (const auto& sample : record.samples) {
+        char row[96];
+        std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
+                      average(vctrl, sample.time - 1e-9, sample.time));
+        trace += row;
+    }
+    write_text(path, trace);
+}
+
 struct SettlingRun {
     bool locked = false;
     double first_error = 0;
@@ -236,15 +248,9 @@ SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double 
     progress(text("settling run starts with the feedback %.1f ps late", result.first_error * 1e12));
 
     // Keep the phase error and control voltage of each reference cycle for the datasheet
-    std::string trace = "time_us,phase_error_ps,vctrl_v\n";
-    for (const auto& sample : record.samples) {
-        char row[96];
-        std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
-                      average(table["v(vctrl)"], sample.time - 1e-9, sample.time));
-        trace += row;
+    write_phase_trace(deck.path("phase_error.csv"), record, table["v(vctrl)"], pfd_on);
+    for (const auto& sample : record.samples)
         result.errors.push_back(sample.error);
-    }
-    write_text(deck.path("phase_error.csv"), trace);
 
     Settling settled = settling(record, settle_band, lock_window);
     double end = record.samples.back().time;
@@ -545,14 +551,7 @@ void whole_loop(const Setting& setting) {
     if (record.samples.empty())
         throw MeasureError("no phase sample after the PFD was enabled");
     progress(text("first phase error %.1f ps", record.samples.front().error * 1e12));
-    std::string trace = "time_us,phase_error_ps,vctrl_v\n";
-    for (const auto& sample : record.samples) {
-        char row[96];
-        std::snprintf(row, sizeof row, "%.6f,%.3f,%.5f\n", (sample.time - pfd_on) * 1e6, sample.error * 1e12,
-                      average(table["v(xpll.vctrl)"], sample.time - 1e-9, sample.time));
-        trace += row;
-    }
-    write_text(deck.path("phase_error.csv"), trace);
+    write_phase_trace(deck.path("phase_error.csv"), record, table["v(xpll.vctrl)"], pfd_on);
     Settling settled = settling(record, settle_band, lock_window);
     double end = record.samples.back().time;
     double in_lock = end - settled.time;

@@ -2,6 +2,7 @@
 
 #include "curve.hpp"
 #include "loop_model.hpp"
+#include "waveform.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -16,16 +17,11 @@ namespace weylock::model {
 namespace {
 
 double number(const std::string& word, const std::string& where) {
-    std::size_t used = 0;
-    double value = 0;
     try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        throw ModelError("'" + word + "' is not a number in " + where);
+        return parse_number(word, where);
+    } catch (const MeasureError& failure) {
+        throw ModelError(failure.what());
     }
-    if (used != word.size() || !std::isfinite(value))
-        throw ModelError("'" + word + "' is not a finite number in " + where);
-    return value;
 }
 
 void write_list(std::ostream& out, const std::string& key, const std::vector<double>& values) {
