@@ -34,7 +34,7 @@ drawn yet (see [Status](#status)).
 Figures from the schematic with junction areas and estimated wire loads, or from the loop
 model fitted to schematic block runs of the same corner, as each row says. No block is
 drawn yet, so no figure comes from an extracted layout. "CI" is `signoff run
-signoff/weylock.toml` in `.ci/run` on a clean clone of commit 7ac5763, which ended
+signoff/weylock.toml` in `.ci/run` on a clean clone of commit cbe484c, which ended
 `SIGNOFF OPEN` with every miss on the pending list. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the oscillator
 rows run at -40 and 125 C at each.
@@ -162,12 +162,12 @@ The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, 
 VCO with its layout fault, and the hold-error and supply-ramp rows. The jitter estimate
 waits for the drawn ring, whose loads set both the impulse sensitivity and the noise.
 
-The CI run of commit 7ac5763 on a clean clone, with an empty HOME and `CI=true`, took
-35 min 12 s of wall time on 8 cores and 161 minutes of CPU, while two to four other
-ngspice runs of the crossing and plot runs shared the machine. An earlier run of the same
-benches at commit 49d67a3, with nothing else running, took 27 min 9 s and 149 minutes of
-CPU. `.ci/run` prints both times at its end. The CPU minutes of each bench in CI are
-higher than by hand because every bench runs at once there, and the monitor bench at ff
+The CI run of commit cbe484c on a clean clone, with an empty HOME and `CI=true` and
+nothing else running, took 28 min 43 s of wall time on 8 cores and 160 minutes of CPU.
+Earlier runs of the same benches took 27 min 9 s (commit 49d67a3) and 35 min 12 s (commit
+7ac5763, with other ngspice runs sharing the machine), with identical figures. `.ci/run`
+prints both times at its end. The CPU minutes of each bench in CI are higher than by hand
+because every bench runs at once there, and the monitor bench at ff
 is the longest single bench. Its sampling run, the longest single ngspice run, took
 16 minutes of wall time in that CI run and 10.3 CPU minutes by hand.
 
