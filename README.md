@@ -169,7 +169,7 @@ Earlier runs of the same benches took 27 min 9 s (commit 49d67a3) and 35 min 12 
 prints both times at its end. The CPU minutes of each bench in CI are higher than by hand
 because every bench runs at once there, and the monitor bench at ff
 is the longest single bench. Its sampling run, the longest single ngspice run, took
-16 minutes of wall time in that CI run and 10.3 CPU minutes by hand.
+16 minutes of wall time in the shared CI run of 7ac5763 and 10.3 CPU minutes by hand.
 
 ## Documents
 
