@@ -1,75 +1,15 @@
-* Current-starved ring oscillator with band bank
-.subckt vco vctrl band0 band1 band2 en ivco out vdd vss
-
-* enable inverter
-Xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
-Xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
-cw_enb enb vss 7f $ to filter switch
-
-* reference diode and filter
-Xref_diode ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 20 uA, 2 um fingers for the mirrors
-XRfilter ivco vbo vss sky130_fd_pr__res_high_po w=0.69 l=2100 $ about 1 Mohm
-XCfilter vbo vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ about 6 pF, pole near 27 kHz
-* Short the filter resistor while en is low so that vbo settles within the bias wait.
-Xbypass ivco enb vbo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 1 Mohm
-cw_ivco ivco vss 5f $ pin to diode
-cw_vbo vbo vss 7f $ filter to mirrors
-
-* offset current
-Xoffset_sink vbq vbo vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11/10 of ivco
-Xoffset_diode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt keeps vbq clear of the sink
-Xoffset_source vbn vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copies offset_diode
-cw_vbq vbq vss 2f $ local
-
-* amplifier bias
-Xtail_n tailn vbo vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 6 uA, 2 um fingers
-Xbias_sink vbt vbo vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 6 uA, 2 um fingers
-Xbias_diode vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the p tail
-Xtail_p tailp vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies bias_diode
-cw_vbt vbt vss 2f $ local
-cw_tailn tailn vss 1.5f $ local
-cw_tailp tailp vss 1.5f $ local
-
-* n input pair, top of the window
-Xin_na fa vres tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches 0.6 V at ss cold
-Xin_nb fb vctrl tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_na
-Xload_pa fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt drop keeps the pair saturated
-Xload_pb fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches load_pa
-
-* p input pair, bottom of the window
-Xin_pa ga vres tailp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches 1.0 V at ss cold
-Xin_pb gb vctrl tailp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_pa
-Xload_na ga ga vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low drop keeps the pair saturated
-Xload_nb gb gb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches load_na
-
-* Fold each pair into the other side so that the output sums both pairs and its
-* swing does not depend on the input level.
-Xfold_p ga fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies load_pb
-Xfold_n fa gb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies load_nb
-Xout_p vgp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies load_pa
-Xout_n vgp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies load_na
-cw_fa fa vss 2f $ local
-cw_fb fb vss 2f $ local
-cw_ga ga vss 2f $ local
-cw_gb gb vss 2f $ local
-cw_vgp vgp vss 4f $ amplifier to pass pair
-
-* voltage to current
-Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt leaves gate room at 1.71 V
-XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=190 $ about 44 kohm, 31 uA at 1.35 V
-XCc vgp comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, about 0.5 pF
-XRz comp vres vss sky130_fd_pr__res_high_po w=1.41 l=14 $ moves the zero to the left half plane
-Xcopy vbn vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches pass
-cw_vres vres vss 3f $ pass to resistor
-cw_comp comp vss 1.5f $ local
+* Current-starved ring oscillator with band bank: the drawn leaf (layout/vco.tcl)
+* Three stages, their band capacitors and switches, the ring's bias mirrors and the level
+* restore. The ring current ibias comes from the copy device of vco_vi.
+.subckt vco ibias band0 band1 band2 en out vdd vss
 
 * ring bias
 * The p sources carry 0.68 of the n current. A stronger p side ties the frequency to the
 * p threshold, which compresses band 0 at the hot corners.
-Xn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same fingers as the ring sources
-Xp_sink vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies n_diode
+Xn_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same fingers as the ring sources
+Xp_sink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies n_diode
 Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same fingers as the ring sources
-cw_vbn vbn vss 16f $ along the ring sources
+cw_ibias ibias vss 16f $ along the ring sources
 cw_vbp vbp vss 16f $ along the ring sources
 
 * Each stage carries a bank of 0.85, 2 and 4 units. The least significant capacitor is
@@ -78,7 +18,7 @@ cw_vbp vbp vss 16f $ along the ring sources
 
 * stage 1
 Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
+Xsource_n1 sn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xenable_p1 n1 en sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high when stopped
 Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ doubled for the series pair
@@ -100,7 +40,7 @@ cw_bank12 bank12 vss 1.3f $ cap to switch
 
 * stage 2
 Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
+Xsource_n2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
 XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
@@ -119,7 +59,7 @@ cw_bank22 bank22 vss 1.3f $ cap to switch
 
 * stage 3
 Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n3 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
+Xsource_n3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
 Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
 Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
 XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above

@@ -10,6 +10,7 @@
 namespace weylock {
 
 void osc_bench(const std::string& corner);
+void ring_bench(const std::string& corner);  // the vco leaf alone, band 0 at the top of the window
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150, 0 and +150 ps
@@ -25,6 +26,6 @@ std::string feedback_source(double vdd, double first_edge, double period, double
 
 // Oscillator frequency for each (band, control voltage) pair, from the osc deck in one ngspice process
 std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
-                                     const std::string& name);
+                                     const std::string& name, const std::vector<std::string>& includes = {});
 
 }  // namespace weylock

@@ -14,7 +14,7 @@
 
 namespace weylock {
 
-const std::vector<std::string> block_cells{"pfd", "charge_pump", "loop_filter", "vco", "div2", "divn", "bias", "outbuf"};
+const std::vector<std::string> block_cells{"pfd", "charge_pump", "loop_filter", "vco", "vco_vi", "div2", "divn", "bias", "outbuf"};
 
 namespace {
 

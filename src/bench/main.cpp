@@ -12,6 +12,7 @@
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void(const std::string&)>> benches{
         {"osc", weylock::osc_bench},
+        {"ring", weylock::ring_bench},
         {"pump", weylock::pump_bench},
         {"monitor", weylock::monitor_bench},
         {"monitor-offsets", weylock::monitor_offsets_bench},
@@ -34,7 +35,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|pump|bias|model|model-case|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

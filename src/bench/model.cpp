@@ -28,7 +28,7 @@ double cpu_minutes() {
 }
 
 // Every leaf of the library, so the netlist under signoff holds them all
-const std::vector<std::string> model_cells{"pfd", "charge_pump", "loop_filter", "vco", "div2", "divn", "bias", "outbuf",
+const std::vector<std::string> model_cells{"pfd", "charge_pump", "loop_filter", "vco", "vco_vi", "div2", "divn", "bias", "outbuf",
                                            "mon_dac", "mon_dac_fixed", "mon_cell", "mon_bias", "mon_mux", "mon_latch", "mon_ctrl", "mon_s2d", "mon_d2s", "prescaler"};
 
 void run_model(const model::Parameters& parameters) {

@@ -12,13 +12,20 @@ namespace weylock {
 
 namespace {
 
-const std::vector<std::string> osc_cells{"vco", "outbuf", "div2", "bias"};
+const std::vector<std::string> osc_cells{"vco", "vco_vi", "outbuf", "div2", "bias"};
+
+// The drawn ring's own configuration holds the vco alone, so its driver and loads come as schematics
+const std::vector<std::string> ring_cells{"vco"};
+const std::vector<std::string> ring_neighbours{"circuits/vco_vi.spice", "circuits/bias.spice", "circuits/outbuf.spice",
+                                               "circuits/div2.spice"};
 
 }  // namespace
 
 std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
-                                     const std::string& name) {
+                                     const std::string& name, const std::vector<std::string>& includes) {
     Deck deck(setting, name);
+    for (const auto& path : includes)
+        deck.include(path);
     deck.body("benches/osc.sp");
     for (std::size_t i = 0; i < runs.size(); ++i) {
         int band = runs[i].first;
@@ -76,6 +83,17 @@ void osc_bench(const std::string& corner) {
     for (int band = 0; band < 8; ++band)
         if (bands[band].low <= 800 && bands[band].high >= 800)
             progress("band " + std::to_string(band) + text(" holds 800 MHz with %.0f MHz/V", gain(bands[band], low, high)));
+}
+
+void ring_bench(const std::string& corner) {
+    Setting setting = setting_for("ring", ring_cells, corner);
+    const double vdd = setting.corner.vdd;
+    progress("ring bench at " + setting.corner.name + text(", temperature %.0f C", setting.corner.temp));
+
+    // Band 0 at the top of the control window, band 7 at its foot
+    auto found = oscillator_sweep(setting, {{0, 0.75 * vdd}, {7, 0.25 * vdd}}, "ring", ring_neighbours);
+    progress(text("band 7 at the foot of the window runs at %.1f MHz", found[1] / 1e6));
+    figure("f_high_mhz", found[0] / 1e6);
 }
 
 void tuning_bench(const std::string& corner) {
