@@ -41,6 +41,15 @@ Band 0 to 1 overlap at ss
    each ring node makes the bank spacing vary less over the capacitor corners.
    The code stays binary.
 
+Charge of the filter bypass
+   Opening the bypass of the VCO reference filter left about half of its
+   channel charge on the filtered node, a step of -105 uV at tt that then
+   relaxed through the 6 us filter, so the ring's current drifted for the first
+   10 us of every run. A half-size switch on the filtered node alone, driven by
+   the enable, now takes that charge back. In a deck of the bias block and vco_vi
+   at tt (by hand, enable at 2 us, the ring diode as load), the step fell from
+   -105 uV to -1.2 uV, and the node moved by 0.6 uV over the next 10 us.
+
 Phase-frequency detector and charge pump
 ----------------------------------------
 

@@ -564,6 +564,10 @@ void whole_loop(const Setting& setting) {
     progress(text("output %.4f MHz", output_hz / 1e6));
     bool locked = settled.settled && in_lock >= lock_window && std::fabs(output_hz / target_hz - 1) < frequency_tolerance;
 
+    // Drift of vctrl while locked, which a step of the VCO reference filter would leave
+    double slope = drift_rate(table["v(xpll.vctrl)"], end - lock_window, end);
+    progress(text("vctrl drifts by %.3f mV/us over the lock window", slope * 1e-3));
+
     figure("locked", locked ? 1 : 0);
     if (locked) {
         figure("phase_error_ps", std::fabs(settled.final_error) * 1e12);

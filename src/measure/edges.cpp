@@ -119,6 +119,11 @@ double average(const Trace& trace, double from, double to) {
     return area / (to - from);
 }
 
+double drift_rate(const Trace& trace, double from, double to) {
+    double middle = 0.5 * (from + to);
+    return (average(trace, middle, to) - average(trace, from, middle)) / (middle - from);
+}
+
 double worst_magnitude(const std::vector<double>& values) {
     if (values.empty())
         throw MeasureError("no figure to take the worst of");

@@ -29,6 +29,9 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 // Mean of a trace over [from, to], trapezoidal
 double average(const Trace& trace, double from, double to);
 
+// Drift rate over a window, from the averages of its two halves (units per second)
+double drift_rate(const Trace& trace, double from, double to);
+
 // Largest magnitude of signed figures, so that -300 outranks +40
 double worst_magnitude(const std::vector<double>& values);
 

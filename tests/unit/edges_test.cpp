@@ -67,6 +67,20 @@ TEST(Edges, AverageOfRamp) {
     EXPECT_THROW(average(ramp, 1, 3), MeasureError);
 }
 
+TEST(Edges, DriftRateOfFallingRampWithRipple) {
+    Trace trace;
+    for (int i = 0; i <= 4000; ++i) {
+        double t = i * 1e-9;
+        trace.time.push_back(t);
+        trace.value.push_back(0.9 - 0.6e3 * t + 1e-3 * std::sin(2 * M_PI * 50e6 * t));
+    }
+    EXPECT_NEAR(drift_rate(trace, 0.5e-6, 3.5e-6), -0.6e3, 0.01e3);
+    Trace rising{{0, 1, 2}, {0, 2, 4}};
+    EXPECT_NEAR(drift_rate(rising, 0, 2), 2.0, 1e-12);
+    EXPECT_THROW(drift_rate(rising, 1, 3), MeasureError);
+    EXPECT_THROW(drift_rate(rising, 1, 1), MeasureError);
+}
+
 TEST(Edges, WorstMagnitudeInBothOrders) {
     EXPECT_DOUBLE_EQ(worst_magnitude({-300, 40}), 300);
     EXPECT_DOUBLE_EQ(worst_magnitude({40, -300}), 300);
