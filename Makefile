@@ -18,7 +18,7 @@ build: deps
 check: build
 	cd $(BUILD) && ctest --output-on-failure
 
-loop loop-whole osc pump bias monitor monitor-offsets tuning: build
+loop loop-whole osc pump bias monitor monitor-offsets tuning: build extract
 	$(BENCH) $@ --corner $(CORNER)
 
 plots:
@@ -26,7 +26,7 @@ plots:
 
 .PHONY: model model-case
 
-model model-case: build
+model model-case: build extract
 	$(BENCH) $@ --corner $(CORNER)
 
 .PHONY: lint reset logic
@@ -40,8 +40,23 @@ reset:
 logic: build
 	$(BUILD)/bin/weylock-logic-bench
 
-signoff: build
+signoff: build layout
 	signoff run signoff/weylock.toml
+
+.PHONY: layout layout-png extract
+
+layout:
+	mkdir -p $(BUILD)/gds
+	rm -f $(BUILD)/gds/vco.gds
+	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco.tcl < /dev/null
+	test -s $(BUILD)/gds/vco.gds
+
+# Extracted ring for the benches run by hand (build/extracted/vco.spice)
+extract: layout
+	signoff extract signoff/vco.toml vco
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(BUILD)/gds/vco.gds doc/vco_layout.png
 
 clean:
 	rm -rf $(BUILD)

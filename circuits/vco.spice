@@ -9,80 +9,57 @@
 Xn_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same fingers as the ring sources
 Xp_sink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies n_diode
 Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same fingers as the ring sources
-cw_ibias ibias vss 16f $ along the ring sources
-cw_vbp vbp vss 16f $ along the ring sources
 
 * Each stage carries a bank of 0.85, 2 and 4 units. The least significant capacitor is
 * trimmed to 0.85 unit to even out the step from band 0 to band 1, where the ring
 * compresses at the hot corners.
+* The stages have no fixed MIM load. The drawn ring's own wiring and couplings add
+* about 40 fF to each ring node, which is more than the fixed capacitor that they replace.
+* The nets carry no wire loads because the layout's extraction supplies them.
 
 * stage 1
-Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n1 sn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
-Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
+Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n1 sn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xenable_p1 n1 en sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high when stopped
-Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ doubled for the series pair
-Xenable_n1 nm1 en sn1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ doubled for the series pair
+Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.58 as=4.58 pd=32.58 ps=32.58 $ doubled for the series pair
+Xenable_n1 nm1 en sn1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.58 as=4.58 pd=32.58 ps=32.58 $ doubled for the series pair
 XC1b0 n1 bank10 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
 Xbank_switch10 bank10 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
 XC1b1 n1 bank11 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
-Xbank_switch11 bank11 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ron tau near 10 ps
+Xbank_switch11 bank11 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
 XC1b2 n1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
-Xbank_switch12 bank12 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ ron tau near 10 ps
-XC1fixed n1 vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ fixed load, tracks the bank over the cap corners
-cw_n1 n1 vss 3.5f $ ring wire
-cw_sp1 sp1 vss 1.5f $ source rail
-cw_sn1 sn1 vss 1.5f $ source rail
-cw_nm1 nm1 vss 1.2f $ series node
-cw_bank10 bank10 vss 1.3f $ cap to switch
-cw_bank11 bank11 vss 1.3f $ cap to switch
-cw_bank12 bank12 vss 1.3f $ cap to switch
+Xbank_switch12 bank12 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 2
-Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
-Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
-Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
+Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
+Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
 XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
 Xbank_switch20 bank20 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
 XC2b1 n2 bank21 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
-Xbank_switch21 bank21 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ron tau near 10 ps
+Xbank_switch21 bank21 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
 XC2b2 n2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
-Xbank_switch22 bank22 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ ron tau near 10 ps
-XC2fixed n2 vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ fixed load, tracks the bank over the cap corners
-cw_n2 n2 vss 3.5f $ ring wire
-cw_sp2 sp2 vss 1.5f $ source rail
-cw_sn2 sn2 vss 1.5f $ source rail
-cw_bank20 bank20 vss 1.3f $ cap to switch
-cw_bank21 bank21 vss 1.3f $ cap to switch
-cw_bank22 bank22 vss 1.3f $ cap to switch
+Xbank_switch22 bank22 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 3
-Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34 $ twice lmin
-Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ passes the starving current
-Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ passes the starving current
+Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
+Xsource_n3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
+Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
 XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
 Xbank_switch30 bank30 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
 XC3b1 n3 bank31 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
-Xbank_switch31 bank31 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ ron tau near 10 ps
+Xbank_switch31 bank31 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
 XC3b2 n3 bank32 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
-Xbank_switch32 bank32 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ ron tau near 10 ps
-XC3fixed n3 vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ fixed load, tracks the bank over the cap corners
-cw_n3 n3 vss 3.5f $ ring wire
-cw_sp3 sp3 vss 1.5f $ source rail
-cw_sn3 sn3 vss 1.5f $ source rail
-cw_bank30 bank30 vss 1.3f $ cap to switch
-cw_bank31 bank31 vss 1.3f $ cap to switch
-cw_bank32 bank32 vss 1.3f $ cap to switch
+Xbank_switch32 bank32 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * level restore
 * Equal widths in the first inverter put its trip point below mid-rail, which squares up
 * the duty cycle against the slower rising edges of the ring.
 Xrestore1_p restore n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on n3, low trip point
 Xrestore1_n restore n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on n3
-Xrestore2_p out restore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives outbuf and div2
+Xrestore2_p out restore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.66 as=1.24 pd=4.66 ps=9.24 $ drives outbuf and div2
 Xrestore2_n out restore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives outbuf and div2
-cw_restore restore vss 1.5f $ local
-cw_out out vss 4f $ to outbuf and div2
 .ends vco

@@ -25,7 +25,7 @@ cw_vbo vbo vss 7f $ filter to mirrors
 * offset current
 Xoffset_sink vbq vbo vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11/10 of ivco
 Xoffset_diode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt keeps vbq clear of the sink
-Xoffset_source ibias vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copies offset_diode
+Xoffset_source ibias vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ 1.05 of offset_diode, centres the drawn ring's bands
 cw_vbq vbq vss 2f $ local
 
 * amplifier bias
@@ -63,7 +63,7 @@ cw_vgp vgp vss 4f $ amplifier to pass pair
 
 * voltage to current
 Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt leaves gate room at 1.71 V
-XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=190 $ about 44 kohm, 31 uA at 1.35 V
+XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=181 $ about 42 kohm, 32 uA at 1.35 V, centres the drawn ring's bands
 XCc vgp comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, about 0.5 pF
 XRz comp vres vss sky130_fd_pr__res_high_po w=1.41 l=14 $ moves the zero to the left half plane
 Xcopy ibias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches pass

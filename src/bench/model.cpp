@@ -2,6 +2,7 @@
 
 #include "benches.hpp"
 #include "blocks.hpp"
+#include "jitter.hpp"
 #include "loop_model.hpp"
 #include "spice.hpp"
 
@@ -87,6 +88,14 @@ void model_bench(const std::string& corner) {
     figure("divider_miscounts", miscounts);
 
     run_model(parameters);
+
+    // Random jitter, an estimate at the slow corner alone
+    if (setting.corner.name == "ss") {
+        auto estimate = estimate_jitter(setting, parameters);
+        figure("jitter_ps", estimate.seconds * 1e12);
+    } else {
+        progress("jitter is estimated at ss alone, not at " + setting.corner.name);
+    }
     progress(text("CPU %.2f minutes", cpu_minutes()));
 }
 

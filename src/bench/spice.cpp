@@ -6,6 +6,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -17,6 +18,9 @@
 namespace weylock {
 
 namespace {
+
+// Leaves drawn in Magic, simulated by hand from their extraction as under signoff
+const std::vector<std::string> drawn_cells{"vco"};
 
 std::string environment(const char* name) {
     const char* value = std::getenv(name);
@@ -127,8 +131,14 @@ Setting setting_for(const std::string& bench, const std::vector<std::string>& ce
     setting.header = setting.folder + "/header.spice";
     write_text(setting.header, corner_header(setting.corner, kit));
     std::string netlist = "* The cells of bench " + bench + "\n";
-    for (const auto& cell : cells)
-        netlist += read_text(setting.root + "/circuits/" + cell + ".spice") + "\n";
+    for (const auto& cell : cells) {
+        bool drawn = std::find(drawn_cells.begin(), drawn_cells.end(), cell) != drawn_cells.end() &&
+                     environment("WEYLOCK_NETLIST") != "schematic";
+        std::string path = setting.root + (drawn ? "/build/extracted/" : "/circuits/") + cell + ".spice";
+        if (drawn && !std::ifstream(path))
+            throw MeasureError(path + " is missing, so run 'make extract' first");
+        netlist += read_text(path) + "\n";
+    }
     setting.netlist = setting.folder + "/cells.spice";
     write_text(setting.netlist, netlist);
     write_text(setting.folder + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");

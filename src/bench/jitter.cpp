@@ -1,0 +1,605 @@
+// Random jitter estimate from simulated sensitivities and .noise
+
+#include "jitter.hpp"
+
+#include "edges.hpp"
+#include "noise.hpp"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <future>
+#include <tuple>
+
+namespace weylock {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double carrier_hz = 800e6;
+constexpr int divide_by = 16;
+constexpr double band_low = 10e3;
+constexpr double band_high = 25e6;
+
+// A kick of 2 fC is about 1% of a ring node's swing charge. Half the charge gave half the
+// shift within 3% at ss.
+constexpr int kick_count = 32;
+constexpr double kick_charge = 2e-15;
+constexpr double kick_edge = 2e-12;
+constexpr double kick_flat = 6e-12;
+// Kicks fall 4.618 ring cycles apart, so their phases spread over the cycle whatever the
+// ring's frequency error. A shift settles within two cycles.
+constexpr double kick_spacing = 4.618;
+constexpr double warm_up = 30e-9;
+constexpr double steps_per_cycle = 200;
+
+// .noise
+constexpr int noise_points = 16;  // bias points across the cycle
+constexpr double white_hz = 1e9;
+constexpr double sweep_top = 1e9;
+constexpr double edge_sweep_top = 20e9;
+constexpr double trip_low = 0.3;  // input ramp for the trip points, fractions of vdd
+constexpr double trip_high = 0.7;
+constexpr double trip_ramp = 100e-9;
+
+// Ring gain to its bias current, from two runs at -step and +step
+constexpr double gain_step = 0.5e-6;
+constexpr double gain_from = 35e-9;
+constexpr double gain_to = 60e-9;
+
+const char* const ring_nodes[] = {"n1", "n2", "n3"};
+
+double child_cpu_minutes() {
+    rusage used{};
+    getrusage(RUSAGE_CHILDREN, &used);
+    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
+}
+
+std::string number(double value) { return text("%.10g", value); }
+
+// Offsets of the table: ten a decade from 10 kHz, and 25 MHz
+std::vector<double> offsets() {
+    std::vector<double> hz;
+    for (int i = 0; i <= 33; ++i)
+        hz.push_back(band_low * std::pow(10.0, i / 10.0));
+    hz.push_back(band_high);
+    return hz;
+}
+
+double value_at(const Trace& trace, double time) {
+    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
+    if (upper == trace.time.begin() || upper == trace.time.end())
+        throw MeasureError(text("no sample around %.3f ns", time * 1e9));
+    std::size_t i = std::size_t(upper - trace.time.begin());
+    double share = (time - trace.time[i - 1]) / (trace.time[i] - trace.time[i - 1]);
+    return trace.value[i - 1] + share * (trace.value[i] - trace.value[i - 1]);
+}
+
+// Mean |dv/dt| where the trace crosses level in one direction within [from, to]
+double mean_slew(const Trace& trace, double level, Edge edge, double from, double to) {
+    auto found = window(crossings(trace, level, edge), from, to);
+    if (found.empty())
+        throw MeasureError("no edge to take a slew from");
+    double sum = 0;
+    for (double time : found) {
+        auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
+        std::size_t i = std::clamp<std::size_t>(std::size_t(upper - trace.time.begin()), 1, trace.time.size() - 1);
+        sum += std::fabs((trace.value[i] - trace.value[i - 1]) / (trace.time[i] - trace.time[i - 1]));
+    }
+    return sum / found.size();
+}
+
+// A noise density from ngspice's onoise_spectrum (V/sqrt(Hz), or A/sqrt(Hz) through a 1 ohm CCVS)
+Trace spectrum(const std::string& path) {
+    auto table = Waveforms::read(path);
+    Trace trace = table["onoise_spectrum"];
+    check_trace(trace, 10, path);
+    for (double& value : trace.value)
+        value *= value;
+    return trace;
+}
+
+// Lock point
+
+struct Lock {
+    int band;
+    double vctrl;
+    model::LinearLoop loop;
+};
+
+// Band that holds 800 MHz nearest mid-window, as the loop bench chooses it
+Lock lock_at(const model::Parameters& parameters) {
+    auto holding = model::bands_holding(parameters, divide_by * parameters.reference_hz);
+    if (holding.empty())
+        throw MeasureError("no band holds 800 MHz for the jitter estimate");
+    int band = holding.front();
+    for (int other : holding)
+        if (std::fabs(model::lock_point(parameters, other, divide_by).vctrl - 0.5 * parameters.vdd) <
+            std::fabs(model::lock_point(parameters, band, divide_by).vctrl - 0.5 * parameters.vdd))
+            band = other;
+    return {band, model::lock_point(parameters, band, divide_by).vctrl, model::linear_loop(parameters, band, divide_by)};
+}
+
+// Ring transients
+
+struct Schedule {
+    double period;
+    std::vector<double> starts;  // kick starts
+    double stop;
+};
+
+Schedule kick_schedule() {
+    Schedule schedule;
+    schedule.period = 1 / carrier_hz;
+    for (int k = 0; k < kick_count; ++k)
+        schedule.starts.push_back(warm_up + k * kick_spacing * schedule.period);
+    schedule.stop = schedule.starts.back() + kick_spacing * schedule.period;
+    return schedule;
+}
+
+double kick_centre(double start) { return start + kick_edge + 0.5 * kick_flat; }
+
+void ring_parameters(Deck& deck, const Lock& lock) {
+    deck.param("vctrl_v", lock.vctrl);
+    for (int bit = 0; bit < 3; ++bit)
+        deck.param("b" + std::to_string(bit), (lock.band >> bit) & 1);
+}
+
+// Every deck holds the same kick sources, so the runs share their breakpoints and differ
+// only in the one node that is kicked, or none for the reference run
+Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedule, int kicked, double charge,
+               const std::string& name) {
+    Deck deck(setting, name);
+    ring_parameters(deck, lock);
+    deck.param("extra", 0);
+    deck.body("benches/jitter_ring.sp");
+    double amplitude = charge / (kick_edge + kick_flat);
+    for (int node = 0; node < 3; ++node) {
+        double level = node == kicked ? amplitude : 0;
+        std::string source = "ikick" + std::to_string(node + 1) + " 0 xvco." + ring_nodes[node] + " pwl(0 0";
+        for (double start : schedule.starts)
+            source += " " + number(start) + " 0 " + number(start + kick_edge) + " " + number(level) + " " +
+                      number(start + kick_edge + kick_flat) + " " + number(level) + " " +
+                      number(start + 2 * kick_edge + kick_flat) + " 0";
+        deck.line(source + ")");
+    }
+    double step = schedule.period / steps_per_cycle;
+    if (kicked < 0) {
+        deck.line(".save v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias)");
+        deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
+        deck.control("wrdata " + name + ".txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias)");
+    } else {
+        deck.line(".save v(out)");
+        deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
+        deck.control("wrdata " + name + ".txt v(out)");
+    }
+    return deck;
+}
+
+Waveforms run_table(const Deck& deck, const std::string& name) {
+    deck.run();
+    return Waveforms::read(deck.path(name + ".txt"));
+}
+
+struct Reference {
+    Waveforms table;
+    std::vector<double> output;  // rising edges of out
+    std::vector<double> n1;      // rising edges of n1, the phase origin
+    double period;
+};
+
+model::Isf isf_of(const Reference& reference, const Waveforms& kicked, const Schedule& schedule, double level,
+                  double charge) {
+    auto edges = crossings(kicked["v(out)"], level, Edge::rising);
+    std::vector<double> centres;
+    for (double start : schedule.starts)
+        centres.push_back(kick_centre(start));
+    auto shifts = model::kick_shifts(reference.output, edges, schedule.starts, reference.period);
+    return model::isf_from_kicks(model::cycle_phases(reference.n1, centres), shifts, charge);
+}
+
+// Ring noise at bias points across one cycle of the reference run
+
+struct BiasPoint {
+    double phase;
+    double vbias;
+    double node[3];
+};
+
+std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
+    auto last = std::lower_bound(reference.n1.begin(), reference.n1.end(), before);
+    if (last - reference.n1.begin() < 2)
+        throw MeasureError("the reference run has no whole ring cycle before the first kick");
+    double from = *(last - 2), to = *(last - 1);
+    std::vector<BiasPoint> points;
+    for (int p = 0; p < noise_points; ++p) {
+        BiasPoint point;
+        point.phase = double(p) / noise_points;
+        double time = from + point.phase * (to - from);
+        point.vbias = value_at(reference.table["v(ibias)"], time);
+        for (int node = 0; node < 3; ++node)
+            point.node[node] = value_at(reference.table[std::string("v(xvco.") + ring_nodes[node] + ")"], time);
+        points.push_back(point);
+    }
+    return points;
+}
+
+std::vector<model::CyclostationaryNoise> ring_noise(const Setting& setting, const Lock& lock,
+                                                    const std::vector<BiasPoint>& points) {
+    Deck deck(setting, "jitter_ring_noise");
+    ring_parameters(deck, lock);
+    deck.body("benches/jitter_ring_noise.sp");
+    for (std::size_t p = 0; p < points.size(); ++p) {
+        deck.control("alter vhold_bias dc = " + number(points[p].vbias));
+        for (int node = 0; node < 3; ++node)
+            deck.control("alter vhold" + std::to_string(node + 1) + " dc = " + number(points[p].node[node]));
+        for (int node = 0; node < 3; ++node) {
+            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number(sweep_top));
+            deck.control("setplot previous");
+            deck.control("wrdata jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt onoise_spectrum");
+        }
+    }
+    deck.run();
+
+    auto hz = offsets();
+    std::vector<model::CyclostationaryNoise> found(3);
+    for (std::size_t p = 0; p < points.size(); ++p)
+        for (int node = 0; node < 3; ++node) {
+            auto density = spectrum(deck.path("jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt"));
+            found[node].phase.push_back(points[p].phase);
+            found[node].white.push_back(model::resample(density.time, density.value, {white_hz}).front());
+            found[node].total.push_back(model::resample(density.time, density.value, hz));
+        }
+    return found;
+}
+
+// Current reference, V-to-I and the ring's bias diode: noise current into the held bias node.
+// A second run holds the filtered reference node (vbo), which leaves the converter alone.
+
+struct BiasNoise {
+    Trace converter;   // with the reference and its filter
+    Trace downstream;  // converter with vbo held
+    Trace diode;
+    double left_over;  // DC current of the holders
+};
+
+BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias) {
+    auto deck_for = [&](const std::string& name) {
+        Deck deck(setting, name);
+        deck.param("vctrl_v", lock.vctrl);
+        deck.param("vbias", vbias);
+        deck.body("benches/jitter_vi_noise.sp");
+        deck.control("op");
+        deck.control("let left_over = i(vhold_vi) + i(vhold_diode)");
+        deck.control("let filtered = v(xvco_vi.vbo)");
+        deck.control("print left_over filtered");
+        return deck;
+    };
+    auto sense = [&](Deck& deck, const std::string& part, const std::string& file) {
+        deck.control("noise v(sense_" + part + ") vhold_vi dec 10 10k " + number(sweep_top));
+        deck.control("setplot previous");
+        deck.control("wrdata " + file + " onoise_spectrum");
+    };
+
+    Deck whole = deck_for("jitter_vi_noise");
+    sense(whole, "vi", "jitter_vi_noise_vi.txt");
+    sense(whole, "diode", "jitter_vi_noise_diode.txt");
+    auto values = measured(whole.run());
+    BiasNoise noise;
+    noise.left_over = measured(values, "left_over");
+    noise.converter = spectrum(whole.path("jitter_vi_noise_vi.txt"));
+    noise.diode = spectrum(whole.path("jitter_vi_noise_diode.txt"));
+
+    Deck held = deck_for("jitter_vi_noise_held");
+    held.line("vhold_filtered xvco_vi.vbo 0 dc " + number(measured(values, "filtered")));
+    sense(held, "vi", "jitter_vi_noise_held.txt");
+    held.run();
+    noise.downstream = spectrum(held.path("jitter_vi_noise_held.txt"));
+    return noise;
+}
+
+// Ring frequency with the bias current moved by -step and +step
+double bias_gain(const Setting& setting, const Lock& lock) {
+    Deck deck(setting, "jitter_gain");
+    ring_parameters(deck, lock);
+    deck.param("extra", 0);
+    deck.body("benches/jitter_ring.sp");
+    deck.line(".save v(out)");
+    const double steps[] = {-gain_step, gain_step};
+    for (int i = 0; i < 2; ++i) {
+        deck.control("alterparam extra=" + number(steps[i]));
+        deck.control("reset");
+        deck.control("tran 1p " + number(gain_to) + " 0 " + number(1 / carrier_hz / 50));
+        deck.control("wrdata jitter_gain_" + std::to_string(i) + ".txt v(out)");
+    }
+    deck.run();
+    double hz[2];
+    for (int i = 0; i < 2; ++i) {
+        auto table = Waveforms::read(deck.path("jitter_gain_" + std::to_string(i) + ".txt"));
+        hz[i] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
+    }
+    return (hz[1] - hz[0]) / (2 * gain_step);
+}
+
+// Charge pump with both switches on, fed by the bias block (a) and by a noiseless copy (b)
+
+struct PumpNoise {
+    Trace with_bias;
+    Trace alone;
+    double icp;
+};
+
+PumpNoise pump_noise(const Setting& setting, const Lock& lock) {
+    Deck deck(setting, "jitter_pump_noise");
+    deck.param("vctrl_v", lock.vctrl);
+    deck.body("benches/jitter_pump_noise.sp");
+    deck.control("op");
+    deck.control("let icp_now = i(vicp)");
+    deck.control("print icp_now");
+    deck.control("alter iicp dc = icp_now");
+    deck.control("noise v(sense_a) vhold_a dec 10 10k " + number(sweep_top));
+    deck.control("setplot previous");
+    deck.control("wrdata jitter_pump_noise_a.txt onoise_spectrum");
+    deck.control("noise v(sense_b) vhold_b dec 10 10k " + number(sweep_top));
+    deck.control("setplot previous");
+    deck.control("wrdata jitter_pump_noise_b.txt onoise_spectrum");
+    PumpNoise noise;
+    noise.icp = measured(measured(deck.run()), "icp_now");
+    noise.with_bias = spectrum(deck.path("jitter_pump_noise_a.txt"));
+    noise.alone = spectrum(deck.path("jitter_pump_noise_b.txt"));
+    return noise;
+}
+
+// PFD input inverters and divider output inverters: noise voltage at the trip point over slew
+
+struct EdgeNode {
+    std::string name;
+    std::string source;  // holds the inverter's input
+    std::string input;   // node of that input
+    std::string output;  // switching node
+    Edge edge;           // edge of the output that matters
+    double slew = 0;
+    Trace density;
+};
+
+std::vector<EdgeNode> edge_nodes() {
+    return {{"PFD reference input", "vtrip_ref", "ref", "xpfd.refb", Edge::falling, 0, {}},
+            {"PFD feedback input", "vtrip_fb", "fb", "xpfd.fbb", Edge::falling, 0, {}},
+            {"div2 output", "vtrip_half", "xdiv2.q", "half", Edge::rising, 0, {}},
+            {"divn output", "vtrip_fdiv", "xdivn.slave", "fdiv", Edge::rising, 0, {}}};
+}
+
+std::vector<EdgeNode> edge_noise(const Setting& setting) {
+    const double vdd = setting.corner.vdd, half = 0.5 * vdd;
+    auto nodes = edge_nodes();
+
+    // Slews from the detector and divider switching at 800 MHz
+    Deck moving(setting, "jitter_edges");
+    moving.body("benches/jitter_edges.sp");
+    std::string saved;
+    for (const auto& node : nodes)
+        saved += " v(" + node.output + ")";
+    moving.line(".save" + saved);
+    moving.control("tran 2p 70n 0 5p");
+    moving.control("wrdata jitter_edges.txt" + saved);
+    auto table = run_table(moving, "jitter_edges");
+    for (auto& node : nodes)
+        node.slew = mean_slew(table["v(" + node.output + ")"], half, node.edge, 20e-9, 70e-9);
+
+    // Trip points from slow ramps. A DC sweep needs gmin stepping at every point on the
+    // divider's dynamic nodes and took minutes.
+    Deck ramps(setting, "jitter_edges_trip");
+    ramps.body("benches/jitter_edges_noise.sp");
+    ramps.line(".options method=trap klu");
+    saved.clear();
+    for (const auto& node : nodes) {
+        ramps.line(node.source + " " + node.input + " 0 pwl(0 " + number(trip_low * vdd) + " " + number(trip_ramp) + " " +
+                   number(trip_high * vdd) + ")");
+        saved += " v(" + node.input + ") v(" + node.output + ")";
+    }
+    ramps.line(".save" + saved);
+    ramps.control("tran 10p " + number(trip_ramp) + " 0 100p");
+    ramps.control("wrdata jitter_edges_trip.txt" + saved);
+    table = run_table(ramps, "jitter_edges_trip");
+
+    // Noise of each output with every input at its trip point
+    Deck held(setting, "jitter_edges_noise");
+    held.body("benches/jitter_edges_noise.sp");
+    for (const auto& node : nodes) {
+        auto found = crossings(table["v(" + node.output + ")"], half, Edge::falling);
+        if (found.size() != 1)
+            throw MeasureError("the " + node.name + " inverter crosses mid-rail " + std::to_string(found.size()) +
+                               " times on its input ramp");
+        double trip = value_at(table["v(" + node.input + ")"], found.front());
+        held.line(node.source + " " + node.input + " 0 dc " + number(trip) + (&node == &nodes.front() ? " ac 1" : ""));
+    }
+    for (std::size_t i = 0; i < nodes.size(); ++i) {
+        held.control("noise v(" + nodes[i].output + ") " + nodes.front().source + " dec 10 10k " + number(edge_sweep_top));
+        held.control("setplot previous");
+        held.control("wrdata jitter_edges_noise_" + std::to_string(i) + ".txt onoise_spectrum");
+    }
+    held.run();
+    for (std::size_t i = 0; i < nodes.size(); ++i)
+        nodes[i].density = spectrum(held.path("jitter_edges_noise_" + std::to_string(i) + ".txt"));
+    return nodes;
+}
+
+// Table of sources
+
+struct Source {
+    std::string name;
+    std::vector<double> density;  // output phase, rad^2/Hz at each offset
+};
+
+void write_table(const std::string& path, const std::vector<double>& hz, const std::vector<Source>& sources,
+                 const std::vector<double>& total) {
+    std::string table = "offset_hz";
+    for (const auto& source : sources)
+        table += "," + source.name;
+    table += ",total\n";
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        table += text("%.6g", hz[j]);
+        for (const auto& source : sources)
+            table += source.density[j] > 0 ? text(",%.2f", model::phase_noise_dbc(source.density[j])) : ",";
+        table += text(",%.2f\n", model::phase_noise_dbc(total[j]));
+    }
+    write_text(path, table);
+}
+
+}  // namespace
+
+JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters) {
+    const double vdd = setting.corner.vdd;
+    const double cpu = child_cpu_minutes();
+    Lock lock = lock_at(parameters);
+    progress("jitter estimate from simulated sensitivities and .noise, band " + std::to_string(lock.band) +
+             text(" at %.4f V", lock.vctrl));
+
+    // Run the reference and the kicks on n1 and n2 side by side
+    Schedule schedule = kick_schedule();
+    auto kicked = [&](int node) {
+        std::string name = node < 0 ? "jitter_isf_reference" : std::string("jitter_isf_") + ring_nodes[node];
+        Deck deck = kick_deck(setting, lock, schedule, node, kick_charge, name);
+        return run_table(deck, name);
+    };
+    auto reference_future = std::async(std::launch::async, kicked, -1);
+    auto first_future = std::async(std::launch::async, kicked, 0);
+    auto second_future = std::async(std::launch::async, kicked, 1);
+
+    Reference reference{reference_future.get(), {}, {}, 0};
+    reference.output = crossings(reference.table["v(out)"], 0.5 * vdd, Edge::rising);
+    reference.n1 = crossings(reference.table["v(xvco.n1)"], 0.5 * vdd, Edge::rising);
+    reference.period = mean_period(window(reference.output, schedule.starts.front(), schedule.stop));
+    progress(text("ring runs at %.2f MHz during the kicks", 1e-6 / reference.period));
+    auto points = bias_points(reference, schedule.starts.front());
+    double vbias = 0;
+    for (const auto& point : points)
+        vbias += point.vbias / points.size();
+
+    // Run the kicks on n3, the ring noise and the other blocks side by side
+    auto third_future = std::async(std::launch::async, kicked, 2);
+    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points); });
+    auto side_future = std::async(std::launch::async, [&] {
+        auto bias = bias_noise(setting, lock, vbias);
+        double gain = bias_gain(setting, lock);
+        auto pump = pump_noise(setting, lock);
+        auto edges = edge_noise(setting);
+        return std::make_tuple(bias, gain, pump, edges);
+    });
+
+    std::vector<model::RingNode> nodes(3);
+    nodes[0].isf = isf_of(reference, first_future.get(), schedule, 0.5 * vdd, kick_charge);
+    nodes[1].isf = isf_of(reference, second_future.get(), schedule, 0.5 * vdd, kick_charge);
+    nodes[2].isf = isf_of(reference, third_future.get(), schedule, 0.5 * vdd, kick_charge);
+    auto noise = noise_future.get();
+    auto [bias, gain, pump, edges] = side_future.get();
+    progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
+
+    for (int node = 0; node < 3; ++node) {
+        nodes[node].noise = noise[node];
+        progress(std::string("ISF of ") + ring_nodes[node] + text(": peak %.3f ps/fC,", model::isf_peak(nodes[node].isf) * 1e-3) +
+                 text(" cycle mean %+.4f ps/fC", model::isf_mean(nodes[node].isf) * 1e-3));
+    }
+
+    // Refer every source to the output phase
+    auto hz = offsets();
+    const auto& loop = lock.loop;
+    const double reference_hz = parameters.reference_hz;
+    std::vector<Source> sources;
+
+    // Weight the ring devices by their ISF
+    auto timing = model::ring_timing(nodes, hz);
+    Source ring{"ring", {}};
+    std::vector<double> ring_white;
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        double to_phase = std::pow(2 * pi * carrier_hz, 2) * model::vco_transfer(loop, hz[j]);
+        ring.density.push_back(to_phase * (timing.white[j] + timing.flicker[j]));
+        ring_white.push_back(to_phase * timing.white[j]);
+    }
+    sources.push_back(ring);
+    progress(text("ring white noise alone %.3f ps rms",
+                  model::rms_jitter(hz, ring_white, carrier_hz, band_low, band_high) * 1e12));
+
+    // Turn bias current noise into frequency noise
+    progress(text("ring gain to its bias current %.3f MHz/uA,", gain * 1e-12) + text(" bias node held at %.4f V", vbias) +
+             text(" with %.3f uA left over", bias.left_over * 1e6));
+    if (!(gain > 0))
+        throw MeasureError("the ring does not speed up with its bias current");
+    auto converter = model::resample(bias.converter.time, bias.converter.value, hz);
+    auto downstream = model::resample(bias.downstream.time, bias.downstream.value, hz);
+    auto diode = model::resample(bias.diode.time, bias.diode.value, hz);
+    Source filtered{"vco_reference", {}}, after_filter{"vco_vi", {}}, bias_diode{"ring_bias_diode", {}};
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        double to_phase = gain * gain / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]);
+        filtered.density.push_back(to_phase * std::max(0.0, converter[j] - downstream[j]));
+        after_filter.density.push_back(to_phase * downstream[j]);
+        bias_diode.density.push_back(to_phase * diode[j]);
+    }
+    sources.push_back(filtered);
+    sources.push_back(after_filter);
+    sources.push_back(bias_diode);
+
+    // Pump noise flows only while the reset pulse keeps both switches on
+    double duty = parameters.reset_pulse * reference_hz;
+    progress(text("pump noise weighted by a %.4f duty cycle,", duty) + text(" icp %.2f uA at DC,", pump.icp * 1e6) +
+             text(" %.2f uA in the loop", loop.icp * 1e6));
+    auto alone = model::resample(pump.alone.time, pump.alone.value, hz);
+    auto with_bias = model::resample(pump.with_bias.time, pump.with_bias.value, hz);
+    double alone_white = model::resample(pump.alone.time, pump.alone.value, {white_hz}).front();
+    double with_bias_white = model::resample(pump.with_bias.time, pump.with_bias.value, {white_hz}).front();
+    Source pump_source{"charge_pump", {}}, bias_source{"bias_icp", {}};
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        double to_phase = std::pow(2 * pi / loop.icp, 2) * model::reference_transfer(loop, hz[j]);
+        pump_source.density.push_back(to_phase * model::pulsed_density(alone[j], alone_white, duty));
+        double added = std::max(0.0, with_bias[j] - alone[j]);
+        double added_white = std::max(0.0, with_bias_white - alone_white);
+        bias_source.density.push_back(to_phase * model::pulsed_density(added, std::min(added, added_white), duty));
+    }
+    sources.push_back(pump_source);
+    sources.push_back(bias_source);
+
+    // Add R1 through the capacitor divider
+    Source resistor{"r1", {}};
+    for (std::size_t j = 0; j < hz.size(); ++j)
+        resistor.density.push_back(std::pow(loop.kvco / hz[j], 2) *
+                                   model::filter_resistor_density(loop, hz[j], setting.corner.temp + 273.15) *
+                                   model::vco_transfer(loop, hz[j]));
+    sources.push_back(resistor);
+
+    // Add the detector and divider edges as timing noise at the reference rate
+    Source detector{"pfd_and_reference", std::vector<double>(hz.size(), 0)};
+    Source dividers{"dividers", std::vector<double>(hz.size(), 0)};
+    for (const auto& node : edges) {
+        auto timing_density = model::edge_timing_density(node.density.time, node.density.value, node.slew, reference_hz, hz);
+        auto& source = node.name.rfind("PFD", 0) == 0 ? detector : dividers;
+        for (std::size_t j = 0; j < hz.size(); ++j)
+            source.density[j] += std::pow(2 * pi * reference_hz, 2) * timing_density[j] * model::reference_transfer(loop, hz[j]);
+        progress(node.name + text(": slew %.2f V/ns,", node.slew * 1e-9) +
+                 text(" %.1f nV/rtHz at 1 MHz", std::sqrt(model::resample(node.density.time, node.density.value, {1e6}).front()) * 1e9));
+    }
+    sources.push_back(detector);
+    sources.push_back(dividers);
+
+    // Sum in power and integrate
+    JitterEstimate estimate;
+    std::vector<double> total(hz.size(), 0);
+    for (const auto& source : sources) {
+        for (std::size_t j = 0; j < hz.size(); ++j)
+            total[j] += source.density[j];
+        double seconds = model::rms_jitter(hz, source.density, carrier_hz, band_low, band_high);
+        estimate.sources.push_back({source.name, seconds});
+        progress("source " + source.name + text(": %.3f ps rms", seconds * 1e12));
+    }
+    estimate.seconds = model::rms_jitter(hz, total, carrier_hz, band_low, band_high);
+    if (!(estimate.seconds > 0))
+        throw MeasureError("the jitter estimate came out as zero");
+    progress(text("phase noise at 1 MHz %.1f dBc/Hz", model::phase_noise_dbc(model::resample(hz, total, {1e6}).front())));
+
+    std::string path = setting.folder + "/phase_noise.csv";
+    write_table(path, hz, sources, total);
+    progress("phase noise by source in " + path);
+    return estimate;
+}
+
+}  // namespace weylock
