@@ -207,58 +207,88 @@ corner. Every other figure comes from the schematic. The logic's flow rows are o
 Oscillator
 ----------
 
-The VCO is a three-stage current-starved ring. Its V-to-I forces vctrl across
-res_high_po with a rail-to-rail amplifier and a PMOS pass device, so the ring current
-follows the resistor and not the transistors. A fixed offset from the bias block's
+The VCO is a three-stage current-starved ring. Its V-to-I (leaf vco_vi) forces vctrl
+across res_high_po with a rail-to-rail amplifier and a PMOS pass device, so the ring
+current follows the resistor and not the transistors. A fixed offset from the bias block's
 reference, filtered below 40 kHz and bypassed while the VCO is disabled, sets the lower
-end of each band. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units), and
-frequency falls as the band code rises.
+end of each band. A half-size dummy switch on the filtered node takes back the charge that
+the bypass leaves as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units),
+and frequency falls as the band code rises.
 
-.. image:: tuning.png
+The ring leaf (vco: the stages, bank capacitors and switches, the ring's bias mirrors and
+the level restore) is drawn by ``layout/vco.tcl`` from the kit's device generators and
+extracted for capacitance. Every bench that holds the vco simulates this extraction, and
+vco_vi stays a schematic with wire loads.
 
-Tuning curves at tt from the tuning bench (by hand). The dashed lines are the
-control window, 0.25 vdd to 0.75 vdd.
+.. image:: vco_layout.png
 
-.. list-table:: Bands at tt, 27 C (osc bench, by hand)
+.. list-table:: Drawn ring (signoff run of the ring's own configuration, by hand)
    :header-rows: 1
 
-   * - Band
-     - 0.45 V (MHz)
-     - 1.35 V (MHz)
-   * - 0
-     - 1238.1
-     - 1756.9
-   * - 1
-     - 929.0
-     - 1357.6
-   * - 2
-     - 679.1
-     - 1012.6
-   * - 3
-     - 572.9
-     - 856.9
-   * - 4
-     - 464.7
-     - 698.5
-   * - 5
-     - 412.1
-     - 620.8
-   * - 6
-     - 353.9
-     - 534.6
-   * - 7
-     - 322.9
-     - 487.5
+   * - Item
+     - Value
+   * - Size
+     - 60.30 um x 42.65 um, 2571.8 um\ :sup:`2`
+   * - DRC (KLayout deck and Magic's full rules)
+     - 0 errors
+   * - LVS (Magic extraction against circuits/vco.spice, Netgen)
+     - match
+   * - Extracted wiring capacitance
+     - 408.3 fF
+   * - Ports
+     - ibias, band0, band1, band2, en, out, vdd, vss
 
-Bands 2 and 3 hold 800 MHz at tt, with 370 and 315 MHz/V over the window. Over the
-corners and temperature ends, the band holding 800 MHz has 312 to 432 MHz/V (osc bench,
-signoff sim of the same deck as CI). The ring runs faster when hot, by about 13% on band 0 from -40 to 125 C at
-tt, so the loop model will need a fit at each temperature end.
+The drawn ring runs well below its schematic on band 0, where the bank is off and the
+wiring is a large share of each node's load, and close to it on band 7. The ratios below
+are of the extracted ring to the schematic without wire loads, on the ring bench (band 0
+at the top of the control window, band 7 at its foot).
 
-The band plan of the Weylock architecture (Blocks) asks band 7 to bottom under 450 MHz at ff. It bottoms at 457 MHz at -40 C and
-462 MHz at 125 C, still under the 500 MHz of the specification.
+.. list-table:: Extracted against schematic frequency (ring bench, signoff sim, by hand)
+   :header-rows: 1
 
-.. list-table:: Oscillator at the crossings (osc bench, by hand, at each crossing's own temperature)
+   * - Corner
+     - Band 0 top, extracted (MHz)
+     - Band 0 top, schematic (MHz)
+     - Ratio
+     - Band 7 foot, ratio
+   * - tt, -40 C
+     - 1502.5
+     - 2343.4
+     - 0.641
+     - 0.901
+   * - tt, 125 C
+     - 1628.3
+     - 2614.8
+     - 0.623
+     - 0.899
+   * - ss, -40 C
+     - 1081.6
+     - 1700.5
+     - 0.636
+     - 0.875
+   * - ss, 125 C
+     - 1224.7
+     - 1977.0
+     - 0.619
+     - 0.889
+   * - ff, -40 C
+     - 2085.8
+     - 3209.2
+     - 0.650
+     - 0.913
+   * - ff, 125 C
+     - 2130.8
+     - 3371.1
+     - 0.632
+     - 0.903
+
+The band plan was centred again on the extracted ring. The fixed MIM load of each stage
+was removed, since the layout adds about 40 fF to each ring node, and the ring current
+was raised by 5%. On the extracted ring, band 0 tops at 1081.6 MHz at ss and -40 C
+(8.2% over range_high) and band 7 bottoms at 448.6 MHz at ff and 125 C (10.3% under
+range_low), with 13.6% overlap at worst (osc bench, signoff sim, by hand, extracted).
+
+.. list-table:: Oscillator at the crossings (osc bench, by hand, extracted ring, at each crossing's own temperature)
    :header-rows: 1
 
    * - Crossing
@@ -266,21 +296,26 @@ The band plan of the Weylock architecture (Blocks) asks band 7 to bottom under 4
      - Highest (MHz)
      - Smallest overlap
    * - ss_lowrc
-     - 374.5
-     - 1676.7
-     - 19.6%
+     - 349.2
+     - 1408.2
+     - 19.0%
    * - ff_highrc
-     - 279.8
-     - 1909.8
-     - 22.1%
+     - 285.0
+     - 1740.6
+     - 20.0%
    * - ss_cold
-     - 211.2
-     - 1157.1
-     - 31.1%
+     - 203.9
+     - 1081.6
+     - 29.5%
    * - ff_hot_low
-     - 428.3
-     - 2216.2
-     - 24.9%
+     - 411.4
+     - 1850.4
+     - 24.6%
+
+.. image:: tuning.png
+
+Tuning curves at tt from the tuning bench (by hand). The dashed lines are the
+control window, 0.25 vdd to 0.75 vdd.
 
 Phase detector and charge pump
 ------------------------------
@@ -569,6 +604,75 @@ The run at ss missed the lock window by 0.08 us in 5 us, so ``make loop-whole`` 
 vctrl drifts slowly for the whole run and the settling band is taken about the error of
 the last 1 us. The drift follows the release of the VCO reference filter's bypass, which
 the drawn ring's dummy switch is planned to cancel.
+
+Random jitter
+-------------
+
+Random jitter is an estimate at ss from simulated sensitivities and device noise, never
+from a transient run, whose devices are noiseless. The model bench takes the ring at the
+lock point of the corner's band and kicks each ring node of the extracted ring (n1, n2,
+n3) with 24 charges of 2 fC spread over the cycle, one transient a node, to get the
+impulse sensitivity function. At 12 points of the cycle it holds the ring nodes at their
+voltages and runs .noise for the noise current into each node. The ring's white noise is
+weighted by the mean square of the sensitivity times the noise over the cycle, and its
+flicker by the square of their cycle mean. The other sources are taken by .noise at
+their operating points and carried to the output with their transfers in the loop
+model: the VCO reference and filter, the V-to-I after the filter and the ring's own bias
+diode through the ring's gain to its bias current, high-passed by the loop; the charge
+pump weighted by its on-time, R1, the bias block's Icp, and the PFD, divider and
+reference edges as noise voltage over slew, low-passed with the gain N. Every source is
+integrated from 10 kHz to 25 MHz at 800 MHz. Half the kick charge gave half the timing
+shift within 3% (by hand, on the schematic).
+
+.. image:: phase_noise.png
+
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, signoff sim, extracted ring, estimate)
+   :header-rows: 1
+
+   * - Source
+     - ps rms
+     - Budget (ps rms)
+   * - Ring bias diode (the ring's n mirror)
+     - 66.9
+     - 6 with the ring
+   * - Ring stages through the ISF (white alone 4.0)
+     - 17.3
+     -
+   * - V-to-I after the reference filter
+     - 23.3
+     - 3 with the reference
+   * - VCO reference and its filter
+     - 6.7
+     -
+   * - Charge pump
+     - 0.80
+     - 3 with R1 and bias
+   * - R1
+     - 1.73
+     -
+   * - Bias block, Icp
+     - 0.03
+     -
+   * - PFD and reference edges
+     - 0.14
+     - 3 with the dividers
+   * - Dividers
+     - 0.23
+     -
+   * - Total
+     - 73.3
+     - 12 (specification)
+
+The estimate misses the specification's 12 ps by a factor of six, and the row stays on
+the pending list. Flicker noise in the ring's bias path sets it: the ring's diode
+(w = 2 um, l = 0.3 um), mirrored 22 times into each stage's n source, and the V-to-I's
+offset mirror after the reference filter. The filter cleans the reference itself (6.7 ps),
+so finding 8 of the design review holds for the reference alone. The phase noise is
+-75.9 dBc/Hz at 1 MHz. The impulse sensitivity peaks at 2.35, 2.83 and 2.36 ps/fC on n1,
+n2 and n3, with cycle means of -0.15, -0.19 and -0.05 ps/fC.
+
+With the loop's power at ss (3.46 mW, loop bench, signoff sim, extracted ring), the PLL
+figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -197.3 dB.
 
 Jitter monitor
 --------------

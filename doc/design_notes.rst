@@ -50,6 +50,30 @@ Charge of the filter bypass
    at tt (by hand, enable at 2 us, the ring diode as load), the step fell from
    -105 uV to -1.2 uV, and the node moved by 0.6 uV over the next 10 us.
 
+Drawn ring
+----------
+
+Extracted ring too slow
+   The first drawing ran at 876.9 MHz at ss and -40 C on band 0 against the
+   1157.5 MHz of the schematic with wire loads (ring bench), below the
+   1000 MHz of ring_top. The wiring and couplings put about 40 fF on each ring
+   node against the 3.5 fF estimated. The fixed MIM load of each stage was
+   removed, because the layout's own load now stands in its place, and n3 was
+   moved onto metal 4 where it ran beside n1 and n2 on metal 3 (1.7 fF of
+   coupling each, 1.5% of frequency). The extracted ring then gave 1049 MHz.
+
+Band plan on the extracted ring
+   On the extracted ring, range_high had 4.9% margin (1049 MHz at ss, -40 C)
+   and range_low 13.9% (430.4 MHz at ff, 125 C). The V-to-I resistor was
+   shortened by 5% and the offset source widened by 5%, which moved both ends
+   by 3 to 4% to 1081.6 and 448.6 MHz (osc bench, signoff sim, extracted).
+
+Well and metal rules
+   The p switches' generated n-well ended 0.1 um short of their lower gate
+   contacts, and 5 nm steps in metal 1 and metal 3 broke spacing and area rules.
+   The drawn well now reaches past the contacts and the n-tap end, and the wires
+   are sized to their via enclosures.
+
 Phase-frequency detector and charge pump
 ----------------------------------------
 
@@ -108,6 +132,12 @@ Simulator stall on two pulse sources
    ngspice stopped with "timestep too small" at the breakpoints of two
    unrelated pulse sources and at pulse times with fractions of a picosecond.
    The divider testbench uses one clock source and whole-picosecond edges.
+
+Divider run ending on a clock edge
+   On the extracted ring the model bench's divider run at ss failed with a
+   time step of 1e-23 s at the very end of the modulus-8 run, because its
+   stop time was a whole number of clock periods and fell on a source
+   breakpoint. The runs now end a quarter period later.
 
 Jitter monitor
 --------------

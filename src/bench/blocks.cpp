@@ -245,7 +245,9 @@ void measure_divider(const Setting& setting, double test_hz, BlockRuns& runs) {
             deck.control(line);
         deck.control("alterparam tclk=" + number_text(fast));
         deck.control("reset");
-        double stop = (2 * m * (divider_periods + 2) + 10) * fast;
+        // End a quarter period off the clock's breakpoints: a stop time on an edge can leave
+        // ngspice a last step of 1e-23 s and abort the run
+        double stop = (2 * m * (divider_periods + 2) + 10.25) * fast;
         deck.control("tran " + number_text(fast / 100) + " " + number_text(stop) + " 0 " + number_text(fast / 50));
         deck.control("wrdata blocks_div_" + std::to_string(m) + ".txt v(in) v(fdiv)");
     }

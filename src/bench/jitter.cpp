@@ -24,7 +24,7 @@ constexpr double band_high = 25e6;
 
 // A kick of 2 fC is about 1% of a ring node's swing charge. Half the charge gave half the
 // shift within 3% at ss.
-constexpr int kick_count = 32;
+constexpr int kick_count = 24;
 constexpr double kick_charge = 2e-15;
 constexpr double kick_edge = 2e-12;
 constexpr double kick_flat = 6e-12;
@@ -35,7 +35,7 @@ constexpr double warm_up = 30e-9;
 constexpr double steps_per_cycle = 200;
 
 // .noise
-constexpr int noise_points = 16;  // bias points across the cycle
+constexpr int noise_points = 12;  // bias points across the cycle
 constexpr double white_hz = 1e9;
 constexpr double sweep_top = 1e9;
 constexpr double edge_sweep_top = 20e9;

@@ -24,10 +24,14 @@ its calibration).
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, one leaf a file,
 with junction areas on every device and an estimated wire load on every net.
 `circuits/monitor.spice` and `circuits/weylock.spice` are the levels above the leaves.
+The ring oscillator leaf (`circuits/vco.spice`: stages, band bank, bias mirrors and level
+restore) is drawn by the Magic Tcl script `layout/vco.tcl` from the kit's device
+generators, and every bench that holds it simulates its extraction instead of the
+schematic, which has no wire loads. Its V-to-I and filtered reference (`circuits/vco_vi.spice`)
+stay a schematic.
 The logic (start-up, band search, lock detect, monitor sweep and registers) is
 synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop model in
-`src/model/` is an event-driven simulator built around the Verilated logic. No block is
-drawn yet (see [Status](#status)).
+`src/model/` is an event-driven simulator built around the Verilated logic.
 
 ## Results
 
@@ -83,9 +87,11 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | The project's sign-off. It runs the benches at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. |
 | ngspice 45 | Every transistor bench |
+| Magic, Netgen, KLayout | `make layout` draws the ring with Magic; signoff runs DRC (KLayout and Magic), LVS (Magic and Netgen) and the extraction |
 | SKY130 under `$PDK_ROOT` | Device models (`sky130A/libs.tech/combined`) |
 | Verilator 5 | Lint of `rtl/` with `-Wall` in every build, and the Verilated logic inside the loop model |
 | Icarus Verilog 13 | Reset test of the logic |
+| KLayout's Python module (`$PYTHON_EXE`) | `make layout-png` draws `doc/vco_layout.png` |
 | g++, CMake, Eigen, FFTW, GoogleTest, gnuplot | Bench driver, model, measurement library, unit tests and plots, installed from Debian by `scripts/install-deps` |
 
 ## Getting started
@@ -98,6 +104,9 @@ make check    # builds everything, lints the RTL and runs the unit tests
 make loop     # runs the split loop bench at tt and prints its figures
 ```
 
+`make layout` draws the ring into `build/gds/vco.gds`, and `make extract` extracts it
+into `build/extracted/vco.spice`, which every bench run by hand then simulates in place of
+the ring's schematic (`WEYLOCK_NETLIST=schematic` selects the schematic instead).
 `make osc`, `make pump`, `make bias`, `make monitor`, `make model` and `make tuning` run
 the other transistor benches, and `CORNER=ss` or `CORNER=ff` selects a corner. The
 crossings `ss_lowrc`, `ff_highrc`, `ss_cold` and `ff_hot_low` are corners too (slow
@@ -108,7 +117,8 @@ logic bench and the reset test, `make loop-whole` runs the whole transistor deck
 1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150, 0 and
 +150 ps. `make plots` draws the datasheet plots from the tuning and loop runs. The whole
-check is `signoff run signoff/weylock.toml`, which CI runs through `.ci/run`.
+check is `signoff run signoff/weylock.toml` with `signoff run signoff/vco.toml` for the
+drawn ring, which CI runs through `.ci/run` after `make layout`.
 
 ## Benches
 
