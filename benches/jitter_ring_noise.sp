@@ -11,6 +11,10 @@ xvco ibias band0 band1 band2 en out vdd 0 vco
 * Hold the bias node and every ring node. The bias diode's noise is counted through the
 * ring's gain to its bias current, so the bias node is held here too.
 vhold_bias ibias 0 dc 0.8
+
+* The p line drives the three stages alike, so its noise is counted apart through the ring's
+* gain to it, and the line is held here at its mean over the cycle.
+vhold_line xvco.vbp 0 dc {vline}
 vhold1 xvco.n1 0 dc 0.9 ac 1
 vhold2 xvco.n2 0 dc 0.9
 vhold3 xvco.n3 0 dc 0.9

@@ -1,5 +1,5 @@
 * Current reference, its filter and the V-to-I, and the ring's bias diode, each held at the diode's voltage
-* The bench driver sets vctrl_v and vbias, and holds vbo in a second run. No KLU, which breaks .noise.
+* The bench driver sets vctrl_v, vbias and vline, and holds vbo in a second run. No KLU, which breaks .noise.
 
 vdd vdd 0 {vdd}
 xbias icp ivco imon vpre0 vpre1 vpre2 vdd 0 bias
@@ -20,4 +20,8 @@ vhold_vi ibias_vi 0 dc {vbias} ac 1
 vhold_diode ibias 0 dc {vbias}
 hsense_vi sense_vi 0 vhold_vi 1
 hsense_diode sense_diode 0 vhold_diode 1
+
+* Hold the ring's p line, whose sink and diode are common to the three stages
+vhold_line xvco.vbp 0 dc {vline}
+hsense_line sense_line 0 vhold_line 1
 .end

@@ -7,12 +7,13 @@ against a delayed reference once per reference cycle and recovers the edge distr
 after calibrating its delay chain as a ring.
 
 Every figure below names the run that made it and says what it comes from: the
-schematic with junction areas and estimated wire loads, or the loop model fitted to
-schematic block runs at the same corner. Nothing here is from an extracted layout,
-because no block is drawn yet. "CI" is the ``signoff run`` of ``.ci/run`` on a clean
-clone, and "by hand" a run of ``weylock-bench`` with the same model set as signoff's
-corner. Random jitter is not given yet: its estimate from the ring's impulse sensitivity
-and device noise waits for the drawn ring.
+schematic with junction areas and estimated wire loads, the extracted layout of the ring
+oscillator, or the loop model fitted to block runs at the same corner. The ring
+oscillator is the one block drawn, and every run that holds it since the drawing
+simulates its extraction beside the schematics of the other blocks. "CI" is the ``signoff
+run`` of ``.ci/run`` on a clean clone, "signoff sim" a run of one bench through signoff by
+hand, and "by hand" a run of ``weylock-bench`` with the same model set as signoff's
+corner. Random jitter is an estimate from simulated sensitivities and device noise.
 
 Conditions
 ----------
@@ -626,7 +627,7 @@ shift within 3% (by hand, on the schematic).
 
 .. image:: phase_noise.png
 
-.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, signoff sim, extracted ring, estimate)
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, extracted ring, estimate)
    :header-rows: 1
 
    * - Source
@@ -635,8 +636,11 @@ shift within 3% (by hand, on the schematic).
    * - Ring bias diode (the ring's n mirror)
      - 66.9
      - 6 with the ring
+   * - Ring p line (p sink and p diode, common to the stages)
+     - 40.4
+     -
    * - Ring stages through the ISF (white alone 4.0)
-     - 17.3
+     - 6.4
      -
    * - V-to-I after the reference filter
      - 23.3
@@ -660,19 +664,22 @@ shift within 3% (by hand, on the schematic).
      - 0.23
      -
    * - Total
-     - 73.3
+     - 82.1
      - 12 (specification)
 
-The estimate misses the specification's 12 ps by a factor of six, and the row stays on
+The estimate misses the specification's 12 ps by a factor of seven, and the row stays on
 the pending list. Flicker noise in the ring's bias path sets it: the ring's diode
-(w = 2 um, l = 0.3 um), mirrored 22 times into each stage's n source, and the V-to-I's
-offset mirror after the reference filter. The filter cleans the reference itself (6.7 ps),
-so finding 8 of the design review holds for the reference alone. The phase noise is
--75.9 dBc/Hz at 1 MHz. The impulse sensitivity peaks at 2.35, 2.83 and 2.36 ps/fC on n1,
-n2 and n3, with cycle means of -0.15, -0.19 and -0.05 ps/fC.
+(w = 2 um, l = 0.3 um), mirrored 22 times into each stage's n source, the p sink and p
+diode that bias the three stages' p sources alike, and the V-to-I's offset mirror after
+the reference filter. The filter cleans the reference itself (6.7 ps), so finding 8 of
+the design review holds for the reference alone. The phase noise is -74.9 dBc/Hz at
+1 MHz. The impulse sensitivity peaks at 2.35, 2.83 and 2.36 ps/fC on n1, n2 and n3, with
+cycle means of -0.15, -0.19 and -0.05 ps/fC. The ring runs 14.2 MHz faster for each uA
+into its bias node and 8.6 MHz slower for each uA into its p line. A redesign of the
+ring's bias, studied on the schematic, is described in the design notes.
 
 With the loop's power at ss (3.46 mW, loop bench, signoff sim, extracted ring), the PLL
-figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -197.3 dB.
+figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -196.3 dB.
 
 Jitter monitor
 --------------

@@ -74,6 +74,45 @@ Well and metal rules
    The drawn well now reaches past the contacts and the n-tap end, and the wires
    are sized to their via enclosures.
 
+Random jitter
+-------------
+
+Flicker noise of the ring's bias path
+   The first estimate on the extracted ring at ss was 73.3 ps against the 12 ps
+   of the specification (model bench, signoff sim). The ring's bias diode
+   (w = 2 um, l = 0.3 um, mirrored 22 times into each stage) gave 66.9 ps and the
+   V-to-I's offset mirror after the reference filter 23.3 ps, both flicker. The
+   reference filter only cleans what comes before it. Variants of the ring and
+   vco_vi were simulated on the schematic with 40 fF on each ring node in place
+   of the layout (model and osc benches by hand, outside the product):
+
+   * Split starving sources, the fixed part on gate lines filtered at about
+     10 kHz by 2 Mohm and 4 pF, control mirrors unchanged: 49.5 ps.
+   * As before, with the control mirrors at L = 1 and the V-to-I at four
+     times its current: no figure, because the divider run failed at the
+     time step and the band overlap fell to 5.7 to 9.9%.
+   * With control n sources 32/0.5 and the amplifier four times wider
+     instead: 13.1 ps, and range_high fell to 998.1 MHz at ss and -40 C.
+   * As before, with the copy at twice the pass, the control diode and p sink
+     29/1 and the fixed parts at L = 0.5: 10.5 ps, or 12.6 ps once the common
+     p line is counted as one source, with every range held.
+   * As before, with the control diode and p sink 58/2 (about 140 uA), pass
+     32/2, copy 64/2, both fixed lines filtered at 4 Mohm and 4 pF with a
+     bypass and a half-size dummy each: 10.2 ps with the p line counted, with
+     range_high 1072.4 MHz at ss and -40 C, range_low 437.1 MHz at ff and
+     band_overlap 20.0% at worst. The bias draws about 0.84 mW more at tt.
+
+   The last variant is the fix to draw next. It adds a port (the fixed current)
+   to the ring leaf, two 4 Mohm resistors and two 4 pF MIMs, so the layout, the
+   extraction and the loop runs must be redone with it.
+
+Common p line counted node by node
+   The jitter bench first counted the ring's p sink and p diode inside the ring
+   nodes' noise, as if each node's share were independent, although the p line
+   drives the three stages alike. The line is now held in the ring's .noise
+   runs, and its own noise is carried through the ring's gain to a current into
+   it, as the bias diode's is.
+
 Phase-frequency detector and charge pump
 ----------------------------------------
 

@@ -153,6 +153,7 @@ Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedul
     Deck deck(setting, name);
     ring_parameters(deck, lock);
     deck.param("extra", 0);
+    deck.param("extra_p", 0);
     deck.body("benches/jitter_ring.sp");
     double amplitude = charge / (kick_edge + kick_flat);
     for (int node = 0; node < 3; ++node) {
@@ -166,9 +167,9 @@ Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedul
     }
     double step = schedule.period / steps_per_cycle;
     if (kicked < 0) {
-        deck.line(".save v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias)");
+        deck.line(".save v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
         deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
-        deck.control("wrdata " + name + ".txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias)");
+        deck.control("wrdata " + name + ".txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
     } else {
         deck.line(".save v(out)");
         deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
@@ -204,6 +205,7 @@ model::Isf isf_of(const Reference& reference, const Waveforms& kicked, const Sch
 struct BiasPoint {
     double phase;
     double vbias;
+    double vline;  // the ring's p line
     double node[3];
 };
 
@@ -218,6 +220,7 @@ std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
         point.phase = double(p) / noise_points;
         double time = from + point.phase * (to - from);
         point.vbias = value_at(reference.table["v(ibias)"], time);
+        point.vline = value_at(reference.table["v(xvco.vbp)"], time);
         for (int node = 0; node < 3; ++node)
             point.node[node] = value_at(reference.table[std::string("v(xvco.") + ring_nodes[node] + ")"], time);
         points.push_back(point);
@@ -226,9 +229,10 @@ std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
 }
 
 std::vector<model::CyclostationaryNoise> ring_noise(const Setting& setting, const Lock& lock,
-                                                    const std::vector<BiasPoint>& points) {
+                                                    const std::vector<BiasPoint>& points, double vline) {
     Deck deck(setting, "jitter_ring_noise");
     ring_parameters(deck, lock);
+    deck.param("vline", vline);
     deck.body("benches/jitter_ring_noise.sp");
     for (std::size_t p = 0; p < points.size(); ++p) {
         deck.control("alter vhold_bias dc = " + number(points[p].vbias));
@@ -261,14 +265,16 @@ struct BiasNoise {
     Trace converter;   // with the reference and its filter
     Trace downstream;  // converter with vbo held
     Trace diode;
+    Trace line;        // the ring's p sink and p diode into the held p line
     double left_over;  // DC current of the holders
 };
 
-BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias) {
+BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, double vline) {
     auto deck_for = [&](const std::string& name) {
         Deck deck(setting, name);
         deck.param("vctrl_v", lock.vctrl);
         deck.param("vbias", vbias);
+        deck.param("vline", vline);
         deck.body("benches/jitter_vi_noise.sp");
         deck.control("op");
         deck.control("let left_over = i(vhold_vi) + i(vhold_diode)");
@@ -285,11 +291,13 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias) {
     Deck whole = deck_for("jitter_vi_noise");
     sense(whole, "vi", "jitter_vi_noise_vi.txt");
     sense(whole, "diode", "jitter_vi_noise_diode.txt");
+    sense(whole, "line", "jitter_vi_noise_line.txt");
     auto values = measured(whole.run());
     BiasNoise noise;
     noise.left_over = measured(values, "left_over");
     noise.converter = spectrum(whole.path("jitter_vi_noise_vi.txt"));
     noise.diode = spectrum(whole.path("jitter_vi_noise_diode.txt"));
+    noise.line = spectrum(whole.path("jitter_vi_noise_line.txt"));
 
     Deck held = deck_for("jitter_vi_noise_held");
     held.line("vhold_filtered xvco_vi.vbo 0 dc " + number(measured(values, "filtered")));
@@ -299,24 +307,25 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias) {
     return noise;
 }
 
-// Ring frequency with the bias current moved by -step and +step
-double bias_gain(const Setting& setting, const Lock& lock) {
-    Deck deck(setting, "jitter_gain");
+// Ring frequency with a current of -step and +step into its bias node (extra) or p line (extra_p)
+double bias_gain(const Setting& setting, const Lock& lock, const std::string& parameter) {
+    Deck deck(setting, "jitter_gain_" + parameter);
     ring_parameters(deck, lock);
     deck.param("extra", 0);
+    deck.param("extra_p", 0);
     deck.body("benches/jitter_ring.sp");
     deck.line(".save v(out)");
     const double steps[] = {-gain_step, gain_step};
     for (int i = 0; i < 2; ++i) {
-        deck.control("alterparam extra=" + number(steps[i]));
+        deck.control("alterparam " + parameter + "=" + number(steps[i]));
         deck.control("reset");
         deck.control("tran 1p " + number(gain_to) + " 0 " + number(1 / carrier_hz / 50));
-        deck.control("wrdata jitter_gain_" + std::to_string(i) + ".txt v(out)");
+        deck.control("wrdata jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt v(out)");
     }
     deck.run();
     double hz[2];
     for (int i = 0; i < 2; ++i) {
-        auto table = Waveforms::read(deck.path("jitter_gain_" + std::to_string(i) + ".txt"));
+        auto table = Waveforms::read(deck.path("jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt"));
         hz[i] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
     }
     return (hz[1] - hz[0]) / (2 * gain_step);
@@ -473,19 +482,22 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     reference.period = mean_period(window(reference.output, schedule.starts.front(), schedule.stop));
     progress(text("ring runs at %.2f MHz during the kicks", 1e-6 / reference.period));
     auto points = bias_points(reference, schedule.starts.front());
-    double vbias = 0;
-    for (const auto& point : points)
+    double vbias = 0, vline = 0;
+    for (const auto& point : points) {
         vbias += point.vbias / points.size();
+        vline += point.vline / points.size();
+    }
 
     // Run the kicks on n3, the ring noise and the other blocks side by side
     auto third_future = std::async(std::launch::async, kicked, 2);
-    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points); });
+    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, vline); });
     auto side_future = std::async(std::launch::async, [&] {
-        auto bias = bias_noise(setting, lock, vbias);
-        double gain = bias_gain(setting, lock);
+        auto bias = bias_noise(setting, lock, vbias, vline);
+        double gain = bias_gain(setting, lock, "extra");
+        double line_gain = bias_gain(setting, lock, "extra_p");
         auto pump = pump_noise(setting, lock);
         auto edges = edge_noise(setting);
-        return std::make_tuple(bias, gain, pump, edges);
+        return std::make_tuple(bias, gain, line_gain, pump, edges);
     });
 
     std::vector<model::RingNode> nodes(3);
@@ -493,7 +505,7 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     nodes[1].isf = isf_of(reference, second_future.get(), schedule, 0.5 * vdd, kick_charge);
     nodes[2].isf = isf_of(reference, third_future.get(), schedule, 0.5 * vdd, kick_charge);
     auto noise = noise_future.get();
-    auto [bias, gain, pump, edges] = side_future.get();
+    auto [bias, gain, line_gain, pump, edges] = side_future.get();
     progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
 
     for (int node = 0; node < 3; ++node) {
@@ -539,6 +551,17 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     sources.push_back(filtered);
     sources.push_back(after_filter);
     sources.push_back(bias_diode);
+
+    // Carry the p line's noise through the ring's gain to a current into that line
+    progress(text("ring gain to a current into its p line %.3f MHz/uA,", line_gain * 1e-12) +
+             text(" p line held at %.4f V", vline));
+    if (!(line_gain < 0))
+        throw MeasureError("the ring does not slow down with a current into its p line");
+    auto line = model::resample(bias.line.time, bias.line.value, hz);
+    Source p_line{"ring_p_line", {}};
+    for (std::size_t j = 0; j < hz.size(); ++j)
+        p_line.density.push_back(line_gain * line_gain / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]) * line[j]);
+    sources.push_back(p_line);
 
     // Pump noise flows only while the reset pulse keeps both switches on
     double duty = parameters.reset_pulse * reference_hz;

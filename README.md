@@ -168,9 +168,11 @@ undisplaced edge, and a distribution cut off at either end is refused.
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. This version ends
 with `SIGNOFF OPEN`: every row that is not met, and every part of the specification that
 is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
-The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, the drawn
-VCO with its layout fault, and the hold-error and supply-ramp rows. The jitter estimate
-waits for the drawn ring, whose loads set both the impulse sensitivity and the noise.
+The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, and the
+hold-error and supply-ramp rows. The jitter row is missed: the estimate on the extracted
+ring at ss is about six times the specification's 12 ps, set by flicker noise in the
+ring's bias path, which has to be redesigned. The drawn ring's own configuration,
+`signoff/vco.toml`, has no open item.
 
 The CI run of commit cbe484c on a clean clone, with an empty HOME and `CI=true` and
 nothing else running, took 28 min 43 s of wall time on 8 cores and 160 minutes of CPU.
