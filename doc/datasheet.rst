@@ -88,22 +88,28 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 308.0 / 330.1
-     - 211.2 / 241.1
-     - 457.1 / 461.9
-     - osc bench, CI, at -40 / 125 C
+     - 301.6 / 321.1
+     - 203.9 / 233.7
+     - 445.8 / 448.6
+     - osc bench, CI, at -40 / 125 C, extracted ring
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1656.9 / 1878.8
-     - 1157.1 / 1355.7
-     - 2503.3 / 2534.5
-     - osc bench, CI, at -40 / 125 C
+     - 1502.5 / 1628.3
+     - 1081.6 / 1224.7
+     - 2085.8 / 2130.8
+     - osc bench, CI, at -40 / 125 C, extracted ring
    * - Band overlap (band_overlap)
      - at least 10%
-     - 31.5 / 21.8
-     - 31.1 / 16.8
-     - 31.3 / 27.8
-     - osc bench, CI, at -40 / 125 C
+     - 30.4 / 19.1
+     - 29.5 / 13.6
+     - 31.7 / 27.1
+     - osc bench, CI, at -40 / 125 C, extracted ring
+   * - Drawn ring's band 0 top (ring_top)
+     - at least 1000 MHz
+     - 1502.5 / 1628.3
+     - 1081.6 / 1224.7
+     - 2085.8 / 2130.8
+     - ring bench of the ring's configuration, CI, at -40 / 125 C, extracted ring
    * - Lock at N=16 (lock_typical, lock)
      - locked
      - locked
@@ -112,45 +118,45 @@ Summary
      - loop bench, CI, settling run and ten-cycle whole-deck runs
    * - Static phase error
      - at most 150 ps
-     - 18.5 ps
-     - 25.7 ps
-     - 10.5 ps
+     - 12.1 ps
+     - 22.9 ps
+     - 9.0 ps
      - loop bench, CI, settling run
    * - Reference spur
      - at most -35 dBc
-     - -92.6 dBc
-     - -93.9 dBc
-     - -90.5 dBc
+     - -93.1 dBc
+     - -96.0 dBc
+     - -90.8 dBc
      - loop bench, CI, settling run
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
-     - 3.99 mW
-     - 3.37 mW
-     - 4.88 mW
-     - loop bench, CI, ten-cycle whole-deck runs (held at tt)
+     - 4.14 mW
+     - 3.46 mW
+     - 5.07 mW
+     - loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt)
    * - Model against transistors
      - at most 20%
-     - 12.5%
-     - 12.2%
-     - 11.5%
+     - 10.8%
+     - 10.2%
+     - 10.6%
      - loop bench, CI, against the model
    * - Bandwidth at N=16
      - 0.6 to 3 MHz
-     - 1.67 to 1.97 MHz
-     - 1.96 MHz
-     - 1.83 to 2.04 MHz
+     - 1.69 MHz
+     - 1.61 MHz
+     - 1.65 to 2.20 MHz
      - model bench, CI, model
    * - Peaking at N=16
      - at most 3 dB
-     - 1.28 dB
-     - 0.96 dB
-     - 1.47 dB
+     - 1.27 dB
+     - 1.08 dB
+     - 1.30 to 1.58 dB
      - model bench, CI, model
    * - Lock from reset
      - at most 30 us
-     - 19.9 us
+     - 20.0 us
      - 22.3 us
-     - 18.2 us
+     - 17.7 us
      - model bench, CI, model, worst N
    * - Divider miscounts
      - 0
@@ -197,13 +203,14 @@ Summary
    * - Integrated jitter at ss
      - at most 12 ps
      -
-     - not given
+     - 82.1 ps, missed
      -
-     - waits for the drawn ring
+     - model bench, CI, estimate from the extracted ring's ISF and .noise
 
-Figures of the loop model come from the model fitted to schematic block runs of the same
-corner. Every other figure comes from the schematic. The logic's flow rows are open
-(``signoff/pending``).
+The CI run is of commit 63f5321 on a clean clone. Figures of the loop model come from the
+model fitted to the block runs of the same corner, and every run that holds the ring
+oscillator simulates its extraction. Every other figure comes from the schematic. The
+logic's flow rows are open (``signoff/pending``).
 
 Oscillator
 ----------
@@ -461,40 +468,41 @@ the lock flag is up and the phase error has settled within 5 ps.
      - Peaking (dB)
      - Lock time, N = 10 to 20 (us)
    * - tt
-     - 2, 3
-     - 1.97, 1.67
-     - 1.15, 1.28
-     - 18.2 to 19.9
+     - 2
+     - 1.69
+     - 1.27
+     - 18.1 to 20.0
    * - ss
      - 1
-     - 1.96
-     - 0.96
-     - 19.6 to 22.3
+     - 1.61
+     - 1.08
+     - 19.0 to 22.3
    * - ff
-     - 4, 5
-     - 2.04, 1.83
-     - 1.36, 1.47
-     - 17.0 to 18.2
+     - 3, 4, 5
+     - 2.20, 1.74, 1.65
+     - 1.30, 1.52, 1.58
+     - 16.7 to 17.7
 
 At tt the fitted filter is R1 21.80 kOhm, C1 32.00 pF and C2 1.599 pF, the pump's DC
 currents are 13.92 uA (up) and 14.00 uA (down) against a charge gain of 17.39 uA, the PFD
 reset pulse is 233 ps, the divider delay 271 ps, and the held presets are 0.458, 0.899 and
-1.340 V (model bench, by hand). The lock flag comes up 16.3 to 19.5 us after reset at every
+1.340 V (model bench, CI). The lock flag comes up 16.3 to 18.9 us after reset at every
 corner and N. The lock time also waits for the phase error to settle within 5 ps, which
-takes up to 3.3 us longer at ss. Every modulus from 5 to 10 counts right at 1.3 times the
+takes up to 3.4 us longer at ss. Every modulus from 5 to 10 counts right at 1.3 times the
 highest band 0 frequency of each corner (model bench, CI).
 
-With the charge pump's output mirror four times too wide, the model bench gives 5.59 to
-7.11 MHz over the corners and bands, and the bandwidth row fails (planted fault, CI).
+With the charge pump's output mirror four times too wide, the model bench gives 4.99 to
+7.51 MHz over the corners and bands, and the bandwidth row fails (planted fault, CI).
 
 Loop
 ----
 
 .. image:: lock.png
 
-Lock at tt from the settling run of the split loop bench (``make loop`` at tt, commit
-7ac5763): transistor PFD, charge pump, loop filter and bias around the behavioural
-oscillator and divider, with the PFD enabled and the feedback 1 ns late.
+Lock at tt from the settling run of the split loop bench (``make loop`` at tt, by hand,
+on the circuits of commit 403897c, the same as CI's): transistor PFD, charge pump, loop
+filter and bias around the behavioural oscillator and divider fitted to the extracted
+ring, with the PFD enabled and the feedback 1 ns late.
 
 Every corner runs the split form of the loop in CI. The settling run keeps the transistor
 PFD, charge pump, loop filter and bias and replaces the VCO and dividers by a behavioural
@@ -513,52 +521,51 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - Run
    * - Band and first error
      - band 2, 1001 ps late
-     - band 1, 1013 ps late
+     - band 1, 1014 ps late
      - band 4, 992 ps late
      - settling run
    * - Settled within 5 ps, then in lock
      - 2.33 us, 2.66 us
-     - 2.83 us, 2.16 us
-     - 1.75 us, 3.24 us
+     - 2.89 us, 2.10 us
+     - 1.67 us, 3.32 us
      - settling run
    * - Static phase error (feedback early)
-     - 18.5 ps
-     - 25.7 ps
-     - 10.5 ps
+     - 12.1 ps
+     - 22.9 ps
+     - 9.0 ps
      - settling run
    * - Reference spur
-     - -92.6 dBc
-     - -93.9 dBc
-     - -90.5 dBc
+     - -93.1 dBc
+     - -96.0 dBc
+     - -90.8 dBc
      - settling run, behavioural oscillator's phase
    * - Correction in every cycle, right sign
      - yes
      - yes
      - yes
-     - ten-cycle whole-deck runs
+     - ten-cycle whole-deck runs, extracted ring
    * - Power, monitor idle
-     - 3.99 mW
-     - 3.37 mW
-     - 4.88 mW
-     - ten-cycle whole-deck runs
+     - 4.14 mW
+     - 3.46 mW
+     - 5.07 mW
+     - ten-cycle whole-deck runs, extracted ring
    * - Model error (settling, ten-cycle)
-     - 12.5% (11.4, 12.5)
-     - 12.2% (10.8, 12.2)
-     - 11.5% (11.5, 10.3)
+     - 10.8% (10.8, 9.3)
+     - 10.2% (10.2, 9.5)
+     - 10.6% (10.6, 8.0)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 2.8, 5.1, 6.1
-     - 2.5, 5.1, 5.2
-     - 3.1, 5.0, 7.5
+     - 6.0, 6.7, 8.3
+     - 4.9, 6.3, 9.0
+     - 9.1, 5.8, 8.6
      - CI, with the machine shared by every bench
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
-ten-cycle runs at tt falls from 100.5 ps to 15.2 ps, where the model gives 8.6 ps at the
-ninth cycle: the model corrects faster than the transistors in the later cycles and slower
-in the first (loop bench, by hand). The ring runs 0.2 to 1.2% slower in the whole deck than
-the oscillator sweep at the same vctrl, and the drift that this gives cancels in the
-half-difference.
+ten-cycle runs at tt falls from 100.8 ps to 25.5 ps at the ninth cycle, where the model
+gives 16.1 ps: the model corrects faster than the transistors in the later cycles and
+slower in the first (loop bench, CI). The drift of the ring between the oscillator sweep
+and the whole deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
 phase error to lock outside CI (``make loop-whole``, with KLU, at the circuits of the first
@@ -602,9 +609,22 @@ split-form commit, before the bias and monitor changes of this version).
 
 The run at ss missed the lock window by 0.08 us in 5 us, so ``make loop-whole`` now runs
 7 us after the PFD is enabled. The settling point moved later in the longer run, because
-vctrl drifts slowly for the whole run and the settling band is taken about the error of
-the last 1 us. The drift follows the release of the VCO reference filter's bypass, which
-the drawn ring's dummy switch is planned to cancel.
+vctrl drifted slowly for the whole run and the settling band is taken about the error of
+the last 1 us. The drift followed the release of the VCO reference filter's bypass.
+
+With the bypass's dummy switch in place, the whole deck was run again at tt on the
+schematic with wire loads (``make loop-whole`` at commit 8e71fad, by hand, 65.6 CPU
+minutes). It settled within 5 ps at 3.09 us after a 1004.7 ps start and then held lock for
+3.90 us at 799.9985 MHz, with a static error of 1.52 ps (feedback early), a spur of
+-69.8 dBc and 4.00 mW. vctrl moved by -0.13 mV/us from 1 to 2 us after enable and by
++0.12 mV/us over the lock window. The runs at ss before the dummy switch fell by 1.93 mV/us
+from 1 to 2 us and by 0.48 mV/us from 4 to 5 us (the same phase traces, read again).
+
+On the extracted ring, the whole deck at tt (``make loop-whole`` at commit 403897c, by
+hand, 107.9 CPU minutes on one core) settled within 5 ps at 3.53 us after a 1001.2 ps start
+and then held lock for 3.46 us at 799.9983 MHz. Its static error was 2.75 ps (feedback
+late), its spur -73.9 dBc and its power 4.15 mW, and vctrl moved by +0.125 mV/us over the
+lock window.
 
 Random jitter
 -------------
@@ -819,13 +839,13 @@ flagged out of range and not measured.
 The stretch step of 3 ps per code is not reached (5.0 to 5.3 ps at the corners). It
 conflicts with the 400 ps span, which 127 steps of 3 ps cannot give.
 
-Area of the published macro's chains and latch is 3200 um2. Weylock's area is not
-reported yet, because no block is drawn.
+Area of the published macro's chains and latch is 3200 um2. The monitor is not drawn,
+so its area is not given. The one block drawn is the ring oscillator (2571.8 um2, see
+Oscillator).
 
 Not characterised yet
 ---------------------
 
-Integrated jitter waits for the drawn and extracted ring, and supply ripple for the ripple
-bench. The logic has not been through the OpenROAD flow, so its timing and power are not
+Supply ripple waits for the ripple bench. The logic has not been through the OpenROAD flow, so its timing and power are not
 given. The monitor bench with the edge at -150 and +150 ps (``make monitor-offsets``)
 has not been run.

@@ -27,9 +27,11 @@ First review
        typical current at ss, so band 0 cannot reach 1000 MHz after extraction.
      - Fatal
      - The V-to-I forces vctrl across res_high_po. Band plan set from the
-       corners with wire loads on every schematic net.
-     - osc bench at tt, ss and ff, each at -40 and 125 C (rows range_low,
-       range_high, band_overlap)
+       corners, then centred again on the drawn ring's extraction.
+     - osc bench on the extracted ring at tt, ss and ff, each at -40 and
+       125 C (rows range_low, range_high, band_overlap), the ring bench of the
+       drawn ring's own configuration (ring_top), and the osc bench at the
+       four crossings by hand
    * - 2
      - The loop was sized on its open-loop crossover, and a beta multiplier
        leaves R1's spread in Icp R1, so bandwidth and peaking leave their window.
@@ -77,13 +79,17 @@ First review
      - Serious
      - The VCO's current reference is filtered below 40 kHz and bypassed
        while the VCO is disabled.
-     - jitter row of the model, pending until the ring is drawn and
-       extracted
+     - jitter row of the model on the extracted ring, with the reference
+       filter's share on its own (6.7 ps at ss). The row is missed (82.1 ps,
+       set by the ring's bias mirrors after the filter) and pending
    * - 9
      - 20% frequency margin does not cover an extracted ring.
      - Serious
-     - Wire loads on every schematic net and 30% margin at the slow corner.
-     - osc bench; the drawn VCO is not built yet
+     - Wire loads on every schematic net and 30% margin at the slow corner,
+       then the band plan centred again on the extracted ring, which runs at
+       0.62 to 0.65 of its schematic on band 0.
+     - osc bench and ring bench on the extracted ring at every corner and
+       both temperature ends
    * - 10
      - A plain beta multiplier gives Icp from 0.56 to 1.87 of nominal at the
        crossings.
@@ -279,5 +285,7 @@ own tests had not used and the blocks were simulated at the corners and crossing
        free-running frequency by 0.1% over 10 us.
      - Minor
      - A half-size dummy switch of opposite phase cancels the charge.
-     - not built yet (comes with the drawn ring); the split form's
-       differential runs cancel the drift meanwhile
+     - vctrl drift over the lock window of ``make loop-whole`` at tt
+       (+0.12 mV/us on the schematic, +0.125 mV/us on the extracted ring),
+       and a deck of the bias block and vco_vi (step of -1.2 uV against
+       -105 uV without the dummy)

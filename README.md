@@ -35,49 +35,52 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-Figures from the schematic with junction areas and estimated wire loads, or from the loop
-model fitted to schematic block runs of the same corner, as each row says. No block is
-drawn yet, so no figure comes from an extracted layout. "CI" is `signoff run
-signoff/weylock.toml` in `.ci/run` on a clean clone of commit cbe484c, which ended
-`SIGNOFF OPEN` with every miss on the pending list. The corners are tt (1.8 V, 27 C), ss
+"CI" is `signoff run` in `.ci/run` on a clean clone of commit 63f5321, which ended
+`SIGNOFF PASS` for the drawn ring's configuration and `SIGNOFF OPEN` for the whole design,
+with every miss on the pending list. The ring oscillator is the one block drawn: every
+figure of a run that holds it comes from its extracted layout beside the schematics of
+the other blocks, which carry junction areas and estimated wire loads. Figures of the
+model come from the loop model fitted to those runs. The corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the oscillator
 rows run at -40 and 125 C at each.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 500 MHz | 330.1 MHz | 241.1 MHz | 461.9 MHz | osc bench, CI, worst of -40 and 125 C, schematic |
-| Highest frequency (range_high) | at least 1000 MHz | 1656.9 MHz | 1157.1 MHz | 2503.3 MHz | osc bench, CI, worst of -40 and 125 C, schematic |
-| Adjacent band overlap | at least 10% | 21.8% | 16.8% | 27.8% | osc bench, CI, worst of -40 and 125 C, schematic |
-| Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs, schematic |
-| Static phase error | at most 150 ps | 18.5 ps | 25.7 ps | 10.5 ps | loop bench, CI, settling run (feedback early at every corner), schematic |
-| Reference spur at 800 MHz | at most -35 dBc | -92.6 dBc | -93.9 dBc | -90.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase, schematic |
-| Power at 800 MHz, monitor idle | at most 14 mW | 3.99 mW | 3.37 mW | 4.88 mW | loop bench, CI, ten-cycle whole-deck runs, schematic (held at tt) |
-| Model against transistors (model_agreement) | at most 20% | 12.5% | 12.2% | 11.5% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
-| Bandwidth at N=16 | 0.6 to 3 MHz | 1.67 to 1.97 MHz (bands 2, 3) | 1.96 MHz (band 1) | 1.83 to 2.04 MHz (bands 4, 5) | model bench, CI, model |
-| Peaking at N=16 | at most 3 dB | 1.28 dB | 0.96 dB | 1.47 dB | model bench, CI, model |
-| Lock from reset, band search included | at most 30 us | 19.9 us | 22.3 us | 18.2 us | model bench, CI, worst of N = 10 to 20, model |
+| Lowest frequency (range_low) | at most 500 MHz | 321.1 MHz | 233.7 MHz | 448.6 MHz | osc bench, CI, worst of -40 and 125 C, extracted ring |
+| Highest frequency (range_high) | at least 1000 MHz | 1502.5 MHz | 1081.6 MHz | 2085.8 MHz | osc bench, CI, worst of -40 and 125 C, extracted ring |
+| Adjacent band overlap | at least 10% | 19.1% | 13.6% | 27.1% | osc bench, CI, worst of -40 and 125 C, extracted ring |
+| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1502.5 MHz | 1081.6 MHz | 2085.8 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C, extracted ring |
+| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 60.30 um x 42.65 um |
+| Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs, extracted ring in the whole deck |
+| Static phase error | at most 150 ps | 12.1 ps | 22.9 ps | 9.0 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
+| Reference spur at 800 MHz | at most -35 dBc | -93.1 dBc | -96.0 dBc | -90.8 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
+| Power at 800 MHz, monitor idle | at most 14 mW | 4.14 mW | 3.46 mW | 5.07 mW | loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt) |
+| Model against transistors (model_agreement) | at most 20% | 10.8% | 10.2% | 10.6% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.69 MHz | 1.61 MHz | 1.65 to 2.20 MHz | model bench, CI, model |
+| Peaking at N=16 | at most 3 dB | 1.27 dB | 1.08 dB | 1.58 dB | model bench, CI, model |
+| Lock from reset, band search included | at most 30 us | 20.0 us | 22.3 us | 17.7 us | model bench, CI, worst of N = 10 to 20, model |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 82.1 ps, missed | | model bench, CI, estimate from the extracted ring's ISF and .noise |
 | Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10, schematic |
 | Lock point across the window | at most 150 ps | 39.7 ps | 49.0 ps | 29.0 ps | pump bench, CI, schematic |
 | Lock point under mismatch | at most 150 ps | 29.8 to 60.8 ps | | | pump bench, CI, 10 samples at tt, schematic |
-| PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.1 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI, schematic (220.9 to 249.5 ps under mismatch) |
+| PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.1 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI, schematic |
 | Monitor sigma error | at most 20% | 4.1% | 7.9% | 10.9% | monitor bench, CI, schematic |
 | Monitor span (project row) | at least 400 ps | 694 ps | 687 ps | 632 ps | monitor bench, CI, schematic |
 | Monitor step (stretch) | at most 3 ps | 5.26 ps | 5.33 ps | 5.00 ps | monitor bench, CI, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
-| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | open | | estimate waits for the drawn ring |
 | Flow rows and total power | | open | | | the logic's OpenROAD flow is not built |
 
-The osc, pump, bias and monitor benches were also run by hand at the four crossings of the
-specification's ranges (slow transistors with low passives, fast transistors with high
-passives, slow and cold, fast and hot at 1.71 V), and no row is missed there. The whole
-transistor deck was run from a 1 ns error at ss and ff outside CI. Both are recorded, with
-the one failure (a 5 us run at ss that held lock 0.08 us too briefly), in
-`doc/datasheet.rst`.
+The jitter estimate is set by flicker noise in the ring's bias path, and the row stays on
+the pending list. A redesign of that path reached 10.2 ps on the schematic, outside the
+product, and is described in `doc/design_notes.rst`. The osc bench was also run by hand
+on the extracted ring at the four crossings of the specification's ranges, and the whole
+transistor deck at tt, outside CI, and no row is missed there (`doc/datasheet.rst`).
 
-Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the VCO
-(band_overlap), the charge pump's output mirror four times too wide (bandwidth, 5.59 to 7.11 MHz)
-and the band search comparison inverted (logic bench, 15 failures).
+Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the ring
+(band_overlap), the charge pump's output mirror four times too wide (bandwidth), the band
+search comparison inverted (logic bench), and a via left out of one band capacitor's
+connection in the drawn ring (LVS of `signoff/vco.toml`).
 
 ## Tools
 
@@ -130,11 +133,12 @@ The measurements live in `src/measure/` and have their own unit tests.
 
 | Bench | Cells | Figures | CPU minutes a corner |
 |---|---|---|---|
-| osc | vco, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | about 0.3 a temperature end (by hand) |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | about 1.7 a temperature end (signoff sim, 10.4 CPU minutes for all six) |
+| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
 | pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps` | about 1.5 (by hand) |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts` | 1.9 to 2.5 (by hand) |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 14.2 to 15.4 in CI, 14.4 by hand at tt (blocks about 3, settling run about 5, whole deck 5 to 7.5) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 21.5 to 27.5 in CI, 15 to 21 by hand (its two runs side by side) |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 6.7 at tt, 9.2 at ff, 18.6 at ss of which 13.4 for the jitter runs (CI) |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 20.2 to 23.5 in CI (blocks 4.9 to 9.1, settling run 5.8 to 6.7, whole deck 8.3 to 9.0) |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 20.5 to 21.4 in CI (its two runs side by side) |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias (by hand) | bias | start-up leg current, Icp and the VCO reference after a 1 us supply ramp | under 0.1 |
@@ -174,18 +178,20 @@ ring at ss is about six times the specification's 12 ps, set by flicker noise in
 ring's bias path, which has to be redesigned. The drawn ring's own configuration,
 `signoff/vco.toml`, has no open item.
 
-The CI run of commit cbe484c on a clean clone, with an empty HOME and `CI=true` and
-nothing else running, took 28 min 43 s of wall time on 8 cores and 160 minutes of CPU.
-Earlier runs of the same benches took 27 min 9 s (commit 49d67a3) and 35 min 12 s (commit
-7ac5763, with other ngspice runs sharing the machine), with identical figures. `.ci/run`
-prints both times at its end. The CPU minutes of each bench in CI are higher than by hand
-because every bench runs at once there, and the monitor bench at ff
-is the longest single bench. Its sampling run, the longest single ngspice run, took
-16 minutes of wall time in the shared CI run of 7ac5763 and 10.3 CPU minutes by hand.
+The CI run of commit 63f5321 on a clean clone, with an empty HOME and `CI=true`, took
+43 min 20 s of wall time on 8 cores and 235 minutes of CPU, over the 30-minute aim. One
+single-core whole-deck run shared the machine for its first 8 minutes. The drawn ring's
+configuration takes under 2 minutes of it. The extraction lists every finger of the ring
+as its own device (349 transistors against about 30 in the schematic), so every run that
+holds the ring is 1.5 to 2 times slower than on the schematic. The faults take the last
+14 minutes, most of it the model bench's jitter runs at ss under the charge pump fault.
+`.ci/run` prints both times at its end. The longest single bench is the monitor bench
+(20.5 to 21.4 CPU minutes a corner, its two runs side by side).
 
 ## Documents
 
-- `doc/datasheet.rst`: figures by corner and crossing, tuning curves, lock transient
+- `doc/datasheet.rst`: figures by corner and crossing, the drawn ring (`doc/vco_layout.png`),
+  tuning curves, lock transient, and phase noise by source (`doc/phase_noise.png`)
 - `doc/design_review.rst`: review findings with their fixes and covering runs
 - `doc/design_notes.rst`: design failures with their causes and fixes
 - `rtl/README.md`: the logic's sequences and registers
