@@ -48,13 +48,6 @@ struct Filter {
     double r1, c1, c2;
 };
 
-std::string number_text(double value) {
-    std::ostringstream out;
-    out.precision(12);
-    out << value;
-    return out.str();
-}
-
 // Oscillator tables
 
 void measure_oscillator(const Setting& setting, model::Parameters& parameters, double& band0_top) {

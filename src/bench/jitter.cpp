@@ -50,14 +50,6 @@ constexpr double gain_to = 60e-9;
 
 const char* const ring_nodes[] = {"n1", "n2", "n3"};
 
-double child_cpu_minutes() {
-    rusage used{};
-    getrusage(RUSAGE_CHILDREN, &used);
-    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
-}
-
-std::string number(double value) { return text("%.10g", value); }
-
 // Offsets of the table: ten a decade from 10 kHz, and 25 MHz
 std::vector<double> offsets() {
     std::vector<double> hz;
@@ -65,29 +57,6 @@ std::vector<double> offsets() {
         hz.push_back(band_low * std::pow(10.0, i / 10.0));
     hz.push_back(band_high);
     return hz;
-}
-
-double value_at(const Trace& trace, double time) {
-    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
-    if (upper == trace.time.begin() || upper == trace.time.end())
-        throw MeasureError(text("no sample around %.3f ns", time * 1e9));
-    std::size_t i = std::size_t(upper - trace.time.begin());
-    double share = (time - trace.time[i - 1]) / (trace.time[i] - trace.time[i - 1]);
-    return trace.value[i - 1] + share * (trace.value[i] - trace.value[i - 1]);
-}
-
-// Mean |dv/dt| where the trace crosses level in one direction within [from, to]
-double mean_slew(const Trace& trace, double level, Edge edge, double from, double to) {
-    auto found = window(crossings(trace, level, edge), from, to);
-    if (found.empty())
-        throw MeasureError("no edge to take a slew from");
-    double sum = 0;
-    for (double time : found) {
-        auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
-        std::size_t i = std::clamp<std::size_t>(std::size_t(upper - trace.time.begin()), 1, trace.time.size() - 1);
-        sum += std::fabs((trace.value[i] - trace.value[i - 1]) / (trace.time[i] - trace.time[i - 1]));
-    }
-    return sum / found.size();
 }
 
 // A noise density from ngspice's onoise_spectrum (V/sqrt(Hz), or A/sqrt(Hz) through a 1 ohm CCVS)
@@ -110,14 +79,7 @@ struct Lock {
 
 // Band that holds 800 MHz nearest mid-window, as the loop bench chooses it
 Lock lock_at(const model::Parameters& parameters) {
-    auto holding = model::bands_holding(parameters, divide_by * parameters.reference_hz);
-    if (holding.empty())
-        throw MeasureError("no band holds 800 MHz for the jitter estimate");
-    int band = holding.front();
-    for (int other : holding)
-        if (std::fabs(model::lock_point(parameters, other, divide_by).vctrl - 0.5 * parameters.vdd) <
-            std::fabs(model::lock_point(parameters, band, divide_by).vctrl - 0.5 * parameters.vdd))
-            band = other;
+    int band = model::central_band(parameters, divide_by);
     return {band, model::lock_point(parameters, band, divide_by).vctrl, model::linear_loop(parameters, band, divide_by)};
 }
 
@@ -160,19 +122,19 @@ Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedul
         double level = node == kicked ? amplitude : 0;
         std::string source = "ikick" + std::to_string(node + 1) + " 0 xvco." + ring_nodes[node] + " pwl(0 0";
         for (double start : schedule.starts)
-            source += " " + number(start) + " 0 " + number(start + kick_edge) + " " + number(level) + " " +
-                      number(start + kick_edge + kick_flat) + " " + number(level) + " " +
-                      number(start + 2 * kick_edge + kick_flat) + " 0";
+            source += " " + number_text(start) + " 0 " + number_text(start + kick_edge) + " " + number_text(level) + " " +
+                      number_text(start + kick_edge + kick_flat) + " " + number_text(level) + " " +
+                      number_text(start + 2 * kick_edge + kick_flat) + " 0";
         deck.line(source + ")");
     }
     double step = schedule.period / steps_per_cycle;
     if (kicked < 0) {
         deck.line(".save v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
-        deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
+        deck.control("tran 1p " + number_text(schedule.stop) + " 0 " + number_text(step));
         deck.control("wrdata " + name + ".txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
     } else {
         deck.line(".save v(out)");
-        deck.control("tran 1p " + number(schedule.stop) + " 0 " + number(step));
+        deck.control("tran 1p " + number_text(schedule.stop) + " 0 " + number_text(step));
         deck.control("wrdata " + name + ".txt v(out)");
     }
     return deck;
@@ -235,11 +197,11 @@ std::vector<model::CyclostationaryNoise> ring_noise(const Setting& setting, cons
     deck.param("vline", vline);
     deck.body("benches/jitter_ring_noise.sp");
     for (std::size_t p = 0; p < points.size(); ++p) {
-        deck.control("alter vhold_bias dc = " + number(points[p].vbias));
+        deck.control("alter vhold_bias dc = " + number_text(points[p].vbias));
         for (int node = 0; node < 3; ++node)
-            deck.control("alter vhold" + std::to_string(node + 1) + " dc = " + number(points[p].node[node]));
+            deck.control("alter vhold" + std::to_string(node + 1) + " dc = " + number_text(points[p].node[node]));
         for (int node = 0; node < 3; ++node) {
-            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number(sweep_top));
+            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number_text(sweep_top));
             deck.control("setplot previous");
             deck.control("wrdata jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt onoise_spectrum");
         }
@@ -283,7 +245,7 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
         return deck;
     };
     auto sense = [&](Deck& deck, const std::string& part, const std::string& file) {
-        deck.control("noise v(sense_" + part + ") vhold_vi dec 10 10k " + number(sweep_top));
+        deck.control("noise v(sense_" + part + ") vhold_vi dec 10 10k " + number_text(sweep_top));
         deck.control("setplot previous");
         deck.control("wrdata " + file + " onoise_spectrum");
     };
@@ -300,7 +262,7 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
     noise.line = spectrum(whole.path("jitter_vi_noise_line.txt"));
 
     Deck held = deck_for("jitter_vi_noise_held");
-    held.line("vhold_filtered xvco_vi.vbo 0 dc " + number(measured(values, "filtered")));
+    held.line("vhold_filtered xvco_vi.vbo 0 dc " + number_text(measured(values, "filtered")));
     sense(held, "vi", "jitter_vi_noise_held.txt");
     held.run();
     noise.downstream = spectrum(held.path("jitter_vi_noise_held.txt"));
@@ -317,9 +279,9 @@ double bias_gain(const Setting& setting, const Lock& lock, const std::string& pa
     deck.line(".save v(out)");
     const double steps[] = {-gain_step, gain_step};
     for (int i = 0; i < 2; ++i) {
-        deck.control("alterparam " + parameter + "=" + number(steps[i]));
+        deck.control("alterparam " + parameter + "=" + number_text(steps[i]));
         deck.control("reset");
-        deck.control("tran 1p " + number(gain_to) + " 0 " + number(1 / carrier_hz / 50));
+        deck.control("tran 1p " + number_text(gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
         deck.control("wrdata jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt v(out)");
     }
     deck.run();
@@ -347,10 +309,10 @@ PumpNoise pump_noise(const Setting& setting, const Lock& lock) {
     deck.control("let icp_now = i(vicp)");
     deck.control("print icp_now");
     deck.control("alter iicp dc = icp_now");
-    deck.control("noise v(sense_a) vhold_a dec 10 10k " + number(sweep_top));
+    deck.control("noise v(sense_a) vhold_a dec 10 10k " + number_text(sweep_top));
     deck.control("setplot previous");
     deck.control("wrdata jitter_pump_noise_a.txt onoise_spectrum");
-    deck.control("noise v(sense_b) vhold_b dec 10 10k " + number(sweep_top));
+    deck.control("noise v(sense_b) vhold_b dec 10 10k " + number_text(sweep_top));
     deck.control("setplot previous");
     deck.control("wrdata jitter_pump_noise_b.txt onoise_spectrum");
     PumpNoise noise;
@@ -403,12 +365,12 @@ std::vector<EdgeNode> edge_noise(const Setting& setting) {
     ramps.line(".options method=trap klu");
     saved.clear();
     for (const auto& node : nodes) {
-        ramps.line(node.source + " " + node.input + " 0 pwl(0 " + number(trip_low * vdd) + " " + number(trip_ramp) + " " +
-                   number(trip_high * vdd) + ")");
+        ramps.line(node.source + " " + node.input + " 0 pwl(0 " + number_text(trip_low * vdd) + " " + number_text(trip_ramp) + " " +
+                   number_text(trip_high * vdd) + ")");
         saved += " v(" + node.input + ") v(" + node.output + ")";
     }
     ramps.line(".save" + saved);
-    ramps.control("tran 10p " + number(trip_ramp) + " 0 100p");
+    ramps.control("tran 10p " + number_text(trip_ramp) + " 0 100p");
     ramps.control("wrdata jitter_edges_trip.txt" + saved);
     table = run_table(ramps, "jitter_edges_trip");
 
@@ -421,10 +383,10 @@ std::vector<EdgeNode> edge_noise(const Setting& setting) {
             throw MeasureError("the " + node.name + " inverter crosses mid-rail " + std::to_string(found.size()) +
                                " times on its input ramp");
         double trip = value_at(table["v(" + node.input + ")"], found.front());
-        held.line(node.source + " " + node.input + " 0 dc " + number(trip) + (&node == &nodes.front() ? " ac 1" : ""));
+        held.line(node.source + " " + node.input + " 0 dc " + number_text(trip) + (&node == &nodes.front() ? " ac 1" : ""));
     }
     for (std::size_t i = 0; i < nodes.size(); ++i) {
-        held.control("noise v(" + nodes[i].output + ") " + nodes.front().source + " dec 10 10k " + number(edge_sweep_top));
+        held.control("noise v(" + nodes[i].output + ") " + nodes.front().source + " dec 10 10k " + number_text(edge_sweep_top));
         held.control("setplot previous");
         held.control("wrdata jitter_edges_noise_" + std::to_string(i) + ".txt onoise_spectrum");
     }

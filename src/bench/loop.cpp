@@ -53,12 +53,6 @@ constexpr double driver_guess = 140e-12;  // reference source start to the PFD p
 constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
 const std::string transient = "tran 5p %.4fn 0 20p";
 
-double child_cpu_minutes() {
-    struct rusage used;
-    getrusage(RUSAGE_CHILDREN, &used);
-    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
-}
-
 std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
 
 // Oscillator frequency over the control window for one band
@@ -104,15 +98,8 @@ BandCurve fit_band(const Setting& setting) {
 // Band that holds 800 MHz nearest mid-window in the block runs, with the model's own curve
 // sampled every 10 mV so that the behavioural oscillator follows it
 BandCurve curve_from(const model::Parameters& parameters) {
-    auto holding = model::bands_holding(parameters, target_hz);
-    if (holding.empty())
-        throw MeasureError("no band of the block runs holds 800 MHz");
     BandCurve curve;
-    curve.band = holding.front();
-    for (int band : holding)
-        if (std::fabs(model::lock_point(parameters, band, divide_by).vctrl - 0.5 * parameters.vdd) <
-            std::fabs(model::lock_point(parameters, curve.band, divide_by).vctrl - 0.5 * parameters.vdd))
-            curve.band = band;
+    curve.band = model::central_band(parameters, divide_by);
 
     const auto& table = parameters.bands[curve.band];
     double low = table.vctrl.front(), high = table.vctrl.back();

@@ -2,6 +2,7 @@
 
 #include "spice.hpp"
 
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -231,6 +232,19 @@ double measured(const std::map<std::string, double>& values, const std::string& 
     if (!std::isfinite(found->second))
         throw MeasureError(name + " is not finite");
     return found->second;
+}
+
+std::string number_text(double value) {
+    std::ostringstream out;
+    out.precision(12);
+    out << value;
+    return out.str();
+}
+
+double child_cpu_minutes() {
+    rusage used{};
+    getrusage(RUSAGE_CHILDREN, &used);
+    return (used.ru_utime.tv_sec + used.ru_stime.tv_sec + 1e-6 * (used.ru_utime.tv_usec + used.ru_stime.tv_usec)) / 60;
 }
 
 std::string text(const char* format, double value) {

@@ -62,6 +62,12 @@ double measured(const std::map<std::string, double>& values, const std::string& 
 // One number put into a printf format
 std::string text(const char* format, double value);
 
+// A number for a deck line, to 12 digits
+std::string number_text(double value);
+
+// CPU minutes of the ngspice runs that have ended so far
+double child_cpu_minutes();
+
 // Print a figure for signoff, and a progress line that is no figure
 void figure(const std::string& name, double value);
 void progress(const std::string& text);

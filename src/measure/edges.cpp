@@ -119,6 +119,29 @@ double average(const Trace& trace, double from, double to) {
     return area / (to - from);
 }
 
+double value_at(const Trace& trace, double time) {
+    check_trace(trace, 2, "a sampled value");
+    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
+    if (!std::isfinite(time) || upper == trace.time.begin() || upper == trace.time.end())
+        throw MeasureError("no sample around the time asked for");
+    std::size_t i = std::size_t(upper - trace.time.begin());
+    double share = (time - trace.time[i - 1]) / (trace.time[i] - trace.time[i - 1]);
+    return trace.value[i - 1] + share * (trace.value[i] - trace.value[i - 1]);
+}
+
+double mean_slew(const Trace& trace, double level, Edge edge, double from, double to) {
+    auto found = window(crossings(trace, level, edge), from, to);
+    if (found.empty())
+        throw MeasureError("no edge to take a slew from");
+    double sum = 0;
+    for (double time : found) {
+        auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);
+        std::size_t i = std::clamp<std::size_t>(std::size_t(upper - trace.time.begin()), 1, trace.time.size() - 1);
+        sum += std::fabs((trace.value[i] - trace.value[i - 1]) / (trace.time[i] - trace.time[i - 1]));
+    }
+    return sum / found.size();
+}
+
 double drift_rate(const Trace& trace, double from, double to) {
     double middle = 0.5 * (from + to);
     return (average(trace, middle, to) - average(trace, from, middle)) / (middle - from);

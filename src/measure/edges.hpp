@@ -29,6 +29,12 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 // Mean of a trace over [from, to], trapezoidal
 double average(const Trace& trace, double from, double to);
 
+// Value at a time inside the trace, linear between samples
+double value_at(const Trace& trace, double time);
+
+// Mean |dv/dt| of the samples around each crossing of level in one direction within [from, to]
+double mean_slew(const Trace& trace, double level, Edge edge, double from, double to);
+
 // Drift rate over a window, from the averages of its two halves (units per second)
 double drift_rate(const Trace& trace, double from, double to);
 

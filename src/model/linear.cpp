@@ -81,6 +81,18 @@ std::vector<int> bands_holding(const Parameters& parameters, double hz) {
     return found;
 }
 
+int central_band(const Parameters& parameters, int n) {
+    auto holding = bands_holding(parameters, n * parameters.reference_hz);
+    if (holding.empty())
+        throw ModelError("no band holds " + std::to_string(n * parameters.reference_hz / 1e6) + " MHz");
+    auto distance = [&](int band) { return std::fabs(lock_point(parameters, band, n).vctrl - 0.5 * parameters.vdd); };
+    int best = holding.front();
+    for (int band : holding)
+        if (distance(band) < distance(best))
+            best = band;
+    return best;
+}
+
 LockPoint lock_point(const Parameters& parameters, int band, int n) {
     double target = n * parameters.reference_hz;
     if (!band_holds(parameters, band, target))

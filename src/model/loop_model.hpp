@@ -270,6 +270,9 @@ LockPoint lock_point(const Parameters& parameters, int band, int n);
 LinearLoop linear_loop(const Parameters& parameters, int band, int n);
 std::vector<int> bands_holding(const Parameters& parameters, double hz);
 
+// Band holding N times the reference whose lock point lies nearest the middle of the window
+int central_band(const Parameters& parameters, int n);
+
 // Phase step with the logic bypassed, PFD enabled and hold off: the phase error at each
 // reference edge, the first being first_error
 struct StepStart {

@@ -81,6 +81,31 @@ TEST(Edges, DriftRateOfFallingRampWithRipple) {
     EXPECT_THROW(drift_rate(rising, 1, 1), MeasureError);
 }
 
+TEST(Edges, ValueAtInterpolates) {
+    Trace ramp{{0, 1, 2}, {0, 2, 6}};
+    EXPECT_NEAR(value_at(ramp, 0.5), 1.0, 1e-12);
+    EXPECT_NEAR(value_at(ramp, 1.5), 4.0, 1e-12);
+    EXPECT_THROW(value_at(ramp, 2.5), MeasureError);
+    EXPECT_THROW(value_at(ramp, -0.5), MeasureError);
+    EXPECT_THROW(value_at(ramp, NAN), MeasureError);
+    EXPECT_THROW(value_at(Trace{{0, 2, 1}, {0, 1, 2}}, 0.5), MeasureError);
+}
+
+TEST(Edges, MeanSlewOfFastRiseAndSlowFall) {
+    // Rises at 2 V/ns, falls at 0.5 V/ns, period 10 ns
+    Trace trace;
+    for (int cycle = 0; cycle < 4; ++cycle) {
+        double start = cycle * 10e-9;
+        for (double t : {0.0, 1e-9, 5e-9, 9e-9})
+            trace.time.push_back(start + t);
+        for (double v : {0.0, 2.0, 2.0, 0.0})
+            trace.value.push_back(v);
+    }
+    EXPECT_NEAR(mean_slew(trace, 1.0, Edge::rising, 0, 40e-9), 2e9, 1e3);
+    EXPECT_NEAR(mean_slew(trace, 1.0, Edge::falling, 0, 40e-9), 0.5e9, 1e3);
+    EXPECT_THROW(mean_slew(trace, 3.0, Edge::rising, 0, 40e-9), MeasureError);
+}
+
 TEST(Edges, WorstMagnitudeInBothOrders) {
     EXPECT_DOUBLE_EQ(worst_magnitude({-300, 40}), 300);
     EXPECT_DOUBLE_EQ(worst_magnitude({40, -300}), 300);

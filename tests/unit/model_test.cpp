@@ -174,6 +174,18 @@ TEST(Linear, LockPointTakesLocalSlopeAndPumpCurrent) {
     EXPECT_THROW(lock_point(parameters, 0, 16), ModelError);
 }
 
+TEST(Linear, CentralBandIsNearestMidWindow) {
+    auto parameters = example();
+    auto bands = bands_holding(parameters, 800e6);
+    ASSERT_FALSE(bands.empty());
+    int central = central_band(parameters, 16);
+    double mid = 0.5 * parameters.vdd;
+    for (int band : bands)
+        EXPECT_LE(std::fabs(lock_point(parameters, central, 16).vctrl - mid),
+                  std::fabs(lock_point(parameters, band, 16).vctrl - mid));
+    EXPECT_THROW(central_band(parameters, 100), ModelError);
+}
+
 TEST(Step, EventModelFollowsAveragedLoop) {
     std::printf("step: 100 ps late feedback, event model against the averaged loop\n");
     auto parameters = example();
