@@ -13,7 +13,7 @@ void osc_bench(const std::string& corner);
 void ring_bench(const std::string& corner);  // the vco leaf alone, band 0 at the top of the window
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
-void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150, 0 and +150 ps
+void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150 and +150 ps
 void loop_bench(const std::string& corner);
 void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);

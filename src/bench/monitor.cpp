@@ -526,6 +526,8 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
 
 void monitor_bench(const std::string& corner) { monitor_bench(corner, {0.0}); }
 
-void monitor_offsets_bench(const std::string& corner) { monitor_bench(corner, {-150e-12, 0.0, 150e-12}); }
+// The centred edge is CI's monitor bench; this run takes the two offsets of the specification's
+// static phase error
+void monitor_offsets_bench(const std::string& corner) { monitor_bench(corner, {-150e-12, 150e-12}); }
 
 }  // namespace weylock
