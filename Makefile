@@ -29,6 +29,16 @@ plots:
 model model-case: build extract
 	$(BENCH) $@ --corner $(CORNER)
 
+.PHONY: ripple
+
+ripple: build extract
+	$(BENCH) $@ --corner $(CORNER)
+
+.PHONY: monitor-supply
+
+monitor-supply: build
+	$(BENCH) $@ --corner $(CORNER)
+
 .PHONY: lint reset logic
 
 lint:
@@ -39,6 +49,11 @@ reset:
 
 logic: build
 	$(BUILD)/bin/weylock-logic-bench
+
+.PHONY: flow
+
+flow:
+	flow/run
 
 signoff: build layout
 	signoff run signoff/weylock.toml

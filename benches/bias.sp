@@ -2,8 +2,8 @@
 
 .param ramp=1u
 
-* supply rising from zero
-vsup vdd 0 pwl(0 0 {ramp} {vdd})
+* Supply rising from zero, at its full value for the operating point
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * bias with each current output sunk by a diode, read through its own ammeter
 xbias icp ivco imon vpre0 vpre1 vpre2 vdd 0 bias

@@ -1,8 +1,12 @@
 * Weylock closed loop at N=16
 .param b0=0 b1=0 b2=0 vctrl0=0.9 vzero0=0.9 ref_delay=10n pfd_on=1 vco_on=2n
+.param ripple=0 ripple_hz=10e6 ripple_on=1 rsupply=1m
 
 * supplies of the IP and of the bench's drivers
-vip vdd 0 {vdd}
+* The IP's supply carries a sine of amplitude ripple from ripple_on, behind rsupply. Left at
+* 1 mOhm by the loop bench, it drops a few uV, so the loop figures do not move.
+vip vsupply 0 sin({vdd} {ripple} {ripple_hz} {ripple_on})
+rsupply vsupply vdd {rsupply}
 vbench vddb 0 {vdd}
 
 * reference through a real driver

@@ -1,19 +1,192 @@
 Weylock datasheet
 =================
 
-Weylock multiplies a 50 MHz reference by an even N from 10 to 20 and delivers 500 to
-1000 MHz into 0.5 pF on SKY130 at 1.8 V. Its jitter monitor samples the feedback edge
-against a delayed reference once per reference cycle and recovers the edge distribution
-after calibrating its delay chain as a ring.
+Weylock is an integer-N clock generator for a system on chip on SKY130 at 1.8 V. It
+multiplies a 50 MHz reference by an even N from 10 to 20 and drives 500 to 1000 MHz into
+0.5 pF. A built-in jitter monitor samples the feedback edge against a delayed reference once
+per reference cycle and recovers the edge distribution after calibrating its own delay chain
+as a ring.
+
+Features
+--------
+
+* Output 500 to 1000 MHz in 100 MHz steps from a 50 MHz reference, N even from 10 to 20
+* Three-stage current-starved ring with a 3-bit capacitor band bank, drawn and extracted
+* Automatic band search, lock detection by cycle slips and restart on loss of lock
+* Loop bandwidth 1.6 to 2.2 MHz at N=16 with at most 1.6 dB of peaking (model)
+* Static phase error under 25 ps and reference spur under -90 dBc at every corner
+* 3.5 to 5.1 mW at 800 MHz with the monitor idle (transistors)
+* Jitter monitor with a 7-bit current-starved delay chain spanning 630 to 700 ps,
+  self-ranging sweep and ring-mode calibration counted against the reference
+* Register port of sixteen 8-bit addresses on the reference clock
+
+Block diagram
+-------------
+
+::
+
+   ref ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco_vi ──► vco ──► outbuf ──► clk_out
+            ▲                  ▲                                                 │
+            │                  └── hold, sel (presets from bias)                 ▼
+            └──────────────────── fdiv ◄── divn (5 to 10) ◄── div2 ◄────────────┘
+
+   monitor:  fdiv ──► fixed chain ──► latch data
+             ref  ──► variable chain (mon_dac, code d) ──► latch clock ──► mon_q
+             ring mode (mon_cal): variable chain closed into a ring ──► prescaler ──► mon_clk
+
+   logic (ref_clk domain): start-up, band search, lock detect, monitor sweep, registers
+
+The analog part (``circuits/weylock.spice`` with ``circuits/monitor.spice``) and the logic
+(``rtl/weylock_logic.sv``) are joined by the control nets in the second table below.
+
+Pins
+----
+
+.. list-table:: IP ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ref_clk
+     - in
+     - 1
+     - 50 MHz reference, rising edge active, also the logic's clock
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low, released through two flip-flops
+   * - reg_we, reg_addr, reg_wdata
+     - in
+     - 1, 4, 8
+     - Register write, sampled on the rising ref_clk edge
+   * - reg_rdata
+     - out
+     - 8
+     - Register read data of reg_addr
+   * - locked
+     - out
+     - 1
+     - Lock flag of the cycle-slip detector
+   * - clk_out
+     - out
+     - 1
+     - Output clock, rated into 0.5 pF
+   * - vdd, vss
+     - supply
+     -
+     - 1.8 V +-5%
+
+.. list-table:: Control nets between the logic and the analog part
+   :header-rows: 1
+
+   * - Net
+     - From
+     - Description
+   * - vco_en
+     - logic
+     - Enables the ring and releases the bypass of the VCO reference filter
+   * - hold, sel0, sel1
+     - logic
+     - Holds vctrl at the preset 0.25, 0.5 or 0.75 vdd that sel chooses
+   * - pfd_en
+     - logic
+     - Low holds the PFD in reset
+   * - band0 to band2
+     - logic
+     - Band code, frequency falls as the code rises
+   * - m0 to m3
+     - logic
+     - divn modulus N/2, 5 to 10
+   * - mon_en, mon_cal, d0 to d6
+     - logic
+     - Monitor enable, ring mode and delay code
+   * - fdiv
+     - analog
+     - Feedback clock, N times slower than clk_out
+   * - mon_q, mon_clk
+     - analog
+     - Latch decision and prescaled ring clock of the monitor
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - N
+     - R/W
+     - [4:0] N, even from 10 to 20. Other values are ignored. A valid write restarts the search.
+     - 0x10
+   * - 0x1
+     - MONITOR
+     - W
+     - [0] 1 starts the monitor sweep. Reads 0.
+     - 0x00
+   * - 0x2
+     - STATUS
+     - R
+     - [0] locked, [1] searching, [2] out_of_range, [3] cal_error, [4] range_flag,
+       [5] monitor busy, [6] monitor done
+     - 0x00
+   * - 0x3
+     - BAND
+     - R
+     - [2:0] band code
+     - 0x03
+   * - 0x4
+     - SLIPS
+     - R
+     - [7:0] slip total in two's complement, cleared when lock is declared or the search restarts
+     - 0x00
+   * - 0x5
+     - RESTARTS
+     - R
+     - [7:0] restarts of the search, held at 255
+     - 0x00
+   * - 0x6
+     - POINT
+     - R/W
+     - [3:0] index of the monitor point read at 0x7 to 0xA
+     - 0x00
+   * - 0x7
+     - CODE
+     - R
+     - [6:0] delay code of the point
+     - 0x00
+   * - 0x8
+     - ONES
+     - R
+     - [7:0] ones counted at the point over 128 cycles
+     - 0x00
+   * - 0x9, 0xA
+     - CAL
+     - R
+     - [15:0] mon_clk edges counted at the point over 1024 reference cycles, low byte first
+     - 0x00
+
+After reset the logic waits 2 us for the bias, holds vctrl at the middle preset for 2 us,
+searches the band (about 10 us), releases hold and declares lock after four windows of 32
+reference cycles with no slip. Writing N restarts the search.
+
+How figures are made
+--------------------
 
 Every figure below names the run that made it and says what it comes from: the
 schematic with junction areas and estimated wire loads, the extracted layout of the ring
 oscillator, or the loop model fitted to block runs at the same corner. The ring
-oscillator is the one block drawn, and every run that holds it since the drawing
-simulates its extraction beside the schematics of the other blocks. "CI" is the ``signoff
-run`` of ``.ci/run`` on a clean clone, "signoff sim" a run of one bench through signoff by
-hand, and "by hand" a run of ``weylock-bench`` with the same model set as signoff's
-corner. Random jitter is an estimate from simulated sensitivities and device noise.
+oscillator is the one block drawn, and every run that holds it simulates its extraction
+beside the schematics of the other blocks. "CI" is the ``signoff run`` of ``.ci/run`` on a
+clean clone, "signoff sim" a run of one bench through signoff by hand, and "by hand" a run
+of ``weylock-bench`` with the same model set as signoff's corner. Random jitter is an
+estimate from simulated sensitivities and device noise.
 
 Conditions
 ----------

@@ -14,12 +14,14 @@ void ring_bench(const std::string& corner);  // the vco leaf alone, band 0 at th
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150 and +150 ps
+void monitor_supply_bench(const std::string& corner);   // the supply run of the monitor bench alone
 void loop_bench(const std::string& corner);
 void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);
 void model_bench(const std::string& corner);
 void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
 void bias_bench(const std::string& corner);
+void ripple_bench(const std::string& corner);
 
 // Early-then-late feedback clock source of the pump decks
 std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each);

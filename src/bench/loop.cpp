@@ -1,5 +1,7 @@
 // Closed-loop bench on transistors
 
+#include "loop.hpp"
+
 #include "benches.hpp"
 #include "blocks.hpp"
 #include "edges.hpp"
@@ -19,8 +21,6 @@
 
 namespace weylock {
 
-namespace {
-
 // Every leaf in circuits/ for a run by hand. The deck includes the two levels above them.
 std::vector<std::string> loop_cells() {
     std::vector<std::string> cells;
@@ -32,6 +32,8 @@ std::vector<std::string> loop_cells() {
     std::sort(cells.begin(), cells.end());
     return cells;
 }
+
+namespace {
 
 constexpr double reference_hz = 50e6;
 constexpr double reference_period = 1 / reference_hz;
@@ -53,14 +55,9 @@ constexpr double driver_guess = 140e-12;  // reference source start to the PFD p
 constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
 const std::string transient = "tran 5p %.4fn 0 20p";
 
-std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
+}  // namespace
 
-// Oscillator frequency over the control window for one band
-struct BandCurve {
-    int band = 0;
-    std::vector<double> volts;
-    std::vector<double> hertz;
-};
+std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
 
 // Measure every band mid-window, then the band nearest 800 MHz at nine points across the window
 BandCurve fit_band(const Setting& setting) {
@@ -95,6 +92,8 @@ BandCurve fit_band(const Setting& setting) {
     return curve;
 }
 
+namespace {
+
 // Band that holds 800 MHz nearest mid-window in the block runs, with the model's own curve
 // sampled every 10 mV so that the behavioural oscillator follows it
 BandCurve curve_from(const model::Parameters& parameters) {
@@ -125,6 +124,8 @@ std::size_t segment_holding(const BandCurve& curve, double hz) {
     return curve.hertz.size() - 1;
 }
 
+}  // namespace
+
 double preset_for(const BandCurve& curve, double hz) {
     std::size_t i = segment_holding(curve, hz);
     return curve.volts[i - 1] + (hz - curve.hertz[i - 1]) * (curve.volts[i] - curve.volts[i - 1]) /
@@ -135,6 +136,8 @@ double gain_at(const BandCurve& curve, double hz) {
     std::size_t i = segment_holding(curve, hz);
     return (curve.hertz[i] - curve.hertz[i - 1]) / (curve.volts[i] - curve.volts[i - 1]);
 }
+
+namespace {
 
 // The fitted curve as the function that the behavioural oscillator reads
 std::string band_function(const BandCurve& curve) {
@@ -265,6 +268,8 @@ SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double 
     return result;
 }
 
+}  // namespace
+
 Deck whole_deck(const Setting& setting, const std::string& name, int band, double vctrl, double vzero,
                 double ref_delay, double pfd_on) {
     Deck deck(setting, name);
@@ -281,16 +286,12 @@ Deck whole_deck(const Setting& setting, const std::string& name, int band, doubl
     return deck;
 }
 
-struct OpenLoop {
-    std::vector<double> reference;  // at the PFD's reference pin
-    std::vector<double> feedback;
-    double output_hz = 0;
-};
-
 // Whole deck with the PFD held in reset, from the given control and C1 voltages
 OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
-                       const std::string& name) {
+                       const std::string& name, const std::vector<std::pair<std::string, double>>& params) {
     Deck deck = whole_deck(setting, name, band, vctrl, vzero, 10e-9, 1.0);
+    for (const auto& [param, value] : params)
+        deck.param(param, value);
     deck.control(run_for(length));
     deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
     deck.run();
@@ -309,6 +310,8 @@ OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vz
     result.output_hz = frequency(window(output, 0.4 * length, length));
     return result;
 }
+
+namespace {
 
 struct StepRun {
     bool counts = false;         // sixteen output cycles in every feedback cycle, no slip
@@ -409,7 +412,7 @@ StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero)
 
 // Model against both parts, as the larger percentage of its step
 bool compare_with_model(const model::Parameters& parameters, int band, double preset, const SettlingRun& settle,
-                        const StepPair& step, double& worst_pct) {
+                        const StepPair& step, const std::string& step_path, double& worst_pct) {
     if (!settle.slips.empty() || step.half.empty()) {
         progress("a run slipped or stopped, so the model comparison is not made");
         return false;
@@ -440,6 +443,12 @@ bool compare_with_model(const model::Parameters& parameters, int band, double pr
     progress(line);
     progress(text("ten-cycle runs against the model: %.2f%% of the step at worst", step_pct));
 
+    // Keep both half-differences for the datasheet's plot
+    std::string table = "cycle,transistors_ps,model_ps\n";
+    for (std::size_t i = 0; i < measured.size(); ++i)
+        table += std::to_string(i) + text(",%.3f", measured[i] * 1e12) + text(",%.3f\n", model_half[i] * 1e12);
+    write_text(step_path, table);
+
     worst_pct = std::max(settle_pct, step_pct);
     return true;
 }
@@ -467,7 +476,7 @@ void split_loop(const Setting& setting) {
     double model_pct = 0;
     bool compared = false;
     try {
-        compared = compare_with_model(blocks.parameters, curve.band, preset, settle, step, model_pct);
+        compared = compare_with_model(blocks.parameters, curve.band, preset, settle, step, setting.folder + "/step.csv", model_pct);
     } catch (const model::ModelError& failure) {
         progress(std::string("the model could not follow the runs (") + failure.what() + "), so no model_error_pct is given");
     }

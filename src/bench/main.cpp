@@ -16,12 +16,14 @@ int main(int argc, char** argv) {
         {"pump", weylock::pump_bench},
         {"monitor", weylock::monitor_bench},
         {"monitor-offsets", weylock::monitor_offsets_bench},
+        {"monitor-supply", weylock::monitor_supply_bench},
         {"loop", [](const std::string& corner) { weylock::loop_bench(corner); }},
         {"tuning", weylock::tuning_bench},
         {"model", weylock::model_bench},
         {"model-case", weylock::model_case_bench},
         {"bias", weylock::bias_bench},
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
+        {"ripple", weylock::ripple_bench},
     };
 
     std::string corner = "tt";
@@ -35,7 +37,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|loop|loop-whole|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

@@ -10,6 +10,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <string>
 
 namespace weylock {
 
@@ -69,6 +71,28 @@ void run_model(const model::Parameters& parameters) {
     }
 }
 
+// Lock from reset at N=16, one row a reference cycle, for the datasheet's plot
+void write_lock_trace(const model::Parameters& parameters, const std::string& path) {
+    model::Loop loop(parameters, lock_seed);
+    loop.reset();
+    double period = 1 / parameters.reference_hz;
+    loop.run(4 * period);
+    loop.write_register(model::n_register(), 16);
+
+    std::string table = "time_us,band,hold,pfd_en,locked,vctrl_v,frequency_mhz\n";
+    while (loop.now() - loop.reset_release() < 30e-6) {
+        loop.run(period);
+        const auto& controls = loop.controls();
+        char row[160];
+        std::snprintf(row, sizeof row, "%.4f,%d,%d,%d,%d,%.5f,%.4f\n", (loop.now() - loop.reset_release()) * 1e6,
+                      controls.band, controls.hold ? 1 : 0, controls.pfd_en ? 1 : 0, controls.locked ? 1 : 0,
+                      loop.vctrl(), loop.vco_hz() / 1e6);
+        table += row;
+    }
+    write_text(path, table);
+    progress("wrote " + path);
+}
+
 }  // namespace
 
 void model_bench(const std::string& corner) {
@@ -88,6 +112,7 @@ void model_bench(const std::string& corner) {
     figure("divider_miscounts", miscounts);
 
     run_model(parameters);
+    write_lock_trace(parameters, setting.folder + "/lock_from_reset.csv");
 
     // Random jitter, an estimate at the slow corner alone
     if (setting.corner.name == "ss") {

@@ -3,12 +3,14 @@
 #include "benches.hpp"
 #include "edges.hpp"
 #include "monitor.hpp"
+#include "settling.hpp"
 #include "spice.hpp"
 
 #include <sys/resource.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <future>
 #include <set>
@@ -401,6 +403,30 @@ Plateaus find_plateaus(const Setting& setting, const Search& search, double mean
     return {low_on, high_on};
 }
 
+// Known set, the monitor's cumulative points and its Gaussian fit on one displacement axis,
+// for the datasheet's plot
+void write_distribution(const std::string& path, std::vector<double> displacements, const std::vector<CdfPoint>& cdf,
+                        const EdgeDistribution& distribution, double turnover) {
+    std::string table = "kind,displacement_ps,share\n";
+    auto row = [&](int kind, double displacement, double share) {
+        char line[80];
+        std::snprintf(line, sizeof line, "%d,%.3f,%.5f\n", kind, displacement * 1e12, share);
+        table += line;
+    };
+    std::sort(displacements.begin(), displacements.end());
+    for (std::size_t k = 0; k < displacements.size(); ++k) {
+        row(0, displacements[k], double(k) / displacements.size());
+        row(0, displacements[k], double(k + 1) / displacements.size());
+    }
+    for (const auto& point : cdf)
+        row(1, point.delay - turnover, point.share);
+    for (int k = -40; k <= 40; ++k) {
+        double displacement = distribution.mean - turnover + k * 0.1 * distribution.sigma;
+        row(2, displacement, 0.5 * std::erfc(-k * 0.1 / std::sqrt(2.0)));
+    }
+    write_text(path, table);
+}
+
 Recovered measure_at(const Setting& setting, const std::vector<double>& displacements, double mean,
                      const std::string& tag, const std::string& coarse_log, const std::vector<double>& span_periods) {
     // Find the 50% code and both plateaus
@@ -478,7 +504,76 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     progress(text("  recovered sigma %.2f ps", distribution.sigma * 1e12) + text(", step %.2f ps a code", step * 1e12) +
              text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12));
     check_mean(distribution, turnover, 1.5 * step);
+    write_distribution(setting.folder + "/" + tag + "_distribution.csv", displacements, cdf, distribution, turnover);
     return {distribution.sigma, step};
+}
+
+// Delays at code 64 with the monitor's supply moved by -18 and +18 mV, the bias held
+class SupplyRun {
+public:
+    static constexpr double shift = 18e-3;
+
+    explicit SupplyRun(const Setting& setting) : setting_(setting), deck_(setting, "monitor_supply") {
+        deck_.include("circuits/monitor.spice");
+        deck_.body("benches/monitor_supply.sp");
+        for (int side = 0; side < 2; ++side) {
+            deck_.control("alterparam shift=" + number_text(side ? shift : -shift));
+            deck_.control("reset");
+            deck_.control("tran 5p " + number_text(stop * 1e9) + "n 0 5p");
+            deck_.control("wrdata " + file(side) + " v(ref) v(xmon.clk) v(xmon.v0p) v(xmon.v0n) v(xmon.v5p) v(xmon.v5n)");
+        }
+    }
+
+    void run() const { deck_.run(); }
+
+    struct Delays {
+        double chain;  // v0 to v5, the five cells of the variable chain
+        double path;   // ref to the latch clock
+    };
+
+    // Mean delays of the last three reference edges, below and then above the corner's supply
+    std::vector<Delays> delays() const {
+        std::vector<Delays> found;
+        for (int side = 0; side < 2; ++side) {
+            auto table = Waveforms::read(deck_.path(file(side)));
+            double middle = 0.5 * (setting_.corner.vdd + (side ? shift : -shift));
+            auto difference = [&](const std::string& cell) {
+                Trace trace = table["v(xmon." + cell + "p)"];
+                const auto& inverse = table["v(xmon." + cell + "n)"].value;
+                for (std::size_t n = 0; n < trace.value.size(); ++n)
+                    trace.value[n] -= inverse[n];
+                return window(crossings(trace, 0.0, Edge::rising), settled, stop);
+            };
+            auto reference = window(crossings(table["v(ref)"], middle, Edge::rising), settled, stop);
+            auto clock = crossings(table["v(xmon.clk)"], middle, Edge::rising);
+            if (reference.size() != 3)
+                throw MeasureError("the supply run shows " + std::to_string(reference.size()) + " reference edges, not 3");
+            found.push_back({mean_delay(difference("v0"), difference("v5"), 0.5 * period),
+                             mean_delay(reference, clock, 0.5 * period)});
+        }
+        return found;
+    }
+
+private:
+    static constexpr double settled = first_edge + 0.75 * period;
+    static constexpr double stop = first_edge + 3.5 * period;
+    std::string file(int side) const { return side ? "monitor_supply_high.txt" : "monitor_supply_low.txt"; }
+
+    const Setting& setting_;
+    Deck deck_;
+};
+
+// Delay change over the 36 mV between the two supplies, in seconds per volt
+double supply_sensitivity(const SupplyRun& run) {
+    auto found = run.delays();
+    double chain = (found[1].chain - found[0].chain) / (2 * SupplyRun::shift);
+    double path = (found[1].path - found[0].path) / (2 * SupplyRun::shift);
+    progress(text("variable chain at code 64: %.1f ps", found[0].chain * 1e12) +
+             text(" to %.1f ps", found[1].chain * 1e12) + text(", %+.4f ps/mV", chain * 1e9) +
+             text(" or %+.4f ps/mV a cell", chain / 5 * 1e9));
+    progress(text("reference to latch clock: %.1f ps", found[0].path * 1e12) + text(" to %.1f ps", found[1].path * 1e12) +
+             text(", %+.4f ps/mV", path * 1e9));
+    return std::fabs(chain);
 }
 
 }  // namespace
@@ -490,7 +585,9 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
     double cpu_before = cpu_minutes();
 
     // Take the span from the ring at both ends of the code range, beside the first coarse search
+    // and the supply run
     Calibration ends(setting, {0, highest_code}, {3.5e-9, 6e-9}, "monitor_span");
+    SupplyRun supply(setting);
     std::vector<double> span_periods;
     std::vector<double> errors, steps;
     for (std::size_t i = 0; i < means.size(); ++i) {
@@ -502,6 +599,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
             auto other = std::async(std::launch::async, [&] { ends.run(); });
             try {
                 coarse_log = coarse.run();
+                supply.run();
             } catch (...) {
                 other.wait();
                 throw;
@@ -516,15 +614,25 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
         errors.push_back(100.0 * (recovered.sigma - sigma_true) / sigma_true);
         steps.push_back(recovered.step);
     }
+    double supply_slope = supply_sensitivity(supply);
     progress(text("monitor bench took %.1f CPU minutes", cpu_minutes() - cpu_before));
 
     for (double step : steps)
         figure("step_ps", step * 1e12);
     figure("sigma_error_pct", worst_magnitude(errors));
     figure("span_ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12);
+    figure("supply_ps_per_mv", supply_slope * 1e9);
 }
 
 void monitor_bench(const std::string& corner) { monitor_bench(corner, {0.0}); }
+
+void monitor_supply_bench(const std::string& corner) {
+    Setting setting = setting_for("monitor", monitor_cells, corner);
+    progress("monitor supply run at " + setting.corner.name);
+    SupplyRun supply(setting);
+    supply.run();
+    figure("supply_ps_per_mv", supply_sensitivity(supply) * 1e9);
+}
 
 // The centred edge is CI's monitor bench; this run takes the two offsets of the specification's
 // static phase error

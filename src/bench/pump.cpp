@@ -3,6 +3,7 @@
 #include "benches.hpp"
 #include "edges.hpp"
 #include "phase.hpp"
+#include "settling.hpp"
 #include "spice.hpp"
 
 #include <algorithm>
@@ -29,6 +30,52 @@ struct Point {
     const char* name;
     int copy;
 };
+
+// Hold from discharged filters: the logic's first count 2 us after hold, then 50 cycles after
+// a preset change
+constexpr double hold_at = 100e-9;
+constexpr double first_count = hold_at + 2e-6;
+constexpr double change_at = first_count + 20e-9;
+constexpr double after_change = change_at + 1e-6;
+
+struct HoldCopy {
+    const char* copy;
+    const char* first;   // preset held from the discharged filter
+    const char* second;  // preset after the change
+};
+
+std::string preset_net(const char* preset, const char* copy) {
+    const std::string presets[] = {"low", "middle", "high"};
+    for (int i = 0; i < 3; ++i)
+        if (presets[i] == preset)
+            return "v(vpre" + std::to_string(i) + "_" + copy + ")";
+    throw MeasureError(std::string("no preset named ") + preset);
+}
+
+// Largest distance of vctrl from its preset at the first count and after a preset change
+double hold_run(const Setting& setting) {
+    Deck deck(setting, "hold");
+    deck.param("hold_at", hold_at);
+    deck.param("change_at", change_at);
+    deck.body("benches/hold.sp");
+    deck.control("tran 1n " + number_text((after_change + 30e-9) * 1e6) + "u 0 5n");
+    deck.control("wrdata hold.txt v(vctrl_low) v(vctrl_mid) v(vctrl_high) v(vpre0_low) v(vpre2_low) v(vpre0_mid) "
+                 "v(vpre1_mid) v(vpre0_high) v(vpre2_high)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("hold.txt"));
+
+    const HoldCopy copies[] = {{"low", "low", "high"}, {"mid", "middle", "low"}, {"high", "high", "low"}};
+    double worst = 0;
+    for (const auto& copy : copies) {
+        const auto& vctrl = table["v(vctrl_" + std::string(copy.copy) + ")"];
+        double held = largest_gap(vctrl, table[preset_net(copy.first, copy.copy)], {first_count});
+        double moved = largest_gap(vctrl, table[preset_net(copy.second, copy.copy)], {after_change});
+        worst = std::max({worst, held, moved});
+        progress(std::string("hold at the ") + copy.first + " preset" + text(": %.2f mV off 2 us after hold", held * 1e3) +
+                 ", then " + text("%.2f mV off 1 us after the step to the ", moved * 1e3) + copy.second + " preset");
+    }
+    return worst;
+}
 
 }  // namespace
 
@@ -124,9 +171,12 @@ void pump_bench(const std::string& corner) {
         progress(line);
     }
 
+    double hold_error = hold_run(setting);
+
     figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
     figure("reset_pulse_ps", *std::min_element(resets.begin(), resets.end()) * 1e12);
     figure("reset_pulse_ps", *std::max_element(resets.begin(), resets.end()) * 1e12);
+    figure("hold_error_mv", hold_error * 1e3);
 }
 
 }  // namespace weylock

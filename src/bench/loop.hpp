@@ -1,0 +1,46 @@
+// Whole-deck runs shared by the loop and ripple benches
+#pragma once
+
+#include "spice.hpp"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace weylock {
+
+// Every leaf in circuits/, for a run by hand
+std::vector<std::string> loop_cells();
+
+// Transient line of the whole deck up to stop, at the loop's 20 ps maximum step
+std::string run_for(double stop);
+
+// Oscillator frequency over the control window for one band
+struct BandCurve {
+    int band = 0;
+    std::vector<double> volts;
+    std::vector<double> hertz;
+};
+
+// Band nearest 800 MHz mid-window, measured at nine points across the window
+BandCurve fit_band(const Setting& setting);
+
+// Control voltage and gain at hz, linear between the measured points
+double preset_for(const BandCurve& curve, double hz);
+double gain_at(const BandCurve& curve, double hz);
+
+// benches/loop.sp with every block and the idle monitor, C1 and vctrl preset
+Deck whole_deck(const Setting& setting, const std::string& name, int band, double vctrl, double vzero,
+                double ref_delay, double pfd_on);
+
+struct OpenLoop {
+    std::vector<double> reference;  // at the PFD's reference pin
+    std::vector<double> feedback;
+    double output_hz = 0;
+};
+
+// Whole deck with the PFD held in reset; params go onto the deck after its own
+OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
+                       const std::string& name, const std::vector<std::pair<std::string, double>>& params = {});
+
+}  // namespace weylock

@@ -69,7 +69,11 @@ rows run at -40 and 125 C at each.
 | Monitor step (stretch) | at most 3 ps | 5.26 ps | 5.33 ps | 5.00 ps | monitor bench, CI, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
-| Flow rows and total power | | open | | | the logic's OpenROAD flow is not built |
+| Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
+| Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
+| Total power, loop and logic | at most 14 mW | 10.31 mW | | | sum of the loop bench's and the flow bench's power at tt |
 
 The jitter estimate is set by flicker noise in the ring's bias path, and the row stays on
 the pending list. A redesign of that path reached 10.2 ps on the schematic, outside the
@@ -91,6 +95,7 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. It runs the benches at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. |
 | ngspice 45 | Every transistor bench |
 | Magic, Netgen, KLayout | `make layout` draws the ring with Magic; signoff runs DRC (KLayout and Magic), LVS (Magic and Netgen) and the extraction |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | `make flow` takes the logic to a routed sky130hd layout |
 | SKY130 under `$PDK_ROOT` | Device models (`sky130A/libs.tech/combined`) |
 | Verilator 5 | Lint of `rtl/` with `-Wall` in every build, and the Verilated logic inside the loop model |
 | Icarus Verilog 13 | Reset test of the logic |
@@ -167,12 +172,46 @@ the ring period taken at the prescaler output, which must be 16 ring periods, wh
 sampling run replays the set at the 16 codes beside it. The recovered mean must sit at the
 undisplaced edge, and a distribution cut off at either end is refused.
 
+## Logic flow
+
+`make flow` runs `flow/run` from the project's root. It synthesises `rtl/` (top
+`weylock_logic`) with Yosys and its built-in `read_slang`, and takes the netlist through the
+stock OpenROAD flow on sky130hd: floorplan, placement, clock tree and routing. Every file of
+the run is written under `build/flow`, which is emptied first, and the seed is fixed. Timing
+is repaired at two corners at once (ss_100C_1v60 and ff_n40C_1v95) with the 5% derate of
+`flow/constraint.sdc`. After the clock tree is built, the SDC is read again before timing
+repair, so that the port delays count from the mean clock arrival at the registers. The
+routed design is then read with its extracted parasitics once at each corner, one corner at
+a time, and once at tt_025C_1v80 for power.
+
+| Clock | Period | Reason |
+|---|---|---|
+| ref_clk | 20 ns | 50 MHz reference |
+| fdiv | 4 ns | 240 MHz in band 0 at the fast corner |
+| mon_clk | 24 ns | fastest ring (1.95 ns at ff) divided by 16, with the prescaler's 1.3 times margin |
+
+The three clocks are asynchronous. Each Gray counter crossing is bounded by its source
+period and has no hold check. The register bus has 6 ns outside the block on each side of a
+read, and the analog controls must settle within half a reference period.
+
+| Figure | Meaning |
+|---|---|
+| `violations` | Routing DRC and antenna violations of the final layout |
+| `setup_slack_ns` | Worst setup slack of the slow and fast corners |
+| `hold_slack_ns` | Worst hold slack of the slow and fast corners |
+| `power_mw` | Logic power at tt with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopped |
+
+For power, the data inputs toggle 0.1 times a reference cycle, rst_n stays high, and the
+registers' activity is propagated from there. The run takes about 16 minutes on two cores.
+Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` and
+`power-typical.rpt`.
+
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. This version ends
 with `SIGNOFF OPEN`: every row that is not met, and every part of the specification that
 is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
-The parts not built yet are the logic's OpenROAD flow, the supply ripple bench, and the
+The parts not built yet are the supply ripple bench and the
 hold-error and supply-ramp rows. The jitter row is missed: the estimate on the extracted
 ring at ss is about six times the specification's 12 ps, set by flicker noise in the
 ring's bias path, which has to be redesigned. The drawn ring's own configuration,
