@@ -84,12 +84,41 @@ xie2n en2 en2b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885
 * Select the amplifier input
 xtivn ain holdb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt, must follow vctrl mid window
 xtivp ain hold vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt, must follow vctrl mid window
-xti0n ain en0 vpre0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
-xti0p ain en0b vpre0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
-xti1n ain en1 vpre1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
-xti1p ain en1b vpre1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
-xti2n ain en2 vpre2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
-xti2p ain en2b vpre2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
+xtihn ain hold hin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as the vctrl switch, carries no current
+xtihp ain holdb hin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as the vctrl switch, carries no current
+
+* Select the preset
+xti0n hset en0 vpre0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
+xti0p hset en0b vpre0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
+xti1n hset en1 vpre1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
+xti1p hset en1b vpre1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
+xti2n hset en2 vpre2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ standard devices for low leakage when off
+xti2p hset en2b vpre2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ standard devices for low leakage when off
+
+* Hold amplifier, n input half
+* While hold is high this amplifier compares vctrl with the preset and drives the replica amplifier's input (ain), so the replica's output resistance and the hold switch's drop sit inside its loop. Its own offset is the hold error that remains.
+xmhtn hntail icp hnsw vss sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 1 icp, slews hin in about 0.2 us
+xmhsn hnsw hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail on in hold only, small drop at 14 uA
+xmhn1 hnd hset hntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt pair, long so drain mismatch near window ends costs little offset
+xmhn2 hin hfb hntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt pair, long so drain mismatch near window ends costs little offset
+xmhlp1 hnd hnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt load keeps pair saturated, long for low offset
+xmhlp2 hin hnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt load keeps pair saturated, long for low offset
+
+* Hold amplifier, p input half
+xmhtp hptail pref hpsw vdd sky130_fd_pr__pfet_01v8 w=48 l=4 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 1 icp, slews hin in about 0.2 us
+xmhsp hpsw holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail on in hold only, small drop at 14 uA
+xmhp1 hpd hset hptail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ lvt pair, long so drain mismatch near window ends costs little offset
+xmhp2 hin hfb hptail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ lvt pair, long so drain mismatch near window ends costs little offset
+xmhln1 hpd hpd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ mirror load, wide for low gate voltage at the low preset
+xmhln2 hin hpd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ mirror load, wide for low gate voltage at the low preset
+
+* Close the hold loop at vctrl
+xtsn hfb hold vctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt, senses vctrl in hold, off it keeps the pair's gates off vctrl
+xtsp hfb holdb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt, senses vctrl in hold, off it keeps the pair's gates off vctrl
+
+* Compensate the hold loop
+* hin floats while hold is low and is pulled in within 0.5 us of hold rising. Parked at dummy, it loaded dummy with this capacitor and the idle amplifier's output current, and the lock point moved by 6 ps.
+xchin hin vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole, crossover well below the replica and hold switch poles
 
 * Drive vctrl in hold
 xthon dummy hold vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ passes 50 uA with under 0.1 V drop
@@ -125,5 +154,14 @@ cw_ge0_mid1 ge0_mid1 vss 1f $ shared diffusion node
 cw_ge1_mid0 ge1_mid0 vss 1f $ shared diffusion node
 cw_ge1_mid1 ge1_mid1 vss 1f $ shared diffusion node
 cw_ge2_mid ge2_mid vss 1f $ shared diffusion node
+cw_hset hset vss 4f $ preset switches to hold pair
+cw_hfb hfb vss 3f $ sense switch to hold pair
+cw_hin hin vss 4f $ hold amplifier, capacitor, switches
+cw_hnd hnd vss 1.5f $ pair to load
+cw_hpd hpd vss 1.5f $ pair to load
+cw_hntail hntail vss 1.5f $ tail to pair
+cw_hptail hptail vss 1.5f $ tail to pair
+cw_hnsw hnsw vss 1f $ shared diffusion node
+cw_hpsw hpsw vss 1f $ shared diffusion node
 
 .ends charge_pump

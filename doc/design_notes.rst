@@ -154,6 +154,42 @@ Charge pump current against 14 uA
    The loop gain is set by Icp R1, so this follows the design review and the
    fixed 10% budget of the Weylock architecture (Blocks) is not applied.
 
+Hold error after a preset step
+   With the replica amplifier driving vctrl through the hold switch, vctrl was
+   still 32 mV short of the high preset at tt 1 us after the band search's step
+   from the low preset. C1 charges through R1 for about 0.7 us, and the driver
+   acted like 3 kOhm in series with vctrl: the replica's input error and the
+   hold switch's drop. A hold amplifier (1 icp in each half, 2 pF on its output)
+   now compares vctrl with the preset while hold is high and drives the
+   replica's input, so both sit inside its loop. What remains is the hold
+   amplifier's own offset near the window ends, with the drains of each pair
+   about 0.3 V apart. Long pairs and loads (l = 4) brought it from 5 to 3 mV.
+   Eight mismatch samples of the hold deck at tt gave 2.7 to 3.9 mV.
+
+   At ss_cold the replica's n half runs short of input range near the high
+   preset (1.28 V), so after the step from the low preset the hold amplifier's
+   output climbs to 1.53 V and vctrl overshoots by 6 mV about 0.8 us after the
+   step. The figure 1 us after the step (2.4 mV) falls after that swing, and
+   the error stays under 10 mV from 0.5 us after the step onwards.
+
+   Its output was first parked at dummy while hold was low. That loaded dummy
+   with the 2 pF capacitor and the idle amplifier's output current, and the lock
+   point at 0.25 vdd moved from -39.7 to -45.8 ps at tt (-42.7 ps with the
+   amplifier's output mirrors taken out). The output now floats while hold is
+   low and is pulled in within 0.5 us of hold rising.
+
+   ========  ==================  ==================  ===================  ===================
+   Corner    hold_error before   hold_error after    phase_offset before  phase_offset after
+   ========  ==================  ==================  ===================  ===================
+   tt        31.98 mV            2.97 mV             39.71 ps             39.71 ps
+   ss        43.87 mV            3.11 mV             48.99 ps             49.67 ps
+   ff        21.41 mV            2.95 mV             29.04 ps             29.04 ps
+   ss_cold   42.97 mV            3.19 mV             47.72 ps             47.73 ps
+   ========  ==================  ==================  ===================  ===================
+
+   The table's figures are from the pump bench, where the reset pulse did not
+   move. The other figures are from the hold deck run by hand.
+
 Dividers
 --------
 
