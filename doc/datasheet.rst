@@ -1016,6 +1016,73 @@ Area of the published macro's chains and latch is 3200 um2. The monitor is not d
 so its area is not given. The one block drawn is the ring oscillator (2571.8 um2, see
 Oscillator).
 
+Supply ripple
+-------------
+
+The ripple bench (``make ripple``) starts the whole transistor deck in lock at N=16 and
+runs it for ten reference cycles, two periods of a 10 MHz sine of 20 mV amplitude (40 mV
+peak to peak) on the IP's supply behind 1 ohm. The reference drivers keep a clean supply.
+A second run from the same start has no ripple, and both are identical until the ripple
+starts with the PFD's enable, so the difference of their output edge times is the
+ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to-peak.
+
+.. list-table:: Deterministic jitter for 20 mV at 10 MHz on the supply (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - dj_pp_ps
+     - Run
+   * - tt
+     - RIPPLE_TT
+     - RIPPLE_RUN
+   * - ss
+     - RIPPLE_SS
+     - RIPPLE_RUN
+   * - ff
+     - RIPPLE_FF
+     - RIPPLE_RUN
+
+The stretch row of 30 ps is missed by about ten times. The ring's frequency moves with its
+supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz loop
+cannot follow a 10 MHz disturbance. Runs of the oscillator deck by hand at tt, with the
+ripple on one block's supply at a time, gave 258 ps of edge shift for the drawn ring
+alone, 203 ps for vco_vi alone (lagging by about 110 degrees) and 4 ps for the bias,
+output buffer and div2 together. A regulated supply for the ring and its V-to-I, or about
+eight times less supply gain in both, would be needed. You should therefore supply the
+ring from a clean, regulated rail.
+
+Logic
+-----
+
+The logic was taken through the stock OpenROAD flow on sky130hd by ``flow/run`` (``make
+flow``), with timing repaired at ss_100C_1v60 and ff_n40C_1v95 together and a 5% derate.
+The routed design is read once at each corner with its extracted parasitics, and once at
+tt_025C_1v80 for power with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopped.
+
+.. list-table:: Logic after routing (flow bench)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing DRC and antenna violations
+     - FLOW_VIOLATIONS
+   * - Setup slack, slow / fast
+     - FLOW_SETUP
+   * - Hold slack, slow / fast
+     - FLOW_HOLD
+   * - Power at tt, 50 MHz
+     - FLOW_POWER
+   * - Flip-flops, synthesised area
+     - 854, 49211 um\ :sup:`2`
+   * - Run time
+     - FLOW_TIME
+
+The worst setup path is the fdiv Gray counter at its 4 ns period at the slow corner, and
+the worst hold path the reset release into the monitor's period registers at the fast
+corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
+held for it, a third each in its registers, its combinational gates and its clock trees,
+and the total with the loop's power at tt stays under 14 mW (TOTAL_POWER).
+
 Not characterised yet
 ---------------------
 
