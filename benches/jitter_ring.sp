@@ -1,5 +1,5 @@
 * Ring at its lock point: charge kicks for the impulse sensitivity, and the gain to its bias current
-* The bench driver sets vctrl_v, b0, b1, b2, extra and extra_p, and adds the kick sources.
+* The bench driver sets vctrl_v, b0, b1, b2, extra, extra_p, step_n and step_p, and adds the kick sources.
 
 vdd vdd 0 {vdd}
 
@@ -19,12 +19,15 @@ rband2 sb2 band2 1k
 ven sen 0 pwl(0 0 1n 0 1.1n {vdd})
 ren sen en 1k
 
-* oscillator, with an ammeter and extra currents on its bias node and its p line
-xvco_vi vctrl en ivco ibias_vi vdd 0 vco_vi
+* oscillator, with an ammeter and extra currents on its bias node and its p line, and
+* voltage steps on its filtered lines
+xvco_vi vctrl en ivco ibias_vi vbnf_vi vbpf_vi vdd 0 vco_vi
 vibias ibias_vi ibias 0
 iextra 0 ibias {extra}
 iextra_p 0 xvco.vbp {extra_p}
-xvco ibias band0 band1 band2 en out vdd 0 vco
+vstep_n vbnf vbnf_vi {step_n}
+vstep_p vbpf vbpf_vi {step_p}
+xvco ibias vbnf vbpf band0 band1 band2 en out vdd 0 vco
 
 * loads of the oscillator output
 xoutbuf out clk_out vdd 0 outbuf

@@ -1,4 +1,4 @@
-* Current reference, its filter and the V-to-I, and the ring's bias diode, each held at the diode's voltage
+* Current reference, its filter, the V-to-I and the fixed lines, and the ring's bias diode, each held at the diode's voltage
 * The bench driver sets vctrl_v, vbias and vline, and holds vbo in a second run. No KLU, which breaks .noise.
 
 vdd vdd 0 {vdd}
@@ -8,12 +8,13 @@ ximon_load imon imon 0 0 sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.
 
 vctrl_src vctrl 0 {vctrl_v}
 ven en 0 {vdd}
-xvco_vi vctrl en ivco ibias_vi vdd 0 vco_vi
+xvco_vi vctrl en ivco ibias_vi vbnf vbpf vdd 0 vco_vi
 
-* The ring is stopped so that it has a DC point. Only its diode and a mirror gate sit on ibias.
+* The ring is stopped so that it has a DC point. Only its diode and a mirror gate sit on ibias,
+* and only the gates of the fixed sources load the filtered lines, which are left free.
 vring_en ring_en 0 0
 vband band 0 0
-xvco ibias band band band ring_en out vdd 0 vco
+xvco ibias vbnf vbpf band band band ring_en out vdd 0 vco
 
 * Hold the converter's output and the diode apart, so that each one's noise is sensed alone.
 vhold_vi ibias_vi 0 dc {vbias} ac 1

@@ -1,14 +1,17 @@
 * Current-starved ring oscillator with band bank: the drawn leaf (layout/vco.tcl)
-* Three stages, their band capacitors and switches, the ring's bias mirrors and the level
-* restore. The ring current ibias comes from the copy device of vco_vi.
-.subckt vco ibias band0 band1 band2 en out vdd vss
+* Three stages, their band capacitors and switches, the control mirrors and the level restore.
+* Each stage's starving sources are split in two. The fixed part takes its gates from the
+* filtered lines vbnf and vbpf of vco_vi. The control part carries the tuning current ibias
+* from the copy device of vco_vi through long mirrors.
+.subckt vco ibias vbnf vbpf band0 band1 band2 en out vdd vss
 
-* ring bias
-* The p sources carry 0.68 of the n current. A stronger p side ties the frequency to the
-* p threshold, which compresses band 0 at the hot corners.
-Xn_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same fingers as the ring sources
-Xp_sink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ copies n_diode
-Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same fingers as the ring sources
+* control bias
+* The diode and the p sink are long and carry about 140 uA at lock, because their flicker
+* noise is common to the three stages. The mirror ratios into the ring are low for the
+* same reason.
+Xn_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=58 l=2 nf=29 ad=8.7 as=8.7 pd=68.7 ps=68.7 $ long for flicker, 2 um fingers
+Xp_sink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=58 l=2 nf=29 ad=8.7 as=8.7 pd=68.7 ps=68.7 $ copies n_diode
+Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ ratio 2.5 into the control p sources
 
 * Each stage carries a bank of 0.85, 2 and 4 units. The least significant capacitor is
 * trimmed to 0.85 unit to even out the step from band 0 to band 1, where the ring
@@ -18,8 +21,10 @@ Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=2 ad=0.58 as=1
 * The nets carry no wire loads because the layout's extraction supplies them.
 
 * stage 1
-Xsource_p1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n1 sn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xsource_pf1 sp1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ fixed, lvt for headroom
+Xsource_pc1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ control, lvt for headroom
+Xsource_nf1 sn1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96 $ fixed, longer for flicker
+Xsource_nc1 sn1 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ control, sets the band spacing
 Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xenable_p1 n1 en sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high when stopped
 Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.58 as=4.58 pd=32.58 ps=32.58 $ doubled for the series pair
@@ -32,8 +37,10 @@ XC1b2 n1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
 Xbank_switch12 bank12 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 2
-Xsource_p2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xsource_pf2 sp2 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ fixed, lvt for headroom
+Xsource_pc2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ control, lvt for headroom
+Xsource_nf2 sn2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96 $ fixed, longer for flicker
+Xsource_nc2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ control, sets the band spacing
 Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
 XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
@@ -44,8 +51,10 @@ XC2b2 n2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
 Xbank_switch22 bank22 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 3
-Xsource_p3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=30 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ twice lmin, lvt for headroom
-Xsource_n3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.3 nf=44 ad=6.38 as=6.96 pd=56.76 ps=61.92 $ twice lmin
+Xsource_pf3 sp3 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ fixed, lvt for headroom
+Xsource_pc3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ control, lvt for headroom
+Xsource_nf3 sn3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96 $ fixed, longer for flicker
+Xsource_nc3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ control, sets the band spacing
 Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
 XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above

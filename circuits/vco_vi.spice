@@ -1,9 +1,11 @@
-* V-to-I converter and filtered current reference of the ring oscillator
+* V-to-I converter, filtered current reference and fixed ring bias of the ring oscillator
 * The converter forces vctrl across a res_high_po resistor, so the ring current follows the
-* resistor and vdd rather than a transistor's mobility. Its copy device and the offset source
-* feed the ring current ibias into the diode of the drawn vco leaf. The reference current ivco from bias is filtered
-* below 40 kHz, and the filter is bypassed while en is low.
-.subckt vco_vi vctrl en ivco ibias vdd vss
+* resistor and vdd rather than a transistor's mobility. Its copy device feeds the tuning current
+* ibias into the control diode of the drawn vco leaf. The offset source feeds the fixed current
+* into the fixed diodes here, whose gate lines vbnf and vbpf reach the leaf through 4 Mohm
+* filters. The reference current ivco from bias is filtered below 40 kHz. Every filter is
+* bypassed while en is low.
+.subckt vco_vi vctrl en ivco ibias vbnf vbpf vdd vss
 
 * enable inverter
 Xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
@@ -25,49 +27,75 @@ cw_vbo vbo vss 7f $ filter to mirrors
 * offset current
 Xoffset_sink vbq vbo vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11/10 of ivco
 Xoffset_diode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt keeps vbq clear of the sink
-Xoffset_source ibias vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=1 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ 1.05 of offset_diode, centres the drawn ring's bands
+Xoffset_source ifixed vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=1 nf=2 ad=0.754 as=1.508 pd=5.78 ps=11.56 $ 1.3 of offset_diode, centres the extracted ring's bands
 cw_vbq vbq vss 2f $ local
 
 * amplifier bias
-Xtail_n tailn vbo vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 6 uA, 2 um fingers
-Xbias_sink vbt vbo vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 6 uA, 2 um fingers
-Xbias_diode vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the p tail
-Xtail_p tailp vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies bias_diode
+Xtail_n tailn vbo vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 24 uA for input noise, 2 um fingers
+Xbias_sink vbt vbo vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 24 uA, 2 um fingers
+Xbias_diode vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ sets the p tail
+Xtail_p tailp vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copies bias_diode
 cw_vbt vbt vss 2f $ local
 cw_tailn tailn vss 1.5f $ local
 cw_tailp tailp vss 1.5f $ local
 
 * n input pair, top of the window
-Xin_na fa vres tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches 0.6 V at ss cold
-Xin_nb fb vctrl tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_na
-Xload_pa fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt drop keeps the pair saturated
-Xload_pb fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches load_pa
+Xin_na fa vres tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt reaches 0.6 V at ss cold, wide for noise
+Xin_nb fb vctrl tailn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ matches in_na
+Xload_pa fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ lvt drop keeps the pair saturated
+Xload_pb fb fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches load_pa
 
 * p input pair, bottom of the window
-Xin_pa ga vres tailp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches 1.0 V at ss cold
-Xin_pb gb vctrl tailp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_pa
-Xload_na ga ga vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low drop keeps the pair saturated
-Xload_nb gb gb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches load_na
+Xin_pa ga vres tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt reaches 1.0 V at ss cold, wide for noise
+Xin_pb gb vctrl tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ matches in_pa
+Xload_na ga ga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low drop keeps the pair saturated
+Xload_nb gb gb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches load_na
 
 * Fold each pair into the other side so that the output sums both pairs and its
 * swing does not depend on the input level.
-Xfold_p ga fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies load_pb
-Xfold_n fa gb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies load_nb
-Xout_p vgp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies load_pa
-Xout_n vgp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies load_na
+Xfold_p ga fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copies load_pb
+Xfold_n fa gb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copies load_nb
+Xout_p vgp fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ copies load_pa
+Xout_n vgp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copies load_na
 cw_fa fa vss 2f $ local
 cw_fb fb vss 2f $ local
 cw_ga ga vss 2f $ local
 cw_gb gb vss 2f $ local
-cw_vgp vgp vss 4f $ amplifier to pass pair
+cw_vgp vgp vss 6f $ amplifier across the wider pass pair
 
 * voltage to current
-Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt leaves gate room at 1.71 V
-XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=181 $ about 42 kohm, 32 uA at 1.35 V, centres the drawn ring's bands
+* Pass and copy run at a high current through a small resistor, and the copy at twice the
+* pass, because their thermal and flicker noise fall against the signal as the current rises.
+* The control mirrors of the vco leaf have a low ratio to match.
+Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ long for flicker, lvt leaves gate room at 1.71 V
+XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=42.6 $ about 9.8 kohm, 137 uA at 1.35 V, widens the bands of the extracted ring
 XCc vgp comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, about 0.5 pF
 XRz comp vres vss sky130_fd_pr__res_high_po w=1.41 l=14 $ moves the zero to the left half plane
-Xcopy ibias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches pass
+Xcopy ibias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ twice pass
 cw_vres vres vss 3f $ pass to resistor
 cw_comp comp vss 1.5f $ local
 cw_ibias ibias vss 3f $ copy to the ring's diode in the vco leaf
+
+* fixed bias
+* Both gate lines get a pole near 10 kHz at ss, far below the loop bandwidth. The p line is
+* filtered after its own diode, so the fixed sink and diode add nothing above the pole either.
+Xfixed_n_diode ifixed ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/22 of the fixed n sources of a stage
+XRfixed_n ifixed vbnf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
+XCfixed_n vbnf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
+Xfixed_p_sink vbpd ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies fixed_n_diode
+Xfixed_p_diode vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.7 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ ratio 9 into the fixed p sources, set for band overlap
+XRfixed_p vbpd vbpf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
+XCfixed_p vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, to vdd like the p sources
+cw_ifixed ifixed vss 3f $ offset source to the fixed diodes
+cw_vbpd vbpd vss 3f $ local
+cw_vbnf vbnf vss 5f $ filter to the vco leaf's pin
+cw_vbpf vbpf vss 5f $ filter to the vco leaf's pin
+
+* fixed filter bypass
+* The bypasses leave charge on the filtered lines as they open. A half-size dummy of opposite
+* phase on each line takes it back.
+Xbypass_n ifixed en vbnf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 4 Mohm
+Xdummy_n vbnf enb vbnf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass_n
+Xbypass_p vbpd en vbpf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 4 Mohm
+Xdummy_p vbpf enb vbpf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass_p
 .ends vco_vi

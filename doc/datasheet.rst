@@ -217,14 +217,17 @@ Oscillator
 
 The VCO is a three-stage current-starved ring. Its V-to-I (leaf vco_vi) forces vctrl
 across res_high_po with a rail-to-rail amplifier and a PMOS pass device, so the ring
-current follows the resistor and not the transistors. A fixed offset from the bias block's
-reference, filtered below 40 kHz and bypassed while the VCO is disabled, sets the lower
-end of each band. A half-size dummy switch on the filtered node takes back the charge that
-the bypass leaves as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units),
-and frequency falls as the band code rises.
+current follows the resistor and not the transistors. Each stage's starving sources are
+split in two. The control part mirrors the V-to-I's output through long devices. The fixed
+part sets the lower end of each band from an offset current of the bias block's reference,
+which is filtered below 40 kHz, and its two gate lines (vbnf, vbpf) are filtered again near
+10 kHz by 4 Mohm and 4 pF in vco_vi. Every filter is bypassed while the VCO is disabled,
+and a half-size dummy switch on each filtered node takes back the charge that its bypass
+leaves as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units), and
+frequency falls as the band code rises.
 
-The ring leaf (vco: the stages, bank capacitors and switches, the ring's bias mirrors and
-the level restore) is drawn by ``layout/vco.tcl`` from the kit's device generators and
+The ring leaf (vco: the stages, bank capacitors and switches, the control mirrors and the
+level restore) is drawn by ``layout/vco.tcl`` from the kit's device generators and
 extracted for capacitance. Every bench that holds the vco simulates this extraction, and
 vco_vi stays a schematic with wire loads.
 
@@ -236,20 +239,21 @@ vco_vi stays a schematic with wire loads.
    * - Item
      - Value
    * - Size
-     - 60.30 um x 42.65 um, 2571.8 um\ :sup:`2`
+     - 70.90 um x 51.70 um, 3665.9 um\ :sup:`2`
    * - DRC (KLayout deck and Magic's full rules)
      - 0 errors
    * - LVS (Magic extraction against circuits/vco.spice, Netgen)
      - match
    * - Extracted wiring capacitance
-     - 408.3 fF
+     - 520.2 fF
    * - Ports
-     - ibias, band0, band1, band2, en, out, vdd, vss
+     - ibias, vbnf, vbpf, band0, band1, band2, en, out, vdd, vss
 
 The drawn ring runs well below its schematic on band 0, where the bank is off and the
 wiring is a large share of each node's load, and close to it on band 7. The ratios below
 are of the extracted ring to the schematic without wire loads, on the ring bench (band 0
-at the top of the control window, band 7 at its foot).
+at the top of the control window, band 7 at its foot). They were taken on the leaf before
+its starving sources were split, and they have not been repeated on the present leaf.
 
 .. list-table:: Extracted against schematic frequency (ring bench, signoff sim, by hand)
    :header-rows: 1
@@ -290,11 +294,43 @@ at the top of the control window, band 7 at its foot).
      - 0.632
      - 0.903
 
-The band plan was centred again on the extracted ring. The fixed MIM load of each stage
-was removed, since the layout adds about 40 fF to each ring node, and the ring current
-was raised by 5%. On the extracted ring, band 0 tops at 1081.6 MHz at ss and -40 C
-(8.2% over range_high) and band 7 bottoms at 448.6 MHz at ff and 125 C (10.3% under
-range_low), with 13.6% overlap at worst (osc bench, signoff sim, by hand, extracted).
+The band plan was centred again on the extracted ring with the split starving sources.
+The offset source runs at 1.3 times its diode and Rv is about 9.8 kohm. Band 0 tops at
+1088.7 MHz at ss and -40 C (8.9% over range_high) and band 7 bottoms at 448.4 MHz at ff
+and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three corners
+(osc bench, signoff sim, by hand, extracted).
+
+.. list-table:: Oscillator at the corners (osc bench, signoff sim, by hand, extracted ring)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Smallest overlap
+   * - tt, -40 C
+     - 299.0
+     - 1539.8
+     - 19.4%
+   * - tt, 125 C
+     - 313.4
+     - 1802.5
+     - 25.5%
+   * - ss, -40 C
+     - 201.0
+     - 1088.7
+     - 20.5%
+   * - ss, 125 C
+     - 225.6
+     - 1316.6
+     - 19.2%
+   * - ff, -40 C
+     - 448.4
+     - 2196.1
+     - 19.0%
+   * - ff, 125 C
+     - 440.8
+     - 2421.6
+     - 32.5%
 
 .. list-table:: Oscillator at the crossings (osc bench, by hand, extracted ring, at each crossing's own temperature)
    :header-rows: 1
@@ -304,21 +340,26 @@ range_low), with 13.6% overlap at worst (osc bench, signoff sim, by hand, extrac
      - Highest (MHz)
      - Smallest overlap
    * - ss_lowrc
-     - 349.2
-     - 1408.2
-     - 19.0%
+     - 343.8
+     - 1499.6
+     - 26.1%
    * - ff_highrc
-     - 285.0
-     - 1740.6
-     - 20.0%
+     - 282.6
+     - 1844.7
+     - -3.8%, missed
    * - ss_cold
-     - 203.9
-     - 1081.6
-     - 29.5%
+     - 201.0
+     - 1088.7
+     - 20.5%
    * - ff_hot_low
-     - 411.4
-     - 1850.4
-     - 24.6%
+     - 402.3
+     - 2047.6
+     - 31.4%
+
+At ff_highrc (fast transistors, high passives, -40 C) bands 0 and 1 do not meet, and
+bands 1 and 2 overlap by 4.4%. The split ring bias gives each band a narrower tuning
+range than before, while the high MIM corner widens the steps between the top bands.
+This crossing is on the pending list.
 
 .. image:: tuning.png
 
@@ -499,10 +540,12 @@ Loop
 
 .. image:: lock.png
 
-Lock at tt from the settling run of the split loop bench (``make loop`` at tt, by hand,
-on the circuits of commit 403897c, the same as CI's): transistor PFD, charge pump, loop
-filter and bias around the behavioural oscillator and divider fitted to the extracted
-ring, with the PFD enabled and the feedback 1 ns late.
+Lock at tt from the settling run of the split loop bench (weylock-bench loop at tt, by
+hand, with the split ring bias): transistor PFD, charge pump, loop filter and bias around
+the behavioural oscillator and divider fitted to the extracted ring, with the PFD enabled
+and the feedback 1 ns late. It settled within 5 ps at 2.41 us and then held lock for
+2.58 us at 799.9998 MHz, with a static error of 12.8 ps (feedback early), a spur of
+-93.7 dBc, 5.00 mW from the whole deck and a model error of 10.9% (23.8 CPU minutes).
 
 Every corner runs the split form of the loop in CI. The settling run keeps the transistor
 PFD, charge pump, loop filter and bias and replaces the VCO and dividers by a behavioural
@@ -639,7 +682,9 @@ weighted by the mean square of the sensitivity times the noise over the cycle, a
 flicker by the square of their cycle mean. The other sources are taken by .noise at
 their operating points and carried to the output with their transfers in the loop
 model: the VCO reference and filter, the V-to-I after the filter and the ring's own bias
-diode through the ring's gain to its bias current, high-passed by the loop; the charge
+diode through the ring's gain to its bias current, the filtered fixed lines through the
+ring's gain to a voltage on each line with their cross spectrum, all high-passed by the
+loop; the charge
 pump weighted by its on-time, R1, the bias block's Icp, and the PFD, divider and
 reference edges as noise voltage over slew, low-passed with the gain N. Every source is
 integrated from 10 kHz to 25 MHz at 800 MHz. Half the kick charge gave half the timing
@@ -647,59 +692,61 @@ shift within 3% (by hand, on the schematic).
 
 .. image:: phase_noise.png
 
-.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, extracted ring, estimate)
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, signoff sim, by hand, extracted ring, estimate)
    :header-rows: 1
 
    * - Source
      - ps rms
      - Budget (ps rms)
-   * - Ring bias diode (the ring's n mirror)
-     - 66.9
-     - 6 with the ring
-   * - Ring p line (p sink and p diode, common to the stages)
-     - 40.4
+   * - Ring stages through the ISF (white alone 4.2)
+     - 5.45
+     - 6 with the ring's bias
+   * - Ring bias diode (the control n mirror)
+     - 5.06
      -
-   * - Ring stages through the ISF (white alone 4.0)
-     - 6.4
+   * - Ring p line (control p sink and p diode, common to the stages)
+     - 4.41
+     -
+   * - Filtered fixed lines (everything in vco_vi that reaches vbnf and vbpf)
+     - 1.50
      -
    * - V-to-I after the reference filter
-     - 23.3
+     - 4.39
      - 3 with the reference
-   * - VCO reference and its filter
-     - 6.7
+   * - VCO reference and its filter, through the V-to-I
+     - 0.01
      -
    * - Charge pump
-     - 0.80
+     - 0.92
      - 3 with R1 and bias
    * - R1
-     - 1.73
+     - 1.85
      -
    * - Bias block, Icp
      - 0.03
      -
    * - PFD and reference edges
-     - 0.14
+     - 0.15
      - 3 with the dividers
    * - Dividers
-     - 0.23
+     - 0.24
      -
    * - Total
-     - 82.1
+     - 10.03
      - 12 (specification)
 
-The estimate misses the specification's 12 ps by a factor of seven, and the row stays on
-the pending list. Flicker noise in the ring's bias path sets it: the ring's diode
-(w = 2 um, l = 0.3 um), mirrored 22 times into each stage's n source, the p sink and p
-diode that bias the three stages' p sources alike, and the V-to-I's offset mirror after
-the reference filter. The filter cleans the reference itself (6.7 ps), so finding 8 of
-the design review holds for the reference alone. The phase noise is -74.9 dBc/Hz at
-1 MHz. The impulse sensitivity peaks at 2.35, 2.83 and 2.36 ps/fC on n1, n2 and n3, with
-cycle means of -0.15, -0.19 and -0.05 ps/fC. The ring runs 14.2 MHz faster for each uA
-into its bias node and 8.6 MHz slower for each uA into its p line. A redesign of the
-ring's bias, studied on the schematic, is described in the design notes.
+The estimate meets the specification's 12 ps with 2.0 ps to spare. The ring's starving
+sources are split into a fixed part, whose gate lines are filtered near 10 kHz in vco_vi,
+and a control part with long, high-current mirrors (control diode and p sink 58/2, V-to-I
+pass 32/2 and copy 64/2). The ring bias and the V-to-I each still exceed their budget
+lines, and the total holds because the other sources are small. The phase noise is
+-93.0 dBc/Hz at 1 MHz. The impulse sensitivity peaks at 2.71, 3.30 and 2.66 ps/fC on n1,
+n2 and n3, with cycle means of -0.28, -0.22 and -0.11 ps/fC. The ring runs 2.12 MHz
+faster for each uA into its control diode and 1.70 MHz slower for each uA into its p
+line, 797 MHz faster for each volt on vbnf and 686 MHz slower for each volt on vbpf.
 
-With the loop's power at ss (3.46 mW, loop bench, signoff sim, extracted ring), the PLL
-figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -196.3 dB.
+The PLL figure of merit needs the loop's power at ss with the new ring bias, which has not
+been measured yet.
 
 Jitter monitor
 --------------

@@ -102,9 +102,79 @@ Flicker noise of the ring's bias path
      range_high 1072.4 MHz at ss and -40 C, range_low 437.1 MHz at ff and
      band_overlap 20.0% at worst. The bias draws about 0.84 mW more at tt.
 
-   The last variant is the fix to draw next. It adds a port (the fixed current)
-   to the ring leaf, two 4 Mohm resistors and two 4 pF MIMs, so the layout, the
-   extraction and the loop runs must be redone with it.
+   The last variant was drawn. The ring leaf keeps the split sources, the
+   control diode, the p sink and the p diode. The fixed diodes, both 4 Mohm
+   resistors, both 4 pF MIMs, the bypasses and their dummies sit in vco_vi,
+   which is simulated as a schematic, and the filtered gate lines (vbnf, vbpf)
+   enter the leaf as ports. A gate line is high impedance, so the layout only
+   adds capacitance to it. The control n sources are drawn with 16 fingers of
+   2 um instead of 32 fingers of 1 um, so a stage fits a column of 18.6 um.
+   The long diode and p sink (29 fingers of 2/2 each) have a strip of their
+   own under the band bank. The leaf measures 70.9 um by 51.7 um.
+
+   On the extracted ring the model bench at ss gives 10.0 ps (signoff sim,
+   24.1 CPU minutes, of which 18.9 for the jitter runs):
+
+   .. list-table:: Jitter at ss by source (model bench, extracted ring)
+      :header-rows: 1
+
+      * - Source
+        - ps rms
+      * - ring devices through the ISF
+        - 5.45
+      * - ring bias diode
+        - 5.06
+      * - ring p line
+        - 4.41
+      * - V-to-I after the reference filter
+        - 4.39
+      * - R1
+        - 1.85
+      * - filtered fixed lines
+        - 1.50
+      * - charge pump
+        - 0.92
+      * - dividers, PFD and reference, bias of Icp, VCO reference
+        - 0.43 together
+
+Open drain on the long diode
+   The first extraction of the new leaf had one nfet more than the schematic,
+   with an open drain. The n diode has an odd number of fingers, so its last
+   strip is a drain, and it lay past the end of the gate bar that ties the
+   drains to the gate. The gate bar now runs to the last strip.
+
+Low end of the band plan at ff
+   With the study's sizes the extracted ring bottomed at 461.1 MHz at ff and
+   -40 C, 7.8% under range_low, while band 0 topped at 1092.9 MHz at ss and
+   -40 C. The fixed current was lowered (offset source from 1.4 to 1.3 of its
+   diode) and the control current raised (Rv from 10.5 to 9.8 kohm), which
+   lowers the bands and widens each one. Band 0 now tops at 1088.7 MHz at ss
+   and -40 C and band 7 bottoms at 448.4 MHz at ff and -40 C.
+
+Band overlap at the ff_highrc crossing
+   With the split ring bias the extracted ring misses band_overlap at the
+   crossing of fast transistors with high passives (ff_highrc, -40 C, osc bench
+   by hand). Bands 0 and 1 do not meet (-3.8%) and bands 1 and 2 overlap by
+   4.4%, while every corner and the other crossings keep 19.0% or more. The
+   control part now carries a smaller share of the ring current than before,
+   so each band tunes over a narrower range, and the high MIM corner makes the
+   steps between the top bands larger. A wider control share mends it only in
+   part. With Rv at about 8.5 kohm and the offset source at 1.17 of its diode
+   the overlap of bands 0 and 1 rose to 4.8%, because band 0 tunes over 1.41
+   to 1 at this crossing against 1.50 to 1 for band 1, and the control noise
+   grows with the control share. It has not been mended, and the crossing is
+   on the pending list.
+
+Fixed lines counted as currents
+   The study counted the fixed part through the ring's gain to a current into
+   the fixed diode, scaled by the larger of the two filter responses. That
+   leaves out the thermal noise of both 4 Mohm resistors and the noise of the
+   fixed p sink and p diode, and it treats the two lines as one. The jitter
+   bench now takes .noise of each open line and of their difference, measures
+   the ring's gain to a voltage step on each line, and combines the lines with
+   their cross spectrum, which follows from the difference. Every device in
+   vco_vi that reaches the lines is then counted once, and the common offset
+   current keeps its correlation between the n and the p line.
 
 Common p line counted node by node
    The jitter bench first counted the ring's p sink and p diode inside the ring

@@ -141,15 +141,16 @@ proc mim {name w right top} {
 load vco -silent
 
 # Set the floorplan
-set column 16.4
-set first 5.2
+set column 18.6
+set first 9.2
 set restore_x [expr {$first + 3 * $column}]
 set right_end [expr {$restore_x + 5.5}]
 set track 0.6
 set return_track 1.6
 set rail_vdd 6.52
-set rail_vss -8.525
-set band_rails {-11.45 -18.25 -25.85}
+set rail_vss -9.525
+set band_rails {-13.45 -20.25 -27.85}
+set rail_strip -38.8
 set vss_trunk 0.5
 set ibias_trunk 1.3
 set vbp_trunk 2.1
@@ -160,25 +161,24 @@ puts "vco: wells and rails"
 rect nwell 0 0.1 [expr {$right_end + 0.4}] 9.8
 rail ns 0.3 $right_end $rail_vdd
 rail ps 0.5 $right_end $rail_vss
-foreach y $band_rails {
+foreach y [concat $band_rails $rail_strip] {
     rail ps 0.5 $right_end $y
 }
 
-# Place the ring bias
-puts "vco: ring bias"
-set p_diode [fet p_diode sky130_fd_pr__pfet_01v8_lvt 2 0.7 2 2.8 3.92 s]
+# Place the control bias. The long n diode and p sink get a strip of their own under the
+# band bank, and the p diode sits in the row of the control p sources.
+puts "vco: control bias"
+set p_diode [fet p_diode sky130_fd_pr__pfet_01v8_lvt 2 0.7 6 2.8 3.92 s]
 extend $p_diode 0 $rail_vdd
-set n_diode [fet n_diode sky130_fd_pr__nfet_01v8 1 0.3 2 2.8 -7.925 n]
-extend $n_diode 0 $rail_vss
-set p_sink [fet p_sink sky130_fd_pr__nfet_01v8 1 0.3 2 2.8 -10.125 s]
-extend $p_sink 0 $rail_vss
+extend $p_diode 1 [dict get $p_diode padbottom]
+set n_diode [fet n_diode sky130_fd_pr__nfet_01v8 2 2 29 2.8 [expr {$rail_strip + 0.6}] n]
+extend $n_diode 0 $rail_strip
+extend $n_diode 1 [dict get $n_diode padtop]
+gate $n_diode n [expr {$ibias_trunk - 0.2}] [expr {[lindex [dict get $n_diode strips] end] + 0.115}]
+set p_sink [fet p_sink sky130_fd_pr__nfet_01v8 2 2 29 2.8 [expr {$rail_strip - 2.6}] s]
+extend $p_sink 0 $rail_strip
 bar $p_sink 1 [middle $p_sink] [expr {$vbp_trunk - 0.2}]
-
-# Tie each diode's drain to its gate line
-set drain [lindex [dict get $p_diode strips] 1]
-rect m1 [expr {$drain - 0.115}] 3.6 [expr {$drain + 0.115}] 3.92
-set drain [lindex [dict get $n_diode strips] 1]
-rect m1 [expr {$drain - 0.115}] -6.925 [expr {$drain + 0.115}] -6.6
+gate $p_sink s [expr {$ibias_trunk - 0.2}]
 
 # Draw the three stages
 for {set k 1} {$k <= 3} {incr k} {
@@ -187,17 +187,17 @@ for {set k 1} {$k <= 3} {incr k} {
     set previous [expr {$k == 1 ? 3 : $k - 1}]
     set edge [expr {$x + 10.6}]
 
-    # Place the current sources
-    set source_pa [fet source_p${k}a sky130_fd_pr__pfet_01v8_lvt 2 0.7 15 [expr {$x + 0.6}] 7.12 n]
+    # Place the current sources, fixed rows outside and control rows beside the switches
+    set source_pa [fet source_pf$k sky130_fd_pr__pfet_01v8_lvt 2 0.7 15 [expr {$x + 0.6}] 7.12 n]
     extend $source_pa 0 $rail_vdd
     bar $source_pa 1 [middle $source_pa]
-    set source_pb [fet source_p${k}b sky130_fd_pr__pfet_01v8_lvt 2 0.7 15 [expr {$x + 0.6}] 3.92 s]
+    set source_pb [fet source_pc$k sky130_fd_pr__pfet_01v8_lvt 2 0.7 15 [expr {$x + 0.6}] 3.92 s]
     extend $source_pb 0 $rail_vdd
     bar $source_pb 1 [middle $source_pb]
-    set source_na [fet source_n${k}a sky130_fd_pr__nfet_01v8 1 0.3 22 [expr {$x + 0.6}] -7.925 n]
+    set source_na [fet source_nc$k sky130_fd_pr__nfet_01v8 2 0.5 16 [expr {$x + 0.6}] [expr {$rail_vss + 0.6}] n]
     extend $source_na 0 $rail_vss
     bar $source_na 1 [middle $source_na]
-    set source_nb [fet source_n${k}b sky130_fd_pr__nfet_01v8 1 0.3 22 [expr {$x + 0.6}] -10.125 s]
+    set source_nb [fet source_nf$k sky130_fd_pr__nfet_01v8 2 0.5 22 [expr {$x + 0.6}] [expr {$rail_vss - 2.6}] s]
     extend $source_nb 0 $rail_vss
     bar $source_nb 1 [middle $source_nb]
 
@@ -238,7 +238,7 @@ for {set k 1} {$k <= 3} {incr k} {
         via via1 [expr {$x + 9.2}] 0.2
         via via1 [expr {$x + 9.2}] [expr {[dict get $enable_n padbottom] - 0.05}]
         rect m2 [expr {$x + 9.07}] [expr {[dict get $enable_n padbottom] - 0.23}] [expr {$x + 9.33}] 0.38
-        pin en m2 [expr {$x + 9.2}] -3.0 5
+        pin en m2 [expr {$x + 9.2}] -3.0 7
 
         # Wire the series node and the source node
         bar $switch_n 0 [lower $switch_n]
@@ -252,11 +252,11 @@ for {set k 1} {$k <= 3} {incr k} {
     }
 
     # Place the band capacitors and their switches
-    mim cap${k}b2 8.38 $edge -11.2
-    mim cap${k}b1 5.89 $edge -21.18
-    mim cap${k}b0 3.78 $edge -28.67
+    mim cap${k}b2 8.38 $edge -13.2
+    mim cap${k}b1 5.89 $edge -23.18
+    mim cap${k}b0 3.78 $edge -30.67
     set bit 2
-    foreach fingers {4 2 1} bottom {-15.2 -22.0 -29.6} rail $band_rails {
+    foreach fingers {4 2 1} bottom {-17.2 -24.0 -31.6} rail $band_rails {
         set bank [fet bank_switch$k$bit sky130_fd_pr__nfet_01v8 2.8 0.15 $fingers [expr {$edge + 1.5}] $bottom b]
         gate $bank s [expr {$edge + 0.9}]
         rect m1 [expr {$edge + 0.9}] [expr {[dict get $bank padbottom] - 0.215}] [expr {$edge + 1.2}] [expr {[dict get $bank padtop] + 0.215}]
@@ -274,34 +274,35 @@ for {set k 1} {$k <= 3} {incr k} {
     # Drop the ring node to the capacitor top plates
     via via3 [expr {$edge - 2.9}] $track
     set spine_top [expr {$k == 3 ? $return_track + 0.15 : $track + 0.2}]
-    rect m4 [expr {$edge - 3.2}] -32.3 [expr {$edge - 2.6}] $spine_top
-    set last_pad(p) [dict get $source_pa lastpad]
-    set last_pad(n) [dict get $source_na lastpad]
+    rect m4 [expr {$edge - 3.2}] -34.3 [expr {$edge - 2.6}] $spine_top
+    foreach row {pa pb na nb} {
+        set last_pad($row) [dict get [set source_$row] lastpad]
+    }
 }
 
 # Draw the shared gate lines
 puts "vco: bias and band lines"
-gate $source_pa n [expr {$vbp_trunk - 0.2}] [expr {$last_pad(p) + 0.05}]
-gate $source_pb s [expr {$vbp_trunk - 0.2}] [expr {$last_pad(p) + 0.05}]
-gate $source_na n [expr {$ibias_trunk - 0.2}] [expr {$last_pad(n) + 0.05}]
-gate $source_nb s [expr {$ibias_trunk - 0.2}] [expr {$last_pad(n) + 0.05}]
+gate $source_pa n [expr {$first + 0.2}] [expr {$last_pad(pa) + 0.05}]
+gate $source_pb s [expr {$vbp_trunk - 0.2}] [expr {$last_pad(pb) + 0.05}]
+gate $source_na n [expr {$ibias_trunk - 0.2}] [expr {$last_pad(na) + 0.05}]
+gate $source_nb s [expr {$first + 0.2}] [expr {$last_pad(nb) + 0.05}]
 foreach bit {0 1 2} {
     set pad $band_bar($bit)
     rect m1 0 [expr {$pad - 0.115}] [expr {$first + 2 * $column + 14.5}] [expr {$pad + 0.215}]
 }
 
-# Join the bias and ground lines at the left end
-via via1 $vbp_trunk [expr {[dict get $source_pa padtop] + 0.05}]
+# Join the control and ground lines at the left end
 via via1 $vbp_trunk [expr {[dict get $source_pb padbottom] - 0.05}]
-rect m2 [expr {$vbp_trunk - 0.13}] [middle $p_sink] [expr {$vbp_trunk + 0.13}] [expr {[dict get $source_pa padtop] + 0.23}]
+rect m2 [expr {$vbp_trunk - 0.13}] [expr {[middle $p_sink] - 0.18}] [expr {$vbp_trunk + 0.13}] [expr {[dict get $source_pb padbottom] + 0.13}]
 via via1 $ibias_trunk [expr {[dict get $source_na padtop] + 0.05}]
-via via1 $ibias_trunk [expr {[dict get $source_nb padbottom] - 0.05}]
-rect m2 [expr {$ibias_trunk - 0.13}] [expr {[dict get $source_nb padbottom] - 0.23}] \
+via via1 $ibias_trunk [expr {[dict get $n_diode padtop] + 0.05}]
+via via1 $ibias_trunk [expr {[dict get $p_sink padbottom] - 0.05}]
+rect m2 [expr {$ibias_trunk - 0.13}] [expr {[dict get $p_sink padbottom] - 0.23}] \
     [expr {$ibias_trunk + 0.13}] [expr {[dict get $source_na padtop] + 0.23}]
-foreach y [concat $rail_vss $band_rails] {
+foreach y [concat $rail_vss $band_rails $rail_strip] {
     via via1 $vss_trunk $y
 }
-rect m2 [expr {$vss_trunk - 0.13}] [expr {[lindex $band_rails end] - 0.18}] [expr {$vss_trunk + 0.13}] [expr {$rail_vss + 0.18}]
+rect m2 [expr {$vss_trunk - 0.13}] [expr {$rail_strip - 0.18}] [expr {$vss_trunk + 0.13}] [expr {$rail_vss + 0.18}]
 
 # Run the ring wires
 puts "vco: ring wires"
@@ -355,12 +356,14 @@ rect m2 [expr {$node - 0.17}] [expr {[upper $out_n] - 0.18}] [expr {$node + 0.13
 
 # Label the ports in the schematic's order
 pin ibias m2 $ibias_trunk -8.0 1
-pin band0 m1 0.15 [expr {$band_bar(0) + 0.05}] 2
-pin band1 m1 0.15 [expr {$band_bar(1) + 0.05}] 3
-pin band2 m1 0.15 [expr {$band_bar(2) + 0.05}] 4
-pin out m2 [expr {$node - 0.02}] 0 6
-pin vdd m1 0.4 [expr {$rail_vdd + 0.2}] 7
-pin vss m1 0.9 [expr {$rail_vss + 0.2}] 8
+pin vbnf m1 [expr {$first + 0.4}] [expr {[dict get $source_nb padbottom] - 0.05}] 2
+pin vbpf m1 [expr {$first + 0.4}] [expr {[dict get $source_pa padtop] + 0.05}] 3
+pin band0 m1 0.15 [expr {$band_bar(0) + 0.05}] 4
+pin band1 m1 0.15 [expr {$band_bar(1) + 0.05}] 5
+pin band2 m1 0.15 [expr {$band_bar(2) + 0.05}] 6
+pin out m2 [expr {$node - 0.02}] 0 8
+pin vdd m1 0.4 [expr {$rail_vdd + 0.2}] 9
+pin vss m1 0.9 [expr {$rail_vss + 0.2}] 10
 
 # Write the layout
 select top cell

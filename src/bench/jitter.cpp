@@ -43,8 +43,9 @@ constexpr double trip_low = 0.3;  // input ramp for the trip points, fractions o
 constexpr double trip_high = 0.7;
 constexpr double trip_ramp = 100e-9;
 
-// Ring gain to its bias current, from two runs at -step and +step
+// Ring gain to its bias current and to its filtered lines, from two runs at -step and +step
 constexpr double gain_step = 0.5e-6;
+constexpr double line_step = 2e-3;
 constexpr double gain_from = 35e-9;
 constexpr double gain_to = 60e-9;
 
@@ -108,14 +109,18 @@ void ring_parameters(Deck& deck, const Lock& lock) {
         deck.param("b" + std::to_string(bit), (lock.band >> bit) & 1);
 }
 
+void ring_steps(Deck& deck) {
+    for (const char* name : {"extra", "extra_p", "step_n", "step_p"})
+        deck.param(name, 0);
+}
+
 // Every deck holds the same kick sources, so the runs share their breakpoints and differ
 // only in the one node that is kicked, or none for the reference run
 Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedule, int kicked, double charge,
                const std::string& name) {
     Deck deck(setting, name);
     ring_parameters(deck, lock);
-    deck.param("extra", 0);
-    deck.param("extra_p", 0);
+    ring_steps(deck);
     deck.body("benches/jitter_ring.sp");
     double amplitude = charge / (kick_edge + kick_flat);
     for (int node = 0; node < 3; ++node) {
@@ -129,9 +134,10 @@ Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedul
     }
     double step = schedule.period / steps_per_cycle;
     if (kicked < 0) {
-        deck.line(".save v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
+        const std::string saved = "v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp) v(vbnf) v(vbpf)";
+        deck.line(".save " + saved);
         deck.control("tran 1p " + number_text(schedule.stop) + " 0 " + number_text(step));
-        deck.control("wrdata " + name + ".txt v(xvco.n1) v(xvco.n2) v(xvco.n3) v(out) v(ibias) i(vibias) v(xvco.vbp)");
+        deck.control("wrdata " + name + ".txt " + saved);
     } else {
         deck.line(".save v(out)");
         deck.control("tran 1p " + number_text(schedule.stop) + " 0 " + number_text(step));
@@ -168,6 +174,8 @@ struct BiasPoint {
     double phase;
     double vbias;
     double vline;  // the ring's p line
+    double vfixed_n;
+    double vfixed_p;
     double node[3];
 };
 
@@ -183,6 +191,8 @@ std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
         double time = from + point.phase * (to - from);
         point.vbias = value_at(reference.table["v(ibias)"], time);
         point.vline = value_at(reference.table["v(xvco.vbp)"], time);
+        point.vfixed_n = value_at(reference.table["v(vbnf)"], time);
+        point.vfixed_p = value_at(reference.table["v(vbpf)"], time);
         for (int node = 0; node < 3; ++node)
             point.node[node] = value_at(reference.table[std::string("v(xvco.") + ring_nodes[node] + ")"], time);
         points.push_back(point);
@@ -191,10 +201,12 @@ std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
 }
 
 std::vector<model::CyclostationaryNoise> ring_noise(const Setting& setting, const Lock& lock,
-                                                    const std::vector<BiasPoint>& points, double vline) {
+                                                    const std::vector<BiasPoint>& points, const BiasPoint& mean) {
     Deck deck(setting, "jitter_ring_noise");
     ring_parameters(deck, lock);
-    deck.param("vline", vline);
+    deck.param("vline", mean.vline);
+    deck.param("vfixed_n", mean.vfixed_n);
+    deck.param("vfixed_p", mean.vfixed_p);
     deck.body("benches/jitter_ring_noise.sp");
     for (std::size_t p = 0; p < points.size(); ++p) {
         deck.control("alter vhold_bias dc = " + number_text(points[p].vbias));
@@ -228,6 +240,9 @@ struct BiasNoise {
     Trace downstream;  // converter with vbo held
     Trace diode;
     Trace line;        // the ring's p sink and p diode into the held p line
+    Trace fixed_n;     // open filtered lines, and their difference for the correlation
+    Trace fixed_p;
+    Trace fixed_difference;
     double left_over;  // DC current of the holders
 };
 
@@ -244,22 +259,31 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
         deck.control("print left_over filtered");
         return deck;
     };
-    auto sense = [&](Deck& deck, const std::string& part, const std::string& file) {
-        deck.control("noise v(sense_" + part + ") vhold_vi dec 10 10k " + number_text(sweep_top));
+    auto sense_node = [&](Deck& deck, const std::string& output, const std::string& file) {
+        deck.control("noise " + output + " vhold_vi dec 10 10k " + number_text(sweep_top));
         deck.control("setplot previous");
         deck.control("wrdata " + file + " onoise_spectrum");
+    };
+    auto sense = [&](Deck& deck, const std::string& part, const std::string& file) {
+        sense_node(deck, "v(sense_" + part + ")", file);
     };
 
     Deck whole = deck_for("jitter_vi_noise");
     sense(whole, "vi", "jitter_vi_noise_vi.txt");
     sense(whole, "diode", "jitter_vi_noise_diode.txt");
     sense(whole, "line", "jitter_vi_noise_line.txt");
+    sense_node(whole, "v(vbnf)", "jitter_vi_noise_fixed_n.txt");
+    sense_node(whole, "v(vbpf)", "jitter_vi_noise_fixed_p.txt");
+    sense_node(whole, "v(vbnf,vbpf)", "jitter_vi_noise_fixed_difference.txt");
     auto values = measured(whole.run());
     BiasNoise noise;
     noise.left_over = measured(values, "left_over");
     noise.converter = spectrum(whole.path("jitter_vi_noise_vi.txt"));
     noise.diode = spectrum(whole.path("jitter_vi_noise_diode.txt"));
     noise.line = spectrum(whole.path("jitter_vi_noise_line.txt"));
+    noise.fixed_n = spectrum(whole.path("jitter_vi_noise_fixed_n.txt"));
+    noise.fixed_p = spectrum(whole.path("jitter_vi_noise_fixed_p.txt"));
+    noise.fixed_difference = spectrum(whole.path("jitter_vi_noise_fixed_difference.txt"));
 
     Deck held = deck_for("jitter_vi_noise_held");
     held.line("vhold_filtered xvco_vi.vbo 0 dc " + number_text(measured(values, "filtered")));
@@ -269,15 +293,15 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
     return noise;
 }
 
-// Ring frequency with a current of -step and +step into its bias node (extra) or p line (extra_p)
-double bias_gain(const Setting& setting, const Lock& lock, const std::string& parameter) {
+// Ring frequency with a current of -step and +step into its bias node (extra) or p line
+// (extra_p), or a voltage of -step and +step on a filtered line (step_n, step_p)
+double bias_gain(const Setting& setting, const Lock& lock, const std::string& parameter, double step) {
     Deck deck(setting, "jitter_gain_" + parameter);
     ring_parameters(deck, lock);
-    deck.param("extra", 0);
-    deck.param("extra_p", 0);
+    ring_steps(deck);
     deck.body("benches/jitter_ring.sp");
     deck.line(".save v(out)");
-    const double steps[] = {-gain_step, gain_step};
+    const double steps[] = {-step, step};
     for (int i = 0; i < 2; ++i) {
         deck.control("alterparam " + parameter + "=" + number_text(steps[i]));
         deck.control("reset");
@@ -290,7 +314,7 @@ double bias_gain(const Setting& setting, const Lock& lock, const std::string& pa
         auto table = Waveforms::read(deck.path("jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt"));
         hz[i] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
     }
-    return (hz[1] - hz[0]) / (2 * gain_step);
+    return (hz[1] - hz[0]) / (2 * step);
 }
 
 // Charge pump with both switches on, fed by the bias block (a) and by a noiseless copy (b)
@@ -444,22 +468,27 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     reference.period = mean_period(window(reference.output, schedule.starts.front(), schedule.stop));
     progress(text("ring runs at %.2f MHz during the kicks", 1e-6 / reference.period));
     auto points = bias_points(reference, schedule.starts.front());
-    double vbias = 0, vline = 0;
+    BiasPoint mean{};
     for (const auto& point : points) {
-        vbias += point.vbias / points.size();
-        vline += point.vline / points.size();
+        mean.vbias += point.vbias / points.size();
+        mean.vline += point.vline / points.size();
+        mean.vfixed_n += point.vfixed_n / points.size();
+        mean.vfixed_p += point.vfixed_p / points.size();
     }
+    const double vbias = mean.vbias, vline = mean.vline;
 
     // Run the kicks on n3, the ring noise and the other blocks side by side
     auto third_future = std::async(std::launch::async, kicked, 2);
-    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, vline); });
+    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean); });
     auto side_future = std::async(std::launch::async, [&] {
         auto bias = bias_noise(setting, lock, vbias, vline);
-        double gain = bias_gain(setting, lock, "extra");
-        double line_gain = bias_gain(setting, lock, "extra_p");
+        double gain = bias_gain(setting, lock, "extra", gain_step);
+        double line_gain = bias_gain(setting, lock, "extra_p", gain_step);
+        double fixed_n_gain = bias_gain(setting, lock, "step_n", line_step);
+        double fixed_p_gain = bias_gain(setting, lock, "step_p", line_step);
         auto pump = pump_noise(setting, lock);
         auto edges = edge_noise(setting);
-        return std::make_tuple(bias, gain, line_gain, pump, edges);
+        return std::make_tuple(bias, gain, line_gain, fixed_n_gain, fixed_p_gain, pump, edges);
     });
 
     std::vector<model::RingNode> nodes(3);
@@ -467,7 +496,7 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     nodes[1].isf = isf_of(reference, second_future.get(), schedule, 0.5 * vdd, kick_charge);
     nodes[2].isf = isf_of(reference, third_future.get(), schedule, 0.5 * vdd, kick_charge);
     auto noise = noise_future.get();
-    auto [bias, gain, line_gain, pump, edges] = side_future.get();
+    auto [bias, gain, line_gain, fixed_n_gain, fixed_p_gain, pump, edges] = side_future.get();
     progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
 
     for (int node = 0; node < 3; ++node) {
@@ -524,6 +553,26 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     for (std::size_t j = 0; j < hz.size(); ++j)
         p_line.density.push_back(line_gain * line_gain / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]) * line[j]);
     sources.push_back(p_line);
+
+    // Carry the filtered lines' noise through the ring's gain to each line. Both lines come
+    // from one offset current, so their cross spectrum is taken from the noise of their
+    // difference and each device in vco_vi is counted once.
+    progress(text("ring gain to its filtered n line %.1f MHz/V,", fixed_n_gain * 1e-6) +
+             text(" to its filtered p line %.1f MHz/V,", fixed_p_gain * 1e-6) +
+             text(" lines at %.4f V and", mean.vfixed_n) + text(" %.4f V", mean.vfixed_p));
+    if (!(fixed_n_gain > 0) || !(fixed_p_gain < 0))
+        throw MeasureError("the ring does not follow its filtered lines with the expected signs");
+    auto fixed_n = model::resample(bias.fixed_n.time, bias.fixed_n.value, hz);
+    auto fixed_p = model::resample(bias.fixed_p.time, bias.fixed_p.value, hz);
+    auto fixed_difference = model::resample(bias.fixed_difference.time, bias.fixed_difference.value, hz);
+    Source fixed_lines{"fixed_lines", {}};
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        double frequency_density = model::two_line_density(fixed_n_gain, fixed_n[j], fixed_p_gain, fixed_p[j], fixed_difference[j]);
+        fixed_lines.density.push_back(frequency_density / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]));
+    }
+    progress(text("filtered lines %.1f nV/rtHz (n) and", std::sqrt(model::resample(hz, fixed_n, {1e5}).front()) * 1e9) +
+             text(" %.1f nV/rtHz (p) at 100 kHz", std::sqrt(model::resample(hz, fixed_p, {1e5}).front()) * 1e9));
+    sources.push_back(fixed_lines);
 
     // Pump noise flows only while the reset pulse keeps both switches on
     double duty = parameters.reset_pulse * reference_hz;

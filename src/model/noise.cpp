@@ -317,6 +317,18 @@ double pulsed_density(double total, double white, double duty) {
     return duty * white + duty * duty * std::max(0.0, total - white);
 }
 
+double two_line_density(double gain_a, double density_a, double gain_b, double density_b, double density_difference) {
+    require(std::isfinite(gain_a) && std::isfinite(gain_b), "two-line noise needs finite gains");
+    require(std::isfinite(density_a) && std::isfinite(density_b) && std::isfinite(density_difference) && density_a >= 0 &&
+                density_b >= 0 && density_difference >= 0,
+            "two-line noise needs finite densities");
+    double cross = 0.5 * (density_a + density_b - density_difference);
+    double bound = std::sqrt(density_a * density_b);
+    require(std::fabs(cross) <= 1.01 * bound + 1e-30, "the difference density needs a correlation above one");
+    cross = std::clamp(cross, -bound, bound);
+    return std::max(0.0, gain_a * gain_a * density_a + gain_b * gain_b * density_b + 2 * gain_a * gain_b * cross);
+}
+
 std::vector<double> edge_timing_density(const std::vector<double>& sweep_hz, const std::vector<double>& voltage_density,
                                         double slew, double reference_hz, const std::vector<double>& offsets) {
     require(std::isfinite(slew) && slew > 0, "an edge needs a positive slew");

@@ -84,6 +84,10 @@ double filter_resistor_density(const LinearLoop& loop, double hz, double kelvin)
 // noise keeps the duty cycle, and flicker, which is slow against a cycle, its square.
 double pulsed_density(double total, double white, double duty);
 
+// Density of ga va + gb vb for two correlated noise voltages, from the densities of va, vb and
+// va - vb. A difference density that no correlation allows is refused.
+double two_line_density(double gain_a, double density_a, double gain_b, double density_b, double density_difference);
+
 // Timing noise of an edge sampled once a reference cycle, from the noise voltage density of
 // the switching node at its trip point over a sweep that reaches well past the reference
 // rate. Noise above half the reference rate folds down as white. (s^2/Hz at each offset)

@@ -241,6 +241,20 @@ TEST(Noise, PulsedAndEdgeNoise) {
     EXPECT_NEAR(timing[0] / (1e-16 / 1e18 + 2 * folded / 50e6), 1, 1e-9);
 }
 
+TEST(Noise, TwoCorrelatedLines) {
+    // Independent lines add in power, whatever the signs of the gains
+    EXPECT_NEAR(two_line_density(2, 1e-16, -3, 4e-16, 5e-16), 4e-16 + 9 * 4e-16, 1e-28);
+
+    // Opposite lines (vb = -va) with gains of opposite sign add in amplitude
+    EXPECT_NEAR(two_line_density(2, 1e-16, -3, 1e-16, 4e-16), 25e-16, 1e-28);
+
+    // Equal lines with gains of opposite sign cancel
+    EXPECT_NEAR(two_line_density(3, 1e-16, -3, 1e-16, 0), 0, 1e-28);
+
+    // One line alone
+    EXPECT_NEAR(two_line_density(5, 2e-16, -7, 0, 2e-16), 50e-16, 1e-28);
+}
+
 TEST(Noise, RefusesMissingOrGarbledInput) {
     const double nan = std::numeric_limits<double>::quiet_NaN();
     EXPECT_THROW(isf_from_kicks({}, {}, 1e-15), ModelError);
@@ -271,4 +285,7 @@ TEST(Noise, RefusesMissingOrGarbledInput) {
     EXPECT_THROW(phase_noise_dbc(0), ModelError);
     EXPECT_THROW(pulsed_density(1, 1, 0), ModelError);
     EXPECT_THROW(edge_timing_density({1e4, 1e6}, {1.0, 1.0}, 1e9, 50e6, {1e5}), ModelError);
+    EXPECT_THROW(two_line_density(1, 1e-16, -1, 1e-16, 9e-16), ModelError);
+    EXPECT_THROW(two_line_density(1, 1e-16, -1, nan, 1e-16), ModelError);
+    EXPECT_THROW(two_line_density(1, -1e-16, -1, 1e-16, 1e-16), ModelError);
 }
