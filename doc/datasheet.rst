@@ -1059,9 +1059,114 @@ flagged out of range and not measured.
 The stretch step of 3 ps per code is not reached (5.0 to 5.3 ps at the corners). It
 conflicts with the 400 ps span, which 127 steps of 3 ps cannot give.
 
-Area of the published macro's chains and latch is 3200 um2. The monitor is not drawn,
-so its area is not given. The one block drawn is the ring oscillator (2571.8 um2, see
-Oscillator).
+.. image:: monitor.png
+
+The plot shows the monitor's cumulative points at its 16 codes against the committed set
+of 32 displacements, on one axis of displacement from the undisplaced edge, with the
+Gaussian that the recovered mean and sigma give (monitor bench at tt, CI).
+
+.. list-table:: Edge moved by -150 and +150 ps (make monitor-offsets, by hand, at commit 0d7dba7)
+   :header-rows: 1
+
+   * - Corner
+     - Span (ps)
+     - Sigma at -150 ps
+     - Sigma at +150 ps
+     - Step (ps/code)
+     - Worst error
+     - CPU minutes
+   * - tt
+     - 694
+     - 11.10 ps
+     - 11.31 ps
+     - 5.52, 5.26
+     - 13.1%
+     - 44.6
+   * - ss
+     - 687
+     - 10.68 ps
+     - 10.62 ps
+     - 5.41, 5.35
+     - 6.8%
+     - 38.7
+   * - ff
+     - 632
+     - 11.37 ps
+     - 10.57 ps
+     - 5.06, 4.83
+     - 13.7%
+     - 47.6
+   * - ff_hot_low
+     - 468
+     - 10.47 ps
+     - 10.88 ps
+     - 3.87, 3.49
+     - 8.8%
+     - 44.0
+
+Every offset run recovers the 10 ps set within the specification's 20%, with the mean within
+3.3 ps of its place, including the fast, hot, 1.71 V crossing where the span is shortest.
+These runs were made before the replica loop of mon_bias described below. The centred edge
+is run at every corner in CI on the present circuits.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The monitor bench also moves the monitor's supply 18 mV below and above the corner's, with
+the bias block held, and prints the variable chain's delay change at code 64. The cells'
+tail current is set by a replica loop in mon_bias: a quarter copy of a cell's input device
+and tail carries the mirrored DAC current with its tail node moving as the cells' do, and a
+follower drives vbn until the copy carries exactly that current.
+
+.. list-table:: Chain delay change per mV of supply at code 64 (monitor bench)
+   :header-rows: 1
+
+   * - Corner
+     - ps/mV
+     - Run
+   * - tt
+     - MONSUP_TT
+     - MONSUP_RUN
+   * - ss
+     - MONSUP_SS
+     - MONSUP_RUN
+   * - ff
+     - MONSUP_FF
+     - MONSUP_RUN
+
+Comparison with the published macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Weylock monitor
+   * - Resolution
+     - 5.0 to 5.3 ps a code at the corners, 3.5 to 7.5 ps at the crossings (calibrated
+       step, monitor bench)
+   * - Measurable range
+     - 466 to 986 ps of chain span over the corners and crossings, which holds a 10 ps
+       distribution at +-150 ps with 4 sigma to spare everywhere
+   * - Accuracy on a known 10 ps set
+     - within 14% at the corners and at +-150 ps
+   * - Self-noise
+     - not estimated. The transient runs are noiseless, and no .noise estimate of the
+       chains and the latch was made.
+   * - Area
+     - not drawn, so no area is given
+   * - Power
+     - included, idle, in the loop's power. The active sweep's power was not measured.
+
+The slides' own figures for resolution, self-noise, area and power were not at hand for
+this datasheet, so the comparison with the published macro is by its circuit. The chain
+is starved by a current DAC and built of differential cells with replica bias, where the
+published macro moved a separate supply under inverters, because a system on chip offers
+no such supply and the delay must not follow the common one. The latch is a sense
+amplifier sized for 1.8 V with a set-reset stage behind equal inverters, so that a
+full-swing input cannot hold it half decided. Calibration closes the chain into a ring
+through the clock path's own converters and counts it through a TSPC divide-by-16 against
+the reference, so the delay per code comes from the same path that the sweep uses.
 
 Supply ripple
 -------------
@@ -1129,10 +1234,3 @@ the worst hold path the reset release into the monitor's period registers at the
 corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
 held for it, a third each in its registers, its combinational gates and its clock trees,
 and the total with the loop's power at tt stays under 14 mW (TOTAL_POWER).
-
-Not characterised yet
----------------------
-
-Supply ripple waits for the ripple bench. The logic has not been through the OpenROAD flow, so its timing and power are not
-given. The monitor bench with the edge at -150 and +150 ps (``make monitor-offsets``)
-has not been run.

@@ -6,9 +6,8 @@ requirements and the architecture at hand, and each finding was worked through
 a concrete failing case. A second set of cases came later from a reading of the
 architecture and the specification, without simulation, and a third from a
 review of the first transistor loop. The tables below keep each finding, its
-severity, the fix taken and the test or run that covers it. A finding whose
-covering part is not built yet says so, and that part stands in
-``signoff/pending``.
+severity, the fix taken and the test or run that covers it. Every finding's
+covering test or run is built and named.
 
 First review
 ------------
@@ -79,9 +78,11 @@ First review
      - Serious
      - The VCO's current reference is filtered below 40 kHz and bypassed
        while the VCO is disabled.
-     - jitter row of the model on the extracted ring, with the reference
-       filter's share on its own (6.7 ps at ss). The row is missed (82.1 ps,
-       set by the ring's bias mirrors after the filter) and pending
+     - jitter row of the model bench at ss on the extracted ring, with each
+       source's share printed. The filter alone did not meet it: the ring's
+       bias mirrors after the filter gave 82.1 ps, and the ring's bias was
+       split into a filtered fixed part and long control mirrors (10.0 ps,
+       design notes, Random jitter)
    * - 9
      - 20% frequency margin does not cover an extracted ring.
      - Serious
@@ -105,13 +106,15 @@ First review
      - Holding vctrl from a discharged C1 needs 41 uA through R1.
      - Minor
      - Hold driver sources 50 uA, and the first count waits 2 us.
-     - hold drive measured by the model bench at every corner (116 to
-       183 uA); model row lock_time
+     - hold drive measured by the model bench at every corner; model row
+       lock_time; pump bench row hold_error (vctrl within 10 mV of the preset
+       2 us after hold and 1 us after a preset step, at every corner)
    * - 13
      - The buffer needs 2.0 mW, not 1.7.
      - Minor
      - Power budget of 6.9 mW against 14.
-     - power row of the loop bench
+     - power row of the loop bench; goal total_power_mw, the loop bench's
+       power at tt plus the flow bench's logic power, against 14 mW
    * - 14
      - One calibration count is 1 ps of delay.
      - Minor
@@ -172,8 +175,9 @@ checked against the first cut with the shortest run that shows it.
      - The DAC makes 1/iout linear in the code, so the delay step stays nearly
        even, and the sweep takes its code stride from the calibration so that
        16 codes cover at least 50 ps.
-     - monitor bench (stride); ``make monitor-offsets`` runs the edge at -150,
-       0 and +150 ps, outside CI because it triples the bench's run time
+     - monitor bench (stride); ``make monitor-offsets`` runs the edge at -150
+       and +150 ps, outside CI because it triples the bench's run time, and was
+       run at tt, ss, ff and ff_hot_low
 
 Review of the first loop
 ------------------------
@@ -240,8 +244,9 @@ own tests had not used and the blocks were simulated at the corners and crossing
      - No bench drives hold or ramps the supply.
      - Minor
      - Rows for the hold error and a supply-ramp start.
-     - not built yet (the hold error row and the ramp bench); the bias bench
-       already starts on a 1 us ramp
+     - pump bench row hold_error at every corner, and the hold deck by hand
+       at ss_cold, the case of this finding; bias bench row bias_start (Icp
+       2 us after a 1 us and a 1 ms supply ramp) at every corner
    * - 23
      - CI took over an hour, and the faults and corners would pass its limit.
      - Serious
@@ -272,8 +277,9 @@ own tests had not used and the blocks were simulated at the corners and crossing
        plateau past its end is flagged out of range.
      - monitor bench row monitor_span at every corner; monitor bench at the
        four crossings by hand (span 466 ps or more); logic bench case
-       ``plateau_past_end``; the run at -150 and +150 ps (``make
-       monitor-offsets``) is not done yet
+       ``plateau_past_end``; ``make monitor-offsets`` (the edge at -150 and
+       +150 ps) at tt, ss, ff and ff_hot_low, by hand, every recovered sigma
+       within 14% of 10 ps
    * - 27
      - The fdiv count sampled on the rising ref edge reads one count early or
        late at random, so lock takes many windows and the timeout fires.
@@ -289,3 +295,23 @@ own tests had not used and the blocks were simulated at the corners and crossing
        (+0.12 mV/us on the schematic, +0.125 mV/us on the extracted ring),
        and a deck of the bias block and vco_vi (step of -1.2 uV against
        -105 uV without the dummy)
+
+Plan items held by the flow
+---------------------------
+
+Two numbers of the plan had no bench until the logic went through the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Plan item
+     - Covered by
+   * - The fdiv counter is timed at 4 ns, because fdiv reaches 240 MHz in
+       band 0 at the fast corner.
+     - flow bench row setup_slack, whose worst path is the fdiv Gray counter
+       at the slow corner with the 5% derate; ``flow/constraint.sdc``
+   * - The power budget counts the logic at its flow estimate.
+     - flow bench row logic_power and the goal total_power_mw with the loop
+       bench's power at tt. The logic draws about ten times the 0.6 mW of the
+       budget, and the total stays under 14 mW.
