@@ -311,6 +311,20 @@ OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vz
     return result;
 }
 
+ClosedStart closed_start(const OpenLoop& open, double earliest, double length, int cycles) {
+    auto target = std::lower_bound(open.feedback.begin(), open.feedback.end(), earliest);
+    if (target == open.feedback.end() || *target > length - 5e-9)
+        throw MeasureError("the open-loop run gave no feedback edge to start the closed-loop runs from");
+    ClosedStart start;
+    start.driver_delay = open.reference.front() - 10e-9;
+    start.first_edge = *target;
+    start.pfd_on = start.first_edge - 0.25 * reference_period;
+    start.stop = start.first_edge + cycles * reference_period + 3e-9;
+    progress(text("reference driver delay %.1f ps", start.driver_delay * 1e12) +
+             text(", feedback edge at %.3f ns", start.first_edge * 1e9));
+    return start;
+}
+
 namespace {
 
 struct StepRun {
@@ -366,15 +380,8 @@ StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero)
     double cpu = child_cpu_minutes();
     OpenLoop open = open_loop_run(setting, band, vctrl, vzero, step_open_loop, "loop_step_open");
     progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
-    auto target = std::lower_bound(open.feedback.begin(), open.feedback.end(), step_start);
-    if (target == open.feedback.end() || *target > step_open_loop - 5e-9)
-        throw MeasureError("the open-loop run gave no feedback edge to start the ten-cycle runs from");
-    double driver_delay = open.reference.front() - 10e-9;
-    double first_edge = *target;
-    double pfd_on = first_edge - 0.25 * reference_period;
-    double stop = first_edge + step_cycles * reference_period + 3e-9;
-    progress(text("reference driver delay %.1f ps", driver_delay * 1e12) +
-             text(", feedback edge at %.3f ns", first_edge * 1e9));
+    auto start = closed_start(open, step_start, step_open_loop, step_cycles);
+    double driver_delay = start.driver_delay, first_edge = start.first_edge, pfd_on = start.pfd_on, stop = start.stop;
 
     // The reference starts one period before the first enabled edge, so both runs repeat the
     // open-loop run exactly until then.

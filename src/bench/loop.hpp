@@ -43,4 +43,13 @@ struct OpenLoop {
 OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
                        const std::string& name, const std::vector<std::pair<std::string, double>>& params = {});
 
+// Start of closed-loop runs placed on a feedback edge of an open-loop run
+struct ClosedStart {
+    double driver_delay;  // reference source to the PFD pin
+    double first_edge;    // first feedback edge that the PFD sees
+    double pfd_on;        // a quarter period before it
+    double stop;          // after the given number of reference cycles
+};
+ClosedStart closed_start(const OpenLoop& open, double earliest, double length, int cycles);
+
 }  // namespace weylock

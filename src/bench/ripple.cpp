@@ -108,15 +108,8 @@ void ripple_bench(const std::string& corner) {
     }
 
     // Place the reference edge on a feedback edge of the open-loop run
-    auto target = std::lower_bound(open.feedback.begin(), open.feedback.end(), earliest_start);
-    if (target == open.feedback.end() || *target > open_length - 5e-9)
-        throw MeasureError("the open-loop run gave no feedback edge to start the ripple runs from");
-    double driver_delay = open.reference.front() - 10e-9;
-    double first_edge = *target;
-    double pfd_on = first_edge - 0.25 * reference_period;
-    double stop = first_edge + cycles * reference_period + 3e-9;
-    progress(text("reference driver delay %.1f ps", driver_delay * 1e12) +
-             text(", feedback edge at %.3f ns", first_edge * 1e9));
+    auto start = closed_start(open, earliest_start, open_length, cycles);
+    double driver_delay = start.driver_delay, first_edge = start.first_edge, pfd_on = start.pfd_on, stop = start.stop;
 
     // Run with and without ripple side by side. Both start at the PFD enable, so the
     // difference of their edges leaves out the drift of a start that is not exactly in lock.
