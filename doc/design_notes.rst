@@ -328,6 +328,53 @@ Latch aperture
    on its own. The bench checks the recovered mean against the code where the
    undisplaced edge flips in the coarse search.
 
+Chain delay against the supply
+   The variable chain at code 64 moved 0.136 ps/mV at tt, 0.130 at ss and
+   0.126 at ff, where 0.05 is allowed (make monitor-supply). Each cell's tail
+   node follows the supply through the input pair, and the cell current rose
+   0.47% over the 36 mV. In an operating-point deck of the monitor at tt (by
+   hand), 0.29% of it came from the output resistance of the l = 1 tails, 0.07%
+   from the PMOS mirror in mon_bias and 0.10% from the DAC, whose output node
+   also followed the supply. In the same deck, tails at l = 4 still left 0.26%
+   and a self-cascoded tail 0.24%, so neither went to the bench.
+
+   mon_bias now sets vbn in a loop. A quarter copy of a cell's input device and
+   tail carries the mirrored DAC current with its tail node moving as the cells'
+   do, and a follower drives vbn from the top of the copy until the copy carries
+   exactly that current. Both mirror drains sit at levels tied to vss, and a
+   native cascode keeps the DAC output level off the supply. mon_cell is
+   unchanged.
+
+   ==========  ===========================================  ======  ======  ======
+   Attempt     mon_bias                                     tt      ss      ff
+   ==========  ===========================================  ======  ======  ======
+   First cut   diode-connected tail unit                    0.1356  0.1302  0.1256
+   1           loop with an LVT follower, mp1 cascoded      0.0590  0.0613  0.0557
+   2           native follower, native cascode on the DAC   0.0450  0.0310  0.0462
+   ==========  ===========================================  ======  ======  ======
+
+   Figures are ps/mV from the monitor supply run. The second attempt is kept,
+   and it gives 0.0294 ps/mV at ff_hot_low. The first left mp2 only 0.3 to
+   0.4 V, so its current still followed the supply, and it did nothing for the
+   DAC. The follower's 200 fF sets the loop's dominant pole. After a 32-code
+   step at 30 ns, vbn was 0.1 mV from its final value 30 ns later at tt and
+   5.6 mV at ss, against 1.0 and 3.5 mV with the diode, and 130 fF overshot.
+
+   ===========  ===============  ===========  ===========  ==============
+   Corner       sigma_error_pct  step_ps      span_ps      CPU minutes
+   ===========  ===============  ===========  ===========  ==============
+   tt           12.6             5.54         702          24.0
+   ff_hot_low   17.0             3.70         476          24.7
+   ===========  ===============  ===========  ===========  ==============
+
+   These are from the monitor bench by hand with the second attempt. Both sigma
+   errors are larger than the 4.1% and 0.8% of the centred edge at an earlier
+   commit, and the tt figure is close to the 13.1% of the offset runs made
+   before this change. A replay of the same 16 codes at ff_hot_low with the
+   first cut of mon_bias flipped the same displacements in the same order, with
+   the edge about four codes earlier, so the larger error there has not been
+   traced to the bias.
+
 Loop bench
 ----------
 
