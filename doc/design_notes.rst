@@ -50,6 +50,33 @@ Charge of the filter bypass
    at tt (by hand, enable at 2 us, the ring diode as load), the step fell from
    -105 uV to -1.2 uV, and the node moved by 0.6 uV over the next 10 us.
 
+Band overlap at the fast, high-passive crossing
+   With the ring's bias split, band_overlap at ff_highrc (fast transistors,
+   high passives, -40 C) fell to -3.8% on the extracted ring: bands 0 and 1
+   met at -1.2% and bands 1 and 2 at -3.8% (osc bench by hand). High MIM
+   capacitance widens the steps between the fast bands, and the split bias
+   narrows each band's tuning range. The three corners and the other
+   crossings hold 19.0% or more. Three attempts were made on copies, outside
+   the product:
+
+   ===  ===========================================================  ==============
+   #    Change                                                       ff_highrc
+   ===  ===========================================================  ==============
+   1    Bank's LSB 0.85 to 0.68 unit and middle bit 2 to 1.66 units,  11.1%
+        scaled by hand in the extracted netlist
+   2    vco_vi alone: Rv about 7.7 kohm, offset source 1.08 of its   10.1%
+        diode
+   3    Both: the bank of attempt 1, Rv about 8.7 kohm, offset       19.3%
+        source 1.19
+   ===  ===========================================================  ==============
+
+   The third holds every corner and crossing (range_low 467.2 MHz at ff and
+   -40 C, range_high 1109.3 MHz at ss and -40 C, overlap 30.3% or more) and
+   gives 9.86 ps of jitter at ss (model bench by hand on the copy). It has to
+   be drawn (LSB MIMs 3.37 um a side, middle bit 5.35 um), extracted and run in
+   the loop, and the model bench at ff must show the bandwidth under 3 MHz with
+   the higher control gain.
+
 Drawn ring
 ----------
 
@@ -438,6 +465,27 @@ Monitor end points off the plateau
    Counting the first plateau code again after the search left it one count off
    the plateau about half the time (127 of 128). The two end points keep the
    counts that found the plateaus.
+
+Logic power against its budget
+   The routed logic draws 6.17 mW at tt with ref_clk at 50 MHz and fdiv at
+   200 MHz (flow bench), about ten times the 0.6 mW that the architecture's
+   budget held for it. Its 854 flip-flops, the gates between them and the two
+   clock trees take about a third each. The total with the loop's power at tt
+   still meets the 14 mW of the specification, so the logic was not reworked.
+
+Supply ripple
+-------------
+
+Ripple through the ring's supply
+   The ripple bench's first runs, on the ring before its bias was split, gave
+   258 to 309 ps peak to peak for 20 mV at 10 MHz against the stretch row's
+   30 ps. Open-loop runs of the oscillator deck at tt with the ripple on one
+   block's supply at a time gave 258 ps for the drawn ring alone, 203 ps for
+   vco_vi alone (about 110 degrees behind) and 4 ps for the bias, output buffer
+   and div2 together. The ring moves about 300 MHz/V with its supply at 10 MHz,
+   as much as with its control, and the 1.6 MHz loop cannot follow. The ring
+   and its V-to-I need a regulated supply or about eight times less supply gain.
+   Neither was tried, and the row is a stretch row.
 
 Loop model
 ----------
