@@ -13,10 +13,11 @@ Features
 * Output 500 to 1000 MHz in 100 MHz steps from a 50 MHz reference, N even from 10 to 20
 * Three-stage current-starved ring with a 3-bit capacitor band bank, drawn and extracted
 * Automatic band search, lock detection by cycle slips and restart on loss of lock
-* Loop bandwidth 1.6 to 2.2 MHz at N=16 with at most 1.6 dB of peaking (model)
+* Loop bandwidth 1.6 to 2.3 MHz at N=16 with at most 1.7 dB of peaking (model)
+* Integrated jitter 10.03 ps rms at ss, 10 kHz to 25 MHz (estimate)
 * Static phase error under 25 ps and reference spur under -90 dBc at every corner
-* 3.5 to 5.1 mW at 800 MHz with the monitor idle (transistors)
-* Jitter monitor with a 7-bit current-starved delay chain spanning 630 to 700 ps,
+* 4.0 to 6.3 mW at 800 MHz with the monitor idle (transistors), 6.17 mW more for the logic (flow estimate)
+* Jitter monitor with a 7-bit current-starved delay chain spanning 640 to 700 ps,
   self-ranging sweep and ring-mode calibration counted against the reference
 * Register port of sixteen 8-bit addresses on the reference clock
 
@@ -261,27 +262,27 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 301.6 / 321.1
-     - 203.9 / 233.7
-     - 445.8 / 448.6
+     - 299.0 / 313.4
+     - 201.0 / 225.6
+     - 448.4 / 440.8
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1502.5 / 1628.3
-     - 1081.6 / 1224.7
-     - 2085.8 / 2130.8
+     - 1539.8 / 1802.5
+     - 1088.7 / 1316.6
+     - 2196.1 / 2421.6
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Band overlap (band_overlap)
      - at least 10%
-     - 30.4 / 19.1
-     - 29.5 / 13.6
-     - 31.7 / 27.1
+     - 19.4 / 25.5
+     - 20.5 / 19.2
+     - 19.0 / 32.5
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Drawn ring's band 0 top (ring_top)
      - at least 1000 MHz
-     - 1502.5 / 1628.3
-     - 1081.6 / 1224.7
-     - 2085.8 / 2130.8
+     - 1539.8 / 1802.5
+     - 1088.7 / 1316.6
+     - 2196.1 / 2421.6
      - ring bench of the ring's configuration, CI, at -40 / 125 C, extracted ring
    * - Lock at N=16 (lock_typical, lock)
      - locked
@@ -291,45 +292,45 @@ Summary
      - loop bench, CI, settling run and ten-cycle whole-deck runs
    * - Static phase error
      - at most 150 ps
-     - 12.1 ps
-     - 22.9 ps
-     - 9.0 ps
+     - 13.0 ps
+     - 22.0 ps
+     - 9.3 ps
      - loop bench, CI, settling run
    * - Reference spur
      - at most -35 dBc
-     - -93.1 dBc
-     - -96.0 dBc
-     - -90.8 dBc
+     - -94.4 dBc
+     - -95.4 dBc
+     - -92.5 dBc
      - loop bench, CI, settling run
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
-     - 4.14 mW
-     - 3.46 mW
-     - 5.07 mW
+     - 5.00 mW
+     - 4.03 mW
+     - 6.30 mW
      - loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt)
    * - Model against transistors
      - at most 20%
-     - 10.8%
-     - 10.2%
+     - 10.9%
      - 10.6%
+     - 10.4%
      - loop bench, CI, against the model
    * - Bandwidth at N=16
      - 0.6 to 3 MHz
-     - 1.69 MHz
-     - 1.61 MHz
-     - 1.65 to 2.20 MHz
+     - 1.66 to 2.01 MHz
+     - 1.86 MHz
+     - 1.58 to 2.27 MHz
      - model bench, CI, model
    * - Peaking at N=16
      - at most 3 dB
-     - 1.27 dB
-     - 1.08 dB
-     - 1.30 to 1.58 dB
+     - 1.13 to 1.28 dB
+     - 0.99 dB
+     - 1.27 to 1.62 dB
      - model bench, CI, model
    * - Lock from reset
      - at most 30 us
-     - 20.0 us
-     - 22.3 us
-     - 17.7 us
+     - 19.5 us
+     - 22.7 us
+     - 17.6 us
      - model bench, CI, model, worst N
    * - Divider miscounts
      - 0
@@ -337,53 +338,95 @@ Summary
      - 0
      - 0
      - model bench, CI
+   * - Integrated jitter at ss
+     - at most 12 ps
+     -
+     - 10.03 ps
+     -
+     - model bench, CI, estimate from the extracted ring's ISF and .noise
    * - Lock point (phase_offset)
      - at most 150 ps
      - 39.7 ps
-     - 49.0 ps
+     - 49.7 ps
      - 29.0 ps
      - pump bench, CI
    * - Lock point under mismatch
      - at most 150 ps
-     - 29.8 to 60.8 ps
+     - 19.4 to 60.7 ps
      -
      -
      - pump bench, CI, 10 samples at tt
    * - PFD reset pulse (project row)
      - 150 to 500 ps
-     - 229.5 to 241.1 ps
+     - 229.5 to 241.2 ps
      - 294.9 to 308.1 ps
      - 181.7 to 192.4 ps
      - pump bench, CI
+   * - Hold error (project row)
+     - at most 10 mV
+     - 2.97 mV
+     - 3.11 mV
+     - 2.95 mV
+     - pump bench, CI
+   * - Bias start on supply ramps (project row)
+     - at most 10%
+     - 0.0005%
+     - 0.0003%
+     - 0.0006%
+     - bias bench, CI
    * - Monitor sigma error
      - at most 20%
-     - 4.1%
-     - 7.9%
-     - 10.9%
+     - 12.6%
+     - 13.3%
+     - 5.4%
      - monitor bench, CI
    * - Monitor span (project row)
      - at least 400 ps
-     - 694 ps
-     - 687 ps
-     - 632 ps
+     - 702 ps
+     - 696 ps
+     - 643 ps
+     - monitor bench, CI
+   * - Monitor chain against supply (project row)
+     - at most 0.05 ps/mV
+     - 0.045
+     - 0.031
+     - 0.046
      - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
-     - 5.26 ps
-     - 5.33 ps
-     - 5.00 ps
+     - 5.54 ps
+     - 5.44 ps
+     - 4.99 ps
      - monitor bench, CI, not met
-   * - Integrated jitter at ss
-     - at most 12 ps
+   * - Supply ripple (stretch)
+     - at most 30 ps
+     - 408 ps
+     - 510 ps
+     - 267 ps
+     - ripple bench, CI, not met
+   * - Logic violations, setup and hold slack
+     - 0, at least 0 ns
+     - 0, 0.772 ns, 0.110 ns
      -
-     - 82.1 ps, missed
      -
-     - model bench, CI, estimate from the extracted ring's ISF and .noise
+     - flow bench, CI, sky130hd slow and fast with a 5% derate
+   * - Logic power at 50 MHz
+     - at most 14 mW
+     - 6.17 mW
+     -
+     -
+     - flow bench, CI, tt_025C_1v80
+   * - Total power, loop and logic (goal)
+     - at most 14 mW
+     - 11.17 mW
+     -
+     -
+     - loop and flow benches, CI, at tt
 
-The CI run is of commit 63f5321 on a clean clone. Figures of the loop model come from the
+The CI run is of commit dd3f841 on a clean clone. It met every row and the goal and ended
+SIGNOFF FAIL on one planted fault whose patch did not apply. Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
-oscillator simulates its extraction. Every other figure comes from the schematic. The
-logic's flow rows are open (``signoff/pending``).
+oscillator simulates its extraction. Every other figure comes from the schematic.
 
 Oscillator
 ----------
@@ -406,7 +449,7 @@ vco_vi stays a schematic with wire loads.
 
 .. image:: vco_layout.png
 
-.. list-table:: Drawn ring (signoff run of the ring's own configuration, by hand)
+.. list-table:: Drawn ring (the ring's own configuration, CI)
    :header-rows: 1
 
    * - Item
@@ -471,9 +514,9 @@ The band plan was centred again on the extracted ring with the split starving so
 The offset source runs at 1.3 times its diode and Rv is about 9.8 kohm. Band 0 tops at
 1088.7 MHz at ss and -40 C (8.9% over range_high) and band 7 bottoms at 448.4 MHz at ff
 and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three corners
-(osc bench, signoff sim, by hand, extracted).
+(osc bench, CI, extracted).
 
-.. list-table:: Oscillator at the corners (osc bench, signoff sim, by hand, extracted ring)
+.. list-table:: Oscillator at the corners (osc bench, CI, extracted ring)
    :header-rows: 1
 
    * - Corner
@@ -529,10 +572,13 @@ and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three co
      - 2047.6
      - 31.4%
 
-At ff_highrc (fast transistors, high passives, -40 C) bands 0 and 1 do not meet, and
-bands 1 and 2 overlap by 4.4%. The split ring bias gives each band a narrower tuning
-range than before, while the high MIM corner widens the steps between the top bands.
-This crossing is on the pending list.
+At ff_highrc (fast transistors, high passives, -40 C) bands 0 and 1 miss each other by
+1.2% and bands 1 and 2 by 3.8%. The split ring bias gives each band a narrower tuning
+range than before, while the high MIM corner widens the steps between the fast bands.
+On a copy of the extracted ring, the bank's two lower bits scaled down together with a
+larger control share in vco_vi gave 19.3% there, with every corner and crossing held and
+9.86 ps of jitter at ss. That change has to be drawn, and the crossing is on the pending
+list until it is.
 
 .. image:: tuning.png
 
@@ -613,15 +659,71 @@ of the window. The pump bench prints its shortest and longest value.
      - 46.4
      - 22.10 (highest)
 
+Hold drives vctrl to the preset that sel chooses. A hold amplifier, on only while hold is
+high, compares vctrl with the preset and drives the replica amplifier's input, so the
+replica's output resistance and the hold switch's drop sit inside its loop. The pump bench
+starts three copies from discharged filters, asserts hold at each preset and then steps to
+another, as the band search does.
+
+.. list-table:: Hold error, largest distance of vctrl from its preset 2 us after hold and 1 us after a preset step (pump bench)
+   :header-rows: 1
+
+   * - Corner
+     - Hold error
+     - Run
+   * - tt
+     - 2.97 mV
+     - CI
+   * - ss
+     - 3.11 mV
+     - CI
+   * - ff
+     - 2.95 mV
+     - CI
+   * - ss_cold
+     - 3.19 mV
+     - by hand, the case of finding 22 of the design review
+   * - tt, 10 mismatch samples
+     - 3.0 to 4.9 mV
+     - CI
+
+Before the hold amplifier the same bench read 32.0, 43.9, 21.4 and 43.0 mV, because the
+replica acted like about 3 kOhm in series with vctrl while C1 charged through R1.
+
 Bias
 ----
 
 The beta multiplier starts through a weak pull-up on a start node that pulls the PMOS gate
 line low. Once the core runs, a pull-down of two core units holds the start node near vss,
-which turns the leg off at every corner and crossing. The bias bench (``make bias``) ramps
-the supply in 1 us and averages over the last 1 us of a 5 us run.
+which turns the leg off at every corner and crossing. The bias bench (``make bias``) takes
+Icp at the full supply from an operating point, then ramps the supply from zero in 1 us and
+in 1 ms, and compares Icp 2 us after each ramp ends (the logic's bias wait) with it. A
+bias that stays in its zero-current state fails the run.
 
-.. list-table:: Bias after a 1 us supply ramp (bias bench, by hand)
+.. list-table:: Bias start on supply ramps (bias bench, CI)
+   :header-rows: 1
+
+   * - Corner
+     - Icp at full supply (uA)
+     - Largest error after a 1 us or 1 ms ramp
+     - Start time, 1 us ramp (us)
+   * - tt
+     - 13.98
+     - 0.0005%
+     - 1.20
+   * - ss
+     - 11.16
+     - 0.0003%
+     - 1.12
+   * - ff
+     - 17.53
+     - 0.0006%
+     - 1.21
+
+At ss_cold, the case of finding 22 of the design review, the error is 0.00006% and the
+start time 1.57 us (bias bench, by hand).
+
+.. list-table:: Bias at the end of a 5 us run after a 1 us supply ramp (earlier form of the bias bench, by hand)
    :header-rows: 1
 
    * - Corner
@@ -682,43 +784,49 @@ the lock flag is up and the phase error has settled within 5 ps.
      - Peaking (dB)
      - Lock time, N = 10 to 20 (us)
    * - tt
-     - 2
-     - 1.69
-     - 1.27
-     - 18.1 to 20.0
+     - 2, 3
+     - 1.66, 2.01
+     - 1.28, 1.13
+     - 17.7 to 19.5
    * - ss
      - 1
-     - 1.61
-     - 1.08
-     - 19.0 to 22.3
+     - 1.86
+     - 0.99
+     - 19.7 to 22.7
    * - ff
      - 3, 4, 5
-     - 2.20, 1.74, 1.65
-     - 1.30, 1.52, 1.58
-     - 16.7 to 17.7
+     - 2.27, 1.58, 1.64
+     - 1.27, 1.62, 1.59
+     - 16.3 to 17.6
 
 At tt the fitted filter is R1 21.80 kOhm, C1 32.00 pF and C2 1.599 pF, the pump's DC
-currents are 13.92 uA (up) and 14.00 uA (down) against a charge gain of 17.39 uA, the PFD
-reset pulse is 233 ps, the divider delay 271 ps, and the held presets are 0.458, 0.899 and
-1.340 V (model bench, CI). The lock flag comes up 16.3 to 18.9 us after reset at every
-corner and N. The lock time also waits for the phase error to settle within 5 ps, which
+currents are 13.92 uA (up) and 14.00 uA (down) against a charge gain of 17.40 uA, the PFD
+reset pulse is 233 ps, the divider delay 271 ps, the held presets are 0.453, 0.900 and
+1.347 V, and the hold driver sources 149 uA (model bench, CI). The lock flag comes up 16.3
+to 19.5 us after reset at every corner and N. The lock time also waits for the phase error to settle within 5 ps, which
 takes up to 3.4 us longer at ss. Every modulus from 5 to 10 counts right at 1.3 times the
 highest band 0 frequency of each corner (model bench, CI).
 
-With the charge pump's output mirror four times too wide, the model bench gives 4.99 to
-7.51 MHz over the corners and bands, and the bandwidth row fails (planted fault, CI).
+.. image:: lock_reset.png
+
+Lock from reset at N=16 and tt in the model with the logic (model bench, CI). After the
+2 us bias wait, hold sets vctrl to the middle preset, the binary search steps the band
+code, the two boundary bands are counted at the low and the high preset, and hold is
+released into acquisition.
+
+With the charge pump's output mirror four times too wide, the model bench gives 5.48 to 7.68 MHz
+over the corners and bands, and the bandwidth row fails (planted fault, CI).
 
 Loop
 ----
 
 .. image:: lock.png
 
-Lock at tt from the settling run of the split loop bench (weylock-bench loop at tt, by
-hand, with the split ring bias): transistor PFD, charge pump, loop filter and bias around
-the behavioural oscillator and divider fitted to the extracted ring, with the PFD enabled
-and the feedback 1 ns late. It settled within 5 ps at 2.41 us and then held lock for
-2.58 us at 799.9998 MHz, with a static error of 12.8 ps (feedback early), a spur of
--93.7 dBc, 5.00 mW from the whole deck and a model error of 10.9% (23.8 CPU minutes).
+The phase step at tt from the loop bench (CI). The upper plot is the settling run:
+transistor PFD, charge pump, loop filter and bias around the behavioural oscillator and
+divider fitted to the extracted ring, with the PFD enabled and the feedback 1 ns late.
+The lower plot is half the difference of the whole transistor deck's ten-cycle runs with
+the feedback 100 ps late and 100 ps early, against the model's for the same step.
 
 Every corner runs the split form of the loop in CI. The settling run keeps the transistor
 PFD, charge pump, loop filter and bias and replaces the VCO and dividers by a behavioural
@@ -741,19 +849,19 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - band 4, 992 ps late
      - settling run
    * - Settled within 5 ps, then in lock
-     - 2.33 us, 2.66 us
-     - 2.89 us, 2.10 us
-     - 1.67 us, 3.32 us
+     - 2.41 us, 2.58 us
+     - 2.83 us, 2.16 us
+     - 1.63 us, 3.36 us
      - settling run
    * - Static phase error (feedback early)
-     - 12.1 ps
-     - 22.9 ps
-     - 9.0 ps
+     - 13.0 ps
+     - 22.0 ps
+     - 9.3 ps
      - settling run
    * - Reference spur
-     - -93.1 dBc
-     - -96.0 dBc
-     - -90.8 dBc
+     - -94.4 dBc
+     - -95.4 dBc
+     - -92.5 dBc
      - settling run, behavioural oscillator's phase
    * - Correction in every cycle, right sign
      - yes
@@ -761,27 +869,27 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - yes
      - ten-cycle whole-deck runs, extracted ring
    * - Power, monitor idle
-     - 4.14 mW
-     - 3.46 mW
-     - 5.07 mW
+     - 5.00 mW
+     - 4.03 mW
+     - 6.30 mW
      - ten-cycle whole-deck runs, extracted ring
    * - Model error (settling, ten-cycle)
-     - 10.8% (10.8, 9.3)
-     - 10.2% (10.2, 9.5)
-     - 10.6% (10.6, 8.0)
+     - 10.9% (10.9, 6.7)
+     - 10.6% (10.6, 3.7)
+     - 10.4% (10.4, 4.1)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 6.0, 6.7, 8.3
-     - 4.9, 6.3, 9.0
-     - 9.1, 5.8, 8.6
+     - 7.1, 7.3, 12.2
+     - 5.7, 7.0, 10.0
+     - 10.2, 7.4, 14.2
      - CI, with the machine shared by every bench
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
-ten-cycle runs at tt falls from 100.8 ps to 25.5 ps at the ninth cycle, where the model
-gives 16.1 ps: the model corrects faster than the transistors in the later cycles and
-slower in the first (loop bench, CI). The drift of the ring between the oscillator sweep
-and the whole deck cancels in the half-difference.
+ten-cycle runs at tt falls from 100.2 ps to 23.6 ps at the ninth cycle, where the model
+gives 16.8 ps: the model corrects a little faster than the transistors in the later
+cycles (loop bench, CI). The drift of the ring between the oscillator sweep and the whole
+deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
 phase error to lock outside CI (``make loop-whole``, with KLU, at the circuits of the first
@@ -865,7 +973,7 @@ shift within 3% (by hand, on the schematic).
 
 .. image:: phase_noise.png
 
-.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, signoff sim, by hand, extracted ring, estimate)
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, CI, extracted ring, estimate)
    :header-rows: 1
 
    * - Source
@@ -878,7 +986,7 @@ shift within 3% (by hand, on the schematic).
      - 5.06
      -
    * - Ring p line (control p sink and p diode, common to the stages)
-     - 4.41
+     - 4.40
      -
    * - Filtered fixed lines (everything in vco_vi that reaches vbnf and vbpf)
      - 1.50
@@ -918,8 +1026,8 @@ n2 and n3, with cycle means of -0.28, -0.22 and -0.11 ps/fC. The ring runs 2.12 
 faster for each uA into its control diode and 1.70 MHz slower for each uA into its p
 line, 797 MHz faster for each volt on vbnf and 686 MHz slower for each volt on vbpf.
 
-The PLL figure of merit needs the loop's power at ss with the new ring bias, which has not
-been measured yet.
+With the loop's power at ss (4.03 mW, loop bench, CI), the PLL figure of merit
+10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -213.9 dB.
 
 Jitter monitor
 --------------
@@ -965,7 +1073,7 @@ the plateaus of the displacement set are found with a widening stride, and 16 co
 spread from plateau to plateau. A distribution cut off at either end, or a plateau past
 the chain's end, is refused.
 
-.. list-table:: Monitor figures (monitor bench: tt, ss and ff in CI at commit 49d67a3, the crossings by hand at commit 49d67a3)
+.. list-table:: Monitor figures (monitor bench: tt, ss and ff in CI, the crossings by hand, ff_hot_low on the present circuits and the other crossings at commit 49d67a3, before the replica loop of mon_bias)
    :header-rows: 1
 
    * - Corner
@@ -976,26 +1084,33 @@ the chain's end, is refused.
      - Sigma error
      - CPU minutes
    * - tt
-     - 694
-     - 5.26
-     - 10.41
-     - -2.1
-     - 4.1%
-     - 21.7
+     - 702
+     - 5.54
+     - 11.26
+     - -1.5
+     - 12.6%
+     - 26.7
    * - ss
-     - 687
-     - 5.33
-     - 10.79
-     - -0.6
-     - 7.9%
-     - 19.6
+     - 696
+     - 5.44
+     - 11.33
+     - +1.1
+     - 13.3%
+     - 24.1
    * - ff
-     - 632
-     - 5.00
-     - 11.09
-     - -5.2
-     - 10.9%
-     - 23.8
+     - 643
+     - 4.99
+     - 10.54
+     - +0.2
+     - 5.4%
+     - 30.1
+   * - ff_hot_low
+     - 476
+     - 3.70
+     - 8.30
+     -
+     - 17.0%
+     - 24.7
    * - ss_lowrc
      - 515
      - 3.99
@@ -1017,19 +1132,16 @@ the chain's end, is refused.
      - +4.6
      - 13.4%
      - 23.1
-   * - ff_hot_low
-     - 468
-     - 3.72
-     - 10.08
-     - -2.3
-     - 0.8%
-     - 15.1
 
 The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes, and its
 sampling run (8 to 11 CPU minutes) runs beside its calibration. The CPU minutes of the
 crossings were taken with other runs sharing the machine. No row is missed at a crossing.
-The largest error is 16.0% at ff_highrc, where the step is 6.47 ps a code and a distribution
-of 10 ps sigma spans only about 10 codes.
+The largest error is 17.0% at ff_hot_low, where the recovered sigma is low, and 16.0% at
+ff_highrc, where the step is 6.47 ps a code and a distribution of 10 ps sigma spans only
+about 10 codes. With 32 displacements on 16 codes the error moves by several points from
+one placement of the codes to the next. At tt it was 4.1% before the replica loop of
+mon_bias and 12.6% after it, and 11.1% and 13.1% with the edge at -150 and +150 ps before
+it.
 
 .. list-table:: Span of the variable chain, code 0 to 127 (ring period at both ends, by hand)
    :header-rows: 1
@@ -1125,14 +1237,14 @@ follower drives vbn until the copy carries exactly that current.
      - ps/mV
      - Run
    * - tt
-     - MONSUP_TT
-     - MONSUP_RUN
+     - 0.045
+     - monitor bench, CI
    * - ss
-     - MONSUP_SS
-     - MONSUP_RUN
+     - 0.031
+     - monitor bench, CI
    * - ff
-     - MONSUP_FF
-     - MONSUP_RUN
+     - 0.046
+     - monitor bench, CI
 
 Comparison with the published macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1185,20 +1297,20 @@ ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to
      - dj_pp_ps
      - Run
    * - tt
-     - RIPPLE_TT
-     - RIPPLE_RUN
+     - 408
+     - ripple bench, CI
    * - ss
-     - RIPPLE_SS
-     - RIPPLE_RUN
+     - 510
+     - ripple bench, CI
    * - ff
-     - RIPPLE_FF
-     - RIPPLE_RUN
+     - 267
+     - ripple bench, CI
 
-The stretch row of 30 ps is missed by about ten times. The ring's frequency moves with its
-supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz loop
-cannot follow a 10 MHz disturbance. Runs of the oscillator deck by hand at tt, with the
-ripple on one block's supply at a time, gave 258 ps of edge shift for the drawn ring
-alone, 203 ps for vco_vi alone (lagging by about 110 degrees) and 4 ps for the bias,
+The stretch row of 30 ps is missed by nine to seventeen times. The ring's frequency moves
+with its supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz
+loop cannot follow a 10 MHz disturbance. Runs of the oscillator deck by hand at tt, on
+the ring before its bias was split, with the ripple on one block's supply at a time, gave
+258 ps of edge shift for the drawn ring alone, 203 ps for vco_vi alone (lagging by about 110 degrees) and 4 ps for the bias,
 output buffer and div2 together. A regulated supply for the ring and its V-to-I, or about
 eight times less supply gain in both, would be needed. You should therefore supply the
 ring from a clean, regulated rail.
@@ -1217,20 +1329,20 @@ tt_025C_1v80 for power with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopp
    * - Figure
      - Value
    * - Routing DRC and antenna violations
-     - FLOW_VIOLATIONS
+     - 0
    * - Setup slack, slow / fast
-     - FLOW_SETUP
+     - 0.772 ns / 2.835 ns
    * - Hold slack, slow / fast
-     - FLOW_HOLD
+     - 0.299 ns / 0.110 ns
    * - Power at tt, 50 MHz
-     - FLOW_POWER
+     - 6.17 mW
    * - Flip-flops, synthesised area
      - 854, 49211 um\ :sup:`2`
    * - Run time
-     - FLOW_TIME
+     - about 16 min on two cores, 28 CPU minutes
 
 The worst setup path is the fdiv Gray counter at its 4 ns period at the slow corner, and
 the worst hold path the reset release into the monitor's period registers at the fast
 corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
 held for it, a third each in its registers, its combinational gates and its clock trees,
-and the total with the loop's power at tt stays under 14 mW (TOTAL_POWER).
+and the total with the loop's power at tt stays under 14 mW (11.17 mW).

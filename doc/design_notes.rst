@@ -77,6 +77,13 @@ Band overlap at the fast, high-passive crossing
    the loop, and the model bench at ff must show the bandwidth under 3 MHz with
    the higher control gain.
 
+Band-swap patch out of shape
+   After the leaf got its two new ports, the band-swap fault's patch was given
+   new context with five lines before the change and one after. git apply takes
+   that, but GNU patch, which signoff uses, then looks for the hunk at the end of
+   the file, so the fault did not run in CI (commit dd3f841). The patch now has
+   three lines on each side, and both tools apply it.
+
 Drawn ring
 ----------
 
@@ -485,7 +492,8 @@ Ripple through the ring's supply
    and div2 together. The ring moves about 300 MHz/V with its supply at 10 MHz,
    as much as with its control, and the 1.6 MHz loop cannot follow. The ring
    and its V-to-I need a regulated supply or about eight times less supply gain.
-   Neither was tried, and the row is a stretch row.
+   Neither was tried, and the row is a stretch row. With the split ring bias
+   the bench reads 408, 510 and 267 ps at tt, ss and ff (CI).
 
 Loop model
 ----------

@@ -35,56 +35,69 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `signoff run` in `.ci/run` on a clean clone of commit 63f5321, which ended
-`SIGNOFF PASS` for the drawn ring's configuration and `SIGNOFF OPEN` for the whole design,
-with every miss on the pending list. The ring oscillator is the one block drawn: every
-figure of a run that holds it comes from its extracted layout beside the schematics of
-the other blocks, which carry junction areas and estimated wire loads. Figures of the
-model come from the loop model fitted to those runs. The corners are tt (1.8 V, 27 C), ss
-(1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the oscillator
-rows run at -40 and 125 C at each.
+"CI" is `signoff run` in `.ci/run` on a clean clone of commit dd3f841, which ended
+`SIGNOFF PASS` for the drawn ring's configuration and `SIGNOFF FAIL` for the whole design.
+Every row of the specification and of the project was met there (spec 30 of 30, goal
+total_power_mw 11.17 mW), and the run failed on one planted fault whose patch did not
+apply (below).
+The ring oscillator is the one block drawn: every figure of a run that holds it comes
+from its extracted layout beside the schematics of the other blocks, which carry junction
+areas and estimated wire loads. Figures of the model come from the loop model fitted to
+those runs, and random jitter is an estimate from simulated sensitivities and device
+noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
+(1.89 V, -40 C, passives low), and the oscillator rows run at -40 and 125 C at each.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 500 MHz | 321.1 MHz | 233.7 MHz | 448.6 MHz | osc bench, CI, worst of -40 and 125 C, extracted ring |
-| Highest frequency (range_high) | at least 1000 MHz | 1502.5 MHz | 1081.6 MHz | 2085.8 MHz | osc bench, CI, worst of -40 and 125 C, extracted ring |
-| Adjacent band overlap | at least 10% | 19.1% | 13.6% | 27.1% | osc bench, CI, worst of -40 and 125 C, extracted ring |
-| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1502.5 MHz | 1081.6 MHz | 2085.8 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C, extracted ring |
-| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 60.30 um x 42.65 um |
-| Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs, extracted ring in the whole deck |
-| Static phase error | at most 150 ps | 12.1 ps | 22.9 ps | 9.0 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
-| Reference spur at 800 MHz | at most -35 dBc | -93.1 dBc | -96.0 dBc | -90.8 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
-| Power at 800 MHz, monitor idle | at most 14 mW | 4.14 mW | 3.46 mW | 5.07 mW | loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt) |
-| Model against transistors (model_agreement) | at most 20% | 10.8% | 10.2% | 10.6% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
-| Bandwidth at N=16 | 0.6 to 3 MHz | 1.69 MHz | 1.61 MHz | 1.65 to 2.20 MHz | model bench, CI, model |
-| Peaking at N=16 | at most 3 dB | 1.27 dB | 1.08 dB | 1.58 dB | model bench, CI, model |
-| Lock from reset, band search included | at most 30 us | 20.0 us | 22.3 us | 17.7 us | model bench, CI, worst of N = 10 to 20, model |
-| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 82.1 ps, missed | | model bench, CI, estimate from the extracted ring's ISF and .noise |
-| Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10, schematic |
-| Lock point across the window | at most 150 ps | 39.7 ps | 49.0 ps | 29.0 ps | pump bench, CI, schematic |
-| Lock point under mismatch | at most 150 ps | 29.8 to 60.8 ps | | | pump bench, CI, 10 samples at tt, schematic |
-| PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.1 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI, schematic |
-| Monitor sigma error | at most 20% | 4.1% | 7.9% | 10.9% | monitor bench, CI, schematic |
-| Monitor span (project row) | at least 400 ps | 694 ps | 687 ps | 632 ps | monitor bench, CI, schematic |
-| Monitor step (stretch) | at most 3 ps | 5.26 ps | 5.33 ps | 5.00 ps | monitor bench, CI, not met (stretch) |
+| Lowest frequency (range_low) | at most 500 MHz | 313.4 MHz | 225.6 MHz | 448.4 MHz | osc bench, CI, worst of -40 and 125 C |
+| Highest frequency (range_high) | at least 1000 MHz | 1539.8 MHz | 1088.7 MHz | 2196.1 MHz | osc bench, CI, worst of -40 and 125 C |
+| Adjacent band overlap | at least 10% | 19.4% | 19.2% | 19.0% | osc bench, CI, worst of -40 and 125 C |
+| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1539.8 MHz | 1088.7 MHz | 2196.1 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
+| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um |
+| Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
+| Static phase error | at most 150 ps | 13.0 ps | 22.0 ps | 9.3 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
+| Reference spur at 800 MHz | at most -35 dBc | -94.4 dBc | -95.4 dBc | -92.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
+| Power at 800 MHz, monitor idle | at most 14 mW | 5.00 mW | 4.03 mW | 6.30 mW | loop bench, CI, ten-cycle whole-deck runs (held at tt) |
+| Model against transistors (model_agreement) | at most 20% | 10.9% | 10.6% | 10.4% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.66 to 2.01 MHz | 1.86 MHz | 1.58 to 2.27 MHz | model bench, CI, model, each band holding 800 MHz |
+| Peaking at N=16 | at most 3 dB | 1.28 dB | 0.99 dB | 1.62 dB | model bench, CI, model |
+| Lock from reset, band search included | at most 30 us | 19.5 us | 22.7 us | 17.6 us | model bench, CI, worst of N = 10 to 20, model |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 10.03 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise |
+| Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10 |
+| Lock point across the window | at most 150 ps | 39.7 ps | 49.7 ps | 29.0 ps | pump bench, CI |
+| Lock point under mismatch | at most 150 ps | 19.4 to 60.7 ps | | | pump bench, CI, 10 samples at tt |
+| PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.2 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI |
+| Hold error (project row) | at most 10 mV | 2.97 mV | 3.11 mV | 2.95 mV | pump bench, CI, 2 us after hold and 1 us after a preset step |
+| Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
+| Monitor sigma error | at most 20% | 12.6% | 13.3% | 5.4% | monitor bench, CI |
+| Monitor span (project row) | at least 400 ps | 702 ps | 696 ps | 643 ps | monitor bench, CI |
+| Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.031 | 0.046 | monitor bench, CI, code 64 |
+| Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.44 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
+| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 408 ps | 510 ps | 267 ps | ripple bench, CI, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
 | Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
-| Total power, loop and logic | at most 14 mW | 10.31 mW | | | sum of the loop bench's and the flow bench's power at tt |
+| Total power, loop and logic | at most 14 mW | 11.17 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
 
-The jitter estimate is set by flicker noise in the ring's bias path, and the row stays on
-the pending list. A redesign of that path reached 10.2 ps on the schematic, outside the
-product, and is described in `doc/design_notes.rst`. The osc bench was also run by hand
-on the extracted ring at the four crossings of the specification's ranges, and the whole
-transistor deck at tt, outside CI, and no row is missed there (`doc/datasheet.rst`).
+The ring's starving sources are split into a fixed part, whose gate lines are filtered
+near 10 kHz, and a control part with long, high-current mirrors, which brought the jitter
+estimate from 82.1 ps to 10.03 ps. The osc bench was also run by hand on the extracted
+ring at the four crossings of the specification's ranges. band_overlap misses at one of
+them, ff_highrc (fast transistors, high passives, -40 C), at -3.8%. A change of the band
+bank and the control share reached 19.3% there on a copy and has to be drawn
+(`signoff/pending`, `doc/design_notes.rst`). The monitor bench with the edge at -150 and
++150 ps (`make monitor-offsets`) recovered the 10 ps set within 14% at tt, ss, ff and
+ff_hot_low. The two stretch rows are missed: the ring follows its supply as much as its
+control at 10 MHz, and a 3 ps step cannot give the 400 ps span.
 
-Every planted fault was caught in the same CI run: band bits 1 and 2 swapped in the ring
-(band_overlap), the charge pump's output mirror four times too wide (bandwidth), the band
-search comparison inverted (logic bench), and a via left out of one band capacitor's
-connection in the drawn ring (LVS of `signoff/vco.toml`).
+In the CI run of dd3f841 three planted faults were caught: the charge pump's output
+mirror four times too wide (bandwidth 5.48 to 7.68 MHz), the band search comparison
+inverted (15 of 22 logic bench cases failed), and a via left out of one band capacitor's
+connection in the drawn ring (LVS of `signoff/vco.toml`). The fourth, band bits 1 and 2
+swapped in the ring (band_overlap), did not run, because its patch did not apply (Status).
 
 ## Tools
 
@@ -123,8 +136,11 @@ fast and hot at 1.71 V). Runs by hand build the same model set as signoff for ea
 and leave their decks and waveforms in `build/run/`. `make logic` and `make reset` run the
 logic bench and the reset test, `make loop-whole` runs the whole transistor deck from a
 1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
-`make monitor-offsets` repeats the monitor bench with the edge moved by -150, 0 and
-+150 ps. `make plots` draws the datasheet plots from the tuning and loop runs. The whole
+`make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
+and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make ripple`
+runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
+the datasheet plots from the last `signoff run signoff/weylock.toml` (or from the run
+folder that `RUN` names), and `make layout-png` the drawn ring. The whole
 check is `signoff run signoff/weylock.toml` with `signoff run signoff/vco.toml` for the
 drawn ring, which CI runs through `.ci/run` after `make layout`.
 
@@ -140,13 +156,15 @@ The measurements live in `src/measure/` and have their own unit tests.
 |---|---|---|---|
 | osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | about 1.7 a temperature end (signoff sim, 10.4 CPU minutes for all six) |
 | ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps` | about 1.5 (by hand) |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 6.7 at tt, 9.2 at ff, 18.6 at ss of which 13.4 for the jitter runs (CI) |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 20.2 to 23.5 in CI (blocks 4.9 to 9.1, settling run 5.8 to 6.7, whole deck 8.3 to 9.0) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps` | 20.5 to 21.4 in CI (its two runs side by side) |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step) | about 1.5 (by hand) |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 7.6 at tt, 9.9 at ff, 27.8 at ss of which 22.1 for the jitter runs (CI) |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 22.7 to 31.8 in CI (blocks 5.7 to 10.2, settling run 7.0 to 7.4, whole deck 10.0 to 14.2) |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 24.1 to 30.1 in CI (its two runs side by side) |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
-| bias (by hand) | bias | start-up leg current, Icp and the VCO reference after a 1 us supply ramp | under 0.1 |
+| bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
+| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply (stretch) | 14.1 to 14.6 in CI (its two runs side by side) |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | about 28 (16 minutes on two cores) |
 
 The loop bench runs the split form of the closed loop at every corner. It first measures
 the blocks as the model bench does and picks the band that holds 800 MHz nearest the
@@ -208,29 +226,38 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 
 ## Status
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. This version ends
-with `SIGNOFF OPEN`: every row that is not met, and every part of the specification that
-is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
-The parts not built yet are the supply ripple bench and the
-hold-error and supply-ramp rows. The jitter row is missed: the estimate on the extracted
-ring at ss is about six times the specification's 12 ps, set by flicker noise in the
-ring's bias path, which has to be redesigned. The drawn ring's own configuration,
-`signoff/vco.toml`, has no open item.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. In the CI run of
+dd3f841 the drawn ring's configuration, `signoff/vco.toml`, ended `SIGNOFF PASS` and the
+whole design, `signoff/weylock.toml`, ended `SIGNOFF FAIL`: spec 30 of 30 and the goal
+passed, and faults 2 of 3. The band-swap fault's patch no longer applied with GNU patch,
+whose hunk had five lines of context before the change and one after, so patch looked for
+it at the end of the file. The patch was written again with three lines on each side
+(`patch --dry-run` and `git apply --check` both apply it), in a commit that has not been
+through CI. No row of the specification is on the pending list. `signoff/pending` holds what signoff does not judge but the project has
+not met: band_overlap at the ff_highrc crossing, run by hand outside CI, with its three
+recorded attempts, and the two stretch rows with their figures.
 
-The CI run of commit 63f5321 on a clean clone, with an empty HOME and `CI=true`, took
-43 min 20 s of wall time on 8 cores and 235 minutes of CPU, over the 30-minute aim. One
-single-core whole-deck run shared the machine for its first 8 minutes. The drawn ring's
-configuration takes under 2 minutes of it. The extraction lists every finger of the ring
-as its own device (349 transistors against about 30 in the schematic), so every run that
-holds the ring is 1.5 to 2 times slower than on the schematic. The faults take the last
-14 minutes, most of it the model bench's jitter runs at ss under the charge pump fault.
-`.ci/run` prints both times at its end. The longest single bench is the monitor bench
-(20.5 to 21.4 CPU minutes a corner, its two runs side by side).
+`signoff run signoff/vco.toml --release` at dd3f841 ended `SIGNOFF PASS`. The release
+check of `signoff/weylock.toml` was not run: a whole run takes over an hour on this machine,
+and it did not fit after the CI run. It is the first step of a release review.
+
+The CI run of dd3f841 on a clean clone, with an empty HOME and `CI=true`, took 68 min 48 s
+of wall time on 8 cores and 368 minutes of CPU, over the 30-minute aim. CI runs eight benches at
+once, and the loop, model, monitor and ripple benches each run two or three ngspice
+processes, so the machine holds about fourteen at a time and each bench takes about twice
+its time alone. The configuration therefore sets `patience = 2`, which doubles every
+bench's time-out. The longest benches are the model bench at ss (about 33 CPU minutes, 20
+of them jitter runs), the monitor bench (27 to 35 a corner) and the loop bench (30 to 33
+a corner), against the plan's 8, 35 and 12 to 15, and the flow takes about 28. The faults
+take the last part of the run, most of it the model bench at ss again under the charge
+pump fault. `.ci/run` prints both times at its end.
 
 ## Documents
 
-- `doc/datasheet.rst`: figures by corner and crossing, the drawn ring (`doc/vco_layout.png`),
-  tuning curves, lock transient, and phase noise by source (`doc/phase_noise.png`)
+- `doc/datasheet.rst`: the IP's ports, registers and figures by corner and crossing, with
+  the drawn ring (`doc/vco_layout.png`), tuning curves (`doc/tuning.png`), lock from reset
+  (`doc/lock_reset.png`) and from a phase step (`doc/lock.png`), phase noise by source
+  (`doc/phase_noise.png`) and the monitor's distribution (`doc/monitor.png`)
 - `doc/design_review.rst`: review findings with their fixes and covering runs
 - `doc/design_notes.rst`: design failures with their causes and fixes
 - `rtl/README.md`: the logic's sequences and registers
