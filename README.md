@@ -233,7 +233,8 @@ passed, and faults 2 of 3. The band-swap fault's patch no longer applied with GN
 whose hunk had five lines of context before the change and one after, so patch looked for
 it at the end of the file. The patch was written again with three lines on each side
 (`patch --dry-run` and `git apply --check` both apply it), in a commit that has not been
-through CI. No row of the specification is on the pending list. `signoff/pending` holds what signoff does not judge but the project has
+through CI. A faults-only run with the mended patch gave band_overlap -105.9% and -94.9%
+at tt, so the fault is caught there. No row of the specification is on the pending list. `signoff/pending` holds what signoff does not judge but the project has
 not met: band_overlap at the ff_highrc crossing, run by hand outside CI, with its three
 recorded attempts, and the two stretch rows with their figures.
 
@@ -246,9 +247,9 @@ of wall time on 8 cores and 368 minutes of CPU, over the 30-minute aim. CI runs 
 once, and the loop, model, monitor and ripple benches each run two or three ngspice
 processes, so the machine holds about fourteen at a time and each bench takes about twice
 its time alone. The configuration therefore sets `patience = 2`, which doubles every
-bench's time-out. The longest benches are the model bench at ss (about 33 CPU minutes, 20
-of them jitter runs), the monitor bench (27 to 35 a corner) and the loop bench (30 to 33
-a corner), against the plan's 8, 35 and 12 to 15, and the flow takes about 28. The faults
+bench's time-out. The longest benches are the model bench at ss (27.8 CPU minutes, 22.1 of
+them jitter runs), the monitor bench (24 to 30 a corner) and the loop bench (23 to 32 a
+corner), against the plan's 8, 35 and 12 to 15, and the flow takes about 28. The faults
 take the last part of the run, most of it the model bench at ss again under the charge
 pump fault. `.ci/run` prints both times at its end.
 
