@@ -325,6 +325,35 @@ ClosedStart closed_start(const OpenLoop& open, double earliest, double length, i
     return start;
 }
 
+CycleCount count_cycles(const std::string& name, const Waveforms& table, double vdd, double pfd_on, double stop,
+                        int cycles) {
+    double half = 0.5 * vdd;
+    CycleCount result;
+    result.reference = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
+    auto feedback = crossings(table["v(fdiv)"], half, Edge::rising);
+    result.output = crossings(table["v(clk_out)"], half, Edge::rising);
+    if (result.reference.size() != std::size_t(cycles) + 1)
+        throw MeasureError("the run " + name + text(" holds %.0f reference edges", double(result.reference.size())));
+    result.record = phase_errors(result.reference, feedback);
+    for (double slip : result.record.slips)
+        progress("run " + name + text(" has no feedback edge near the reference edge at %.2f ns", slip * 1e9));
+
+    // Count the output cycles of every feedback cycle
+    auto counted = window(feedback, result.reference.front() - 0.5 * reference_period,
+                          result.reference.back() + 0.5 * reference_period);
+    result.counts = result.record.slips.empty() && counted.size() == std::size_t(cycles) + 1;
+    for (std::size_t i = 0; i + 1 < counted.size(); ++i) {
+        auto found = window(result.output, counted[i], counted[i + 1] - 1e-15).size();
+        if (found != divide_by) {
+            progress("run " + name + text(" shows %.0f output cycles", double(found)) + text(" in feedback cycle %.0f", double(i)));
+            result.counts = false;
+        }
+    }
+    progress("run " + name + (result.counts ? " shows" : " does not show") + " sixteen output cycles in each of its " +
+             std::to_string(cycles) + " reference cycles");
+    return result;
+}
+
 namespace {
 
 struct StepRun {
@@ -337,34 +366,14 @@ struct StepRun {
 StepRun step_run(const std::string& name, const Setting& setting, Deck deck, double pfd_on, double stop) {
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
-    double half = 0.5 * setting.corner.vdd;
-
-    auto reference = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
-    auto feedback = crossings(table["v(fdiv)"], half, Edge::rising);
-    auto output = crossings(table["v(clk_out)"], half, Edge::rising);
-    if (reference.size() != step_cycles + 1)
-        throw MeasureError("the run " + name + text(" holds %.0f reference edges", double(reference.size())));
+    auto count = count_cycles(name, table, setting.corner.vdd, pfd_on, stop, step_cycles);
     StepRun result;
-    auto record = phase_errors(reference, feedback);
-    for (double slip : record.slips)
-        progress("run " + name + text(" has no feedback edge near the reference edge at %.2f ns", slip * 1e9));
-    for (const auto& sample : record.samples)
+    result.counts = count.counts;
+    for (const auto& sample : count.record.samples)
         result.errors.push_back(sample.error);
 
-    // Count the output cycles of every feedback cycle
-    auto counted = window(feedback, reference.front() - 0.5 * reference_period, reference.back() + 0.5 * reference_period);
-    result.counts = record.slips.empty() && counted.size() == step_cycles + 1;
-    for (std::size_t i = 0; i + 1 < counted.size(); ++i) {
-        auto cycles = window(output, counted[i], counted[i + 1] - 1e-15).size();
-        if (cycles != divide_by) {
-            progress("run " + name + text(" shows %.0f output cycles", double(cycles)) + text(" in feedback cycle %.0f", double(i)));
-            result.counts = false;
-        }
-    }
-    progress("run " + name + (result.counts ? " shows" : " does not show") + " sixteen output cycles in each of its ten reference cycles");
-
     // Power over whole reference cycles; the supply source's current flows in at its positive node
-    result.power_w = -average(table["i(vip)"], reference.front(), reference.back()) * setting.corner.vdd;
+    result.power_w = -average(table["i(vip)"], count.reference.front(), count.reference.back()) * setting.corner.vdd;
     return result;
 }
 

@@ -1,6 +1,7 @@
 // Whole-deck runs shared by the loop and ripple benches
 #pragma once
 
+#include "phase.hpp"
 #include "spice.hpp"
 
 #include <string>
@@ -51,5 +52,16 @@ struct ClosedStart {
     double stop;          // after the given number of reference cycles
 };
 ClosedStart closed_start(const OpenLoop& open, double earliest, double length, int cycles);
+
+// Edges of one closed-loop run of the whole deck, with its count of sixteen output cycles in
+// every feedback cycle and no slip
+struct CycleCount {
+    std::vector<double> reference;  // rising, from the PFD enable to the stop
+    std::vector<double> output;     // rising clk_out edges of the whole run
+    PhaseRecord record;
+    bool counts = false;
+};
+CycleCount count_cycles(const std::string& name, const Waveforms& table, double vdd, double pfd_on, double stop,
+                        int cycles);
 
 }  // namespace weylock

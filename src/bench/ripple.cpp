@@ -43,30 +43,10 @@ struct SupplyRun {
 SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck, double pfd_on, double stop) {
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
-    double half = 0.5 * setting.corner.vdd;
-
-    auto reference = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
-    auto feedback = crossings(table["v(fdiv)"], half, Edge::rising);
+    auto count = count_cycles(name, table, setting.corner.vdd, pfd_on, stop, cycles);
     SupplyRun result;
-    result.output = crossings(table["v(clk_out)"], half, Edge::rising);
-    if (reference.size() != cycles + 1)
-        throw MeasureError("the run " + name + text(" holds %.0f reference edges", double(reference.size())));
-
-    // Count the output cycles of every feedback cycle
-    auto record = phase_errors(reference, feedback);
-    for (double slip : record.slips)
-        progress("run " + name + text(" has no feedback edge near the reference edge at %.2f ns", slip * 1e9));
-    auto counted = window(feedback, reference.front() - 0.5 * reference_period, reference.back() + 0.5 * reference_period);
-    result.counts = record.slips.empty() && counted.size() == cycles + 1;
-    for (std::size_t i = 0; i + 1 < counted.size(); ++i) {
-        auto found = window(result.output, counted[i], counted[i + 1] - 1e-15).size();
-        if (found != divide_by) {
-            progress("run " + name + text(" shows %.0f output cycles", double(found)) + text(" in feedback cycle %.0f", double(i)));
-            result.counts = false;
-        }
-    }
-    progress("run " + name + (result.counts ? " shows" : " does not show") +
-             " sixteen output cycles in each of its ten reference cycles");
+    result.output = count.output;
+    result.counts = count.counts;
 
     // Average the IP's supply over each output cycle to leave out the buffer's own spikes
     auto edges = window(result.output, pfd_on, pfd_on + cycles * reference_period);
