@@ -28,8 +28,9 @@ xtddn nsrc dnb dummy vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=
 xtddp nsrc dn dummy vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt pass gate, minimum size for least charge injection
 
 * Bias the amplifier tails
-xmtn ntail icp vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ 1.5 icp, covers pump current
-xmtnb nboost icp vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 3 icp more for hold drive
+* The n tails copy the self-cascode diode, which sets the current of a single l=4 device about 19 um wide.
+xmtn ntail icp vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ 1.9 icp by width, 2.0 at tt, covers pump current
+xmtnb nboost icp vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 3.75 icp more by width, 4.0 at tt, for hold drive
 xmshn ntail hold nboost vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide switch, small drop
 xmtp ptail pref vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=4 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 1.5 icp, covers pump current
 xmtpb pboost pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=4 as=41.76 ad=41.76 ps=288.58 pd=288.58 $ 3 icp more for hold drive
@@ -97,7 +98,7 @@ xti2p hset en2b vpre2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=
 
 * Hold amplifier, n input half
 * While hold is high this amplifier compares vctrl with the preset and drives the replica amplifier's input (ain), so the replica's output resistance and the hold switch's drop sit inside its loop. Its own offset is the hold error that remains.
-xmhtn hntail icp hnsw vss sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 1 icp, slews hin in about 0.2 us
+xmhtn hntail icp hnsw vss sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 1.25 icp by width, 1.1 at tt behind its switch, slews hin at about 5 V/us
 xmhsn hnsw hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail on in hold only, small drop at 14 uA
 xmhn1 hnd hset hntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt pair, long so drain mismatch near window ends costs little offset
 xmhn2 hin hfb hntail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ lvt pair, long so drain mismatch near window ends costs little offset
@@ -105,7 +106,7 @@ xmhlp1 hnd hnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=3
 xmhlp2 hin hnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ lvt load keeps pair saturated, long for low offset
 
 * Hold amplifier, p input half
-xmhtp hptail pref hpsw vdd sky130_fd_pr__pfet_01v8 w=48 l=4 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 1 icp, slews hin in about 0.2 us
+xmhtp hptail pref hpsw vdd sky130_fd_pr__pfet_01v8 w=48 l=4 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 1 icp by width, 0.8 at tt behind its switch
 xmhsp hpsw holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail on in hold only, small drop at 14 uA
 xmhp1 hpd hset hptail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ lvt pair, long so drain mismatch near window ends costs little offset
 xmhp2 hin hfb hptail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 as=18.56 ad=18.56 ps=128.58 pd=128.58 $ lvt pair, long so drain mismatch near window ends costs little offset
@@ -113,12 +114,12 @@ xmhln1 hpd hpd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58
 xmhln2 hin hpd vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ mirror load, wide for low gate voltage at the low preset
 
 * Close the hold loop at vctrl
-xtsn hfb hold vctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ lvt, senses vctrl in hold, off it keeps the pair's gates off vctrl
-xtsp hfb holdb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt, senses vctrl in hold, off it keeps the pair's gates off vctrl
+xtsn hfb hold vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt, off it keeps the pair's gates off vctrl, wide to keep their pole far above crossover
+xtsp hfb holdb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, off it keeps the pair's gates off vctrl, wide to keep their pole far above crossover
 
 * Compensate the hold loop
 * hin floats while hold is low and is pulled in within 0.5 us of hold rising. Parked at dummy, it loaded dummy with this capacitor and the idle amplifier's output current, and the lock point moved by 6 ps.
-xchin hin vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole, crossover well below the replica and hold switch poles
+xchin hin vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF, dominant pole, more would slow the hold error after a preset step
 
 * Drive vctrl in hold
 xthon dummy hold vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ passes 50 uA with under 0.1 V drop

@@ -2,6 +2,7 @@
 
 #include "benches.hpp"
 #include "edges.hpp"
+#include "loop_gain.hpp"
 #include "phase.hpp"
 #include "settling.hpp"
 #include "spice.hpp"
@@ -9,7 +10,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <sstream>
+#include <string>
 #include <vector>
 
 namespace weylock {
@@ -73,6 +76,120 @@ double hold_run(const Setting& setting) {
         worst = std::max({worst, held, moved});
         progress(std::string("hold at the ") + copy.first + " preset" + text(": %.2f mV off 2 us after hold", held * 1e3) +
                  ", then " + text("%.2f mV off 1 us after the step to the ", moved * 1e3) + copy.second + " preset");
+    }
+    return worst;
+}
+
+// Copy of the charge pump whose hold and replica amplifiers take their feedback gates from two
+// new ports, hold_gate and replica_gate, beside hfb and dummy brought out as ports
+std::string probe_pump(const std::string& netlist) {
+    const std::map<std::string, std::pair<std::string, std::string>> cut{{"xmhn2", {"hfb", "hold_gate"}},
+                                                                         {"xmhp2", {"hfb", "hold_gate"}},
+                                                                         {"xman2", {"dummy", "replica_gate"}},
+                                                                         {"xmap2", {"dummy", "replica_gate"}}};
+    std::istringstream lines(netlist);
+    std::ostringstream copy;
+    std::vector<std::string> found;
+    bool inside = false, header = false, ended = false;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+
+        // Find the subcircuit and add the ports after its header
+        if (!inside) {
+            if (fields.size() > 1 && fields[0] == ".subckt" && fields[1] == "charge_pump") {
+                inside = header = true;
+                copy << ".subckt charge_pump_probe";
+                for (std::size_t i = 2; i < fields.size(); ++i)
+                    copy << " " << fields[i];
+                copy << "\n";
+            }
+            continue;
+        }
+        if (header && !(fields.size() > 0 && fields[0][0] == '+')) {
+            copy << "+ hfb hold_gate dummy replica_gate\n";
+            header = false;
+        }
+        if (!fields.empty() && fields[0] == ".ends") {
+            copy << ".ends charge_pump_probe\n";
+            ended = true;
+            break;
+        }
+
+        // Move the feedback gates
+        auto target = fields.empty() ? cut.end() : cut.find(fields[0]);
+        if (target != cut.end()) {
+            if (fields.size() < 5 || fields[2] != target->second.first)
+                throw MeasureError("the charge pump's " + fields[0] + " no longer has its gate on " + target->second.first);
+            fields[2] = target->second.second;
+            found.push_back(fields[0]);
+            for (std::size_t i = 0; i < fields.size(); ++i)
+                copy << (i ? " " : "") << fields[i];
+            copy << "\n";
+            continue;
+        }
+        copy << line << "\n";
+    }
+    if (!ended)
+        throw MeasureError("the netlist holds no whole charge_pump subcircuit");
+    if (found.size() != cut.size())
+        throw MeasureError("the charge pump's four feedback devices were not each found once");
+    return copy.str();
+}
+
+// Smallest phase margin of the hold loop and of the replica loop at each preset, from the
+// voltage and current runs of a Tian probe
+double amplifier_margin(const Setting& setting) {
+    struct Probe {
+        std::string copy;
+        std::string driving;
+        std::string label;
+    };
+    const char* presets[] = {"low", "middle", "high"};
+    std::vector<Probe> probes;
+    for (int preset = 0; preset < 3; ++preset) {
+        std::string number = std::to_string(preset);
+        std::string at = std::string(" at the ") + presets[preset] + " preset";
+        probes.push_back({"hold" + number, "hfb_hold" + number, "hold loop" + at});
+        probes.push_back({"replica" + number, "dummy_replica" + number, "replica loop with hold low" + at});
+        probes.push_back({"held" + number, "dummy_held" + number, "replica loop with hold high" + at});
+    }
+
+    Deck deck(setting, "hold_loop");
+    deck.line(probe_pump(read_text(setting.netlist)));
+    deck.body("benches/hold_loop.sp");
+    const std::string sweep = "ac dec 20 1k 1g";
+    std::string voltages, currents;
+    for (const auto& probe : probes) {
+        voltages += " v(" + probe.driving + ") v(gate_" + probe.copy + ")";
+        currents += " i(vprobe_" + probe.copy + ")";
+    }
+    deck.control(sweep);
+    deck.control("wrdata hold_loop_voltage.txt" + voltages);
+    for (const auto& probe : probes) {
+        deck.control("alter @vprobe_" + probe.copy + "[acmag]=0");
+        deck.control("alter @iprobe_" + probe.copy + "[acmag]=1");
+    }
+    deck.control(sweep);
+    deck.control("wrdata hold_loop_current.txt" + currents);
+    deck.run();
+
+    auto voltage = AcTable::read(deck.path("hold_loop_voltage.txt"));
+    auto current = AcTable::read(deck.path("hold_loop_current.txt"));
+    if (voltage.frequency() != current.frequency())
+        throw MeasureError("the voltage and current runs of the hold loop deck have different frequencies");
+    double worst = 0;
+    for (std::size_t i = 0; i < probes.size(); ++i) {
+        const auto& probe = probes[i];
+        auto loop = tian_loop_gain(voltage.frequency(), voltage["v(" + probe.driving + ")"],
+                                   voltage["v(gate_" + probe.copy + ")"], current["i(vprobe_" + probe.copy + ")"]);
+        auto margin = phase_margin(loop);
+        worst = i == 0 ? margin.degrees : std::min(worst, margin.degrees);
+        progress(probe.label + text(": crossover %.2f MHz", margin.crossover_hz * 1e-6) +
+                 text(", phase margin %.1f degrees", margin.degrees) +
+                 (margin.crossings > 1 ? text(", worst of %.0f crossings", margin.crossings) : ""));
     }
     return worst;
 }
@@ -172,11 +289,13 @@ void pump_bench(const std::string& corner) {
     }
 
     double hold_error = hold_run(setting);
+    double hold_margin = amplifier_margin(setting);
 
     figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
     figure("reset_pulse_ps", *std::min_element(resets.begin(), resets.end()) * 1e12);
     figure("reset_pulse_ps", *std::max_element(resets.begin(), resets.end()) * 1e12);
     figure("hold_error_mv", hold_error * 1e3);
+    figure("hold_margin_deg", hold_margin);
 }
 
 }  // namespace weylock
