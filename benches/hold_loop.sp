@@ -2,9 +2,9 @@
 
 vsup vdd 0 {vdd}
 
-* Each copy breaks one amplifier loop with a Tian probe: a series source for the voltage run and
-* a shunt source for the current run, both zero at DC so that the operating point is kept. The
-* unbroken loop of a copy is closed by giving both of its ports one net.
+* Each copy breaks one amplifier loop with a Tian probe, a series source for the voltage run and a
+* shunt source for the current run. Both are zero at DC, so the operating point is kept. The
+* other loop of a copy is closed by giving both of its ports one net.
 
 * Hold loop at the low preset
 xbias_hold0 icp_hold0 ivco_hold0 imon_hold0 vpre0_hold0 vpre1_hold0 vpre2_hold0 vdd 0 bias

@@ -511,3 +511,105 @@ Loop locked beyond the window
    With no rail limit in the model, a target beyond every band still locked with
    vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
    and the out-of-range flag is checked by the logic bench.
+
+Charge pump amplifier stability
+-------------------------------
+
+Hold loop phase margin
+   The hold loop runs from hfb through the hold amplifier to hin, through the
+   input switch and the replica amplifier to dummy, through the hold switch to
+   vctrl and back through the sense switch to hfb. Only its DC error was
+   checked. The pump bench now measures the loop gain of the hold and replica
+   amplifiers in one AC deck (hold loop deck) and prints the smallest phase
+   margin as hold_margin_deg, which must be 45 degrees or more.
+
+   Each loop is broken at its feedback gates (the hold pair's gates on hfb, the
+   replica pair's gates on dummy) by a Tian probe, a series voltage source and a
+   shunt current source that are both zero at DC, so the operating point is
+   kept. The voltage run and the current run together give the loop gain with
+   the loading of both sides. The bench writes its own copy of the charge pump
+   subcircuit with those gates brought out as ports, so the circuit holds no
+   ideal element. Nine loops are measured, three at each preset:
+
+   ===============================  =============================================
+   Loop                             Setting
+   ===============================  =============================================
+   Hold loop                        hold high, the preset selected
+   Replica loop, hold low           vctrl held at the preset at DC by a 1 MH
+                                    inductor
+   Replica loop, hold high          hold loop opened for AC by a 1 MH inductor
+                                    and a 1 F capacitor at the hold pair's gates
+   ===============================  =============================================
+
+   The loads are the real bias, loop filter and pump switches. The sweep runs
+   from 1 kHz to 1 GHz at 20 points a decade, and the margin of a loop is taken
+   at its worst unity crossing. With KLU the deck gave the same AC results to
+   within 1e-8 but took 34 s of CPU against 14 s without it (tt, busy machine),
+   so it runs with the default solver. Its operating point needs ngspice's gmin
+   stepping, which converges at every corner.
+
+   The hold loop crossed over at 3.5 to 10 MHz. Its worst margin at a corner or
+   crossing was 40.7 to 49.8 degrees, at the middle or high preset, and the
+   replica loops had 68.9 degrees or more. Above
+   1 MHz the phase fell in the hold amplifier's own mirrors, in the replica,
+   in the hold switch and most steeply in the sense switch, whose resistance
+   drives the hold pair's large gates. A larger capacitor on hin alone helped
+   less with each step and slowed the hold error after a preset step. The sense
+   switch is now four times wider (w = 4 and 8) and hin carries 3 pF.
+
+   ======================================  ==========  ==========  ==========
+   Attempt (hold loop deck by hand)        ss_cold     ss_lowrc    ff
+   ======================================  ==========  ==========  ==========
+   As drawn, 2 pF                          40.7        42.2        44.4
+   4 pF                                    57.1        51.6        57.7
+   5 pF                                    not run     53.8        59.7
+   6 pF                                    62.7        not run     60.8
+   Sense switch four times wider, 2 pF     52.6        48.5        48.8
+   Same, hold switch twice as wide         55.6        50.0        49.9
+   Sense switch four times wider, 3 pF     60.5        53.2        56.2
+   ======================================  ==========  ==========  ==========
+
+   With 5 pF the pump bench at ss_cold gave hold_error 11.41 mV, 1 us after the
+   step from the low to the high preset, because the slower hold amplifier
+   lagged the falling current into C1. The kept design gives 3.00 mV there.
+
+   ==========  ==============  =============  =============  =============
+   Corner      hold_margin     hold_margin    hold_error     phase_offset
+               before          after          after          after
+   ==========  ==============  =============  =============  =============
+   tt          47.1            57.2           3.00 mV        39.69 ps
+   ss          46.7            56.0           3.16 mV        49.58 ps
+   ff          44.4            56.2           2.96 mV        29.05 ps
+   ss_cold     40.7            60.5           3.00 mV        47.72 ps
+   ss_lowrc    42.2            53.2
+   ff_highrc   49.8            59.8
+   ff_hot_low  44.7            53.2
+   ==========  ==============  =============  =============  =============
+
+   Margins are in degrees. The before figures, and the after figures of the
+   three crossings, are from the hold loop deck run by hand. The other after
+   figures are from the pump bench run by hand
+   (``build/bin/weylock-bench pump --corner ss_cold`` and likewise), where the
+   reset pulse did not move. All come from schematics with junction areas and
+   estimated wire loads.
+
+Tail currents of the replica and hold amplifiers
+   The n tails copy the self-cascode diode (96 um over 24 um, both l = 4), which
+   sets the current of a single l = 4 device about 19.2 um wide, so by width
+   they carry 1.9, 3.75 and 1.25 Icp, not the 1.5, 3 and 1 Icp their comments
+   gave. An operating point at tt (hold high, middle preset, Icp 13.98 uA)
+   gives the following currents, and the comments now carry both figures.
+
+   ==========================  ==========  ==========
+   Tail                        Current     Icp
+   ==========================  ==========  ==========
+   Replica, n (xmtn)           28.1 uA     2.01
+   Replica, n boost (xmtnb)    56.2 uA     4.02
+   Hold, n (xmhtn)             15.4 uA     1.10
+   Replica, p (xmtp)           20.5 uA     1.47
+   Replica, p boost (xmtpb)    40.7 uA     2.91
+   Hold, p (xmhtp)             10.8 uA     0.77
+   ==========================  ==========  ==========
+
+   The hold tails sit behind their switches, which take part of their drain
+   voltage, so they carry less than their widths set.

@@ -134,7 +134,8 @@ std::string probe_pump(const std::string& netlist) {
     }
     if (!ended)
         throw MeasureError("the netlist holds no whole charge_pump subcircuit");
-    if (found.size() != cut.size())
+    std::sort(found.begin(), found.end());
+    if (std::adjacent_find(found.begin(), found.end()) != found.end() || found.size() != cut.size())
         throw MeasureError("the charge pump's four feedback devices were not each found once");
     return copy.str();
 }
