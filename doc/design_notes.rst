@@ -550,17 +550,17 @@ Hold loop phase margin
 
    The hold loop crossed over at 3.5 to 10 MHz. Its worst margin at a corner or
    crossing was 40.7 to 49.8 degrees, at the middle or high preset, and the
-   replica loops had 68.9 degrees or more. Above
-   1 MHz the phase fell in the hold amplifier's own mirrors, in the replica,
-   in the hold switch and most steeply in the sense switch, whose resistance
-   drives the hold pair's large gates. A larger capacitor on hin alone helped
-   less with each step and slowed the hold error after a preset step. The sense
-   switch is now four times wider (w = 4 and 8) and hin carries 3 pF.
+   replica loops had 68.9 degrees or more. Above 1 MHz the phase fell in the
+   hold amplifier's own mirrors, in the replica, in the hold switch and most
+   steeply in the sense switch, whose resistance drives the hold pair's large
+   gates. A larger capacitor on hin alone helped less with each step and slowed
+   the hold error after a preset step. The sense switch is now four times wider
+   (w = 4 and 8) and hin carries 3 pF.
 
    ======================================  ==========  ==========  ==========
    Attempt (hold loop deck by hand)        ss_cold     ss_lowrc    ff
    ======================================  ==========  ==========  ==========
-   As drawn, 2 pF                          40.7        42.2        44.4
+   Before, 2 pF                            40.7        42.2        44.4
    4 pF                                    57.1        51.6        57.7
    5 pF                                    not run     53.8        59.7
    6 pF                                    62.7        not run     60.8
@@ -592,6 +592,12 @@ Hold loop phase margin
    (``build/bin/weylock-bench pump --corner ss_cold`` and likewise), where the
    reset pulse did not move. All come from schematics with junction areas and
    estimated wire loads.
+
+   Ten mismatch samples at tt (``signoff sim`` of the pump bench, commit
+   b030e9a) gave hold_margin 56.9 to 57.9 degrees, hold_error 2.94 to 4.74 mV,
+   phase_offset 19.4 to 60.8 ps and a reset pulse of 224.6 to 252.2 ps. The
+   same eleven runs took 2753 CPU s against 2483 s before on a busy machine,
+   11% more, of which the hold loop deck takes about 14 s a run.
 
 Tail currents of the replica and hold amplifiers
    The n tails copy the self-cascode diode (96 um over 24 um, both l = 4), which
