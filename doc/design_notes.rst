@@ -594,7 +594,7 @@ Hold loop phase margin
    estimated wire loads.
 
    Ten mismatch samples at tt (``signoff sim`` of the pump bench, commit
-   b030e9a) gave hold_margin 56.9 to 57.9 degrees, hold_error 2.94 to 4.74 mV,
+   ca270cc) gave hold_margin 56.9 to 57.9 degrees, hold_error 2.94 to 4.74 mV,
    phase_offset 19.4 to 60.8 ps and a reset pulse of 224.6 to 252.2 ps. The
    same eleven runs took 2753 CPU s against 2483 s before on a busy machine,
    11% more, of which the hold loop deck takes about 14 s a run.
