@@ -21,7 +21,7 @@ ren sen en 1k
 
 * oscillator, with an ammeter and extra currents on its bias node and its p line, and
 * voltage steps on its filtered lines
-xvco_vi vctrl en ivco ibias_vi vbnf_vi vbpf_vi vdd 0 vco_vi
+xvco_vi vctrl en 0 ivco ibias_vi vbnf_vi vbpf_vi vdd 0 vco_vi
 vibias ibias_vi ibias 0
 iextra 0 ibias {extra}
 iextra_p 0 xvco.vbp {extra_p}

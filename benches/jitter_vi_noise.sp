@@ -8,7 +8,7 @@ ximon_load imon imon 0 0 sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.
 
 vctrl_src vctrl 0 {vctrl_v}
 ven en 0 {vdd}
-xvco_vi vctrl en ivco ibias_vi vbnf vbpf vdd 0 vco_vi
+xvco_vi vctrl en 0 ivco ibias_vi vbnf vbpf vdd 0 vco_vi
 
 * The ring is stopped so that it has a DC point. Only its diode and a mirror gate sit on ibias,
 * and only the gates of the fixed sources load the filtered lines, which are left free.

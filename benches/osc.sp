@@ -24,7 +24,7 @@ ven sen 0 pwl(0 0 1n 0 1.1n {vdd})
 ren sen en 1k
 
 * oscillator and its loads
-xvco_vi vctrl en ivco ibias vbnf vbpf vdd 0 vco_vi
+xvco_vi vctrl en 0 ivco ibias vbnf vbpf vdd 0 vco_vi
 xvco ibias vbnf vbpf band0 band1 band2 en out vdd 0 vco
 xoutbuf out clk_out vdd 0 outbuf
 cpad clk_out 0 0.5p

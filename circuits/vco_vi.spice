@@ -4,23 +4,33 @@
 * ibias into the control diode of the drawn vco leaf. The offset source feeds the fixed current
 * into the fixed diodes here, whose gate lines vbnf and vbpf reach the leaf through 4 Mohm
 * filters. The reference current ivco from bias is filtered below 40 kHz. Every filter is
-* bypassed while en is low.
-.subckt vco_vi vctrl en ivco ibias vbnf vbpf vdd vss
+* bypassed while en is low or hold is high, so the band search counts a ring on settled lines.
+.subckt vco_vi vctrl en hold ivco ibias vbnf vbpf vdd vss
 
-* enable inverter
+* bypass control
 Xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 Xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
-cw_enb enb vss 7f $ to filter switch
+Xopen_pa open_stack enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled for the series pair
+Xopen_pb open hold open_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ doubled for the series pair
+Xopen_na open enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+Xopen_nb open hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+Xclose_p close open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+Xclose_n close open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+cw_hold hold vss 3f $ pin to gate
+cw_enb enb vss 2f $ local
+cw_open_stack open_stack vss 1f $ local
+cw_open open vss 8f $ to the dummies and close
+cw_close close vss 8f $ to the three bypasses
 
 * reference diode and filter
 Xref_diode ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 20 uA, 2 um fingers for the mirrors
-XRfilter ivco vbo vss sky130_fd_pr__res_high_po w=0.69 l=2100 $ about 1 Mohm
-XCfilter vbo vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ about 6 pF, pole near 27 kHz
-* Short the filter resistor while en is low so that vbo settles within the bias wait.
-Xbypass ivco enb vbo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 1 Mohm
+XRfilter ivco vbo vss sky130_fd_pr__res_xhigh_po w=0.69 l=314 $ about 1 Mohm, 2 kohm/sq for area
+XCfilter vbo vss sky130_fd_pr__cap_mim_m3_1 w=54.3 l=54.3 $ about 6 pF with the resistor's end, pole near 27 kHz
+* Short the filter resistor until the band is chosen so that vbo is settled at every count.
+Xbypass ivco close vbo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 8 kohm against 1 Mohm
 * The bypass leaves about half its channel charge on vbo as it opens. A half-size switch on
-* vbo alone, driven by en, turns on at the same moment and takes that charge back.
-Xdummy vbo en vbo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass, opposite phase
+* vbo alone, driven by open, turns on at the same moment and takes that charge back.
+Xdummy vbo open vbo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass, opposite phase
 cw_ivco ivco vss 5f $ pin to diode
 cw_vbo vbo vss 7f $ filter to mirrors
 
@@ -80,22 +90,23 @@ cw_ibias ibias vss 3f $ copy to the ring's diode in the vco leaf
 * Both gate lines get a pole near 10 kHz at ss, far below the loop bandwidth. The p line is
 * filtered after its own diode, so the fixed sink and diode add nothing above the pole either.
 Xfixed_n_diode ifixed ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/22 of the fixed n sources of a stage
-XRfixed_n ifixed vbnf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
-XCfixed_n vbnf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
+XRfixed_n ifixed vbnf vss sky130_fd_pr__res_xhigh_po w=0.69 l=1255 $ about 4 Mohm, 2 kohm/sq for area
+XCfixed_n vbnf vss sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4 $ about 4.3 pF, replaces the longer resistor's end
 Xfixed_p_sink vbpd ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies fixed_n_diode
 Xfixed_p_diode vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.7 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ ratio 9 into the fixed p sources, set for band overlap
-XRfixed_p vbpd vbpf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
-XCfixed_p vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, to vdd like the p sources
+XRfixed_p vbpd vbpf vss sky130_fd_pr__res_xhigh_po w=0.69 l=1255 $ about 4 Mohm, 2 kohm/sq for area
+XCfixed_p vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4 $ about 4.3 pF to vdd like the p sources, replaces the resistor's end
 cw_ifixed ifixed vss 3f $ offset source to the fixed diodes
 cw_vbpd vbpd vss 3f $ local
 cw_vbnf vbnf vss 5f $ filter to the vco leaf's pin
 cw_vbpf vbpf vss 5f $ filter to the vco leaf's pin
 
 * fixed filter bypass
-* The bypasses leave charge on the filtered lines as they open. A half-size dummy of opposite
-* phase on each line takes it back.
-Xbypass_n ifixed en vbnf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 4 Mohm
-Xdummy_n vbnf enb vbnf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass_n
-Xbypass_p vbpd en vbpf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm against 4 Mohm
-Xdummy_p vbpf enb vbpf vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of bypass_p
+* Both lines sit near mid-rail, where a standard PMOS with its gate at 0 V is off at ss and
+* -40 C. An LVT NMOS with its gate at vdd conducts there at every corner. A half-size dummy
+* of opposite phase on each line takes back the charge that its bypass leaves as it opens.
+Xbypass_n ifixed close vbnf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 kohm at ss_cold, under 5 kohm elsewhere
+Xdummy_n vbnf open vbnf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of bypass_n
+Xbypass_p vbpd close vbpf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 5 kohm at every corner
+Xdummy_p vbpf open vbpf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of bypass_p
 .ends vco_vi

@@ -13,7 +13,7 @@ xpump up upb dn dnb hold sel0 sel1 icp vpre0 vpre1 vpre2 vctrl vdd vss charge_pu
 xfilter vctrl vss loop_filter
 
 * oscillator and output
-xvco_vi vctrl vco_en ivco ibias vbnf vbpf vdd vss vco_vi
+xvco_vi vctrl vco_en hold ivco ibias vbnf vbpf vdd vss vco_vi
 xvco ibias vbnf vbpf band0 band1 band2 vco_en vco_out vdd vss vco
 xoutbuf vco_out clk_out vdd vss outbuf
 

@@ -511,3 +511,163 @@ Loop locked beyond the window
    With no rail limit in the model, a target beyond every band still locked with
    vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
    and the out-of-range flag is checked by the logic bench.
+
+Start-up
+--------
+
+The start bench (``make start``, ``build/bin/weylock-bench start --corner C``) ramps the
+supply over 1 us and drives the enable, hold and control presets of bias, vco_vi and
+the drawn ring at the times of rtl/startup_seq.sv and rtl/band_search.sv. One long run
+with the ring stopped gives the filtered lines (vbnf, vbpf and the reference node vbo)
+at the middle of each of the seven counts. Two short runs of the running ring follow
+at each count's band and preset, one started with the lines as the long run left
+them and one with the lines at their DC levels, and start_drift_pct is the largest
+difference of the two frequencies. The search is followed count by count from the
+frequencies that it would have counted at N=16. The bench fails when ivco is under
+half its settled value at the first count, when a line has not covered half of its
+distance from its rail by the last count, or when the ring stops in a short run.
+Every figure below comes from that bench by hand on the extracted ring with the
+schematics of bias and vco_vi.
+
+Fixed-line bypasses off at the cold, slow corner
+   The bypasses of the 4 Mohm line filters were single standard PMOS devices with
+   the gate at 0 V, passing lines at 0.7 to 1.0 V. An operating point of vco_vi gave
+   1.85 Mohm (vbnf) and 97 Mohm (vbpf) at ss_cold, and 85 and 64 kohm even at tt,
+   where the PMOS also limited the current that charges the line. They were
+   released with the ring's enable, so the lines were still settling through
+   4 Mohm during the band search. With those switches the start bench failed at
+   tt, ff and ss_cold and read 3.79% at ss and 0.146% at ff_hot_low (table below).
+   At tt vbnf sat at 0.61 V against 0.876 V at the first count, the ring ran at
+   278 MHz against 560 MHz settled, and at the first count on the low preset
+   (band 1, 0.45 V) the ring stopped. ff stopped at the same count after
+   reading 361 MHz against 789 MHz at the first one. At ss_cold vbnf had reached
+   only 0.44 of its level when hold was released.
+
+   Each line bypass is now an LVT NMOS of 2 um with its gate at vdd, which
+   conducts at mid-rail at every corner, and the reference filter keeps its
+   standard NMOS. All three stay closed while en is low or hold is high (a NOR
+   of enb and hold in vco_vi, whose new port hold is the top level's hold net),
+   so they open with hold's release once the band is chosen. Every restart of
+   the search asserts hold again and closes them on lines that are already at
+   their DC levels. The benches that start in lock tie hold low and see the
+   filters as in lock. The half-size dummies now follow the same control, with
+   the opposite phase.
+
+   .. list-table:: Closed bypass resistance, operating point of vco_vi with en and hold high (kohm)
+      :header-rows: 1
+
+      * - Corner
+        - vbnf, before
+        - vbpf, before
+        - vbnf
+        - vbpf
+        - vbo
+      * - tt
+        - 84.6
+        - 63.7
+        - 1.47
+        - 1.69
+        - 2.09
+      * - ss
+        - 34.8
+        - 28.6
+        - 3.42
+        - 4.30
+        - 3.57
+      * - ff
+        - 255
+        - 84.9
+        - 0.68
+        - 0.90
+        - 1.13
+      * - ss_lowrc
+        - 26.2
+        - 46.8
+        - 4.88
+        - 2.63
+        - 3.89
+      * - ff_highrc
+        - 476
+        - 38.7
+        - 0.60
+        - 1.27
+        - 1.08
+      * - ss_cold
+        - 1851
+        - 96683
+        - 11.3
+        - 1.15
+        - 7.72
+      * - ff_hot_low
+        - 16.0
+        - 10.3
+        - 1.58
+        - 2.91
+        - 2.10
+
+   With hold low the open bypasses read above 5e15 ohm at every corner
+   (ff_hot_low lowest). The lines' step at release, 0.2 us after hold falls in
+   the long run, is -0.014 to -0.022 mV on vbnf and vbpf and under 0.004 mV on
+   vbo at tt, ss and ff, so the dummies still cancel the charge.
+
+Ring start kick in the short runs
+   A first version of the bench ran the settled case with hold low and the
+   count's case with hold high. The ring's start kicks vbnf up and vbpf down by
+   about 4 mV, which an open 4 Mohm filter keeps for the whole 15 ns run while a
+   closed bypass returns it within about 7 ns at tt. The two cases then differed
+   by 0.10 to 0.16% at tt on lines that were exactly settled. Both cases now keep
+   hold high, so the kick is the same in both.
+
+Filter resistors on the high-sheet poly
+   The three filter resistors moved from res_high_po (8.4, 8.4 and 2.1 mm at
+   0.69 um) to res_xhigh_po (1255, 1255 and 314 um at 0.69 um), which keeps
+   their values at tt within 0.1% (3.957 Mohm and 0.99 Mohm) and removes
+   11,090 um2 of resistor body (13,041 um2 to 1,949 um2). The long resistors
+   also carried about 0.27 pF of their own capacitance on the line end, so the
+   line capacitors grow from 45 um to 46.4 um a side and the reference filter's
+   from 54 um to 54.3 um, 290 um2 more MIM, which keeps each pole within 1% at tt.
+   In the kit's models res_xhigh_po reads -2.3% (ss), +2.1% (ff), +6.7% (ss_cold)
+   and -6.6% (ff_hot_low) from the res_high_po that it replaces, so the poles move
+   by as much at the corners.
+
+   Note that the kit's res_xhigh_po body is an expression of its own voltage,
+   which ngspice simulates without thermal noise and without the card's
+   temperature coefficient (-1.47e-3/K). A .noise run of vco_vi at ss gave
+   242 nV/rtHz on vbnf at 10 kHz against 319 nV/rtHz with res_high_po, and
+   10.5 against 22.4 nV/rtHz at 100 kHz. The physical noise is the same, because
+   the values are. The jitter estimate loses that part of the filtered fixed
+   lines' 1.50 ps until its noise deck adds the bodies' 4kTR, which moves the
+   10.03 ps total at ss by about 0.1 ps at most.
+
+.. list-table:: start_drift_pct, start bench by hand (extracted ring, schematic bias and vco_vi)
+   :header-rows: 1
+
+   * - Corner
+     - Former bypasses
+     - New bypasses and res_xhigh_po
+     - CPU minutes
+   * - tt
+     - fails, ring stops at count 3
+     - 7e-8%
+     - 1.70
+   * - ss
+     - 3.79%
+     - 2e-6%
+     - 2.00
+   * - ff
+     - fails, ring stops at count 3
+     - 9e-8%
+     - 3.05
+   * - ss_cold
+     - fails, vbnf at 0.44 of its level at release
+     - 2e-7%
+     - 2.81
+   * - ff_hot_low
+     - 0.146%
+     - 1e-5%
+     - 1.70
+
+The CPU minutes are of the runs with the new bypasses, taken on a machine with a
+load average near 12 on 8 cores. After the change the lines sit at their DC
+levels within 0.1 uV at every count, and the search chose band 2 (tt), 1 (ss),
+4 (ff), 0 (ss_cold) and 3 (ff_hot_low).

@@ -22,6 +22,7 @@ void model_bench(const std::string& corner);
 void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
 void bias_bench(const std::string& corner);
 void ripple_bench(const std::string& corner);
+void start_bench(const std::string& corner);
 
 // Early-then-late feedback clock source of the pump decks
 std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each);

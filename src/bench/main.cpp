@@ -24,6 +24,7 @@ int main(int argc, char** argv) {
         {"bias", weylock::bias_bench},
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
         {"ripple", weylock::ripple_bench},
+        {"start", weylock::start_bench},
     };
 
     std::string corner = "tt";
@@ -37,7 +38,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 
