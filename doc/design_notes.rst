@@ -538,10 +538,10 @@ Fixed-line bypasses off at the cold, slow corner
    4 Mohm during the band search. With those switches the start bench failed at
    tt, ff and ss_cold and read 3.79% at ss and 0.146% at ff_hot_low (table below).
    At tt vbnf sat at 0.61 V against 0.876 V at the first count, the ring ran at
-   278 MHz against 560 MHz settled, and at the first count on the low preset
+   281 MHz against 560 MHz settled, and at the first count on the low preset
    (band 1, 0.45 V) the ring stopped. ff stopped at the same count after
-   reading 361 MHz against 789 MHz at the first one. At ss_cold vbnf had reached
-   only 0.44 of its level when hold was released.
+   reading 361 MHz against 789 MHz at the first one. At ss_cold vbnf was at
+   0.15 V at the first count and 0.39 V at the last, against 0.89 V.
 
    Each line bypass is now an LVT NMOS of 2 um with its gate at vdd, which
    conducts at mid-rail at every corner, and the reference filter keeps its
