@@ -526,8 +526,9 @@ difference of the two frequencies. The search is followed count by count from th
 frequencies that it would have counted at N=16. The bench fails when ivco is under
 half its settled value at the first count, when a line has not covered half of its
 distance from its rail by the last count, or when the ring stops in a short run.
-Every figure below comes from that bench by hand on the extracted ring with the
-schematics of bias and vco_vi.
+The frequencies and drifts below come from that bench by hand on the extracted
+ring with the schematics of bias and vco_vi, and the resistances from operating
+points of bias, vco_vi and the ring's schematic.
 
 Fixed-line bypasses off at the cold, slow corner
    The bypasses of the 4 Mohm line filters were single standard PMOS devices with
@@ -607,8 +608,9 @@ Fixed-line bypasses off at the cold, slow corner
 
    With hold low the open bypasses read above 5e15 ohm at every corner
    (ff_hot_low lowest). The lines' step at release, 0.2 us after hold falls in
-   the long run, is -0.014 to -0.022 mV on vbnf and vbpf and under 0.004 mV on
-   vbo at tt, ss and ff, so the dummies still cancel the charge.
+   the long run, is -0.008 to -0.028 mV on vbnf and vbpf and at most 0.003 mV on
+   vbo at the five corners in the table below, so the dummies still cancel the
+   charge.
 
 Ring start kick in the short runs
    A first version of the bench ran the settled case with hold low and the
@@ -628,7 +630,9 @@ Filter resistors on the high-sheet poly
    from 54 um to 54.3 um, 290 um2 more MIM, which keeps each pole within 1% at tt.
    In the kit's models res_xhigh_po reads -2.3% (ss), +2.1% (ff), +6.7% (ss_cold)
    and -6.6% (ff_hot_low) from the res_high_po that it replaces, so the poles move
-   by as much at the corners.
+   by as much at the corners. The osc bench by hand at tt read 312.33 to
+   1663.49 MHz and 19.40% of overlap after both changes, against 312.37 to
+   1663.60 MHz and 19.40% before them.
 
    Note that the kit's res_xhigh_po body is an expression of its own voltage,
    which ngspice simulates without thermal noise and without the card's
