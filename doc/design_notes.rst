@@ -640,8 +640,10 @@ Filter resistors on the high-sheet poly
    242 nV/rtHz on vbnf at 10 kHz against 319 nV/rtHz with res_high_po, and
    10.5 against 22.4 nV/rtHz at 100 kHz. The physical noise is the same, because
    the values are. The jitter estimate loses that part of the filtered fixed
-   lines' 1.50 ps until its noise deck adds the bodies' 4kTR, which moves the
-   10.03 ps total at ss by about 0.1 ps at most.
+   lines' 1.50 ps until its noise deck adds the bodies' 4kTR. The model bench by
+   hand at ss with res_xhigh_po read 1.035 ps for the fixed lines and 9.97 ps in
+   all, against 1.50 ps and 10.03 ps (CI, with res_high_po), so the estimate
+   reads about 0.06 ps low.
 
 .. list-table:: start_drift_pct, start bench by hand (extracted ring, schematic bias and vco_vi)
    :header-rows: 1
