@@ -19,6 +19,7 @@ void loop_bench(const std::string& corner);
 void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);
 void model_bench(const std::string& corner);
+void model_full_bench(const std::string& corner);  // by hand, the jitter estimate untrimmed
 void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
 void bias_bench(const std::string& corner);
 void ripple_bench(const std::string& corner);

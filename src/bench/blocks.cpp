@@ -4,6 +4,7 @@
 
 #include "benches.hpp"
 #include "block_fits.hpp"
+#include "curve.hpp"
 #include "edges.hpp"
 #include "phase.hpp"
 
@@ -20,10 +21,20 @@ namespace {
 
 constexpr double target_hz = 800e6;
 
-// Oscillator fractions of vdd: the window's ends and middle for every band, and the whole
-// curve a little past the window for the bands that hold 800 MHz
+// Oscillator fractions of vdd: the window's ends and middle for every band, and for each band
+// that holds 800 MHz the four points of a 0.05 grid nearest its lock point. The monotone cubic's
+// slope between two points depends on them and one neighbour each side, so Kvco at the lock
+// point comes out as it does with the whole grid from 0.2 to 0.8.
 const double coarse_points[] = {0.25, 0.5, 0.75};
-const double fine_points[] = {0.2, 0.3, 0.35, 0.4, 0.45, 0.55, 0.6, 0.65, 0.7, 0.8};
+constexpr double grid_low = 0.2;
+constexpr double grid_step = 0.05;
+constexpr int grid_count = 13;
+constexpr int points_near_lock = 4;
+
+// Runs of 18 ns, the frequency taken from 6 ns on. Against the osc bench's 25 ns runs the
+// tt tables moved by 0.07% at most.
+constexpr double oscillator_stop = 18e-9;
+constexpr double oscillator_from = 6e-9;
 
 // Pump sweep, as fractions of vdd
 constexpr double sweep_low = 0.15;
@@ -50,29 +61,82 @@ struct Filter {
 
 // Oscillator tables
 
+// Frequency for each (band, control voltage) pair from the osc bench's deck, in one ngspice process
+std::vector<double> oscillator_runs(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
+                                    const std::string& name) {
+    Deck deck(setting, name);
+    deck.body("benches/osc.sp");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        int band = runs[i].first;
+        for (int bit = 0; bit < 3; ++bit)
+            deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((band >> bit) & 1));
+        deck.control("alterparam vctrl_v=" + number_text(runs[i].second));
+        deck.control("reset");
+        deck.control("tran 5p " + number_text(oscillator_stop) + " 0 20p");
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
+    }
+    deck.run();
+
+    std::vector<double> found;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
+        auto edges = crossings(table["v(fout)"], 0.5 * setting.corner.vdd, Edge::rising);
+        found.push_back(2.0 * frequency(window(edges, oscillator_from, oscillator_stop)));
+    }
+    return found;
+}
+
+// Grid points nearest the lock point of a band, from its coarse points, less those already run
+std::vector<double> points_near(const std::vector<std::pair<double, double>>& coarse, double vdd) {
+    std::vector<double> volts, hertz;
+    for (const auto& point : coarse) {
+        volts.push_back(point.first);
+        hertz.push_back(point.second);
+    }
+    model::Curve curve(volts, hertz);
+    double low = volts.front(), high = volts.back();
+    bool rising = hertz.back() > hertz.front();
+    for (int step = 0; step < 60; ++step) {
+        double middle = 0.5 * (low + high);
+        ((curve.value(middle) < target_hz) == rising ? low : high) = middle;
+    }
+    double lock = 0.5 * (low + high);
+
+    std::vector<double> grid;
+    for (int i = 0; i < grid_count; ++i)
+        grid.push_back((grid_low + i * grid_step) * vdd);
+    std::sort(grid.begin(), grid.end(), [&](double a, double b) { return std::fabs(a - lock) < std::fabs(b - lock); });
+    grid.resize(points_near_lock);
+    std::vector<double> chosen;
+    for (double volt : grid)
+        if (std::none_of(volts.begin(), volts.end(), [&](double run) { return std::fabs(run - volt) < 1e-6; }))
+            chosen.push_back(volt);
+    return chosen;
+}
+
 void measure_oscillator(const Setting& setting, model::Parameters& parameters, double& band0_top) {
     const double vdd = setting.corner.vdd;
     std::vector<std::pair<int, double>> runs;
     for (int band = 0; band < 8; ++band)
         for (double share : coarse_points)
             runs.push_back({band, share * vdd});
-    auto found = oscillator_sweep(setting, runs, "blocks_osc");
+    auto found = oscillator_runs(setting, runs, "blocks_osc");
 
     std::vector<std::vector<std::pair<double, double>>> points(8);
     for (std::size_t i = 0; i < runs.size(); ++i)
         points[runs[i].first].push_back({runs[i].second, found[i]});
 
-    // Whole curve for each band that holds the target inside the window
+    // Points around the lock point of each band that holds the target inside the window
     std::vector<std::pair<int, double>> more;
     for (int band = 0; band < 8; ++band) {
         double low = points[band].front().second, high = points[band].back().second;
         if (std::min(low, high) <= target_hz && target_hz <= std::max(low, high))
-            for (double share : fine_points)
-                more.push_back({band, share * vdd});
+            for (double volt : points_near(points[band], vdd))
+                more.push_back({band, volt});
     }
     if (more.empty())
         throw MeasureError("no band holds 800 MHz inside the control window");
-    auto extra = oscillator_sweep(setting, more, "blocks_osc_curve");
+    auto extra = oscillator_runs(setting, more, "blocks_osc_curve");
     for (std::size_t i = 0; i < more.size(); ++i)
         points[more[i].first].push_back({more[i].second, extra[i]});
 

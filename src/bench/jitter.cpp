@@ -8,8 +8,10 @@
 #include <sys/resource.h>
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <future>
+#include <sstream>
 #include <tuple>
 
 namespace weylock {
@@ -24,7 +26,6 @@ constexpr double band_high = 25e6;
 
 // A kick of 2 fC is about 1% of a ring node's swing charge. Half the charge gave half the
 // shift within 3% at ss.
-constexpr int kick_count = 24;
 constexpr double kick_charge = 2e-15;
 constexpr double kick_edge = 2e-12;
 constexpr double kick_flat = 6e-12;
@@ -35,7 +36,6 @@ constexpr double warm_up = 30e-9;
 constexpr double steps_per_cycle = 200;
 
 // .noise
-constexpr int noise_points = 12;  // bias points across the cycle
 constexpr double white_hz = 1e9;
 constexpr double sweep_top = 1e9;
 constexpr double edge_sweep_top = 20e9;
@@ -92,10 +92,10 @@ struct Schedule {
     double stop;
 };
 
-Schedule kick_schedule() {
+Schedule kick_schedule(int kicks) {
     Schedule schedule;
     schedule.period = 1 / carrier_hz;
-    for (int k = 0; k < kick_count; ++k)
+    for (int k = 0; k < kicks; ++k)
         schedule.starts.push_back(warm_up + k * kick_spacing * schedule.period);
     schedule.stop = schedule.starts.back() + kick_spacing * schedule.period;
     return schedule;
@@ -179,15 +179,15 @@ struct BiasPoint {
     double node[3];
 };
 
-std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
+std::vector<BiasPoint> bias_points(const Reference& reference, double before, int count) {
     auto last = std::lower_bound(reference.n1.begin(), reference.n1.end(), before);
     if (last - reference.n1.begin() < 2)
         throw MeasureError("the reference run has no whole ring cycle before the first kick");
     double from = *(last - 2), to = *(last - 1);
     std::vector<BiasPoint> points;
-    for (int p = 0; p < noise_points; ++p) {
+    for (int p = 0; p < count; ++p) {
         BiasPoint point;
-        point.phase = double(p) / noise_points;
+        point.phase = double(p) / count;
         double time = from + point.phase * (to - from);
         point.vbias = value_at(reference.table["v(ibias)"], time);
         point.vline = value_at(reference.table["v(xvco.vbp)"], time);
@@ -200,34 +200,121 @@ std::vector<BiasPoint> bias_points(const Reference& reference, double before) {
     return points;
 }
 
-std::vector<model::CyclostationaryNoise> ring_noise(const Setting& setting, const Lock& lock,
-                                                    const std::vector<BiasPoint>& points, const BiasPoint& mean) {
+// Noise vectors of the ring's transistors in a .noise run, n and p apart
+
+struct RingDevices {
+    std::vector<std::string> n;
+    std::vector<std::string> p;
+};
+
+std::string lower(std::string word) {
+    std::transform(word.begin(), word.end(), word.begin(), [](unsigned char c) { return std::tolower(c); });
+    return word;
+}
+
+RingDevices ring_devices(const Setting& setting) {
+    static const std::string kit_prefix = "sky130_fd_pr__";
+    std::istringstream lines(read_text(setting.netlist));
+    RingDevices devices;
+    bool inside = false;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        first = lower(first);
+        if (!inside) {
+            std::string name;
+            words >> name;
+            inside = first == ".subckt" && lower(name) == "vco";
+            continue;
+        }
+        if (first == ".ends")
+            break;
+        if (first.empty() || first[0] != 'x')
+            continue;
+        for (std::string word; words >> word && word.find('=') == std::string::npos;) {
+            word = lower(word);
+            if (word.rfind(kit_prefix + "nfet", 0) == 0 || word.rfind(kit_prefix + "pfet", 0) == 0) {
+                auto& group = word[kit_prefix.size()] == 'n' ? devices.n : devices.p;
+                group.push_back("onoise.m.xvco." + first + ".m" + word);
+                break;
+            }
+        }
+    }
+    if (devices.n.empty() || devices.p.empty())
+        throw MeasureError("found no n or p transistors of the vco subcircuit in " + setting.netlist);
+    return devices;
+}
+
+// Sum the squared densities of one group into a vector of the noise plot
+void sum_group(Deck& deck, const std::string& name, const std::vector<std::string>& vectors) {
+    deck.control("let " + name + " = 0 * onoise_spectrum");
+    const std::size_t per_line = 6;
+    for (std::size_t i = 0; i < vectors.size(); i += per_line) {
+        std::string sum = "let " + name + " = " + name;
+        for (std::size_t k = i; k < std::min(vectors.size(), i + per_line); ++k)
+            sum += " + " + vectors[k] + "^2";
+        deck.control(sum);
+    }
+}
+
+// Noise into each held ring node from its n and p stacks apart. The .noise run keeps every
+// device's own density, and since each node is held, the devices' currents into it are
+// independent, so n and p transistors are summed in power apart.
+std::vector<std::vector<model::CyclostationaryNoise>> ring_noise(const Setting& setting, const Lock& lock,
+                                                                 const std::vector<BiasPoint>& points,
+                                                                 const BiasPoint& mean) {
+    auto devices = ring_devices(setting);
     Deck deck(setting, "jitter_ring_noise");
     ring_parameters(deck, lock);
     deck.param("vline", mean.vline);
     deck.param("vfixed_n", mean.vfixed_n);
     deck.param("vfixed_p", mean.vfixed_p);
     deck.body("benches/jitter_ring_noise.sp");
+    auto file = [&](std::size_t p, int node) {
+        return "jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt";
+    };
     for (std::size_t p = 0; p < points.size(); ++p) {
         deck.control("alter vhold_bias dc = " + number_text(points[p].vbias));
         for (int node = 0; node < 3; ++node)
             deck.control("alter vhold" + std::to_string(node + 1) + " dc = " + number_text(points[p].node[node]));
         for (int node = 0; node < 3; ++node) {
-            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number_text(sweep_top));
+            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number_text(sweep_top) + " 1");
             deck.control("setplot previous");
-            deck.control("wrdata jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt onoise_spectrum");
+            sum_group(deck, "stack_n", devices.n);
+            sum_group(deck, "stack_p", devices.p);
+            deck.control("wrdata " + file(p, node) + " onoise_spectrum stack_n stack_p");
         }
     }
     deck.run();
 
     auto hz = offsets();
-    std::vector<model::CyclostationaryNoise> found(3);
+    std::vector<std::vector<model::CyclostationaryNoise>> found(3, std::vector<model::CyclostationaryNoise>(2));
     for (std::size_t p = 0; p < points.size(); ++p)
         for (int node = 0; node < 3; ++node) {
-            auto density = spectrum(deck.path("jitter_ring_noise_" + std::to_string(p) + "_" + ring_nodes[node] + ".txt"));
-            found[node].phase.push_back(points[p].phase);
-            found[node].white.push_back(model::resample(density.time, density.value, {white_hz}).front());
-            found[node].total.push_back(model::resample(density.time, density.value, hz));
+            auto path = deck.path(file(p, node));
+            auto table = Waveforms::read(path);
+            Trace whole = spectrum(path);
+            const Trace* stacks[] = {&table["stack_n"], &table["stack_p"]};
+            for (const Trace* stack : stacks)
+                check_trace(*stack, 10, path);
+
+            // Check that the two groups hold the whole node current
+            for (double at : {1e6, white_hz}) {
+                double sum = model::resample(stacks[0]->time, stacks[0]->value, {at}).front() +
+                             model::resample(stacks[1]->time, stacks[1]->value, {at}).front();
+                double total = model::resample(whole.time, whole.value, {at}).front();
+                if (!(std::fabs(sum - total) <= 0.01 * total))
+                    throw MeasureError(text("the ring's n and p transistors carry %.1f%% of the noise", 100 * sum / total) +
+                                       " into " + ring_nodes[node] + text(" at %.0f Hz", at) + " in " + path);
+            }
+
+            for (int stack = 0; stack < 2; ++stack) {
+                auto& noise = found[node][stack];
+                noise.phase.push_back(points[p].phase);
+                noise.white.push_back(model::resample(stacks[stack]->time, stacks[stack]->value, {white_hz}).front());
+                noise.total.push_back(model::resample(stacks[stack]->time, stacks[stack]->value, hz));
+            }
         }
     return found;
 }
@@ -294,27 +381,44 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
 }
 
 // Ring frequency with a current of -step and +step into its bias node (extra) or p line
-// (extra_p), or a voltage of -step and +step on a filtered line (step_n, step_p)
-double bias_gain(const Setting& setting, const Lock& lock, const std::string& parameter, double step) {
-    Deck deck(setting, "jitter_gain_" + parameter);
+// (extra_p), or a voltage of -step and +step on a filtered line (step_n, step_p), all in one
+// ngspice process
+
+struct RingGains {
+    double bias;     // Hz/A
+    double line;     // Hz/A
+    double fixed_n;  // Hz/V
+    double fixed_p;  // Hz/V
+};
+
+RingGains ring_gains(const Setting& setting, const Lock& lock) {
+    const std::pair<std::string, double> steps[] = {{"extra", gain_step}, {"extra_p", gain_step}, {"step_n", line_step}, {"step_p", line_step}};
+    Deck deck(setting, "jitter_gains");
     ring_parameters(deck, lock);
     ring_steps(deck);
     deck.body("benches/jitter_ring.sp");
     deck.line(".save v(out)");
-    const double steps[] = {-step, step};
-    for (int i = 0; i < 2; ++i) {
-        deck.control("alterparam " + parameter + "=" + number_text(steps[i]));
-        deck.control("reset");
-        deck.control("tran 1p " + number_text(gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
-        deck.control("wrdata jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt v(out)");
-    }
+    auto file = [](const std::string& parameter, int side) { return "jitter_gain_" + parameter + "_" + std::to_string(side) + ".txt"; };
+    for (const auto& [parameter, step] : steps)
+        for (int side = 0; side < 2; ++side) {
+            for (const auto& [other, unused] : steps)
+                deck.control("alterparam " + other + "=" + number_text(other == parameter ? (side ? step : -step) : 0));
+            deck.control("reset");
+            deck.control("tran 1p " + number_text(gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
+            deck.control("wrdata " + file(parameter, side) + " v(out)");
+        }
     deck.run();
-    double hz[2];
-    for (int i = 0; i < 2; ++i) {
-        auto table = Waveforms::read(deck.path("jitter_gain_" + parameter + "_" + std::to_string(i) + ".txt"));
-        hz[i] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
+
+    double found[4];
+    for (int i = 0; i < 4; ++i) {
+        double hz[2];
+        for (int side = 0; side < 2; ++side) {
+            auto table = Waveforms::read(deck.path(file(steps[i].first, side)));
+            hz[side] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
+        }
+        found[i] = (hz[1] - hz[0]) / (2 * steps[i].second);
     }
-    return (hz[1] - hz[0]) / (2 * step);
+    return {found[0], found[1], found[2], found[3]};
 }
 
 // Charge pump with both switches on, fed by the bias block (a) and by a noiseless copy (b)
@@ -444,15 +548,24 @@ void write_table(const std::string& path, const std::vector<double>& hz, const s
 
 }  // namespace
 
-JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters) {
+JitterPlan full_jitter_plan() { return {24, 12}; }
+
+JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
     const double vdd = setting.corner.vdd;
     const double cpu = child_cpu_minutes();
+    double last = cpu;
+    auto lap = [&](const std::string& what) {
+        double now = child_cpu_minutes();
+        progress(what + text(" took %.2f CPU minutes", now - last));
+        last = now;
+    };
     Lock lock = lock_at(parameters);
     progress("jitter estimate from simulated sensitivities and .noise, band " + std::to_string(lock.band) +
-             text(" at %.4f V", lock.vctrl));
+             text(" at %.4f V,", lock.vctrl) + " " + std::to_string(plan.kicks) + " kicks a node and " +
+             std::to_string(plan.bias_points) + " bias points");
 
-    // Run the reference and the kicks on n1 and n2 side by side
-    Schedule schedule = kick_schedule();
+    // Run the reference and the kicks on n1 side by side, then n2 and n3
+    Schedule schedule = kick_schedule(plan.kicks);
     auto kicked = [&](int node) {
         std::string name = node < 0 ? "jitter_isf_reference" : std::string("jitter_isf_") + ring_nodes[node];
         Deck deck = kick_deck(setting, lock, schedule, node, kick_charge, name);
@@ -460,14 +573,19 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     };
     auto reference_future = std::async(std::launch::async, kicked, -1);
     auto first_future = std::async(std::launch::async, kicked, 0);
-    auto second_future = std::async(std::launch::async, kicked, 1);
-
     Reference reference{reference_future.get(), {}, {}, 0};
+    Waveforms first = first_future.get();
+    lap("reference and n1 kick runs");
+    auto second_future = std::async(std::launch::async, kicked, 1);
+    auto third_future = std::async(std::launch::async, kicked, 2);
+    Waveforms second = second_future.get(), third = third_future.get();
+    lap("n2 and n3 kick runs");
+
     reference.output = crossings(reference.table["v(out)"], 0.5 * vdd, Edge::rising);
     reference.n1 = crossings(reference.table["v(xvco.n1)"], 0.5 * vdd, Edge::rising);
     reference.period = mean_period(window(reference.output, schedule.starts.front(), schedule.stop));
     progress(text("ring runs at %.2f MHz during the kicks", 1e-6 / reference.period));
-    auto points = bias_points(reference, schedule.starts.front());
+    auto points = bias_points(reference, schedule.starts.front(), plan.bias_points);
     BiasPoint mean{};
     for (const auto& point : points) {
         mean.vbias += point.vbias / points.size();
@@ -477,30 +595,25 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     }
     const double vbias = mean.vbias, vline = mean.vline;
 
-    // Run the kicks on n3, the ring noise and the other blocks side by side
-    auto third_future = std::async(std::launch::async, kicked, 2);
+    // Run the ring noise beside the gains, then the other blocks' noise
     auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean); });
-    auto side_future = std::async(std::launch::async, [&] {
-        auto bias = bias_noise(setting, lock, vbias, vline);
-        double gain = bias_gain(setting, lock, "extra", gain_step);
-        double line_gain = bias_gain(setting, lock, "extra_p", gain_step);
-        double fixed_n_gain = bias_gain(setting, lock, "step_n", line_step);
-        double fixed_p_gain = bias_gain(setting, lock, "step_p", line_step);
-        auto pump = pump_noise(setting, lock);
-        auto edges = edge_noise(setting);
-        return std::make_tuple(bias, gain, line_gain, fixed_n_gain, fixed_p_gain, pump, edges);
-    });
+    auto gains = ring_gains(setting, lock);
+    auto noise = noise_future.get();
+    lap("ring noise and gain runs");
+    auto bias_future = std::async(std::launch::async, [&] { return bias_noise(setting, lock, vbias, vline); });
+    auto pump = pump_noise(setting, lock);
+    auto edges = edge_noise(setting);
+    auto bias = bias_future.get();
+    lap("bias, pump and edge noise runs");
+    progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
+    const double gain = gains.bias, line_gain = gains.line, fixed_n_gain = gains.fixed_n, fixed_p_gain = gains.fixed_p;
 
     std::vector<model::RingNode> nodes(3);
-    nodes[0].isf = isf_of(reference, first_future.get(), schedule, 0.5 * vdd, kick_charge);
-    nodes[1].isf = isf_of(reference, second_future.get(), schedule, 0.5 * vdd, kick_charge);
-    nodes[2].isf = isf_of(reference, third_future.get(), schedule, 0.5 * vdd, kick_charge);
-    auto noise = noise_future.get();
-    auto [bias, gain, line_gain, fixed_n_gain, fixed_p_gain, pump, edges] = side_future.get();
-    progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
-
+    nodes[0].isf = isf_of(reference, first, schedule, 0.5 * vdd, kick_charge);
+    nodes[1].isf = isf_of(reference, second, schedule, 0.5 * vdd, kick_charge);
+    nodes[2].isf = isf_of(reference, third, schedule, 0.5 * vdd, kick_charge);
     for (int node = 0; node < 3; ++node) {
-        nodes[node].noise = noise[node];
+        nodes[node].stacks = noise[node];
         progress(std::string("ISF of ") + ring_nodes[node] + text(": peak %.3f ps/fC,", model::isf_peak(nodes[node].isf) * 1e-3) +
                  text(" cycle mean %+.4f ps/fC", model::isf_mean(nodes[node].isf) * 1e-3));
     }
@@ -511,16 +624,26 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     const double reference_hz = parameters.reference_hz;
     std::vector<Source> sources;
 
-    // Weight the ring devices by their ISF
-    auto timing = model::ring_timing(nodes, hz);
-    Source ring{"ring", {}};
-    std::vector<double> ring_white;
-    for (std::size_t j = 0; j < hz.size(); ++j) {
-        double to_phase = std::pow(2 * pi * carrier_hz, 2) * model::vco_transfer(loop, hz[j]);
-        ring.density.push_back(to_phase * (timing.white[j] + timing.flicker[j]));
-        ring_white.push_back(to_phase * timing.white[j]);
+    // Weight each ring stack by its node's ISF
+    std::vector<double> ring_white(hz.size(), 0);
+    const char* const stack_names[] = {"ring_n_stacks", "ring_p_stacks"};
+    for (int stack = 0; stack < 2; ++stack) {
+        std::vector<model::RingNode> alone;
+        for (const auto& node : nodes)
+            alone.push_back({node.isf, {node.stacks[stack]}});
+        auto timing = model::ring_timing(alone, hz);
+        Source ring{stack_names[stack], {}};
+        std::vector<double> flicker;
+        for (std::size_t j = 0; j < hz.size(); ++j) {
+            double to_phase = std::pow(2 * pi * carrier_hz, 2) * model::vco_transfer(loop, hz[j]);
+            ring.density.push_back(to_phase * (timing.white[j] + timing.flicker[j]));
+            ring_white[j] += to_phase * timing.white[j];
+            flicker.push_back(to_phase * timing.flicker[j]);
+        }
+        sources.push_back(ring);
+        progress(std::string(stack_names[stack]) +
+                 text(": flicker alone %.3f ps rms", model::rms_jitter(hz, flicker, carrier_hz, band_low, band_high) * 1e12));
     }
-    sources.push_back(ring);
     progress(text("ring white noise alone %.3f ps rms",
                   model::rms_jitter(hz, ring_white, carrier_hz, band_low, band_high) * 1e12));
 

@@ -21,6 +21,7 @@ int main(int argc, char** argv) {
         {"tuning", weylock::tuning_bench},
         {"model", weylock::model_bench},
         {"model-case", weylock::model_case_bench},
+        {"model-full", weylock::model_full_bench},
         {"bias", weylock::bias_bench},
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
         {"ripple", weylock::ripple_bench},
@@ -37,7 +38,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

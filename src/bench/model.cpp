@@ -9,6 +9,7 @@
 #include <sys/resource.h>
 
 #include <algorithm>
+#include <cstdlib>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -19,6 +20,8 @@ namespace {
 
 constexpr std::uint64_t lock_seed = 1;
 constexpr double lock_limit = 60e-6;
+
+const JitterPlan jitter_plan{24, 12};
 
 double cpu_minutes() {
     double seconds = 0;
@@ -93,10 +96,8 @@ void write_lock_trace(const model::Parameters& parameters, const std::string& pa
     progress("wrote " + path);
 }
 
-}  // namespace
-
-void model_bench(const std::string& corner) {
-    Setting setting = setting_for("model", model_cells, corner);
+void run_model_bench(const std::string& bench, const std::string& corner, const JitterPlan& plan) {
+    Setting setting = setting_for(bench, model_cells, corner);
     progress("model bench at " + setting.corner.name + text(", %.2f V", setting.corner.vdd) +
              text(", %.0f C", setting.corner.temp));
 
@@ -116,12 +117,22 @@ void model_bench(const std::string& corner) {
 
     // Random jitter, an estimate at the slow corner alone
     if (setting.corner.name == "ss") {
-        auto estimate = estimate_jitter(setting, parameters);
+        auto estimate = estimate_jitter(setting, parameters, plan);
         figure("jitter_ps", estimate.seconds * 1e12);
     } else {
         progress("jitter is estimated at ss alone, not at " + setting.corner.name);
     }
     progress(text("CPU %.2f minutes", cpu_minutes()));
+}
+
+}  // namespace
+
+void model_bench(const std::string& corner) { run_model_bench("model", corner, jitter_plan); }
+
+void model_full_bench(const std::string& corner) {
+    if (std::getenv("SIGNOFF_HEADER"))
+        throw MeasureError("model-full runs by hand only");
+    run_model_bench("model-full", corner, full_jitter_plan());
 }
 
 void model_case_bench(const std::string& corner) {

@@ -212,36 +212,39 @@ RingTiming ring_timing(const std::vector<RingNode>& nodes, const std::vector<dou
     RingTiming timing{std::vector<double>(offsets.size(), 0), std::vector<double>(offsets.size(), 0)};
 
     for (const auto& node : nodes) {
-        check_noise(node.noise, offsets.size());
-        const auto& noise = node.noise;
-
-        // Take amplitudes at the bias points, to be interpolated over the cycle
-        std::vector<double> white_amplitude;
-        for (double density : noise.white)
-            white_amplitude.push_back(std::sqrt(density));
-        std::vector<std::vector<double>> flicker_amplitude(offsets.size());
-        for (std::size_t j = 0; j < offsets.size(); ++j)
-            for (std::size_t p = 0; p < noise.phase.size(); ++p)
-                flicker_amplitude[j].push_back(std::sqrt(std::max(0.0, noise.total[p][j] - noise.white[p])));
-
-        // Fold white noise down through every harmonic of the ISF, <(h a_w)^2>
+        require(!node.stacks.empty(), "a ring node has no noise sources");
         std::vector<double> isf(cycle_points);
-        double white_weight = 0;
-        for (int m = 0; m < cycle_points; ++m) {
-            double x = (m + 0.5) / cycle_points;
-            isf[m] = isf_at(node.isf, x);
-            double amplitude = periodic(noise.phase, white_amplitude, x);
-            white_weight += isf[m] * isf[m] * amplitude * amplitude / cycle_points;
-        }
+        for (int m = 0; m < cycle_points; ++m)
+            isf[m] = isf_at(node.isf, (m + 0.5) / cycle_points);
 
-        // Keep only the cycle mean for flicker, <h a_f>^2
-        for (std::size_t j = 0; j < offsets.size(); ++j) {
-            double mean = 0;
-            for (int m = 0; m < cycle_points; ++m)
-                mean += isf[m] * periodic(noise.phase, flicker_amplitude[j], (m + 0.5) / cycle_points) / cycle_points;
-            double omega = 2 * pi * offsets[j];
-            timing.white[j] += white_weight / (omega * omega);
-            timing.flicker[j] += mean * mean / (omega * omega);
+        for (const auto& noise : node.stacks) {
+            check_noise(noise, offsets.size());
+
+            // Take amplitudes at the bias points, to be interpolated over the cycle
+            std::vector<double> white_amplitude;
+            for (double density : noise.white)
+                white_amplitude.push_back(std::sqrt(density));
+            std::vector<std::vector<double>> flicker_amplitude(offsets.size());
+            for (std::size_t j = 0; j < offsets.size(); ++j)
+                for (std::size_t p = 0; p < noise.phase.size(); ++p)
+                    flicker_amplitude[j].push_back(std::sqrt(std::max(0.0, noise.total[p][j] - noise.white[p])));
+
+            // Fold white noise down through every harmonic of the ISF, <(h a_w)^2>
+            double white_weight = 0;
+            for (int m = 0; m < cycle_points; ++m) {
+                double amplitude = periodic(noise.phase, white_amplitude, (m + 0.5) / cycle_points);
+                white_weight += isf[m] * isf[m] * amplitude * amplitude / cycle_points;
+            }
+
+            // Keep only the cycle mean for flicker, <h a_f>^2
+            for (std::size_t j = 0; j < offsets.size(); ++j) {
+                double mean = 0;
+                for (int m = 0; m < cycle_points; ++m)
+                    mean += isf[m] * periodic(noise.phase, flicker_amplitude[j], (m + 0.5) / cycle_points) / cycle_points;
+                double omega = 2 * pi * offsets[j];
+                timing.white[j] += white_weight / (omega * omega);
+                timing.flicker[j] += mean * mean / (omega * omega);
+            }
         }
     }
     return timing;

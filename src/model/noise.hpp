@@ -34,23 +34,28 @@ double isf_at(const Isf& isf, double phase);
 double isf_mean(const Isf& isf);
 double isf_peak(const Isf& isf);  // largest magnitude
 
-// Noise current that the devices inject into one node, at bias points across the cycle (A^2/Hz)
+// Noise current that one group of devices injects into one node, at bias points across the
+// cycle (A^2/Hz)
 struct CyclostationaryNoise {
     std::vector<double> phase;               // rising
     std::vector<double> white;               // at each phase, from well above the flicker corner
     std::vector<std::vector<double>> total;  // [phase][offset], white and flicker together
 };
 
+// A ring node with its impulse sensitivity and the noise of each independent device group
+// that drives it (its n and p stacks)
 struct RingNode {
     Isf isf;
-    CyclostationaryNoise noise;
+    std::vector<CyclostationaryNoise> stacks;
 };
 
-// Timing density of the free-running ring, each node's noise independent of the others'
+// Timing density of the free-running ring, every stack's noise independent of the others'
 // (s^2/Hz at each offset):
-//   white(f)   = sum over nodes of <h^2 S_w> / (2 pi f)^2
-//   flicker(f) = sum over nodes of <h sqrt(S(f) - S_w)>^2 / (2 pi f)^2
-// where <> is the mean over the cycle, h the ISF and S the node's density at each phase.
+//   white(f)   = sum over stacks of <h^2 S_w> / (2 pi f)^2
+//   flicker(f) = sum over stacks of <h sqrt(S(f) - S_w)>^2 / (2 pi f)^2
+// where <> is the mean over the cycle, h the node's ISF and S the stack's density at each
+// phase. Each stack's flicker is weighted on its own and added in power, because the n and p
+// stacks conduct in opposite halves of the cycle, where the ISF has opposite signs.
 struct RingTiming {
     std::vector<double> white;
     std::vector<double> flicker;

@@ -5,6 +5,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <vector>
 
@@ -30,19 +31,36 @@ std::vector<double> phases(int count) {
     return phase;
 }
 
-// A node with the same noise at every phase
-RingNode flat_node(const Isf& isf, double white, const std::vector<double>& flicker) {
-    RingNode node;
-    node.isf = isf;
-    node.noise.phase = phases(8);
-    for (std::size_t p = 0; p < node.noise.phase.size(); ++p) {
-        node.noise.white.push_back(white);
+// Noise of one stack that flows only where `on` holds, sampled at `count` phases
+CyclostationaryNoise stack_noise(int count, double white, const std::vector<double>& flicker, bool (*on)(double)) {
+    CyclostationaryNoise noise;
+    noise.phase = phases(count);
+    for (double x : noise.phase) {
+        double share = on(x) ? 1 : 0;
+        noise.white.push_back(share * white);
         std::vector<double> spectrum;
         for (double density : flicker)
-            spectrum.push_back(white + density);
-        node.noise.total.push_back(spectrum);
+            spectrum.push_back(share * (white + density));
+        noise.total.push_back(spectrum);
     }
-    return node;
+    return noise;
+}
+
+bool always(double) { return true; }
+bool first_half(double x) { return x < 0.5; }
+bool second_half(double x) { return x >= 0.5; }
+
+// A node with one stack and the same noise at every phase
+RingNode flat_node(const Isf& isf, double white, const std::vector<double>& flicker) {
+    return {isf, {stack_noise(8, white, flicker, always)}};
+}
+
+// Flicker of 1e-19 A^2/Hz at 10 kHz
+std::vector<double> pink(const std::vector<double>& hz) {
+    std::vector<double> flicker;
+    for (double f : hz)
+        flicker.push_back(1e-19 * 1e4 / f);
+    return flicker;
 }
 
 Isf sampled_isf(int count, double mean, double swing) {
@@ -100,9 +118,7 @@ TEST(Noise, WhiteNoiseFollowsTheMeanSquareOfTheProduct) {
 
 TEST(Noise, FlickerWithZeroMeanIsfIsNotUpconverted) {
     auto hz = offsets();
-    std::vector<double> flicker;
-    for (double f : hz)
-        flicker.push_back(1e-19 * 1e4 / f);
+    auto flicker = pink(hz);
     auto timing = ring_timing({flat_node(sampled_isf(64, 0, 1e3), 0, flicker)}, hz);
     for (std::size_t j = 0; j < hz.size(); ++j)
         EXPECT_LT(timing.flicker[j], 1e-9 * 1e6 * flicker[j] / std::pow(2 * pi * hz[j], 2));
@@ -111,9 +127,7 @@ TEST(Noise, FlickerWithZeroMeanIsfIsNotUpconverted) {
 TEST(Noise, FlickerFollowsTheSquaredMeanOfTheIsf) {
     // Mean 300 s/C under a swing of 1000 s/C
     auto hz = offsets();
-    std::vector<double> flicker;
-    for (double f : hz)
-        flicker.push_back(1e-19 * 1e4 / f);
+    auto flicker = pink(hz);
     auto timing = ring_timing({flat_node(sampled_isf(64, 300, 1e3), 0, flicker)}, hz);
     for (std::size_t j = 0; j < hz.size(); ++j) {
         double expected = 300.0 * 300.0 * flicker[j] / std::pow(2 * pi * hz[j], 2);
@@ -121,13 +135,38 @@ TEST(Noise, FlickerFollowsTheSquaredMeanOfTheIsf) {
     }
 
     // Noise that flows only where the ISF is positive does not cancel
-    RingNode node = flat_node(sampled_isf(64, 0, 1e3), 0, flicker);
-    for (std::size_t p = 0; p < node.noise.phase.size(); ++p)
-        if (node.noise.phase[p] >= 0.5)
-            for (auto& density : node.noise.total[p])
-                density = 0;
+    RingNode node{sampled_isf(64, 0, 1e3), {stack_noise(8, 0, flicker, first_half)}};
     auto half = ring_timing({node}, hz);
     EXPECT_GT(half.flicker[0], 0.05 * 1e6 * flicker[0] / std::pow(2 * pi * hz[0], 2));
+}
+
+TEST(Noise, StacksOnInOppositeHalvesAddInPower) {
+    // ISF of mean -100 s/C under a 1000 s/C sine, one stack on in each half of the cycle
+    const double mean = -100, swing = 1e3;
+    auto hz = offsets();
+    auto flicker = pink(hz);
+    Isf isf = sampled_isf(64, mean, swing);
+    auto n_stack = stack_noise(40, 0, flicker, first_half);
+    auto p_stack = stack_noise(40, 0, flicker, second_half);
+
+    // Each half weighs in as (mean / 2 +- swing / pi)^2
+    auto both = ring_timing({{isf, {n_stack, p_stack}}}, hz);
+    auto first = ring_timing({{isf, {n_stack}}}, hz);
+    auto second = ring_timing({{isf, {p_stack}}}, hz);
+    double scale = flicker[0] / std::pow(2 * pi * hz[0], 2);
+    double expected_first = std::pow(0.5 * mean + swing / pi, 2), expected_second = std::pow(0.5 * mean - swing / pi, 2);
+    EXPECT_NEAR(first.flicker[0] / (expected_first * scale), 1, 0.03);
+    EXPECT_NEAR(second.flicker[0] / (expected_second * scale), 1, 0.03);
+    for (std::size_t j = 0; j < hz.size(); ++j)
+        EXPECT_NEAR(both.flicker[j] / (first.flicker[j] + second.flicker[j]), 1, 1e-9);
+
+    // One amplitude for the whole node lets the halves cancel down to the ISF mean
+    auto single = ring_timing({{isf, {stack_noise(40, 0, flicker, always)}}}, hz);
+    EXPECT_NEAR(single.flicker[0] / (mean * mean * scale), 1, 0.03);
+    double ratio = both.flicker[0] / single.flicker[0];
+    std::printf("stacks weighted apart read %.1f times one amplitude for the node\n", ratio);
+    EXPECT_GT(ratio, 15);
+    EXPECT_LT(ratio, 25);
 }
 
 TEST(Noise, IntegratesInverseSquareDensityExactly) {
@@ -270,8 +309,9 @@ TEST(Noise, RefusesMissingOrGarbledInput) {
     EXPECT_THROW(ring_timing({flat_node(isf, 1e-23, std::vector<double>(hz.size() - 1, 0))}, hz), ModelError);
     EXPECT_THROW(ring_timing({flat_node(isf, nan, std::vector<double>(hz.size(), 0))}, hz), ModelError);
     RingNode short_node = flat_node(isf, 1e-23, std::vector<double>(hz.size(), 0));
-    short_node.noise.white.pop_back();
+    short_node.stacks.front().white.pop_back();
     EXPECT_THROW(ring_timing({short_node}, hz), ModelError);
+    EXPECT_THROW(ring_timing({{isf, {}}}, hz), ModelError);
 
     EXPECT_THROW(integrate({}, {}, 1e4, 1e6), ModelError);
     EXPECT_THROW(integrate({1e4, 1e6}, {1.0}, 1e4, 1e6), ModelError);
