@@ -29,10 +29,6 @@ constexpr double band_high = 25e6;
 constexpr double kick_charge = 2e-15;
 constexpr double kick_edge = 2e-12;
 constexpr double kick_flat = 6e-12;
-// Kicks fall 4.618 ring cycles apart, so their phases spread over the cycle whatever the
-// ring's frequency error. A shift settles within two cycles.
-constexpr double kick_spacing = 4.618;
-constexpr double warm_up = 30e-9;
 constexpr double steps_per_cycle = 200;
 
 // .noise
@@ -46,8 +42,6 @@ constexpr double trip_ramp = 100e-9;
 // Ring gain to its bias current and to its filtered lines, from two runs at -step and +step
 constexpr double gain_step = 0.5e-6;
 constexpr double line_step = 2e-3;
-constexpr double gain_from = 35e-9;
-constexpr double gain_to = 60e-9;
 
 const char* const ring_nodes[] = {"n1", "n2", "n3"};
 
@@ -92,12 +86,12 @@ struct Schedule {
     double stop;
 };
 
-Schedule kick_schedule(int kicks) {
+Schedule kick_schedule(const JitterPlan& plan) {
     Schedule schedule;
     schedule.period = 1 / carrier_hz;
-    for (int k = 0; k < kicks; ++k)
-        schedule.starts.push_back(warm_up + k * kick_spacing * schedule.period);
-    schedule.stop = schedule.starts.back() + kick_spacing * schedule.period;
+    for (int k = 0; k < plan.kicks; ++k)
+        schedule.starts.push_back(plan.warm_up + k * plan.kick_spacing * schedule.period);
+    schedule.stop = schedule.starts.back() + plan.kick_spacing * schedule.period;
     return schedule;
 }
 
@@ -284,6 +278,9 @@ std::vector<std::vector<model::CyclostationaryNoise>> ring_noise(const Setting& 
             sum_group(deck, "stack_n", devices.n);
             sum_group(deck, "stack_p", devices.p);
             deck.control("wrdata " + file(p, node) + " onoise_spectrum stack_n stack_p");
+
+            // Drop the plots, which hold every device's density and grew to 5 GB over 36 runs
+            deck.control("destroy all");
         }
     }
     deck.run();
@@ -391,7 +388,7 @@ struct RingGains {
     double fixed_p;  // Hz/V
 };
 
-RingGains ring_gains(const Setting& setting, const Lock& lock) {
+RingGains ring_gains(const Setting& setting, const Lock& lock, const JitterPlan& plan) {
     const std::pair<std::string, double> steps[] = {{"extra", gain_step}, {"extra_p", gain_step}, {"step_n", line_step}, {"step_p", line_step}};
     Deck deck(setting, "jitter_gains");
     ring_parameters(deck, lock);
@@ -404,7 +401,7 @@ RingGains ring_gains(const Setting& setting, const Lock& lock) {
             for (const auto& [other, unused] : steps)
                 deck.control("alterparam " + other + "=" + number_text(other == parameter ? (side ? step : -step) : 0));
             deck.control("reset");
-            deck.control("tran 1p " + number_text(gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
+            deck.control("tran 1p " + number_text(plan.gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
             deck.control("wrdata " + file(parameter, side) + " v(out)");
         }
     deck.run();
@@ -414,7 +411,8 @@ RingGains ring_gains(const Setting& setting, const Lock& lock) {
         double hz[2];
         for (int side = 0; side < 2; ++side) {
             auto table = Waveforms::read(deck.path(file(steps[i].first, side)));
-            hz[side] = frequency(window(crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising), gain_from, gain_to));
+            auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
+            hz[side] = frequency(window(edges, plan.gain_from, plan.gain_to));
         }
         found[i] = (hz[1] - hz[0]) / (2 * steps[i].second);
     }
@@ -548,7 +546,7 @@ void write_table(const std::string& path, const std::vector<double>& hz, const s
 
 }  // namespace
 
-JitterPlan full_jitter_plan() { return {24, 12}; }
+JitterPlan full_jitter_plan() { return {24, 4.618, 30e-9, 12, 35e-9, 60e-9}; }
 
 JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
     const double vdd = setting.corner.vdd;
@@ -561,11 +559,11 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     };
     Lock lock = lock_at(parameters);
     progress("jitter estimate from simulated sensitivities and .noise, band " + std::to_string(lock.band) +
-             text(" at %.4f V,", lock.vctrl) + " " + std::to_string(plan.kicks) + " kicks a node and " +
-             std::to_string(plan.bias_points) + " bias points");
+             text(" at %.4f V,", lock.vctrl) + " " + std::to_string(plan.kicks) + " kicks a node" +
+             text(" %.3f cycles apart,", plan.kick_spacing) + " " + std::to_string(plan.bias_points) + " bias points");
 
     // Run the reference and the kicks on n1 side by side, then n2 and n3
-    Schedule schedule = kick_schedule(plan.kicks);
+    Schedule schedule = kick_schedule(plan);
     auto kicked = [&](int node) {
         std::string name = node < 0 ? "jitter_isf_reference" : std::string("jitter_isf_") + ring_nodes[node];
         Deck deck = kick_deck(setting, lock, schedule, node, kick_charge, name);
@@ -597,7 +595,7 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
 
     // Run the ring noise beside the gains, then the other blocks' noise
     auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean); });
-    auto gains = ring_gains(setting, lock);
+    auto gains = ring_gains(setting, lock, plan);
     auto noise = noise_future.get();
     lap("ring noise and gain runs");
     auto bias_future = std::async(std::launch::async, [&] { return bias_noise(setting, lock, vbias, vline); });

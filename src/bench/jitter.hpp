@@ -19,12 +19,20 @@ struct JitterEstimate {
     std::vector<JitterSource> sources;
 };
 
-// Kicks on each ring node for its ISF, and bias points across the cycle for the ring's .noise
+// Kicks on each ring node for its ISF, bias points across the cycle for the ring's .noise, and
+// the window of the gain runs. Kicks fall a whole number of cycles and 0.618 apart, so their
+// phases spread over the cycle whatever the ring's frequency error, and at least 3.5 cycles
+// apart, since a shift is read from the edges 1.5 to 3.5 cycles after its kick.
 struct JitterPlan {
-    int kicks = 24;
-    int bias_points = 12;
+    int kicks;
+    double kick_spacing;  // ring cycles
+    double warm_up;       // s before the first kick
+    int bias_points;
+    double gain_from;     // s
+    double gain_to;
 };
 
+// Kicks and points of the first estimate on the extracted ring, against which a plan is checked
 JitterPlan full_jitter_plan();
 
 // Estimate from the ring's impulse sensitivity and the devices' .noise, through the linear loop
