@@ -257,7 +257,7 @@ void sum_group(Deck& deck, const std::string& name, const std::vector<std::strin
 // independent, so n and p transistors are summed in power apart.
 std::vector<std::vector<model::CyclostationaryNoise>> ring_noise(const Setting& setting, const Lock& lock,
                                                                  const std::vector<BiasPoint>& points,
-                                                                 const BiasPoint& mean) {
+                                                                 const BiasPoint& mean, const JitterPlan& plan) {
     auto devices = ring_devices(setting);
     Deck deck(setting, "jitter_ring_noise");
     ring_parameters(deck, lock);
@@ -273,7 +273,8 @@ std::vector<std::vector<model::CyclostationaryNoise>> ring_noise(const Setting& 
         for (int node = 0; node < 3; ++node)
             deck.control("alter vhold" + std::to_string(node + 1) + " dc = " + number_text(points[p].node[node]));
         for (int node = 0; node < 3; ++node) {
-            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec 10 10k " + number_text(sweep_top) + " 1");
+            deck.control("noise v(sense" + std::to_string(node + 1) + ") vhold1 dec " + std::to_string(plan.noise_per_decade) +
+                         " 10k " + number_text(sweep_top) + " 1");
             deck.control("setplot previous");
             sum_group(deck, "stack_n", devices.n);
             sum_group(deck, "stack_p", devices.p);
@@ -377,9 +378,10 @@ BiasNoise bias_noise(const Setting& setting, const Lock& lock, double vbias, dou
     return noise;
 }
 
-// Ring frequency with a current of -step and +step into its bias node (extra) or p line
-// (extra_p), or a voltage of -step and +step on a filtered line (step_n, step_p), all in one
-// ngspice process
+// Ring frequency with a current step into its bias node (extra) or p line (extra_p), or a
+// voltage step on a filtered line (step_n, step_p), all in one ngspice process. The full plan
+// takes each gain between -step and +step, the trimmed one between a shared unstepped run and
+// +step.
 
 struct RingGains {
     double bias;     // Hz/A
@@ -395,26 +397,39 @@ RingGains ring_gains(const Setting& setting, const Lock& lock, const JitterPlan&
     ring_steps(deck);
     deck.body("benches/jitter_ring.sp");
     deck.line(".save v(out)");
-    auto file = [](const std::string& parameter, int side) { return "jitter_gain_" + parameter + "_" + std::to_string(side) + ".txt"; };
-    for (const auto& [parameter, step] : steps)
-        for (int side = 0; side < 2; ++side) {
-            for (const auto& [other, unused] : steps)
-                deck.control("alterparam " + other + "=" + number_text(other == parameter ? (side ? step : -step) : 0));
-            deck.control("reset");
-            deck.control("tran 1p " + number_text(plan.gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
-            deck.control("wrdata " + file(parameter, side) + " v(out)");
-        }
+
+    // List the runs as a parameter index and a step sign, the unstepped run as index -1
+    std::vector<std::pair<int, int>> runs;
+    if (!plan.central_gains)
+        runs.push_back({-1, 0});
+    for (int i = 0; i < 4; ++i) {
+        if (plan.central_gains)
+            runs.push_back({i, -1});
+        runs.push_back({i, 1});
+    }
+    auto file = [](std::size_t run) { return "jitter_gain_" + std::to_string(run) + ".txt"; };
+    for (std::size_t run = 0; run < runs.size(); ++run) {
+        for (int i = 0; i < 4; ++i)
+            deck.control("alterparam " + steps[i].first + "=" +
+                         number_text(i == runs[run].first ? runs[run].second * steps[i].second : 0));
+        deck.control("reset");
+        deck.control("tran 1p " + number_text(plan.gain_to) + " 0 " + number_text(1 / carrier_hz / 50));
+        deck.control("wrdata " + file(run) + " v(out)");
+    }
     deck.run();
 
+    std::vector<double> hz;
+    for (std::size_t run = 0; run < runs.size(); ++run) {
+        auto table = Waveforms::read(deck.path(file(run)));
+        auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
+        hz.push_back(frequency(window(edges, plan.gain_from, plan.gain_to)));
+    }
     double found[4];
     for (int i = 0; i < 4; ++i) {
-        double hz[2];
-        for (int side = 0; side < 2; ++side) {
-            auto table = Waveforms::read(deck.path(file(steps[i].first, side)));
-            auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
-            hz[side] = frequency(window(edges, plan.gain_from, plan.gain_to));
-        }
-        found[i] = (hz[1] - hz[0]) / (2 * steps[i].second);
+        if (plan.central_gains)
+            found[i] = (hz[2 * i + 1] - hz[2 * i]) / (2 * steps[i].second);
+        else
+            found[i] = (hz[i + 1] - hz[0]) / steps[i].second;
     }
     return {found[0], found[1], found[2], found[3]};
 }
@@ -546,7 +561,7 @@ void write_table(const std::string& path, const std::vector<double>& hz, const s
 
 }  // namespace
 
-JitterPlan full_jitter_plan() { return {24, 4.618, 30e-9, 12, 35e-9, 60e-9}; }
+JitterPlan full_jitter_plan() { return {24, 4.618, 30e-9, 12, 10, 35e-9, 60e-9, true}; }
 
 JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
     const double vdd = setting.corner.vdd;
@@ -594,7 +609,7 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     const double vbias = mean.vbias, vline = mean.vline;
 
     // Run the ring noise beside the gains, then the other blocks' noise
-    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean); });
+    auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean, plan); });
     auto gains = ring_gains(setting, lock, plan);
     auto noise = noise_future.get();
     lap("ring noise and gain runs");

@@ -28,8 +28,10 @@ struct JitterPlan {
     double kick_spacing;  // ring cycles
     double warm_up;       // s before the first kick
     int bias_points;
+    int noise_per_decade;  // points of the ring's .noise sweeps
     double gain_from;     // s
     double gain_to;
+    bool central_gains;   // -step and +step, or an unstepped run and +step
 };
 
 // Kicks and points of the first estimate on the extracted ring, against which a plan is checked
