@@ -31,8 +31,9 @@ constexpr double grid_step = 0.05;
 constexpr int grid_count = 13;
 constexpr int points_near_lock = 4;
 
-// Runs of 18 ns, the frequency taken from 6 ns on. Against the osc bench's 25 ns runs the
-// tt tables moved by 0.07% at most.
+// Runs of 18 ns, the frequency taken from the ring's own output from 6 ns on, since div2's
+// output has only one whole period there at the slow corner's lowest band. Against the osc
+// bench's 25 ns runs the tt tables moved by 0.07% at most.
 constexpr double oscillator_stop = 18e-9;
 constexpr double oscillator_from = 6e-9;
 
@@ -73,15 +74,15 @@ std::vector<double> oscillator_runs(const Setting& setting, const std::vector<st
         deck.control("alterparam vctrl_v=" + number_text(runs[i].second));
         deck.control("reset");
         deck.control("tran 5p " + number_text(oscillator_stop) + " 0 20p");
-        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(out)");
     }
     deck.run();
 
     std::vector<double> found;
     for (std::size_t i = 0; i < runs.size(); ++i) {
         auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
-        auto edges = crossings(table["v(fout)"], 0.5 * setting.corner.vdd, Edge::rising);
-        found.push_back(2.0 * frequency(window(edges, oscillator_from, oscillator_stop)));
+        auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
+        found.push_back(frequency(window(edges, oscillator_from, oscillator_stop)));
     }
     return found;
 }
