@@ -511,3 +511,119 @@ Loop locked beyond the window
    With no rail limit in the model, a target beyond every band still locked with
    vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
    and the out-of-range flag is checked by the logic bench.
+
+Model bench time and ring flicker
+---------------------------------
+
+Ring flicker counted by stack
+   The jitter bench sensed one current into each held ring node and weighted
+   its flicker by one amplitude over the cycle. The n and p stacks conduct in
+   opposite halves of the cycle, where the ISF has opposite signs, so their
+   independent flicker could cancel in the weighted mean. Each ring .noise run
+   now keeps every transistor's own density, and the ring's n and p
+   transistors are summed in power apart. The bench stops if the two sums miss
+   the node's whole density by more than 1%. Each stack's flicker is weighted
+   by the node's ISF on its own and the stacks are added in power. In the unit
+   test, two sources on for half a cycle each under an ISF whose mean is -0.1
+   of its swing give the sum of the two halves, where one amplitude for the
+   node reads 20.6 times low.
+
+   On the extracted ring at ss the n stacks carry most of the flicker, and the
+   split raises the ring's flicker weight only 1.3 times against one
+   amplitude, so this ring had not been hiding much. The untrimmed estimate is
+   10.17 ps against the 12 ps of the specification (``weylock-bench model-full
+   --corner ss`` by hand on the extracted ring, an estimate from simulated
+   sensitivities and .noise):
+
+   .. list-table:: Jitter at ss by source, untrimmed (model bench, extracted ring)
+      :header-rows: 1
+
+      * - Source
+        - ps rms
+      * - ring n stacks through the ISF
+        - 5.10
+      * - ring bias diode
+        - 5.06
+      * - ring p line
+        - 4.40
+      * - V-to-I after the reference filter
+        - 4.39
+      * - ring p stacks through the ISF
+        - 2.55
+      * - R1
+        - 1.85
+      * - filtered fixed lines
+        - 1.50
+      * - charge pump
+        - 0.92
+      * - dividers, PFD and reference, bias of Icp, VCO reference
+        - 0.28 together
+
+Model bench within its CPU budget
+   The pump-mirror fault reruns the whole model bench at every corner, so the
+   bench must stay short: at most 6 CPU minutes at tt and ff and 10 at ss with
+   the jitter runs. Before this change CI measured 7.6, 27.8 and 9.9 minutes.
+   The oscillator runs took about three quarters of the block runs and the
+   kick and gain runs of the ring most of the jitter runs, both at about 2 CPU
+   seconds a simulated nanosecond of the extracted ring. The following were
+   cut:
+
+   * Block runs: each band is still run at the window's ends and middle, which
+     the band search counts, but a band that holds 800 MHz gets only the four
+     points of the 0.05 vdd grid nearest its lock point instead of all ten.
+     Kvco at the lock point depends only on those, and these points alone
+     from the tt tables before the change gave the same Kvco. The runs are
+     18 ns long instead of 25 ns, with the frequency read from the ring's own
+     output over the last 12 ns. Read from div2's output (335b9bf), the lowest
+     band at ss had only one period in that window, so the run failed.
+   * Kicks: 8 a node instead of 24, 3.618 instead of 4.618 cycles apart, after
+     12 ns instead of 30 ns. The kicked edges settle within 0.07 ps of their
+     final shift 1.5 cycles after a kick. Taking the first kicks of the
+     untrimmed runs, 8 a node moved the ring's white weight by -4% and its n
+     stack flicker by +4%, while 6 or 7 moved them by 13 to 26%. Six or eight
+     bias points instead of 12 moved the n stack flicker by 5 to 15%, so all 12
+     were kept.
+   * Gains: one ngspice process, windows of 10 to 18 ns instead of 35 to 60 ns,
+     and each gain taken from a shared unstepped run and a +step run. The
+     shorter window moved the gains by 0.3% at most.
+   * Ring .noise at five points a decade, and ngspice's plots dropped after
+     every run, since each keeps all device densities (5 GB over 36 runs).
+
+   .. list-table:: Model bench before and after (signoff sim unless noted, shared machine)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - Figures
+      * - tt before, 4c794ba
+        - 14.83
+        - bandwidth 1.665 and 2.011 MHz, peaking 1.280 and 1.132 dB, lock 17.73 to 19.47 us, no miscount
+      * - tt after, 335b9bf
+        - 9.14
+        - bandwidth 1.667 and 2.010 MHz, peaking 1.279 and 1.133 dB, lock 17.91 to 19.47 us, no miscount
+      * - tt after, 2b6ad3e
+        - 10.81
+        - bandwidth 1.654 and 2.003 MHz, peaking 1.285 and 1.135 dB, lock 17.89 to 19.43 us, no miscount
+      * - ss untrimmed, ``weylock-bench model-full`` by hand
+        - 58.00, of which 46.59 jitter runs
+        - jitter 10.17 ps, bandwidth 1.859 MHz, peaking 0.994 dB, lock 19.71 to 22.69 us
+      * - ss after, 2b6ad3e
+        - 24.53, of which 14.34 jitter runs
+        - jitter 9.99 ps, bandwidth 1.865 MHz, peaking 0.992 dB, lock 18.71 to 22.09 us
+      * - ff after, 2b6ad3e
+        - FF_CPU
+        - FF_FIGURES
+
+   These runs shared the machine with other work, which inflates CPU time. The
+   tt run before the change took 14.83 minutes here against 7.6 in CI, so the
+   figures above read about twice CI's. Scaled by that ratio the bench comes to
+   about 5.5 at tt, FF_CI at ff and 12.6 at ss, so ss is still over its 10
+   minutes until CI measures it. The trimmed estimate at ss is 1.7% under the
+   untrimmed one, within the 5% allowed. The untrimmed run was made before the
+   block runs were cut, and ``weylock-bench model-full --corner ss`` repeats
+   its jitter plan on the current block runs.
+
+   Two further cuts were not tried for lack of time. The gain steps could ride
+   on the kicked runs after their last kick, which would save the separate
+   gain runs (about 3 of the 14.3 minutes), and the divider counts could check
+   fewer fdiv periods than their four.

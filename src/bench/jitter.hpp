@@ -25,13 +25,13 @@ struct JitterEstimate {
 // apart, since a shift is read from the edges 1.5 to 3.5 cycles after its kick.
 struct JitterPlan {
     int kicks;
-    double kick_spacing;  // ring cycles
-    double warm_up;       // s before the first kick
+    double kick_spacing;   // ring cycles
+    double warm_up;        // s before the first kick
     int bias_points;
     int noise_per_decade;  // points of the ring's .noise sweeps
-    double gain_from;     // s
+    double gain_from;      // s
     double gain_to;
-    bool central_gains;   // -step and +step, or an unstepped run and +step
+    bool central_gains;    // -step and +step, or an unstepped run and +step
 };
 
 // Kicks and points of the first estimate on the extracted ring, against which a plan is checked
