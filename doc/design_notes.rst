@@ -611,19 +611,18 @@ Model bench within its CPU budget
         - 24.53, of which 14.34 jitter runs
         - jitter 9.99 ps, bandwidth 1.865 MHz, peaking 0.992 dB, lock 18.71 to 22.09 us
       * - ff after, 2b6ad3e
-        - FF_CPU
-        - FF_FIGURES
+        - 10.56
+        - bandwidth 2.274, 1.584 and 1.634 MHz, peaking 1.267, 1.624 and 1.589 dB, lock 16.71 to 17.63 us, no miscount
 
    These runs shared the machine with other work, which inflates CPU time. The
    tt run before the change took 14.83 minutes here against 7.6 in CI, so the
    figures above read about twice CI's. Scaled by that ratio the bench comes to
-   about 5.5 at tt, FF_CI at ff and 12.6 at ss, so ss is still over its 10
+   about 5.5 at tt, 5.4 at ff and 12.6 at ss, so ss is still over its 10
    minutes until CI measures it. The trimmed estimate at ss is 1.7% under the
    untrimmed one, within the 5% allowed. The untrimmed run was made before the
    block runs were cut, and ``weylock-bench model-full --corner ss`` repeats
    its jitter plan on the current block runs.
 
-   Two further cuts were not tried for lack of time. The gain steps could ride
-   on the kicked runs after their last kick, which would save the separate
-   gain runs (about 3 of the 14.3 minutes), and the divider counts could check
-   fewer fdiv periods than their four.
+   A further cut was not tried for lack of time. The gain steps could ride on
+   the kicked runs after their last kick, which would save the separate gain
+   runs, about 3 of the 14.3 minutes of jitter runs at ss.
