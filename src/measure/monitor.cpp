@@ -104,14 +104,17 @@ EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples) {
         if (!(cdf[i].delay > cdf[i - 1].delay))
             throw MeasureError("the delays of the distribution do not rise strictly");
 
-    // Refuse a fall beyond one count and ends off the plateaus
+    // Refuse a fall beyond one count
     const double count = 1.0 / samples;
     const double slack = 1e-9;
     for (std::size_t i = 1; i < cdf.size(); ++i)
         if (cdf[i].share < cdf[i - 1].share - count - slack)
             throw MeasureError("the distribution falls by more than one count at point " +
                                std::to_string(i));
-    if (cdf.front().share > count + slack || cdf.back().share < 1 - count - slack)
+
+    // Refuse ends off the plateaus. A count short at either end is the set's extreme edge
+    // missed, which takes 14 to 21% off a 32-edge sigma, so the ends get no tolerance.
+    if (cdf.front().share > slack || cdf.back().share < 1 - slack)
         throw MeasureError("the sweep does not reach both plateaus: its ends are at " +
                            std::to_string(cdf.front().share) + " and " + std::to_string(cdf.back().share));
 

@@ -41,10 +41,10 @@ struct EdgeDistribution {
 };
 
 // Differentiate a sampled cumulative distribution into the mean and sigma of the edge.
-// The points must be in rising order of delay, and the share must rise from the zeros
-// plateau to the ones plateau. Each share counts `samples` decisions, and one count is the
-// counting noise: a first point above one count, a last point below all but one count, or
-// a fall of more than one count is refused.
+// The points must be in rising order of delay, and the share must rise from exactly zero
+// at the first point to exactly one at the last. Each share counts `samples` decisions,
+// and a fall of one count between points is taken as counting noise, but a larger fall or
+// an end one count off its plateau is refused.
 EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples);
 
 // Refuse a recovered mean further than tolerance from the mean that was applied

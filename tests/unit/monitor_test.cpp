@@ -218,6 +218,41 @@ TEST(Monitor, TruncatedSweepFails) {
     EXPECT_THROW(differentiate(sampled(set, inner), set_size), MeasureError);
 }
 
+TEST(Monitor, SweepOneCountShortIsRefused) {
+    auto set = committed_set();
+    std::sort(set.begin(), set.end());
+
+    // Spread sixteen delays between two sorted edges of the set
+    auto between = [&](std::size_t low, std::size_t high) {
+        double first = 0.5 * (set[low] + set[low + 1]);
+        double last = 0.5 * (set[high - 1] + set[high]);
+        std::vector<double> delays;
+        for (int i = 0; i < sweep_codes; ++i)
+            delays.push_back(first + (last - first) * i / (sweep_codes - 1));
+        return sampled(set, delays);
+    };
+
+    // Check that the full sweep passes
+    auto full = sampled(set, spread(set, 1.0));
+    ASSERT_EQ(full.front().share, 0.0);
+    ASSERT_EQ(full.back().share, 1.0);
+    EXPECT_NO_THROW(differentiate(full, set_size));
+
+    // Miss the earliest edge, the latest edge, and both
+    auto early = between(0, set_size - 1);
+    early.back() = full.back();
+    EXPECT_EQ(early.front().share, 1.0 / set_size);
+    EXPECT_THROW(differentiate(early, set_size), MeasureError);
+
+    auto late = between(0, set_size - 1);
+    late.front() = full.front();
+    EXPECT_EQ(late.back().share, 1.0 - 1.0 / set_size);
+    EXPECT_THROW(differentiate(late, set_size), MeasureError);
+
+    auto both = between(0, set_size - 1);
+    EXPECT_THROW(differentiate(both, set_size), MeasureError);
+}
+
 TEST(Monitor, SwappedDelaySignIsCaught) {
     auto edges = scaled(committed_set(), 150, 10);
     auto cdf = sampled(edges, spread(edges, 1.0));
