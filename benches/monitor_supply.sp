@@ -12,8 +12,8 @@ xbias icp ivco imon vpre0 vpre1 vpre2 vdd_bias 0 bias
 xicp_load icp icp 0 0 sky130_fd_pr__nfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xivco_load ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-* reference through a real driver on the monitor's supply, rising at 10 ns + 20 ns k
-vrefs refs 0 pulse(0 {vdd+shift} 9.95n 100p 100p 9.9n 20n)
+* reference through a real driver on the monitor's supply, rising once at 2 ns
+vrefs refs 0 pulse(0 {vdd+shift} 1.95n 100p 100p 9.9n 20n)
 xrefp1 refb refs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrefn1 refb refs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrefp2 ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -170,17 +170,23 @@ Search coarse_result(const Setting& setting, const std::string& log, double mean
 // Ring period at each code, from the prescaler output as the logic counts it
 class Calibration {
 public:
+    // Run lengths in ring periods of the guess. From the operating point the prescaler's first
+    // rising edge follows the first ring edge, so the short run holds one whole prescaler
+    // period. The long run holds one wherever that edge falls.
+    static constexpr double short_run = 17.5;
+    static constexpr double long_run = 34;
+
     Calibration(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& guesses,
-                const std::string& name)
+                const std::string& name, double length = short_run)
         : setting_(setting), codes_(codes), name_(name), deck_(monitor_deck(setting, name)) {
         static_code(deck_);
         deck_.line("vfdivs fdivs 0 0");
         deck_.param("cal", 1);
         deck_.line(".save v(xmon.ring) v(mon_clk)");
 
-        // Start-up, then two prescaler periods at 50 time steps a ring period
+        // Run each code from its operating point at 50 time steps a ring period
         for (std::size_t i = 0; i < codes.size(); ++i) {
-            stops_.push_back(start + 2.1 * 16 * guesses[i]);
+            stops_.push_back(start + length * guesses[i]);
             deck_.control("alterparam code=" + std::to_string(codes[i]));
             deck_.control("reset");
             deck_.control("tran 5p " + std::to_string(stops_[i] * 1e9) + "n 0 " +
@@ -191,28 +197,40 @@ public:
 
     void run() const { deck_.run(); }
 
-    // Each period must show exactly 16 ring periods between prescaler edges
-    std::vector<double> periods() const {
+    // Ring period at each code, or NaN where the run shows no whole prescaler period. Each
+    // whole period must hold exactly 16 ring periods.
+    std::vector<double> found() const {
         const double vdd = setting_.corner.vdd;
-        std::vector<double> found;
+        std::vector<double> periods;
         for (std::size_t i = 0; i < codes_.size(); ++i) {
             auto table = Waveforms::read(deck_.path(file(i)));
             auto clock = window(crossings(table["v(mon_clk)"], 0.5 * vdd, Edge::rising), start, stops_[i]);
             auto ring = window(crossings(table["v(xmon.ring)"], 0.5 * vdd, Edge::rising), start, stops_[i]);
-            if (clock.size() < 2)
-                throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler gave no whole period");
+            if (clock.size() < 2) {
+                periods.push_back(NAN);
+                continue;
+            }
             double divided = mean_period(clock) / 16.0;
             double direct = mean_period(ring);
             if (std::fabs(divided / direct - 1) > 0.01)
                 throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler output is " +
                                    text("%.2f ring periods, not 16", 16.0 * divided / direct));
-            found.push_back(divided);
+            periods.push_back(divided);
         }
-        return found;
+        return periods;
+    }
+
+    std::vector<double> periods() const {
+        auto periods = found();
+        for (std::size_t i = 0; i < codes_.size(); ++i)
+            if (std::isnan(periods[i]))
+                throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler gave no whole period");
+        return periods;
     }
 
 private:
-    static constexpr double start = 10e-9;
+    // The ring starts when cal rises, 2.1 ns into each run
+    static constexpr double start = 2.1e-9;
     std::string file(std::size_t i) const { return name_ + "_" + std::to_string(i) + ".txt"; }
 
     const Setting& setting_;
@@ -221,6 +239,30 @@ private:
     Deck deck_;
     std::vector<double> stops_;
 };
+
+// Repeat over a long run each code whose short run showed no whole prescaler period
+std::vector<double> completed(const Setting& setting, const Calibration& calibration, const std::vector<int>& codes,
+                              const std::vector<double>& guesses, const std::string& name) {
+    auto periods = calibration.found();
+    std::vector<int> again;
+    std::vector<double> again_guesses;
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        if (std::isnan(periods[i])) {
+            again.push_back(codes[i]);
+            again_guesses.push_back(guesses[i]);
+        }
+    if (again.empty())
+        return periods;
+
+    progress("  " + std::to_string(again.size()) + " calibration runs showed no whole prescaler period and run again longer");
+    Calibration longer(setting, again, again_guesses, name + "_long", Calibration::long_run);
+    longer.run();
+    auto more = longer.periods();
+    for (std::size_t i = 0, j = 0; i < codes.size(); ++i)
+        if (std::isnan(periods[i]))
+            periods[i] = more[j++];
+    return periods;
+}
 
 // Blocks of reference cycles, one block a code, the first cycle of each for settling
 class Replay {
@@ -345,6 +387,19 @@ Plateaus find_plateaus(const Setting& setting, const Search& search, double mean
         return replay.decisions();
     };
 
+    // Try sixteen codes about the centre first. Each end runs from its own operating point,
+    // as the sweep's first code does, so that no slow bias step decides it.
+    int first = std::clamp(search.centre - sweep_codes / 2, 0, highest_code + 1 - sweep_codes);
+    int last = first + sweep_codes - 1;
+    std::vector<std::vector<double>> extremes{{mean, mean + earliest, mean + latest}};
+    Replay below(setting, {first}, extremes, tag + "_first", false);
+    Replay above(setting, {last}, extremes, tag + "_last", false);
+    side_by_side(below, above);
+    if (settled(first, below.decisions()[0]) && settled(last, above.decisions()[0]))
+        return {first, last};
+    progress("  codes " + std::to_string(first) + " and " + std::to_string(last) +
+             " do not both sit on the plateaus, so the search widens");
+
     // Probe both sides at strides of 2, 4, 8 and on to the chain's ends
     std::vector<int> codes;
     for (int stride = 2;; stride *= 2) {
@@ -435,7 +490,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     double earliest = *std::min_element(displacements.begin(), displacements.end());
     double latest = *std::max_element(displacements.begin(), displacements.end());
     auto plateaus = find_plateaus(setting, search, mean, earliest, latest, tag);
-    progress("  plateaus at codes " + std::to_string(plateaus.low) + " and " + std::to_string(plateaus.high));
+    progress("  plateaus reached at codes " + std::to_string(plateaus.low) + " and " + std::to_string(plateaus.high));
 
     // Spread 16 codes from plateau to plateau
     int low = plateaus.low, high = plateaus.high;
@@ -463,7 +518,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     }
     Replay replay(setting, codes, offsets, tag + "_sample", true);
     side_by_side(replay, calibration);
-    DelayFit fit(codes, calibration.periods());
+    DelayFit fit(codes, completed(setting, calibration, codes, guesses, tag + "_cal"));
 
     // Count the ones at each code, in rising order of delay
     auto bits = replay.decisions();
@@ -531,7 +586,7 @@ public:
         double path;   // ref to the latch clock
     };
 
-    // Mean delays of the last three reference edges, below and then above the corner's supply
+    // Delays of the first reference edge, below and then above the corner's supply
     std::vector<Delays> delays() const {
         std::vector<Delays> found;
         for (int side = 0; side < 2; ++side) {
@@ -542,12 +597,12 @@ public:
                 const auto& inverse = table["v(xmon." + cell + "n)"].value;
                 for (std::size_t n = 0; n < trace.value.size(); ++n)
                     trace.value[n] -= inverse[n];
-                return window(crossings(trace, 0.0, Edge::rising), settled, stop);
+                return window(crossings(trace, 0.0, Edge::rising), 0, stop);
             };
-            auto reference = window(crossings(table["v(ref)"], middle, Edge::rising), settled, stop);
+            auto reference = window(crossings(table["v(ref)"], middle, Edge::rising), 0, stop);
             auto clock = crossings(table["v(xmon.clk)"], middle, Edge::rising);
-            if (reference.size() != 3)
-                throw MeasureError("the supply run shows " + std::to_string(reference.size()) + " reference edges, not 3");
+            if (reference.size() != 1)
+                throw MeasureError("the supply run shows " + std::to_string(reference.size()) + " reference edges, not 1");
             found.push_back({mean_delay(difference("v0"), difference("v5"), 0.5 * period),
                              mean_delay(reference, clock, 0.5 * period)});
         }
@@ -555,8 +610,8 @@ public:
     }
 
 private:
-    static constexpr double settled = first_edge + 0.75 * period;
-    static constexpr double stop = first_edge + 3.5 * period;
+    // The deck's one reference edge crosses mid-swing at 2 ns, after a settled operating point
+    static constexpr double stop = 8e-9;
     std::string file(int side) const { return side ? "monitor_supply_high.txt" : "monitor_supply_low.txt"; }
 
     const Setting& setting_;
@@ -586,7 +641,8 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
 
     // Take the span from the ring at both ends of the code range, beside the first coarse search
     // and the supply run
-    Calibration ends(setting, {0, highest_code}, {3.5e-9, 6e-9}, "monitor_span");
+    const std::vector<double> span_guesses{3.5e-9, 6e-9};
+    Calibration ends(setting, {0, highest_code}, span_guesses, "monitor_span");
     SupplyRun supply(setting);
     std::vector<double> span_periods;
     std::vector<double> errors, steps;
@@ -605,7 +661,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
                 throw;
             }
             other.get();
-            span_periods = ends.periods();
+            span_periods = completed(setting, ends, {0, highest_code}, span_guesses, "monitor_span");
             progress(text("  chain span %.0f ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12));
         } else {
             coarse_log = coarse.run();
