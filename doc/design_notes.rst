@@ -511,3 +511,90 @@ Loop locked beyond the window
    With no rail limit in the model, a target beyond every band still locked with
    vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
    and the out-of-range flag is checked by the logic bench.
+
+Monitor bench run time
+----------------------
+
+Where the time goes
+   The step of a monitor deck at reltol 1e-4 is set by the edges in the two
+   chains and not by the maximum step, and each time point costs about four
+   Newton iterations over the whole monitor. In a replay deck of six
+   reference cycles at tt (by hand), a cycle took about 230 time points:
+   about 110 for the rising edges, 110 for the falling ones and the rest
+   between them, and a 4 ns maximum step in place of 1 ns saved only 3% of
+   them. A ring period in a calibration run took about 120 points. The CI run
+   of dd3f841 took 26.7, 24.1 and 30.1 CPU minutes at tt, ss and ff.
+
+Supply run
+   The two supply runs stepped at 5 ps for 80 ns, 16,053 points each, most of
+   them between edges. The first edge after the operating point gave the same
+   chain delay as the later three within 0.03 ps (1059.48 ps against 1059.45
+   to 1059.51 ps at tt, 18 mV low), so each run now holds one reference edge
+   at 2 ns and ends at 8 ns (1,614 points).
+
+Calibration runs
+   From the operating point the prescaler's first rising edge comes 0.5 ns
+   after the ring's first edge (2.92 ns at tt), and the prescaler period that
+   starts there matched the next two within 0.01%. Each calibration run now
+   takes its whole prescaler period from that edge and ends 17.5 guessed ring
+   periods after cal rises, where it ran for 2.1 prescaler periods after
+   10 ns. A run that shows no whole prescaler period is repeated over 34 ring
+   periods, so every code still gets the 16-ring-period check. The span runs
+   at codes 0 and 127 fell from 13,425 to 6,660 points.
+
+Plateau search
+   The plateau search first probes the two ends of 16 codes about the coarse
+   search's code, each from its own operating point and side by side, because
+   a sweep of 16 adjacent codes needs no other code. This took 1,763 points at
+   tt. The widening search by strides (about 40 probe cycles and a refinement)
+   is kept for a distribution wider than 16 codes.
+
+Coarse search with fewer cycles
+   A coarse search of two reference cycles from the operating point at a 1 ns
+   maximum step, where the bench runs three at 200 ps, ended at code 72
+   instead of 74 at tt. The replay then recovered 10.93 ps at a step of
+   5.41 ps, but its mean sat 9.67 ps from the turnover, past the mean check's
+   1.5 codes (tt, by hand), so the coarse search was left as it was.
+
+Shorter sample period
+   A replay deck at code 64 (tt, by hand) with the reference at 5 ns and at
+   3 ns took 10% and 33% fewer Newton iterations a cycle than at 20 ns,
+   because the rising and falling edges then overlap. Over the first few
+   cycles the clock lead over the data edge moved by about 25 ps, which would
+   move the turnover away from the coarse search and need settling cycles at
+   every code. The sample replay keeps its 20 ns period. A loosened transient
+   tolerance (trtol 25) moved the clock path by 10 to 27 ps and was not used.
+
+Sweep ends off the plateaus
+   The differentiation took a first point at one count and a last point at
+   all but one count as plateaus, so a sweep that missed the set's earliest or
+   latest edge read 14 to 21% low with no error. The replay is noiseless, so
+   the first point must now read exactly zero and the last exactly one, while
+   a fall of one count inside the sweep is still taken as counting noise. The
+   sweep's end codes are the codes that the plateau search probed with the
+   set's earliest and latest displacement.
+
+Figures
+   The table compares the CI run of dd3f841 with the bench at tt by hand after
+   this change (schematic, on a machine loaded with about twelve other
+   simulations, so its CPU minutes are high). The ss and ff rows were not run
+   again. The recovered mean sat 0.72 ps from the turnover, and the clock lead
+   moved 1.002 times the calibrated delay. The lower sigma error comes with a
+   sweep of codes 66 to 81, where the CI run swept 65 to 80, and it was not
+   traced further.
+
+   ==================  ===============  =======  =======  ================  ===========
+   Run                 sigma_error_pct  step_ps  span_ps  supply_ps_per_mv  CPU minutes
+   ==================  ===============  =======  =======  ================  ===========
+   tt, CI of dd3f841   12.6             5.54     702      0.045             26.7
+   tt, this change     5.82             5.53     701.8    0.0448            43.6
+   ==================  ===============  =======  =======  ================  ===========
+
+   Counted from the ngspice logs, the bench now simulates about 173,000 time
+   points at tt against about 262,000 before (cal and plateau counts before
+   are estimated from their run lengths), so it should take about 18 CPU
+   minutes a corner on the CI machine. The sample replay of 528 cycles
+   (116,021 points) is two thirds of that, and the calibration (37,670
+   points) most of the rest. Neither can shrink much while the latch
+   decisions need reltol 1e-4 and all 512 decisions are replayed, so the bench
+   does not reach its budget of 8 CPU minutes a corner.
