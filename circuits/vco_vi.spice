@@ -24,8 +24,8 @@ cw_close close vss 8f $ to the three bypasses
 
 * reference diode and filter
 Xref_diode ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 20 uA, 2 um fingers for the mirrors
-XRfilter ivco vbo vss sky130_fd_pr__res_xhigh_po w=0.69 l=314 $ about 1 Mohm, 2 kohm/sq for area
-XCfilter vbo vss sky130_fd_pr__cap_mim_m3_1 w=54.3 l=54.3 $ about 6 pF, grown for the shorter resistor's end, pole near 27 kHz
+XRfilter ivco vbo vss sky130_fd_pr__res_high_po w=0.69 l=2100 $ about 1 Mohm
+XCfilter vbo vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ about 6 pF, pole near 27 kHz
 * Short the filter resistor until the band is chosen so that vbo is settled at every count.
 Xbypass ivco close vbo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 8 kohm against 1 Mohm
 * The bypass leaves about half its channel charge on vbo as it opens. A half-size switch on
@@ -90,12 +90,12 @@ cw_ibias ibias vss 3f $ copy to the ring's diode in the vco leaf
 * Both gate lines get a pole near 10 kHz at ss, far below the loop bandwidth. The p line is
 * filtered after its own diode, so the fixed sink and diode add nothing above the pole either.
 Xfixed_n_diode ifixed ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/22 of the fixed n sources of a stage
-XRfixed_n ifixed vbnf vss sky130_fd_pr__res_xhigh_po w=0.69 l=1255 $ about 4 Mohm, 2 kohm/sq for area
-XCfixed_n vbnf vss sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4 $ about 4.3 pF, grown for the shorter resistor's end
+XRfixed_n ifixed vbnf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
+XCfixed_n vbnf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
 Xfixed_p_sink vbpd ifixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies fixed_n_diode
 Xfixed_p_diode vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.7 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ ratio 9 into the fixed p sources, set for band overlap
-XRfixed_p vbpd vbpf vss sky130_fd_pr__res_xhigh_po w=0.69 l=1255 $ about 4 Mohm, 2 kohm/sq for area
-XCfixed_p vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4 $ about 4.3 pF to vdd like the p sources, grown as fixed_n
+XRfixed_p vbpd vbpf vss sky130_fd_pr__res_high_po w=0.69 l=8400 $ about 4 Mohm
+XCfixed_p vdd vbpf sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, to vdd like the p sources
 cw_ifixed ifixed vss 3f $ offset source to the fixed diodes
 cw_vbpd vbpd vss 3f $ local
 cw_vbnf vbnf vss 5f $ filter to the vco leaf's pin

@@ -728,36 +728,27 @@ Ring start kick in the short runs
    hold high, so the kick is the same in both.
 
 Filter resistors on the high-sheet poly
-   The three filter resistors moved from res_high_po (8.4, 8.4 and 2.1 mm at
-   0.69 um) to res_xhigh_po (1255, 1255 and 314 um at 0.69 um), which keeps
-   their values at tt within 0.1% (3.957 Mohm and 0.99 Mohm) and removes
-   11,090 um2 of resistor body (13,041 um2 to 1,949 um2). The long resistors
-   also carried about 0.27 pF of their own capacitance on the line end, so the
-   line capacitors grow from 45 um to 46.4 um a side and the reference filter's
-   from 54 um to 54.3 um, 290 um2 more MIM, which keeps each pole within 1% at tt.
-   In the kit's models res_xhigh_po reads -2.3% (ss), +2.1% (ff), +6.7% (ss_cold)
-   and -6.6% (ff_hot_low) from the res_high_po that it replaces, so the poles move
-   by as much at the corners. The osc bench by hand at tt read 312.33 to
-   1663.49 MHz and 19.40% of overlap after both changes, against 312.37 to
-   1663.60 MHz and 19.40% before them.
-
-   Note that the kit's res_xhigh_po body is an expression of its own voltage,
-   which ngspice simulates without thermal noise and without the card's
+   The three filter resistors were tried on res_xhigh_po (1255, 1255 and 314 um
+   at 0.69 um against 8.4, 8.4 and 2.1 mm of res_high_po), which keeps their
+   values at tt within 0.1% and would save 11,090 um2 of resistor body. The
+   attempt was not kept. The kit's res_xhigh_po body is an expression of its own
+   voltage, which ngspice simulates without thermal noise and without the card's
    temperature coefficient (-1.47e-3/K). A .noise run of vco_vi at ss gave
    242 nV/rtHz on vbnf at 10 kHz against 319 nV/rtHz with res_high_po, and
-   10.5 against 22.4 nV/rtHz at 100 kHz. The physical noise is the same, because
-   the values are. The jitter estimate loses that part of the filtered fixed
-   lines' 1.50 ps until its noise deck adds the bodies' 4kTR. The model bench by
-   hand at ss with res_xhigh_po read 1.035 ps for the fixed lines and 9.97 ps in
-   all, against 1.50 ps and 10.03 ps (CI, with res_high_po), so the estimate
-   reads about 0.06 ps low.
+   10.5 against 22.4 nV/rtHz at 100 kHz, although the physical noise is the same
+   because the values are. The jitter estimate would then miss part of the
+   fixed lines' share (1.035 ps against 1.50 ps at ss, model bench by hand), and
+   the filter poles at the hot and cold corners would not be the silicon's. The
+   filters stay on res_high_po, so the noise estimate does not allow the
+   high-sheet resistor here. The start figures below were taken with
+   res_xhigh_po, and the bypass resistances do not depend on it.
 
 .. list-table:: start_drift_pct, start bench by hand (extracted ring, schematic bias and vco_vi)
    :header-rows: 1
 
    * - Corner
      - Former bypasses
-     - New bypasses and res_xhigh_po
+     - New bypasses (res_xhigh_po filters)
      - CPU minutes
    * - tt
      - fails, ring stops at count 3
