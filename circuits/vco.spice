@@ -13,9 +13,11 @@ Xn_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=58 l=2 nf=29 ad=8.7 as=8.
 Xp_sink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=58 l=2 nf=29 ad=8.7 as=8.7 pd=68.7 ps=68.7 $ copies n_diode
 Xp_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ ratio 2.5 into the control p sources
 
-* Each stage carries a bank of 0.85, 2 and 4 units. The least significant capacitor is
-* trimmed to 0.85 unit to even out the step from band 0 to band 1, where the ring
-* compresses at the hot corners.
+* Each stage carries a bank of 0.68, 1.66 and 4.2 units. The two lower bits sit below
+* their binary weights because the steps between the fast bands grow with the MIM corner
+* while each band's tuning range does not, and bands 0 to 2 must still overlap with fast
+* transistors and high passives. The top bit is above its weight to reach 500 MHz at ff
+* with margin. The step from band 3 to band 4 then overlaps least at that crossing.
 * The stages have no fixed MIM load. The drawn ring's own wiring and couplings add
 * about 40 fF to each ring node, which is more than the fixed capacitor that they replace.
 * The nets carry no wire loads because the layout's extraction supplies them.
@@ -29,11 +31,11 @@ Xswitch_p1 n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.
 Xenable_p1 n1 en sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds n1 high when stopped
 Xswitch_n1 n1 n3 nm1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.58 as=4.58 pd=32.58 ps=32.58 $ doubled for the series pair
 Xenable_n1 nm1 en sn1 vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.58 as=4.58 pd=32.58 ps=32.58 $ doubled for the series pair
-XC1b0 n1 bank10 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
+XC1b0 n1 bank10 sky130_fd_pr__cap_mim_m3_1 w=3.37 l=3.37 $ 0.68 unit, see above
 Xbank_switch10 bank10 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
-XC1b1 n1 bank11 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
+XC1b1 n1 bank11 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35 $ 1.66 units, see above
 Xbank_switch11 bank11 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
-XC1b2 n1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
+XC1b2 n1 bank12 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 4.2 units, see above
 Xbank_switch12 bank12 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 2
@@ -43,11 +45,11 @@ Xsource_nf2 sn2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as
 Xsource_nc2 sn2 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ control, sets the band spacing
 Xswitch_p2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xswitch_n2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
-XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
+XC2b0 n2 bank20 sky130_fd_pr__cap_mim_m3_1 w=3.37 l=3.37 $ 0.68 unit, see above
 Xbank_switch20 bank20 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
-XC2b1 n2 bank21 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
+XC2b1 n2 bank21 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35 $ 1.66 units, see above
 Xbank_switch21 bank21 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
-XC2b2 n2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
+XC2b2 n2 bank22 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 4.2 units, see above
 Xbank_switch22 bank22 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * stage 3
@@ -57,11 +59,11 @@ Xsource_nf3 sn3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as
 Xsource_nc3 sn3 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ control, sets the band spacing
 Xswitch_p3 n3 n2 sp3 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=14 ad=4.62 as=5.2 pd=32.62 ps=37.2 $ passes the starving current
 Xswitch_n3 n3 n2 sn3 vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=13 ad=2.29 as=2.29 pd=18.58 ps=18.58 $ passes the starving current
-XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 0.85 unit, see above
+XC3b0 n3 bank30 sky130_fd_pr__cap_mim_m3_1 w=3.37 l=3.37 $ 0.68 unit, see above
 Xbank_switch30 bank30 band0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ ron tau near 10 ps
-XC3b1 n3 bank31 sky130_fd_pr__cap_mim_m3_1 w=5.89 l=5.89 $ 2 units
+XC3b1 n3 bank31 sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35 $ 1.66 units, see above
 Xbank_switch31 bank31 band1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.924 as=1.736 pd=6.26 ps=12.44 $ ron tau near 10 ps
-XC3b2 n3 bank32 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38 $ 4 units
+XC3b2 n3 bank32 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 4.2 units, see above
 Xbank_switch32 bank32 band2 vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.848 as=2.66 pd=12.52 ps=18.7 $ ron tau near 10 ps
 
 * level restore

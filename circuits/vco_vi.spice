@@ -27,7 +27,7 @@ cw_vbo vbo vss 7f $ filter to mirrors
 * offset current
 Xoffset_sink vbq vbo vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11/10 of ivco
 Xoffset_diode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt keeps vbq clear of the sink
-Xoffset_source ifixed vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=1 nf=2 ad=0.754 as=1.508 pd=5.78 ps=11.56 $ 1.3 of offset_diode, centres the extracted ring's bands
+Xoffset_source ifixed vbq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1 nf=2 ad=0.5916 as=1.1832 pd=4.66 ps=9.32 $ 1.02 of offset_diode, centres the extracted ring's bands
 cw_vbq vbq vss 2f $ local
 
 * amplifier bias
@@ -61,17 +61,19 @@ cw_fa fa vss 2f $ local
 cw_fb fb vss 2f $ local
 cw_ga ga vss 2f $ local
 cw_gb gb vss 2f $ local
-cw_vgp vgp vss 6f $ amplifier across the wider pass pair
+cw_vgp vgp vss 12f $ amplifier across the pass and copy rows
 
 * voltage to current
 * Pass and copy run at a high current through a small resistor, and the copy at twice the
 * pass, because their thermal and flicker noise fall against the signal as the current rises.
-* The control mirrors of the vco leaf have a low ratio to match.
-Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ long for flicker, lvt leaves gate room at 1.71 V
-XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=42.6 $ about 9.8 kohm, 137 uA at 1.35 V, widens the bands of the extracted ring
+* The control mirrors of the vco leaf have a low ratio to match. At the window's top the pass
+* device keeps only a quarter of vdd (0.43 V at 1.71 V), so both are wide enough to stay
+* saturated there when hot, where their saturation voltage is highest.
+Xpass vres vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 $ long for flicker, wide to stay saturated at the window top
+XRv vres vss vss sky130_fd_pr__res_high_po w=1.41 l=32.9 $ about 7.6 kohm, 178 uA at 1.35 V, widens the bands of the extracted ring
 XCc vgp comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, about 0.5 pF
 XRz comp vres vss sky130_fd_pr__res_high_po w=1.41 l=14 $ moves the zero to the left half plane
-Xcopy ibias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ twice pass
+Xcopy ibias vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=2 nf=72 ad=41.76 as=42.92 pd=308.9 ps=317.5 $ twice pass
 cw_vres vres vss 3f $ pass to resistor
 cw_comp comp vss 1.5f $ local
 cw_ibias ibias vss 3f $ copy to the ring's diode in the vco leaf

@@ -252,9 +252,9 @@ for {set k 1} {$k <= 3} {incr k} {
     }
 
     # Place the band capacitors and their switches
-    mim cap${k}b2 8.38 $edge -13.2
-    mim cap${k}b1 5.89 $edge -23.18
-    mim cap${k}b0 3.78 $edge -30.67
+    mim cap${k}b2 8.6 $edge -12.8
+    mim cap${k}b1 5.35 $edge -23.18
+    mim cap${k}b0 3.37 $edge -30.67
     set bit 2
     foreach fingers {4 2 1} bottom {-17.2 -24.0 -31.6} rail $band_rails {
         set bank [fet bank_switch$k$bit sky130_fd_pr__nfet_01v8 2.8 0.15 $fingers [expr {$edge + 1.5}] $bottom b]

@@ -50,6 +50,39 @@ std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<s
     return found;
 }
 
+namespace {
+
+// Saturation of the V-to-I's pass and copy at the window's top, where the pass device has the least room
+void vi_headroom(const Setting& setting) {
+    Deck deck(setting, "osc_top");
+    deck.body("benches/osc.sp");
+    deck.control("alterparam vctrl_v=" + number_text(0.75 * setting.corner.vdd));
+    deck.control("reset");
+
+    // Keep every node, because the body saves only the outputs
+    deck.control("save all");
+    deck.control("op");
+
+    // Read both devices of the mirror
+    const std::string pass = "@m.xvco_vi.xpass.msky130_fd_pr__pfet_01v8_lvt";
+    const std::string copy = "@m.xvco_vi.xcopy.msky130_fd_pr__pfet_01v8_lvt";
+    deck.control("let pass_vsd = v(vdd) - v(xvco_vi.vres)");
+    deck.control("let pass_vdsat = " + pass + "[vdsat]");
+    deck.control("let copy_vsd = v(vdd) - v(ibias)");
+    deck.control("let copy_vdsat = " + copy + "[vdsat]");
+    deck.control("let copy_ratio = " + copy + "[id] / " + pass + "[id]");
+    deck.control("print pass_vsd pass_vdsat copy_vsd copy_vdsat copy_ratio");
+    auto values = measured(deck.run());
+
+    progress(text("V-to-I at the window top: pass Vsd %.3f V", measured(values, "pass_vsd")) +
+             text(" against Vdsat %.3f V,", measured(values, "pass_vdsat")) +
+             text(" copy Vsd %.3f V", measured(values, "copy_vsd")) +
+             text(" against Vdsat %.3f V,", measured(values, "copy_vdsat")) +
+             text(" copy ratio %.3f", measured(values, "copy_ratio")));
+}
+
+}  // namespace
+
 void osc_bench(const std::string& corner) {
     Setting setting = setting_for("osc", osc_cells, corner);
     const double vdd = setting.corner.vdd;
@@ -83,6 +116,8 @@ void osc_bench(const std::string& corner) {
     for (int band = 0; band < 8; ++band)
         if (bands[band].low <= 800 && bands[band].high >= 800)
             progress("band " + std::to_string(band) + text(" holds 800 MHz with %.0f MHz/V", gain(bands[band], low, high)));
+
+    vi_headroom(setting);
 }
 
 void ring_bench(const std::string& corner) {
