@@ -52,12 +52,14 @@ Charge of the filter bypass
 
 Band overlap at the fast, high-passive crossing
    With the ring's bias split, band_overlap at ff_highrc (fast transistors,
-   high passives, -40 C) fell to -3.8% on the extracted ring: bands 0 and 1
-   met at -1.2% and bands 1 and 2 at -3.8% (osc bench by hand). High MIM
-   capacitance widens the steps between the fast bands, and the split bias
-   narrows each band's tuning range. The three corners and the other
-   crossings hold 19.0% or more. Three attempts were made on copies, outside
-   the product:
+   high passives, -40 C) fell to -3.8% on the extracted ring (osc bench by
+   hand). Band 0 ran from 1338.8 to 1844.7 MHz and band 1 from 919.2 to
+   1323.3 MHz, so they did not meet (-3.8%), and bands 1 and 2 overlapped by
+   4.4%. High MIM capacitance widens the steps between the fast bands, and the
+   split bias gives the control part a smaller share of the ring current, so
+   each band tunes over a narrower range (band 0 over 1.38 to 1). The three
+   corners and the other crossings held 19.0% or more. Three attempts were
+   made on copies, outside the product:
 
    ===  ===========================================================  ==============
    #    Change                                                       ff_highrc
@@ -70,12 +72,91 @@ Band overlap at the fast, high-passive crossing
         source 1.19
    ===  ===========================================================  ==============
 
-   The third holds every corner and crossing (range_low 467.2 MHz at ff and
-   -40 C, range_high 1109.3 MHz at ss and -40 C, overlap 30.3% or more) and
-   gives 9.86 ps of jitter at ss (model bench by hand on the copy). It has to
-   be drawn (LSB MIMs 3.37 um a side, middle bit 5.35 um), extracted and run in
-   the loop, and the model bench at ff must show the bandwidth under 3 MHz with
-   the higher control gain.
+   The third attempt was then drawn (LSB MIMs 3.37 um a side, middle bit
+   5.35 um) with the wider V-to-I of a later note. On the extracted ring bands
+   0 to 2 then overlapped by 16.6% or more at ff_highrc. The wider V-to-I no
+   longer copies high at the window's top, though, and the band plan's ends
+   moved to 1102.8 MHz at ss and -40 C and 468.9 MHz at ff and -40 C, only
+   6.2% under range_low (osc deck by hand at those ends). The bias was then
+   moved further towards the control part (Rv about 7.6 kohm, offset source
+   1.02 of its diode), and the top bit grew from 8.38 to 8.60 um a side (4.2
+   units), which lowers bands 4 to 7. A top bit of 8.80 um with Rv about
+   7.9 kohm and the offset at 1.10 was drawn first. It reached 440.1 MHz at ff
+   and -40 C, but bands 3 and 4 overlapped by only 7.4% at ss_lowrc, where the
+   slow, hot ring tunes over the narrowest range (osc bench by hand). The kept
+   drawing gives the figures below (osc bench on the extracted ring, signoff
+   sim at the corners and by hand at the crossings). Note that ss_cold is the
+   same condition as ss at -40 C.
+
+   ===========  ==========  ===========  ===========  =================
+   Run          f_low_mhz   f_high_mhz   overlap_pct  Gain at 800 MHz
+   ===========  ==========  ===========  ===========  =================
+   tt, -40 C    293.6       1559.7       29.2         380 MHz/V
+   tt, 125 C    311.8       1803.6       26.6         438 MHz/V
+   ss, -40 C    198.4       1108.7       31.7         427 MHz/V
+   ss, 125 C    225.1       1320.9       24.4         394 MHz/V
+   ff, -40 C    438.5       2208.7       26.6         352 MHz/V
+   ff, 125 C    438.0       2412.4       27.3         387 MHz/V
+   ss_lowrc     346.3       1485.1       18.4         353 MHz/V
+   ff_highrc    274.7       1872.7       23.8         400 MHz/V
+   ff_hot_low   403.9       2025.7       23.6         467 MHz/V
+   ===========  ==========  ===========  ===========  =================
+
+   The gain is that of the first band that holds 800 MHz. The smallest overlap
+   is that of bands 3 and 4 at ss_lowrc, and at ff_highrc bands 0 and 1 now
+   overlap by 23.8%. The ring_top row of the drawn ring reads 1108.7 MHz at ss
+   and -40 C (signoff run of the ring's configuration, which also passed DRC,
+   LVS and the missing-via fault). With the band-swap fault applied to a copy,
+   codes 1 and 2 overlap by -124% at tt and 125 C (osc deck by hand), so the
+   band_overlap row still catches it.
+
+Band plan margins
+   Before this change range_high had 8.9% margin (1088.7 MHz at ss and -40 C)
+   and range_low 10.3% (448.4 MHz at ff and -40 C). Now range_high has 10.9%
+   (1108.7 MHz) and range_low 12.4% (438.0 MHz at ff and 125 C). The aim was
+   15% at both ends, which was not reached. A larger control share widens both ends, but it also raises the
+   oscillator's gain at 800 MHz, which now reaches 467 MHz/V at ff_hot_low
+   against 315 MHz/V at ff_highrc before, and the loop's bandwidth follows that
+   gain. A larger top bit lowers band 7, but at ss_lowrc it cost the overlap
+   of bands 3 and 4 first (7.4% at 8.80 um). The model bench at ff has not been
+   run on this drawing, so the bandwidth with the higher gain is not checked
+   yet.
+
+V-to-I pass device at the window's top
+   At the top of the control window (0.75 vdd) the pass device of vco_vi keeps
+   only a quarter of vdd across it, 0.43 V at 1.71 V. At 32/2 it needed more
+   than that when hot, so it ran in triode and the copy, whose drain sits near
+   0.85 V, carried more than twice its current. The gain of the V-to-I then
+   rose at the top preset. Pass and copy are now 144/2 and 288/2 (4 um
+   fingers), which keeps both saturated at every corner and crossing. Their
+   length is kept, so the flicker noise of their current does not rise. The
+   figures come from an operating point of vco_vi with bias and the ring at
+   the window's top, which the osc bench now prints at each run. The figures
+   before the change come from the same operating point by hand at commit
+   4c794ba, with the enable high.
+
+   ===========  =================  ===========  =================  ===========
+   Run          Pass Vsd / Vdsat   Copy ratio   Pass Vsd / Vdsat   Copy ratio
+                before (V)         before       after (V)          after
+   ===========  =================  ===========  =================  ===========
+   tt, -40 C    0.450 / 0.418      2.127        0.448 / 0.236      2.065
+   tt, 125 C    0.451 / 0.585      2.298        0.447 / 0.330      2.084
+   ss, -40 C    0.429 / 0.373      2.112        0.426 / 0.207      2.062
+   ss, 125 C    0.429 / 0.527      2.260        0.425 / 0.295      2.079
+   ff, -40 C    0.473 / 0.476      2.151        0.470 / 0.273      2.067
+   ff, 125 C    0.473 / 0.660      2.356        0.468 / 0.375      2.092
+   ss_lowrc     0.430 / 0.606      2.357        0.426 / 0.334      2.086
+   ff_highrc    0.472 / 0.421      2.119        0.469 / 0.242      2.070
+   ff_hot_low   0.429 / 0.644      2.421        0.424 / 0.362      2.104
+   ===========  =================  ===========  =================  ===========
+
+   The least headroom is 62 mV at ff_hot_low. The V-to-I's own loop (vres
+   against vctrl, an AC run by hand at the window's top) closes at 38 to
+   89 MHz with at most 1.4 dB of peaking over the same runs, against 40 to
+   113 MHz and 1.1 dB before, because the wider pair loads the amplifier's
+   output. The copy's drain sits 0.8 to 1.0 V below vdd, so it keeps at least
+   0.4 V more than the pass, and what remains of the excess over 2.00 comes
+   from the unequal drain voltages of the two devices, not from triode.
 
 Band-swap patch out of shape
    After the leaf got its two new ports, the band-swap fault's patch was given
@@ -101,6 +182,13 @@ Band plan on the extracted ring
    and range_low 13.9% (430.4 MHz at ff, 125 C). The V-to-I resistor was
    shortened by 5% and the offset source widened by 5%, which moved both ends
    by 3 to 4% to 1081.6 and 448.6 MHz (osc bench, signoff sim, extracted).
+
+MIM spacing in the bank
+   The top bit's capacitor sits 0.4 um higher than before, over the rows of the
+   n sources, where only metal 1 and metal 2 run. With its old top edge, a top
+   bit of 8.80 um a side came 1.28 um from the metal 3 plate of the middle bit
+   below it, against the 1.34 um of rule capm.11 (DRC of the ring's
+   configuration).
 
 Well and metal rules
    The p switches' generated n-well ended 0.1 um short of their lower gate
@@ -184,20 +272,6 @@ Low end of the band plan at ff
    diode) and the control current raised (Rv from 10.5 to 9.8 kohm), which
    lowers the bands and widens each one. Band 0 now tops at 1088.7 MHz at ss
    and -40 C and band 7 bottoms at 448.4 MHz at ff and -40 C.
-
-Band overlap at the ff_highrc crossing
-   With the split ring bias the extracted ring misses band_overlap at the
-   crossing of fast transistors with high passives (ff_highrc, -40 C, osc bench
-   by hand). Bands 0 and 1 do not meet (-3.8%) and bands 1 and 2 overlap by
-   4.4%, while every corner and the other crossings keep 19.0% or more. The
-   control part now carries a smaller share of the ring current than before,
-   so each band tunes over a narrower range, and the high MIM corner makes the
-   steps between the top bands larger. A wider control share mends it only in
-   part. With Rv at about 8.5 kohm and the offset source at 1.17 of its diode
-   the overlap of bands 0 and 1 rose to 4.8%, because band 0 tunes over 1.41
-   to 1 at this crossing against 1.50 to 1 for band 1, and the control noise
-   grows with the control share. It has not been mended, and the crossing is
-   on the pending list.
 
 Fixed lines counted as currents
    The study counted the fixed part through the ring's gain to a current into
