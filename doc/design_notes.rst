@@ -118,9 +118,11 @@ Band plan margins
    oscillator's gain at 800 MHz, which now reaches 467 MHz/V at ff_hot_low
    against 315 MHz/V at ff_highrc before, and the loop's bandwidth follows that
    gain. A larger top bit lowers band 7, but at ss_lowrc it cost the overlap
-   of bands 3 and 4 first (7.4% at 8.80 um). The model bench at ff has not been
-   run on this drawing, so the bandwidth with the higher gain is not checked
-   yet.
+   of bands 3 and 4 first (7.4% at 8.80 um). On this drawing the model bench
+   at ff gives 1.81 MHz of bandwidth and 1.48 dB of peaking in band 4
+   (334 MHz/V at its lock point) and 1.63 MHz and 1.59 dB in band 5 (signoff
+   sim, model). The model bench at tt and ss and the jitter estimate were not
+   rerun.
 
 V-to-I pass device at the window's top
    At the top of the control window (0.75 vdd) the pass device of vco_vi keeps
