@@ -39,8 +39,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning [--corner tt|ss|ff]
-");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 
