@@ -42,15 +42,19 @@ constexpr double target_hz = divide_by * reference_hz;
 constexpr double start_error = 1e-9;      // feedback late at the first enabled reference edge
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
-constexpr double run_length = 5e-6;       // after the PFD is enabled
+constexpr double run_length = 5e-6;       // after the PFD is enabled, when the model gives no shorter run
+// The settling run lasts the model's settling time, this margin and the lock window. A run
+// that ends before its figures are decided is repeated at run_length.
+constexpr double settle_margin = 0.6e-6;
 // The whole deck settled at 4.07 us at ss, which left 0.92 us of the 1 us lock window in a 5 us run
 constexpr double whole_run_length = 7e-6;
 constexpr double open_loop = 200e-9;      // timing run of the whole deck with the PFD held in reset
 constexpr double frequency_tolerance = 1e-4;
 constexpr double step_offset = 100e-12;   // feedback moved late and early in the ten-cycle runs
 constexpr int step_cycles = 10;
-constexpr double step_open_loop = 70e-9;
-constexpr double step_start = 40e-9;      // earliest feedback edge that a ten-cycle run starts on
+// The ring settles within 25 ns of its enable, and the half-difference removes what is left
+constexpr double step_open_loop = 55e-9;
+constexpr double step_start = 30e-9;      // earliest feedback edge that a ten-cycle run starts on
 constexpr double driver_guess = 140e-12;  // reference source start to the PFD pin, before one is measured
 constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
 const std::string transient = "tran 5p %.4fn 0 20p";
@@ -59,7 +63,8 @@ const std::string transient = "tran 5p %.4fn 0 20p";
 
 std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
 
-// Measure every band mid-window, then the band nearest 800 MHz at nine points across the window
+// Measure every band mid-window, then the band nearest 800 MHz on the two points either side of
+// the middle, and on the rest of the nine points across the window only if those miss 800 MHz
 BandCurve fit_band(const Setting& setting) {
     const double vdd = setting.corner.vdd;
     std::vector<std::pair<int, double>> middles;
@@ -73,15 +78,26 @@ BandCurve fit_band(const Setting& setting) {
             curve.band = band;
     progress("band " + std::to_string(curve.band) + text(" runs at %.1f MHz mid-window", middle[curve.band] / 1e6));
 
-    std::vector<std::pair<int, double>> runs;
-    for (int point = 0; point <= 8; ++point)
-        if (point != 4)
+    // Sweep the chosen band at the given points of the nine
+    std::vector<std::pair<double, double>> points{{0.5 * vdd, middle[curve.band]}};
+    auto sweep = [&](const std::vector<int>& indices, const std::string& name) {
+        std::vector<std::pair<int, double>> runs;
+        for (int point : indices)
             runs.push_back({curve.band, vdd * (0.25 + 0.0625 * point)});
-    auto found = oscillator_sweep(setting, runs, "loop_curve");
-    found.insert(found.begin() + 4, middle[curve.band]);
-    for (int point = 0; point <= 8; ++point) {
-        curve.volts.push_back(vdd * (0.25 + 0.0625 * point));
-        curve.hertz.push_back(found[point]);
+        auto found = oscillator_sweep(setting, runs, name);
+        for (std::size_t i = 0; i < runs.size(); ++i)
+            points.push_back({runs[i].second, found[i]});
+        std::sort(points.begin(), points.end());
+    };
+    sweep({3, 5}, "loop_curve");
+    if (!(target_hz > points.front().second && target_hz < points.back().second)) {
+        progress("the points next to the middle miss 800 MHz, so the band is swept across the window");
+        sweep({0, 1, 2, 6, 7, 8}, "loop_curve_wide");
+    }
+
+    for (const auto& [volts, hertz] : points) {
+        curve.volts.push_back(volts);
+        curve.hertz.push_back(hertz);
     }
     for (std::size_t i = 1; i < curve.hertz.size(); ++i)
         if (!(curve.hertz[i] > curve.hertz[i - 1]))
@@ -182,6 +198,7 @@ void write_phase_trace(const std::string& path, const PhaseRecord& record, const
 
 struct SettlingRun {
     bool locked = false;
+    bool decided = false;  // settled and then 1 us in lock, or slipped
     double first_error = 0;
     double final_error = 0;
     double spur_dbc = 0;
@@ -192,7 +209,7 @@ struct SettlingRun {
 };
 
 // Transistor PFD, pump, filter and bias around the behavioural oscillator and divider
-SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double preset) {
+SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double preset, double length) {
     const double half = 0.5 * setting.corner.vdd;
     const double phase0 = -0.25 * divide_by;
 
@@ -200,7 +217,7 @@ SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double 
     // in. The reference is placed 1 ns ahead of the third, and stays quiet before.
     double first_edge = (-phase0 + 2 * divide_by) / target_hz + stage_guess - start_error;
     double pfd_on = first_edge - 0.25 * reference_period;
-    double stop = pfd_on + run_length;
+    double stop = pfd_on + length;
 
     Deck deck(setting, "loop_settle");
     deck.include("benches/behavioural/osc_divider.spice");
@@ -250,6 +267,7 @@ SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double 
     result.slips = record.slips;
     if (!record.slips.empty())
         progress(text("settling run slipped %.0f cycles", double(record.slips.size())));
+    result.decided = !record.slips.empty() || (settled.settled && in_lock >= lock_window);
 
     // Output edges from the integrated phase over the lock window
     auto output = phase_edges(table["v(xosc.slip)"], phase0, target_hz, end - lock_window, end);
@@ -469,6 +487,36 @@ bool compare_with_model(const model::Parameters& parameters, int band, double pr
     return true;
 }
 
+// Settling run length from the model's own run from the same start, capped at run_length
+double settling_length(const model::Parameters& parameters, int band, double preset) {
+    model::StepStart start;
+    start.band = band;
+    start.n = divide_by;
+    start.vctrl = preset;
+    start.vc1 = preset;
+    start.first_error = start_error;
+    std::vector<double> predicted;
+    try {
+        predicted = model::phase_step(parameters, start, int(std::round(run_length / reference_period)));
+    } catch (const model::ModelError& failure) {
+        progress(std::string("the model could not predict the settling run (") + failure.what() + "), so it runs the full length");
+        return run_length;
+    }
+
+    PhaseRecord record;
+    for (std::size_t k = 0; k < predicted.size(); ++k)
+        record.samples.push_back({k * reference_period, predicted[k]});
+    Settling settled = settling(record, settle_band, lock_window);
+    if (!settled.settled) {
+        progress("the model does not settle within 5 ps, so the settling run runs the full length");
+        return run_length;
+    }
+    double length = std::min(run_length, settled.time + settle_margin + lock_window + reference_period);
+    progress(text("the model settles within 5 ps at %.3f us", settled.time * 1e6) +
+             text(", so the settling run lasts %.3f us", length * 1e6));
+    return length;
+}
+
 void split_loop(const Setting& setting) {
     double cpu = child_cpu_minutes();
     progress("split loop bench at " + setting.corner.name);
@@ -483,7 +531,12 @@ void split_loop(const Setting& setting) {
 
     // Settling run with the behavioural oscillator
     double simulations = child_cpu_minutes();
-    SettlingRun settle = settling_run(setting, curve, preset);
+    double length = settling_length(blocks.parameters, curve.band, preset);
+    SettlingRun settle = settling_run(setting, curve, preset, length);
+    if (!settle.decided && length < run_length) {
+        progress(text("the settling run is undecided after %.3f us, so it runs again for the full length", length * 1e6));
+        settle = settling_run(setting, curve, preset, run_length);
+    }
 
     // Ten-cycle runs of the whole deck
     StepPair step = step_runs(setting, curve.band, settle.vctrl, settle.vzero);

@@ -23,7 +23,7 @@ struct BandCurve {
     std::vector<double> hertz;
 };
 
-// Band nearest 800 MHz mid-window, measured at nine points across the window
+// Band nearest 800 MHz mid-window, measured on at least three of nine points across the window
 BandCurve fit_band(const Setting& setting);
 
 // Control voltage and gain at hz, linear between the measured points

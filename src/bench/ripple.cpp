@@ -23,7 +23,8 @@ namespace {
 constexpr double reference_period = 20e-9;
 constexpr int divide_by = 16;
 constexpr double target_hz = divide_by / reference_period;
-constexpr int cycles = 10;
+// Six reference cycles hold one whole period of the 10 MHz ripple and the ring's lag behind it
+constexpr int cycles = 6;
 constexpr double ripple_amplitude = 20e-3;  // 40 mV peak to peak, the harder reading of a 20 mV ripple
 constexpr double ripple_hz = 10e6;
 constexpr double supply_resistance = 1.0;
@@ -126,7 +127,7 @@ void ripple_bench(const std::string& corner) {
     auto difference = matched_difference(rippled.output, quiet.output, pfd_on, edges);
     auto worst = std::minmax_element(difference.begin(), difference.end());
     progress(text("edge difference of the pair runs from %.2f ps", *worst.first * 1e12) +
-             text(" to %.2f ps over 160 output cycles", *worst.second * 1e12));
+             text(" to %.2f ps", *worst.second * 1e12) + text(" over %.0f output cycles", double(edges - 1)));
 
     // Report each run's own TIE against a straight 800 MHz grid
     for (const auto& [name, run] : {std::pair<std::string, const SupplyRun*>{"ripple_on", &rippled},
