@@ -511,3 +511,95 @@ Loop locked beyond the window
    With no rail limit in the model, a target beyond every band still locked with
    vctrl at 2.2 V or -0.16 V. The pump currents now fall to zero at the rails,
    and the out-of-range flag is checked by the logic bench.
+
+Loop and ripple bench run time
+------------------------------
+
+Settling run length
+   The settling run lasted 5 us after the PFD was enabled, so at tt it held
+   the loop in lock for 2.6 us where its figures need 1 us. It now runs for
+   the time that the loop model takes to settle within 5 ps from the same
+   start, plus 0.6 us and the 1 us lock window. A run that has neither slipped
+   nor settled and then held 1 us in lock by its end is run again for the full
+   5 us, so the length never decides a figure. The model settled at 2.38,
+   2.86 and 1.80 us at tt, ss and ff, and the transistor PFD and pump at 2.35,
+   2.73 and 1.63 us (loop bench, commit 1af5cbb), so no run was repeated.
+
+Maximum step of the settling run
+   A larger maximum step was tried on the settling deck at tt by hand, over the
+   first 1.2 us. At 40 ps the run took 37% of the CPU time of the 20 ps run,
+   but single cycles moved by up to 8.5 ps, and at 100 ps the first error moved
+   by 29 ps. Both would blur the 5 ps settling band, so the run keeps 20 ps.
+
+Start of the ten-cycle runs
+   The open-loop run that places the ten-cycle runs lasted 70 ns and looked for
+   a feedback edge from 40 ns on. As in the ripple bench, it now lasts 55 ns
+   and takes the first feedback edge after 30 ns. The half-difference still
+   starts at 100.2 ps at tt, and its common drift cancels as before.
+
+Whole-deck cost
+   Three changes were tried on the open-loop whole deck at tt by hand. A 40 ps
+   maximum step saved 18% of the CPU time, but the ring ran 0.2% slower than at
+   20 ps. Looser tolerances (``abstol=1e-10``, ``vntol=1e-5``) saved nothing.
+   Without the idle monitor the first 12 ns took a third less CPU time, but the
+   monitor belongs in the whole deck. None of them is used, so a nanosecond of
+   the whole deck still costs about 1.3 s of CPU at tt in CI. The two ten-cycle
+   runs alone hold 406 ns of it, and the ripple pair 306 to 346 ns.
+
+Band fit of the ripple bench
+   ``fit_band`` measured the chosen band at nine points across the window. It
+   now measures the two points either side of the middle and sweeps the other
+   six only when those three miss 800 MHz. The open-loop run then corrects the
+   preset as before.
+
+Ripple run length
+   The ripple pair ran ten reference cycles, two periods of the 10 MHz ripple.
+   It now runs six, one whole ripple period and the ring's lag behind it. Over
+   six cycles ``dj_pp_ps`` reads 342 ps at tt, against 408 ps over ten in CI.
+   The edge difference runs from -266 to +76 ps, and the quiet run's own TIE
+   is 27 ps peak to peak. The cause of the lower reading has not been traced,
+   and the stretch row misses 30 ps either way.
+
+Results
+   The figures before are from CI at commit dd3f841. The figures after are
+   from ``signoff sim`` at commit 1af5cbb on the shared machine, which was
+   loaded with about ten other runs, so its CPU minutes are high. Both benches
+   simulate the extracted ring, and the settling run's behavioural oscillator
+   is fitted to it. The block
+   runs did not change, and they took 1.8 times their CI time at tt and ss
+   and 2.0 times at ff. The last column divides the minutes after the change
+   by that factor.
+
+   ===============  ==========  ==========  ==========  ==========
+   Loop figure      tt before   tt after    ss before   ss after
+   ===============  ==========  ==========  ==========  ==========
+   locked           1           1           1           1
+   phase_error_ps   13.0        13.66       22.0        22.73
+   spur_dbc         -94.4       -97.50      -95.4       -97.69
+   power_mw         5.00        5.00        4.03        4.03
+   model_error_pct  10.9        10.86       10.6        10.64
+   ===============  ==========  ==========  ==========  ==========
+
+   The settling run's comparison gives model_error_pct at both corners, and
+   the ten-cycle runs give 5.72% at tt and 3.20% at ss against 6.7% and 3.7%
+   before. The static error and the spur now come from a lock window that
+   ends 1.6 to 1.7 us after settling instead of 2.2 to 2.6 us.
+
+   ==========  ============  ==========  ===========  ==============
+   Corner      Part          CI before   After        After, scaled
+   ==========  ============  ==========  ===========  ==============
+   tt          blocks        7.1         12.87        7.1
+   tt          settling run  7.3         9.93         5.5
+   tt          whole deck    12.2        17.31        9.6
+   ss          blocks        5.7         10.13        5.7
+   ss          settling run  7.0         10.36        5.8
+   ss          whole deck    10.0        16.59        9.3
+   tt          ripple        14.1-14.6   16.75        9.3
+   ==========  ============  ==========  ===========  ==============
+
+   The ripple bench's band sweep took 3.25 CPU minutes and its open-loop run
+   and pair 13.50. Neither bench meets its budget of 12 and 3 CPU minutes.
+   The loop bench needs about 5.5 minutes for a settling run that must settle
+   and then hold 1 us at a 20 ps step, and about 9.5 for 406 ns of ten-cycle
+   runs on the whole deck. A start shared by the two ten-cycle runs would need
+   ngspice to save and reload the deck's state, and it was not tried.
