@@ -565,25 +565,25 @@ Results
    from ``signoff sim`` at commit 1af5cbb on the shared machine, which was
    loaded with about ten other runs, so its CPU minutes are high. Both benches
    simulate the extracted ring, and the settling run's behavioural oscillator
-   is fitted to it. The block
-   runs did not change, and they took 1.8 times their CI time at tt and ss
-   and 2.0 times at ff. The last column divides the minutes after the change
-   by that factor.
+   is fitted to it. The block runs did not change, and they took 1.8 times
+   their CI time at tt and ss and 2.0 times at ff. The last column divides the
+   minutes after the change by that factor.
 
-   ===============  ==========  ==========  ==========  ==========
-   Loop figure      tt before   tt after    ss before   ss after
-   ===============  ==========  ==========  ==========  ==========
-   locked           1           1           1           1
-   phase_error_ps   13.0        13.66       22.0        22.73
-   spur_dbc         -94.4       -97.50      -95.4       -97.69
-   power_mw         5.00        5.00        4.03        4.03
-   model_error_pct  10.9        10.86       10.6        10.64
-   ===============  ==========  ==========  ==========  ==========
+   ===============  =========  =========  =========  =========  =========  =========
+   Loop figure      tt before  tt after   ss before  ss after   ff before  ff after
+   ===============  =========  =========  =========  =========  =========  =========
+   locked           1          1          1          1          1          1
+   phase_error_ps   13.0       13.66      22.0       22.73      9.3        9.44
+   spur_dbc         -94.4      -97.50     -95.4      -97.69     -92.5      -93.38
+   power_mw         5.00       5.00       4.03       4.03       6.30       6.30
+   model_error_pct  10.9       10.86      10.6       10.64      10.4       10.40
+   ===============  =========  =========  =========  =========  =========  =========
 
-   The settling run's comparison gives model_error_pct at both corners, and
-   the ten-cycle runs give 5.72% at tt and 3.20% at ss against 6.7% and 3.7%
-   before. The static error and the spur now come from a lock window that
-   ends 1.6 to 1.7 us after settling instead of 2.2 to 2.6 us.
+   The settling run's comparison gives model_error_pct at every corner, and
+   the ten-cycle runs give 5.72%, 3.20% and 2.12% at tt, ss and ff against
+   6.7%, 3.7% and 4.1% before. The static error and the spur now come from a
+   lock window that ends 1.6 to 1.8 us after settling instead of 2.2 to
+   3.4 us.
 
    ==========  ============  ==========  ===========  ==============
    Corner      Part          CI before   After        After, scaled
@@ -594,12 +594,17 @@ Results
    ss          blocks        5.7         10.13        5.7
    ss          settling run  7.0         10.36        5.8
    ss          whole deck    10.0        16.59        9.3
+   ff          blocks        10.2        20.71        10.2
+   ff          settling run  7.4         8.39         4.1
+   ff          whole deck    14.2        17.57        8.7
    tt          ripple        14.1-14.6   16.75        9.3
    ==========  ============  ==========  ===========  ==============
 
    The ripple bench's band sweep took 3.25 CPU minutes and its open-loop run
    and pair 13.50. Neither bench meets its budget of 12 and 3 CPU minutes.
-   The loop bench needs about 5.5 minutes for a settling run that must settle
-   and then hold 1 us at a 20 ps step, and about 9.5 for 406 ns of ten-cycle
-   runs on the whole deck. A start shared by the two ten-cycle runs would need
-   ngspice to save and reload the deck's state, and it was not tried.
+   Scaled, the loop bench takes 22.2, 20.8 and 23.0 CPU minutes at tt, ss and
+   ff against 26.5, 22.7 and 31.8 before. It needs 4 to 6 minutes for a
+   settling run that must settle and then hold 1 us at a 20 ps step, and about
+   9 for 406 ns of ten-cycle runs on the whole deck. A start shared by the two
+   ten-cycle runs would need ngspice to save and reload the deck's state, and
+   it was not tried. The ripple bench was not run at ss and ff.
