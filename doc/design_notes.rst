@@ -607,4 +607,7 @@ Results
    settling run that must settle and then hold 1 us at a 20 ps step, and about
    9 for 406 ns of ten-cycle runs on the whole deck. A start shared by the two
    ten-cycle runs would need ngspice to save and reload the deck's state, and
-   it was not tried. The ripple bench was not run at ss and ff.
+   it was not tried. The ripple bench gave no figure at ss, where it ran past
+   signoff's time-out, and was not run at ff. At ss the band's middle runs at
+   845 MHz, so the three points missed 800 MHz and the band was swept across
+   the window.
