@@ -87,10 +87,11 @@ Pins
      - Description
    * - vco_en
      - logic
-     - Enables the ring and releases the bypass of the VCO reference filter
+     - Enables the ring
    * - hold, sel0, sel1
      - logic
-     - Holds vctrl at the preset 0.25, 0.5 or 0.75 vdd that sel chooses
+     - Holds vctrl at the preset 0.25, 0.5 or 0.75 vdd that sel chooses, and keeps every
+       filter of vco_vi bypassed until the band is chosen
    * - pfd_en
      - logic
      - Low holds the PFD in reset
@@ -437,9 +438,10 @@ current follows the resistor and not the transistors. Each stage's starving sour
 split in two. The control part mirrors the V-to-I's output through long devices. The fixed
 part sets the lower end of each band from an offset current of the bias block's reference,
 which is filtered below 40 kHz, and its two gate lines (vbnf, vbpf) are filtered again near
-10 kHz by 4 Mohm and 4 pF in vco_vi. Every filter is bypassed while the VCO is disabled,
-and a half-size dummy switch on each filtered node takes back the charge that its bypass
-leaves as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units), and
+10 kHz by 4 Mohm and 4 pF in vco_vi. Every filter is bypassed while the VCO is disabled
+or hold is high, so the band search counts a ring on settled lines (Start-up), and a
+half-size dummy switch on each filtered node takes back the charge that its bypass leaves
+as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units), and
 frequency falls as the band code rises.
 
 The ring leaf (vco: the stages, bank capacitors and switches, the control mirrors and the
@@ -690,6 +692,43 @@ another, as the band search does.
 Before the hold amplifier the same bench read 32.0, 43.9, 21.4 and 43.0 mV, because the
 replica acted like about 3 kOhm in series with vctrl while C1 charged through R1.
 
+The hold loop runs from vctrl through the sense switch and the hold amplifier to the
+replica's input, and through the replica and the hold switch back to vctrl. The pump bench
+breaks each amplifier loop at its feedback gates with a Tian probe in an AC run, on its
+own copy of the charge pump with those gates brought out, and takes the phase margin at
+every unity crossing. It measures nine loops: the hold loop, the replica loop with hold
+low and the replica loop with hold high, each at the three presets, with the bias, the
+loop filter and the pump's switches as loads. hold_margin_deg is the smallest margin.
+
+.. list-table:: Smallest phase margin of the hold and replica loops (pump bench)
+   :header-rows: 1
+
+   * - Corner
+     - hold_margin_deg
+     - Run
+   * - tt
+     - MARGIN_TT
+     - CI
+   * - ss
+     - MARGIN_SS
+     - CI
+   * - ff
+     - MARGIN_FF
+     - CI
+   * - tt, 10 mismatch samples
+     - MARGIN_MC
+     - CI
+   * - ss_cold
+     - 60.5
+     - by hand
+   * - ss_lowrc, ff_highrc, ff_hot_low
+     - 53.2, 59.8, 53.2
+     - AC deck by hand
+
+The hold loop had 40.7 to 47.1 degrees before its sense switch was made four times wider
+and its output capacitor raised from 2 to 3 pF (design notes, Charge pump amplifier
+stability). The replica loops have 68.9 degrees or more.
+
 Bias
 ----
 
@@ -760,6 +799,57 @@ start time 1.57 us (bias bench, by hand).
 Before the pull-down was widened, the leg fed 0.80 uA into bp at ff_highrc, with the start
 node at 0.52 V. At ss, ss_lowrc and ff_hot_low the start node rests at 8 mV or less and
 Icp is 11.16, 14.83 and 14.67 uA.
+
+Start-up
+--------
+
+After reset the logic waits 2 us for the bias, enables the ring, asserts hold at the
+middle preset and waits 2 us more before the band search counts (logic, Sequences). The
+three filters of vco_vi (the reference node vbo and the fixed gate lines vbnf and vbpf)
+are bypassed while vco_en is low or hold is high, so every count of the search sees the
+lines at their DC levels, and the bypasses open with hold's release once the band is
+chosen. A restart of the search asserts hold again and closes them on lines that are
+already settled. The line bypasses are LVT NMOS devices with the gate at vdd, which
+conduct at mid-rail at every corner and crossing (11.3 kOhm at most, at ss_cold, from an
+operating point of vco_vi), and each has a half-size dummy of opposite phase that takes
+back its channel charge at release (a step of 0.03 mV or less on the lines).
+
+The start bench (``make start``) ramps the supply over 1 us and drives the enable, hold
+and presets of bias, vco_vi and the extracted ring at the logic's own times. One long run
+with the ring stopped gives the filtered lines at the middle of each of the seven counts
+of the band search, and two short runs of the ring at each count's band and preset, one
+from those lines and one from their settled levels, give the frequency that the count
+sees against the settled one. The lines move over microseconds and a ring period is about
+a nanosecond, so the ring's frequency at each count is set by the lines' state at that
+moment. start_drift_pct is the largest difference, and a bias or line that stays off
+fails the run.
+
+.. list-table:: Ring frequency at the band search's counts against the settled ring (start bench)
+   :header-rows: 1
+
+   * - Corner
+     - start_drift_pct
+     - Run
+   * - tt
+     - START_TT
+     - CI
+   * - ss
+     - START_SS
+     - CI
+   * - ff
+     - START_FF
+     - CI
+   * - ss_cold
+     - 2.3e-7%
+     - by hand, with the filters on res_xhigh_po (design notes, Start-up)
+   * - ff_hot_low
+     - 9.8e-6%
+     - by hand, with the filters on res_xhigh_po
+
+With the former bypasses (single standard PMOS devices released with the ring's enable)
+the same bench read 3.79% at ss and 0.146% at ff_hot_low, and at tt, ff and ss_cold the
+ring stopped at the fourth count, on lines that were still charging through 4 Mohm
+(at ss_cold vbnf sat at 0.15 V against 0.89 V at the first count).
 
 Loop model
 ----------
@@ -1266,7 +1356,8 @@ Comparison with the published macro
      - not estimated. The transient runs are noiseless, and no .noise estimate of the
        chains and the latch was made.
    * - Area
-     - not drawn, so no area is given
+     - not drawn. About 5100 um\ :sup:`2` for the chains, latch, DACs, converters and
+       prescaler, estimated from their devices (Area), without the logic's counters
    * - Power
      - included, idle, in the loop's power. The active sweep's power was not measured.
 
@@ -1346,3 +1437,64 @@ the worst hold path the reset release into the monitor's period registers at the
 corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
 held for it, a third each in its registers, its combinational gates and its clock trees,
 and the total with the loop's power at tt stays under 14 mW (11.17 mW).
+
+Area
+----
+
+Only the ring leaf is drawn. The area of every other block is an estimate from its own
+kit devices (``build/bin/area circuits weylock vco 3665.9``, from ``src/tools/area.cpp``),
+not a layout. Resistors and MIM capacitors count at their footprint with the kit's
+spacings, because they are drawn in dense arrays. Transistor footprints (fingers with
+their contacted diffusion) are multiplied by 3.06, the ratio in the drawn ring of the
+area that its MIMs leave to its transistors' footprint, so taps, wells and wiring count
+as densely as in the one block that is drawn.
+
+.. list-table:: Area by block (estimate from the devices, except the drawn ring)
+   :header-rows: 1
+
+   * - Block
+     - Transistors (um\ :sup:`2` footprint)
+     - Resistors and capacitors (um\ :sup:`2`)
+     - Area (um\ :sup:`2`)
+   * - vco (drawn, extracted)
+     - 1057
+     - 436
+     - 3666
+   * - vco_vi
+     - 1559
+     - 28207
+     - 32971
+   * - charge_pump
+     - 6224
+     - 2104
+     - 21122
+   * - loop_filter
+     - 0
+     - 17545
+     - 17545
+   * - bias
+     - 1350
+     - 1751
+     - 5876
+   * - pfd, div2, divn, outbuf
+     - 439
+     - 0
+     - 1342
+   * - Monitor (10 mon_cell, 2 mon_bias, mon_dac, mon_dac_fixed, mon_latch and the converters, mux, control and prescaler)
+     - 774
+     - 2715
+     - 5081
+   * - Analog total
+     -
+     -
+     - 87602
+   * - Logic (flow bench, placed standard cells)
+     -
+     -
+     - 49211
+
+The filters set the analog area. The two 4 Mohm line filters of vco_vi and its 1 Mohm
+reference filter hold 18.9 mm of res_high_po and about 14 pF of MIM, and the loop filter's
+C1 and C2 are 33.6 pF. The kit's higher-sheet resistor (res_xhigh_po) would save about
+11,000 um\ :sup:`2` in vco_vi, but its ngspice model gives the body no thermal noise, so
+the jitter estimate could not count it (design notes, Start-up).
