@@ -6,8 +6,8 @@ requirements and the architecture at hand, and each finding was worked through
 a concrete failing case. A second set of cases came later from a reading of the
 architecture and the specification, without simulation, and a third from a
 review of the first transistor loop. The tables below keep each finding, its
-severity, the fix taken and the test or run that covers it. Every finding's
-covering test or run is built and named.
+severity, the fix taken and the test or run that covers it. A finding whose
+fix is not built yet is marked open.
 
 First review
 ------------
@@ -295,6 +295,151 @@ own tests had not used and the blocks were simulated at the corners and crossing
        (+0.12 mV/us on the schematic, +0.125 mV/us on the extracted ring),
        and a deck of the bias block and vco_vi (step of -1.2 uV against
        -105 uV without the dummy)
+
+Review of the drawn ring, the logic and the flow
+------------------------------------------------
+
+These cases came from a review of the landed design, from its netlists, the RTL, the flow
+scripts, the measurement and model code and a clean-clone CI run, with short transistor
+runs at ss with high passives. The revised plan (the start-up bypass rule, the sweep in
+lock, the clock gates, the CPU budget and the regulated ring rail) was then read once more,
+and its rail was tried in transistor runs at ss and -40 C. Rows marked open are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The fixed-line bypasses are standard PMOS with the gate at 0 V, off at ss, -40 C,
+       1.71 V. At enable vbnf sits at 0.07 V against 0.89 V and the ring runs at about
+       45% of its settled frequency while the band search counts it.
+     - Fatal
+     - LVT NMOS bypasses with the gate at vdd, closed while the ring is disabled or
+       hold is high, so they open with hold's release once the band is chosen. The
+       dummies follow the same control.
+     - start bench row start_drift at tt, ss and ff (CI), and by hand at ss_cold and
+       ff_hot_low; operating points of vco_vi at every corner and crossing (largest
+       closed resistance 11.3 kOhm, at ss_cold); unit tests ``BandSearch.*``,
+       ``LargestDrift.*`` and ``LineShare.*``
+   * - 30
+     - The jitter bench weights one current into each ring node by one amplitude, so
+       the n and p stacks, on in opposite halves of the cycle under an ISF of opposite
+       signs, cancel.
+     - Serious
+     - Each stage's n and p transistors are summed apart from the .noise runs' device
+       densities, weighted by the ISF on their own and added in power.
+     - unit test ``Noise.StacksOnInOppositeHalvesAddInPower`` (the old weighting reads
+       20.6 times low); jitter row at ss (CI); the trimmed estimate against the full one
+       at ss by hand (``model-full``, 10.17 against 9.99 ps)
+   * - 31
+     - monitor_fsm has no lock input, so a sweep runs on through a loss of lock.
+     - Serious
+     - A sweep refused before lock and aborted when lock falls.
+     - open: the logic in lock is not built yet
+   * - 32
+     - The logic's power is taken at the wrong fdiv rate, and 637 of its 854 flip-flops
+       are clocked every cycle in the monitor.
+     - Serious
+     - Clock gates, a smaller point store, power in lock and in a sweep.
+     - open: the logic in lock is not built yet
+   * - 33
+     - The flow writes report_check_types and check_setup but counts neither.
+     - Serious
+     - Both counted into violations.
+     - open: the logic in lock is not built yet
+   * - 34
+     - 20 mV at 10 MHz on the supply moves the output 267 to 510 ps.
+     - Serious
+     - A regulated ring rail.
+     - open: the ripple bench's stretch row stays on the pending list
+   * - 35
+     - The hold amplifier's loop has about 25 degrees of phase margin by estimate,
+       and only its DC error is checked.
+     - Serious
+     - Sense switch four times wider and 3 pF on the hold amplifier's output. The loop
+       gains of the hold and replica amplifiers are measured by AC runs with a Tian
+       probe.
+     - pump bench row hold_margin at tt, ss and ff and under mismatch (CI), and by hand
+       at ss_cold (60.5 degrees); unit tests ``PhaseMargin.*``, ``TianProbe.*`` and
+       ``AcTable.*``
+   * - 36
+     - At ss, 125 C and the window's top the V-to-I pass device is in triode, so the
+       copy ratio reads 2.26 for 2.00.
+     - Minor
+     - Pass and copy at 144/2 and 288/2, with Rv and the offset source set again for
+       the band plan.
+     - operating point at 0.75 vdd in every osc run, printed with the pass's and
+       copy's Vsd against Vdsat (CI at every corner and temperature end, and by hand at
+       the four crossings; smallest margin 62 mV, at ff_hot_low)
+   * - 37
+     - The monitor's differentiation accepts end shares of 1/32 and 31/32, so a sweep
+       that misses an extreme sample reads 14 to 21% low.
+     - Minor
+     - The first point must read exactly 0 and the last exactly 1.
+     - unit test ``Monitor.SweepOneCountShortIsRefused``; monitor bench at every corner
+   * - 38
+     - The pump's tail comments give 1.5, 3 and 1 Icp where the self-cascode diode sets
+       1.9, 3.75 and 1.25, and the notes give two figures for the ff_highrc overlap.
+     - Minor
+     - Comments give the width ratios and the currents of an operating point at tt.
+       The notes give one figure for each corner and crossing.
+     - reading (circuits/charge_pump.spice; design notes, Oscillator)
+   * - 39
+     - CI took 368 CPU minutes, and 720 on a busier machine.
+     - Serious
+     - Shorter model, monitor, loop and ripple benches.
+     - ``.ci/run``'s CPU time in the README; the 200-minute bound is not met yet and
+       stands on the pending list
+   * - 40
+     - The vco_vi filters hold 18.9 mm of res_high_po, and the datasheet gives no area
+       but the ring's.
+     - Minor
+     - The area of every block, estimated from its devices. res_xhigh_po was tried and
+       not kept, because its ngspice model gives the body no thermal noise.
+     - datasheet, Area (``build/bin/area``, unit tests ``DeviceArea.*`` and
+       ``Subcircuits.*``); design notes, Start-up
+   * - 41
+     - The plan's regulated rail starves the V-to-I's pass device.
+     - Fatal
+     - The V-to-I stays on vdd.
+     - open: the regulated rail is not built yet
+   * - 42
+     - The spread-spectrum modulator's error integrates to 49 to 73 ps at the normal
+       bandwidth.
+     - Serious
+     - A narrower loop in that mode.
+     - open: the mode is not built yet
+   * - 43
+     - The bench budgets summed past a two-core machine's share.
+     - Serious
+     - A budget for each bench.
+     - ``.ci/run``'s CPU time in the README, as finding 39
+   * - 44
+     - A pump fault on a pump row would leave no circuit fault on the model.
+     - Serious
+     - The pump fault stays on the bandwidth row, and the model bench is trimmed.
+     - fault ``tests/faults/pump_mirror_wide.patch`` failing spec:bandwidth (CI)
+   * - 45
+     - A 40 MHz/V supply gain still misses 30 ps in the loop.
+     - Minor
+     - A supply gain row of 35 MHz/V.
+     - open: the regulated rail is not built yet
+   * - 46
+     - A sweep started at lock sees its edge move.
+     - Minor
+     - The sweep starts 5 us after lock.
+     - open: the logic in lock is not built yet
+   * - 47
+     - The regulated rail costs the ring its range.
+     - Serious
+     - The ring redesigned for the rail.
+     - open: the regulated rail is not built yet
 
 Plan items held by the flow
 ---------------------------
