@@ -7,7 +7,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
 namespace weylock {
@@ -38,14 +37,7 @@ void check_axis(const std::vector<double>& frequency, const std::string& what) {
 
 }  // namespace
 
-AcTable AcTable::read(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot open AC table " + path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return parse(text.str(), path);
-}
+AcTable AcTable::read(const std::string& path) { return parse(read_text(path, "AC table"), path); }
 
 AcTable AcTable::parse(const std::string& text, const std::string& origin) {
     std::istringstream lines(text);

@@ -59,14 +59,18 @@ void check_trace(const Trace& trace, std::size_t fewest, const std::string& what
             throw MeasureError(what + ": sample " + std::to_string(i) + " is not finite");
 }
 
-Waveforms Waveforms::read(const std::string& path) {
+std::string read_text(const std::string& path, const std::string& kind) {
     std::ifstream file(path);
     if (!file)
-        throw MeasureError("cannot open waveform file " + path);
+        throw MeasureError("cannot open " + kind + " " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return parse(text.str(), path);
+    if (file.bad())
+        throw MeasureError("cannot read " + kind + " " + path);
+    return text.str();
 }
+
+Waveforms Waveforms::read(const std::string& path) { return parse(read_text(path, "waveform file"), path); }
 
 Waveforms Waveforms::parse(const std::string& text, const std::string& origin) {
     std::istringstream lines(text);

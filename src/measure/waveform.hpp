@@ -13,6 +13,9 @@ struct MeasureError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// Whole text of a file, or MeasureError naming the kind of file that could not be opened
+std::string read_text(const std::string& path, const std::string& kind);
+
 // One whole word as a finite number, or MeasureError naming where it was read
 double parse_number(const std::string& word, const std::string& where);
 
