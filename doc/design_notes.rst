@@ -533,6 +533,25 @@ Run time of the whole transistor loop
    loaded machine, so the run is kept to the open-loop start, 3.8 us of settling
    and 1 us in lock.
 
+Ten-cycle runs crossing zero at ss
+   In the CI run of 89c8645, on the redrawn ring, the loop bench at ss read
+   locked = 0 although both ten-cycle runs counted sixteen output cycles in every
+   reference cycle and the settling run locked. The half-difference of the late
+   and early runs fell 100.0, 94.7, 83.8, 70.6, 57.0, 43.9, 32.1, 21.0, 11.6, 3.5
+   and -2.8 ps, against the model's 100.0 to 0.3 ps (5.82% apart at worst). The
+   larger control share of the redrawn ring gives 470 MHz/V at the ss lock point
+   (band 1, 0.59 V) and a bandwidth of 2.44 MHz in the model, where the former ring
+   gave 1.86 MHz, so the type-II loop reaches zero within ten reference cycles and
+   the last error lies 2.8 ps past it. The check required every error to keep the
+   sign of the first, which no loop near the top of the specification's bandwidth
+   window can show in ten cycles. It now requires what the Weylock architecture
+   (Model and benches) states: the error shrinks in magnitude every cycle, and
+   every cycle's change has the sign that removes the first error. A reversed or
+   dead pump still fails, and so does a loop whose error grows again after the
+   crossing. A loop that crosses zero several cycles before the end still fails
+   too, because its error then moves away from zero on the other side. Unit test
+   ``StepCompare.CrossingZeroNeedsASmallerError``.
+
 Logic
 -----
 

@@ -38,9 +38,10 @@ bool shrinks(const std::vector<double>& errors) {
     check_sequence(errors, "the step response");
     if (errors.front() == 0)
         throw MeasureError("the step response starts from no error");
+    double removing = errors.front() > 0 ? -1 : 1;
     for (std::size_t i = 1; i < errors.size(); ++i) {
-        bool same_sign = (errors[i] > 0) == (errors.front() > 0) && errors[i] != 0;
-        if (!same_sign || std::fabs(errors[i]) >= std::fabs(errors[i - 1]))
+        bool right_sign = (errors[i] - errors[i - 1]) * removing > 0;
+        if (!right_sign || std::fabs(errors[i]) >= std::fabs(errors[i - 1]))
             return false;
     }
     return true;

@@ -9,8 +9,10 @@ namespace weylock {
 // share cancels, so what is left is the response to the step alone.
 std::vector<double> half_difference(const std::vector<double>& late, const std::vector<double>& early);
 
-// True when every error is smaller in magnitude than the one before and keeps the sign of the
-// first, so each cycle removes part of the error
+// True when every error is smaller in magnitude than the one before and every cycle's change
+// has the sign that removes the first error. A type-II loop near the top of the bandwidth window
+// crosses zero within ten cycles, so the last error may lie just past zero, but never as far
+// as the one before it.
 bool shrinks(const std::vector<double>& errors);
 
 // Largest magnitude of measured minus model over the cycles, as a percentage of step

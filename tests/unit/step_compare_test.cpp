@@ -119,11 +119,19 @@ TEST(StepCompare, HalfDifferenceRefusesGarbledRuns) {
     EXPECT_THROW(half_difference({1e-12}, {1e-12}), MeasureError);
 }
 
+TEST(StepCompare, CrossingZeroNeedsASmallerError) {
+    EXPECT_TRUE(shrinks({100e-12, 90e-12, -5e-12}));
+    EXPECT_TRUE(shrinks({-100e-12, -3.5e-12, 2.8e-12}));
+    EXPECT_FALSE(shrinks({100e-12, 3.5e-12, -3.5e-12}));
+    EXPECT_FALSE(shrinks({100e-12, 3.5e-12, -90e-12}));
+    EXPECT_FALSE(shrinks({100e-12, 10e-12, -5e-12, -2e-12}));
+    EXPECT_FALSE(shrinks({100e-12, 10e-12, -5e-12, -6e-12}));
+}
+
 TEST(StepCompare, ShrinkingNeedsEveryCycle) {
     EXPECT_TRUE(shrinks({100e-12, 90e-12, 50e-12, 10e-12}));
     EXPECT_TRUE(shrinks({-100e-12, -90e-12, -50e-12}));
     EXPECT_FALSE(shrinks({100e-12, 90e-12, 95e-12, 10e-12}));
-    EXPECT_FALSE(shrinks({100e-12, 90e-12, -5e-12}));
     EXPECT_FALSE(shrinks({100e-12, 100e-12}));
     EXPECT_THROW(shrinks({0, 0}), MeasureError);
     EXPECT_THROW(shrinks({100e-12}), MeasureError);
