@@ -263,21 +263,21 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 299.0 / 313.4
-     - 201.0 / 225.6
-     - 448.4 / 440.8
+     - 293.5 / 311.7
+     - 198.4 / 225.1
+     - 438.2 / 437.8
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1539.8 / 1802.5
-     - 1088.7 / 1316.6
-     - 2196.1 / 2421.6
+     - 1559.6 / 1803.5
+     - 1108.7 / 1320.9
+     - 2208.8 / 2412.1
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Band overlap (band_overlap)
      - at least 10%
-     - 19.4 / 25.5
-     - 20.5 / 19.2
-     - 19.0 / 32.5
+     - 29.2 / 26.6
+     - 31.7 / 24.5
+     - 26.7 / 27.3
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Drawn ring's band 0 top (ring_top)
      - at least 1000 MHz
@@ -293,45 +293,45 @@ Summary
      - loop bench, CI, settling run and ten-cycle whole-deck runs
    * - Static phase error
      - at most 150 ps
-     - 13.0 ps
-     - 22.0 ps
-     - 9.3 ps
+     - 16.8 ps
+     - 32.2 ps
+     - 9.8 ps
      - loop bench, CI, settling run
    * - Reference spur
      - at most -35 dBc
-     - -94.4 dBc
-     - -95.4 dBc
-     - -92.5 dBc
+     - -95.0 dBc
+     - -92.4 dBc
+     - -91.5 dBc
      - loop bench, CI, settling run
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
-     - 5.00 mW
-     - 4.03 mW
-     - 6.30 mW
+     - 5.45 mW
+     - 3.97 mW
+     - 6.78 mW
      - loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt)
    * - Model against transistors
      - at most 20%
-     - 10.9%
-     - 10.6%
-     - 10.4%
+     - 10.7%
+     - 11.5%
+     - 10.3%
      - loop bench, CI, against the model
    * - Bandwidth at N=16
      - 0.6 to 3 MHz
-     - 1.66 to 2.01 MHz
-     - 1.86 MHz
-     - 1.58 to 2.27 MHz
+     - 1.75 to 2.28 MHz
+     - 2.44 MHz
+     - 1.64 to 1.81 MHz
      - model bench, CI, model
    * - Peaking at N=16
      - at most 3 dB
-     - 1.13 to 1.28 dB
-     - 0.99 dB
-     - 1.27 to 1.62 dB
+     - 1.05 to 1.24 dB
+     - 0.86 dB
+     - 1.48 to 1.59 dB
      - model bench, CI, model
    * - Lock from reset
      - at most 30 us
-     - 19.5 us
-     - 22.7 us
-     - 17.6 us
+     - 19.95 us
+     - 22.29 us
+     - 18.23 us
      - model bench, CI, model, worst N
    * - Divider miscounts
      - 0
@@ -342,18 +342,18 @@ Summary
    * - Integrated jitter at ss
      - at most 12 ps
      -
-     - 10.03 ps
+     - 10.04 ps
      -
-     - model bench, CI, estimate from the extracted ring's ISF and .noise
+     - model bench, CI, estimate from the extracted ring's ISF and .noise, n and p stacks apart
    * - Lock point (phase_offset)
      - at most 150 ps
      - 39.7 ps
-     - 49.7 ps
+     - 49.6 ps
      - 29.0 ps
      - pump bench, CI
    * - Lock point under mismatch
      - at most 150 ps
-     - 19.4 to 60.7 ps
+     - 19.4 to 60.8 ps
      -
      -
      - pump bench, CI, 10 samples at tt
@@ -365,9 +365,9 @@ Summary
      - pump bench, CI
    * - Hold error (project row)
      - at most 10 mV
-     - 2.97 mV
-     - 3.11 mV
-     - 2.95 mV
+     - 3.00 mV
+     - 3.16 mV
+     - 2.96 mV
      - pump bench, CI
    * - Bias start on supply ramps (project row)
      - at most 10%
@@ -375,6 +375,18 @@ Summary
      - 0.0003%
      - 0.0006%
      - bias bench, CI
+   * - Hold loop phase margin (project row)
+     - at least 45 deg
+     - 57.2 deg
+     - 56.0 deg
+     - 56.2 deg
+     - pump bench, CI (56.9 to 57.9 deg over 10 mismatch samples at tt)
+   * - Ring drift at the band search's counts (project row)
+     - at most 0.5%
+     - 1.3e-7%
+     - 3.5e-6%
+     - 1.4e-5%
+     - start bench, CI, from a 1 us supply ramp
    * - Monitor sigma error
      - at most 20%
      - 12.6%
@@ -401,10 +413,10 @@ Summary
      - monitor bench, CI, not met
    * - Supply ripple (stretch)
      - at most 30 ps
-     - 408 ps
-     - 510 ps
-     - 267 ps
-     - ripple bench, CI, not met
+     - 334 ps
+     - 449 ps
+     - 230 ps
+     - ripple bench, CI, six reference cycles, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
      - 0, 0.772 ns, 0.110 ns
@@ -1046,11 +1058,17 @@ Random jitter
 Random jitter is an estimate at ss from simulated sensitivities and device noise, never
 from a transient run, whose devices are noiseless. The model bench takes the ring at the
 lock point of the corner's band and kicks each ring node of the extracted ring (n1, n2,
-n3) with 24 charges of 2 fC spread over the cycle, one transient a node, to get the
-impulse sensitivity function. At 12 points of the cycle it holds the ring nodes at their
-voltages and runs .noise for the noise current into each node. The ring's white noise is
-weighted by the mean square of the sensitivity times the noise over the cycle, and its
-flicker by the square of their cycle mean. The other sources are taken by .noise at
+n3) with 8 charges of 2 fC spread over the cycle, 3.618 cycles apart, one transient a node,
+to get the impulse sensitivity function. At 12 points of the cycle it holds the ring nodes
+at their voltages and runs .noise, keeping every transistor's own noise density, so that
+the n and p transistors of each stage are summed apart. The ring's white noise is weighted
+by the mean square of the sensitivity times the noise over the cycle. The flicker of each
+stage's n stack and of its p stack is weighted by the square of its own cycle mean of
+sensitivity times noise, and the stacks are added in power, because they conduct in
+opposite halves of the cycle where the sensitivity has opposite signs. The full plan (24
+kicks a node) read 10.17 ps at ss on the ring before its bank was redrawn, by hand
+(``weylock-bench model-full``), and the trimmed plan 9.99 ps on the same ring, 1.7% lower
+(design notes, Model bench time and ring flicker). The other sources are taken by .noise at
 their operating points and carried to the output with their transfers in the loop
 model: the VCO reference and filter, the V-to-I after the filter and the ring's own bias
 diode through the ring's gain to its bias current, the filtered fixed lines through the
@@ -1069,55 +1087,61 @@ shift within 3% (by hand, on the schematic).
    * - Source
      - ps rms
      - Budget (ps rms)
-   * - Ring stages through the ISF (white alone 4.2)
-     - 5.45
+   * - Ring n stacks through the ISF (flicker alone 3.06, white of both stacks 4.11)
+     - 4.55
      - 6 with the ring's bias
+   * - Ring p stacks through the ISF (flicker alone 0.42)
+     - 2.38
+     -
    * - Ring bias diode (the control n mirror)
-     - 5.06
+     - 4.68
      -
    * - Ring p line (control p sink and p diode, common to the stages)
-     - 4.40
+     - 4.02
      -
    * - Filtered fixed lines (everything in vco_vi that reaches vbnf and vbpf)
-     - 1.50
+     - 1.15
      -
    * - V-to-I after the reference filter
-     - 4.39
+     - 5.38
      - 3 with the reference
    * - VCO reference and its filter, through the V-to-I
-     - 0.01
-     -
-   * - Charge pump
-     - 0.92
-     - 3 with R1 and bias
-   * - R1
-     - 1.85
-     -
-   * - Bias block, Icp
      - 0.03
      -
+   * - Charge pump
+     - 1.14
+     - 3 with R1 and bias
+   * - R1
+     - 2.13
+     -
+   * - Bias block, Icp
+     - 0.04
+     -
    * - PFD and reference edges
-     - 0.15
+     - 0.16
      - 3 with the dividers
    * - Dividers
-     - 0.24
+     - 0.25
      -
    * - Total
-     - 10.03
+     - 10.04
      - 12 (specification)
 
 The estimate meets the specification's 12 ps with 2.0 ps to spare. The ring's starving
 sources are split into a fixed part, whose gate lines are filtered near 10 kHz in vco_vi,
 and a control part with long, high-current mirrors (control diode and p sink 58/2, V-to-I
-pass 32/2 and copy 64/2). The ring bias and the V-to-I each still exceed their budget
-lines, and the total holds because the other sources are small. The phase noise is
--93.0 dBc/Hz at 1 MHz. The impulse sensitivity peaks at 2.71, 3.30 and 2.66 ps/fC on n1,
-n2 and n3, with cycle means of -0.28, -0.22 and -0.11 ps/fC. The ring runs 2.12 MHz
-faster for each uA into its control diode and 1.70 MHz slower for each uA into its p
-line, 797 MHz faster for each volt on vbnf and 686 MHz slower for each volt on vbpf.
+pass 144/2 and copy 288/2). The ring bias and the V-to-I each still exceed their budget
+lines, and the total holds because the other sources are small. The n stacks carry most
+of the ring's flicker, so sensing the stacks apart raised the ring's flicker weight only
+1.3 times on this ring, where a synthetic ISF of the same shape reads 20 times low with
+one amplitude for the node. The phase noise is -93.7 dBc/Hz at 1 MHz. The impulse
+sensitivity peaks at 3.00, 3.45 and 2.96 ps/fC on n1, n2 and n3, with cycle means of
+-0.21, -0.29 and -0.12 ps/fC. The ring runs 2.19 MHz faster for each uA into its control
+diode and 1.74 MHz slower for each uA into its p line, 868 MHz faster for each volt on vbnf
+and 669 MHz slower for each volt on vbpf.
 
-With the loop's power at ss (4.03 mW, loop bench, CI), the PLL figure of merit
-10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -213.9 dB.
+With the loop's power at ss (3.97 mW, loop bench, CI), the PLL figure of merit
+10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -214.0 dB.
 
 Jitter monitor
 --------------
