@@ -524,11 +524,14 @@ its starving sources were split, and they have not been repeated on the present 
      - 0.632
      - 0.903
 
-The band plan was centred again on the extracted ring with the split starving sources.
-The offset source runs at 1.3 times its diode and Rv is about 9.8 kohm. Band 0 tops at
-1088.7 MHz at ss and -40 C (8.9% over range_high) and band 7 bottoms at 448.4 MHz at ff
-and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three corners
-(osc bench, CI, extracted).
+The bank was redrawn for the fast, high-passive crossing, with its capacitors at 3.37,
+5.35 and 8.6 um a side, and the band plan was centred again with a larger control share:
+the offset source runs at 1.02 times its diode and Rv is about 7.6 kohm. The V-to-I's
+pass and copy are 144/2 and 288/2, so that both stay in saturation at the window's top at
+every corner and crossing (62 mV of margin at worst, ff_hot_low, and a copy ratio of 2.06
+to 2.10 for 2.00). Band 0 tops at 1108.7 MHz at ss and -40 C (10.9% over range_high) and
+band 7 bottoms at 438.2 MHz at ff and -40 C (12.4% under range_low), with 24.5% overlap at
+worst over the three corners (osc bench, CI, extracted).
 
 .. list-table:: Oscillator at the corners (osc bench, CI, extracted ring)
    :header-rows: 1
@@ -538,29 +541,29 @@ and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three co
      - Highest (MHz)
      - Smallest overlap
    * - tt, -40 C
-     - 299.0
-     - 1539.8
-     - 19.4%
+     - 293.5
+     - 1559.6
+     - 29.2%
    * - tt, 125 C
-     - 313.4
-     - 1802.5
-     - 25.5%
+     - 311.7
+     - 1803.5
+     - 26.6%
    * - ss, -40 C
-     - 201.0
-     - 1088.7
-     - 20.5%
+     - 198.4
+     - 1108.7
+     - 31.7%
    * - ss, 125 C
-     - 225.6
-     - 1316.6
-     - 19.2%
+     - 225.1
+     - 1320.9
+     - 24.5%
    * - ff, -40 C
-     - 448.4
-     - 2196.1
-     - 19.0%
+     - 438.2
+     - 2208.8
+     - 26.7%
    * - ff, 125 C
-     - 440.8
-     - 2421.6
-     - 32.5%
+     - 437.8
+     - 2412.1
+     - 27.3%
 
 .. list-table:: Oscillator at the crossings (osc bench, by hand, extracted ring, at each crossing's own temperature)
    :header-rows: 1
@@ -570,29 +573,28 @@ and -40 C (10.3% under range_low), with 19.0% overlap at worst over the three co
      - Highest (MHz)
      - Smallest overlap
    * - ss_lowrc
-     - 343.8
-     - 1499.6
-     - 26.1%
+     - 346.3
+     - 1485.1
+     - 18.4%
    * - ff_highrc
-     - 282.6
-     - 1844.7
-     - -3.8%, missed
+     - 274.7
+     - 1872.7
+     - 23.8%
    * - ss_cold
-     - 201.0
-     - 1088.7
-     - 20.5%
+     - 198.4
+     - 1108.7
+     - 31.7%
    * - ff_hot_low
-     - 402.3
-     - 2047.6
-     - 31.4%
+     - 403.9
+     - 2025.7
+     - 23.6%
 
-At ff_highrc (fast transistors, high passives, -40 C) bands 0 and 1 miss each other by
-1.2% and bands 1 and 2 by 3.8%. The split ring bias gives each band a narrower tuning
-range than before, while the high MIM corner widens the steps between the fast bands.
-On a copy of the extracted ring, the bank's two lower bits scaled down together with a
-larger control share in vco_vi gave 19.3% there, with every corner and crossing held and
-9.86 ps of jitter at ss. That change has to be drawn, and the crossing is on the pending
-list until it is.
+On the former bank (0.85 : 2 : 4 units at 3.78, 5.89 and 8.38 um) bands 1 and 2 missed
+each other by 3.8% at ff_highrc (fast transistors, high passives, -40 C), because the split
+ring bias gives each band a narrower tuning range while the high MIM corner widens the
+steps between the fast bands. The crossings were run by hand on the redrawn ring at the
+commit of the redraw, before the filter bypasses changed, which leave the settled lines
+as they were.
 
 .. image:: tuning.png
 

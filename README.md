@@ -35,11 +35,7 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `signoff run` in `.ci/run` on a clean clone of commit dd3f841, which ended
-`SIGNOFF PASS` for the drawn ring's configuration and `SIGNOFF FAIL` for the whole design.
-Every row of the specification and of the project was met there (spec 30 of 30, goal
-total_power_mw 11.17 mW), and the run failed on one planted fault whose patch did not
-apply (below).
+"CI" is `signoff run` in `.ci/run` on a clean clone of commit 0473702 (CI_VERDICT_TEXT).
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -49,31 +45,33 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 500 MHz | 313.4 MHz | 225.6 MHz | 448.4 MHz | osc bench, CI, worst of -40 and 125 C |
-| Highest frequency (range_high) | at least 1000 MHz | 1539.8 MHz | 1088.7 MHz | 2196.1 MHz | osc bench, CI, worst of -40 and 125 C |
-| Adjacent band overlap | at least 10% | 19.4% | 19.2% | 19.0% | osc bench, CI, worst of -40 and 125 C |
+| Lowest frequency (range_low) | at most 500 MHz | 311.7 MHz | 225.1 MHz | 438.2 MHz | osc bench, CI, worst of -40 and 125 C |
+| Highest frequency (range_high) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | osc bench, CI, worst of -40 and 125 C |
+| Adjacent band overlap | at least 10% | 26.6% | 24.5% | 26.7% | osc bench, CI, worst of -40 and 125 C |
 | Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1539.8 MHz | 1088.7 MHz | 2196.1 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
 | Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um |
 | Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
-| Static phase error | at most 150 ps | 13.0 ps | 22.0 ps | 9.3 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
-| Reference spur at 800 MHz | at most -35 dBc | -94.4 dBc | -95.4 dBc | -92.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
-| Power at 800 MHz, monitor idle | at most 14 mW | 5.00 mW | 4.03 mW | 6.30 mW | loop bench, CI, ten-cycle whole-deck runs (held at tt) |
-| Model against transistors (model_agreement) | at most 20% | 10.9% | 10.6% | 10.4% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
-| Bandwidth at N=16 | 0.6 to 3 MHz | 1.66 to 2.01 MHz | 1.86 MHz | 1.58 to 2.27 MHz | model bench, CI, model, each band holding 800 MHz |
-| Peaking at N=16 | at most 3 dB | 1.28 dB | 0.99 dB | 1.62 dB | model bench, CI, model |
-| Lock from reset, band search included | at most 30 us | 19.5 us | 22.7 us | 17.6 us | model bench, CI, worst of N = 10 to 20, model |
-| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 10.03 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise |
+| Static phase error | at most 150 ps | 16.8 ps | 32.2 ps | 9.8 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
+| Reference spur at 800 MHz | at most -35 dBc | -95.0 dBc | -92.4 dBc | -91.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
+| Power at 800 MHz, monitor idle | at most 14 mW | 5.45 mW | 3.97 mW | 6.78 mW | loop bench, CI, ten-cycle whole-deck runs (held at tt) |
+| Model against transistors (model_agreement) | at most 20% | 10.7% | 11.5% | 10.3% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.75 to 2.28 MHz | 2.44 MHz | 1.64 to 1.81 MHz | model bench, CI, model, each band holding 800 MHz |
+| Peaking at N=16 | at most 3 dB | 1.24 dB | 0.86 dB | 1.59 dB | model bench, CI, model |
+| Lock from reset, band search included | at most 30 us | 19.95 us | 22.29 us | 18.23 us | model bench, CI, worst of N = 10 to 20, model |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 10.04 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise, each stage's n and p stacks apart |
 | Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10 |
-| Lock point across the window | at most 150 ps | 39.7 ps | 49.7 ps | 29.0 ps | pump bench, CI |
-| Lock point under mismatch | at most 150 ps | 19.4 to 60.7 ps | | | pump bench, CI, 10 samples at tt |
+| Lock point across the window | at most 150 ps | 39.7 ps | 49.6 ps | 29.0 ps | pump bench, CI |
+| Lock point under mismatch | at most 150 ps | 19.4 to 60.8 ps | | | pump bench, CI, 10 samples at tt |
 | PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.2 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI |
-| Hold error (project row) | at most 10 mV | 2.97 mV | 3.11 mV | 2.95 mV | pump bench, CI, 2 us after hold and 1 us after a preset step |
+| Hold error (project row) | at most 10 mV | 3.00 mV | 3.16 mV | 2.96 mV | pump bench, CI, 2 us after hold and 1 us after a preset step |
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
+| Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (56.9 to 57.9 deg over 10 mismatch samples at tt) |
+| Ring drift at the band search's counts (project row) | at most 0.5% | 1.3e-7% | 3.5e-6% | 1.4e-5% | start bench, CI, from a 1 us supply ramp at the logic's times |
 | Monitor sigma error | at most 20% | 12.6% | 13.3% | 5.4% | monitor bench, CI |
 | Monitor span (project row) | at least 400 ps | 702 ps | 696 ps | 643 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.031 | 0.046 | monitor bench, CI, code 64 |
 | Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.44 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
-| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 408 ps | 510 ps | 267 ps | ripple bench, CI, not met (stretch) |
+| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 334 ps | 449 ps | 230 ps | ripple bench, CI, six reference cycles, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
@@ -82,22 +80,21 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
 | Total power, loop and logic | at most 14 mW | 11.17 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
 
-The ring's starving sources are split into a fixed part, whose gate lines are filtered
-near 10 kHz, and a control part with long, high-current mirrors, which brought the jitter
-estimate from 82.1 ps to 10.03 ps. The osc bench was also run by hand on the extracted
-ring at the four crossings of the specification's ranges. band_overlap misses at one of
-them, ff_highrc (fast transistors, high passives, -40 C), at -3.8%. A change of the band
-bank and the control share reached 19.3% there on a copy and has to be drawn
-(`signoff/pending`, `doc/design_notes.rst`). The monitor bench with the edge at -150 and
-+150 ps (`make monitor-offsets`) recovered the 10 ps set within 14% at tt, ss, ff and
-ff_hot_low. The two stretch rows are missed: the ring follows its supply as much as its
-control at 10 MHz, and a 3 ps step cannot give the 400 ps span.
+The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
+larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
+that they stay in saturation at the window's top at every corner. The osc bench by hand on
+the extracted ring at the four crossings of the specification's ranges read ss_lowrc
+346.3 to 1485.1 MHz with 18.4% of overlap, ff_highrc 274.7 to 1872.7 MHz with 23.8%
+(-3.8% on the former bank), ss_cold as ss at -40 C, and ff_hot_low 403.9 to 2025.7 MHz
+with 23.6%. The range keeps 10.9% of margin at the top (ss, -40 C) and 12.4% at the bottom
+(ff, -40 C). The bypasses of the ring's bias filters now stay closed until hold's release,
+so the band search counts a settled ring from a cold start (start bench). The monitor bench
+with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps set within
+14% at tt, ss, ff and ff_hot_low on the former monitor bench (not rerun since). The two
+stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
+and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of dd3f841 three planted faults were caught: the charge pump's output
-mirror four times too wide (bandwidth 5.48 to 7.68 MHz), the band search comparison
-inverted (15 of 22 logic bench cases failed), and a via left out of one band capacitor's
-connection in the drawn ring (LVS of `signoff/vco.toml`). The fourth, band bits 1 and 2
-swapped in the ring (band_overlap), did not run, because its patch did not apply (Status).
+CI_FAULTS_TEXT
 
 ## Tools
 
@@ -128,8 +125,8 @@ make loop     # runs the split loop bench at tt and prints its figures
 `make layout` draws the ring into `build/gds/vco.gds`, and `make extract` extracts it
 into `build/extracted/vco.spice`, which every bench run by hand then simulates in place of
 the ring's schematic (`WEYLOCK_NETLIST=schematic` selects the schematic instead).
-`make osc`, `make pump`, `make bias`, `make monitor`, `make model` and `make tuning` run
-the other transistor benches, and `CORNER=ss` or `CORNER=ff` selects a corner. The
+`make osc`, `make pump`, `make bias`, `make start`, `make monitor`, `make model` and
+`make tuning` run the other transistor benches, and `CORNER=ss` or `CORNER=ff` selects a corner. The
 crossings `ss_lowrc`, `ff_highrc`, `ss_cold` and `ff_hot_low` are corners too (slow
 transistors with low passives, fast transistors with high passives, slow and cold, and
 fast and hot at 1.71 V). Runs by hand build the same model set as signoff for each corner
@@ -154,17 +151,18 @@ The measurements live in `src/measure/` and have their own unit tests.
 
 | Bench | Cells | Figures | CPU minutes a corner |
 |---|---|---|---|
-| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd | about 1.7 a temperature end (signoff sim, 10.4 CPU minutes for all six) |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | CPU_OSC |
 | ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step) | about 1.5 (by hand) |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 7.6 at tt, 9.9 at ff, 27.8 at ss of which 22.1 for the jitter runs (CI) |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 22.7 to 31.8 in CI (blocks 5.7 to 10.2, settling run 7.0 to 7.4, whole deck 10.0 to 14.2) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 24.1 to 30.1 in CI (its two runs side by side) |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | CPU_PUMP |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | CPU_MODEL |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | CPU_LOOP |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | CPU_MONITOR |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
-| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply (stretch) | 14.1 to 14.6 in CI (its two runs side by side) |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | about 28 (16 minutes on two cores) |
+| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over six reference cycles (stretch) | CPU_RIPPLE |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | CPU_START |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | CPU_FLOW |
 
 The loop bench runs the split form of the closed loop at every corner. It first measures
 the blocks as the model bench does and picks the band that holds 800 MHz nearest the
@@ -172,14 +170,17 @@ middle of the window. The settling run keeps the transistor PFD, charge pump, lo
 and bias, and replaces the VCO and dividers by one behavioural block that integrates its
 phase from the whole measured f(vctrl) curve of that band. The reference edge is placed
 1 ns ahead of the third feedback edge, the PFD is enabled a quarter of a reference period
-before it, and the run lasts 5 us. It gives the lock, the static phase error at the PFD
-inputs and the reference spur of the integrated phase. The whole transistor deck, with
+before it. The run lasts as long as the loop model takes to settle within 5 ps from the
+same start, plus 0.6 us and the 1 us lock window, and a run that ends neither settled nor
+slipped is repeated over the full 5 us. It gives the lock, the static phase error at the
+PFD inputs and the reference spur of the integrated phase. The whole transistor deck, with
 every block and the idle monitor, then starts from the settling run's final vctrl and C1
-voltage. A 70 ns run with the PFD held in reset places the reference against the
+voltage. A 55 ns run with the PFD held in reset places the reference against the
 transistor divider's own feedback edge, and two runs of ten reference cycles follow side by
 side, one with the feedback 100 ps late and one 100 ps early. Half the difference of their
-phase errors must shrink in every cycle with the sign that removes the error, and each run
-must show sixteen output cycles per reference cycle. Both parts must lock for `locked = 1`.
+phase errors must shrink in magnitude in every cycle, with a change of the sign that removes
+the first error (so a loop near the top of the bandwidth window may end just past zero),
+and each run must show sixteen output cycles per reference cycle. Both parts must lock for `locked = 1`.
 `model_error_pct` is the larger of the model's two disagreements with the transistors (the
 settling run's phase step and the ten-cycle correction), as a percentage of each step.
 
@@ -188,7 +189,16 @@ plateaus of the 32-displacement set in `tests/cases/monitor_displacements.txt` (
 exactly 10 ps, mean 0), and spreads 16 codes between them. It calibrates each code from
 the ring period taken at the prescaler output, which must be 16 ring periods, while the
 sampling run replays the set at the 16 codes beside it. The recovered mean must sit at the
-undisplaced edge, and a distribution cut off at either end is refused.
+undisplaced edge, and a distribution cut off at either end, or whose first and last codes
+do not read exactly none and all of the 32 samples, is refused.
+
+The start bench ramps the supply over 1 us and drives the enable, hold and presets of bias,
+vco_vi and the extracted ring at the logic's own times. One long run with the ring stopped
+gives the filtered bias lines at the middle of each of the band search's seven counts, and
+short runs of the ring from those lines and from their settled levels, at each count's
+band and preset, give `start_drift_pct`. The lines move over microseconds and a ring period
+is about a nanosecond, so the ring's frequency at each count follows the lines' state at
+that moment.
 
 ## Logic flow
 
