@@ -453,7 +453,7 @@ which is filtered below 40 kHz, and its two gate lines (vbnf, vbpf) are filtered
 10 kHz by 4 Mohm and 4 pF in vco_vi. Every filter is bypassed while the VCO is disabled
 or hold is high, so the band search counts a ring on settled lines (Start-up), and a
 half-size dummy switch on each filtered node takes back the charge that its bypass leaves
-as it opens. Each stage carries a 3-bit MIM bank (0.85 : 2 : 4 units), and
+as it opens. Each stage carries a 3-bit MIM bank (0.68 : 1.66 : 4.2 units), and
 frequency falls as the band code rises.
 
 The ring leaf (vco: the stages, bank capacitors and switches, the control mirrors and the
