@@ -1014,6 +1014,14 @@ Calibration runs
    periods, so every code still gets the 16-ring-period check. The span runs
    at codes 0 and 127 fell from 13,425 to 6,660 points.
 
+   In the CI run of 89c8645 all 16 sweep codes at ss and at ff showed no whole
+   prescaler period in the short run and ran again over 34 periods. The
+   prescaler has no reset and starts from its operating point, whose state
+   differs from corner to corner, so its first rising edge can come up to 16
+   ring periods after the ring starts. Every calibration run now lasts 34
+   guessed ring periods from the start of the ring, as long as the repeats
+   were, and the short run with its repeat was removed.
+
 Plateau search
    The plateau search first probes the two ends of 16 codes about the coarse
    search's code, each from its own operating point and side by side, because

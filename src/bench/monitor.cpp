@@ -170,14 +170,13 @@ Search coarse_result(const Setting& setting, const std::string& log, double mean
 // Ring period at each code, from the prescaler output as the logic counts it
 class Calibration {
 public:
-    // Run lengths in ring periods of the guess. From the operating point the prescaler's first
-    // rising edge follows the first ring edge, so the short run holds one whole prescaler
-    // period. The long run holds one wherever that edge falls.
-    static constexpr double short_run = 17.5;
-    static constexpr double long_run = 34;
+    // Run length in ring periods of the guess. The prescaler starts from its operating point,
+    // whose state differs from corner to corner, so its first rising edge can come up to 16
+    // ring periods after the ring starts, and the run must hold one whole period after that.
+    static constexpr double length = 34;
 
     Calibration(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& guesses,
-                const std::string& name, double length = short_run)
+                const std::string& name)
         : setting_(setting), codes_(codes), name_(name), deck_(monitor_deck(setting, name)) {
         static_code(deck_);
         deck_.line("vfdivs fdivs 0 0");
@@ -239,30 +238,6 @@ private:
     Deck deck_;
     std::vector<double> stops_;
 };
-
-// Repeat over a long run each code whose short run showed no whole prescaler period
-std::vector<double> completed(const Setting& setting, const Calibration& calibration, const std::vector<int>& codes,
-                              const std::vector<double>& guesses, const std::string& name) {
-    auto periods = calibration.found();
-    std::vector<int> again;
-    std::vector<double> again_guesses;
-    for (std::size_t i = 0; i < codes.size(); ++i)
-        if (std::isnan(periods[i])) {
-            again.push_back(codes[i]);
-            again_guesses.push_back(guesses[i]);
-        }
-    if (again.empty())
-        return periods;
-
-    progress("  " + std::to_string(again.size()) + " calibration runs showed no whole prescaler period and run again longer");
-    Calibration longer(setting, again, again_guesses, name + "_long", Calibration::long_run);
-    longer.run();
-    auto more = longer.periods();
-    for (std::size_t i = 0, j = 0; i < codes.size(); ++i)
-        if (std::isnan(periods[i]))
-            periods[i] = more[j++];
-    return periods;
-}
 
 // Blocks of reference cycles, one block a code, the first cycle of each for settling
 class Replay {
@@ -518,7 +493,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     }
     Replay replay(setting, codes, offsets, tag + "_sample", true);
     side_by_side(replay, calibration);
-    DelayFit fit(codes, completed(setting, calibration, codes, guesses, tag + "_cal"));
+    DelayFit fit(codes, calibration.periods());
 
     // Count the ones at each code, in rising order of delay
     auto bits = replay.decisions();
@@ -661,7 +636,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
                 throw;
             }
             other.get();
-            span_periods = completed(setting, ends, {0, highest_code}, span_guesses, "monitor_span");
+            span_periods = ends.periods();
             progress(text("  chain span %.0f ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12));
         } else {
             coarse_log = coarse.run();
