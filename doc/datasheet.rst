@@ -818,7 +818,7 @@ Start-up
 --------
 
 After reset the logic waits 2 us for the bias, enables the ring, asserts hold at the
-middle preset and waits 2 us more before the band search counts (logic, Sequences). The
+middle preset and waits 2 us more before the band search counts (Weylock logic, Start-up and lock). The
 three filters of vco_vi (the reference node vbo and the fixed gate lines vbnf and vbpf)
 are bypassed while vco_en is low or hold is high, so every count of the search sees the
 lines at their DC levels, and the bypasses open with hold's release once the band is
