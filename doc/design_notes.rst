@@ -1020,7 +1020,12 @@ Calibration runs
    differs from corner to corner, so its first rising edge can come up to 16
    ring periods after the ring starts. Every calibration run now lasts 34
    guessed ring periods from the start of the ring, as long as the repeats
-   were, and the short run with its repeat was removed.
+   were, and the short run with its repeat was removed. The bench at tt after
+   this change (signoff sim at commit e6c53ec, by hand, beside a CI run)
+   read sigma_error_pct 5.93, step_ps 5.53, span_ps 701.7 and supply_ps_per_mv
+   0.0448 in 42.2 CPU minutes, against 5.82, 5.53, 701.8 and 0.0448 with the
+   short runs. At ss and ff the repeats of the CI run are the same decks as the
+   new runs, so their figures carry over.
 
 Plateau search
    The plateau search first probes the two ends of 16 codes about the coarse
