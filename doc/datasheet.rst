@@ -281,9 +281,9 @@ Summary
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Drawn ring's band 0 top (ring_top)
      - at least 1000 MHz
-     - 1539.8 / 1802.5
-     - 1088.7 / 1316.6
-     - 2196.1 / 2421.6
+     - 1559.6 / 1803.5
+     - 1108.7 / 1320.9
+     - 2208.8 / 2412.1
      - ring bench of the ring's configuration, CI, at -40 / 125 C, extracted ring
    * - Lock at N=16 (lock_typical, lock)
      - locked
@@ -389,27 +389,27 @@ Summary
      - start bench, CI, from a 1 us supply ramp
    * - Monitor sigma error
      - at most 20%
-     - 12.6%
-     - 13.3%
-     - 5.4%
+     - 5.8%
+     - MON_SS_SIGMA
+     - MON_FF_SIGMA
      - monitor bench, CI
    * - Monitor span (project row)
      - at least 400 ps
      - 702 ps
-     - 696 ps
-     - 643 ps
+     - MON_SS_SPAN
+     - MON_FF_SPAN
      - monitor bench, CI
    * - Monitor chain against supply (project row)
      - at most 0.05 ps/mV
      - 0.045
-     - 0.031
-     - 0.046
+     - MON_SS_SUP
+     - MON_FF_SUP
      - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
-     - 5.54 ps
-     - 5.44 ps
-     - 4.99 ps
+     - 5.53 ps
+     - MON_SS_STEP
+     - MON_FF_STEP
      - monitor bench, CI, not met
    * - Supply ripple (stretch)
      - at most 30 ps
@@ -431,13 +431,12 @@ Summary
      - flow bench, CI, tt_025C_1v80
    * - Total power, loop and logic (goal)
      - at most 14 mW
-     - 11.17 mW
+     - 11.62 mW
      -
      -
      - loop and flow benches, CI, at tt
 
-The CI run is of commit dd3f841 on a clean clone. It met every row and the goal and ended
-SIGNOFF FAIL on one planted fault whose patch did not apply. Figures of the loop model come from the
+The CI run is of commit 0473702 on a clean clone (DS_CI_TEXT). Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
 oscillator simulates its extraction. Every other figure comes from the schematic.
 
@@ -475,7 +474,7 @@ vco_vi stays a schematic with wire loads.
    * - LVS (Magic extraction against circuits/vco.spice, Netgen)
      - match
    * - Extracted wiring capacitance
-     - 520.2 fF
+     - 518.0 fF
    * - Ports
      - ibias, vbnf, vbpf, band0, band1, band2, en, out, vdd, vss
 
@@ -688,19 +687,19 @@ another, as the band search does.
      - Hold error
      - Run
    * - tt
-     - 2.97 mV
+     - 3.00 mV
      - CI
    * - ss
-     - 3.11 mV
+     - 3.16 mV
      - CI
    * - ff
-     - 2.95 mV
+     - 2.96 mV
      - CI
    * - ss_cold
-     - 3.19 mV
+     - 3.00 mV
      - by hand, the case of finding 22 of the design review
    * - tt, 10 mismatch samples
-     - 3.0 to 4.9 mV
+     - 2.9 to 4.7 mV
      - CI
 
 Before the hold amplifier the same bench read 32.0, 43.9, 21.4 and 43.0 mV, because the
@@ -721,16 +720,16 @@ loop filter and the pump's switches as loads. hold_margin_deg is the smallest ma
      - hold_margin_deg
      - Run
    * - tt
-     - MARGIN_TT
+     - 57.2
      - CI
    * - ss
-     - MARGIN_SS
+     - 56.0
      - CI
    * - ff
-     - MARGIN_FF
+     - 56.2
      - CI
    * - tt, 10 mismatch samples
-     - MARGIN_MC
+     - 56.9 to 57.9
      - CI
    * - ss_cold
      - 60.5
@@ -845,13 +844,13 @@ fails the run.
      - start_drift_pct
      - Run
    * - tt
-     - START_TT
+     - 1.3e-7%
      - CI
    * - ss
-     - START_SS
+     - 3.5e-6%
      - CI
    * - ff
-     - START_FF
+     - 1.4e-5%
      - CI
    * - ss_cold
      - 2.3e-7%
@@ -948,51 +947,52 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - ff
      - Run
    * - Band and first error
-     - band 2, 1001 ps late
+     - band 3, 1001 ps late
      - band 1, 1014 ps late
      - band 4, 992 ps late
      - settling run
    * - Settled within 5 ps, then in lock
-     - 2.41 us, 2.58 us
-     - 2.83 us, 2.16 us
-     - 1.63 us, 3.36 us
+     - 2.27 us, 1.72 us
+     - 2.67 us, 1.60 us
+     - 1.75 us, 1.68 us
      - settling run
-   * - Static phase error (feedback early)
-     - 13.0 ps
-     - 22.0 ps
-     - 9.3 ps
+   * - Static phase error
+     - 16.8 ps
+     - 32.2 ps
+     - 9.8 ps
      - settling run
    * - Reference spur
-     - -94.4 dBc
-     - -95.4 dBc
-     - -92.5 dBc
+     - -95.0 dBc
+     - -92.4 dBc
+     - -91.5 dBc
      - settling run, behavioural oscillator's phase
-   * - Correction in every cycle, right sign
-     - yes
-     - yes
-     - yes
+   * - Half-difference after ten cycles, from 100 ps
+     - 13.3 ps
+     - -2.8 ps
+     - 10.2 ps
      - ten-cycle whole-deck runs, extracted ring
    * - Power, monitor idle
-     - 5.00 mW
-     - 4.03 mW
-     - 6.30 mW
+     - 5.45 mW
+     - 3.97 mW
+     - 6.78 mW
      - ten-cycle whole-deck runs, extracted ring
    * - Model error (settling, ten-cycle)
-     - 10.9% (10.9, 6.7)
-     - 10.6% (10.6, 3.7)
-     - 10.4% (10.4, 4.1)
+     - 10.7% (10.7, 4.6)
+     - 11.5% (11.5, 5.8)
+     - 10.3% (10.3, 5.8)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 7.1, 7.3, 12.2
-     - 5.7, 7.0, 10.0
-     - 10.2, 7.4, 14.2
-     - CI, with the machine shared by every bench
+     - 9.8, 9.4, 17.3
+     - 7.9, 10.0, 15.4
+     - 10.3, 7.9, 19.0
+     - CI, with the machine shared by every bench and a second CI run in its first 20 minutes
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
-ten-cycle runs at tt falls from 100.2 ps to 23.6 ps at the ninth cycle, where the model
-gives 16.8 ps: the model corrects a little faster than the transistors in the later
-cycles (loop bench, CI). The drift of the ring between the oscillator sweep and the whole
+ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
+error. At ss, where the redrawn ring gives 470 MHz/V and the model a bandwidth of
+2.44 MHz, it reaches zero within the ten cycles and ends 2.8 ps past it, where the model
+ends at 0.3 ps (loop bench, CI). The drift of the ring between the oscillator sweep and the whole
 deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns

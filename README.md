@@ -48,8 +48,8 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Lowest frequency (range_low) | at most 500 MHz | 311.7 MHz | 225.1 MHz | 438.2 MHz | osc bench, CI, worst of -40 and 125 C |
 | Highest frequency (range_high) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | osc bench, CI, worst of -40 and 125 C |
 | Adjacent band overlap | at least 10% | 26.6% | 24.5% | 26.7% | osc bench, CI, worst of -40 and 125 C |
-| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1539.8 MHz | 1088.7 MHz | 2196.1 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
-| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um |
+| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
+| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um, 518.0 fF of extracted wiring |
 | Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
 | Static phase error | at most 150 ps | 16.8 ps | 32.2 ps | 9.8 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
 | Reference spur at 800 MHz | at most -35 dBc | -95.0 dBc | -92.4 dBc | -91.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
@@ -67,10 +67,10 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
 | Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (56.9 to 57.9 deg over 10 mismatch samples at tt) |
 | Ring drift at the band search's counts (project row) | at most 0.5% | 1.3e-7% | 3.5e-6% | 1.4e-5% | start bench, CI, from a 1 us supply ramp at the logic's times |
-| Monitor sigma error | at most 20% | 12.6% | 13.3% | 5.4% | monitor bench, CI |
-| Monitor span (project row) | at least 400 ps | 702 ps | 696 ps | 643 ps | monitor bench, CI |
-| Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.031 | 0.046 | monitor bench, CI, code 64 |
-| Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.44 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
+| Monitor sigma error | at most 20% | 5.8% | MON_SS_SIGMA | MON_FF_SIGMA | monitor bench, CI |
+| Monitor span (project row) | at least 400 ps | 702 ps | MON_SS_SPAN | MON_FF_SPAN | monitor bench, CI |
+| Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | MON_SS_SUP | MON_FF_SUP | monitor bench, CI, code 64 |
+| Monitor step (stretch) | at most 3 ps | 5.53 ps | MON_SS_STEP | MON_FF_STEP | monitor bench, CI, not met (stretch) |
 | Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 334 ps | 449 ps | 230 ps | ripple bench, CI, six reference cycles, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
@@ -78,7 +78,7 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
-| Total power, loop and logic | at most 14 mW | 11.17 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
+| Total power, loop and logic | at most 14 mW | 11.62 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
 larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
@@ -149,20 +149,20 @@ ngspice decks from `benches/`, includes the header and netlist that signoff give
 `$SIGNOFF_DIR`, and prints each figure as `name = number`. Every transient deck uses KLU.
 The measurements live in `src/measure/` and have their own unit tests.
 
-| Bench | Cells | Figures | CPU minutes a corner |
+| Bench | Cells | Figures | CPU minutes a corner, under CI's own load |
 |---|---|---|---|
-| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | CPU_OSC |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | about 4.8 a temperature end (signoff sim on a loaded machine) |
 | ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | CPU_PUMP |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | CPU_MODEL |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | CPU_LOOP |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | CPU_MONITOR |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | about 4 a run on a loaded machine, 13 runs with the mismatch samples |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 9.6 / 23.9 / 12.5 at tt / ss / ff, 16.1 of the ss figure in the jitter runs (CI of 89c8645) |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 37.9 / 35.9 / 39.8 (CI of 89c8645: blocks 9.5, settling run 9.2 and whole deck 17.3 at ss) |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 39.9 at tt (CI of 89c8645, its two runs side by side) |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
-| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over six reference cycles (stretch) | CPU_RIPPLE |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | CPU_START |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | CPU_FLOW |
+| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over six reference cycles (stretch) | 15.1 / 16.7 / 20.0 (CI of 89c8645) |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.6 / 2.4 / 4.0 (CI of 89c8645) |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | about 55 on a loaded machine (by hand, two cores), 28 in an earlier CI |
 
 The loop bench runs the split form of the closed loop at every corner. It first measures
 the blocks as the model bench does and picks the band that holds 800 MHz nearest the
@@ -236,32 +236,26 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 
 ## Status
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. In the CI run of
-dd3f841 the drawn ring's configuration, `signoff/vco.toml`, ended `SIGNOFF PASS` and the
-whole design, `signoff/weylock.toml`, ended `SIGNOFF FAIL`: spec 30 of 30 and the goal
-passed, and faults 2 of 3. The band-swap fault's patch no longer applied with GNU patch,
-whose hunk had five lines of context before the change and one after, so patch looked for
-it at the end of the file. The patch was written again with three lines on each side
-(`patch --dry-run` and `git apply --check` both apply it), in a commit that has not been
-through CI. A faults-only run with the mended patch gave band_overlap -105.9% and -94.9%
-at tt, so the fault is caught there. No row of the specification is on the pending list. `signoff/pending` holds what signoff does not judge but the project has
-not met: band_overlap at the ff_highrc crossing, run by hand outside CI, with its three
-recorded attempts, and the two stretch rows with their figures.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. STATUS_CI_TEXT
 
-`signoff run signoff/vco.toml --release` at dd3f841 ended `SIGNOFF PASS`. The release
-check of `signoff/weylock.toml` was not run: a whole run takes over an hour on this machine,
-and it did not fit after the CI run. It is the first step of a release review.
+`signoff run signoff/vco.toml --release` on the redrawn ring (commit 0473702, by hand)
+ended `SIGNOFF PASS`: DRC 0, LVS match, ring_top 1108.7 MHz at worst, the missing-via fault
+caught, 3665.9 um2. The release check of `signoff/weylock.toml` was not run: a whole run
+takes well over an hour on this machine, and it did not fit beside the CI run.
 
-The CI run of dd3f841 on a clean clone, with an empty HOME and `CI=true`, took 68 min 48 s
-of wall time on 8 cores and 368 minutes of CPU, over the 30-minute aim. CI runs eight benches at
-once, and the loop, model, monitor and ripple benches each run two or three ngspice
-processes, so the machine holds about fourteen at a time and each bench takes about twice
-its time alone. The configuration therefore sets `patience = 2`, which doubles every
-bench's time-out. The longest benches are the model bench at ss (27.8 CPU minutes, 22.1 of
-them jitter runs), the monitor bench (24 to 30 a corner) and the loop bench (23 to 32 a
-corner), against the plan's 8, 35 and 12 to 15, and the flow takes about 28. The faults
-take the last part of the run, most of it the model bench at ss again under the charge
-pump fault. `.ci/run` prints both times at its end.
+The whole check is over its CPU budget. CI may get a machine of two cores and must finish
+within 120 minutes, so the whole check must stay under 200 CPU minutes with its faults
+(aim 170). CI runs eight benches at once, and the loop, model, monitor and ripple benches
+each run two or three ngspice processes, so the machine holds about fourteen at a time and
+every bench takes about twice its time alone. The configuration sets `patience = 2`, which
+doubles every bench's time-out. The monitor bench's sample replay and the whole transistor
+deck of the loop and ripple benches set most of the time (`signoff/pending`, ci_cpu_budget).
+`.ci/run` prints its wall and CPU time at its end.
+
+`signoff/pending` lists every figure that the project has not met, each with its reason:
+the CPU budget, the range margin of 15% that the band plan aims at, the whole transistor
+deck from a phase step on the final circuits and the release check of the whole design,
+which were not run, and the two stretch rows.
 
 ## Documents
 
