@@ -390,26 +390,26 @@ Summary
    * - Monitor sigma error
      - at most 20%
      - 5.8%
-     - MON_SS_SIGMA
-     - MON_FF_SIGMA
+     - 13.6%
+     - not ended in CI
      - monitor bench, CI
    * - Monitor span (project row)
      - at least 400 ps
      - 702 ps
-     - MON_SS_SPAN
-     - MON_FF_SPAN
+     - 695 ps
+     - not ended in CI
      - monitor bench, CI
    * - Monitor chain against supply (project row)
      - at most 0.05 ps/mV
      - 0.045
-     - MON_SS_SUP
-     - MON_FF_SUP
+     - 0.029
+     - not ended in CI
      - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
      - 5.53 ps
-     - MON_SS_STEP
-     - MON_FF_STEP
+     - 5.42 ps
+     - not ended in CI
      - monitor bench, CI, not met
    * - Supply ripple (stretch)
      - at most 30 ps
@@ -436,7 +436,7 @@ Summary
      -
      - loop and flow benches, CI, at tt
 
-The CI run is of commit 0473702 on a clean clone (DS_CI_TEXT). Figures of the loop model come from the
+The CI run is of commit 0473702 on a clean clone. Its monitor bench at ff, its flow bench and its faults had not ended when this table was written, and the flow's figures are those of the earlier CI run of dd3f841 and of a run by hand on the same RTL. Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
 oscillator simulates its extraction. Every other figure comes from the schematic.
 
