@@ -37,9 +37,8 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 "CI" is `signoff run` in `.ci/run` on a clean clone of commit 0473702, with CI=true and an
 empty HOME on this machine's 8 cores. Its drawn ring's configuration ended `SIGNOFF PASS`.
-For the whole design the table gives every figure that the run had printed when this
-README was written: the monitor bench at ff, the flow bench and the four faults had not
-ended, and the run's verdict was not known (Status). The whole design's figures match
+For the whole design the table gives every figure of the run. Its four faults had not
+ended when this README was written, so the run's verdict was not known (Status). The whole design's figures match
 those of the CI run of 89c8645, which differs only in the ten-cycle check at ss and in
 the text reader of the waveform and AC tables.
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
@@ -73,17 +72,17 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
 | Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (56.9 to 57.9 deg over 10 mismatch samples at tt) |
 | Ring drift at the band search's counts (project row) | at most 0.5% | 1.3e-7% | 3.5e-6% | 1.4e-5% | start bench, CI, from a 1 us supply ramp at the logic's times |
-| Monitor sigma error | at most 20% | 5.8% | 13.6% | not ended | monitor bench, CI |
-| Monitor span (project row) | at least 400 ps | 702 ps | 695 ps | not ended | monitor bench, CI |
-| Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | not ended | monitor bench, CI, code 64 |
-| Monitor step (stretch) | at most 3 ps | 5.53 ps | 5.42 ps | not ended | monitor bench, CI, not met (stretch) |
+| Monitor sigma error | at most 20% | 5.8% | 13.6% | 4.1% | monitor bench, CI |
+| Monitor span (project row) | at least 400 ps | 702 ps | 695 ps | 642 ps | monitor bench, CI |
+| Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
+| Monitor step (stretch) | at most 3 ps | 5.53 ps | 5.42 ps | 5.03 ps | monitor bench, CI, not met (stretch) |
 | Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 334 ps | 449 ps | 230 ps | ripple bench, CI, six reference cycles, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
-| Logic routing and antenna violations | 0 | 0 | | | flow bench, CI of dd3f841 and by hand on the same RTL, routed sky130hd layout |
-| Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI of dd3f841 and by hand on the same RTL, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI of dd3f841 and by hand on the same RTL, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI of dd3f841 and by hand on the same RTL, tt_025C_1v80 with routed parasitics |
+| Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
+| Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
 | Total power, loop and logic | at most 14 mW | 11.62 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
@@ -249,9 +248,8 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. In the clean-clone
 CI run of 0473702 the drawn ring's configuration ended `SIGNOFF PASS`. For the whole design
-every figure printed by the time this was written met its row (the monitor bench at ff, the
-flow bench and the faults were still running), and the stretch rows missed as listed in
-`signoff/pending`. The earlier CI run of 89c8645 read locked = 0 at ss, where the ten-cycle
+every row of the specification and of the project was met, and the stretch rows missed
+as listed in `signoff/pending`. Its faults were still running when this was written. The earlier CI run of 89c8645 read locked = 0 at ss, where the ten-cycle
 runs ended 2.8 ps past zero (design notes, Ten-cycle runs crossing zero at ss), and was
 stopped after 78 minutes with its monitor bench at ss and ff, its flow bench and its faults
 unfinished. A whole run of `.ci/run` takes about 100 minutes of wall time on this machine.
