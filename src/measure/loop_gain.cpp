@@ -49,10 +49,7 @@ AcTable AcTable::parse(const std::string& text, const std::string& origin) {
 
     for (std::string line; std::getline(lines, line);) {
         ++count;
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;)
-            fields.push_back(word);
+        auto fields = words_of(line);
         if (fields.empty())
             continue;
 

@@ -59,6 +59,14 @@ void check_trace(const Trace& trace, std::size_t fewest, const std::string& what
             throw MeasureError(what + ": sample " + std::to_string(i) + " is not finite");
 }
 
+std::vector<std::string> words_of(const std::string& line) {
+    std::istringstream words(line);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;)
+        fields.push_back(word);
+    return fields;
+}
+
 std::string read_text(const std::string& path, const std::string& kind) {
     std::ifstream file(path);
     if (!file)
@@ -82,10 +90,7 @@ Waveforms Waveforms::parse(const std::string& text, const std::string& origin) {
 
     while (std::getline(lines, line)) {
         ++count;
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;)
-            fields.push_back(word);
+        auto fields = words_of(line);
         if (fields.empty())
             continue;
 

@@ -16,6 +16,9 @@ struct MeasureError : std::runtime_error {
 // Whole text of a file, or MeasureError naming the kind of file that could not be opened
 std::string read_text(const std::string& path, const std::string& kind);
 
+// Whitespace-separated words of one line
+std::vector<std::string> words_of(const std::string& line);
+
 // One whole word as a finite number, or MeasureError naming where it was read
 double parse_number(const std::string& word, const std::string& where);
 
