@@ -89,6 +89,7 @@ void osc_bench(const std::string& corner) {
     const double low = 0.25 * vdd;
     const double high = 0.75 * vdd;
     progress("osc bench at " + setting.corner.name + text(", temperature %.0f C", setting.corner.temp));
+    double cpu = child_cpu_minutes();
 
     // Every band at both ends of the window
     std::vector<std::pair<int, double>> runs;
@@ -97,6 +98,7 @@ void osc_bench(const std::string& corner) {
         runs.push_back({band, high});
     }
     auto found = oscillator_sweep(setting, runs, "osc");
+    progress(text("band sweep took %.2f CPU minutes", child_cpu_minutes() - cpu));
     std::vector<BandRange> bands;
     for (int band = 0; band < 8; ++band) {
         bands.push_back({found[2 * band] / 1e6, found[2 * band + 1] / 1e6});
@@ -118,6 +120,7 @@ void osc_bench(const std::string& corner) {
             progress("band " + std::to_string(band) + text(" holds 800 MHz with %.0f MHz/V", gain(bands[band], low, high)));
 
     vi_headroom(setting);
+    progress(text("osc bench took %.2f CPU minutes", child_cpu_minutes() - cpu));
 }
 
 void ring_bench(const std::string& corner) {

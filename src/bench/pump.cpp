@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <string>
@@ -64,7 +65,9 @@ double hold_run(const Setting& setting) {
     deck.control("tran 1n " + number_text((after_change + 30e-9) * 1e6) + "u 0 5n");
     deck.control("wrdata hold.txt v(vctrl_low) v(vctrl_mid) v(vctrl_high) v(vpre0_low) v(vpre2_low) v(vpre0_mid) "
                  "v(vpre1_mid) v(vpre0_high) v(vpre2_high)");
+    double cpu = child_cpu_minutes();
     deck.run();
+    progress(text("hold run took %.2f CPU minutes", child_cpu_minutes() - cpu));
     auto table = Waveforms::read(deck.path("hold.txt"));
 
     const HoldCopy copies[] = {{"low", "low", "high"}, {"mid", "middle", "low"}, {"high", "high", "low"}};
@@ -175,7 +178,9 @@ double amplifier_margin(const Setting& setting) {
     }
     deck.control(sweep);
     deck.control("wrdata hold_loop_current.txt" + currents);
+    double cpu = child_cpu_minutes();
     deck.run();
+    progress(text("hold loop runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
 
     auto voltage = AcTable::read(deck.path("hold_loop_voltage.txt"));
     auto current = AcTable::read(deck.path("hold_loop_current.txt"));
@@ -215,7 +220,10 @@ std::string feedback_source(double vdd, double first_edge, double period, double
 void pump_bench(const std::string& corner) {
     Setting setting = setting_for("pump", pump_cells, corner);
     const double vdd = setting.corner.vdd;
-    progress("pump bench at " + setting.corner.name);
+    const char* seed = std::getenv("SIGNOFF_SEED");
+    const bool sample = seed && *seed;
+    progress("pump bench at " + setting.corner.name + (sample ? std::string(", mismatch sample of seed ") + seed : ""));
+    double cpu = child_cpu_minutes();
 
     Deck deck(setting, "pump");
     deck.body("benches/pump.sp");
@@ -289,14 +297,22 @@ void pump_bench(const std::string& corner) {
         progress(line);
     }
 
-    double hold_error = hold_run(setting);
-    double hold_margin = amplifier_margin(setting);
-
+    progress(text("lock-point run took %.2f CPU minutes", child_cpu_minutes() - cpu));
     figure("phase_offset_ps", worst_magnitude(offsets) * 1e12);
     figure("reset_pulse_ps", *std::min_element(resets.begin(), resets.end()) * 1e12);
     figure("reset_pulse_ps", *std::max_element(resets.begin(), resets.end()) * 1e12);
+
+    // A mismatch sample is judged on its lock point alone, so the hold runs are left to the corners
+    if (sample) {
+        progress("hold runs left out of the mismatch sample");
+        progress(text("pump bench took %.2f CPU minutes", child_cpu_minutes() - cpu));
+        return;
+    }
+    double hold_error = hold_run(setting);
+    double hold_margin = amplifier_margin(setting);
     figure("hold_error_mv", hold_error * 1e3);
     figure("hold_margin_deg", hold_margin);
+    progress(text("pump bench took %.2f CPU minutes", child_cpu_minutes() - cpu));
 }
 
 }  // namespace weylock
