@@ -14,7 +14,7 @@ xtie_low_n tie_low vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * Clock sources with 100 ps edges
 * Each source is inverted by its own driver, so the falling source edge makes the rising clock edge.
-* The feedback source is a PWL written by the bench driver, early for six cycles and then late.
+* The feedback source is a PWL written by the bench driver, early for two cycles and then late.
 vref_src ref_src 0 pulse({vdd} 0 {first_edge} 100p 100p {period/2-100p} {period})
 
 * Control point low

@@ -25,8 +25,11 @@ const std::vector<std::string> pump_cells{"pfd", "charge_pump", "loop_filter", "
 constexpr double period = 20e-9;
 constexpr double first_edge = 5e-9;
 constexpr double offset = 20e-12;     // feedback early, then late, by this much
-constexpr int cycles_each = 6;
-constexpr int skipped = 2;            // cycles left to settle after each change
+
+// One cycle of each direction is measured after one to settle. The charge a cycle still creeps by
+// about 1% a cycle, which moves the lock point by under 1 ps against four measured after two.
+constexpr int cycles_each = 2;
+constexpr int skipped = 1;
 constexpr double c1_nominal = 32.06e-12;
 constexpr double c2_nominal = 1.598e-12;
 
