@@ -5,7 +5,11 @@
 #include "edges.hpp"
 #include "spice.hpp"
 
+#include <algorithm>
 #include <cstdio>
+#include <map>
+#include <sstream>
+#include <string>
 #include <vector>
 
 namespace weylock {
@@ -52,33 +56,153 @@ std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<s
 
 namespace {
 
-// Saturation of the V-to-I's pass and copy at the window's top, where the pass device has the least room
-void vi_headroom(const Setting& setting) {
-    Deck deck(setting, "osc_top");
-    deck.body("benches/osc.sp");
-    deck.control("alterparam vctrl_v=" + number_text(0.75 * setting.corner.vdd));
-    deck.control("reset");
+// Band steps of the osc bench. The ring starts at 1 ns and settles for about 6 ns, while a band
+// step settles within one ring period. A short window holds a whole pair of ring periods down to
+// 375 MHz, and a long one down to 176 MHz, the lowest band being 198 MHz at ss and -40 C.
+constexpr double ring_settle = 7.5e-9;
+constexpr double band_settle = 1.5e-9;
+constexpr double short_window = 8e-9;
+constexpr double long_window = 17e-9;
+constexpr double band_edge = 100e-12;
 
-    // Keep every node, because the body saves only the outputs
-    deck.control("save all");
-    deck.control("op");
+double window_start(std::size_t step, double length) { return ring_settle + step * (length + band_settle); }
 
-    // Read both devices of the mirror
+// Osc deck whose held band sources step through the sweep's bands, each band_settle before its window
+std::string stepped_bands(const std::string& deck, double vdd, const std::vector<int>& bands, double length) {
+    std::istringstream lines(deck);
+    std::ostringstream stepped;
+    std::string line;
+    std::getline(lines, line);
+    int replaced = 0;
+    for (; std::getline(lines, line) && line != ".end";) {
+        int bit = -1;
+        for (int candidate = 0; candidate < 3; ++candidate) {
+            std::string number = std::to_string(candidate);
+            if (line == "vband" + number + " sb" + number + " 0 {b" + number + "*vdd}")
+                bit = candidate;
+        }
+        if (bit < 0) {
+            stepped << line << "\n";
+            continue;
+        }
+        std::string number = std::to_string(bit);
+        double level = ((bands.front() >> bit) & 1) * vdd;
+        stepped << "vband" << number << " sb" << number << " 0 pwl(0 " << number_text(level);
+        for (std::size_t step = 1; step < bands.size(); ++step) {
+            double next = ((bands[step] >> bit) & 1) * vdd;
+            double at = window_start(step, length) - band_settle;
+            stepped << " " << number_text(at) << " " << number_text(level) << " " << number_text(at + band_edge) << " "
+                    << number_text(next);
+            level = next;
+        }
+        stepped << " " << number_text(window_start(bands.size() - 1, length) + length) << " " << number_text(level) << ")\n";
+        ++replaced;
+    }
+    if (replaced != 3)
+        throw MeasureError("the osc deck no longer holds its three band sources vband0 to vband2");
+    return stepped.str();
+}
+
+// One run at each control voltage through the same bands, in one ngspice process. Each band's
+// frequency comes from whole pairs of ring periods in its window, because div2 loads the ring
+// differently on alternate periods. A band whose window holds no whole pair is left out.
+std::vector<std::map<int, double>> band_sweeps(const Setting& setting, const std::vector<double>& ends,
+                                               const std::vector<int>& bands, double length, const std::string& name,
+                                               const std::vector<std::string>& after = {}, std::string* log = nullptr) {
+    const double vdd = setting.corner.vdd;
+    Deck deck(setting, name);
+    deck.line(stepped_bands(read_text(setting.root + "/benches/osc.sp"), vdd, bands, length));
+    for (std::size_t end = 0; end < ends.size(); ++end) {
+        deck.control("alterparam vctrl_v=" + number_text(ends[end]));
+        deck.control("reset");
+        deck.control("tran 5p " + number_text(window_start(bands.size() - 1, length) + length) + " 0 20p");
+        deck.control("wrdata " + name + "_" + std::to_string(end) + ".txt v(out)");
+    }
+    for (const auto& line : after)
+        deck.control(line);
+    std::string output = deck.run();
+    if (log)
+        *log = output;
+
+    std::vector<std::map<int, double>> found(ends.size());
+    for (std::size_t end = 0; end < ends.size(); ++end) {
+        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(end) + ".txt"));
+        auto edges = crossings(table["v(out)"], 0.5 * vdd, Edge::rising);
+        for (std::size_t step = 0; step < bands.size(); ++step) {
+            auto held = window(edges, window_start(step, length), window_start(step, length) + length);
+            if (held.size() >= 3)
+                found[end][bands[step]] = frequency(whole_pairs(held));
+        }
+    }
+    return found;
+}
+
+// Frequency of each band at both ends of the window, first in short windows and then in long
+// ones for the bands that showed no whole pair, and the saturation of the V-to-I's pass and copy
+// at the window's top, where the pass device has the least room
+std::vector<BandRange> band_ranges(const Setting& setting, double low, double high) {
+    const std::vector<double> ends{low, high};
+    const std::vector<int> every{0, 1, 2, 3, 4, 5, 6, 7};
+
+    // Keep every node for the operating point at the top, with band 0 and the enable low
     const std::string pass = "@m.xvco_vi.xpass.msky130_fd_pr__pfet_01v8_lvt";
     const std::string copy = "@m.xvco_vi.xcopy.msky130_fd_pr__pfet_01v8_lvt";
-    deck.control("let pass_vsd = v(vdd) - v(xvco_vi.vres)");
-    deck.control("let pass_vdsat = " + pass + "[vdsat]");
-    deck.control("let copy_vsd = v(vdd) - v(ibias)");
-    deck.control("let copy_vdsat = " + copy + "[vdsat]");
-    deck.control("let copy_ratio = " + copy + "[id] / " + pass + "[id]");
-    deck.control("print pass_vsd pass_vdsat copy_vsd copy_vdsat copy_ratio");
-    auto values = measured(deck.run());
-
+    const std::vector<std::string> top{"save all",
+                                       "op",
+                                       "let pass_vsd = v(vdd) - v(xvco_vi.vres)",
+                                       "let pass_vdsat = " + pass + "[vdsat]",
+                                       "let copy_vsd = v(vdd) - v(ibias)",
+                                       "let copy_vdsat = " + copy + "[vdsat]",
+                                       "let copy_ratio = " + copy + "[id] / " + pass + "[id]",
+                                       "print pass_vsd pass_vdsat copy_vsd copy_vdsat copy_ratio"};
+    std::string log;
+    auto found = band_sweeps(setting, ends, every, short_window, "osc", top, &log);
+    auto values = measured(log);
     progress(text("V-to-I at the window top: pass Vsd %.3f V", measured(values, "pass_vsd")) +
              text(" against Vdsat %.3f V,", measured(values, "pass_vdsat")) +
              text(" copy Vsd %.3f V", measured(values, "copy_vsd")) +
              text(" against Vdsat %.3f V,", measured(values, "copy_vdsat")) +
              text(" copy ratio %.3f", measured(values, "copy_ratio")));
+
+    // Run the slow bands again in long windows, at the ends where any was slow
+    std::vector<int> slow;
+    std::vector<double> slow_ends;
+    std::vector<std::size_t> slow_index;
+    for (std::size_t end = 0; end < ends.size(); ++end) {
+        bool any = false;
+        for (int band : every)
+            if (!found[end].count(band)) {
+                any = true;
+                if (std::find(slow.begin(), slow.end(), band) == slow.end())
+                    slow.push_back(band);
+            }
+        if (any) {
+            slow_ends.push_back(ends[end]);
+            slow_index.push_back(end);
+        }
+    }
+    if (!slow.empty()) {
+        std::sort(slow.begin(), slow.end());
+        std::string list;
+        for (int band : slow)
+            list += (list.empty() ? "" : ", ") + std::to_string(band);
+        progress("bands " + list + " again in " + text("%.0f ns windows", long_window * 1e9));
+        auto more = band_sweeps(setting, slow_ends, slow, long_window, "osc_slow");
+        for (std::size_t i = 0; i < slow_index.size(); ++i)
+            for (const auto& band : more[i])
+                if (!found[slow_index[i]].count(band.first))
+                    found[slow_index[i]][band.first] = band.second;
+    }
+
+    std::vector<BandRange> bands;
+    for (int band : every) {
+        for (std::size_t end = 0; end < ends.size(); ++end)
+            if (!found[end].count(band))
+                throw MeasureError("band " + std::to_string(band) + text(" at vctrl %.3f V", ends[end]) +
+                                   " shows no whole pair of ring periods in its long window");
+        bands.push_back({found[0][band] / 1e6, found[1][band] / 1e6});
+    }
+    return bands;
 }
 
 }  // namespace
@@ -92,18 +216,9 @@ void osc_bench(const std::string& corner) {
     double cpu = child_cpu_minutes();
 
     // Every band at both ends of the window
-    std::vector<std::pair<int, double>> runs;
-    for (int band = 0; band < 8; ++band) {
-        runs.push_back({band, low});
-        runs.push_back({band, high});
-    }
-    auto found = oscillator_sweep(setting, runs, "osc");
-    progress(text("band sweep took %.2f CPU minutes", child_cpu_minutes() - cpu));
-    std::vector<BandRange> bands;
-    for (int band = 0; band < 8; ++band) {
-        bands.push_back({found[2 * band] / 1e6, found[2 * band + 1] / 1e6});
-        progress("band " + std::to_string(band) + text(": %.1f MHz", bands.back().low) + text(" to %.1f MHz", bands.back().high));
-    }
+    auto bands = band_ranges(setting, low, high);
+    for (std::size_t band = 0; band < bands.size(); ++band)
+        progress("band " + std::to_string(band) + text(": %.1f MHz", bands[band].low) + text(" to %.1f MHz", bands[band].high));
 
     double lowest = bands.front().low, highest = bands.front().high;
     for (const auto& band : bands) {
@@ -118,8 +233,6 @@ void osc_bench(const std::string& corner) {
     for (int band = 0; band < 8; ++band)
         if (bands[band].low <= 800 && bands[band].high >= 800)
             progress("band " + std::to_string(band) + text(" holds 800 MHz with %.0f MHz/V", gain(bands[band], low, high)));
-
-    vi_headroom(setting);
     progress(text("osc bench took %.2f CPU minutes", child_cpu_minutes() - cpu));
 }
 

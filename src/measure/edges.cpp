@@ -50,6 +50,14 @@ double mean_period(const std::vector<double>& edges) {
 
 double frequency(const std::vector<double>& edges) { return 1.0 / mean_period(edges); }
 
+std::vector<double> whole_pairs(const std::vector<double>& edges) {
+    check_times(edges, 3, "a pair of periods");
+    std::vector<double> kept(edges);
+    if (kept.size() % 2 == 0)
+        kept.pop_back();
+    return kept;
+}
+
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling) {
     check_times(rising, 2, "a duty cycle's rising edges");
     check_times(falling, 1, "a duty cycle's falling edges");

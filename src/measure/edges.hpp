@@ -20,6 +20,10 @@ std::vector<double> window(const std::vector<double>& edges, double from, double
 double mean_period(const std::vector<double>& edges);
 double frequency(const std::vector<double>& edges);
 
+// Edges cut to an odd count from the first, so that they span whole pairs of periods. A ring
+// whose alternate periods differ (a divider on its output) then gives its true mean period.
+std::vector<double> whole_pairs(const std::vector<double>& edges);
+
 // High time over period, from rising and falling edges of one trace
 double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling);
 

@@ -178,3 +178,31 @@ TEST(Edges, WorstMagnitudeRefusesInfinity) {
     EXPECT_THROW(worst_magnitude({INFINITY, 1}), MeasureError);
     EXPECT_THROW(worst_magnitude({1, -INFINITY}), MeasureError);
 }
+
+TEST(Edges, WholePairsOfAlternatingPeriods) {
+    // Periods of 0.9 and 1.1 ns in turn, as a ring loaded by a divider gives
+    std::vector<double> edges{0};
+    for (int i = 0; i < 6; ++i)
+        edges.push_back(edges.back() + (i % 2 ? 1.1e-9 : 0.9e-9));
+    EXPECT_EQ(whole_pairs(edges).size(), 7u);
+    EXPECT_NEAR(frequency(whole_pairs(edges)), 1e9, 1);
+
+    // An even count drops its last edge, where the plain mean reads 0.6% fast
+    edges.pop_back();
+    EXPECT_EQ(whole_pairs(edges).size(), 5u);
+    EXPECT_NEAR(frequency(whole_pairs(edges)), 1e9, 1);
+    EXPECT_GT(frequency(edges), 1.005e9);
+
+    // A frequency twice as high reads so
+    std::vector<double> fast;
+    for (double edge : edges)
+        fast.push_back(0.5 * edge);
+    EXPECT_NEAR(frequency(whole_pairs(fast)), 2e9, 2);
+}
+
+TEST(Edges, WholePairsRefuseGarbledEdges) {
+    EXPECT_THROW(whole_pairs({1e-9, 2e-9}), MeasureError);
+    EXPECT_THROW(whole_pairs({}), MeasureError);
+    EXPECT_THROW(whole_pairs({1e-9, 3e-9, 2e-9}), MeasureError);
+    EXPECT_THROW(whole_pairs({1e-9, NAN, 3e-9, 4e-9}), MeasureError);
+}
