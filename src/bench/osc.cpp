@@ -56,11 +56,12 @@ std::vector<double> oscillator_sweep(const Setting& setting, const std::vector<s
 
 namespace {
 
-// Band steps of the osc bench. The ring starts at 1 ns and settles for about 6 ns, while a band
-// step settles within one ring period. A short window holds a whole pair of ring periods down to
-// 375 MHz, and a long one down to 176 MHz, the lowest band being 198 MHz at ss and -40 C.
-constexpr double ring_settle = 7.5e-9;
-constexpr double band_settle = 1.5e-9;
+// Band steps of the osc bench. From its start at 1 ns the ring settles within 0.1% in about 11 ns
+// at ss and 125 C, and after a step to band 4 (all three bits switch) in about 2.5 ns. A short
+// window holds a whole pair of ring periods down to 375 MHz, and a long one down to 176 MHz, the
+// lowest band being 198 MHz at ss and -40 C.
+constexpr double ring_settle = 12e-9;
+constexpr double band_settle = 3e-9;
 constexpr double short_window = 8e-9;
 constexpr double long_window = 17e-9;
 constexpr double band_edge = 100e-12;
@@ -186,7 +187,7 @@ std::vector<BandRange> band_ranges(const Setting& setting, double low, double hi
         std::string list;
         for (int band : slow)
             list += (list.empty() ? "" : ", ") + std::to_string(band);
-        progress("bands " + list + " again in " + text("%.0f ns windows", long_window * 1e9));
+        progress((slow.size() > 1 ? "bands " : "band ") + list + " again in " + text("%.0f ns windows", long_window * 1e9));
         auto more = band_sweeps(setting, slow_ends, slow, long_window, "osc_slow");
         for (std::size_t i = 0; i < slow_index.size(); ++i)
             for (const auto& band : more[i])

@@ -55,13 +55,12 @@ std::string stepped_source(const std::string& name, const std::string& node,
 // vctrl and the band alone. One long run from the supply ramp, with the ring stopped, gives the
 // slow nodes at the middle of each count. The stopped ring keeps its gate load on the lines, and
 // its gate capacitance differs from a running ring's by a few percent of the line's, which moves
-// the lines' time constant by about as much and their level not at all. Each count then gets a
-// short run of two copies of the ring side by side at its band and preset, one started with the
-// slow nodes at their levels from the long run and one with them at their DC levels. Everything
-// else starts from the operating point in both, so their difference is the frequency error that
-// the slow nodes carry into the count.
-// Both copies keep hold high as in the search. The ring's start kicks the lines by a few mV, which
-// a 4 Mohm filter would hold for the whole run, so the two copies must treat that kick alike.
+// the lines' time constant by about as much and their level not at all. Each count then gets two
+// short ring runs at its band and preset, one started with the slow nodes at their levels from the
+// long run and one with them at their DC levels. Everything else starts from the operating point
+// in both, so their difference is the frequency error that the slow nodes carry into the count.
+// Both runs keep hold high as in the search. The ring's start kicks the lines by a few mV, which
+// a 4 Mohm filter would hold for the whole run, so the two runs must treat that kick alike.
 void start_bench(const std::string& corner) {
     Setting setting = setting_for("start", start_cells, corner);
     const double vdd = setting.corner.vdd;
@@ -142,31 +141,32 @@ void start_bench(const std::string& corner) {
         double middle = middle_of(count);
         std::string name = "start_count" + std::to_string(index);
         Deck deck(setting, name);
+        deck.body("benches/start_ring.sp");
+        deck.control("alterparam b0=" + std::to_string(count.band & 1));
+        deck.control("alterparam b1=" + std::to_string((count.band >> 1) & 1));
+        deck.control("alterparam b2=" + std::to_string((count.band >> 2) & 1));
+        deck.control("alterparam vctrl_v=" + number_text(preset_share(count.preset) * vdd));
         const double levels[2][3] = {{settled_n, settled_p, settled_o},
                                      {value_at(line_n, middle), value_at(line_p, middle), value_at(line_o, middle)}};
-        deck.param("b0", count.band & 1);
-        deck.param("b1", (count.band >> 1) & 1);
-        deck.param("b2", (count.band >> 2) & 1);
-        deck.param("vctrl_v", preset_share(count.preset) * vdd);
-        const char* line_names[3] = {"n", "p", "o"};
-        for (int line = 0; line < 3; ++line) {
-            deck.param(std::string("settled_") + line_names[line], levels[0][line]);
-            deck.param(std::string("line_") + line_names[line], levels[1][line]);
+        for (int run = 0; run < 2; ++run) {
+            deck.control("alterparam line_n=" + number_text(levels[run][0]));
+            deck.control("alterparam line_p=" + number_text(levels[run][1]));
+            deck.control("alterparam line_o=" + number_text(levels[run][2]));
+            deck.control("reset");
+            deck.control("run");
+            deck.control("wrdata " + name + "_" + std::to_string(run) + ".txt v(out)");
         }
-        deck.body("benches/start_ring.sp");
-        deck.control("run");
-        deck.control("wrdata " + name + ".txt v(out_settled) v(out_count)");
         deck.run();
 
         double found[2];
-        auto table = Waveforms::read(deck.path(name + ".txt"));
-        for (int copy = 0; copy < 2; ++copy) {
-            const auto& out = table[copy ? "v(out_count)" : "v(out_settled)"];
+        for (int run = 0; run < 2; ++run) {
+            auto table = Waveforms::read(deck.path(name + "_" + std::to_string(run) + ".txt"));
+            const auto& out = table["v(out)"];
             auto edges = window(crossings(out, 0.5 * vdd, Edge::rising), ring_from, out.time.back());
             if (edges.size() < 2)
                 throw MeasureError("the ring stops at count " + std::to_string(index) + " (band " +
-                                   std::to_string(count.band) + (copy ? ", lines as at the count)" : ", settled lines)"));
-            found[copy] = frequency(edges);
+                                   std::to_string(count.band) + (run ? ", lines as at the count)" : ", settled lines)"));
+            found[run] = frequency(edges);
         }
         settled.push_back(found[0]);
         at_count.push_back(found[1]);
