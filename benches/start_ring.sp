@@ -43,7 +43,7 @@ cw_out out 0 5f
 * The slow nodes start from their levels at the count, every other node from its operating point
 .ic v(vctrl)={vctrl_v} v(vbnf)={line_n} v(vbpf)={line_p} v(xvco_vi.vbo)={line_o}
 
-* A 30 ps maximum step runs the ring about 0.1% slow in both runs of a count alike, and the drift
+* A 30 ps maximum step runs the ring 0.1 to 0.25% slow in both runs of a count alike, and the drift
 * is their difference. At 40 ps the two runs of a count could take different steps, which left
 * 0.025% of drift at ff.
 .options method=trap klu

@@ -1182,3 +1182,119 @@ Results
    signoff's time-out, and was not run at ff. At ss the band's middle runs at
    845 MHz, so the three points missed 800 MHz and the band was swept across
    the window.
+
+Pump, osc and start bench run time
+----------------------------------
+
+Where the time goes
+   The decks of the CI run of 0473702 were run again by hand at tt with
+   ngspice's ``rusage``. The pump bench's lock-point deck took 7,416 time
+   points and 27,244 Newton iterations over its 245 ns, 3.6 CPU minutes and
+   91% of the bench. Its hold and hold-loop decks took 6.6 and 14.4 s. Each
+   of the osc bench's 16 runs held about 1,320 points over its 25 ns, because
+   the 20 ps maximum step and not the ring's edges set the step, and took
+   about 22 s, so a temperature end took about 6 CPU minutes. A start-bench
+   count took two runs of 766 points each. The machine ran about twelve other
+   simulations throughout, so every CPU figure in this section is high, by
+   about as much before as after.
+
+Pump bench
+   After the feedback switches between early and late, the charge a cycle
+   still creeps by about 1% a cycle (0.918 to 0.980 fC over six late cycles
+   at 0.25 vdd, tt). From the CI waveforms, one measured cycle after one
+   settling cycle each way gives a lock point within 0.9 ps of four after
+   two, always smaller in magnitude. The bench now runs two cycles each way,
+   85 ns in place of 245 ns. The reset pulses and the hold runs did not move,
+   and the pump gain, a progress line, reads about 3% lower.
+
+Mismatch samples
+   A sample is judged on ``phase_offset_ps`` alone, and signoff tells the
+   bench that it runs one by setting ``SIGNOFF_SEED``. A sample now stops
+   after the lock-point deck, which is the deck that gave its figure before,
+   and the hold and hold-loop decks run at the corners only. The hold
+   margin's spread over the ten samples (56.9 to 57.9 deg in the CI run of
+   0473702) is then no longer measured.
+
+   A sample still takes about 1.1 CPU minutes on this machine, against a
+   budget of 0.5. Less would need the settling cycle left out, and the first
+   cycle after the PFD's release reads the lock point about 2 ps (5%) low at
+   tt, so the bench keeps it.
+
+Osc bench
+   Each run now steps the band bits through the eight bands at one end of
+   the window, so the two ends take two runs in one ngspice process in place
+   of 16. A band is measured over whole pairs of ring periods, because div2
+   loads alternate periods differently (929 and 932 ps for band 0 at the
+   foot of the window, tt and -40 C). Its window starts 3 ns after its step,
+   and the first band's window starts 12 ns into the run. Each band first
+   gets 8 ns, and the bands that show no whole pair there are run again
+   with 17 ns each in a second process. The V-to-I's operating point at the
+   window's top now runs in the first process.
+
+   With 1.5 ns after each step and the first window at 7.5 ns, band 0 at the
+   foot of the window and band 4 at its top read 0.25% and 0.27% fast at ss
+   and 125 C. There the ring settles within 0.1% only 11 ns after its start,
+   and 2.5 ns after the step to band 4, where all three bits switch. The
+   longer times above fixed both. A larger maximum step saved little: at
+   40 ps the runs of the fast bands still took 80 to 90% of their Newton
+   iterations and read 0.1 to 0.4% slow. Static runs cut to 15 ns read up to
+   0.25% fast at ss and 125 C and left the slow bands at full length.
+
+   With the fault ``vco_band_bits_swapped`` on the extracted ring the bench
+   by hand at tt and 27 C read an overlap of -115.1%.
+
+Start bench
+   The maximum step of a count's ring runs went from 20 to 30 ps. Both runs
+   of a count take the same steps, so the drift, their difference, keeps its
+   resolution, while the ring runs 0.1 to 0.25% slow in both (757.50 against
+   758.19 MHz at count 0, ff). At 40 ps the ring ran up to 0.7% slow, and at
+   count 0 at ff the two runs took different steps and read 0.025% apart.
+   Two rings side by side in one deck, with one shared step, took as many
+   Newton iterations as the two runs, but 35.7 s of CPU against 15.0 s for
+   the two runs at the same 40 ps step (count 1, ff), and were not kept. The band search took the same bands as in CI at
+   every corner.
+
+Results
+   The figures before are from the CI run of 0473702. The figures after are
+   from ``signoff sim`` with ``-j 1`` on this branch (pump at ace8a29, osc at
+   455f8fe, start at b7447f2), on the extracted ring beside the schematics of
+   the other blocks. CPU minutes are the benches' own "took" lines, on the
+   machine loaded as above. The pump's figure before is the three decks of CI
+   run again by hand.
+
+   ============  ===============  ==================  ==============  ===============  ===========
+   Run           phase_offset_ps  reset_pulse_ps      hold_error_mv   hold_margin_deg  CPU minutes
+   ============  ===============  ==================  ==============  ===============  ===========
+   tt            39.69 / 39.48    229.5-241.2 / same  3.00 / 3.00     57.19 / 57.19    3.94 / 1.46
+   ss            49.58 / 49.25    294.9-308.1 / same  3.16 / 3.16     55.98 / 55.98    - / 1.36
+   ff            29.05 / 28.99    181.7-192.4 / same  2.96 / 2.96     56.24 / 56.24    - / 1.39
+   tt, sample 1  52.22 / 51.64    229.5-243.9 / same  2.94 / not run  57.92 / not run  - / 1.21
+   tt, sample 2  35.76 / 35.61    232.1-239.8 / same  3.65 / not run  57.52 / not run  - / 1.14
+   ============  ===============  ==================  ==============  ===============  ===========
+
+   The osc rows are the worst of -40 and 125 C. No band moved by more than
+   0.12% (band 2 at the foot of the window, ff and 125 C), and most by less
+   than 0.05%. The V-to-I's operating point read as before.
+
+   ======  ===============  ================  =============  ==========================
+   Corner  range_low (MHz)  range_high (MHz)  overlap (%)    CPU minutes, -40 and 125 C
+   ======  ===============  ================  =============  ==========================
+   tt      311.7 / 311.7    1559.6 / 1559.5   26.62 / 26.66  2.07, 1.47
+   ss      225.1 / 225.1    1108.7 / 1108.6   24.45 / 24.43  2.33, 1.56
+   ff      438.2 / 438.6    2208.8 / 2208.5   26.67 / 26.52  1.98, 1.75
+   ======  ===============  ================  =============  ==========================
+
+   ======  ===============  ===========
+   Corner  start_drift_pct  CPU minutes
+   ======  ===============  ===========
+   tt      1.3e-7 / 1.6e-6  2.12 / 1.65
+   ss      3.5e-6 / 3.1e-6  2.30 / 1.11
+   ff      1.4e-5 / 8.3e-6  3.17 / 2.43
+   ======  ===============  ===========
+
+   The pump's corner runs meet their budget of 1.5 CPU minutes even on this
+   machine, and its samples miss 0.5. The osc bench takes about a third of
+   its CPU time before and misses its budget of 1.2 CPU minutes a
+   temperature end, and the start bench about three quarters of its time
+   before and misses 1.5 at ff. Both are bound by the Newton iterations of
+   the extracted ring at the steps kept here.
