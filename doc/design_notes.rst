@@ -1189,14 +1189,14 @@ Pump, osc and start bench run time
 Where the time goes
    The decks of the CI run of 0473702 were run again by hand at tt with
    ngspice's ``rusage``. The pump bench's lock-point deck took 7,416 time
-   points and 27,244 Newton iterations over its 245 ns, 3.6 CPU minutes and
-   91% of the bench. Its hold and hold-loop decks took 6.6 and 14.4 s. Each
+   points and 27,244 Newton iterations over its 245 ns, 91% of the bench's
+   CPU time. Its hold and hold-loop decks took 6.6 and 14.4 s. Each
    of the osc bench's 16 runs held about 1,320 points over its 25 ns, because
-   the 20 ps maximum step and not the ring's edges set the step, and took
-   about 22 s, so a temperature end took about 6 CPU minutes. A start-bench
-   count took two runs of 766 points each. The machine ran about twelve other
-   simulations throughout, so every CPU figure in this section is high, by
-   about as much before as after.
+   the 20 ps maximum step and not the ring's edges set the step. A
+   start-bench count took two runs of 766 points each. The machine ran eight
+   to fourteen other simulations throughout, and the CPU time of one deck
+   moved by up to two times with that load, so the figures before and after
+   in this section are compared on decks run side by side.
 
 Pump bench
    After the feedback switches between early and late, the charge a cycle
@@ -1215,7 +1215,7 @@ Mismatch samples
    margin's spread over the ten samples (56.9 to 57.9 deg in the CI run of
    0473702) is then no longer measured.
 
-   A sample still takes about 1.1 CPU minutes on this machine, against a
+   A sample still takes 0.8 to 1.2 CPU minutes on this machine, against a
    budget of 0.5. Less would need the settling cycle left out, and the first
    cycle after the PFD's release reads the lock point about 2 ps (5%) low at
    tt, so the bench keeps it.
@@ -1259,13 +1259,16 @@ Results
    from ``signoff sim`` with ``-j 1`` on this branch (pump at ace8a29, osc at
    455f8fe, start at b7447f2), on the extracted ring beside the schematics of
    the other blocks. CPU minutes are the benches' own "took" lines, on the
-   machine loaded as above. The pump's figure before is the three decks of CI
-   run again by hand.
+   machine loaded as above, and the CI run of 0473702 printed none for the
+   pump and osc benches. Run side by side by hand, the lock-point deck of CI
+   at tt took 2.36 CPU minutes and the new one 0.81, the osc decks of CI at
+   tt and -40 C 2.63 and the new ones 1.59, and count 1 of the start bench
+   at ff 18.1 s before and 14.8 s after.
 
    ============  ===============  ==================  ==============  ===============  ===========
    Run           phase_offset_ps  reset_pulse_ps      hold_error_mv   hold_margin_deg  CPU minutes
    ============  ===============  ==================  ==============  ===============  ===========
-   tt            39.69 / 39.48    229.5-241.2 / same  3.00 / 3.00     57.19 / 57.19    3.94 / 1.46
+   tt            39.69 / 39.48    229.5-241.2 / same  3.00 / 3.00     57.19 / 57.19    - / 1.46
    ss            49.58 / 49.25    294.9-308.1 / same  3.16 / 3.16     55.98 / 55.98    - / 1.36
    ff            29.05 / 28.99    181.7-192.4 / same  2.96 / 2.96     56.24 / 56.24    - / 1.39
    tt, sample 1  52.22 / 51.64    229.5-243.9 / same  2.94 / not run  57.92 / not run  - / 1.21
@@ -1293,8 +1296,8 @@ Results
    ======  ===============  ===========
 
    The pump's corner runs meet their budget of 1.5 CPU minutes even on this
-   machine, and its samples miss 0.5. The osc bench takes about a third of
-   its CPU time before and misses its budget of 1.2 CPU minutes a
-   temperature end, and the start bench about three quarters of its time
-   before and misses 1.5 at ff. Both are bound by the Newton iterations of
-   the extracted ring at the steps kept here.
+   machine, and its samples miss 0.5. The osc bench takes about 60% of its
+   CPU time before and misses its budget of 1.2 CPU minutes a temperature
+   end on this machine, and the start bench 75 to 80% and misses 1.5 at ff.
+   Both are bound by the Newton iterations of the extracted ring at the steps
+   kept here.
