@@ -5,13 +5,16 @@
 #include "edges.hpp"
 #include "loop.hpp"
 #include "phase.hpp"
+#include "raw.hpp"
 #include "spice.hpp"
 #include "spur.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <functional>
 #include <future>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -23,15 +26,234 @@ namespace {
 constexpr double reference_period = 20e-9;
 constexpr int divide_by = 16;
 constexpr double target_hz = divide_by / reference_period;
-// Six reference cycles hold one whole period of the 10 MHz ripple and the ring's lag behind it
-constexpr int cycles = 6;
 constexpr double ripple_amplitude = 20e-3;  // 40 mV peak to peak, the harder reading of a 20 mV ripple
 constexpr double ripple_hz = 10e6;
 constexpr double supply_resistance = 1.0;
-// The ring settles within 25 ns of its enable, and the pair's difference removes what is left
-constexpr double open_length = 55e-9;
+// The edges are compared over one whole ripple period from its start and the ring's lag behind
+// it. The largest displacement came 1 to 2.5 ns after the period's end in every corner.
+constexpr double ring_lag = 5e-9;
+constexpr int cycles = 5;  // reference cycles counted, 100 ns from the first enabled edge
+// Ring runs of the band search, at the loop's 20 ps maximum step like the whole deck, since the
+// step moves the ring's period and the preset comes from these runs
+constexpr double ring_length = 15e-9;
+constexpr double ring_settled = 7e-9;
+// The ring settles within 25 ns of its enable at 2 ns. The open-loop run times it from then, and
+// both runs of the pair start from its state 1 ns ahead of the PFD enable.
+constexpr double open_length = 40e-9;
+constexpr double open_settled = 27e-9;
 constexpr double earliest_start = 30e-9;
+constexpr double state_lead = 1e-9;
 constexpr double retune_share = 2e-3;
+
+double grid_volts(double vdd, int point) { return vdd * (0.25 + 0.0625 * point); }
+
+// Ring frequency for each band and control voltage, in one ngspice process of the osc deck
+std::vector<double> ring_frequencies(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
+                                     const std::string& name) {
+    Deck deck(setting, name);
+    deck.body("benches/osc.sp");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        const auto& [band, volts] = runs[i];
+        for (int bit = 0; bit < 3; ++bit)
+            deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((band >> bit) & 1));
+        deck.control("alterparam vctrl_v=" + number_text(volts));
+        deck.control("reset");
+        deck.control(run_for(ring_length));
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
+    }
+    deck.run();
+
+    std::vector<double> hertz;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto divided = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"))["v(fout)"];
+        auto edges = window(crossings(divided, 0.5 * setting.corner.vdd, Edge::rising), ring_settled, ring_length);
+        hertz.push_back(2 * frequency(edges));
+        progress("band " + std::to_string(runs[i].first) + text(" at %.3f V", runs[i].second) +
+                 text(" runs at %.1f MHz", hertz.back() / 1e6));
+    }
+    return hertz;
+}
+
+// Band nearest 800 MHz mid-window, found by walking from the middle bands until two
+// neighbours hold 800 MHz between them. Bands that do not fall in order are all measured.
+std::pair<int, double> nearest_band(const Setting& setting) {
+    const double middle = 0.5 * setting.corner.vdd;
+    std::map<int, double> found;
+    int calls = 0;
+    auto measure = [&](const std::vector<int>& bands) {
+        std::vector<std::pair<int, double>> runs;
+        for (int band : bands)
+            runs.push_back({band, middle});
+        auto hertz = ring_frequencies(setting, runs, "ripple_bands" + std::to_string(calls++));
+        for (std::size_t i = 0; i < bands.size(); ++i)
+            found[bands[i]] = hertz[i];
+    };
+    measure({3, 4});
+
+    while (true) {
+        int low = found.begin()->first, high = found.rbegin()->first;
+        bool falling = found.at(low) > found.at(high);
+        bool ordered = true;
+        for (auto it = std::next(found.begin()); it != found.end(); ++it)
+            ordered = ordered && (std::prev(it)->second > it->second) == falling && std::prev(it)->second != it->second;
+        if (!ordered) {
+            progress("the measured bands are out of order, so every band is measured");
+            std::vector<int> rest;
+            for (int band = 0; band < 8; ++band)
+                if (!found.count(band))
+                    rest.push_back(band);
+            if (!rest.empty())
+                measure(rest);
+            break;
+        }
+        double fastest = std::max(found.at(low), found.at(high)), slowest = std::min(found.at(low), found.at(high));
+        if (slowest <= target_hz && target_hz <= fastest)
+            break;
+        // Step towards 800 MHz
+        bool faster = fastest < target_hz;
+        int next = (faster == falling) ? low - 1 : high + 1;
+        if (next < 0 || next > 7)
+            break;
+        measure({next});
+    }
+
+    int best = found.begin()->first;
+    for (const auto& [band, hertz] : found)
+        if (std::fabs(hertz - target_hz) < std::fabs(found.at(best) - target_hz))
+            best = band;
+    progress("band " + std::to_string(best) + text(" runs at %.1f MHz mid-window", found.at(best) / 1e6) +
+             text(" after %.0f band runs", double(found.size())));
+    return {best, found.at(best)};
+}
+
+// Points of the band's curve on the nine-point grid, outwards from the middle until 800 MHz lies
+// between two of them. After the first step the next point is aimed past the straight line's crossing.
+BandCurve band_curve(const Setting& setting, int band, double middle_hz) {
+    const double vdd = setting.corner.vdd;
+    std::map<int, double> points{{4, middle_hz}};
+    int direction = middle_hz < target_hz ? 1 : -1;
+    int point = 4;
+    int calls = 0;
+    while (true) {
+        int next = point + direction;
+        if (points.size() >= 2) {
+            double slope = (points.at(point) - points.at(point - direction)) * direction;
+            if (slope > 0) {
+                double ahead = (target_hz - points.at(point)) / slope;
+                next = point + direction * std::max(1, int(std::ceil(ahead + 0.25)));
+            }
+        }
+        next = std::clamp(next, 0, 8);
+        if (next == point)
+            break;
+        auto hertz = ring_frequencies(setting, {{band, grid_volts(vdd, next)}}, "ripple_curve" + std::to_string(calls++));
+        points[next] = hertz.front();
+        point = next;
+        if ((hertz.front() - target_hz) * direction >= 0)
+            break;
+    }
+
+    BandCurve curve;
+    curve.band = band;
+    for (const auto& [index, hertz] : points) {
+        curve.volts.push_back(grid_volts(vdd, index));
+        curve.hertz.push_back(hertz);
+    }
+    for (std::size_t i = 1; i < curve.hertz.size(); ++i)
+        if (!(curve.hertz[i] > curve.hertz[i - 1]))
+            throw MeasureError(text("band frequency does not rise with vctrl near %.3f V", curve.volts[i]));
+    if (!(target_hz > curve.hertz.front() && target_hz < curve.hertz.back()))
+        throw MeasureError(text("the chosen band does not hold 800 MHz: it spans %.1f MHz", curve.hertz.front() / 1e6) +
+                           text(" to %.1f MHz", curve.hertz.back() / 1e6));
+    return curve;
+}
+
+struct OpenState {
+    std::vector<std::pair<std::string, double>> nodes;  // node voltages at the state time
+    double time = 0;
+};
+
+// Whole deck with the PFD held in reset and every node saved. The reference makes one pulse
+// at 10 ns, which times its driver, and then stays low, so that the pair's own reference can
+// start from any later state.
+OpenLoop open_run(const Setting& setting, int band, double vctrl, const std::string& name) {
+    const double vdd = setting.corner.vdd;
+    Deck deck = whole_deck(setting, name, band, vctrl, vctrl, 10e-9, 1.0);
+    deck.param("rsupply", supply_resistance);
+    deck.line(".save all");
+    deck.control("alter @vrefsrc[pulse] = [ 0 " + number_text(vdd) + " 10n 100p 100p 9.9n 1 ]");
+    deck.control(run_for(open_length));
+    deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
+    deck.control("set filetype=binary");
+    deck.control("write " + name + ".raw");
+    deck.run();
+
+    auto table = Waveforms::read(deck.path(name + ".txt"));
+    double start = table["v(xpll.vctrl)"].value.front();
+    if (std::fabs(start - vctrl) > 0.01)
+        throw MeasureError(text("vctrl starts at %.4f V", start) + text(" instead of the preset %.4f V", vctrl));
+    OpenLoop open;
+    open.reference = crossings(table["v(ref)"], 0.5 * vdd, Edge::rising);
+    open.feedback = crossings(table["v(fdiv)"], 0.5 * vdd, Edge::rising);
+    if (open.reference.size() != 1)
+        throw MeasureError(text("the open-loop run holds %.0f reference edges instead of one", double(open.reference.size())));
+    auto output = crossings(table["v(clk_out)"], 0.5 * vdd, Edge::rising);
+    open.output_hz = frequency(window(output, open_settled, open_length));
+    return open;
+}
+
+// Node voltages of the open-loop run at its last time point before the given time. The bench's
+// own drivers are left to the pair's operating point, and the filter's two nodes go in as the preset.
+OpenState state_at(const std::string& raw_path, double before) {
+    RawFile raw(raw_path);
+    std::size_t point = 0;
+    while (point + 1 < raw.points() && raw.time(point + 1) <= before)
+        ++point;
+    if (raw.time(point) < 0.5 * earliest_start)
+        throw MeasureError(text("the open-loop state at %.3f ns is too early", raw.time(point) * 1e9));
+
+    const std::vector<std::string> drivers{"vsupply", "vddb", "refsrc", "refn", "ref", "svcoen", "vco_en", "spfden", "pfd_en"};
+    OpenState state;
+    state.time = raw.time(point);
+    for (std::size_t i = 1; i < raw.variables().size(); ++i) {
+        const auto& [name, type] = raw.variables()[i];
+        if (type != "voltage" || name.size() < 4 || name.rfind("v(", 0) != 0 || name.back() != ')')
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        if (node.find('#') != std::string::npos || std::find(drivers.begin(), drivers.end(), node) != drivers.end())
+            continue;
+        double volts = raw.value(point, i);
+        if (!std::isfinite(volts))
+            throw MeasureError("the open-loop state of " + node + " is not finite");
+        state.nodes.push_back({node, volts});
+    }
+    if (state.nodes.size() < 100)
+        throw MeasureError(text("the open-loop raw file holds only %.0f nodes", double(state.nodes.size())));
+    return state;
+}
+
+// First feedback edge at or after 30 ns in the open-loop run, or the next one after its end,
+// predicted from the last one and the settled ring
+double first_feedback(const OpenLoop& open) {
+    auto seen = std::lower_bound(open.feedback.begin(), open.feedback.end(), earliest_start);
+    if (seen != open.feedback.end())
+        return *seen;
+    if (open.feedback.empty() || !(open.output_hz > 0))
+        throw MeasureError("the open-loop run gave no feedback edge to place the reference on");
+    double next = open.feedback.back() + divide_by / open.output_hz;
+    if (next < earliest_start)
+        throw MeasureError(text("the open-loop run's last feedback edge at %.3f ns is too early", open.feedback.back() * 1e9));
+    progress(text("feedback edge predicted %.3f ns", (next - open.feedback.back()) * 1e9) +
+             text(" after the last one at %.3f ns", open.feedback.back() * 1e9));
+    return next;
+}
+
+double node_volts(const OpenState& state, const std::string& node) {
+    for (const auto& [name, volts] : state.nodes)
+        if (name == node)
+            return volts;
+    throw MeasureError("the open-loop state has no node " + node);
+}
 
 struct SupplyRun {
     std::vector<double> output;  // rising clk_out edges of the whole run
@@ -67,40 +289,59 @@ SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck,
 
 void ripple_bench(const std::string& corner) {
     Setting setting = setting_for("ripple", loop_cells(), corner);
+    const double vdd = setting.corner.vdd;
     double cpu = child_cpu_minutes();
     progress("supply ripple bench at " + setting.corner.name);
-    const std::vector<std::pair<std::string, double>> supply{{"rsupply", supply_resistance}};
 
-    // Take the band and preset from the ring's own sweep
-    BandCurve curve = fit_band(setting);
+    // Find the band and preset from short runs of the ring
+    auto [band, middle_hz] = nearest_band(setting);
+    BandCurve curve = band_curve(setting, band, middle_hz);
     double vctrl = preset_for(curve, target_hz);
     double gain = gain_at(curve, target_hz);
     progress("band " + std::to_string(curve.band) + text(": preset %.4f V", vctrl) + text(", gain %.0f MHz/V", gain / 1e6));
-    progress(text("band sweep took %.2f CPU min", child_cpu_minutes() - cpu));
+    progress(text("band search took %.2f CPU min", child_cpu_minutes() - cpu));
 
     // Time the whole deck behind its 1 Ohm supply, moving the preset once if needed
     double simulations = child_cpu_minutes();
-    OpenLoop open = open_loop_run(setting, curve.band, vctrl, vctrl, open_length, "ripple_open", supply);
+    std::string open_name = "ripple_open";
+    OpenLoop open = open_run(setting, curve.band, vctrl, open_name);
     progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
     if (std::fabs(open.output_hz / target_hz - 1) > retune_share) {
         vctrl += (target_hz - open.output_hz) / gain;
-        open = open_loop_run(setting, curve.band, vctrl, vctrl, open_length, "ripple_open2", supply);
+        open_name = "ripple_open2";
+        open = open_run(setting, curve.band, vctrl, open_name);
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.3f MHz", open.output_hz / 1e6));
     }
+    progress(text("open-loop run took %.2f CPU min", child_cpu_minutes() - simulations));
 
-    // Place the reference edge on a feedback edge of the open-loop run
-    auto start = closed_start(open, earliest_start, open_length, cycles);
-    double driver_delay = start.driver_delay, first_edge = start.first_edge, pfd_on = start.pfd_on, stop = start.stop;
+    // Place the reference edge on a feedback edge, and start both runs from one open-loop state
+    double first_edge = first_feedback(open);
+    double driver_delay = open.reference.front() - 10e-9;
+    double enable = first_edge - 0.25 * reference_period;
+    std::string raw_path = setting.folder + "/" + open_name + ".raw";
+    OpenState state = state_at(raw_path, enable - state_lead);
+    std::filesystem::remove(raw_path);  // 60 MB of every node, needed only for the state
+    double pfd_on = enable - state.time;
+    double stop = first_edge + cycles * reference_period + 3e-9 - state.time;
+    double ref_delay = first_edge - state.time - driver_delay;
+    progress(text("reference driver delay %.1f ps", driver_delay * 1e12) + text(", feedback edge at %.3f ns", first_edge * 1e9));
+    progress(text("both runs start from the open-loop state at %.3f ns", state.time * 1e9) +
+             text(" with %.0f node voltages", double(state.nodes.size())));
 
-    // Run with and without ripple side by side. Both start at the PFD enable, so the
+    // Run with and without ripple side by side. Both are identical until the PFD enable, so the
     // difference of their edges leaves out the drift of a start that is not exactly in lock.
     auto prepare = [&](const std::string& name, double amplitude) {
-        Deck deck = whole_deck(setting, name, curve.band, vctrl, vctrl, first_edge - reference_period - driver_delay, pfd_on);
+        Deck deck = whole_deck(setting, name, curve.band, node_volts(state, "xpll.vctrl"),
+                               node_volts(state, "xpll.xfilter.zero"), ref_delay, pfd_on);
+        for (const auto& [node, volts] : state.nodes)
+            if (node != "xpll.vctrl" && node != "xpll.xfilter.zero")
+                deck.line(".ic v(" + node + ")=" + number_text(volts));
         deck.param("rsupply", supply_resistance);
         deck.param("ripple", amplitude);
         deck.param("ripple_hz", ripple_hz);
         deck.param("ripple_on", pfd_on);
         deck.line(".save v(vdd)");
+        deck.control("alter @vvcoen[pwl] = [ 0 " + number_text(vdd) + " 1 " + number_text(vdd) + " ]");
         deck.control(run_for(stop));
         deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(vdd)");
         return deck;
@@ -114,7 +355,6 @@ void ripple_bench(const std::string& corner) {
     progress(text("whole-deck runs took %.2f CPU min", child_cpu_minutes() - simulations));
     if (!rippled.counts || !quiet.counts)
         throw MeasureError("a run of the pair slipped or miscounted, so its edges cannot be matched");
-
     // Check that the runs agree before the ripple starts
     std::size_t before = std::lower_bound(quiet.output.begin(), quiet.output.end(), pfd_on) - quiet.output.begin();
     double agreement = 0;
@@ -123,7 +363,7 @@ void ripple_bench(const std::string& corner) {
     progress(text("the runs agree within %.3f fs before the PFD is enabled", agreement * 1e15));
 
     // Match edge k of the ripple run with edge k of the quiet run
-    const std::size_t edges = cycles * divide_by + 1;
+    const std::size_t edges = std::size_t(std::round((1 / ripple_hz + ring_lag) * target_hz)) + 1;
     auto difference = matched_difference(rippled.output, quiet.output, pfd_on, edges);
     auto worst = std::minmax_element(difference.begin(), difference.end());
     progress(text("edge difference of the pair runs from %.2f ps", *worst.first * 1e12) +
