@@ -37,6 +37,7 @@ constexpr int cycles = 5;  // reference cycles counted, 100 ns from the first en
 // step moves the ring's period and the preset comes from these runs
 constexpr double ring_length = 15e-9;
 constexpr double ring_settled = 7e-9;
+constexpr double ring_started = 3e-9;  // 2 ns after the enable, where a slow band is timed from
 // The ring settles within 25 ns of its enable at 2 ns. The open-loop run times it from then, and
 // both runs of the pair start from its state 1 ns ahead of the PFD enable.
 constexpr double open_length = 40e-9;
@@ -59,15 +60,17 @@ std::vector<double> ring_frequencies(const Setting& setting, const std::vector<s
         deck.control("alterparam vctrl_v=" + number_text(volts));
         deck.control("reset");
         deck.control(run_for(ring_length));
-        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(fout)");
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(clk_out)");
     }
     deck.run();
 
     std::vector<double> hertz;
     for (std::size_t i = 0; i < runs.size(); ++i) {
-        auto divided = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"))["v(fout)"];
-        auto edges = window(crossings(divided, 0.5 * setting.corner.vdd, Edge::rising), ring_settled, ring_length);
-        hertz.push_back(2 * frequency(edges));
+        auto output = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"))["v(clk_out)"];
+        auto edges = crossings(output, 0.5 * setting.corner.vdd, Edge::rising);
+        // Time a band below about 400 MHz from its start, since it is far from 800 MHz
+        auto settled = window(edges, ring_settled, ring_length);
+        hertz.push_back(frequency(settled.size() >= 3 ? settled : window(edges, ring_started, ring_length)));
         progress("band " + std::to_string(runs[i].first) + text(" at %.3f V", runs[i].second) +
                  text(" runs at %.1f MHz", hertz.back() / 1e6));
     }
@@ -88,7 +91,7 @@ std::pair<int, double> nearest_band(const Setting& setting) {
         for (std::size_t i = 0; i < bands.size(); ++i)
             found[bands[i]] = hertz[i];
     };
-    measure({3, 4});
+    measure({2, 3});
 
     while (true) {
         int low = found.begin()->first, high = found.rbegin()->first;
