@@ -77,8 +77,8 @@ std::vector<double> ring_frequencies(const Setting& setting, const std::vector<s
     return hertz;
 }
 
-// Band nearest 800 MHz mid-window, found by walking from the middle bands until two
-// neighbours hold 800 MHz between them. Bands that do not fall in order are all measured.
+// Band nearest 800 MHz mid-window, found by walking from bands 2 and 3 until two neighbours
+// hold 800 MHz between them. Bands that do not fall in order are all measured.
 std::pair<int, double> nearest_band(const Setting& setting) {
     const double middle = 0.5 * setting.corner.vdd;
     std::map<int, double> found;
@@ -129,30 +129,16 @@ std::pair<int, double> nearest_band(const Setting& setting) {
     return {best, found.at(best)};
 }
 
-// Points of the band's curve on the nine-point grid, outwards from the middle until 800 MHz lies
-// between two of them. After the first step the next point is aimed past the straight line's crossing.
+// Points of the band's curve on the nine-point grid, one at a time outwards from the middle
+// until 800 MHz lies between two neighbours, so that the preset never spans a skipped point
 BandCurve band_curve(const Setting& setting, int band, double middle_hz) {
     const double vdd = setting.corner.vdd;
     std::map<int, double> points{{4, middle_hz}};
     int direction = middle_hz < target_hz ? 1 : -1;
-    int point = 4;
-    int calls = 0;
-    while (true) {
-        int next = point + direction;
-        if (points.size() >= 2) {
-            double slope = (points.at(point) - points.at(point - direction)) * direction;
-            if (slope > 0) {
-                double ahead = (target_hz - points.at(point)) / slope;
-                next = point + direction * std::max(1, int(std::ceil(ahead + 0.25)));
-            }
-        }
-        next = std::clamp(next, 0, 8);
-        if (next == point)
-            break;
-        auto hertz = ring_frequencies(setting, {{band, grid_volts(vdd, next)}}, "ripple_curve" + std::to_string(calls++));
-        points[next] = hertz.front();
-        point = next;
-        if ((hertz.front() - target_hz) * direction >= 0)
+    for (int point = 4 + direction; point >= 0 && point <= 8; point += direction) {
+        double hertz = ring_frequencies(setting, {{band, grid_volts(vdd, point)}}, "ripple_curve" + std::to_string(point)).front();
+        points[point] = hertz;
+        if ((hertz - target_hz) * direction >= 0)
             break;
     }
 
