@@ -1182,3 +1182,63 @@ Results
    signoff's time-out, and was not run at ff. At ss the band's middle runs at
    845 MHz, so the three points missed 800 MHz and the band was swept across
    the window.
+
+Ripple bench run time
+---------------------
+
+The ripple bench took 14.5, 15.7 and 18.1 CPU minutes at tt, ss and ff in the
+CI run of 0473702, against a budget of 3 (4 at most). Its band sweep took 3 to
+4 of them and its open-loop run and pair of whole-deck runs 11 to 15. Every
+figure below is from the extracted ring with the other blocks' schematics.
+
+Band search
+   The bench no longer sweeps all eight bands. Short runs of the oscillator
+   deck (15 ns, timed on clk_out from 7 ns) measure bands 2 and 3 mid-window,
+   then walk one band at a time until two neighbours hold 800 MHz between
+   them, and all eight are measured if the bands are out of order. The chosen
+   band's curve is then measured one grid point at a time outwards from the
+   middle until 800 MHz is held. This takes 3 to 7 ring runs where the sweep
+   took 10 to 16. The runs keep the whole deck's 20 ps maximum step, because
+   at 50 ps band 4 at ff ran 0.42% slower (757.2 against 760.4 MHz), which
+   would have moved the preset past the open-loop run's 0.2% correction. At ss
+   the short runs read the band 0.25% faster than the sweep's 25 ns runs did,
+   so the open-loop run moved the preset once (796.8 to 799.96 MHz).
+
+One start for both runs
+   Both runs of the pair used to simulate the ring's start from its enable,
+   34 ns of the whole deck each, and the open-loop run did it a third time.
+   The open-loop run now saves every node and writes a binary raw file, and
+   both runs start from its node voltages at the last time point 1 ns before
+   the PFD enable, given as ``.ic`` lines. The bench's own drivers (the
+   reference, enables and supply sources) are left to the operating point, the
+   enable source of the ring is held high, and the filter's two nodes go in as
+   the preset. The open-loop reference makes one pulse at 10 ns, which times
+   its driver, and then stays low, so that the pair's reference can start from
+   any later state. The open-loop run lasts 40 ns instead of 55 ns. Where it
+   holds no feedback edge after 30 ns, the next one is predicted from the last
+   one and the ring's frequency from 27 ns on. The runs still agree exactly
+   before the PFD enable. The MOSFET body nodes are not in the state, so both
+   runs take the same small step at their start, which their difference
+   removes. The operating point of the pair now converges at once, where at ff
+   the open-loop run's own operating point still fails gmin stepping and takes
+   about 6,300 iterations (58 of its 63 s by hand on the loaded machine).
+
+Compared span
+   The edges were compared over six reference cycles (120 ns). They are now
+   compared over one ripple period and 5 ns of the ring's lag (85 edges from
+   the PFD enable), and the runs count five reference cycles. Over the CI
+   pairs of 0473702 the 85 edges read the same figures as the 97 (333.62,
+   449.41 and 230.33 ps), with the largest displacement at edges 79 to 82, so
+   the ring's lag is about 2.5 ns. Over exactly one period (81 edges) they read
+   332.66, 446.53 and 230.33 ps.
+
+Maximum step
+   The CI pair of 0473702 at ff was run again by hand at a 50 ps maximum step.
+   It reads 234.81 ps against 230.33 ps at 20 ps, but single edges of the
+   difference move by -44.9 to +16.8 ps, and the difference jumps by up to
+   54.7 ps from one edge to the next against 4.4 ps at 20 ps. That is noise of
+   the size of the 30 ps row, which the regulated ring must be judged
+   against, so the pair keeps 20 ps. Over 60 ns of the whole deck at tt, 35 ps
+   and 50 ps saved 24% and 31% of the Newton iterations (9,598 and 8,724
+   against 12,709), because the ring's edges, not the maximum step, set most
+   time points.

@@ -297,6 +297,7 @@ void ripple_bench(const std::string& corner) {
     progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
     if (std::fabs(open.output_hz / target_hz - 1) > retune_share) {
         vctrl += (target_hz - open.output_hz) / gain;
+        std::filesystem::remove(setting.folder + "/" + open_name + ".raw");
         open_name = "ripple_open2";
         open = open_run(setting, curve.band, vctrl, open_name);
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.3f MHz", open.output_hz / 1e6));
@@ -309,7 +310,7 @@ void ripple_bench(const std::string& corner) {
     double enable = first_edge - 0.25 * reference_period;
     std::string raw_path = setting.folder + "/" + open_name + ".raw";
     OpenState state = state_at(raw_path, enable - state_lead);
-    std::filesystem::remove(raw_path);  // 60 MB of every node, needed only for the state
+    std::filesystem::remove(raw_path);  // about 60 MB of every node, needed only for the state
     double pfd_on = enable - state.time;
     double stop = first_edge + cycles * reference_period + 3e-9 - state.time;
     double ref_delay = first_edge - state.time - driver_delay;
