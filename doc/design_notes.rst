@@ -1242,3 +1242,41 @@ Maximum step
    and 50 ps saved 24% and 31% of the Newton iterations (9,598 and 8,724
    against 12,709), because the ring's edges, not the maximum step, set most
    time points.
+
+Results
+   The figures before are from the CI run of 0473702, where eight benches ran
+   side by side. The figures after are from ``signoff sim signoff/weylock.toml
+   ripple --corner C -j 1``, run once at each corner one after the other (tt
+   and ss at 7d6e900, ff at ece3365, which only also deletes a raw file) on the
+   shared machine at a load average of 8 to 12 on 8 cores. The CPU minutes are
+   the bench's own lines. Before, the whole deck's part holds the open-loop run
+   and the pair.
+
+   ======  ==========  ==========  ===========  ===========  ==========  ==========
+   Corner  dj_pp_ps    dj_pp_ps    Band, CPU    Open loop    Pair, CPU   All, CPU
+           before      after       min          CPU min      min         min
+   ======  ==========  ==========  ===========  ===========  ==========  ==========
+   tt      333.62      334.56      3.54, 0.34   10.91 in     5.07        14.45, 6.65
+   ss      449.41      444.27      4.08, 0.79   11.60 in     5.52        15.68, 9.19
+   ff      230.33      227.72      2.95, 0.56   15.18 in     6.42        18.13, 8.89
+   ======  ==========  ==========  ===========  ===========  ==========  ==========
+
+   The open-loop run took 1.24, 2.88 and 1.92 CPU minutes after the change. At
+   ss it ran twice to move the preset, and at ff its operating point failed
+   gmin stepping and took source stepping. The figure moves by +0.9, -5.1 and
+   -2.6 ps. The edge difference runs from -258.1 to +76.4 ps at tt (CI -258.8
+   to +74.9), -355.3 to +89.0 ps at ss (CI -353.8 to +95.7) and -166.7 to
+   +61.1 ps at ff (CI -165.5 to +64.8). At ss the moved preset starts the
+   quiet run nearer lock, and its own TIE falls from 44.2 to 24.5 ps peak to
+   peak. The stretch row of 30 ps is missed as before.
+
+Budget not met
+   The bench takes 6.7 to 9.2 CPU minutes a corner on the loaded machine,
+   about 4.5 to 7.5 on a quiet one, against its budget of 3 (4 at most). The
+   pair alone is 218 ns of the whole deck at a 20 ps step, which is about
+   4.2 CPU minutes at 22 ms a time point on a quiet machine. A shorter span
+   would no longer hold one whole ripple period and the ring's lag, and a
+   larger step gives edge noise of the size of the row, so neither is used.
+   The idle monitor, 72% of the deck's CPU, stays in the deck. What is left to
+   gain is the open-loop run (40 ns and its operating point) and 3 to 7 ring
+   runs, together about 1.5 to 3.5 CPU minutes here.
