@@ -1249,21 +1249,22 @@ Results
    ripple --corner C -j 1``, run once at each corner one after the other (tt
    and ss at 7d6e900, ff at ece3365, which only also deletes a raw file) on the
    shared machine at a load average of 8 to 12 on 8 cores. The CPU minutes are
-   the bench's own lines. Before, the whole deck's part holds the open-loop run
-   and the pair.
+   the bench's own lines, before and after the change. The whole deck's part
+   holds the open-loop run and the pair.
 
-   ======  ==========  ==========  ===========  ===========  ==========  ==========
-   Corner  dj_pp_ps    dj_pp_ps    Band, CPU    Open loop    Pair, CPU   All, CPU
-           before      after       min          CPU min      min         min
-   ======  ==========  ==========  ===========  ===========  ==========  ==========
-   tt      333.62      334.56      3.54, 0.34   10.91 in     5.07        14.45, 6.65
-   ss      449.41      444.27      4.08, 0.79   11.60 in     5.52        15.68, 9.19
-   ff      230.33      227.72      2.95, 0.56   15.18 in     6.42        18.13, 8.89
-   ======  ==========  ==========  ===========  ===========  ==========  ==========
+   ======  ========  ========  ===========  ============  ============
+   Corner  dj_pp_ps  dj_pp_ps  Band search  Whole deck    Whole bench
+           before    after     CPU min      CPU min       CPU min
+   ======  ========  ========  ===========  ============  ============
+   tt      333.62    334.56    3.54 / 0.34  10.91 / 6.31  14.45 / 6.65
+   ss      449.41    444.27    4.08 / 0.79  11.60 / 8.40  15.68 / 9.19
+   ff      230.33    227.72    2.95 / 0.56  15.18 / 8.34  18.13 / 8.89
+   ======  ========  ========  ===========  ============  ============
 
-   The open-loop run took 1.24, 2.88 and 1.92 CPU minutes after the change. At
-   ss it ran twice to move the preset, and at ff its operating point failed
-   gmin stepping and took source stepping. The figure moves by +0.9, -5.1 and
+   Of the whole deck's part after the change, the open-loop run took 1.24,
+   2.88 and 1.92 CPU minutes and the pair 5.07, 5.52 and 6.42. At ss the
+   open-loop run ran twice to move the preset, and at ff its operating point
+   failed gmin stepping and took source stepping. The figure moves by +0.9, -5.1 and
    -2.6 ps. The edge difference runs from -258.1 to +76.4 ps at tt (CI -258.8
    to +74.9), -355.3 to +89.0 ps at ss (CI -353.8 to +95.7) and -166.7 to
    +61.1 ps at ff (CI -165.5 to +64.8). At ss the moved preset starts the
