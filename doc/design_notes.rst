@@ -1193,12 +1193,13 @@ figure below is from the extracted ring with the other blocks' schematics.
 
 Band search
    The bench no longer sweeps all eight bands. Short runs of the oscillator
-   deck (15 ns, timed on clk_out from 7 ns) measure bands 2 and 3 mid-window,
+   deck (15 ns, timed on clk_out from 7 ns, or from 3 ns for a band below
+   about 400 MHz) measure bands 2 and 3 mid-window,
    then walk one band at a time until two neighbours hold 800 MHz between
    them, and all eight are measured if the bands are out of order. The chosen
    band's curve is then measured one grid point at a time outwards from the
-   middle until 800 MHz is held. This takes 3 to 7 ring runs where the sweep
-   took 10 to 16. The runs keep the whole deck's 20 ps maximum step, because
+   middle until 800 MHz is held. This took 3, 6 and 4 ring runs at tt, ss and
+   ff, where the sweep took 10, 16 and 10. The runs keep the whole deck's 20 ps maximum step, because
    at 50 ps band 4 at ff ran 0.42% slower (757.2 against 760.4 MHz), which
    would have moved the preset past the open-loop run's 0.2% correction. At ss
    the short runs read the band 0.25% faster than the sweep's 25 ns runs did,
@@ -1279,5 +1280,5 @@ Budget not met
    would no longer hold one whole ripple period and the ring's lag, and a
    larger step gives edge noise of the size of the row, so neither is used.
    The idle monitor, 72% of the deck's CPU, stays in the deck. What is left to
-   gain is the open-loop run (40 ns and its operating point) and 3 to 7 ring
-   runs, together about 1.5 to 3.5 CPU minutes here.
+   gain is the open-loop run (40 ns and its operating point) and 3 to 6 ring
+   runs, together 1.6 to 3.7 CPU minutes here.
