@@ -1192,18 +1192,18 @@ CI run of 0473702, against a budget of 3 (4 at most). Its band sweep took 3 to
 figure below is from the extracted ring with the other blocks' schematics.
 
 Band search
-   The bench no longer sweeps all eight bands. Short runs of the oscillator
-   deck (15 ns, timed on clk_out from 7 ns, or from 3 ns for a band below
-   about 400 MHz) measure bands 2 and 3 mid-window,
-   then walk one band at a time until two neighbours hold 800 MHz between
-   them, and all eight are measured if the bands are out of order. The chosen
-   band's curve is then measured one grid point at a time outwards from the
-   middle until 800 MHz is held. This took 3, 6 and 4 ring runs at tt, ss and
-   ff, where the sweep took 10, 16 and 10. The runs keep the whole deck's 20 ps maximum step, because
-   at 50 ps band 4 at ff ran 0.42% slower (757.2 against 760.4 MHz), which
-   would have moved the preset past the open-loop run's 0.2% correction. At ss
-   the short runs read the band 0.25% faster than the sweep's 25 ns runs did,
-   so the open-loop run moved the preset once (796.8 to 799.96 MHz).
+   The bench no longer sweeps all eight bands. Short runs of the oscillator deck
+   (15 ns, timed on clk_out from 7 ns, or from 3 ns for a band below about 400
+   MHz) measure bands 2 and 3 mid-window, then walk one band at a time until two
+   neighbours hold 800 MHz between them, and all eight are measured if the bands
+   are out of order. The chosen band's curve is then measured one grid point at a
+   time outwards from the middle until 800 MHz is held. This took 3, 6 and 4 ring
+   runs at tt, ss and ff, where the sweep took 10, 16 and 10. The runs keep the
+   whole deck's 20 ps maximum step, because at 50 ps band 4 at ff ran 0.42% slower
+   (757.2 against 760.4 MHz), which would have moved the preset past the open-loop
+   run's 0.2% correction. At ss the short runs read the band 0.25% faster than the
+   sweep's 25 ns runs did, so the open-loop run moved the preset once (796.8 to
+   799.96 MHz).
 
 One start for both runs
    Both runs of the pair used to simulate the ring's start from its enable,
