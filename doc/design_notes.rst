@@ -1301,3 +1301,102 @@ Results
    end on this machine, and the start bench 75 to 80% and misses 1.5 at ff.
    Both are bound by the Newton iterations of the extracted ring at the steps
    kept here.
+Ripple bench run time
+---------------------
+
+The ripple bench took 14.5, 15.7 and 18.1 CPU minutes at tt, ss and ff in the
+CI run of 0473702, against a budget of 3 (4 at most). Its band sweep took 3 to
+4 of them and its open-loop run and pair of whole-deck runs 11 to 15. Every
+figure below is from the extracted ring with the other blocks' schematics.
+
+Band search
+   The bench no longer sweeps all eight bands. Short runs of the oscillator deck
+   (15 ns, timed on clk_out from 7 ns, or from 3 ns for a band below about 400
+   MHz) measure bands 2 and 3 mid-window, then walk one band at a time until two
+   neighbours hold 800 MHz between them, and all eight are measured if the bands
+   are out of order. The chosen band's curve is then measured one grid point at a
+   time outwards from the middle until 800 MHz is held. This took 3, 6 and 4 ring
+   runs at tt, ss and ff, where the sweep took 10, 16 and 10. The runs keep the
+   whole deck's 20 ps maximum step, because at 50 ps band 4 at ff ran 0.42% slower
+   (757.2 against 760.4 MHz), which would have moved the preset past the open-loop
+   run's 0.2% correction. At ss the short runs read the band 0.25% faster than the
+   sweep's 25 ns runs did, so the open-loop run moved the preset once (796.8 to
+   799.96 MHz).
+
+One start for both runs
+   Both runs of the pair used to simulate the ring's start from its enable,
+   34 ns of the whole deck each, and the open-loop run did it a third time.
+   The open-loop run now saves every node and writes a binary raw file, and
+   both runs start from its node voltages at the last time point 1 ns before
+   the PFD enable, given as ``.ic`` lines. The bench's own drivers (the
+   reference, enables and supply sources) are left to the operating point, the
+   enable source of the ring is held high, and the filter's two nodes go in as
+   the preset. The open-loop reference makes one pulse at 10 ns, which times
+   its driver, and then stays low, so that the pair's reference can start from
+   any later state. The open-loop run lasts 40 ns instead of 55 ns. Where it
+   holds no feedback edge after 30 ns, the next one is predicted from the last
+   one and the ring's frequency from 27 ns on. The runs still agree exactly
+   before the PFD enable. The MOSFET body nodes are not in the state, so both
+   runs take the same small step at their start, which their difference
+   removes. The operating point of the pair now converges at once, where at ff
+   the open-loop run's own operating point still fails gmin stepping and takes
+   about 6,300 iterations (58 of its 63 s by hand on the loaded machine).
+
+Compared span
+   The edges were compared over six reference cycles (120 ns). They are now
+   compared over one ripple period and 5 ns of the ring's lag (85 edges from
+   the PFD enable), and the runs count five reference cycles. Over the CI
+   pairs of 0473702 the 85 edges read the same figures as the 97 (333.62,
+   449.41 and 230.33 ps), with the largest displacement at edges 79 to 82, so
+   the ring's lag is about 2.5 ns. Over exactly one period (81 edges) they read
+   332.66, 446.53 and 230.33 ps.
+
+Maximum step
+   The CI pair of 0473702 at ff was run again by hand at a 50 ps maximum step.
+   It reads 234.81 ps against 230.33 ps at 20 ps, but single edges of the
+   difference move by -44.9 to +16.8 ps, and the difference jumps by up to
+   54.7 ps from one edge to the next against 4.4 ps at 20 ps. That is noise of
+   the size of the 30 ps row, which the regulated ring must be judged
+   against, so the pair keeps 20 ps. Over 60 ns of the whole deck at tt, 35 ps
+   and 50 ps saved 24% and 31% of the Newton iterations (9,598 and 8,724
+   against 12,709), because the ring's edges, not the maximum step, set most
+   time points.
+
+Results
+   The figures before are from the CI run of 0473702, where eight benches ran
+   side by side. The figures after are from ``signoff sim signoff/weylock.toml
+   ripple --corner C -j 1``, run once at each corner one after the other (tt
+   and ss at 7d6e900, ff at ece3365, which only also deletes a raw file) on the
+   shared machine at a load average of 8 to 12 on 8 cores. The CPU minutes are
+   the bench's own lines, before and after the change. The whole deck's part
+   holds the open-loop run and the pair.
+
+   ======  ========  ========  ===========  ============  ============
+   Corner  dj_pp_ps  dj_pp_ps  Band search  Whole deck    Whole bench
+           before    after     CPU min      CPU min       CPU min
+   ======  ========  ========  ===========  ============  ============
+   tt      333.62    334.56    3.54 / 0.34  10.91 / 6.31  14.45 / 6.65
+   ss      449.41    444.27    4.08 / 0.79  11.60 / 8.40  15.68 / 9.19
+   ff      230.33    227.72    2.95 / 0.56  15.18 / 8.34  18.13 / 8.89
+   ======  ========  ========  ===========  ============  ============
+
+   Of the whole deck's part after the change, the open-loop run took 1.24,
+   2.88 and 1.92 CPU minutes and the pair 5.07, 5.52 and 6.42. At ss the
+   open-loop run ran twice to move the preset, and at ff its operating point
+   failed gmin stepping and took source stepping. The figure moves by +0.9, -5.1 and
+   -2.6 ps. The edge difference runs from -258.1 to +76.4 ps at tt (CI -258.8
+   to +74.9), -355.3 to +89.0 ps at ss (CI -353.8 to +95.7) and -166.7 to
+   +61.1 ps at ff (CI -165.5 to +64.8). At ss the moved preset starts the
+   quiet run nearer lock, and its own TIE falls from 44.2 to 24.5 ps peak to
+   peak. The stretch row of 30 ps is missed as before.
+
+Budget not met
+   The bench takes 6.7 to 9.2 CPU minutes a corner on the loaded machine,
+   about 4.5 to 7.5 on a quiet one, against its budget of 3 (4 at most). The
+   pair alone is 218 ns of the whole deck at a 20 ps step, which is about
+   4.2 CPU minutes at 22 ms a time point on a quiet machine. A shorter span
+   would no longer hold one whole ripple period and the ring's lag, and a
+   larger step gives edge noise of the size of the row, so neither is used.
+   The idle monitor, 72% of the deck's CPU, stays in the deck. What is left to
+   gain is the open-loop run (40 ns and its operating point) and 3 to 6 ring
+   runs, together 1.6 to 3.7 CPU minutes here.
