@@ -31,11 +31,13 @@ constexpr double grid_step = 0.05;
 constexpr int grid_count = 13;
 constexpr int points_near_lock = 4;
 
-// Runs of 18 ns, the frequency taken from the ring's own output from 6 ns on, since div2's
-// output has only one whole period there at the slow corner's lowest band. Against the osc
-// bench's 25 ns runs the tt tables moved by 0.07% at most.
-constexpr double oscillator_stop = 18e-9;
+// Runs of 13 ns, the frequency taken from the ring's own output over whole periods from 6 ns
+// on, or over its last two periods where a slow band has fewer there. Against the 18 ns runs
+// read from 6 ns, the CI tables of 1198dcc moved by 0.11% at most at tt, 0.34% at ss and
+// 0.05% at ff.
+constexpr double oscillator_stop = 13e-9;
 constexpr double oscillator_from = 6e-9;
+constexpr int oscillator_periods = 2;
 
 // Pump sweep, as fractions of vdd
 constexpr double sweep_low = 0.15;
@@ -82,7 +84,11 @@ std::vector<double> oscillator_runs(const Setting& setting, const std::vector<st
     for (std::size_t i = 0; i < runs.size(); ++i) {
         auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
         auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
-        found.push_back(frequency(window(edges, oscillator_from, oscillator_stop)));
+        try {
+            found.push_back(model::ring_frequency(edges, oscillator_from, oscillator_stop, oscillator_periods));
+        } catch (const model::ModelError& failure) {
+            throw MeasureError(std::string(failure.what()) + " in " + deck.path(name + "_" + std::to_string(i) + ".txt"));
+        }
     }
     return found;
 }
@@ -306,7 +312,9 @@ void measure_divider(const Setting& setting, double test_hz, BlockRuns& runs) {
         // End a quarter period off the clock's breakpoints: a stop time on an edge can leave
         // ngspice a last step of 1e-23 s and abort the run
         double stop = (2 * m * (divider_periods + 2) + 10.25) * fast;
-        deck.control("tran " + number_text(fast / 100) + " " + number_text(stop) + " 0 " + number_text(fast / 50));
+        // Cap the step at a twentieth of the clock period. At ss, caps of a 25th and a 10th
+        // gave the same counts, ratios and delay as a 50th in 0.7 and 0.5 of its CPU time.
+        deck.control("tran " + number_text(fast / 100) + " " + number_text(stop) + " 0 " + number_text(fast / 20));
         deck.control("wrdata blocks_div_" + std::to_string(m) + ".txt v(in) v(fdiv)");
     }
     std::istringstream lines(modulus_bits(8));
@@ -353,6 +361,12 @@ void synthetic_monitor(model::Parameters& parameters) {
 }
 
 BlockRuns measure_blocks(const Setting& setting) {
+    double last = child_cpu_minutes();
+    auto lap = [&](const std::string& what) {
+        double now = child_cpu_minutes();
+        progress(what + text(" took %.2f CPU minutes", now - last));
+        last = now;
+    };
     BlockRuns runs;
     auto& parameters = runs.parameters;
     parameters.vdd = setting.corner.vdd;
@@ -361,15 +375,19 @@ BlockRuns measure_blocks(const Setting& setting) {
     double band0_top = 0;
     progress("oscillator curves");
     measure_oscillator(setting, parameters, band0_top);
+    lap("oscillator runs");
     progress("pump currents, hold drive and presets");
     measure_pump(setting, parameters);
+    lap("pump DC run");
     progress("loop filter");
     Filter filter = measure_filter(setting);
     parameters.r1 = filter.r1;
     parameters.c1 = filter.c1;
     parameters.c2 = filter.c2;
+    lap("filter run");
     progress("PFD and pump charge a cycle");
     measure_pfd(setting, filter, parameters, runs.pump_charge_gain);
+    lap("PFD run");
 
     // The loop integrates the pump's charge a cycle, which exceeds its DC current, so the DC
     // curves are scaled to the charge gain at mid window and keep their shape over vctrl
@@ -386,6 +404,7 @@ BlockRuns measure_blocks(const Setting& setting) {
 
     progress("divider counts and delay");
     measure_divider(setting, divider_margin * band0_top, runs);
+    lap("divider runs");
 
     synthetic_monitor(parameters);
     parameters.check();

@@ -116,6 +116,10 @@ Deck kick_deck(const Setting& setting, const Lock& lock, const Schedule& schedul
     ring_parameters(deck, lock);
     ring_steps(deck);
     deck.body("benches/jitter_ring.sp");
+
+    // Relax reltol to 1e-4 for the kicks alone. On the 8 kicks of n1 at ss the shifts moved
+    // by 0.034 ps at most, against 0.41 ps with tmax doubled instead.
+    deck.line(".options reltol=1e-4");
     double amplitude = charge / (kick_edge + kick_flat);
     for (int node = 0; node < 3; ++node) {
         double level = node == kicked ? amplitude : 0;

@@ -123,7 +123,7 @@ void run_model_bench(const std::string& bench, const std::string& corner, const 
     } else {
         progress("jitter is estimated at ss alone, not at " + setting.corner.name);
     }
-    progress(text("CPU %.2f minutes", cpu_minutes()));
+    progress(text("model bench took %.2f CPU minutes", cpu_minutes()));
 }
 
 }  // namespace

@@ -98,6 +98,22 @@ DividerCheck check_divider(const std::vector<double>& input, const std::vector<d
     return check;
 }
 
+double ring_frequency(const std::vector<double>& edges, double from, double to, int fewest) {
+    check_edges(edges, "ring");
+    if (fewest < 1)
+        throw ModelError("a ring frequency needs one whole period or more");
+    if (!(std::isfinite(from) && std::isfinite(to) && to > from))
+        throw ModelError("the ring window must be finite and end after it starts");
+    auto first = std::lower_bound(edges.begin(), edges.end(), from);
+    auto last = std::upper_bound(edges.begin(), edges.end(), to);
+    if (last - edges.begin() < fewest + 1)
+        throw ModelError("the ring run holds fewer than " + std::to_string(fewest) + " whole periods before " +
+                         std::to_string(to * 1e9) + " ns");
+    if (last - first < fewest + 1)
+        first = last - (fewest + 1);
+    return (last - first - 1) / (*(last - 1) - *first);
+}
+
 double edge_delay(const std::vector<double>& input, const std::vector<double>& output) {
     check_edges(input, "delay input");
     check_edges(output, "delay output");

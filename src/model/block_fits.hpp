@@ -23,6 +23,11 @@ struct DividerCheck {
 };
 DividerCheck check_divider(const std::vector<double>& input, const std::vector<double>& output, int expected, int fewest);
 
+// Ring frequency from the rising edges between from and to, over whole periods. Where that
+// window holds fewer than `fewest` periods, the last `fewest` periods before `to` are taken,
+// so a slow band still gets a whole number of periods from a short run.
+double ring_frequency(const std::vector<double>& edges, double from, double to, int fewest);
+
 // Mean delay from each output edge back to the last input edge before it
 double edge_delay(const std::vector<double>& input, const std::vector<double>& output);
 

@@ -356,6 +356,36 @@ TEST(Fits, FilterElementsFromImpedance) {
     EXPECT_THROW(fit_filter(reversed, impedance, 10e3, 1.3e6), ModelError);
 }
 
+TEST(Fits, RingFrequencyOverWholePeriods) {
+    std::printf("fits: ring frequency from a settling run\n");
+
+    // 1 ns periods after 6 ns, 10% longer ones before
+    std::vector<double> edges{1.0e-9, 2.1e-9, 3.2e-9, 4.3e-9, 5.4e-9};
+    for (double t = 6.4e-9; t < 13e-9; t += 1e-9)
+        edges.push_back(t);
+    EXPECT_NEAR(ring_frequency(edges, 6e-9, 13e-9, 2), 1e9, 1e3);
+    EXPECT_LT(ring_frequency(edges, 0, 13e-9, 2), 0.99e9);
+
+    // Period twice as long reads half the frequency
+    auto slow = edges;
+    for (double& edge : slow)
+        edge *= 2;
+    EXPECT_NEAR(ring_frequency(slow, 12e-9, 26e-9, 2), 0.5e9, 1e3);
+
+    // A slow ring with one edge in the window falls back to its last two periods
+    std::vector<double> sparse{2e-9, 6e-9, 10e-9, 14e-9};
+    EXPECT_NEAR(ring_frequency(sparse, 11e-9, 13e-9, 2), 0.25e9, 1e3);
+    EXPECT_NEAR(ring_frequency(sparse, 5e-9, 15e-9, 2), 0.25e9, 1e3);
+
+    // Too few edges, unsorted or non-finite edges and an empty window fail
+    EXPECT_THROW(ring_frequency({2e-9, 6e-9}, 0, 13e-9, 2), ModelError);
+    EXPECT_THROW(ring_frequency({}, 0, 13e-9, 1), ModelError);
+    EXPECT_THROW(ring_frequency({2e-9, 1e-9, 3e-9, 4e-9}, 0, 13e-9, 2), ModelError);
+    EXPECT_THROW(ring_frequency({1e-9, NAN, 3e-9, 4e-9}, 0, 13e-9, 2), ModelError);
+    EXPECT_THROW(ring_frequency(sparse, 13e-9, 11e-9, 2), ModelError);
+    EXPECT_THROW(ring_frequency(sparse, 0, 13e-9, 0), ModelError);
+}
+
 TEST(Fits, DividerCountsAndDelay) {
     std::printf("fits: divider counts and delay on synthetic edges\n");
     std::vector<double> input;
