@@ -32,12 +32,12 @@ constexpr int grid_count = 13;
 constexpr int points_near_lock = 4;
 
 // Runs of 13 ns, the frequency taken from the ring's own output over whole periods from 6 ns
-// on, or over its last two periods where a slow band has fewer there. Against the 18 ns runs
-// read from 6 ns, the CI tables of 1198dcc moved by 0.11% at most at tt, 0.34% at ss and
-// 0.05% at ff.
+// on. The slowest bands at ss have only their first whole period before 13 ns, which reads
+// about 0.3% fast, and then that period is taken. Against the 18 ns runs read from 6 ns, the
+// CI tables of 1198dcc moved by 0.11% at most at tt and 0.05% at ff.
 constexpr double oscillator_stop = 13e-9;
 constexpr double oscillator_from = 6e-9;
-constexpr int oscillator_periods = 2;
+constexpr int oscillator_periods = 1;
 
 // Pump sweep, as fractions of vdd
 constexpr double sweep_low = 0.15;
