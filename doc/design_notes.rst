@@ -1182,3 +1182,89 @@ Results
    signoff's time-out, and was not run at ff. At ss the band's middle runs at
    845 MHz, so the three points missed 800 MHz and the band was swept across
    the window.
+
+Model bench run time, second pass
+---------------------------------
+
+Where the time went
+   In the CI run of 0473702 the model bench took 8.14, 21.98 and 10.63 CPU
+   minutes at tt, ss and ff, of which 15.21 were the jitter runs at ss. The
+   budget is 4 minutes at tt and ff and 10 at ss on a quiet machine, because
+   the pump-mirror fault reruns the bench at every corner. An oscillator run
+   of the extracted ring costs about 8 CPU seconds for 18 ns, nearly all in
+   device evaluation at the 20 ps step, so joining runs into one process or
+   one deck saves only the 3 s of expansion that the bench already shares.
+
+Oscillator runs
+   The runs stop at 13 ns instead of 18 ns, and the frequency is taken over
+   the whole periods from 6 ns on. The ring's period still creeps by about
+   1% between 5 and 9 ns after enable at ss, so the window cannot start
+   earlier. The lowest bands at ss (band 6 and 7 at the window's bottom) have
+   only their first whole period before 13 ns, and that period is then taken.
+   Read this way from the CI waveforms of 0473702, the tables moved by 0.11%
+   at most at tt, 0.28% at ss and 0.04% at ff against the 18 ns runs.
+
+Divider runs
+   The step is capped at a twentieth of the clock period instead of a
+   fiftieth. At ss, caps of a 25th and a 10th gave the same counts, period
+   ratios within 1e-5 and the same 349 ps delay in 0.7 and 0.5 of the CPU
+   time.
+
+Kick runs
+   The kicks run at reltol 1e-4 instead of 1e-5. On the 8 kicks of n1 at ss
+   the shifts moved by 0.034 ps at most, where a doubled maximum step moved
+   them by up to 0.41 ps. The gain runs keep 1e-5: at 1e-4 the ring's gain
+   to its p line moved by 7%, and five copies of the ring in one deck at 1e-4
+   moved the bias gain by 7% and took more time than five runs.
+
+Tried and not kept
+   The pump's DC sweep with itl2 raised to 200 skipped gmin stepping and saved
+   13%. KLU on the same sweep took six times longer. Two points a decade in
+   the ring's .noise runs saved 20% of that 1.5-minute run, and six kicks a
+   node instead of eight had moved the ring's weights by 13 to 26% in an
+   earlier trial, so eight were kept.
+
+Jitter against the full plan
+   The full plan (``weylock-bench model-full --corner ss`` by hand at
+   1198dcc, estimate from simulated sensitivities and .noise on the extracted
+   ring) gives 10.15 ps on the current circuits. Its process stopped after its
+   gain runs, so its bias, pump and edge noise runs and the estimate were
+   finished by the same commit's bench on the same run folder, reusing the
+   runs that had ended. Its kick runs took 26.8 CPU minutes. The trimmed plan
+   gives 9.91 ps after this change, 2.4% under the full plan, and 10.04 ps
+   before it (CI), 1.2% under.
+
+.. list-table:: Model bench before (CI run of 0473702) and after (signoff sim at 805caad and later, one core, load average 11 to 13 on 8 cores)
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+     - Figures
+   * - tt before
+     - 8.14
+     - bandwidth 2.282 and 1.754 MHz, peaking 1.046 and 1.236 dB, lock 17.85 to 19.95 us, no miscount
+   * - tt after
+     - 5.08 (oscillator 3.15, divider 0.99)
+     - bandwidth 2.270 and 1.753 MHz, peaking 1.049 and 1.237 dB, lock 18.11 to 20.01 us, no miscount
+   * - ss before
+     - 21.98, of which 15.21 jitter runs
+     - bandwidth 2.442 MHz, peaking 0.857 dB, lock 20.23 to 22.29 us, no miscount, jitter 10.04 ps
+   * - ss after
+     - 15.05, of which 8.98 jitter runs (kicks 4.64)
+     - bandwidth 2.425 MHz, peaking 0.859 dB, lock 20.29 to 22.31 us, no miscount, jitter 9.91 ps
+   * - ff before
+     - 10.63
+     - bandwidth 1.809 and 1.636 MHz, peaking 1.479 and 1.587 dB, lock 16.95 to 18.23 us, no miscount
+   * - ff after
+     - 5.62 (oscillator 3.55, divider 0.98)
+     - bandwidth 1.812 and 1.637 MHz, peaking 1.477 and 1.587 dB, lock 16.81 to 18.23 us, no miscount
+   * - tt after, pump-mirror fault
+     - 4.81
+     - bandwidth 6.94 and 5.82 MHz, so the bandwidth row fails, peaking 2.31 and 1.61 dB, lock 17.99 to 18.91 us
+
+The bench is still over its budget at ss. What is left there is the
+oscillator runs (3.65 CPU minutes for 28 runs), the kick runs (4.64) and the
+gain and ring noise runs (3.41), each set by the extracted ring's device
+evaluation at a step that its figure needs. These runs shared the machine
+with a load average of 11 to 13 on 8 cores, so a quiet machine will likely
+take less CPU time.

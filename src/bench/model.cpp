@@ -21,7 +21,7 @@ namespace {
 constexpr std::uint64_t lock_seed = 1;
 constexpr double lock_limit = 60e-6;
 
-// Trimmed for the pump fault's rerun at every corner. At ss it reads 1.7% under the full plan.
+// Trimmed for the pump fault's rerun at every corner. At ss it reads 2.4% under the full plan.
 const JitterPlan jitter_plan{8, 3.618, 12e-9, 12, 5, 10e-9, 18e-9, false};
 
 double cpu_minutes() {
