@@ -1234,7 +1234,7 @@ Jitter against the full plan
    gives 9.91 ps after this change, 2.4% under the full plan, and 10.04 ps
    before it (CI), 1.2% under.
 
-.. list-table:: Model bench before (CI run of 0473702) and after (signoff sim at 805caad and later, one core, load average 11 to 13 on 8 cores)
+.. list-table:: Model bench before (CI run of 0473702) and after (signoff sim at c5814bf, one core, load average 11 to 13 on 8 cores)
    :header-rows: 1
 
    * - Run
