@@ -72,12 +72,20 @@ Deck monitor_deck(const Setting& setting, const std::string& name) {
     return deck;
 }
 
-// Code bits as levels that follow the parameter code
-void static_code(Deck& deck) {
+// Code bits as levels that the control block sets before each run
+void code_sources(Deck& deck) {
+    for (int bit = 0; bit < 7; ++bit)
+        deck.line("vd" + std::to_string(bit) + " sd" + std::to_string(bit) + " 0 dc 0");
+}
+
+// Set the code bits for the next run from a code or a control expression. Altering the sources
+// keeps the expanded circuit, where alterparam and reset would expand the kit's models again.
+void select_code(Deck& deck, const std::string& code, double vdd) {
     for (int bit = 0; bit < 7; ++bit) {
-        int weight = 1 << bit;
-        deck.line("vd" + std::to_string(bit) + " sd" + std::to_string(bit) + " 0 {vdd*(floor(code/" +
-                  std::to_string(weight) + ")-2*floor(code/" + std::to_string(2 * weight) + "))}");
+        std::string weight = std::to_string(1 << bit), twice = std::to_string(2 << bit);
+        deck.control("let level = " + number_text(vdd) + " * (floor((" + code + ") / " + weight + ") - 2 * floor((" +
+                     code + ") / " + twice + "))");
+        deck.control("alter vd" + std::to_string(bit) + " = level");
     }
 }
 
@@ -118,15 +126,14 @@ std::string divider_source(const std::vector<double>& offsets, double vdd) {
 Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     const double vdd = setting.corner.vdd;
     Deck deck = monitor_deck(setting, name);
-    static_code(deck);
+    code_sources(deck);
     deck.line(divider_source(std::vector<double>(4, mean), vdd));
     deck.line(".save v(q)");
     std::string sample = std::to_string((first_edge + 3 * period - 1e-9) * 1e9) + "n";
 
     // Keep results in control variables, which outlive each analysis's plot
     auto run_at = [&](const std::string& code, const std::string& into) {
-        deck.control("alterparam code=" + code);
-        deck.control("reset");
+        select_code(deck, code, vdd);
         deck.control("tran 5p " + std::to_string((first_edge + 3 * period) * 1e9) + "n 0 200p");
         deck.control("meas tran " + into + " find v(q) at=" + sample);
         deck.control("set " + into + " = \"$&" + into + "\"");
@@ -170,24 +177,33 @@ Search coarse_result(const Setting& setting, const std::string& log, double mean
 // Ring period at each code, from the prescaler output as the logic counts it
 class Calibration {
 public:
-    // Run length in ring periods of the guess. The prescaler starts from its operating point,
-    // whose state differs from corner to corner, so its first rising edge can come up to 16
-    // ring periods after the ring starts, and the run must hold one whole period after that.
-    static constexpr double length = 34;
+    // Run lengths in ring periods of the guess. The prescaler has no reset, so each run starts it
+    // from the state just before its output rises, and its first rising edge follows the ring's
+    // first rising edge. The run then holds one whole prescaler period of 16 ring periods. A run
+    // that still shows none is repeated over the long length, which holds one from any state.
+    static constexpr double length = 18.5;
+    static constexpr double long_length = 34;
 
     Calibration(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& guesses,
-                const std::string& name)
+                const std::string& name, double periods = length)
         : setting_(setting), codes_(codes), name_(name), deck_(monitor_deck(setting, name)) {
-        static_code(deck_);
+        const double vdd = setting.corner.vdd;
+        code_sources(deck_);
         deck_.line("vfdivs fdivs 0 0");
         deck_.param("cal", 1);
         deck_.line(".save v(xmon.ring) v(mon_clk)");
 
+        // Hold every toggle stage high through the operating point, so the first rising edge
+        // of the ring carries through all four and raises the output
+        std::string state = ".ic";
+        for (const char* stage : {"q1", "q2", "s3", "s4"})
+            state += " v(xmon.xpre." + std::string(stage) + ")=" + number_text(vdd);
+        deck_.line(state);
+
         // Run each code from its operating point at 50 time steps a ring period
         for (std::size_t i = 0; i < codes.size(); ++i) {
-            stops_.push_back(start + length * guesses[i]);
-            deck_.control("alterparam code=" + std::to_string(codes[i]));
-            deck_.control("reset");
+            stops_.push_back(start + periods * guesses[i]);
+            select_code(deck_, std::to_string(codes[i]), vdd);
             deck_.control("tran 5p " + std::to_string(stops_[i] * 1e9) + "n 0 " +
                           std::to_string(guesses[i] / 50 * 1e12) + "p");
             deck_.control("wrdata " + file(i) + " v(xmon.ring) v(mon_clk)");
@@ -219,14 +235,6 @@ public:
         return periods;
     }
 
-    std::vector<double> periods() const {
-        auto periods = found();
-        for (std::size_t i = 0; i < codes_.size(); ++i)
-            if (std::isnan(periods[i]))
-                throw MeasureError("at code " + std::to_string(codes_[i]) + " the prescaler gave no whole period");
-        return periods;
-    }
-
 private:
     // The ring starts when cal rises, 2.1 ns into each run
     static constexpr double start = 2.1e-9;
@@ -238,6 +246,33 @@ private:
     Deck deck_;
     std::vector<double> stops_;
 };
+
+// Fill the codes whose run showed no whole prescaler period from long runs
+std::vector<double> completed(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& guesses,
+                              std::vector<double> periods, const std::string& name) {
+    std::vector<int> missing_codes;
+    std::vector<double> missing_guesses;
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        if (std::isnan(periods[i])) {
+            missing_codes.push_back(codes[i]);
+            missing_guesses.push_back(guesses[i]);
+        }
+    if (missing_codes.empty())
+        return periods;
+    progress("  " + std::to_string(missing_codes.size()) +
+             " calibration runs showed no whole prescaler period and run again longer");
+    Calibration again(setting, missing_codes, missing_guesses, name, Calibration::long_length);
+    again.run();
+    auto found = again.found();
+    for (std::size_t i = 0, k = 0; i < codes.size(); ++i) {
+        if (!std::isnan(periods[i]))
+            continue;
+        if (std::isnan(found[k]))
+            throw MeasureError("at code " + std::to_string(codes[i]) + " the prescaler gave no whole period");
+        periods[i] = found[k++];
+    }
+    return periods;
+}
 
 // Blocks of reference cycles, one block a code, the first cycle of each for settling
 class Replay {
@@ -325,12 +360,12 @@ private:
     Waveforms table_;
 };
 
-// Run two decks at once, one ngspice process each
+// Run two lanes of decks at once, one ngspice process at a time in each
 template <typename First, typename Second>
 void side_by_side(const First& first, const Second& second) {
-    auto other = std::async(std::launch::async, [&] { second.run(); });
+    auto other = std::async(std::launch::async, second);
     try {
-        first.run();
+        first();
     } catch (...) {
         other.wait();
         throw;
@@ -369,7 +404,7 @@ Plateaus find_plateaus(const Setting& setting, const Search& search, double mean
     std::vector<std::vector<double>> extremes{{mean, mean + earliest, mean + latest}};
     Replay below(setting, {first}, extremes, tag + "_first", false);
     Replay above(setting, {last}, extremes, tag + "_last", false);
-    side_by_side(below, above);
+    side_by_side([&] { below.run(); }, [&] { above.run(); });
     if (settled(first, below.decisions()[0]) && settled(last, above.decisions()[0]))
         return {first, last};
     progress("  codes " + std::to_string(first) + " and " + std::to_string(last) +
@@ -480,23 +515,36 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
         codes.push_back(low + int(std::lround(double(i) * (high - low) / (sweep_codes - 1))));
     progress("  sweep from code " + std::to_string(codes.front()) + " to " + std::to_string(codes.back()));
 
-    // Calibrate beside the replay of the displacement set
+    // Calibrate and replay the displacement set in two lanes of eight codes each, so that no
+    // ngspice run holds a core for the whole sweep. The upper half's replay starts from its own
+    // operating point, and the first cycle of each block settles it.
     std::vector<double> guesses;
     for (int code : codes)
         guesses.push_back(1.03 * (span_periods[0] + (span_periods[1] - span_periods[0]) * code / highest_code));
-    Calibration calibration(setting, codes, guesses, tag + "_cal");
     std::vector<std::vector<double>> offsets;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         offsets.push_back({mean});
         for (double displacement : displacements)
             offsets.back().push_back(mean + displacement);
     }
-    Replay replay(setting, codes, offsets, tag + "_sample", true);
-    side_by_side(replay, calibration);
-    DelayFit fit(codes, calibration.periods());
+    const std::size_t half = codes.size() / 2;
+    auto lower = [&](const auto& all) { return std::vector(all.begin(), all.begin() + half); };
+    auto upper = [&](const auto& all) { return std::vector(all.begin() + half, all.end()); };
+    Calibration calibration_low(setting, lower(codes), lower(guesses), tag + "_cal_low");
+    Calibration calibration_high(setting, upper(codes), upper(guesses), tag + "_cal_high");
+    Replay replay_low(setting, lower(codes), lower(offsets), tag + "_sample_low", true);
+    Replay replay_high(setting, upper(codes), upper(offsets), tag + "_sample_high", true);
+    side_by_side([&] { calibration_low.run(); replay_low.run(); },
+                 [&] { calibration_high.run(); replay_high.run(); });
+    auto periods = calibration_low.found();
+    for (double found : calibration_high.found())
+        periods.push_back(found);
+    DelayFit fit(codes, completed(setting, codes, guesses, periods, tag + "_cal_long"));
 
     // Count the ones at each code, in rising order of delay
-    auto bits = replay.decisions();
+    auto bits = replay_low.decisions();
+    for (const auto& block : replay_high.decisions())
+        bits.push_back(block);
     std::vector<CdfPoint> cdf;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         int ones = int(std::count(bits[i].begin() + 1, bits[i].end(), true));
@@ -507,7 +555,9 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     auto distribution = differentiate(cdf, set_size);
 
     // Check the calibrated delay against the clock lead over the data edge in the replay
-    auto skews = replay.skews();
+    auto skews = replay_low.skews();
+    for (double skew : replay_high.skews())
+        skews.push_back(skew);
     double mean_delay = 0, mean_skew = 0;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         mean_delay += fit.delay(codes[i]) / codes.size();
@@ -636,7 +686,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
                 throw;
             }
             other.get();
-            span_periods = ends.periods();
+            span_periods = completed(setting, {0, highest_code}, span_guesses, ends.found(), "monitor_span_long");
             progress(text("  chain span %.0f ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12));
         } else {
             coarse_log = coarse.run();
