@@ -1182,3 +1182,111 @@ Results
    signoff's time-out, and was not run at ff. At ss the band's middle runs at
    845 MHz, so the three points missed 800 MHz and the band was swept across
    the window.
+
+Monitor bench CPU budget
+------------------------
+
+Cost of a replay cycle
+   A replay deck of 16 reference cycles at ff (by hand, on the shared machine)
+   took 311 time points a cycle, 26% of them rejected, and 1,275 Newton
+   iterations at about 2.7 ms each, 77% of it in device evaluation. The 528
+   cycles of the sample replay therefore need about 670,000 iterations, about
+   30 CPU minutes, where the budget of 6 CPU minutes a corner holds about
+   150,000 for the whole bench.
+
+Prescaler start in the calibration runs
+   The prescaler has no reset, so each calibration run lasted 34 ring periods
+   to hold one whole prescaler period from any starting state. The runs now
+   hold its four toggle stages high through the operating point (``.ic``), so
+   the ring's first rising edge ripples through all four and raises mon_clk at
+   2.73 ns at ff, where the free operating point gave 13.5 ns. A run lasts
+   18.5 guessed ring periods, and a code that still shows no whole period is
+   run again over 34. Every code keeps its check of 16 ring periods. At code 72
+   the prescaler period gave 2.68933 ns against 2.68834 ns from the later
+   window of a 34-period run, and the step over codes 72 to 87 came out 0.26%
+   smaller (ff, by hand). The span runs use the same start.
+
+Code bits set by alter
+   The coarse search and the calibration runs changed the code with
+   ``alterparam`` and ``reset``, which expand the kit's models again for every
+   run (27 runs a corner, 2 to 3 s of parsing and expansion each at ff). The code bits are now
+   plain sources that the control block sets with ``alter`` in one expanded
+   circuit. The coarse search still ends at code 80 and the plateaus at codes
+   72 and 87 at ff, as in CI.
+
+Two lanes
+   The replay held one core for about 30 minutes at ff in CI, over the 20
+   allowed for any bench. Calibration and replay now run in two lanes of eight
+   codes, with one ngspice process at a time in each. The upper half's replay
+   starts from its own operating point, as the first code does, and the first
+   cycle of each block settles it. At ff each replay lane took 14 minutes of
+   wall time on the loaded machine.
+
+Tried and not used
+   Each change below was run at ff by hand and compared with the same deck at
+   the bench's settings.
+
+   ==============================  ====================  ========================  =============================================
+   Change                          Deck                  Newton iterations         Result
+   ==============================  ====================  ========================  =============================================
+   Replay period 5 ns, not 20 ns   17 cycles, code 79    20,334 against 22,620     clock lead over the data edge moved from
+                                                                                   -31 to +10 ps, every decision read one
+   Replay at reltol 1e-3           16 cycles, code 72    18,128 against 20,399     half the time points, 8.5 iterations each
+   Replay with gear                16 cycles, code 72    26,661 against 20,399     more time points
+   Replay with bypass=1            17 cycles, code 79    32,662 in 55% of the CPU  clock and data crossings lost
+   Calibration at reltol 1e-3      codes 72 and 87       7,384 against 15,120      periods 0.71% and 0.79% longer, step 2.2%
+                                                                                   larger
+   Calibration tmax 20 a period    code 72               15,346 against 15,120     no fewer time points, period moved 0.09%
+   Calibration tmax 10 a period    code 72               15,533 against 15,120     no fewer time points, period moved 0.12%
+   ==============================  ====================  ========================  =============================================
+
+   A faster replay does not sample at the delays of the 50 MHz sweep. At 5 ns
+   the clock lead over the data edge settled 41 ps away from its value at
+   20 ns, so the period stays 20 ns.
+
+Sample count
+   The recovered sigma of a fixed set depends on where the code grid falls.
+   For the committed 32-edge set on a grid of 4.9 to 5.6 ps with a random
+   offset, the error has a mean of +1.2% and a standard deviation of 1.9%
+   (largest 5.2%), from a short simulation of the binning alone. In identical
+   replay cycles the latch clock's crossing moved by 1.45 ps rms and the data
+   edge by 1.28 ps rms (ff, 16 cycles at code 79), so each decision carries
+   about 2 ps rms of numerical jitter. With 2 ps of jitter the error's standard
+   deviation is 4.4% for the 32-edge set and 6.3% for 16-edge sets, whose 99th
+   percentile reaches 17%. With ss at 13.6% in CI, 16 edges would leave no
+   clear margin to 20%, so the set keeps its 32 edges.
+
+Figures
+   The table compares the CI run of 0473702 with ``signoff sim`` at commit
+   b47ceee (schematic), run at ff, tt and ss one after the other on the shared
+   machine. Its load average was 11 to 13 during the ff and tt runs and 7 to
+   10 during the ss run, so those CPU minutes are high, ff and tt most. In the
+   CI run at ss and ff every short calibration run was repeated over 34 ring
+   periods, and in these runs none was repeated.
+
+   ======  ===========  ===============  =======  =======  ================  ===========
+   Corner  Run          sigma_error_pct  step_ps  span_ps  supply_ps_per_mv  CPU minutes
+   ======  ===========  ===============  =======  =======  ================  ===========
+   tt      CI, 0473702  5.82             5.53     701.8    0.0448            34.8
+   tt      b47ceee      1.73             5.54     702.5    0.0448            32.5
+   ss      CI, 0473702  13.59            5.42     695.3    0.0293            44.5
+   ss      b47ceee      13.52            5.46     697.6    0.0293            24.0
+   ff      CI, 0473702  4.09             5.03     642.5    0.0463            50.1
+   ff      b47ceee      2.30             4.99     641.9    0.0463            35.1
+   ======  ===========  ===============  =======  =======  ================  ===========
+
+   Every corner swept the same codes as in CI, and the clock lead moved 0.998,
+   0.985 and 1.005 times the calibrated delay at tt, ss and ff. The recovered
+   sigma fell from 10.58 to 10.17 ps at tt and rose from 9.59 to 9.77 ps at ff.
+   The upper half of the replay now starts from its own operating point, and
+   the calibration window starts with the ring instead of up to 16 ring
+   periods later. Both changes came in one commit, and which of them moved
+   sigma was not traced. The three changes were checked one at a time on the
+   decks named above, not as separate bench runs.
+
+   The bench does not meet its budget of 6 CPU minutes a corner (8 at most).
+   The sample replay is about two thirds of what is left, and each measured
+   way to shrink it either moves the latch decisions (a faster period, reltol
+   1e-3) or leaves the sigma figure without a clear margin at ss (fewer
+   edges). At ff the 16 calibration runs alone take about 240,000 Newton
+   iterations, more than the whole budget holds, and the replay about 670,000.
