@@ -1275,6 +1275,9 @@ Figures
    ff      b47ceee      2.30             4.99     641.9    0.0463            35.1
    ======  ===========  ===============  =======  =======  ================  ===========
 
+   A second run at ff, with the load average at 7 to 9, gave the same figures
+   in 27.5 CPU minutes.
+
    Every corner swept the same codes as in CI, and the clock lead moved 0.998,
    0.985 and 1.005 times the calibrated delay at tt, ss and ff. The recovered
    sigma fell from 10.58 to 10.17 ps at tt and rose from 9.59 to 9.77 ps at ff.
