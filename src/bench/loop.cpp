@@ -3,7 +3,9 @@
 #include "loop.hpp"
 
 #include "benches.hpp"
+#include "block_fits.hpp"
 #include "blocks.hpp"
+#include "curve.hpp"
 #include "edges.hpp"
 #include "loop_model.hpp"
 #include "phase.hpp"
@@ -13,6 +15,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <filesystem>
 #include <future>
@@ -43,9 +46,10 @@ constexpr double start_error = 1e-9;      // feedback late at the first enabled 
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
 constexpr double run_length = 5e-6;       // after the PFD is enabled, when the model gives no shorter run
-// The settling run lasts the model's settling time, this margin and the lock window. A run
-// that ends before its figures are decided is repeated at run_length.
-constexpr double settle_margin = 0.6e-6;
+// The settling run lasts the model's settling time, this margin and the lock window. The
+// transistor PFD and pump settled 0.12 us before the model to 5 ns after it at the three corners.
+// A run that ends before its figures are decided is repeated at run_length.
+constexpr double settle_margin = 0.3e-6;
 // The whole deck settled at 4.07 us at ss, which left 0.92 us of the 1 us lock window in a 5 us run
 constexpr double whole_run_length = 7e-6;
 constexpr double open_loop = 200e-9;      // timing run of the whole deck with the PFD held in reset
@@ -154,6 +158,301 @@ double gain_at(const BandCurve& curve, double hz) {
 }
 
 namespace {
+
+// Block runs of the split loop
+
+// The loop reads one band, so only the band that the model would pick is swept near its lock
+// point. The others keep the window's two ends, which place them and pass the model's checks.
+// The grid, run length and fits are those of the model bench's block runs, so the picked band's
+// table comes out point for point as there.
+constexpr double end_shares[] = {0.25, 0.75};
+constexpr double middle_share = 0.5;
+constexpr double grid_low = 0.2;
+constexpr double grid_step = 0.05;
+constexpr int grid_count = 13;
+constexpr int points_near_lock = 4;
+constexpr double oscillator_stop = 18e-9;
+constexpr double oscillator_from = 6e-9;
+constexpr double sweep_low = 0.15;
+constexpr double sweep_high = 0.85;
+constexpr double sweep_step = 0.05;
+constexpr double filter_low_hz = 10e3;
+constexpr double filter_fit_hz = 1.3e6;
+constexpr double pfd_period = 20e-9;
+constexpr double pfd_first_edge = 5e-9;
+constexpr double pfd_offset = 30e-12;
+constexpr int pfd_cycles_each = 4;
+
+// Frequency for each (band, control voltage) pair, from the ring's own output, in one ngspice process
+std::vector<double> oscillator_runs(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
+                                    const std::string& name) {
+    Deck deck(setting, name);
+    deck.body("benches/osc.sp");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        int band = runs[i].first;
+        for (int bit = 0; bit < 3; ++bit)
+            deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((band >> bit) & 1));
+        deck.control("alterparam vctrl_v=" + number_text(runs[i].second));
+        deck.control("reset");
+        deck.control("tran 5p " + number_text(oscillator_stop) + " 0 20p");
+        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(out)");
+    }
+    deck.run();
+
+    std::vector<double> found;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
+        auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
+        double hz = frequency(window(edges, oscillator_from, oscillator_stop));
+        if (!(hz > 0))
+            throw MeasureError("band " + std::to_string(runs[i].first) + " does not oscillate at " +
+                               number_text(runs[i].second) + " V");
+        found.push_back(hz);
+    }
+    return found;
+}
+
+// Grid points nearest the lock point of a band, less those already in its table
+std::vector<double> points_near(const model::BandTable& table, double vdd) {
+    model::Curve curve(table.vctrl, table.frequency);
+    double low = table.vctrl.front(), high = table.vctrl.back();
+    bool rising = table.frequency.back() > table.frequency.front();
+    for (int step = 0; step < 60; ++step) {
+        double middle = 0.5 * (low + high);
+        ((curve.value(middle) < target_hz) == rising ? low : high) = middle;
+    }
+    double lock = 0.5 * (low + high);
+
+    std::vector<double> grid;
+    for (int i = 0; i < grid_count; ++i)
+        grid.push_back((grid_low + i * grid_step) * vdd);
+    std::sort(grid.begin(), grid.end(), [&](double a, double b) { return std::fabs(a - lock) < std::fabs(b - lock); });
+    grid.resize(points_near_lock);
+    std::vector<double> chosen;
+    for (double volt : grid)
+        if (std::none_of(table.vctrl.begin(), table.vctrl.end(), [&](double run) { return std::fabs(run - volt) < 1e-6; }))
+            chosen.push_back(volt);
+    return chosen;
+}
+
+// Add measured points to band tables, kept in vctrl order
+void add_points(model::Parameters& parameters, const std::vector<std::pair<int, double>>& runs,
+                const std::vector<double>& found) {
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto& table = parameters.bands[runs[i].first];
+        auto at = std::lower_bound(table.vctrl.begin(), table.vctrl.end(), runs[i].second);
+        auto offset = at - table.vctrl.begin();
+        table.vctrl.insert(at, runs[i].second);
+        table.frequency.insert(table.frequency.begin() + offset, found[i]);
+    }
+}
+
+// Every band at the window's ends, then the middle and the points near the lock point of the band
+// that the model picks, repeated if the finer table moves the pick to another band
+int measure_bands(const Setting& setting, model::Parameters& parameters) {
+    const double vdd = setting.corner.vdd;
+    std::vector<std::pair<int, double>> runs;
+    for (int band = 0; band < 8; ++band) {
+        parameters.bands[band] = {};
+        for (double share : end_shares)
+            runs.push_back({band, share * vdd});
+    }
+    add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_ends"));
+    for (int band = 0; band < 8; ++band)
+        progress("band " + std::to_string(band) + text(": %.1f MHz", parameters.bands[band].frequency.front() / 1e6) +
+                 text(" to %.1f MHz at the window's ends", parameters.bands[band].frequency.back() / 1e6));
+
+    std::vector<int> swept;
+    for (int pass = 0; pass < 8; ++pass) {
+        int band = model::central_band(parameters, divide_by);
+        if (std::find(swept.begin(), swept.end(), band) != swept.end())
+            return band;
+        swept.push_back(band);
+
+        auto& table = parameters.bands[band];
+        runs = {{band, middle_share * vdd}};
+        add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_middle_" + std::to_string(band)));
+        runs.clear();
+        for (double volt : points_near(table, vdd))
+            runs.push_back({band, volt});
+        if (!runs.empty())
+            add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_curve_" + std::to_string(band)));
+        for (std::size_t i = 1; i < table.frequency.size(); ++i)
+            if (!(table.frequency[i] > table.frequency[i - 1]))
+                throw MeasureError("band " + std::to_string(band) + text(" does not rise with vctrl near %.3f V", table.vctrl[i]));
+        progress("band " + std::to_string(band) + " swept near 800 MHz over " + std::to_string(table.vctrl.size()) + " points");
+    }
+    throw MeasureError("the band pick did not settle");
+}
+
+struct Filter {
+    double r1, c1, c2;
+};
+
+// Pump currents, hold drive and presets at DC
+void measure_pump(const Setting& setting, model::Parameters& parameters) {
+    const double vdd = setting.corner.vdd;
+    Deck deck(setting, "loop_pump_dc");
+    deck.body("benches/blocks_pump_dc.sp");
+    deck.control("dc vctrl_src " + number_text(sweep_low * vdd) + " " + number_text((sweep_high + 1e-6) * vdd) + " " +
+                 number_text(sweep_step * vdd));
+    deck.control("wrdata loop_pump_dc.txt i(vmeas_up) i(vmeas_dn) i(vmeas_hold) i(vmeas_off) v(held0) v(held1) v(held2)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("loop_pump_dc.txt"));
+    const auto& up = table["i(vmeas_up)"];
+    const auto& down = table["i(vmeas_dn)"];
+    const auto& hold = table["i(vmeas_hold)"];
+    const auto& off = table["i(vmeas_off)"];
+
+    // Current out of the pump is positive for up, into it for down, net of the idle pump
+    parameters.pump_vctrl = up.time;
+    parameters.pump_up.clear();
+    parameters.pump_down.clear();
+    for (std::size_t i = 0; i < up.time.size(); ++i) {
+        parameters.pump_up.push_back(-(up.value[i] - off.value[i]));
+        parameters.pump_down.push_back(down.value[i] - off.value[i]);
+    }
+
+    // Hold drive at the window's ends, pulling towards the middle preset
+    auto at = [&](const Trace& trace, double volts) {
+        auto index = std::min_element(trace.time.begin(), trace.time.end(), [&](double a, double b) {
+                         return std::fabs(a - volts) < std::fabs(b - volts);
+                     }) - trace.time.begin();
+        return std::make_pair(trace.value[index], off.value[index]);
+    };
+    auto low = at(hold, 0.25 * vdd), high = at(hold, 0.75 * vdd);
+    double sourced = -(low.first - low.second), sunk = high.first - high.second;
+    if (!(sourced > 0 && sunk > 0))
+        throw MeasureError("the hold driver does not pull vctrl towards its preset");
+    parameters.hold_current = std::min(sourced, sunk);
+
+    for (int preset = 0; preset < 3; ++preset)
+        parameters.presets[preset] = table["v(held" + std::to_string(preset) + ")"].value.front();
+    progress(text("held presets %.4f V,", parameters.presets[0]) + text(" %.4f V", parameters.presets[1]) +
+             text(" and %.4f V", parameters.presets[2]));
+}
+
+// Loop filter from its admittance
+Filter measure_filter(const Setting& setting) {
+    Deck deck(setting, "loop_filter_ac");
+    deck.body("benches/blocks_filter.sp");
+    deck.control("ac dec 20 1k 100meg");
+    deck.control("let zr = real(v(vctrl))");
+    deck.control("let zi = imag(v(vctrl))");
+    deck.control("wrdata loop_filter_ac.txt zr zi");
+    deck.run();
+    auto table = Waveforms::read(deck.path("loop_filter_ac.txt"));
+    const auto& real = table["zr"];
+    const auto& imag = table["zi"];
+    std::vector<std::complex<double>> impedance;
+    for (std::size_t i = 0; i < real.value.size(); ++i)
+        impedance.emplace_back(real.value[i], imag.value[i]);
+
+    Filter filter;
+    try {
+        auto fit = model::fit_filter(real.time, impedance, filter_low_hz, filter_fit_hz);
+        filter = {fit.r1, fit.c1, fit.c2};
+    } catch (const model::ModelError& failure) {
+        throw MeasureError(failure.what());
+    }
+    progress(text("filter R1 %.2f kOhm,", filter.r1 / 1e3) + text(" C1 %.2f pF,", filter.c1 * 1e12) +
+             text(" C2 %.3f pF", filter.c2 * 1e12));
+    return filter;
+}
+
+// PFD reset pulse and the pump's charge a cycle, which scales the DC pump curves
+void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters) {
+    const double vdd = setting.corner.vdd;
+    Deck deck(setting, "loop_pfd");
+    deck.body("benches/blocks_pfd.sp");
+    deck.line(feedback_source(vdd, pfd_first_edge, pfd_period, pfd_offset, pfd_cycles_each));
+    double stop = pfd_first_edge + 2 * pfd_cycles_each * pfd_period;
+    deck.control("tran 5p " + number_text(stop * 1e9) + "n 0 20p");
+    deck.control("wrdata loop_pfd.txt v(up) v(dn) v(vctrl) v(xfilter.zero)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("loop_pfd.txt"));
+
+    // Net charge a cycle from the filter's own fitted capacitors
+    const auto& top = table["v(vctrl)"];
+    const auto& zero = table["v(xfilter.zero)"];
+    auto charge = [&](int cycle) {
+        double time = pfd_first_edge + cycle * pfd_period - 0.25 * pfd_period;
+        return filter.c1 * average(zero, time - 1e-9, time) + filter.c2 * average(top, time - 1e-9, time);
+    };
+    double early = (charge(pfd_cycles_each) - charge(1)) / (pfd_cycles_each - 1);
+    double late = (charge(2 * pfd_cycles_each) - charge(pfd_cycles_each + 1)) / (pfd_cycles_each - 1);
+    auto point = lock_point(early, late, pfd_offset);
+
+    // Reset pulse: up with early feedback and down with late, each the later of the pair
+    auto widths = [&](const std::string& name, int first, int last) {
+        const auto& trace = table[name];
+        double from = pfd_first_edge + first * pfd_period - 0.25 * pfd_period;
+        double to = pfd_first_edge + last * pfd_period - 0.25 * pfd_period;
+        auto found = pulse_widths(window(crossings(trace, 0.5 * vdd, Edge::rising), from, to),
+                                  window(crossings(trace, 0.5 * vdd, Edge::falling), from, to + 0.5 * pfd_period));
+        if (found.empty())
+            throw MeasureError("no " + name + " pulse in the PFD run");
+        double sum = 0;
+        for (double width : found)
+            sum += width;
+        return sum / found.size();
+    };
+    parameters.reset_pulse = 0.5 * (widths("v(up)", 1, pfd_cycles_each) + widths("v(dn)", pfd_cycles_each + 1, 2 * pfd_cycles_each));
+
+    // Scale the DC curves to the charge gain at mid window, keeping their shape over vctrl
+    double mid = 0.5 * vdd;
+    double dc = 0.5 * (model::pump_up(parameters, mid) + model::pump_down(parameters, mid));
+    double scale = point.gain / dc;
+    progress(text("pump charge gain %.2f uA at 0.5 vdd,", point.gain * 1e6) + text(" DC curves scaled by %.3f,", scale) +
+             text(" PFD reset pulse %.0f ps", parameters.reset_pulse * 1e12));
+    if (!(scale > 0.5 && scale < 2))
+        throw MeasureError("the pump's charge gain and DC current disagree by over a factor of 2");
+    for (auto& current : parameters.pump_up)
+        current *= scale;
+    for (auto& current : parameters.pump_down)
+        current *= scale;
+}
+
+// Divider delay at 800 MHz with modulus 8
+void measure_divider_delay(const Setting& setting, model::Parameters& parameters) {
+    const double half = 0.5 * setting.corner.vdd;
+    Deck deck(setting, "loop_div");
+    deck.body("benches/blocks_div.sp");
+    deck.control("alterparam m0v=0");
+    deck.control("alterparam m1v=0");
+    deck.control("alterparam m2v=0");
+    deck.control("alterparam m3v=1");
+    deck.control("alterparam tclk=1.25n");
+    deck.control("reset");
+    deck.control("tran 10p 60n 0 20p");
+    deck.control("wrdata loop_div.txt v(in) v(fdiv)");
+    deck.run();
+    auto table = Waveforms::read(deck.path("loop_div.txt"));
+    auto input = crossings(table["v(in)"], half, Edge::rising);
+    auto output = window(crossings(table["v(fdiv)"], half, Edge::rising), 20e-9, 60e-9);
+    parameters.divider_delay = model::edge_delay(input, output);
+    progress(text("divider delay %.0f ps at 800 MHz with modulus 8", parameters.divider_delay * 1e12));
+}
+
+// Parameters of the loop model for the band that holds 800 MHz nearest mid-window. The divider
+// counts at every modulus belong to the model bench and are not repeated here.
+model::Parameters loop_blocks(const Setting& setting, int& band) {
+    model::Parameters parameters;
+    parameters.vdd = setting.corner.vdd;
+    parameters.reference_hz = reference_hz;
+
+    measure_pump(setting, parameters);
+    Filter filter = measure_filter(setting);
+    parameters.r1 = filter.r1;
+    parameters.c1 = filter.c1;
+    parameters.c2 = filter.c2;
+    measure_pfd(setting, filter, parameters);
+    measure_divider_delay(setting, parameters);
+    band = measure_bands(setting, parameters);
+    synthetic_monitor(parameters);
+    parameters.check();
+    return parameters;
+}
 
 // The fitted curve as the function that the behavioural oscillator reads
 std::string band_function(const BandCurve& curve) {
@@ -406,7 +705,8 @@ struct StepPair {
 StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero) {
     double cpu = child_cpu_minutes();
     OpenLoop open = open_loop_run(setting, band, vctrl, vzero, step_open_loop, "loop_step_open");
-    progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
+    progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6) +
+             text(", took %.2f CPU min", child_cpu_minutes() - cpu));
     auto start = closed_start(open, step_start, step_open_loop, step_cycles);
     double driver_delay = start.driver_delay, first_edge = start.first_edge, pfd_on = start.pfd_on, stop = start.stop;
 
@@ -522,16 +822,20 @@ void split_loop(const Setting& setting) {
     progress("split loop bench at " + setting.corner.name);
 
     // Block runs of this corner, which the model and the behavioural oscillator share
-    BlockRuns blocks = measure_blocks(setting);
-    BandCurve curve = curve_from(blocks.parameters);
-    double preset = model::lock_point(blocks.parameters, curve.band, divide_by).vctrl;
+    int band = 0;
+    model::Parameters parameters = loop_blocks(setting, band);
+    BandCurve curve = curve_from(parameters);
+    if (curve.band != band)
+        throw MeasureError("the model picks band " + std::to_string(curve.band) + " after band " + std::to_string(band) +
+                           " was swept");
+    double preset = model::lock_point(parameters, curve.band, divide_by).vctrl;
     progress("band " + std::to_string(curve.band) + text(": preset %.4f V", preset) +
              text(", gain %.0f MHz/V at 800 MHz from the whole curve", gain_at(curve, target_hz) / 1e6));
     progress(text("block runs took %.2f CPU min", child_cpu_minutes() - cpu));
 
     // Settling run with the behavioural oscillator
     double simulations = child_cpu_minutes();
-    double length = settling_length(blocks.parameters, curve.band, preset);
+    double length = settling_length(parameters, curve.band, preset);
     SettlingRun settle = settling_run(setting, curve, preset, length);
     if (!settle.decided && length < run_length) {
         progress(text("the settling run is undecided after %.3f us, so it runs again for the full length", length * 1e6));
@@ -545,7 +849,7 @@ void split_loop(const Setting& setting) {
     double model_pct = 0;
     bool compared = false;
     try {
-        compared = compare_with_model(blocks.parameters, curve.band, preset, settle, step, setting.folder + "/step.csv", model_pct);
+        compared = compare_with_model(parameters, curve.band, preset, settle, step, setting.folder + "/step.csv", model_pct);
     } catch (const model::ModelError& failure) {
         progress(std::string("the model could not follow the runs (") + failure.what() + "), so no model_error_pct is given");
     }
