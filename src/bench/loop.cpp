@@ -46,10 +46,11 @@ constexpr double start_error = 1e-9;      // feedback late at the first enabled 
 constexpr double settle_band = 5e-12;
 constexpr double lock_window = 1e-6;
 constexpr double run_length = 5e-6;       // after the PFD is enabled, when the model gives no shorter run
-// The settling run lasts the model's settling time, this margin and the lock window. The
-// transistor PFD and pump settled 0.12 us before the model to 5 ns after it at the three corners.
-// A run that ends before its figures are decided is repeated at run_length.
-constexpr double settle_margin = 0.3e-6;
+// The settling run lasts the model's settling time, this margin and the lock window. A run
+// that ends before its figures are decided is repeated at run_length. A margin of 0.3 us moved
+// the whole deck's start enough at ss for its half-difference to end past zero by more than its
+// last error before.
+constexpr double settle_margin = 0.6e-6;
 // The whole deck settled at 4.07 us at ss, which left 0.92 us of the 1 us lock window in a 5 us run
 constexpr double whole_run_length = 7e-6;
 constexpr double open_loop = 200e-9;      // timing run of the whole deck with the PFD held in reset
