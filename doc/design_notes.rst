@@ -1182,3 +1182,123 @@ Results
    signoff's time-out, and was not run at ff. At ss the band's middle runs at
    845 MHz, so the three points missed 800 MHz and the band was swept across
    the window.
+
+Loop bench CPU time
+-------------------
+
+In the CI run of 0473702 the loop bench took 36.5, 33.3 and 37.1 CPU minutes at tt,
+ss and ff, against a budget of 10 a corner on a quiet machine (12 at most). At ff the
+block runs took 10.33, the settling run 7.85 and the whole deck 18.95 (its open-loop
+run and the two ten-cycle runs side by side).
+
+Block runs of the loop alone
+   The loop bench ran the model bench's block runs, although the loop reads only one
+   band and the divider's delay. CI's ff decks, run again by hand on the shared
+   machine, took 99.6 CPU s for the divider at every modulus and its delay, 50.2 s for
+   the pump at DC, 21.7 s for the PFD, 0.2 s for the filter and about 12 s for each of
+   the 30 oscillator runs. The loop bench now runs its own block runs. Every band is
+   run at the window's two ends (16 runs), which place it and give the model's
+   parameter check two points a band. The band that the model picks from those is then
+   run at mid-window and at those of the four grid points nearest its lock point that
+   it has not run yet (4 runs at tt and ff). If the finer table moves the pick, the
+   new band is swept the same way. The divider runs
+   only its delay at 800 MHz, because its counts at every modulus are a row of the
+   model bench. The pump, filter and PFD runs are unchanged, and the picked band's
+   table is built from the same points and fits as in the model bench.
+
+   At ff the presets, the filter, the charge gain, the reset pulse, the divider delay,
+   the picked band (4) and its six points came out exactly as in CI, and the settling
+   run's comparison with the model gave the same 10.26%. The block runs took 5.48 CPU
+   minutes against 10.33.
+
+Settling run margin
+   The settling run lasts the model's settling time, 0.6 us and the 1 us lock window.
+   In CI the transistor PFD and pump settled between 0.12 us before the model and 5 ns
+   after it, so a margin of 0.3 us was tried (commit ea2b609). At ff the run lasted
+   3.14 us instead of 3.44 us and took 7.07 CPU minutes against 7.85. The shorter run
+   hands the whole deck a slightly different vctrl and C1, and the half-difference
+   moved by up to 1.0 ps in a cycle (ff, cycle 9: 16.4 ps against 15.4 ps). At ss it
+   read 100.3, 94.7 ... 10.5, 2.5 and -4.1 ps against 3.5 and -2.8 ps in CI, so the
+   last error lay further past zero than the one before it, and the corner read
+   locked = 0. The model's half-difference at ss ends at 7.1 and 0.3 ps, so the loop
+   is close to crossing zero within the ten cycles there, and the check has about 1 ps
+   of room. The margin is back at 0.6 us.
+
+Maximum step of the settling run, again
+   CI's ff settling deck was run by hand at larger maximum steps and compared cycle by
+   cycle with CI's run at 20 ps.
+
+   ============  ===========  ===========  ============  ==============  =============
+   Maximum step  Time points  CPU minutes  Static error  Largest change  Last cycle
+                                                         of a cycle      outside 5 ps
+   ============  ===========  ===========  ============  ==============  =============
+   20 ps         176048       7.85 (CI)    -9.75 ps                      87
+   50 ps         73466        4.06         -12.43 ps     17.6 ps         76
+   100 ps        40409        2.51         -11.48 ps     40.7 ps         105
+   ============  ===========  ===========  ============  ==============  =============
+
+   The static error moved by 1.7 to 2.7 ps, and the pull-in cycles that the model is
+   compared with moved by up to 4% of the 1 ns step, so the run keeps 20 ps.
+
+Maximum step of the ten-cycle runs
+   CI's ff ten-cycle decks were run by hand at a 40 ps maximum step. Each run kept 7763
+   time points against 12891, but 1488 steps were rejected and Newton took 5.6
+   iterations a point (51432 in all), about as many iterations as at 20 ps, where a
+   whole-deck run takes about 4 a point. Each run took 8.2 CPU minutes on the shared
+   machine against about 8.5 in CI. The ring ran slower, so the common drift ended at +267 ps instead of
+   -176 ps, and the half-difference read 96.1, 90.6, 84.8 ... 14.4 ps against 100.0,
+   92.5, 81.7 ... 10.2 ps. The runs keep 20 ps.
+
+Results
+   The figures before are from CI at commit 0473702. The other columns are from
+   ``signoff sim signoff/weylock.toml loop --corner C -j 1``, one corner after the
+   other on the shared machine, with a load average of 9 to 12 on its 8 cores: the
+   0.3 us margin at commit ea2b609 (ff, tt, ss) and the kept design at commit ca79b16
+   (ss). All simulate the extracted ring, and the settling run's behavioural
+   oscillator is fitted to it. At ea2b609 every corner's block runs gave exactly CI's
+   presets, filter, charge gain, reset pulse, divider delay, band, preset and gain, so
+   at ca79b16 the settling run and the whole deck of tt and ff are CI's decks. They
+   were not run again there.
+
+   ===============  =========  =========  =========  =========  =========  =========  =========
+   Loop figure      tt CI      tt 0.3 us  ss CI      ss 0.3 us  ss kept    ff CI      ff 0.3 us
+   ===============  =========  =========  =========  =========  =========  =========  =========
+   locked           1          1          1          0          1          1          1
+   phase_error_ps   16.77      17.30      32.24      33.00      32.24      9.76       10.12
+   spur_dbc         -95.00     -97.74     -92.35     -92.54     -92.35     -91.53     -93.48
+   power_mw         5.446      5.446      3.970      3.970      3.970      6.780      6.780
+   model_error_pct  10.65      10.65      11.52      11.52      11.52      10.26      10.26
+   ===============  =========  =========  =========  =========  =========  =========  =========
+
+   The settling run's comparison sets model_error_pct at every corner. The ten-cycle
+   runs against the model gave 4.64%, 5.82% and 5.84% at tt, ss and ff in CI, 4.84%,
+   5.23% and 6.55% with the 0.3 us margin, and 5.82% at ss with the kept design.
+
+   ===============================  =========  =========  =========  =========  =========  =========  =========
+   CPU minutes                      tt CI      tt 0.3 us  ss CI      ss 0.3 us  ss kept    ff CI      ff 0.3 us
+   ===============================  =========  =========  =========  =========  =========  =========  =========
+   Block runs                       9.75       4.65       7.93       3.34       4.19       10.33      5.48
+   Settling run                     9.42       7.46       10.00      7.51       7.87       7.85       7.07
+   Open-loop and ten-cycle runs     17.32      12.05      15.37      13.61      11.29      18.95      16.21
+   Bench                            36.49      24.16      33.30      24.47      23.35      37.13      28.77
+   ===============================  =========  =========  =========  =========  =========  =========  =========
+
+   The open-loop run took 1.20, 1.34 and 1.83 CPU minutes at tt, ss and ff with the
+   0.3 us margin. Whole-deck decks of the same length took 16.21 CPU minutes at ff against 18.95
+   in CI, so the machine was less loaded than in CI by about that factor.
+
+Budget not met
+   The bench misses its budget of 10 CPU minutes a corner. The kept design took 23.35
+   CPU minutes at ss on the shared machine, and at tt and ff its block runs took 4.65
+   and 5.48 beside CI's settling and whole-deck runs. The whole deck alone takes about
+   the whole budget. Its open-loop run and two ten-cycle runs hold about 539 ns, of
+   which each ten-cycle run repeats the first 38 ns, because the divider's first rising
+   edge comes 37.8 to 38.9 ns after the start at every corner (CI's open-loop runs). At
+   tt they hold about 28000 time points, which take about 10.3 CPU minutes at the whole
+   deck's 22 ms a time point on a quiet machine, and the settling run and the block
+   runs come on top. A 40 ps maximum step saves no Newton iterations, and the idle
+   monitor stays in the deck. What would still save time was not tried: a start shared
+   by the open-loop run and both ten-cycle runs, which needs ngspice to save and
+   restore the whole deck's state, a settling run whose behavioural fdiv edge keeps its
+   timing at a larger step, and block runs that step the band bits inside one
+   transient.
