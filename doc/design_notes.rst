@@ -61,16 +61,16 @@ Band overlap at the fast, high-passive crossing
    corners and the other crossings held 19.0% or more. Three attempts were
    made on copies, outside the product:
 
-   ===  ===========================================================  ==============
-   #    Change                                                       ff_highrc
-   ===  ===========================================================  ==============
-   1    Bank's LSB 0.85 to 0.68 unit and middle bit 2 to 1.66 units,  11.1%
+   ===  ===============================================================  ==========
+   #    Change                                                           ff_highrc
+   ===  ===============================================================  ==========
+   1    Bank's LSB 0.85 to 0.68 unit and middle bit 2 to 1.66 units,     11.1%
         scaled by hand in the extracted netlist
-   2    vco_vi alone: Rv about 7.7 kohm, offset source 1.08 of its   10.1%
+   2    vco_vi alone: Rv about 7.7 kohm, offset source 1.08 of its       10.1%
         diode
-   3    Both: the bank of attempt 1, Rv about 8.7 kohm, offset       19.3%
+   3    Both: the bank of attempt 1, Rv about 8.7 kohm, offset           19.3%
         source 1.19
-   ===  ===========================================================  ==============
+   ===  ===============================================================  ==========
 
    The third attempt was then drawn (LSB MIMs 3.37 um a side, middle bit
    5.35 um) with the wider V-to-I of a later note. On the extracted ring bands
@@ -714,6 +714,7 @@ Tail currents of the replica and hold amplifiers
 
    The hold tails sit behind their switches, which take part of their drain
    voltage, so they carry less than their widths set.
+
 Start-up
 --------
 
@@ -870,6 +871,7 @@ The CPU minutes are of the runs with the new bypasses, taken on a machine with a
 load average near 12 on 8 cores. After the change the lines sit at their DC
 levels within 0.1 uV at every count, and the search chose band 2 (tt), 1 (ss),
 4 (ff), 0 (ss_cold) and 3 (ff_hot_low).
+
 Model bench time and ring flicker
 ---------------------------------
 
@@ -984,6 +986,7 @@ Model bench within its CPU budget
    A further cut was not tried for lack of time. The gain steps could ride on
    the kicked runs after their last kick, which would save the separate gain
    runs, about 3 of the 14.3 minutes of jitter runs at ss.
+
 Monitor bench run time
 ----------------------
 
@@ -1083,6 +1086,7 @@ Figures
    points) most of the rest. Neither can shrink much while the latch
    decisions need reltol 1e-4 and all 512 decisions are replayed, so the bench
    does not reach its budget of 8 CPU minutes a corner.
+
 Loop and ripple bench run time
 ------------------------------
 
@@ -1301,6 +1305,7 @@ Results
    end on this machine, and the start bench 75 to 80% and misses 1.5 at ff.
    Both are bound by the Newton iterations of the extracted ring at the steps
    kept here.
+
 Ripple bench run time
 ---------------------
 
@@ -1400,6 +1405,7 @@ Budget not met
    The idle monitor, 72% of the deck's CPU, stays in the deck. What is left to
    gain is the open-loop run (40 ns and its operating point) and 3 to 6 ring
    runs, together 1.6 to 3.7 CPU minutes here.
+
 Model bench run time, second pass
 ---------------------------------
 
@@ -1485,6 +1491,7 @@ gain and ring noise runs (3.41), each set by the extracted ring's device
 evaluation at a step that its figure needs. These runs shared the machine
 with a load average of 11 to 13 on 8 cores, so a quiet machine will likely
 take less CPU time.
+
 Monitor bench CPU budget
 ------------------------
 
@@ -1595,6 +1602,7 @@ Figures
    1e-3) or leaves the sigma figure without a clear margin at ss (fewer
    edges). At ff the 16 calibration runs alone take about 240,000 Newton
    iterations, more than the whole budget holds, and the replay about 670,000.
+
 Loop bench CPU time
 -------------------
 
