@@ -1485,3 +1485,97 @@ gain and ring noise runs (3.41), each set by the extracted ring's device
 evaluation at a step that its figure needs. These runs shared the machine
 with a load average of 11 to 13 on 8 cores, so a quiet machine will likely
 take less CPU time.
+
+Model bench oscillator runs, stepped bands
+------------------------------------------
+
+The osc bench now steps the band bits through the eight bands inside one
+transient an end (see "Pump, osc and start bench run time"). The same steps
+were tried on the model bench's 24 coarse oscillator runs and then left out,
+because on the extracted ring they cost as much as the single runs.
+
+Why it does not pay here
+   The oscillator runs cost about 0.4 CPU seconds a simulated nanosecond at
+   the 20 ps maximum step (0.38 for band 0 and 0.32 for band 7 in 13 ns runs
+   at ss), so their cost follows the simulated time and not the number of
+   runs. A maximum step of 40 ps took 10 to 25% less time and moved band 0
+   at the foot by 0.4%, so the step stays. The single runs are 13 ns
+   each, 312 ns for the coarse set at one corner. A stepped run needs 12 ns
+   for the ring to settle after enable, 3 ns after each band step, and a
+   window of three periods for each band to be sure of a whole pair of ring
+   periods. At ss the slow bands need 10 to 16 ns windows at the foot of the
+   control window, where the single runs had taken one period. The trial ran
+   the foot first with windows of three periods at floors 15% under the ss
+   frequencies, then the middle and top in one process with windows of three
+   periods at the foot's frequencies, and single runs for any band whose
+   window held no whole pair. That is 316 ns at ss, against 312 ns.
+
+Trial at ss
+   Both were run by hand (``weylock-bench model --corner ss`` at 151130e,
+   the trial as an uncommitted change on it, extracted ring, load average 4
+   to 7 on 8 cores) and stopped after the oscillator stage. The oscillator
+   stage took 2.36 CPU minutes for the single runs and 2.38 for the stepped
+   runs. The fine runs (4 at ss) were the same single runs in both.
+
+   The stepped runs read the settled frequency, which the single runs miss.
+   Read from 6 ns on, a single run still carries the start-up creep. In the
+   CI waveforms of 0473702, band 0 at the foot reads 942.0 MHz over 6 to
+   13 ns and 936.1 to 936.4 MHz over whole pairs from 12 or 14 ns to 18 ns.
+   The stepped run gave 936.7 MHz.
+
+.. list-table:: Coarse oscillator table at ss (model bench, extracted ring), single runs at 151130e against the stepped trial, MHz
+   :header-rows: 1
+
+   * - Band
+     - Foot (0.4275 V)
+     - Middle (0.855 V)
+     - Top (1.2825 V)
+   * - 0
+     - 942.0 / 936.7 (-0.57%)
+     - 1168.1 / 1165.7 (-0.21%)
+     - 1321.6 / 1320.5 (-0.08%)
+   * - 1
+     - 717.5 / 713.6 (-0.53%)
+     - 911.2 / 908.9 (-0.25%)
+     - 1052.4 / 1050.8 (-0.15%)
+   * - 2
+     - 521.5 / 519.2 (-0.44%)
+     - 672.0 / 671.2 (-0.12%)
+     - 791.3 / 790.7 (-0.08%)
+   * - 3
+     - 441.6 / 440.2 (-0.33%)
+     - 571.8 / 570.7 (-0.19%)
+     - 676.9 / 676.8 (-0.02%)
+   * - 4
+     - 309.0 / 308.9 (-0.03%)
+     - 403.1 / 402.7 (-0.09%)
+     - 482.9 / 482.5 (-0.08%)
+   * - 5
+     - 278.9 / 278.9 (+0.01%)
+     - 363.9 / 363.6 (-0.08%)
+     - 436.6 / 436.5 (-0.04%)
+   * - 6
+     - 244.5 / 243.9 (-0.22%)
+     - 317.8 / 318.0 (+0.07%)
+     - 382.5 / 382.5 (-0.01%)
+   * - 7
+     - 225.6 / 225.1 (-0.20%)
+     - 293.4 / 293.7 (+0.09%)
+     - 353.5 / 353.5 (+0.01%)
+
+The middle points of the single runs come from the 13 ns reading of the CI
+waveforms of 0473702, whose band ends match the bench at 151130e to 0.1 MHz.
+The change reaches 0.57%, more than the few tenths of a percent that the
+bench may move, and it would leave each band's fine points on the old
+reading beside settled coarse points. The bench's loop figures were not run
+with the trial.
+
+Fine runs
+   A step of vctrl in one run does not settle in a usable time. The deck
+   feeds vctrl through 21.8 kOhm and 1.6 pF (35 ns) ahead of the V-to-I's own
+   filter. In a run by hand at ss (band 1, the deck of the model bench, vctrl
+   stepped from 0.5985 to 0.684 V at 14 ns), the ring went from 801.2 MHz to
+   826.8 MHz 35 ns after the step and was still rising, against 843.1 MHz in
+   a single run at 0.684 V. The same run read 804.7 MHz from 7.6 ns and
+   801.2 to 801.7 MHz from 12.6 to 15 ns at 0.5985 V, so the fine points also
+   carry about 0.4% of start-up creep.
