@@ -1068,9 +1068,9 @@ by the mean square of the sensitivity times the noise over the cycle. The flicke
 stage's n stack and of its p stack is weighted by the square of its own cycle mean of
 sensitivity times noise, and the stacks are added in power, because they conduct in
 opposite halves of the cycle where the sensitivity has opposite signs. The full plan (24
-kicks a node) read 10.17 ps at ss on the ring before its bank was redrawn, by hand
-(``weylock-bench model-full``), and the trimmed plan 9.99 ps on the same ring, 1.7% lower
-(design notes, Model bench time and ring flicker). The other sources are taken by .noise at
+kicks a node) reads 10.15 ps at ss on the current circuits, by hand at 1198dcc
+(``weylock-bench model-full``), and the trimmed plan 9.91 ps on the same ring, 2.4% lower
+(design notes, Model bench time and ring flicker, and Jitter against the full plan). The other sources are taken by .noise at
 their operating points and carried to the output with their transfers in the loop
 model: the VCO reference and filter, the V-to-I after the filter and the ring's own bias
 diode through the ring's gain to its bias current, the filtered fixed lines through the

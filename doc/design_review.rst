@@ -336,7 +336,7 @@ yet.
        densities, weighted by the ISF on their own and added in power.
      - unit test ``Noise.StacksOnInOppositeHalvesAddInPower`` (the old weighting reads
        20.6 times low); jitter row at ss (CI); the trimmed estimate against the full one
-       at ss by hand (``model-full``, 10.17 against 9.99 ps)
+       at ss by hand (``model-full`` at 1198dcc, 10.15 against 9.91 ps, 2.4%)
    * - 31
      - monitor_fsm has no lock input, so a sweep runs on through a loss of lock.
      - Serious

@@ -1,13 +1,39 @@
 // Weylock bench driver
 
 #include "benches.hpp"
+#include "spice.hpp"
 #include "waveform.hpp"
 
+#include <sys/resource.h>
+
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <functional>
 #include <map>
 #include <string>
+
+namespace {
+
+// Report the bench's CPU time, its ngspice runs apart, so that CI's log gives each bench's share
+void report_cpu(const std::string& bench, const std::string& corner) {
+    rusage own{};
+    getrusage(RUSAGE_SELF, &own);
+    double driver = (own.ru_utime.tv_sec + own.ru_stime.tv_sec + 1e-6 * (own.ru_utime.tv_usec + own.ru_stime.tv_usec)) / 60;
+    double runs = weylock::child_cpu_minutes();
+
+    // Under signoff the corner and any mismatch seed come from the environment
+    std::string where = corner;
+    if (const char* named = std::getenv("SIGNOFF_CORNER"); named && *named)
+        where = named;
+    if (const char* seed = std::getenv("SIGNOFF_SEED"); seed && *seed)
+        where += std::string(", seed ") + seed;
+    std::printf("bench %s at %s took %.2f CPU minutes, %.2f of them in its ngspice runs\n", bench.c_str(),
+                where.c_str(), driver + runs, runs);
+    std::fflush(stdout);
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void(const std::string&)>> benches{
@@ -48,7 +74,9 @@ int main(int argc, char** argv) {
     } catch (const std::exception& failure) {
         std::fprintf(stderr, "weylock-bench %s failed: %s\n", bench.c_str(), failure.what());
         std::printf("bench %s stopped without figures\n", bench.c_str());
+        report_cpu(bench, corner);
         return 1;
     }
+    report_cpu(bench, corner);
     return 0;
 }
