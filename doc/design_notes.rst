@@ -1816,3 +1816,20 @@ Fine runs
    a single run at 0.684 V. The same run read 804.7 MHz from 7.6 ns and
    801.2 to 801.7 MHz from 12.6 to 15 ns at 0.5985 V, so the fine points also
    carry about 0.4% of start-up creep.
+
+Logic flow run time
+-------------------
+
+The flow bench (``flow/run``, sky130hd) took 2,429 CPU seconds (40.5 minutes, user time)
+in a run by hand at 1198dcc with ``NUM_CORES=1``, on the shared machine with a load average
+of 7 to 12 on 8 cores. Its aim is 20 CPU minutes with the logic bench. Pin access runs
+twice, once ahead of global routing and again in detailed routing, for about 6 to 9 CPU
+minutes each, and each iteration of the detailed router took about 5 to 6 minutes. The
+routed block holds 17,891 instances with its fill and tap cells, 854 flip-flops and 3,645
+other logic cells, and 496 of the flip-flops are the monitor's point store.
+
+Two changes were run by hand at the same commit and not kept. A core utilisation of 55%
+with a placement density of 0.70 took longer than the committed 40% and 0.60. Synthesis
+with ABC gave a netlist only 6% smaller in area than ``-noabc``. Routing sets most of the flow's
+time, so the lever is a smaller logic: the smaller point store and the clock gates of the
+logic in lock (Weylock architecture, Logic), which are not built yet.
