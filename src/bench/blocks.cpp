@@ -58,15 +58,12 @@ constexpr int cycles_each = 4;
 constexpr double divider_margin = 1.3;
 constexpr int divider_periods = 6;
 
-struct Filter {
-    double r1, c1, c2;
-};
+}  // namespace
 
 // Oscillator tables
 
-// Frequency for each (band, control voltage) pair from the osc bench's deck, in one ngspice process
 std::vector<double> oscillator_runs(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
-                                    const std::string& name) {
+                                    const std::string& name, double stop) {
     Deck deck(setting, name);
     deck.body("benches/osc.sp");
     for (std::size_t i = 0; i < runs.size(); ++i) {
@@ -75,7 +72,7 @@ std::vector<double> oscillator_runs(const Setting& setting, const std::vector<st
             deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((band >> bit) & 1));
         deck.control("alterparam vctrl_v=" + number_text(runs[i].second));
         deck.control("reset");
-        deck.control("tran 5p " + number_text(oscillator_stop) + " 0 20p");
+        deck.control("tran 5p " + number_text(stop) + " 0 20p");
         deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(out)");
     }
     deck.run();
@@ -85,13 +82,15 @@ std::vector<double> oscillator_runs(const Setting& setting, const std::vector<st
         auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
         auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
         try {
-            found.push_back(model::ring_frequency(edges, oscillator_from, oscillator_stop, oscillator_periods));
+            found.push_back(model::ring_frequency(edges, oscillator_from, stop, oscillator_periods));
         } catch (const model::ModelError& failure) {
             throw MeasureError(std::string(failure.what()) + " in " + deck.path(name + "_" + std::to_string(i) + ".txt"));
         }
     }
     return found;
 }
+
+namespace {
 
 // Grid points nearest the lock point of a band, from its coarse points, less those already run
 std::vector<double> points_near(const std::vector<std::pair<double, double>>& coarse, double vdd) {
@@ -127,7 +126,7 @@ void measure_oscillator(const Setting& setting, model::Parameters& parameters, d
     for (int band = 0; band < 8; ++band)
         for (double share : coarse_points)
             runs.push_back({band, share * vdd});
-    auto found = oscillator_runs(setting, runs, "blocks_osc");
+    auto found = oscillator_runs(setting, runs, "blocks_osc", oscillator_stop);
 
     std::vector<std::vector<std::pair<double, double>>> points(8);
     for (std::size_t i = 0; i < runs.size(); ++i)
@@ -143,7 +142,7 @@ void measure_oscillator(const Setting& setting, model::Parameters& parameters, d
     }
     if (more.empty())
         throw MeasureError("no band holds 800 MHz inside the control window");
-    auto extra = oscillator_runs(setting, more, "blocks_osc_curve");
+    auto extra = oscillator_runs(setting, more, "blocks_osc_curve", oscillator_stop);
     for (std::size_t i = 0; i < more.size(); ++i)
         points[more[i].first].push_back({more[i].second, extra[i]});
 
@@ -166,6 +165,8 @@ void measure_oscillator(const Setting& setting, model::Parameters& parameters, d
                  " points");
     }
 }
+
+}  // namespace
 
 // Pump currents, hold drive and presets at DC
 
@@ -247,7 +248,7 @@ Filter measure_filter(const Setting& setting) {
 
 // PFD reset pulse and pump charge a cycle
 
-void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters, double& charge_gain) {
+double measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters) {
     const double vdd = setting.corner.vdd;
     Deck deck(setting, "blocks_pfd");
     deck.body("benches/blocks_pfd.sp");
@@ -268,7 +269,6 @@ void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters
     double early = (charge(cycles_each) - charge(1)) / (cycles_each - 1);
     double late = (charge(2 * cycles_each) - charge(cycles_each + 1)) / (cycles_each - 1);
     auto point = lock_point(early, late, offset);
-    charge_gain = point.gain;
     progress(text("pump charge gain %.2f uA at 0.5 vdd,", point.gain * 1e6) +
              text(" lock point %+.1f ps", point.offset * 1e12));
 
@@ -287,7 +287,23 @@ void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters
     };
     parameters.reset_pulse = 0.5 * (widths("v(up)", 1, cycles_each) + widths("v(dn)", cycles_each + 1, 2 * cycles_each));
     progress(text("PFD reset pulse %.0f ps", parameters.reset_pulse * 1e12));
+
+    // The loop integrates the pump's charge a cycle, which exceeds its DC current, so the DC
+    // curves are scaled to the charge gain at mid window and keep their shape over vctrl
+    double mid = 0.5 * vdd;
+    double dc = 0.5 * (model::pump_up(parameters, mid) + model::pump_down(parameters, mid));
+    double scale = point.gain / dc;
+    progress(text("pump currents scaled by %.3f to the charge gain", scale));
+    if (!(scale > 0.5 && scale < 2))
+        throw MeasureError("the pump's charge gain and DC current disagree by over a factor of 2");
+    for (auto& current : parameters.pump_up)
+        current *= scale;
+    for (auto& current : parameters.pump_down)
+        current *= scale;
+    return point.gain;
 }
+
+namespace {
 
 // Divider counts at every modulus, and the delay at 800 MHz
 
@@ -386,21 +402,8 @@ BlockRuns measure_blocks(const Setting& setting) {
     parameters.c2 = filter.c2;
     lap("filter run");
     progress("PFD and pump charge a cycle");
-    measure_pfd(setting, filter, parameters, runs.pump_charge_gain);
+    runs.pump_charge_gain = measure_pfd(setting, filter, parameters);
     lap("PFD run");
-
-    // The loop integrates the pump's charge a cycle, which exceeds its DC current, so the DC
-    // curves are scaled to the charge gain at mid window and keep their shape over vctrl
-    double mid = 0.5 * setting.corner.vdd;
-    double dc = 0.5 * (model::pump_up(parameters, mid) + model::pump_down(parameters, mid));
-    double scale = runs.pump_charge_gain / dc;
-    progress(text("pump currents scaled by %.3f to the charge gain", scale));
-    if (!(scale > 0.5 && scale < 2))
-        throw MeasureError("the pump's charge gain and DC current disagree by over a factor of 2");
-    for (auto& current : parameters.pump_up)
-        current *= scale;
-    for (auto& current : parameters.pump_down)
-        current *= scale;
 
     progress("divider counts and delay");
     measure_divider(setting, divider_margin * band0_top, runs);

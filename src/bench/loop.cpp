@@ -164,8 +164,8 @@ namespace {
 
 // The loop reads one band, so only the band that the model would pick is swept near its lock
 // point. The others keep the window's two ends, which place them and pass the model's checks.
-// The grid, run length and fits are those of the model bench's block runs, so the picked band's
-// table comes out point for point as there.
+// The grid and fits are those of the model bench's block runs. The runs keep the 18 ns with
+// which the loop's recorded figures were taken, where the model bench's now last 13 ns.
 constexpr double end_shares[] = {0.25, 0.75};
 constexpr double middle_share = 0.5;
 constexpr double grid_low = 0.2;
@@ -173,45 +173,6 @@ constexpr double grid_step = 0.05;
 constexpr int grid_count = 13;
 constexpr int points_near_lock = 4;
 constexpr double oscillator_stop = 18e-9;
-constexpr double oscillator_from = 6e-9;
-constexpr double sweep_low = 0.15;
-constexpr double sweep_high = 0.85;
-constexpr double sweep_step = 0.05;
-constexpr double filter_low_hz = 10e3;
-constexpr double filter_fit_hz = 1.3e6;
-constexpr double pfd_period = 20e-9;
-constexpr double pfd_first_edge = 5e-9;
-constexpr double pfd_offset = 30e-12;
-constexpr int pfd_cycles_each = 4;
-
-// Frequency for each (band, control voltage) pair, from the ring's own output, in one ngspice process
-std::vector<double> oscillator_runs(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
-                                    const std::string& name) {
-    Deck deck(setting, name);
-    deck.body("benches/osc.sp");
-    for (std::size_t i = 0; i < runs.size(); ++i) {
-        int band = runs[i].first;
-        for (int bit = 0; bit < 3; ++bit)
-            deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((band >> bit) & 1));
-        deck.control("alterparam vctrl_v=" + number_text(runs[i].second));
-        deck.control("reset");
-        deck.control("tran 5p " + number_text(oscillator_stop) + " 0 20p");
-        deck.control("wrdata " + name + "_" + std::to_string(i) + ".txt v(out)");
-    }
-    deck.run();
-
-    std::vector<double> found;
-    for (std::size_t i = 0; i < runs.size(); ++i) {
-        auto table = Waveforms::read(deck.path(name + "_" + std::to_string(i) + ".txt"));
-        auto edges = crossings(table["v(out)"], 0.5 * setting.corner.vdd, Edge::rising);
-        double hz = frequency(window(edges, oscillator_from, oscillator_stop));
-        if (!(hz > 0))
-            throw MeasureError("band " + std::to_string(runs[i].first) + " does not oscillate at " +
-                               number_text(runs[i].second) + " V");
-        found.push_back(hz);
-    }
-    return found;
-}
 
 // Grid points nearest the lock point of a band, less those already in its table
 std::vector<double> points_near(const model::BandTable& table, double vdd) {
@@ -258,7 +219,7 @@ int measure_bands(const Setting& setting, model::Parameters& parameters) {
         for (double share : end_shares)
             runs.push_back({band, share * vdd});
     }
-    add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_ends"));
+    add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_ends", oscillator_stop));
     for (int band = 0; band < 8; ++band)
         progress("band " + std::to_string(band) + text(": %.1f MHz", parameters.bands[band].frequency.front() / 1e6) +
                  text(" to %.1f MHz at the window's ends", parameters.bands[band].frequency.back() / 1e6));
@@ -272,146 +233,18 @@ int measure_bands(const Setting& setting, model::Parameters& parameters) {
 
         auto& table = parameters.bands[band];
         runs = {{band, middle_share * vdd}};
-        add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_middle_" + std::to_string(band)));
+        add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_middle_" + std::to_string(band), oscillator_stop));
         runs.clear();
         for (double volt : points_near(table, vdd))
             runs.push_back({band, volt});
         if (!runs.empty())
-            add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_curve_" + std::to_string(band)));
+            add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_curve_" + std::to_string(band), oscillator_stop));
         for (std::size_t i = 1; i < table.frequency.size(); ++i)
             if (!(table.frequency[i] > table.frequency[i - 1]))
                 throw MeasureError("band " + std::to_string(band) + text(" does not rise with vctrl near %.3f V", table.vctrl[i]));
         progress("band " + std::to_string(band) + " swept near 800 MHz over " + std::to_string(table.vctrl.size()) + " points");
     }
     throw MeasureError("the band pick did not settle");
-}
-
-struct Filter {
-    double r1, c1, c2;
-};
-
-// Pump currents, hold drive and presets at DC
-void measure_pump(const Setting& setting, model::Parameters& parameters) {
-    const double vdd = setting.corner.vdd;
-    Deck deck(setting, "loop_pump_dc");
-    deck.body("benches/blocks_pump_dc.sp");
-    deck.control("dc vctrl_src " + number_text(sweep_low * vdd) + " " + number_text((sweep_high + 1e-6) * vdd) + " " +
-                 number_text(sweep_step * vdd));
-    deck.control("wrdata loop_pump_dc.txt i(vmeas_up) i(vmeas_dn) i(vmeas_hold) i(vmeas_off) v(held0) v(held1) v(held2)");
-    deck.run();
-    auto table = Waveforms::read(deck.path("loop_pump_dc.txt"));
-    const auto& up = table["i(vmeas_up)"];
-    const auto& down = table["i(vmeas_dn)"];
-    const auto& hold = table["i(vmeas_hold)"];
-    const auto& off = table["i(vmeas_off)"];
-
-    // Current out of the pump is positive for up, into it for down, net of the idle pump
-    parameters.pump_vctrl = up.time;
-    parameters.pump_up.clear();
-    parameters.pump_down.clear();
-    for (std::size_t i = 0; i < up.time.size(); ++i) {
-        parameters.pump_up.push_back(-(up.value[i] - off.value[i]));
-        parameters.pump_down.push_back(down.value[i] - off.value[i]);
-    }
-
-    // Hold drive at the window's ends, pulling towards the middle preset
-    auto at = [&](const Trace& trace, double volts) {
-        auto index = std::min_element(trace.time.begin(), trace.time.end(), [&](double a, double b) {
-                         return std::fabs(a - volts) < std::fabs(b - volts);
-                     }) - trace.time.begin();
-        return std::make_pair(trace.value[index], off.value[index]);
-    };
-    auto low = at(hold, 0.25 * vdd), high = at(hold, 0.75 * vdd);
-    double sourced = -(low.first - low.second), sunk = high.first - high.second;
-    if (!(sourced > 0 && sunk > 0))
-        throw MeasureError("the hold driver does not pull vctrl towards its preset");
-    parameters.hold_current = std::min(sourced, sunk);
-
-    for (int preset = 0; preset < 3; ++preset)
-        parameters.presets[preset] = table["v(held" + std::to_string(preset) + ")"].value.front();
-    progress(text("held presets %.4f V,", parameters.presets[0]) + text(" %.4f V", parameters.presets[1]) +
-             text(" and %.4f V", parameters.presets[2]));
-}
-
-// Loop filter from its admittance
-Filter measure_filter(const Setting& setting) {
-    Deck deck(setting, "loop_filter_ac");
-    deck.body("benches/blocks_filter.sp");
-    deck.control("ac dec 20 1k 100meg");
-    deck.control("let zr = real(v(vctrl))");
-    deck.control("let zi = imag(v(vctrl))");
-    deck.control("wrdata loop_filter_ac.txt zr zi");
-    deck.run();
-    auto table = Waveforms::read(deck.path("loop_filter_ac.txt"));
-    const auto& real = table["zr"];
-    const auto& imag = table["zi"];
-    std::vector<std::complex<double>> impedance;
-    for (std::size_t i = 0; i < real.value.size(); ++i)
-        impedance.emplace_back(real.value[i], imag.value[i]);
-
-    Filter filter;
-    try {
-        auto fit = model::fit_filter(real.time, impedance, filter_low_hz, filter_fit_hz);
-        filter = {fit.r1, fit.c1, fit.c2};
-    } catch (const model::ModelError& failure) {
-        throw MeasureError(failure.what());
-    }
-    progress(text("filter R1 %.2f kOhm,", filter.r1 / 1e3) + text(" C1 %.2f pF,", filter.c1 * 1e12) +
-             text(" C2 %.3f pF", filter.c2 * 1e12));
-    return filter;
-}
-
-// PFD reset pulse and the pump's charge a cycle, which scales the DC pump curves
-void measure_pfd(const Setting& setting, const Filter& filter, model::Parameters& parameters) {
-    const double vdd = setting.corner.vdd;
-    Deck deck(setting, "loop_pfd");
-    deck.body("benches/blocks_pfd.sp");
-    deck.line(feedback_source(vdd, pfd_first_edge, pfd_period, pfd_offset, pfd_cycles_each));
-    double stop = pfd_first_edge + 2 * pfd_cycles_each * pfd_period;
-    deck.control("tran 5p " + number_text(stop * 1e9) + "n 0 20p");
-    deck.control("wrdata loop_pfd.txt v(up) v(dn) v(vctrl) v(xfilter.zero)");
-    deck.run();
-    auto table = Waveforms::read(deck.path("loop_pfd.txt"));
-
-    // Net charge a cycle from the filter's own fitted capacitors
-    const auto& top = table["v(vctrl)"];
-    const auto& zero = table["v(xfilter.zero)"];
-    auto charge = [&](int cycle) {
-        double time = pfd_first_edge + cycle * pfd_period - 0.25 * pfd_period;
-        return filter.c1 * average(zero, time - 1e-9, time) + filter.c2 * average(top, time - 1e-9, time);
-    };
-    double early = (charge(pfd_cycles_each) - charge(1)) / (pfd_cycles_each - 1);
-    double late = (charge(2 * pfd_cycles_each) - charge(pfd_cycles_each + 1)) / (pfd_cycles_each - 1);
-    auto point = lock_point(early, late, pfd_offset);
-
-    // Reset pulse: up with early feedback and down with late, each the later of the pair
-    auto widths = [&](const std::string& name, int first, int last) {
-        const auto& trace = table[name];
-        double from = pfd_first_edge + first * pfd_period - 0.25 * pfd_period;
-        double to = pfd_first_edge + last * pfd_period - 0.25 * pfd_period;
-        auto found = pulse_widths(window(crossings(trace, 0.5 * vdd, Edge::rising), from, to),
-                                  window(crossings(trace, 0.5 * vdd, Edge::falling), from, to + 0.5 * pfd_period));
-        if (found.empty())
-            throw MeasureError("no " + name + " pulse in the PFD run");
-        double sum = 0;
-        for (double width : found)
-            sum += width;
-        return sum / found.size();
-    };
-    parameters.reset_pulse = 0.5 * (widths("v(up)", 1, pfd_cycles_each) + widths("v(dn)", pfd_cycles_each + 1, 2 * pfd_cycles_each));
-
-    // Scale the DC curves to the charge gain at mid window, keeping their shape over vctrl
-    double mid = 0.5 * vdd;
-    double dc = 0.5 * (model::pump_up(parameters, mid) + model::pump_down(parameters, mid));
-    double scale = point.gain / dc;
-    progress(text("pump charge gain %.2f uA at 0.5 vdd,", point.gain * 1e6) + text(" DC curves scaled by %.3f,", scale) +
-             text(" PFD reset pulse %.0f ps", parameters.reset_pulse * 1e12));
-    if (!(scale > 0.5 && scale < 2))
-        throw MeasureError("the pump's charge gain and DC current disagree by over a factor of 2");
-    for (auto& current : parameters.pump_up)
-        current *= scale;
-    for (auto& current : parameters.pump_down)
-        current *= scale;
 }
 
 // Divider delay at 800 MHz with modulus 8
