@@ -90,15 +90,8 @@ std::vector<double> oscillator_runs(const Setting& setting, const std::vector<st
     return found;
 }
 
-namespace {
-
-// Grid points nearest the lock point of a band, from its coarse points, less those already run
-std::vector<double> points_near(const std::vector<std::pair<double, double>>& coarse, double vdd) {
-    std::vector<double> volts, hertz;
-    for (const auto& point : coarse) {
-        volts.push_back(point.first);
-        hertz.push_back(point.second);
-    }
+// Grid points nearest the lock point of a band, less those already run
+std::vector<double> points_near(const std::vector<double>& volts, const std::vector<double>& hertz, double vdd) {
     model::Curve curve(volts, hertz);
     double low = volts.front(), high = volts.back();
     bool rising = hertz.back() > hertz.front();
@@ -120,6 +113,9 @@ std::vector<double> points_near(const std::vector<std::pair<double, double>>& co
     return chosen;
 }
 
+namespace {
+
+
 void measure_oscillator(const Setting& setting, model::Parameters& parameters, double& band0_top) {
     const double vdd = setting.corner.vdd;
     std::vector<std::pair<int, double>> runs;
@@ -136,9 +132,15 @@ void measure_oscillator(const Setting& setting, model::Parameters& parameters, d
     std::vector<std::pair<int, double>> more;
     for (int band = 0; band < 8; ++band) {
         double low = points[band].front().second, high = points[band].back().second;
-        if (std::min(low, high) <= target_hz && target_hz <= std::max(low, high))
-            for (double volt : points_near(points[band], vdd))
+        if (std::min(low, high) <= target_hz && target_hz <= std::max(low, high)) {
+            std::vector<double> volts, hertz;
+            for (const auto& [volt, hz] : points[band]) {
+                volts.push_back(volt);
+                hertz.push_back(hz);
+            }
+            for (double volt : points_near(volts, hertz, vdd))
                 more.push_back({band, volt});
+        }
     }
     if (more.empty())
         throw MeasureError("no band holds 800 MHz inside the control window");

@@ -35,6 +35,10 @@ struct Filter {
 std::vector<double> oscillator_runs(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
                                     const std::string& name, double stop);
 
+// The grid points of 0.2 to 0.8 vdd nearest the lock point of a band's measured points, less
+// those already run
+std::vector<double> points_near(const std::vector<double>& volts, const std::vector<double>& hertz, double vdd);
+
 // Pump currents against vctrl, the hold drive and the held presets, from one DC sweep
 void measure_pump(const Setting& setting, model::Parameters& parameters);
 

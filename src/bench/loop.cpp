@@ -168,34 +168,7 @@ namespace {
 // which the loop's recorded figures were taken, where the model bench's now last 13 ns.
 constexpr double end_shares[] = {0.25, 0.75};
 constexpr double middle_share = 0.5;
-constexpr double grid_low = 0.2;
-constexpr double grid_step = 0.05;
-constexpr int grid_count = 13;
-constexpr int points_near_lock = 4;
 constexpr double oscillator_stop = 18e-9;
-
-// Grid points nearest the lock point of a band, less those already in its table
-std::vector<double> points_near(const model::BandTable& table, double vdd) {
-    model::Curve curve(table.vctrl, table.frequency);
-    double low = table.vctrl.front(), high = table.vctrl.back();
-    bool rising = table.frequency.back() > table.frequency.front();
-    for (int step = 0; step < 60; ++step) {
-        double middle = 0.5 * (low + high);
-        ((curve.value(middle) < target_hz) == rising ? low : high) = middle;
-    }
-    double lock = 0.5 * (low + high);
-
-    std::vector<double> grid;
-    for (int i = 0; i < grid_count; ++i)
-        grid.push_back((grid_low + i * grid_step) * vdd);
-    std::sort(grid.begin(), grid.end(), [&](double a, double b) { return std::fabs(a - lock) < std::fabs(b - lock); });
-    grid.resize(points_near_lock);
-    std::vector<double> chosen;
-    for (double volt : grid)
-        if (std::none_of(table.vctrl.begin(), table.vctrl.end(), [&](double run) { return std::fabs(run - volt) < 1e-6; }))
-            chosen.push_back(volt);
-    return chosen;
-}
 
 // Add measured points to band tables, kept in vctrl order
 void add_points(model::Parameters& parameters, const std::vector<std::pair<int, double>>& runs,
@@ -235,7 +208,7 @@ int measure_bands(const Setting& setting, model::Parameters& parameters) {
         runs = {{band, middle_share * vdd}};
         add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_middle_" + std::to_string(band), oscillator_stop));
         runs.clear();
-        for (double volt : points_near(table, vdd))
+        for (double volt : points_near(table.vctrl, table.frequency, vdd))
             runs.push_back({band, volt});
         if (!runs.empty())
             add_points(parameters, runs, oscillator_runs(setting, runs, "loop_osc_curve_" + std::to_string(band), oscillator_stop));
