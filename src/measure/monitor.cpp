@@ -134,6 +134,44 @@ EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples) {
     return {mean, std::sqrt(std::max(variance, 0.0))};
 }
 
+std::vector<double> undisplaced_leads(const std::vector<std::vector<LeadSample>>& codes) {
+    if (codes.empty())
+        throw MeasureError("the lead fit needs one or more codes");
+
+    // Take each code's means
+    std::vector<double> mean_displacement, mean_lead;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        if (codes[i].empty())
+            throw MeasureError("code " + std::to_string(i) + " of the lead fit has no cycle");
+        double displacement = 0, lead = 0;
+        for (const auto& sample : codes[i]) {
+            if (!std::isfinite(sample.displacement) || !std::isfinite(sample.lead))
+                throw MeasureError("a lead sample is not a pair of finite numbers");
+            displacement += sample.displacement / codes[i].size();
+            lead += sample.lead / codes[i].size();
+        }
+        mean_displacement.push_back(displacement);
+        mean_lead.push_back(lead);
+    }
+
+    // Fit the common slope within codes
+    double covariance = 0, variance = 0;
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        for (const auto& sample : codes[i]) {
+            double displacement = sample.displacement - mean_displacement[i];
+            covariance += displacement * (sample.lead - mean_lead[i]);
+            variance += displacement * displacement;
+        }
+    if (!(variance > 0))
+        throw MeasureError("the displacements do not spread within any code of the lead fit");
+    double slope = covariance / variance;
+
+    std::vector<double> leads;
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        leads.push_back(mean_lead[i] - slope * mean_displacement[i]);
+    return leads;
+}
+
 void check_mean(const EdgeDistribution& found, double expected, double tolerance) {
     if (!std::isfinite(found.mean) || !std::isfinite(expected) || !(tolerance > 0))
         throw MeasureError("the mean check needs finite values");

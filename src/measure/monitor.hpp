@@ -47,6 +47,18 @@ struct EdgeDistribution {
 // an end one count off its plateau is refused.
 EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples);
 
+// One cycle's clock lead over the data edge, and the displacement of that edge
+struct LeadSample {
+    double displacement;
+    double lead;
+};
+
+// Clock lead at the undisplaced edge at each code, from leads taken at unequal sets of
+// displacements. One common slope against the displacement is fitted within the codes, so
+// that a code read mostly at early or late edges is not moved by them. Every code needs one
+// or more samples, and the displacements must spread within some code.
+std::vector<double> undisplaced_leads(const std::vector<std::vector<LeadSample>>& codes);
+
 // Refuse a recovered mean further than tolerance from the mean that was applied
 void check_mean(const EdgeDistribution& found, double expected, double tolerance);
 

@@ -349,3 +349,39 @@ TEST(Monitor, FitRefusesBadInput) {
     EXPECT_THROW(DelayFit({1, 2, 2, 4}, {1e-9, 2e-9, 3e-9, 4e-9}), MeasureError);
     EXPECT_THROW(DelayFit({1, 2, 3, 4, 5, 6}, {1e-9, 2e-9, 3e-9, 2e-9, 1e-9, 0.5e-9}), MeasureError);
 }
+
+TEST(Monitor, LeadsAtTheUndisplacedEdge) {
+    // Leads of 30 + 5 code - 0.2 displacement ps, read at early edges at low codes and late ones at high codes
+    std::vector<std::vector<LeadSample>> codes;
+    for (int code = 0; code < 4; ++code) {
+        codes.emplace_back();
+        for (double displacement : {-20.0 + 10 * code, -12.0 + 10 * code, -5.0 + 8 * code})
+            codes.back().push_back({displacement, 30 + 5 * code - 0.2 * displacement});
+    }
+    auto leads = undisplaced_leads(codes);
+    ASSERT_EQ(leads.size(), 4u);
+    for (int code = 0; code < 4; ++code)
+        EXPECT_NEAR(leads[code], 30 + 5 * code, 1e-9);
+    std::printf("  leads at the undisplaced edge: %.3f %.3f %.3f %.3f ps\n", leads[0], leads[1], leads[2], leads[3]);
+
+    // The same in the other order of codes and samples
+    std::reverse(codes.begin(), codes.end());
+    for (auto& code : codes)
+        std::reverse(code.begin(), code.end());
+    auto reversed = undisplaced_leads(codes);
+    for (int code = 0; code < 4; ++code)
+        EXPECT_NEAR(reversed[3 - code], 30 + 5 * code, 1e-9);
+
+    // A balanced set gives the plain mean
+    std::vector<std::vector<LeadSample>> balanced{{{-1, 10}, {1, 14}}, {{-2, 20}, {2, 21}}};
+    auto plain = undisplaced_leads(balanced);
+    EXPECT_NEAR(plain[0], 12, 1e-12);
+    EXPECT_NEAR(plain[1], 20.5, 1e-12);
+}
+
+TEST(Monitor, LeadFitRefusesMissingOrFlatInput) {
+    EXPECT_THROW(undisplaced_leads({}), MeasureError);
+    EXPECT_THROW(undisplaced_leads({{{0, 1}, {1, 2}}, {}}), MeasureError);
+    EXPECT_THROW(undisplaced_leads({{{1, 1}}, {{2, 2}}}), MeasureError);
+    EXPECT_THROW(undisplaced_leads({{{0, 1}, {1, NAN}}}), MeasureError);
+}
