@@ -1603,6 +1603,111 @@ Figures
    edges). At ff the 16 calibration runs alone take about 240,000 Newton
    iterations, more than the whole budget holds, and the replay about 670,000.
 
+Monitor bench count search
+--------------------------
+
+The sample replay no longer reads every edge of the displacement set at every
+code. The count of ones at a code is the number of edges that the latch reads
+as one, and the latch's decision is monotone in the data edge's offset, so in
+rank order (earliest edge first) the readings step once from one to zero. The
+bench finds that step by bisection. Each lane runs rounds of replay, and a
+round holds, for every code of the lane that is still undecided, one settling
+cycle and up to three edges that split the open range of counts evenly. The
+33 possible counts take three rounds of 3, 3 and 1 or 2 readings, so a code
+needs 10 or 11 cycles where it needed 33. Every reading is still a decision of
+the transistor latch in the bench's deck at the 20 ns period, and the deck is
+built by the same replay code as before.
+
+The search probes only inside the open range, so it never reads a zero below a
+one. The count is still defined for such readings: ranks below the lowest zero
+count as ones, ranks above the highest one as zeros, every rank between must
+have been read, and the count is the lowest zero's rank plus the ones read
+between. That is the count that reading every edge would give. A count that
+is still undecided, an unknown edge or an edge read both ways stops the bench.
+
+Settling from rest
+   Each round starts from its own operating point. In the first run of the
+   search at ss the data path's first edge after the operating point came about
+   20 ps late and its second about 10 ps early, and the earliest edge read one
+   at codes 61 and 63 (ones 1 0 1 0 2 3 5 11 20 24 28 32 32 32 32 32). The
+   bench stopped with "the sweep does not reach both plateaus" after 21.8 CPU
+   minutes. The first run at tt, also without it, gave a sigma_error_pct of
+   4.74 in 15.9 CPU minutes (load average 4.9 to 5.6). The first code of each
+   round now settles for three cycles, which adds 12 cycles a run.
+
+Clock lead check
+   The check's lead at a code was the mean over its 32 cycles, whose
+   displacements average to zero. The search reads early edges at low codes and
+   late ones at high codes, and within a code the data crossing moved a little
+   with the displacement. In the first run at tt the mean displacement read was
+   -9.5 ps at the lowest codes and +7.9 ps at the highest, and the mean lead of
+   the cycles read moved 0.961 times the calibrated delay. Each code's lead is
+   now taken at the undisplaced edge, from a fit with one slope against the
+   displacement common to all codes, which gave 0.979 on the same cycles (a
+   common slope of -0.064 ps per ps). For the whole set the fit gives the plain
+   mean. The tolerance stays 5%.
+
+Spread of the recovered sigma
+   The same short simulation of the binning as under "Sample count" (grid of
+   4.9 to 5.6 ps with a random offset, 3,000 trials, 2 ps rms of independent
+   jitter a decision) gives an error of +3.0% with a standard deviation of 4.3%
+   for reading all 32 edges, and +1.5% with 4.9% for the search (99th
+   percentile 12.9% and 13.3%). With 3 ps of jitter the figures are +5.3% and
+   5.3% against +3.0% and 6.4%, and 0.17% against 0.54% of the trials pass 20%.
+   These are estimates of the binning and the jitter alone.
+
+Figures
+   The table compares the runs of b47ceee under "Monitor bench CPU budget"
+   with ``build/bin/weylock-bench monitor --corner C`` at the commit that
+   brings in the search (schematic). The ss and ff runs ran side by side, and
+   tt ran alone, after them. The load average was 5.2 to 8.6 during the ss
+   and ff runs and 3.8 to 6.0 during the tt run, where the runs of b47ceee saw
+   7 to 13, so their CPU minutes are not a like-for-like comparison. A run now
+   replays 172 to 174 cycles, against 528.
+
+   ======  =======  ===============  =======  =======  ================  ==========  ===========
+   Corner  Run      sigma_error_pct  step_ps  span_ps  supply_ps_per_mv  Sweep       CPU minutes
+   ======  =======  ===============  =======  =======  ================  ==========  ===========
+   tt      b47ceee  1.73             5.54     702.5    0.0448                        32.5
+   tt      search   7.16             5.54     702.5    0.0448            66 to 81    21.4
+   ss      b47ceee  13.52            5.46     697.6    0.0293                        24.0
+   ss      search   0.42             5.46     697.6    0.0293            61 to 76    18.6
+   ff      b47ceee  2.30             4.99     641.9    0.0463            72 to 87    35.1
+   ff      search   13.60            4.99     641.9    0.0463            72 to 87    21.2
+   ======  =======  ===============  =======  =======  ================  ==========  ===========
+
+   The coarse search, the plateau search, the calibration and the span and
+   supply runs are unchanged, and step, span and supply came out as before to
+   every digit shown, so the sweeps used the same codes (the earlier notes
+   record only ff's). The ones at each code were 0 0 1 1 2 3 6 14 25 29 29 30
+   32 32 32 32 (tt), 0 0 0 1 2 3 3 11 16 27 28 32 32 32 32 32 (ss) and 0 0 1 1
+   2 3 10 12 16 25 29 29 32 32 32 32 (ff). The clock lead moved 0.971, 1.012
+   and 0.999 times the calibrated delay, against 0.998, 0.985 and 1.005.
+
+   Every figure stays inside its limit. The sigma error at ss fell from 13.52%
+   to 0.42%, so ss is no longer the corner closest to the 20% limit. At ff it
+   rose from 2.30% to 13.60%, which is past the 99th percentile of the
+   simulation above at 2 ps of jitter and inside it at 3 ps. ff now has the
+   least margin, 6.4 points. A single run per corner cannot tell how much of
+   the change comes from the search and how much from the sampling luck of one
+   run, because both methods scatter by about 4 to 6% a run.
+
+   Of the 1,286 CPU seconds of the tt run, the calibration decks took about
+   581 s (both lanes, from their run times), the search rounds 428 s, the span
+   runs and the first coarse search 222 s, and the plateau probes and the
+   supply run the rest. The bench therefore still does not meet
+   its budget of 6 CPU minutes a corner (8 at most), and the calibration is
+   now its largest part.
+
+Calibration at every other code (not used)
+   Each run's calibration was fitted again offline with only every other
+   swept code (8 of 16). The delays at the swept codes moved by at most 0.29,
+   0.38 and 0.55 ps (tt, ss, ff), the step by -0.65%, -0.59% and -0.10%, and
+   sigma_error_pct by +0.05, -0.37 and -0.12 points. That would halve the
+   calibration's CPU time, but the check of 16 ring periods a prescaler period
+   would cover only the calibrated half of the sweep, so it is not used. It
+   was not run as a bench.
+
 Loop bench CPU time
 -------------------
 

@@ -1,6 +1,7 @@
 // Monitor bench
 
 #include "benches.hpp"
+#include "count_search.hpp"
 #include "edges.hpp"
 #include "monitor.hpp"
 #include "settling.hpp"
@@ -31,6 +32,8 @@ constexpr int sweep_codes = 16;
 constexpr int highest_code = 127;
 constexpr int set_size = 32;
 constexpr double slope_tolerance = 0.05;
+constexpr int probes_a_round = 3;
+constexpr int settling_from_rest = 3;
 
 double cpu_minutes() {
     struct rusage used;
@@ -90,13 +93,13 @@ void select_code(Deck& deck, const std::string& code, double vdd) {
 }
 
 // Code bits that step to the next code half a period before each block of cycles
-void stepped_code(Deck& deck, const std::vector<int>& codes, int block, double vdd) {
+void stepped_code(Deck& deck, const std::vector<int>& codes, const std::vector<int>& starts, double vdd) {
     for (int bit = 0; bit < 7; ++bit) {
         std::ostringstream pwl;
         pwl.precision(15);
         pwl << "vd" << bit << " sd" << bit << " 0 pwl(0 " << vdd * ((codes[0] >> bit) & 1);
         for (std::size_t i = 1; i < codes.size(); ++i) {
-            double change = first_edge + (i * block) * period - 0.5 * period;
+            double change = first_edge + starts[i] * period - 0.5 * period;
             pwl << " " << change << " " << vdd * ((codes[i - 1] >> bit) & 1) << " " << change + 100e-12 << " "
                 << vdd * ((codes[i] >> bit) & 1);
         }
@@ -280,21 +283,23 @@ public:
     Replay(const Setting& setting, const std::vector<int>& codes, const std::vector<std::vector<double>>& offsets,
            const std::string& name, bool timing)
         : setting_(setting), codes_(codes), offsets_(offsets), name_(name), deck_(monitor_deck(setting, name)) {
-        block_ = int(offsets.front().size());
+        if (codes.empty() || offsets.size() != codes.size())
+            throw MeasureError("a replay needs one block of cycles a code");
         std::vector<double> edges;
         for (const auto& block : offsets) {
-            if (int(block.size()) != block_)
-                throw MeasureError("replay blocks differ in length");
+            if (block.empty())
+                throw MeasureError("a replay block holds no cycle");
+            starts_.push_back(int(edges.size()));
             edges.insert(edges.end(), block.begin(), block.end());
         }
         const double vdd = setting.corner.vdd;
-        stepped_code(deck_, codes, block_, vdd);
+        stepped_code(deck_, codes, starts_, vdd);
         deck_.line(divider_source(edges, vdd));
         std::string saved = timing ? " v(xmon.clk) v(xmon.d) v(xmon.db)" : "";
         deck_.line(".save v(q)" + saved);
 
         // Decisions hold from one clock edge to the next, so a 1 ns step keeps every one
-        double stop = first_edge + (codes.size() * block_ + 1) * period;
+        double stop = first_edge + (edges.size() + 1) * period;
         deck_.control("tran 5p " + std::to_string(stop * 1e9) + "n 0 1n");
         deck_.control("wrdata " + name + ".txt v(q)" + saved);
     }
@@ -308,15 +313,16 @@ public:
         const auto& q = table_["v(q)"];
         std::vector<std::vector<bool>> found(codes_.size());
         for (std::size_t i = 0; i < codes_.size(); ++i)
-            for (int k = 0; k < block_; ++k) {
-                double time = first_edge + (i * block_ + k + 1) * period - 1e-9;
+            for (std::size_t k = 0; k < offsets_[i].size(); ++k) {
+                double time = first_edge + (starts_[i] + k + 1) * period - 1e-9;
                 found[i].push_back(average(q, time - 50e-12, time) > 0.5 * vdd);
             }
         return found;
     }
 
-    // Clock lead over the data edge at each code, with the displacement taken out
-    std::vector<double> skews() {
+    // Clock lead over the data edge in each cycle after the first of each block, with the
+    // displacement taken out
+    std::vector<std::vector<double>> skews() {
         read();
         const double vdd = setting_.corner.vdd;
         Trace difference = table_["v(xmon.d)"];
@@ -331,17 +337,14 @@ public:
                 throw MeasureError("a clock or data edge is missing from the replay");
             return *found;
         };
-        std::vector<double> found;
-        for (std::size_t i = 0; i < codes_.size(); ++i) {
-            double sum = 0;
-            for (int k = 1; k < block_; ++k) {
-                double reference = first_edge + (i * block_ + k) * period;
+        std::vector<std::vector<double>> found(codes_.size());
+        for (std::size_t i = 0; i < codes_.size(); ++i)
+            for (std::size_t k = 1; k < offsets_[i].size(); ++k) {
+                double reference = first_edge + (starts_[i] + k) * period;
                 double offset = offsets_[i][k];
-                sum += next(clock, reference, reference + 0.5 * period) -
-                       next(data, reference + offset - 1e-9, reference + 0.5 * period) + offset;
+                found[i].push_back(next(clock, reference, reference + 0.5 * period) -
+                                   next(data, reference + offset - 1e-9, reference + 0.5 * period) + offset);
             }
-            found.push_back(sum / (block_ - 1));
-        }
         return found;
     }
 
@@ -356,7 +359,7 @@ private:
     std::vector<std::vector<double>> offsets_;
     std::string name_;
     Deck deck_;
-    int block_ = 0;
+    std::vector<int> starts_;
     Waveforms table_;
 };
 
@@ -371,6 +374,66 @@ void side_by_side(const First& first, const Second& second) {
         throw;
     }
     other.get();
+}
+
+// Ones and the clock lead in each cycle read at each code of one lane
+struct Counted {
+    std::vector<int> ones;
+    std::vector<std::vector<LeadSample>> leads;
+    int cycles = 0;
+};
+
+// Count the ones at each code by bisection over the displacement set, in rounds of replay that
+// hold a settling cycle and up to three read edges a code. The latch reads one for a data edge
+// ahead of its clock, so the ones are the earliest edges. Each round starts from its operating
+// point, after which the data path's first edge came about 20 ps late and its second about
+// 10 ps early at ss, so the round's first code settles for three cycles.
+Counted count_ones(const Setting& setting, const std::vector<int>& codes, const std::vector<double>& displacements,
+                   double mean, const std::string& name) {
+    std::vector<CountSearch> searches(codes.size(), CountSearch(displacements, true));
+    Counted counted;
+    counted.leads.resize(codes.size());
+    for (int round = 1;; ++round) {
+        // Gather the next edges of every undecided code
+        std::vector<std::size_t> open;
+        std::vector<int> round_codes;
+        std::vector<std::vector<std::size_t>> probes;
+        std::vector<std::vector<double>> offsets;
+        std::vector<std::size_t> settling;
+        for (std::size_t i = 0; i < codes.size(); ++i) {
+            auto next = searches[i].next(probes_a_round);
+            if (next.empty())
+                continue;
+            open.push_back(i);
+            round_codes.push_back(codes[i]);
+            probes.push_back(next);
+            settling.push_back(offsets.empty() ? settling_from_rest : 1);
+            offsets.emplace_back(settling.back(), mean);
+            for (std::size_t index : next)
+                offsets.back().push_back(mean + displacements[index]);
+        }
+        if (open.empty())
+            break;
+        if (round > set_size)
+            throw MeasureError("the count search is still undecided after " + std::to_string(set_size) + " rounds");
+
+        // Replay them and record what the latch read
+        Replay replay(setting, round_codes, offsets, name + "_" + std::to_string(round), true);
+        replay.run();
+        auto bits = replay.decisions();
+        auto lead = replay.skews();
+        for (std::size_t j = 0; j < open.size(); ++j) {
+            for (std::size_t k = 0; k < probes[j].size(); ++k) {
+                searches[open[j]].record(probes[j][k], bits[j][settling[j] + k]);
+                counted.leads[open[j]].push_back({displacements[probes[j][k]], lead[j][settling[j] - 1 + k]});
+            }
+            counted.cycles += int(offsets[j].size());
+        }
+    }
+
+    for (const auto& search : searches)
+        counted.ones.push_back(search.count());
+    return counted;
 }
 
 struct Recovered {
@@ -515,49 +578,54 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
         codes.push_back(low + int(std::lround(double(i) * (high - low) / (sweep_codes - 1))));
     progress("  sweep from code " + std::to_string(codes.front()) + " to " + std::to_string(codes.back()));
 
-    // Calibrate and replay the displacement set in two lanes of eight codes each, so that no
-    // ngspice run holds a core for the whole sweep. The upper half's replay starts from its own
-    // operating point, and the first cycle of each block settles it.
+    // Calibrate and count the ones in two lanes of eight codes each, so that no ngspice run
+    // holds a core for the whole sweep. Every replay round starts from its own operating point,
+    // and the first cycle of each block settles it.
     std::vector<double> guesses;
     for (int code : codes)
         guesses.push_back(1.03 * (span_periods[0] + (span_periods[1] - span_periods[0]) * code / highest_code));
-    std::vector<std::vector<double>> offsets;
-    for (std::size_t i = 0; i < codes.size(); ++i) {
-        offsets.push_back({mean});
-        for (double displacement : displacements)
-            offsets.back().push_back(mean + displacement);
-    }
     const std::size_t half = codes.size() / 2;
     auto lower = [&](const auto& all) { return std::vector(all.begin(), all.begin() + half); };
     auto upper = [&](const auto& all) { return std::vector(all.begin() + half, all.end()); };
     Calibration calibration_low(setting, lower(codes), lower(guesses), tag + "_cal_low");
     Calibration calibration_high(setting, upper(codes), upper(guesses), tag + "_cal_high");
-    Replay replay_low(setting, lower(codes), lower(offsets), tag + "_sample_low", true);
-    Replay replay_high(setting, upper(codes), upper(offsets), tag + "_sample_high", true);
-    side_by_side([&] { calibration_low.run(); replay_low.run(); },
-                 [&] { calibration_high.run(); replay_high.run(); });
+    Counted counted_low, counted_high;
+    side_by_side([&] {
+            calibration_low.run();
+            counted_low = count_ones(setting, lower(codes), displacements, mean, tag + "_sample_low");
+        },
+        [&] {
+            calibration_high.run();
+            counted_high = count_ones(setting, upper(codes), displacements, mean, tag + "_sample_high");
+        });
+    std::string listed;
+    for (int count : counted_low.ones)
+        listed += " " + std::to_string(count);
+    for (int count : counted_high.ones)
+        listed += " " + std::to_string(count);
+    progress("  ones at each code:" + listed + ", from " +
+             std::to_string(counted_low.cycles + counted_high.cycles) + " replay cycles");
     auto periods = calibration_low.found();
     for (double found : calibration_high.found())
         periods.push_back(found);
     DelayFit fit(codes, completed(setting, codes, guesses, periods, tag + "_cal_long"));
 
-    // Count the ones at each code, in rising order of delay
-    auto bits = replay_low.decisions();
-    for (const auto& block : replay_high.decisions())
-        bits.push_back(block);
+    // Place the ones at each code in rising order of delay
+    auto ones = counted_low.ones;
+    ones.insert(ones.end(), counted_high.ones.begin(), counted_high.ones.end());
     std::vector<CdfPoint> cdf;
-    for (std::size_t i = 0; i < codes.size(); ++i) {
-        int ones = int(std::count(bits[i].begin() + 1, bits[i].end(), true));
-        cdf.push_back({fit.delay(codes[i]), double(ones) / set_size});
-    }
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        cdf.push_back({fit.delay(codes[i]), double(ones[i]) / set_size});
     if (fit.direction() < 0)
         std::reverse(cdf.begin(), cdf.end());
     auto distribution = differentiate(cdf, set_size);
 
-    // Check the calibrated delay against the clock lead over the data edge in the replay
-    auto skews = replay_low.skews();
-    for (double skew : replay_high.skews())
-        skews.push_back(skew);
+    // Check the calibrated delay against the clock lead over the data edge in the replay. The
+    // search reads early edges at low codes and late ones at high codes, and the data crossing
+    // moves a little with the displacement, so each code's lead is taken at the undisplaced edge.
+    auto leads = counted_low.leads;
+    leads.insert(leads.end(), counted_high.leads.begin(), counted_high.leads.end());
+    auto skews = undisplaced_leads(leads);
     double mean_delay = 0, mean_skew = 0;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         mean_delay += fit.delay(codes[i]) / codes.size();
