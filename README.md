@@ -197,8 +197,10 @@ settling run's phase step and the ten-cycle correction), as a percentage of each
 The monitor bench finds the 50% code of the undisplaced edge by a binary search, then both
 plateaus of the 32-displacement set in `tests/cases/monitor_displacements.txt` (sigma
 exactly 10 ps, mean 0), and spreads 16 codes between them. It calibrates each code from
-the ring period taken at the prescaler output, which must be 16 ring periods, while the
-sampling run replays the set at the 16 codes beside it. The recovered mean must sit at the
+the ring period taken at the prescaler output, which must be 16 ring periods. Beside the
+calibration, the sampling run finds the count of ones at each code by bisection over the
+set in rank order: rounds of 20 ns reference cycles, each with a settling cycle and up to
+three edges a code, in which every reading is a decision of the transistor latch. The recovered mean must sit at the
 undisplaced edge, and a distribution cut off at either end, or whose first and last codes
 do not read exactly none and all of the 32 samples, is refused.
 
