@@ -60,6 +60,7 @@ constexpr int step_cycles = 10;
 // The ring settles within 25 ns of its enable, and the half-difference removes what is left
 constexpr double step_open_loop = 55e-9;
 constexpr double step_start = 30e-9;      // earliest feedback edge that a ten-cycle run starts on
+constexpr double state_lead = 1e-9;       // open-loop state taken this far ahead of the PFD enable
 constexpr double driver_guess = 140e-12;  // reference source start to the PFD pin, before one is measured
 constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
 const std::string transient = "tran 5p %.4fn 0 20p";
@@ -604,17 +605,28 @@ Deck whole_deck(const Setting& setting, const std::string& name, int band, doubl
     return deck;
 }
 
-// Whole deck with the PFD held in reset, from the given control and C1 voltages
+// Whole deck with the PFD held in reset, from the given control and C1 voltages. A run that keeps
+// its state makes one reference pulse at 10 ns, which times its driver, and then stays low, so
+// that a run started from any later state brings its own reference.
 OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
-                       const std::string& name, const std::vector<std::pair<std::string, double>>& params) {
+                       const std::string& name, const OpenOptions& options) {
+    const double vdd = setting.corner.vdd;
     Deck deck = whole_deck(setting, name, band, vctrl, vzero, 10e-9, 1.0);
-    for (const auto& [param, value] : params)
+    for (const auto& [param, value] : options.params)
         deck.param(param, value);
+    if (options.keep_state) {
+        deck.line(".save all");
+        deck.control("alter @vrefsrc[pulse] = [ 0 " + number_text(vdd) + " 10n 100p 100p 9.9n 1 ]");
+    }
     deck.control(run_for(length));
     deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
+    if (options.keep_state) {
+        deck.control("set filetype=binary");
+        deck.control("write " + name + ".raw");
+    }
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
-    double half = 0.5 * setting.corner.vdd;
+    double half = 0.5 * vdd;
 
     double start = table["v(xpll.vctrl)"].value.front();
     if (std::fabs(start - vctrl) > 0.01)
@@ -624,9 +636,37 @@ OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vz
     result.feedback = crossings(table["v(fdiv)"], half, Edge::rising);
     if (result.reference.empty())
         throw MeasureError("the open-loop run " + name + " gave no reference edge");
+    if (options.keep_state && result.reference.size() != 1)
+        throw MeasureError("the open-loop run " + name +
+                           text(" holds %.0f reference edges instead of one", double(result.reference.size())));
     auto output = crossings(table["v(clk_out)"], half, Edge::rising);
-    result.output_hz = frequency(window(output, 0.4 * length, length));
+    double settled = options.settled > 0 ? options.settled : 0.4 * length;
+    result.output_hz = frequency(window(output, settled, length));
     return result;
+}
+
+NodeState open_state(const std::string& raw_path, double before) {
+    // Leave the bench's drivers to the new run's operating point
+    const std::vector<std::string> drivers{"vsupply", "vddb", "refsrc", "refn", "ref", "svcoen", "vco_en", "spfden", "pfd_en"};
+    NodeState state = state_at(RawFile(raw_path), before, drivers);
+    std::filesystem::remove(raw_path);
+    if (state.time < before - 1e-9)
+        throw MeasureError(text("the open-loop run has no time point in the 1 ns before %.3f ns", before * 1e9));
+    if (state.nodes.size() < 100)
+        throw MeasureError(text("the open-loop raw file holds only %.0f nodes", double(state.nodes.size())));
+    progress(text("open-loop state at %.3f ns", state.time * 1e9) + text(" with %.0f node voltages", double(state.nodes.size())));
+    return state;
+}
+
+Deck state_deck(const Setting& setting, const std::string& name, int band, const NodeState& state, double ref_delay,
+                double pfd_on) {
+    Deck deck = whole_deck(setting, name, band, state.volts("xpll.vctrl"), state.volts("xpll.xfilter.zero"), ref_delay, pfd_on);
+    for (const auto& [node, volts] : state.nodes)
+        if (node != "xpll.vctrl" && node != "xpll.xfilter.zero")
+            deck.line(".ic v(" + node + ")=" + number_text(volts));
+    const std::string vdd = number_text(setting.corner.vdd);
+    deck.control("alter @vvcoen[pwl] = [ 0 " + vdd + " 1 " + vdd + " ]");
+    return deck;
 }
 
 ClosedStart closed_start(const OpenLoop& open, double earliest, double length, int cycles) {
@@ -702,20 +742,23 @@ struct StepPair {
 };
 
 // Whole deck started in lock: an open-loop run places the reference, then the feedback runs
-// 100 ps late in one run and 100 ps early in the other, side by side
+// 100 ps late in one run and 100 ps early in the other, side by side from one state of that run
 StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero) {
     double cpu = child_cpu_minutes();
-    OpenLoop open = open_loop_run(setting, band, vctrl, vzero, step_open_loop, "loop_step_open");
+    OpenOptions options;
+    options.keep_state = true;
+    OpenLoop open = open_loop_run(setting, band, vctrl, vzero, step_open_loop, "loop_step_open", options);
     progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6) +
              text(", took %.2f CPU min", child_cpu_minutes() - cpu));
     auto start = closed_start(open, step_start, step_open_loop, step_cycles);
-    double driver_delay = start.driver_delay, first_edge = start.first_edge, pfd_on = start.pfd_on, stop = start.stop;
 
-    // The reference starts one period before the first enabled edge, so both runs repeat the
-    // open-loop run exactly until then.
+    // Start both runs from one open-loop state, each with its own reference
+    NodeState state = open_state(setting.folder + "/loop_step_open.raw", start.pfd_on - state_lead);
+    double pfd_on = start.pfd_on - state.time, stop = start.stop - state.time;
+
     auto prepare = [&](const std::string& name, double offset) {
-        double reference = first_edge - offset;
-        Deck deck = whole_deck(setting, name, band, vctrl, vzero, reference - reference_period - driver_delay, pfd_on);
+        double reference = start.first_edge - offset - state.time;
+        Deck deck = state_deck(setting, name, band, state, reference - start.driver_delay, pfd_on);
         deck.control(run_for(stop));
         deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) i(vip)");
         return deck;

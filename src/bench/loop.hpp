@@ -2,6 +2,7 @@
 #pragma once
 
 #include "phase.hpp"
+#include "raw.hpp"
 #include "spice.hpp"
 
 #include <string>
@@ -40,9 +41,24 @@ struct OpenLoop {
     double output_hz = 0;
 };
 
-// Whole deck with the PFD held in reset; params go onto the deck after its own
+struct OpenOptions {
+    std::vector<std::pair<std::string, double>> params;  // onto the deck after its own
+    double settled = 0;       // output frequency timed from here, from 0.4 of the run when 0
+    bool keep_state = false;  // one reference pulse, and every node written to name.raw
+};
+
+// Whole deck with the PFD held in reset
 OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vzero, double length,
-                       const std::string& name, const std::vector<std::pair<std::string, double>>& params = {});
+                       const std::string& name, const OpenOptions& options = {});
+
+// Node voltages of an open-loop run that kept its state, at its last time point before the given
+// time, less the bench's own drivers. The raw file (tens of MB) is removed once read.
+NodeState open_state(const std::string& raw_path, double before);
+
+// Whole deck started from an open-loop state, with vctrl and C1 as the preset, every other node
+// set by .ic and the ring enabled from the start
+Deck state_deck(const Setting& setting, const std::string& name, int band, const NodeState& state, double ref_delay,
+                double pfd_on);
 
 // Start of closed-loop runs placed on a feedback edge of an open-loop run
 struct ClosedStart {

@@ -157,70 +157,6 @@ BandCurve band_curve(const Setting& setting, int band, double middle_hz) {
     return curve;
 }
 
-struct OpenState {
-    std::vector<std::pair<std::string, double>> nodes;  // node voltages at the state time
-    double time = 0;
-};
-
-// Whole deck with the PFD held in reset and every node saved. The reference makes one pulse
-// at 10 ns, which times its driver, and then stays low, so that the pair's own reference can
-// start from any later state.
-OpenLoop open_run(const Setting& setting, int band, double vctrl, const std::string& name) {
-    const double vdd = setting.corner.vdd;
-    Deck deck = whole_deck(setting, name, band, vctrl, vctrl, 10e-9, 1.0);
-    deck.param("rsupply", supply_resistance);
-    deck.line(".save all");
-    deck.control("alter @vrefsrc[pulse] = [ 0 " + number_text(vdd) + " 10n 100p 100p 9.9n 1 ]");
-    deck.control(run_for(open_length));
-    deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
-    deck.control("set filetype=binary");
-    deck.control("write " + name + ".raw");
-    deck.run();
-
-    auto table = Waveforms::read(deck.path(name + ".txt"));
-    double start = table["v(xpll.vctrl)"].value.front();
-    if (std::fabs(start - vctrl) > 0.01)
-        throw MeasureError(text("vctrl starts at %.4f V", start) + text(" instead of the preset %.4f V", vctrl));
-    OpenLoop open;
-    open.reference = crossings(table["v(ref)"], 0.5 * vdd, Edge::rising);
-    open.feedback = crossings(table["v(fdiv)"], 0.5 * vdd, Edge::rising);
-    if (open.reference.size() != 1)
-        throw MeasureError(text("the open-loop run holds %.0f reference edges instead of one", double(open.reference.size())));
-    auto output = crossings(table["v(clk_out)"], 0.5 * vdd, Edge::rising);
-    open.output_hz = frequency(window(output, open_settled, open_length));
-    return open;
-}
-
-// Node voltages of the open-loop run at its last time point before the given time. The bench's
-// own drivers are left to the pair's operating point, and the filter's two nodes go in as the preset.
-OpenState state_at(const std::string& raw_path, double before) {
-    RawFile raw(raw_path);
-    std::size_t point = 0;
-    while (point + 1 < raw.points() && raw.time(point + 1) <= before)
-        ++point;
-    if (raw.time(point) < 0.5 * earliest_start)
-        throw MeasureError(text("the open-loop state at %.3f ns is too early", raw.time(point) * 1e9));
-
-    const std::vector<std::string> drivers{"vsupply", "vddb", "refsrc", "refn", "ref", "svcoen", "vco_en", "spfden", "pfd_en"};
-    OpenState state;
-    state.time = raw.time(point);
-    for (std::size_t i = 1; i < raw.variables().size(); ++i) {
-        const auto& [name, type] = raw.variables()[i];
-        if (type != "voltage" || name.size() < 4 || name.rfind("v(", 0) != 0 || name.back() != ')')
-            continue;
-        std::string node = name.substr(2, name.size() - 3);
-        if (node.find('#') != std::string::npos || std::find(drivers.begin(), drivers.end(), node) != drivers.end())
-            continue;
-        double volts = raw.value(point, i);
-        if (!std::isfinite(volts))
-            throw MeasureError("the open-loop state of " + node + " is not finite");
-        state.nodes.push_back({node, volts});
-    }
-    if (state.nodes.size() < 100)
-        throw MeasureError(text("the open-loop raw file holds only %.0f nodes", double(state.nodes.size())));
-    return state;
-}
-
 // First feedback edge at or after 30 ns in the open-loop run, or the next one after its end,
 // predicted from the last one and the settled ring
 double first_feedback(const OpenLoop& open) {
@@ -235,13 +171,6 @@ double first_feedback(const OpenLoop& open) {
     progress(text("feedback edge predicted %.3f ns", (next - open.feedback.back()) * 1e9) +
              text(" after the last one at %.3f ns", open.feedback.back() * 1e9));
     return next;
-}
-
-double node_volts(const OpenState& state, const std::string& node) {
-    for (const auto& [name, volts] : state.nodes)
-        if (name == node)
-            return volts;
-    throw MeasureError("the open-loop state has no node " + node);
 }
 
 struct SupplyRun {
@@ -278,7 +207,6 @@ SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck,
 
 void ripple_bench(const std::string& corner) {
     Setting setting = setting_for("ripple", loop_cells(), corner);
-    const double vdd = setting.corner.vdd;
     double cpu = child_cpu_minutes();
     progress("supply ripple bench at " + setting.corner.name);
 
@@ -293,13 +221,17 @@ void ripple_bench(const std::string& corner) {
     // Time the whole deck behind its 1 Ohm supply, moving the preset once if needed
     double simulations = child_cpu_minutes();
     std::string open_name = "ripple_open";
-    OpenLoop open = open_run(setting, curve.band, vctrl, open_name);
+    OpenOptions options;
+    options.params = {{"rsupply", supply_resistance}};
+    options.settled = open_settled;
+    options.keep_state = true;
+    OpenLoop open = open_loop_run(setting, curve.band, vctrl, vctrl, open_length, open_name, options);
     progress(text("open-loop run of the whole deck at %.3f MHz", open.output_hz / 1e6));
     if (std::fabs(open.output_hz / target_hz - 1) > retune_share) {
         vctrl += (target_hz - open.output_hz) / gain;
         std::filesystem::remove(setting.folder + "/" + open_name + ".raw");
         open_name = "ripple_open2";
-        open = open_run(setting, curve.band, vctrl, open_name);
+        open = open_loop_run(setting, curve.band, vctrl, vctrl, open_length, open_name, options);
         progress(text("preset moved to %.4f V,", vctrl) + text(" open loop at %.3f MHz", open.output_hz / 1e6));
     }
     progress(text("open-loop run took %.2f CPU min", child_cpu_minutes() - simulations));
@@ -308,30 +240,21 @@ void ripple_bench(const std::string& corner) {
     double first_edge = first_feedback(open);
     double driver_delay = open.reference.front() - 10e-9;
     double enable = first_edge - 0.25 * reference_period;
-    std::string raw_path = setting.folder + "/" + open_name + ".raw";
-    OpenState state = state_at(raw_path, enable - state_lead);
-    std::filesystem::remove(raw_path);  // about 60 MB of every node, needed only for the state
+    NodeState state = open_state(setting.folder + "/" + open_name + ".raw", enable - state_lead);
     double pfd_on = enable - state.time;
     double stop = first_edge + cycles * reference_period + 3e-9 - state.time;
     double ref_delay = first_edge - state.time - driver_delay;
     progress(text("reference driver delay %.1f ps", driver_delay * 1e12) + text(", feedback edge at %.3f ns", first_edge * 1e9));
-    progress(text("both runs start from the open-loop state at %.3f ns", state.time * 1e9) +
-             text(" with %.0f node voltages", double(state.nodes.size())));
 
     // Run with and without ripple side by side. Both are identical until the PFD enable, so the
     // difference of their edges leaves out the drift of a start that is not exactly in lock.
     auto prepare = [&](const std::string& name, double amplitude) {
-        Deck deck = whole_deck(setting, name, curve.band, node_volts(state, "xpll.vctrl"),
-                               node_volts(state, "xpll.xfilter.zero"), ref_delay, pfd_on);
-        for (const auto& [node, volts] : state.nodes)
-            if (node != "xpll.vctrl" && node != "xpll.xfilter.zero")
-                deck.line(".ic v(" + node + ")=" + number_text(volts));
+        Deck deck = state_deck(setting, name, curve.band, state, ref_delay, pfd_on);
         deck.param("rsupply", supply_resistance);
         deck.param("ripple", amplitude);
         deck.param("ripple_hz", ripple_hz);
         deck.param("ripple_on", pfd_on);
         deck.line(".save v(vdd)");
-        deck.control("alter @vvcoen[pwl] = [ 0 " + number_text(vdd) + " 1 " + number_text(vdd) + " ]");
         deck.control(run_for(stop));
         deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(vdd)");
         return deck;

@@ -4,6 +4,8 @@
 
 #include "waveform.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -63,6 +65,37 @@ RawFile::RawFile(const std::string& path) {
 
 double RawFile::value(std::size_t point, std::size_t variable) const {
     return data_.at(point * variables_.size() + variable);
+}
+
+double NodeState::volts(const std::string& node) const {
+    for (const auto& [name, value] : nodes)
+        if (name == node)
+            return value;
+    throw MeasureError("the saved state has no node " + node);
+}
+
+NodeState state_at(const RawFile& raw, double before, const std::vector<std::string>& left_out) {
+    if (raw.time(0) > before)
+        throw MeasureError("the raw file starts after the state time");
+    std::size_t point = 0;
+    while (point + 1 < raw.points() && raw.time(point + 1) <= before)
+        ++point;
+
+    NodeState state;
+    state.time = raw.time(point);
+    for (std::size_t i = 1; i < raw.variables().size(); ++i) {
+        const auto& [name, type] = raw.variables()[i];
+        if (type != "voltage" || name.size() < 4 || name.rfind("v(", 0) != 0 || name.back() != ')')
+            continue;
+        std::string node = name.substr(2, name.size() - 3);
+        if (node.find('#') != std::string::npos || std::find(left_out.begin(), left_out.end(), node) != left_out.end())
+            continue;
+        double volts = raw.value(point, i);
+        if (!std::isfinite(volts))
+            throw MeasureError("the saved state of " + node + " is not finite");
+        state.nodes.push_back({node, volts});
+    }
+    return state;
 }
 
 }  // namespace weylock

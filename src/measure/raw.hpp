@@ -24,4 +24,16 @@ private:
     std::vector<double> data_;
 };
 
+// Node voltages at one time point of a transient table
+struct NodeState {
+    double time = 0;
+    std::vector<std::pair<std::string, double>> nodes;
+
+    double volts(const std::string& node) const;
+};
+
+// Every node voltage at the table's last point at or before the given time, less the nodes
+// inside devices (named with #) and the nodes left out
+NodeState state_at(const RawFile& raw, double before, const std::vector<std::string>& left_out);
+
 }  // namespace weylock

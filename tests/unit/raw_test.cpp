@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <string>
@@ -76,4 +77,53 @@ TEST(RawFile, GarbledHeaderFails) {
     std::string complex_table = header_lines;
     complex_table.replace(complex_table.find("Flags: real"), 11, "Flags: complex");
     EXPECT_THROW(RawFile(write_raw("raw_complex.raw", complex_table, table())), MeasureError);
+}
+
+namespace {
+
+const std::string state_header =
+    "Title: * test\nFlags: real\nNo. Variables: 6\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
+    "\t1\tv(a)\tvoltage\n\t2\tv(x1.b)\tvoltage\n\t3\tv(m1#drain)\tvoltage\n\t4\ti(vdd)\tcurrent\n"
+    "\t5\tv(drive)\tvoltage\nBinary:\n";
+
+// Points at 0, 10 and 20 ps, with v(a) = 1 + point and v(x1.b) = 0.5 - point / 10
+std::vector<double> state_table(double b_at_10ps = 0.4) {
+    std::vector<double> values;
+    for (int point = 0; point < 3; ++point) {
+        double b = point == 1 ? b_at_10ps : 0.5 - 0.1 * point;
+        values.insert(values.end(), {point * 10e-12, 1.0 + point, b, 7.0, -0.1 * point, 1.8});
+    }
+    return values;
+}
+
+}  // namespace
+
+TEST(NodeState, TakesTheLastPointAtOrBeforeTheTime) {
+    RawFile raw(write_raw("state_good.raw", state_header, state_table()));
+    auto state = state_at(raw, 15e-12, {"drive"});
+    EXPECT_DOUBLE_EQ(state.time, 10e-12);
+    ASSERT_EQ(state.nodes.size(), 2u);
+    EXPECT_DOUBLE_EQ(state.volts("a"), 2.0);
+    EXPECT_DOUBLE_EQ(state.volts("x1.b"), 0.4);
+
+    EXPECT_DOUBLE_EQ(state_at(raw, 10e-12, {}).volts("a"), 2.0);
+    EXPECT_DOUBLE_EQ(state_at(raw, 9.9e-12, {}).volts("a"), 1.0);
+    EXPECT_DOUBLE_EQ(state_at(raw, 1e-9, {}).volts("x1.b"), 0.3);
+}
+
+TEST(NodeState, LeavesOutDeviceNodesCurrentsAndNamedNodes) {
+    RawFile raw(write_raw("state_left.raw", state_header, state_table()));
+    auto state = state_at(raw, 15e-12, {"drive"});
+    EXPECT_THROW(state.volts("m1#drain"), MeasureError);
+    EXPECT_THROW(state.volts("vdd"), MeasureError);
+    EXPECT_THROW(state.volts("drive"), MeasureError);
+    EXPECT_DOUBLE_EQ(state_at(raw, 15e-12, {}).volts("drive"), 1.8);
+}
+
+TEST(NodeState, EarlyTimeOrNonFiniteVoltageFails) {
+    RawFile raw(write_raw("state_early.raw", state_header, state_table()));
+    EXPECT_THROW(state_at(raw, -1e-12, {}), MeasureError);
+    RawFile broken(write_raw("state_nan.raw", state_header, state_table(std::nan(""))));
+    EXPECT_THROW(state_at(broken, 15e-12, {}), MeasureError);
+    EXPECT_NO_THROW(state_at(broken, 5e-12, {}));
 }
