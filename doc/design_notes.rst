@@ -1723,6 +1723,104 @@ Budget not met
    timing at a larger step, and block runs that step the band bits inside one
    transient.
 
+Loop bench ten-cycle runs from one state
+----------------------------------------
+
+The two ten-cycle runs of the whole deck now start from one state of its open-loop
+run, as the ripple bench's pair does (see "Ripple bench run time", "One start for
+both runs"). The open-loop run saves every node, makes one reference pulse at 10 ns
+and writes a binary raw file. Both ten-cycle runs start from its node voltages at its
+last time point 1 ns before the PFD enable, which is 6 ns before the first feedback
+edge they need, and bring their own reference. They no longer repeat the ring's start
+and the first 32 to 33 ns of the whole deck, and their operating point, held by the
+``.ic`` lines, converges at once. Each run now holds 209 ns of the whole deck instead
+of 241 to 242 ns. The idle monitor stays in the deck. Both benches now share the
+open-loop run that keeps its state, the reading of the state from the raw file and
+the deck started from it, so the ripple bench's decks are the same as before.
+
+Time points
+   A ten-cycle run keeps 51 to 53 time points a nanosecond, so its time points fall
+   in proportion to its length. At ff a run now keeps 11136 to 11156, where CI's run
+   kept 12891 (see "Maximum step of the ten-cycle runs" above). With the open-loop
+   run, the whole deck's part holds 24058, 24571 and 25214 time points at ss, tt
+   and ff, against about 27300, 28000 and 28700 from the start, 12% fewer. Saving
+   every node costs about 9% of the open-loop run: its tt deck, run again by hand
+   (``ngspice -b``) beside the ff bench, took 121.7 CPU s with the raw file and
+   111.5 s without it.
+
+Results
+   The figures before are from the CI run of 0473702. The figures after are from
+   ``build/bin/weylock-bench loop --corner C`` with the code of commit 1ccd0e1
+   (one comment was added after the runs), run by hand at ss, tt and ff one after
+   the other on the shared machine, with a load average of 3.4 to 8.6 on its 8
+   cores. All simulate the extracted ring, and the settling run's behavioural
+   oscillator is fitted to it. The settling run's figures came out exactly as in CI
+   at every corner, so only the ten-cycle runs and power_mw come from changed decks.
+   CI's half-difference ended at 3.5 and -2.8 ps at ss and at 10.2 ps at ff. Its
+   last two cycles at tt are not in these notes.
+
+   ======================  =======  =======  =======  =======  =======  =======
+   Loop figure             tt CI    tt now   ss CI    ss now   ff CI    ff now
+   ======================  =======  =======  =======  =======  =======  =======
+   locked                  1        1        1        1        1        1
+   phase_error_ps          16.77    16.77    32.24    32.24    9.76     9.76
+   spur_dbc                -95.00   -95.00   -92.35   -92.35   -91.53   -91.53
+   power_mw                5.446    5.446    3.970    3.970    6.780    6.780
+   model_error_pct         10.65    10.65    11.52    11.52    10.26    10.26
+   Ten-cycle runs, %       4.64     4.72     5.82     6.06     5.84     6.57
+   Last two half-          n/a      18.7     3.5      3.7      n/a      16.4
+   differences, ps         n/a      13.7     -2.8     -2.5     10.2     10.8
+   ======================  =======  =======  =======  =======  =======  =======
+
+   Every corner locks, and at ss the half-difference still ends nearer zero than
+   the cycle before it. The ten-cycle comparison moved by 0.1 to 0.7 points and
+   stays under the settling run's, which sets model_error_pct at every corner.
+
+   The CPU minutes before are the hand runs of "Loop bench CPU time" at a load
+   average of 9 to 12: ss as kept, and tt and ff with the 0.3 us margin, whose
+   settling runs were 0.3 us shorter than those kept. CI took 36.49, 33.30 and
+   37.13.
+
+   ============================  =======  =======  =======  =======  =======  =======
+   CPU minutes                   tt       tt now   ss       ss now   ff       ff now
+                                 before            before            before
+   ============================  =======  =======  =======  =======  =======  =======
+   Block runs                    4.65     4.18     4.19     4.15     5.48     6.07
+   Settling run                  7.46     9.27     7.87     7.94     7.07     8.03
+   Open-loop and ten-cycle runs  12.05    13.61    11.29    13.85    16.21    15.83
+   Bench                         24.16    27.05    23.35    25.95    28.77    29.93
+   Process tree, user and sys    n/a      27.08    n/a      25.98    n/a      29.97
+   ============================  =======  =======  =======  =======  =======  =======
+
+   The CPU minutes are user and system time of the whole process tree, with the
+   bench's own lines for its parts. The open-loop run took 2.32, 1.81 and 1.81
+   CPU minutes at ss, tt and ff against 1.34, 1.20 and 1.83 before. On a machine
+   this loaded the CPU time of a time point moves by more than the saving (32.6 ms
+   in the ten-cycle runs at tt against 22 ms on a quiet machine), so the time
+   points are the firmer measure. The bench still misses its
+   budget of 10 CPU minutes a corner, and the settling run alone takes 8 to 9 of
+   them.
+
+Maximum step of the settling run and the fdiv edge
+   The behavioural oscillator's fdiv edge was timed in the ss settling deck of the
+   run above, against the edges of its own integrated phase. The deck was run again
+   by hand (``ngspice -b``) at a 50 ps maximum step, once as it is and once with
+   ``sharp=30`` on the oscillator's instance. At a 20 ps maximum step
+   the stage's delay was 147.1 ps with a standard deviation of 0.29 ps (1.17 ps
+   from least to most). At 50 ps it was 147.4 ps with 4.54 ps (14.0 ps), so a larger
+   step does spoil the edge's timing. With a shaping edge four times slower
+   (``sharp=30``) it kept 1.21 ps (6.5 ps) at 50 ps, and the stage's delay grew to
+   190.2 ps, which would also move the first error by 48 ps unless the bench's
+   guess of that delay moved with it. The static error, however, moved from
+   -32.22 ps at 20 ps to -39.10 ps at 50 ps with the edge as it is and to -39.59 ps
+   with the slower edge. At ss the shift of about 7 ps therefore comes from the
+   transistor part of the deck at the larger step, not from the timing of the fdiv
+   edge. This was not run at ff, where the shift at 50 ps was 2.7 ps. Both 50 ps
+   runs took 3.5 to 3.7 CPU minutes against 7.94. The settling run keeps 20 ps and
+   ``sharp=120``. The static errors above are the mean phase error over the last 50
+   reference cycles, read by a script from the runs' waveforms. It reads the 20 ps
+   run at -32.22 ps against the bench's -32.24 ps.
+
 Model bench oscillator runs, stepped bands
 ------------------------------------------
 
