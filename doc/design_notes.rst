@@ -1736,7 +1736,10 @@ and the first 32 to 33 ns of the whole deck, and their operating point, held by 
 ``.ic`` lines, converges at once. Each run now holds 209 ns of the whole deck instead
 of 241 to 242 ns. The idle monitor stays in the deck. Both benches now share the
 open-loop run that keeps its state, the reading of the state from the raw file and
-the deck started from it, so the ripple bench's decks are the same as before.
+the deck started from it, and the ripple bench's decks are the same as before. Its
+run at tt after the change (``build/bin/weylock-bench ripple --corner tt``, commit
+1ccd0e1, 9.36 CPU minutes) read dj_pp_ps = 334.56 ps with the edge difference from
+-258.14 to +76.43 ps, as at 7d6e900. Its ss and ff runs were not repeated.
 
 Time points
    A ten-cycle run keeps 51 to 53 time points a nanosecond, so its time points fall
