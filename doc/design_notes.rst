@@ -1684,6 +1684,17 @@ Figures
    2 3 10 12 16 25 29 29 32 32 32 32 (ff). The clock lead moved 0.971, 1.012
    and 0.999 times the calibrated delay, against 0.998, 0.985 and 1.005.
 
+Edge offsets
+   ``build/bin/weylock-bench monitor-offsets --corner tt`` by hand at 4c2d216
+   (schematic, load average 5 to 10 on 8 cores) ran the search with the edge
+   at -150 and +150 ps. It recovered 10.42 ps (4.2%) over codes 38 to 53 and
+   11.77 ps (17.7%) over codes 95 to 110, with ones of 0 0 0 1 1 3 4 6 19 25 30
+   29 32 32 32 32 and 0 0 1 1 2 4 10 15 17 26 29 31 32 32 32 32. The clock lead
+   moved 1.023 and 0.986 times the calibrated delay. The run took 42.4 CPU
+   minutes. The +150 ps figure is the nearest to the 20% limit of any run of
+   the search so far, inside the 99th percentile of the binning estimate with
+   3 ps of jitter a decision. The offsets were not run at ss or ff.
+
    Every figure stays inside its limit. The sigma error at ss fell from 13.52%
    to 0.42%, so ss is no longer the corner closest to the 20% limit. At ff it
    rose from 2.30% to 13.60%, which is past the 99th percentile of the

@@ -95,7 +95,8 @@ with 23.6%. The range keeps 10.9% of margin at the top (ss, -40 C) and 12.4% at 
 (ff, -40 C). The bypasses of the ring's bias filters now stay closed until hold's release,
 so the band search counts a settled ring from a cold start (start bench). The monitor bench
 with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps set within
-14% at tt, ss, ff and ff_hot_low on the former monitor bench (not rerun since). The two
+14% at tt, ss, ff and ff_hot_low before the count search. With the search it read 4.2% and
+17.7% at tt (by hand at 4c2d216), and it was not rerun at the other corners. The two
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
