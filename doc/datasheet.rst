@@ -263,21 +263,21 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 293.5 / 311.7
+     - 293.7 / 311.7
      - 198.4 / 225.1
-     - 438.2 / 437.8
+     - 438.6 / 437.9
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1559.6 / 1803.5
-     - 1108.7 / 1320.9
-     - 2208.8 / 2412.1
+     - 1559.5 / 1803.3
+     - 1108.6 / 1320.6
+     - 2208.5 / 2412.2
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Band overlap (band_overlap)
      - at least 10%
-     - 29.2 / 26.6
-     - 31.7 / 24.5
-     - 26.7 / 27.3
+     - 29.1 / 26.7
+     - 31.7 / 24.4
+     - 26.5 / 27.3
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Drawn ring's band 0 top (ring_top)
      - at least 1000 MHz
@@ -317,8 +317,8 @@ Summary
      - loop bench, CI, against the model
    * - Bandwidth at N=16
      - 0.6 to 3 MHz
-     - 1.75 to 2.28 MHz
-     - 2.44 MHz
+     - 1.75 to 2.27 MHz
+     - 2.42 MHz
      - 1.64 to 1.81 MHz
      - model bench, CI, model
    * - Peaking at N=16
@@ -329,8 +329,8 @@ Summary
      - model bench, CI, model
    * - Lock from reset
      - at most 30 us
-     - 19.95 us
-     - 22.29 us
+     - 20.01 us
+     - 22.31 us
      - 18.23 us
      - model bench, CI, model, worst N
    * - Divider miscounts
@@ -342,18 +342,18 @@ Summary
    * - Integrated jitter at ss
      - at most 12 ps
      -
-     - 10.04 ps
+     - 9.91 ps
      -
      - model bench, CI, estimate from the extracted ring's ISF and .noise, n and p stacks apart
    * - Lock point (phase_offset)
      - at most 150 ps
-     - 39.7 ps
-     - 49.6 ps
+     - 39.5 ps
+     - 49.3 ps
      - 29.0 ps
      - pump bench, CI
    * - Lock point under mismatch
      - at most 150 ps
-     - 19.4 to 60.8 ps
+     - 19.4 to 59.9 ps
      -
      -
      - pump bench, CI, 10 samples at tt
@@ -380,23 +380,23 @@ Summary
      - 57.2 deg
      - 56.0 deg
      - 56.2 deg
-     - pump bench, CI (56.9 to 57.9 deg over 10 mismatch samples at tt)
+     - pump bench, CI (the mismatch samples run the lock-point deck alone)
    * - Ring drift at the band search's counts (project row)
      - at most 0.5%
-     - 1.3e-7%
-     - 3.5e-6%
-     - 1.4e-5%
+     - 1.6e-6%
+     - 3.1e-6%
+     - 8.3e-6%
      - start bench, CI, from a 1 us supply ramp
    * - Monitor sigma error
      - at most 20%
-     - 5.8%
+     - 7.2%
+     - 0.4%
      - 13.6%
-     - 4.1%
-     - monitor bench, CI
+     - monitor bench, CI, count search
    * - Monitor span (project row)
      - at least 400 ps
-     - 702 ps
-     - 695 ps
+     - 703 ps
+     - 698 ps
      - 642 ps
      - monitor bench, CI
    * - Monitor chain against supply (project row)
@@ -407,16 +407,16 @@ Summary
      - monitor bench, CI
    * - Monitor step (stretch)
      - at most 3 ps
-     - 5.53 ps
-     - 5.42 ps
-     - 5.03 ps
+     - 5.54 ps
+     - 5.46 ps
+     - 4.99 ps
      - monitor bench, CI, not met
    * - Supply ripple (stretch)
      - at most 30 ps
-     - 334 ps
-     - 449 ps
-     - 230 ps
-     - ripple bench, CI, six reference cycles, not met
+     - 335 ps
+     - 444 ps
+     - 228 ps
+     - ripple bench, CI, one ripple period, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
      - 0, 0.772 ns, 0.110 ns
@@ -436,7 +436,7 @@ Summary
      -
      - loop and flow benches, CI, at tt
 
-The CI run is of commit 0473702 on a clean clone. Figures of the loop model come from the
+The CI run is of commit 6777fb6 on a clean clone. Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
 oscillator simulates its extraction. Every other figure comes from the schematic.
 
@@ -967,9 +967,9 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - -91.5 dBc
      - settling run, behavioural oscillator's phase
    * - Half-difference after ten cycles, from 100 ps
-     - 13.3 ps
-     - -2.8 ps
-     - 10.2 ps
+     - 13.7 ps
+     - -2.5 ps
+     - 10.8 ps
      - ten-cycle whole-deck runs, extracted ring
    * - Power, monitor idle
      - 5.45 mW
@@ -977,22 +977,22 @@ difference of their phase errors must shrink in every cycle with the right sign.
      - 6.78 mW
      - ten-cycle whole-deck runs, extracted ring
    * - Model error (settling, ten-cycle)
-     - 10.7% (10.7, 4.6)
-     - 11.5% (11.5, 5.8)
-     - 10.3% (10.3, 5.8)
+     - 10.7% (10.7, 4.7)
+     - 11.5% (11.5, 6.1)
+     - 10.3% (10.3, 6.6)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 9.8, 9.4, 17.3
-     - 7.9, 10.0, 15.4
-     - 10.3, 7.9, 19.0
-     - CI, with the machine shared by every bench and a second CI run in its first 20 minutes
+     - 6.8, 12.6, 16.2
+     - 6.6, 12.9, 14.9
+     - 8.9, 11.9, 16.4
+     - CI of 6777fb6, load average 14 to 16 on 8 cores; the whole deck's open-loop run is counted apart (2.9, 3.1, 2.2)
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
 ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
 error. At ss, where the redrawn ring gives 470 MHz/V and the model a bandwidth of
-2.44 MHz, it reaches zero within the ten cycles and ends 2.8 ps past it, where the model
-ends at 0.3 ps (loop bench, CI). The drift of the ring between the oscillator sweep and the whole
+2.44 MHz, it reaches zero within the ten cycles and ends 2.5 ps past it, where the model
+ends at 0.3 ps (loop bench, CI of 6777fb6). The drift of the ring between the oscillator sweep and the whole
 deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
@@ -1189,7 +1189,7 @@ the plateaus of the displacement set are found with a widening stride, and 16 co
 spread from plateau to plateau. A distribution cut off at either end, or a plateau past
 the chain's end, is refused.
 
-.. list-table:: Monitor figures (monitor bench: tt, ss and ff in CI, the crossings by hand, ff_hot_low on the present circuits and the other crossings at commit 49d67a3, before the replica loop of mon_bias)
+.. list-table:: Monitor figures (monitor bench: tt, ss and ff in the CI run of 6777fb6 with the count search, the crossings by hand before it, ff_hot_low on the present circuits and the other crossings at commit 49d67a3, before the replica loop of mon_bias)
    :header-rows: 1
 
    * - Corner
@@ -1200,26 +1200,26 @@ the chain's end, is refused.
      - Sigma error
      - CPU minutes
    * - tt
-     - 702
+     - 703
      - 5.54
-     - 11.26
-     - -1.5
-     - 12.6%
-     - 26.7
+     - 10.72
+     - -2.1
+     - 7.2%
+     - 29.4
    * - ss
-     - 696
-     - 5.44
-     - 11.33
-     - +1.1
-     - 13.3%
-     - 24.1
+     - 698
+     - 5.46
+     - 9.96
+     - +0.9
+     - 0.4%
+     - 29.0
    * - ff
-     - 643
+     - 642
      - 4.99
-     - 10.54
-     - +0.2
-     - 5.4%
-     - 30.1
+     - 11.36
+     - -0.1
+     - 13.6%
+     - 30.9
    * - ff_hot_low
      - 476
      - 3.70
@@ -1249,8 +1249,9 @@ the chain's end, is refused.
      - 13.4%
      - 23.1
 
-The bench replays 32 displacements of sigma exactly 10 ps at each of 16 codes, and its
-sampling run (8 to 11 CPU minutes) runs beside its calibration. The CPU minutes of the
+The bench holds 32 displacements of sigma exactly 10 ps, and at each of 16 codes its
+sampling run finds the count of ones by bisection over them in rank order, 7 or 8 latch
+decisions a code, beside the calibration. The CPU minutes of the
 crossings were taken with other runs sharing the machine. No row is missed at a crossing.
 The largest error is 17.0% at ff_hot_low, where the recovered sigma is low, and 16.0% at
 ff_highrc, where the step is 6.47 ps a code and a distribution of 10 ps sigma spans only
@@ -1401,10 +1402,10 @@ Supply ripple
 -------------
 
 The ripple bench (``make ripple``) starts the whole transistor deck in lock at N=16 and
-runs it for ten reference cycles, two periods of a 10 MHz sine of 20 mV amplitude (40 mV
-peak to peak) on the IP's supply behind 1 ohm. The reference drivers keep a clean supply.
-A second run from the same start has no ripple, and both are identical until the ripple
-starts with the PFD's enable, so the difference of their output edge times is the
+runs it for one period of a 10 MHz sine of 20 mV amplitude (40 mV peak to peak) on the
+IP's supply behind 1 ohm, and 5 ns more for the ring's lag behind it. The reference drivers keep a clean supply.
+A second run from the same open-loop state has no ripple, and both are identical until the
+ripple starts with the PFD's enable, so the difference of their output edge times is the
 ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to-peak.
 
 .. list-table:: Deterministic jitter for 20 mV at 10 MHz on the supply (ripple bench)
@@ -1414,16 +1415,16 @@ ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to
      - dj_pp_ps
      - Run
    * - tt
-     - 408
-     - ripple bench, CI
+     - 335
+     - ripple bench, CI of 6777fb6
    * - ss
-     - 510
-     - ripple bench, CI
+     - 444
+     - ripple bench, CI of 6777fb6
    * - ff
-     - 267
-     - ripple bench, CI
+     - 228
+     - ripple bench, CI of 6777fb6
 
-The stretch row of 30 ps is missed by nine to seventeen times. The ring's frequency moves
+The stretch row of 30 ps is missed by eight to fifteen times. The ring's frequency moves
 with its supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz
 loop cannot follow a 10 MHz disturbance. Runs of the oscillator deck by hand at tt, on
 the ring before its bias was split, with the ripple on one block's supply at a time, gave
@@ -1456,7 +1457,7 @@ tt_025C_1v80 for power with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopp
    * - Flip-flops, synthesised area
      - 854, 49211 um\ :sup:`2`
    * - Run time
-     - about 16 min on two cores, 28 CPU minutes
+     - 39.2 CPU minutes in the CI run of 6777fb6, 27.4 of them in detailed routing
 
 The worst setup path is the fdiv Gray counter at its 4 ns period at the slow corner, and
 the worst hold path the reset release into the monitor's period registers at the fast

@@ -394,8 +394,9 @@ yet.
      - CI took 368 CPU minutes, and 720 on a busier machine.
      - Serious
      - Shorter model, monitor, loop and ripple benches.
-     - ``.ci/run``'s CPU time in the README; the 200-minute bound is not met yet and
-       stands on the pending list
+     - ``.ci/run``'s CPU time in the README (CI of 6777fb6: 405.5 CPU minutes, 85 min
+       32 s on 8 cores) and each bench's own CPU line; the 200-minute bound is not met
+       yet and stands on the pending list
    * - 40
      - The vco_vi filters hold 18.9 mm of res_high_po, and the datasheet gives no area
        but the ring's.

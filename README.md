@@ -35,12 +35,10 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `signoff run` in `.ci/run` on a clean clone of commit 0473702, with CI=true and an
-empty HOME on this machine's 8 cores. Its drawn ring's configuration ended `SIGNOFF PASS`.
-For the whole design the spec stage passed 32 of 32 rows and the goal, in 80 minutes of
-wall time. Its faults were finishing when this README was written (Status). The whole design's figures match
-those of the CI run of 89c8645, which differs only in the ten-cycle check at ss and in
-the text reader of the waveform and AC tables.
+"CI" is `signoff run` in `.ci/run` on a clean clone of commit 6777fb6, with CI=true and an
+empty HOME on this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole
+design's spec stage passed 32 of 32 rows and the goal, and its three faults were caught. The
+run took 85 min 32 s of wall time and 405.5 CPU minutes (Status).
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -50,9 +48,9 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 500 MHz | 311.7 MHz | 225.1 MHz | 438.2 MHz | osc bench, CI, worst of -40 and 125 C |
-| Highest frequency (range_high) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | osc bench, CI, worst of -40 and 125 C |
-| Adjacent band overlap | at least 10% | 26.6% | 24.5% | 26.7% | osc bench, CI, worst of -40 and 125 C |
+| Lowest frequency (range_low) | at most 500 MHz | 311.7 MHz | 225.1 MHz | 438.6 MHz | osc bench, CI, worst of -40 and 125 C |
+| Highest frequency (range_high) | at least 1000 MHz | 1559.5 MHz | 1108.6 MHz | 2208.5 MHz | osc bench, CI, worst of -40 and 125 C |
+| Adjacent band overlap | at least 10% | 26.7% | 24.4% | 26.5% | osc bench, CI, worst of -40 and 125 C |
 | Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
 | Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um, 518.0 fF of extracted wiring |
 | Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
@@ -60,23 +58,23 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Reference spur at 800 MHz | at most -35 dBc | -95.0 dBc | -92.4 dBc | -91.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
 | Power at 800 MHz, monitor idle | at most 14 mW | 5.45 mW | 3.97 mW | 6.78 mW | loop bench, CI, ten-cycle whole-deck runs (held at tt) |
 | Model against transistors (model_agreement) | at most 20% | 10.7% | 11.5% | 10.3% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
-| Bandwidth at N=16 | 0.6 to 3 MHz | 1.75 to 2.28 MHz | 2.44 MHz | 1.64 to 1.81 MHz | model bench, CI, model, each band holding 800 MHz |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.75 to 2.27 MHz | 2.42 MHz | 1.64 to 1.81 MHz | model bench, CI, model, each band holding 800 MHz |
 | Peaking at N=16 | at most 3 dB | 1.24 dB | 0.86 dB | 1.59 dB | model bench, CI, model |
-| Lock from reset, band search included | at most 30 us | 19.95 us | 22.29 us | 18.23 us | model bench, CI, worst of N = 10 to 20, model |
-| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 10.04 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise, each stage's n and p stacks apart |
+| Lock from reset, band search included | at most 30 us | 20.01 us | 22.31 us | 18.23 us | model bench, CI, worst of N = 10 to 20, model |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 9.91 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise, each stage's n and p stacks apart |
 | Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10 |
-| Lock point across the window | at most 150 ps | 39.7 ps | 49.6 ps | 29.0 ps | pump bench, CI |
-| Lock point under mismatch | at most 150 ps | 19.4 to 60.8 ps | | | pump bench, CI, 10 samples at tt |
+| Lock point across the window | at most 150 ps | 39.5 ps | 49.3 ps | 29.0 ps | pump bench, CI |
+| Lock point under mismatch | at most 150 ps | 19.4 to 59.9 ps | | | pump bench, CI, 10 samples at tt |
 | PFD reset pulse (project row) | 150 to 500 ps | 229.5 to 241.2 ps | 294.9 to 308.1 ps | 181.7 to 192.4 ps | pump bench, CI |
 | Hold error (project row) | at most 10 mV | 3.00 mV | 3.16 mV | 2.96 mV | pump bench, CI, 2 us after hold and 1 us after a preset step |
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
-| Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (56.9 to 57.9 deg over 10 mismatch samples at tt) |
-| Ring drift at the band search's counts (project row) | at most 0.5% | 1.3e-7% | 3.5e-6% | 1.4e-5% | start bench, CI, from a 1 us supply ramp at the logic's times |
-| Monitor sigma error | at most 20% | 5.8% | 13.6% | 4.1% | monitor bench, CI |
-| Monitor span (project row) | at least 400 ps | 702 ps | 695 ps | 642 ps | monitor bench, CI |
+| Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (the mismatch samples run the lock-point deck alone) |
+| Ring drift at the band search's counts (project row) | at most 0.5% | 1.6e-6% | 3.1e-6% | 8.3e-6% | start bench, CI, from a 1 us supply ramp at the logic's times |
+| Monitor sigma error | at most 20% | 7.2% | 0.4% | 13.6% | monitor bench, CI, count search |
+| Monitor span (project row) | at least 400 ps | 703 ps | 698 ps | 642 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
-| Monitor step (stretch) | at most 3 ps | 5.53 ps | 5.42 ps | 5.03 ps | monitor bench, CI, not met (stretch) |
-| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 334 ps | 449 ps | 230 ps | ripple bench, CI, six reference cycles, not met (stretch) |
+| Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.46 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
+| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 335 ps | 444 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
@@ -100,12 +98,12 @@ with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps s
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of 0473702 the planted faults were caught as far as they had run when this
-was written: the charge pump's output mirror four times too wide (bandwidth 6.96 MHz at tt
-and 6.53 MHz at ss against at most 3), band bits 1 and 2 swapped in the ring (overlap
--101.9% at tt and -99.7% at ss, -40 C), the band search comparison inverted (15 of 22
-logic bench cases failed), and a via left out of one band capacitor's connection (LVS of
-`signoff/vco.toml`).
+In the CI run of 6777fb6 every planted fault was caught: the charge pump's output mirror
+four times too wide (bandwidth 6.94 MHz at tt, and 5.82 to 6.94 MHz at every corner,
+against at most 3), band bits 1 and 2 swapped in the ring (overlap -132.8% at ss and 125 C,
+-99.4 to -132.8% at every corner and temperature end), the band search comparison inverted
+(15 of 22 logic bench cases failed), and a via left out of one band capacitor's connection
+(LVS of `signoff/vco.toml`).
 
 ## Tools
 
@@ -160,24 +158,25 @@ ngspice decks from `benches/`, includes the header and netlist that signoff give
 `$SIGNOFF_DIR`, and prints each figure as `name = number`. Every transient deck uses KLU.
 The measurements live in `src/measure/` and have their own unit tests.
 
-| Bench | Cells | Figures | CPU minutes a corner, under CI's own load |
+| Bench | Cells | Figures | CPU minutes a corner in the CI run of 6777fb6 |
 |---|---|---|---|
-| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | about 4.8 a temperature end (signoff sim on a loaded machine) |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 2.1 to 2.5 a temperature end |
 | ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | about 4 a run on a loaded machine, 13 runs with the mismatch samples |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 9.6 / 23.9 / 12.5 at tt / ss / ff, 16.1 of the ss figure in the jitter runs (CI of 89c8645) |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 37.9 / 35.9 / 39.8 (CI of 89c8645: blocks 9.5, settling run 9.2 and whole deck 17.3 at ss) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 39.9 at tt (CI of 89c8645, its two runs side by side) |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 1.8 to 2.1 a corner, and 1.4 to 2.3 for each of the 10 mismatch samples, which run the lock-point deck alone |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 8.4 / 22.4 / 10.3 at tt / ss / ff |
+| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 35.5 / 34.5 / 37.2 |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 29.4 / 29.0 / 30.9, in two lanes side by side |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
-| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over six reference cycles (stretch) | 15.1 / 16.7 / 20.0 (CI of 89c8645) |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.6 / 2.4 / 4.0 (CI of 89c8645) |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | about 55 on a loaded machine (by hand, two cores), 28 in an earlier CI |
+| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0 |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.1 / 2.1 / 2.7 |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
 
-The loop bench runs the split form of the closed loop at every corner. It first measures
-the blocks as the model bench does and picks the band that holds 800 MHz nearest the
-middle of the window. The settling run keeps the transistor PFD, charge pump, loop filter
+The loop bench runs the split form of the closed loop at every corner. It first runs the model bench's
+block runs, with every band at the window's ends and only the band that the model picks
+swept near its lock point, and takes the band that holds 800 MHz nearest the middle of the
+window. The settling run keeps the transistor PFD, charge pump, loop filter
 and bias, and replaces the VCO and dividers by one behavioural block that integrates its
 phase from the whole measured f(vctrl) curve of that band. The reference edge is placed
 1 ns ahead of the third feedback edge, the PFD is enabled a quarter of a reference period
@@ -188,7 +187,8 @@ PFD inputs and the reference spur of the integrated phase. The whole transistor 
 every block and the idle monitor, then starts from the settling run's final vctrl and C1
 voltage. A 55 ns run with the PFD held in reset places the reference against the
 transistor divider's own feedback edge, and two runs of ten reference cycles follow side by
-side, one with the feedback 100 ps late and one 100 ps early. Half the difference of their
+side from its state 1 ns ahead of the PFD enable, one with the feedback 100 ps late and one
+100 ps early. Half the difference of their
 phase errors must shrink in magnitude in every cycle, with a change of the sign that removes
 the first error (so a loop near the top of the bandwidth window may end just past zero),
 and each run must show sixteen output cycles per reference cycle. Both parts must lock for `locked = 1`.
@@ -249,13 +249,12 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 
 ## Status
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. In the clean-clone
-CI run of 0473702 the drawn ring's configuration ended `SIGNOFF PASS`. For the whole design
-every row of the specification and of the project was met, and the stretch rows missed
-as listed in `signoff/pending`. Its faults were still running when this was written. The earlier CI run of 89c8645 read locked = 0 at ss, where the ten-cycle
-runs ended 2.8 ps past zero (design notes, Ten-cycle runs crossing zero at ss), and was
-stopped after 78 minutes with its monitor bench at ss and ff, its flow bench and its faults
-unfinished. A whole run of `.ci/run` takes about 100 minutes of wall time on this machine.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
+run of 6777fb6 ended `SIGNOFF PASS` on both configurations, with every row of the
+specification and of the project met and the two stretch rows missed as listed in
+`signoff/pending`. `.ci/run` printed 85 min 32 s of wall time on 8 cores and 405.5 CPU
+minutes (401.7 user and 3.8 system, its children), with the two whole transistor loop runs
+of `make loop-whole` beside it at a lower priority.
 
 `signoff run signoff/vco.toml --release` on the redrawn ring (commit 0473702, by hand)
 ended `SIGNOFF PASS`: DRC 0, LVS match, ring_top 1108.7 MHz at worst, the missing-via fault
@@ -265,11 +264,13 @@ takes well over an hour on this machine, and it did not fit beside the CI run.
 The whole check is over its CPU budget. CI may get a machine of two cores and must finish
 within 120 minutes, so the whole check must stay under 200 CPU minutes with its faults
 (aim 170). CI runs eight benches at once, and the loop, model, monitor and ripple benches
-each run two or three ngspice processes, so the machine holds about fourteen at a time and
-every bench takes about twice its time alone. The configuration sets `patience = 2`, which
-doubles every bench's time-out. The monitor bench's sample replay and the whole transistor
-deck of the loop and ripple benches set most of the time (`signoff/pending`, ci_cpu_budget).
-`.ci/run` prints its wall and CPU time at its end.
+each run two or three ngspice processes, so the machine holds about fourteen at a time. Its
+load average stood at 14 to 16 during the benches, and the same benches by hand at a load
+of 4 to 8 took about a quarter less CPU time. The configuration sets `patience = 2`, which
+doubles every bench's time-out. The whole transistor deck of the loop and ripple benches,
+the monitor's calibration runs and the flow's routing set most of the time
+(`signoff/pending`, ci_cpu_budget). `.ci/run` prints its wall and CPU time at its end, and
+every transistor bench prints its own CPU time as its last line.
 
 `signoff/pending` lists every figure that the project has not met, each with its reason:
 the CPU budget, the range margin of 15% that the band plan aims at, the whole transistor
