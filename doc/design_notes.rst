@@ -2050,3 +2050,32 @@ with a placement density of 0.70 took longer than the committed 40% and 0.60. Sy
 with ABC gave a netlist only 6% smaller in area than ``-noabc``. Routing sets most of the flow's
 time, so the lever is a smaller logic: the smaller point store and the clock gates of the
 logic in lock (Weylock architecture, Logic), which are not built yet.
+
+Whole transistor loop on the final circuits
+-------------------------------------------
+
+``build/bin/weylock-bench loop-whole --corner ss`` and ``--corner ff`` ran by hand at
+0e77b13 (extracted ring, whole deck with the idle monitor, from a 1 ns phase error, one
+core each at nice 10, beside the CI run of 6777fb6). Both failed the lock that the split
+loop bench passes.
+
+* ss: settled within 5 ps at 5.63 us and held 1.36 us, output 800.0008 MHz, but with a
+  static error of -183.0 ps (feedback early, against the specification's 150 ps), a spur
+  of -58.4 dBc and 3.94 mW. vctrl fell by 2.6 to 3.0 mV/us from 4 us to the end. 199.4 CPU
+  minutes.
+* ff: settled within 5 ps only at 6.99 us, so it held no lock window (locked = 0), with
+  vctrl falling by 9.7 mV/us at the end. 6.63 mW, 241.4 CPU minutes.
+
+Drift of the fixed lines
+   The deck ties hold low, so the fixed-line bypasses open when the ring starts at 2 ns.
+   A short deck by hand at ss (the start bench's deck, band 1 at 0.5964 V, ring running
+   from 1 ns and hold falling at 300 ns, 30 ps maximum step) showed the ring speeding up
+   from 797.3 MHz before the release to 802.3 MHz 1 us after it, with vbnf rising by
+   2.6 mV/us and vbpf falling by 1.9 mV/us. With the ring stopped the lines stayed within
+   0.02 mV. While the bypasses are closed the running ring already moves vbnf by 0.19 mV
+   from its operating point. The drift depends on the step: from 320 to 700 ns the ring
+   moved by 1.66 MHz at 30 ps (trapezoidal), 1.36 MHz at 30 ps with gear and 0.80 MHz at
+   10 ps, and vbnf by 0.78, 0.57 and 0.09 mV. So at least part of it is numerical, from
+   the ring's coupling onto the 4 Mohm lines at the loop's step, and part may be real. It
+   was not traced further, and the split loop bench cannot see it, because its settling
+   run holds a behavioural ring and its ten-cycle runs cancel a common drift.
