@@ -991,7 +991,7 @@ The reference spur of the settling run is pessimistic in the way of its behaviou
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
 ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
 error. At ss, where the redrawn ring gives 470 MHz/V and the model a bandwidth of
-2.44 MHz, it reaches zero within the ten cycles and ends 2.5 ps past it, where the model
+2.42 MHz, it reaches zero within the ten cycles and ends 2.5 ps past it, where the model
 ends at 0.3 ps (loop bench, CI of 6777fb6). The drift of the ring between the oscillator sweep and the whole
 deck cancels in the half-difference.
 
@@ -1053,6 +1053,14 @@ hand, 107.9 CPU minutes on one core) settled within 5 ps at 3.53 us after a 1001
 and then held lock for 3.46 us at 799.9983 MHz. Its static error was 2.75 ps (feedback
 late), its spur -73.9 dBc and its power 4.15 mW, and vctrl moved by +0.125 mV/us over the
 lock window.
+
+On the final circuits (``make loop-whole`` at 0e77b13, by hand, ss and ff) the whole deck
+failed. At ss it held lock at 800.0008 MHz with a static error of -183.0 ps, over the
+150 ps of the specification, and at ff it had not locked by the end of its 7 us. The
+ring's fixed lines drift once their bypasses open with the ring running, by an amount that
+shrinks with the time step, so part of it is numerical. The figures and the runs are in
+the design notes (Whole transistor loop on the final circuits). The split loop bench's
+rows above do not see this drift.
 
 Random jitter
 -------------

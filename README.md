@@ -173,10 +173,10 @@ The measurements live in `src/measure/` and have their own unit tests.
 | start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.1 / 2.1 / 2.7 |
 | flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
 
-The loop bench runs the split form of the closed loop at every corner. It first runs the model bench's
-block runs, with every band at the window's ends and only the band that the model picks
-swept near its lock point, and takes the band that holds 800 MHz nearest the middle of the
-window. The settling run keeps the transistor PFD, charge pump, loop filter
+The loop bench runs the split form of the closed loop at every corner. It first runs
+the model bench's block runs, with every band at the window's ends and only the band that
+the model picks swept near its lock point, and takes the band that holds 800 MHz nearest
+the middle of the window. The settling run keeps the transistor PFD, charge pump, loop filter
 and bias, and replaces the VCO and dividers by one behavioural block that integrates its
 phase from the whole measured f(vctrl) curve of that band. The reference edge is placed
 1 ns ahead of the third feedback edge, the PFD is enabled a quarter of a reference period
@@ -251,7 +251,7 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
 run of 6777fb6 ended `SIGNOFF PASS` on both configurations, with every row of the
-specification and of the project met and the two stretch rows missed as listed in
+specification and of the project met by its benches and the two stretch rows missed as listed in
 `signoff/pending`. `.ci/run` printed 85 min 32 s of wall time on 8 cores and 405.5 CPU
 minutes (401.7 user and 3.8 system, its children), with the two whole transistor loop runs
 of `make loop-whole` beside it at a lower priority.
@@ -272,10 +272,15 @@ the monitor's calibration runs and the flow's routing set most of the time
 (`signoff/pending`, ci_cpu_budget). `.ci/run` prints its wall and CPU time at its end, and
 every transistor bench prints its own CPU time as its last line.
 
+The whole transistor deck from a 1 ns phase error (`make loop-whole`, by hand at 0e77b13)
+failed on the final circuits: at ss its static error read -183.0 ps, over the 150 ps of the
+specification, and at ff it had not locked by the end of its 7 us. The ring's fixed lines
+drift after their bypasses open with the ring running, which the split loop bench cannot
+see (design notes, Whole transistor loop on the final circuits).
+
 `signoff/pending` lists every figure that the project has not met, each with its reason:
-the CPU budget, the range margin of 15% that the band plan aims at, the whole transistor
-deck from a phase step on the final circuits and the release check of the whole design,
-which were not run, and the two stretch rows.
+the CPU budget, the range margin of 15% that the band plan aims at, the whole deck's drift,
+the release check of the whole design, which was not run, and the two stretch rows.
 
 ## Documents
 
