@@ -256,10 +256,19 @@ specification and of the project met by its benches and the two stretch rows mis
 minutes (401.7 user and 3.8 system, its children), with the two whole transistor loop runs
 of `make loop-whole` beside it at a lower priority.
 
-`signoff run signoff/vco.toml --release` on the redrawn ring (commit 0473702, by hand)
-ended `SIGNOFF PASS`: DRC 0, LVS match, ring_top 1108.7 MHz at worst, the missing-via fault
-caught, 3665.9 um2. The release check of `signoff/weylock.toml` was not run: a whole run
-takes well over an hour on this machine, and it did not fit beside the CI run.
+The release checks of both configurations ran on a clean clone of 468ba2b (by hand, with
+an empty HOME and CI=true, after `scripts/install-deps`, `make check` and `make layout`,
+with `-j 8`). Their last lines:
+
+    SIGNOFF PASS vco: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS weylock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+
+The weylock check passed 32 of 32 rows, the goal (total power 11.616 mW) and its three
+faults, and printed exactly the figures of the CI run of 6777fb6 (its values.csv compared
+line by line). The release run took 72 min 41 s of wall time and 357.1 CPU minutes (353.3
+user and 3.9 system) for the build, the unit tests, the layout and both checks, with two
+short ngspice runs of one core each beside it for most of its first hour. signoff/pending
+still holds the project's own rows that are not met; they are not judged by signoff.
 
 The whole check is over its CPU budget. CI may get a machine of two cores and must finish
 within 120 minutes, so the whole check must stay under 200 CPU minutes with its faults
@@ -275,12 +284,15 @@ every transistor bench prints its own CPU time as its last line.
 The whole transistor deck from a 1 ns phase error (`make loop-whole`, by hand at 0e77b13)
 failed on the final circuits: at ss its static error read -183.0 ps, over the 150 ps of the
 specification, and at ff it had not locked by the end of its 7 us. The ring's fixed lines
-drift after their bypasses open with the ring running, which the split loop bench cannot
-see (design notes, Whole transistor loop on the final circuits).
+drift after their bypasses open with the ring running, and short runs by hand at 468ba2b
+showed the drift falling about as the square of the time step and going to zero at 5 ps,
+so it comes from the integration at the deck's 20 ps step and not from the circuit (design
+notes, Whole transistor loop on the final circuits and Drift of the fixed lines against
+the time step). The whole deck at a 5 ps step was not run.
 
 `signoff/pending` lists every figure that the project has not met, each with its reason:
-the CPU budget, the range margin of 15% that the band plan aims at, the whole deck's drift,
-the release check of the whole design, which was not run, and the two stretch rows.
+the CPU budget, the range margin of 15% that the band plan aims at, the whole deck's run
+at a step that resolves its fixed lines, and the two stretch rows.
 
 ## Documents
 
