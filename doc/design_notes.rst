@@ -2076,37 +2076,37 @@ Drift of the fixed lines
    from its operating point. The drift depends on the step: from 320 to 700 ns the ring
    moved by 1.66 MHz at 30 ps (trapezoidal), 1.36 MHz at 30 ps with gear and 0.80 MHz at
    10 ps, and vbnf by 0.78, 0.57 and 0.09 mV. So at least part of it is numerical, from
-   the ring's coupling onto the 4 Mohm lines at the loop's step, and part may be real. It
-   was not traced further, and the split loop bench cannot see it, because its settling
-   run holds a behavioural ring and its ten-cycle runs cancel a common drift.
+   the ring's coupling onto the 4 Mohm lines at the loop's step, and part may be real (the
+   note after follows it down to a 5 ps step). The split loop bench cannot see it, because
+   its settling run holds a behavioural ring and its ten-cycle runs cancel a common drift.
 
 Drift of the fixed lines against the time step
-   The short deck of the note before was run again by hand at 468ba2b, at ss from CI's
-   start bench deck of band 1 (``start_count1``, CI of 6777fb6), with vctrl at 0.5964 V,
-   the ring enabled at 1 ns, hold falling at 300 ns and the run ending at 700 ns, once at
-   a 20 ps maximum step (the loop's) and once at 5 ps, trapezoidal, one core each at nice
-   10. From 320 to 700 ns:
+   A deck of the same form was run by hand at 468ba2b: CI's ss start deck of band 1
+   (``start_count1``, CI of 6777fb6, 125 C) with vctrl at 0.5964 V, the ring enabled at
+   1 ns, hold falling at 300 ns and the run ending at 700 ns, trapezoidal, once at the
+   loop's 20 ps maximum step and once at 5 ps, one core each at nice 10. Its ring ran at
+   582 MHz (rises 200 to 240), not at the 797 MHz of the deck before, so the two decks'
+   figures are kept apart. From 320 to 700 ns:
 
-   ============  ==============  ==============  ===========================
-   Maximum step  vbnf change     vbpf change     Ring period, rises 200-240
-   ============  ==============  ==============  ===========================
-   30 ps         +0.78 mV        (not kept)      (earlier run)
-   20 ps         +0.323 mV       -0.516 mV       1.7173 ns
-   10 ps         +0.09 mV        (not kept)      (earlier run)
-   5 ps          +0.014 mV       -0.002 mV       1.7145 ns
-   ============  ==============  ==============  ===========================
+   ==============  ============  ============  ============  ====================
+   Deck            Maximum step  vbnf change   vbpf change   Ring period
+   ==============  ============  ============  ============  ====================
+   note before     30 ps         +0.78 mV      (not kept)    (not kept)
+   note before     10 ps         +0.09 mV      (not kept)    (not kept)
+   this note       20 ps         +0.323 mV     -0.516 mV     1.7173 ns
+   this note       5 ps          +0.014 mV     -0.002 mV     1.7145 ns
+   ==============  ============  ============  ============  ====================
 
-   The change falls about as the square of the step (2.4 times from 30 to 20 ps, 3.6 and
-   6.4 times for each halving after) and goes to zero, so the drift is an error of the
-   integration at the loop's step, not a current of the circuit. A gate line that feeds a
-   ring in periodic steady state carries no mean current, and the 10 nA that 2.6 mV/us
-   needs on 4 pF is about 3e-5 of the gate lines' peak current at each edge, within the
-   run's tolerances. The whole deck at ss and ff ran at the 20 ps step, so its vctrl
-   followed a ring that sped up by this error, and the type-II loop held the static error
-   that pumps the filter along that ramp: 2.6 mV/us on the filter's 33.6 pF needs about
-   90 nA, which the pump gives at about 100 ps of offset (its gain of about 17 uA a cycle
-   at tt, pump bench), on top of the lock point (-183 ps in all at ss).
-   The circuit is unchanged. The whole deck at a 5 ps step would take about four times
-   the 199 to 241 CPU minutes of the runs at 20 ps, and it was not run. The split loop
-   bench is not touched by it: its settling run holds the behavioural ring, and its
-   ten-cycle runs last 200 ns with the common drift cancelled.
+   In each deck the change falls a little faster than the square of the step (8.7 times
+   for a third of the step, 23 times for a quarter) and goes toward zero, so the drift is
+   an error of the integration at the loop's step, not a current of the circuit: a gate
+   line that feeds a ring in periodic steady state carries no mean current. The whole deck
+   at ss and ff ran at the 20 ps step, so its vctrl followed a ring that sped up by this
+   error, and the type-II loop held the static error that pumps the filter along that
+   ramp: 2.6 mV/us on the filter's 33.6 pF needs about 90 nA, which the pump gives at
+   about 100 ps of offset (its gain of about 17 uA a cycle at tt, pump bench), on top of
+   the lock point (-183 ps in all at ss). The circuit is unchanged. The whole deck at a
+   5 ps step would take about four times the 199 to 241 CPU minutes of the runs at 20 ps,
+   and it was not run. The split loop bench is not touched by it: its settling run holds
+   the behavioural ring, and its ten-cycle runs last 200 ns with the common drift
+   cancelled.

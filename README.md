@@ -267,7 +267,7 @@ The weylock check passed 32 of 32 rows, the goal (total power 11.616 mW) and its
 faults, and printed exactly the figures of the CI run of 6777fb6 (its values.csv compared
 line by line). The release run took 72 min 41 s of wall time and 357.1 CPU minutes (353.3
 user and 3.9 system) for the build, the unit tests, the layout and both checks, with two
-short ngspice runs of one core each beside it for most of its first hour. signoff/pending
+ngspice runs of one core each at nice 10 beside it for most of its first hour. signoff/pending
 still holds the project's own rows that are not met; they are not judged by signoff.
 
 The whole check is over its CPU budget. CI may get a machine of two cores and must finish
@@ -285,7 +285,7 @@ The whole transistor deck from a 1 ns phase error (`make loop-whole`, by hand at
 failed on the final circuits: at ss its static error read -183.0 ps, over the 150 ps of the
 specification, and at ff it had not locked by the end of its 7 us. The ring's fixed lines
 drift after their bypasses open with the ring running, and short runs by hand at 468ba2b
-showed the drift falling about as the square of the time step and going to zero at 5 ps,
+showed the drift falling a little faster than the square of the time step, to 0.014 mV at 5 ps,
 so it comes from the integration at the deck's 20 ps step and not from the circuit (design
 notes, Whole transistor loop on the final circuits and Drift of the fixed lines against
 the time step). The whole deck at a 5 ps step was not run.
