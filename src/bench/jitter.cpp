@@ -541,33 +541,23 @@ std::vector<EdgeNode> edge_noise(const Setting& setting) {
     return nodes;
 }
 
-// Table of sources
+// Runs behind the estimate
 
-struct Source {
-    std::string name;
-    std::vector<double> density;  // output phase, rad^2/Hz at each offset
+struct Measured {
+    Lock lock;
+    std::vector<double> hz;  // offsets of the table
+    double reference_hz;
+    double reset_pulse;
+    double temp;  // C
+    std::vector<model::RingNode> nodes;
+    BiasPoint mean{};
+    RingGains gains;
+    BiasNoise bias;
+    PumpNoise pump;
+    std::vector<EdgeNode> edges;
 };
 
-void write_table(const std::string& path, const std::vector<double>& hz, const std::vector<Source>& sources,
-                 const std::vector<double>& total) {
-    std::string table = "offset_hz";
-    for (const auto& source : sources)
-        table += "," + source.name;
-    table += ",total\n";
-    for (std::size_t j = 0; j < hz.size(); ++j) {
-        table += text("%.6g", hz[j]);
-        for (const auto& source : sources)
-            table += source.density[j] > 0 ? text(",%.2f", model::phase_noise_dbc(source.density[j])) : ",";
-        table += text(",%.2f\n", model::phase_noise_dbc(total[j]));
-    }
-    write_text(path, table);
-}
-
-}  // namespace
-
-JitterPlan full_jitter_plan() { return {24, 4.618, 30e-9, 12, 10, 35e-9, 60e-9, true}; }
-
-JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
+Measured run_decks(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
     const double vdd = setting.corner.vdd;
     const double cpu = child_cpu_minutes();
     double last = cpu;
@@ -576,7 +566,13 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
         progress(what + text(" took %.2f CPU minutes", now - last));
         last = now;
     };
-    Lock lock = lock_at(parameters);
+    Measured measured;
+    measured.lock = lock_at(parameters);
+    measured.hz = offsets();
+    measured.reference_hz = parameters.reference_hz;
+    measured.reset_pulse = parameters.reset_pulse;
+    measured.temp = setting.corner.temp;
+    const Lock& lock = measured.lock;
     progress("jitter estimate from simulated sensitivities and .noise, band " + std::to_string(lock.band) +
              text(" at %.4f V,", lock.vctrl) + " " + std::to_string(plan.kicks) + " kicks a node" +
              text(" %.3f cycles apart,", plan.kick_spacing) + " " + std::to_string(plan.bias_points) + " bias points");
@@ -598,74 +594,88 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     Waveforms second = second_future.get(), third = third_future.get();
     lap("n2 and n3 kick runs");
 
+    // Take the bias points from one ring cycle before the first kick
     reference.output = crossings(reference.table["v(out)"], 0.5 * vdd, Edge::rising);
     reference.n1 = crossings(reference.table["v(xvco.n1)"], 0.5 * vdd, Edge::rising);
     reference.period = mean_period(window(reference.output, schedule.starts.front(), schedule.stop));
     progress(text("ring runs at %.2f MHz during the kicks", 1e-6 / reference.period));
     auto points = bias_points(reference, schedule.starts.front(), plan.bias_points);
-    BiasPoint mean{};
+    BiasPoint& mean = measured.mean;
     for (const auto& point : points) {
         mean.vbias += point.vbias / points.size();
         mean.vline += point.vline / points.size();
         mean.vfixed_n += point.vfixed_n / points.size();
         mean.vfixed_p += point.vfixed_p / points.size();
     }
-    const double vbias = mean.vbias, vline = mean.vline;
 
     // Run the ring noise beside the gains, then the other blocks' noise
     auto noise_future = std::async(std::launch::async, [&] { return ring_noise(setting, lock, points, mean, plan); });
-    auto gains = ring_gains(setting, lock, plan);
+    measured.gains = ring_gains(setting, lock, plan);
     auto noise = noise_future.get();
     lap("ring noise and gain runs");
-    auto bias_future = std::async(std::launch::async, [&] { return bias_noise(setting, lock, vbias, vline); });
-    auto pump = pump_noise(setting, lock);
-    auto edges = edge_noise(setting);
-    auto bias = bias_future.get();
+    auto bias_future = std::async(std::launch::async, [&] { return bias_noise(setting, lock, mean.vbias, mean.vline); });
+    measured.pump = pump_noise(setting, lock);
+    measured.edges = edge_noise(setting);
+    measured.bias = bias_future.get();
     lap("bias, pump and edge noise runs");
     progress(text("jitter runs took %.2f CPU minutes", child_cpu_minutes() - cpu));
-    const double gain = gains.bias, line_gain = gains.line, fixed_n_gain = gains.fixed_n, fixed_p_gain = gains.fixed_p;
 
-    std::vector<model::RingNode> nodes(3);
-    nodes[0].isf = isf_of(reference, first, schedule, 0.5 * vdd, kick_charge);
-    nodes[1].isf = isf_of(reference, second, schedule, 0.5 * vdd, kick_charge);
-    nodes[2].isf = isf_of(reference, third, schedule, 0.5 * vdd, kick_charge);
+    // Pair each node's ISF with its stacks' noise
+    const Waveforms* kicks[] = {&first, &second, &third};
+    measured.nodes.resize(3);
     for (int node = 0; node < 3; ++node) {
-        nodes[node].stacks = noise[node];
-        progress(std::string("ISF of ") + ring_nodes[node] + text(": peak %.3f ps/fC,", model::isf_peak(nodes[node].isf) * 1e-3) +
-                 text(" cycle mean %+.4f ps/fC", model::isf_mean(nodes[node].isf) * 1e-3));
+        auto& ring_node = measured.nodes[node];
+        ring_node.isf = isf_of(reference, *kicks[node], schedule, 0.5 * vdd, kick_charge);
+        ring_node.stacks = noise[node];
+        progress(std::string("ISF of ") + ring_nodes[node] + text(": peak %.3f ps/fC,", model::isf_peak(ring_node.isf) * 1e-3) +
+                 text(" cycle mean %+.4f ps/fC", model::isf_mean(ring_node.isf) * 1e-3));
     }
+    return measured;
+}
 
-    // Refer every source to the output phase
-    auto hz = offsets();
-    const auto& loop = lock.loop;
-    const double reference_hz = parameters.reference_hz;
+// Sources, each as output phase noise in rad^2/Hz at the table's offsets
+
+struct Source {
+    std::string name;
+    std::vector<double> density;
+};
+
+double jitter_of(const std::vector<double>& hz, const std::vector<double>& density) {
+    return model::rms_jitter(hz, density, carrier_hz, band_low, band_high);
+}
+
+// Ring stages through the ISF, n and p stacks apart
+std::vector<Source> ring_stack_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
     std::vector<Source> sources;
-
-    // Weight each ring stack by its node's ISF
     std::vector<double> ring_white(hz.size(), 0);
     const char* const stack_names[] = {"ring_n_stacks", "ring_p_stacks"};
     for (int stack = 0; stack < 2; ++stack) {
         std::vector<model::RingNode> alone;
-        for (const auto& node : nodes)
+        for (const auto& node : measured.nodes)
             alone.push_back({node.isf, {node.stacks[stack]}});
         auto timing = model::ring_timing(alone, hz);
         Source ring{stack_names[stack], {}};
         std::vector<double> flicker;
         for (std::size_t j = 0; j < hz.size(); ++j) {
-            double to_phase = std::pow(2 * pi * carrier_hz, 2) * model::vco_transfer(loop, hz[j]);
+            double to_phase = std::pow(2 * pi * carrier_hz, 2) * model::vco_transfer(measured.lock.loop, hz[j]);
             ring.density.push_back(to_phase * (timing.white[j] + timing.flicker[j]));
             ring_white[j] += to_phase * timing.white[j];
             flicker.push_back(to_phase * timing.flicker[j]);
         }
         sources.push_back(ring);
-        progress(std::string(stack_names[stack]) +
-                 text(": flicker alone %.3f ps rms", model::rms_jitter(hz, flicker, carrier_hz, band_low, band_high) * 1e12));
+        progress(std::string(stack_names[stack]) + text(": flicker alone %.3f ps rms", jitter_of(hz, flicker) * 1e12));
     }
-    progress(text("ring white noise alone %.3f ps rms",
-                  model::rms_jitter(hz, ring_white, carrier_hz, band_low, band_high) * 1e12));
+    progress(text("ring white noise alone %.3f ps rms", jitter_of(hz, ring_white) * 1e12));
+    return sources;
+}
 
-    // Turn bias current noise into frequency noise
-    progress(text("ring gain to its bias current %.3f MHz/uA,", gain * 1e-12) + text(" bias node held at %.4f V", vbias) +
+// Reference, V-to-I and the ring's bias diode through the gain to its bias current
+std::vector<Source> bias_current_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const auto& bias = measured.bias;
+    const double gain = measured.gains.bias;
+    progress(text("ring gain to its bias current %.3f MHz/uA,", gain * 1e-12) + text(" bias node held at %.4f V", measured.mean.vbias) +
              text(" with %.3f uA left over", bias.left_over * 1e6));
     if (!(gain > 0))
         throw MeasureError("the ring does not speed up with its bias current");
@@ -674,32 +684,39 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     auto diode = model::resample(bias.diode.time, bias.diode.value, hz);
     Source filtered{"vco_reference", {}}, after_filter{"vco_vi", {}}, bias_diode{"ring_bias_diode", {}};
     for (std::size_t j = 0; j < hz.size(); ++j) {
-        double to_phase = gain * gain / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]);
+        double to_phase = gain * gain / (hz[j] * hz[j]) * model::vco_transfer(measured.lock.loop, hz[j]);
         filtered.density.push_back(to_phase * std::max(0.0, converter[j] - downstream[j]));
         after_filter.density.push_back(to_phase * downstream[j]);
         bias_diode.density.push_back(to_phase * diode[j]);
     }
-    sources.push_back(filtered);
-    sources.push_back(after_filter);
-    sources.push_back(bias_diode);
+    return {filtered, after_filter, bias_diode};
+}
 
-    // Carry the p line's noise through the ring's gain to a current into that line
+// Ring's p sink and p diode through the gain to a current into its p line
+std::vector<Source> p_line_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const double line_gain = measured.gains.line;
     progress(text("ring gain to a current into its p line %.3f MHz/uA,", line_gain * 1e-12) +
-             text(" p line held at %.4f V", vline));
+             text(" p line held at %.4f V", measured.mean.vline));
     if (!(line_gain < 0))
         throw MeasureError("the ring does not slow down with a current into its p line");
-    auto line = model::resample(bias.line.time, bias.line.value, hz);
+    auto line = model::resample(measured.bias.line.time, measured.bias.line.value, hz);
     Source p_line{"ring_p_line", {}};
     for (std::size_t j = 0; j < hz.size(); ++j)
-        p_line.density.push_back(line_gain * line_gain / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]) * line[j]);
-    sources.push_back(p_line);
+        p_line.density.push_back(line_gain * line_gain / (hz[j] * hz[j]) * model::vco_transfer(measured.lock.loop, hz[j]) * line[j]);
+    return {p_line};
+}
 
-    // Carry the filtered lines' noise through the ring's gain to each line. Both lines come
-    // from one offset current, so their cross spectrum is taken from the noise of their
-    // difference and each device in vco_vi is counted once.
+// Filtered lines through the ring's gain to each line. Both lines come from one offset
+// current, so their cross spectrum is taken from the noise of their difference and each
+// device in vco_vi is counted once.
+std::vector<Source> fixed_line_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const auto& bias = measured.bias;
+    const double fixed_n_gain = measured.gains.fixed_n, fixed_p_gain = measured.gains.fixed_p;
     progress(text("ring gain to its filtered n line %.1f MHz/V,", fixed_n_gain * 1e-6) +
              text(" to its filtered p line %.1f MHz/V,", fixed_p_gain * 1e-6) +
-             text(" lines at %.4f V and", mean.vfixed_n) + text(" %.4f V", mean.vfixed_p));
+             text(" lines at %.4f V and", measured.mean.vfixed_n) + text(" %.4f V", measured.mean.vfixed_p));
     if (!(fixed_n_gain > 0) || !(fixed_p_gain < 0))
         throw MeasureError("the ring does not follow its filtered lines with the expected signs");
     auto fixed_n = model::resample(bias.fixed_n.time, bias.fixed_n.value, hz);
@@ -708,14 +725,20 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
     Source fixed_lines{"fixed_lines", {}};
     for (std::size_t j = 0; j < hz.size(); ++j) {
         double frequency_density = model::two_line_density(fixed_n_gain, fixed_n[j], fixed_p_gain, fixed_p[j], fixed_difference[j]);
-        fixed_lines.density.push_back(frequency_density / (hz[j] * hz[j]) * model::vco_transfer(loop, hz[j]));
+        fixed_lines.density.push_back(frequency_density / (hz[j] * hz[j]) * model::vco_transfer(measured.lock.loop, hz[j]));
     }
     progress(text("filtered lines %.1f nV/rtHz (n) and", std::sqrt(model::resample(hz, fixed_n, {1e5}).front()) * 1e9) +
              text(" %.1f nV/rtHz (p) at 100 kHz", std::sqrt(model::resample(hz, fixed_p, {1e5}).front()) * 1e9));
-    sources.push_back(fixed_lines);
+    return {fixed_lines};
+}
 
-    // Pump noise flows only while the reset pulse keeps both switches on
-    double duty = parameters.reset_pulse * reference_hz;
+// Charge pump and the bias block's Icp. Their noise flows only while the reset pulse keeps
+// both switches on.
+std::vector<Source> pump_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const auto& pump = measured.pump;
+    const auto& loop = measured.lock.loop;
+    double duty = measured.reset_pulse * measured.reference_hz;
     progress(text("pump noise weighted by a %.4f duty cycle,", duty) + text(" icp %.2f uA at DC,", pump.icp * 1e6) +
              text(" %.2f uA in the loop", loop.icp * 1e6));
     auto alone = model::resample(pump.alone.time, pump.alone.value, hz);
@@ -730,46 +753,82 @@ JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& 
         double added_white = std::max(0.0, with_bias_white - alone_white);
         bias_source.density.push_back(to_phase * model::pulsed_density(added, std::min(added, added_white), duty));
     }
-    sources.push_back(pump_source);
-    sources.push_back(bias_source);
+    return {pump_source, bias_source};
+}
 
-    // Add R1 through the capacitor divider
+// R1 through the capacitor divider
+std::vector<Source> resistor_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const auto& loop = measured.lock.loop;
     Source resistor{"r1", {}};
     for (std::size_t j = 0; j < hz.size(); ++j)
-        resistor.density.push_back(std::pow(loop.kvco / hz[j], 2) *
-                                   model::filter_resistor_density(loop, hz[j], setting.corner.temp + 273.15) *
+        resistor.density.push_back(std::pow(loop.kvco / hz[j], 2) * model::filter_resistor_density(loop, hz[j], measured.temp + 273.15) *
                                    model::vco_transfer(loop, hz[j]));
-    sources.push_back(resistor);
+    return {resistor};
+}
 
-    // Add the detector and divider edges as timing noise at the reference rate
+// Detector and divider edges as timing noise at the reference rate
+std::vector<Source> edge_sources(const Measured& measured) {
+    const auto& hz = measured.hz;
+    const double reference_hz = measured.reference_hz;
     Source detector{"pfd_and_reference", std::vector<double>(hz.size(), 0)};
     Source dividers{"dividers", std::vector<double>(hz.size(), 0)};
-    for (const auto& node : edges) {
+    for (const auto& node : measured.edges) {
         auto timing_density = model::edge_timing_density(node.density.time, node.density.value, node.slew, reference_hz, hz);
         auto& source = node.name.rfind("PFD", 0) == 0 ? detector : dividers;
         for (std::size_t j = 0; j < hz.size(); ++j)
-            source.density[j] += std::pow(2 * pi * reference_hz, 2) * timing_density[j] * model::reference_transfer(loop, hz[j]);
+            source.density[j] += std::pow(2 * pi * reference_hz, 2) * timing_density[j] * model::reference_transfer(measured.lock.loop, hz[j]);
         progress(node.name + text(": slew %.2f V/ns,", node.slew * 1e-9) +
                  text(" %.1f nV/rtHz at 1 MHz", std::sqrt(model::resample(node.density.time, node.density.value, {1e6}).front()) * 1e9));
     }
-    sources.push_back(detector);
-    sources.push_back(dividers);
+    return {detector, dividers};
+}
 
-    // Sum in power and integrate
-    JitterEstimate estimate;
-    std::vector<double> total(hz.size(), 0);
-    for (const auto& source : sources) {
-        for (std::size_t j = 0; j < hz.size(); ++j)
-            total[j] += source.density[j];
-        double seconds = model::rms_jitter(hz, source.density, carrier_hz, band_low, band_high);
-        estimate.sources.push_back({source.name, seconds});
-        progress("source " + source.name + text(": %.3f ps rms", seconds * 1e12));
+void write_table(const std::string& path, const std::vector<double>& hz, const std::vector<Source>& sources,
+                 const std::vector<double>& total) {
+    std::string table = "offset_hz";
+    for (const auto& source : sources)
+        table += "," + source.name;
+    table += ",total\n";
+    for (std::size_t j = 0; j < hz.size(); ++j) {
+        table += text("%.6g", hz[j]);
+        for (const auto& source : sources)
+            table += source.density[j] > 0 ? text(",%.2f", model::phase_noise_dbc(source.density[j])) : ",";
+        table += text(",%.2f\n", model::phase_noise_dbc(total[j]));
     }
-    estimate.seconds = model::rms_jitter(hz, total, carrier_hz, band_low, band_high);
+    write_text(path, table);
+}
+
+}  // namespace
+
+JitterPlan full_jitter_plan() { return {24, 4.618, 30e-9, 12, 10, 35e-9, 60e-9, true}; }
+
+JitterEstimate estimate_jitter(const Setting& setting, const model::Parameters& parameters, const JitterPlan& plan) {
+    Measured measured = run_decks(setting, parameters, plan);
+    const auto& hz = measured.hz;
+
+    // Add the sources in power
+    using Sources = std::vector<Source> (*)(const Measured&);
+    const Sources groups[] = {ring_stack_sources, bias_current_sources, p_line_sources, fixed_line_sources,
+                              pump_sources, resistor_sources, edge_sources};
+    JitterEstimate estimate;
+    std::vector<Source> sources;
+    std::vector<double> total(hz.size(), 0);
+    for (Sources group : groups)
+        for (auto& source : group(measured)) {
+            for (std::size_t j = 0; j < hz.size(); ++j)
+                total[j] += source.density[j];
+            double seconds = jitter_of(hz, source.density);
+            estimate.sources.push_back({source.name, seconds});
+            progress("source " + source.name + text(": %.3f ps rms", seconds * 1e12));
+            sources.push_back(std::move(source));
+        }
+
+    // Integrate the total
+    estimate.seconds = jitter_of(hz, total);
     if (!(estimate.seconds > 0))
         throw MeasureError("the jitter estimate came out as zero");
     progress(text("phase noise at 1 MHz %.1f dBc/Hz", model::phase_noise_dbc(model::resample(hz, total, {1e6}).front())));
-
     std::string path = setting.folder + "/phase_noise.csv";
     write_table(path, hz, sources, total);
     progress("phase noise by source in " + path);
