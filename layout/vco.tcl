@@ -154,6 +154,9 @@ set rail_strip -38.8
 set vss_trunk 0.5
 set ibias_trunk 1.3
 set vbp_trunk 2.1
+set vdd_drop 2.75
+set inverter_x 4.0
+set ring_taps {-22.5 -29.8}
 
 # Paint the well and the rails. The well reaches down to 0.1 um, where the generator's own
 # well ends below the gate contacts of the p switches.
@@ -268,8 +271,36 @@ for {set k 1} {$k <= 3} {incr k} {
         via via2 [expr {$edge + 0.45}] [lower $bank]
         rect m3 [expr {$edge - 0.3}] [expr {[lower $bank] - 0.165}] [expr {$edge + 0.6}] [expr {[lower $bank] + 0.165}]
         set band_bar($bit) [dict get $bank padtop]
+
+        # Place the keeper beside the switch and join its gate to the inverted band line
+        set keeper [fet keeper$k$bit sky130_fd_pr__nfet_01v8 0.42 0.15 1 [expr {[dict get $bank right] + 0.6}] $bottom s]
+        set keeper_x [dict get $keeper left]
+        set ring [lindex [dict get $keeper strips] 1]
+        bar $keeper 0 [lower $keeper] [expr {[lindex [pick $bank 1] end] - 0.13}]
+        gate $keeper s $keeper_x
+        set line [expr {$band_bar($bit) - 4.7}]
+        rect m1 $keeper_x [expr {$line - 0.115}] [expr {$keeper_x + 0.3}] [dict get $keeper padbottom]
+        set keeper_end($bit) [expr {$keeper_x + 0.3}]
+
+        # Lift the ring side to m4
+        set reach [expr {$bit == 2 ? $bottom + 0.9 : [lindex $ring_taps [expr {$bit == 0}]]}]
+        rect m1 [expr {$ring - 0.115}] [dict get $keeper top] [expr {$ring + 0.115}] $reach
+        via via1 $ring $reach
+        via via2 $ring $reach
+        via via3 $ring $reach
+        rect m3 [expr {$ring - 0.25}] [expr {$reach - 0.25}] [expr {$ring + 0.25}] [expr {$reach + 0.25}]
+        set keeper_ring($bit) $ring
+        set keeper_reach($bit) $reach
         incr bit -1
     }
+
+    # Run the ring node from the spine to the keepers on m4, through the gaps between the
+    # capacitors. Each bottom plate also has an m4 strip along its capacitor's right edge, and
+    # m3 must keep 1.2 um from the plates, so the keepers take their vias beyond the switches.
+    foreach y $ring_taps far [list $keeper_ring(2) $keeper_ring(0)] {
+        rect m4 [expr {$edge - 3.2}] [expr {$y - 0.15}] [expr {$far + 0.165}] [expr {$y + 0.15}]
+    }
+    rect m4 [expr {$keeper_ring(2) - 0.165}] [lindex $ring_taps 0] [expr {$keeper_ring(2) + 0.165}] $keeper_reach(2)
 
     # Drop the ring node to the capacitor top plates
     via via3 [expr {$edge - 2.9}] $track
@@ -289,6 +320,47 @@ gate $source_nb s [expr {$first + 0.2}] [expr {$last_pad(nb) + 0.05}]
 foreach bit {0 1 2} {
     set pad $band_bar($bit)
     rect m1 0 [expr {$pad - 0.115}] [expr {$first + 2 * $column + 14.5}] [expr {$pad + 0.215}]
+}
+
+# Bring vdd down on m2 to the band inverters
+puts "vco: band inverters"
+via via1 $vdd_drop $rail_vdd
+set x $inverter_x
+rect m2 [expr {$vdd_drop - 0.15}] [expr {$band_bar(0) - 4.035}] [expr {$vdd_drop + 0.15}] [expr {$rail_vdd + 0.18}]
+
+# Draw an inverter at the left end of each band row, and run its output below the switches
+foreach bit {0 1 2} {
+    set pad $band_bar($bit)
+    set rail [lindex $band_rails [expr {2 - $bit}]]
+    set line [expr {$pad - 4.7}]
+    set inverter_n [fet band_inv_n$bit sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x [expr {$pad - 1.22}] s]
+    set inverter_p [fet band_inv_p$bit sky130_fd_pr__pfet_01v8 0.84 0.15 1 $x [expr {$pad - 3.255}] n]
+    lassign [dict get $inverter_n strips] source drain
+
+    # Join the gates to the band line
+    rect m1 [expr {$x - 0.6}] [expr {$pad - 2.21}] [expr {[dict get $inverter_n lastpad] + 0.05}] [expr {$pad - 1.38}]
+    rect m1 [expr {$x - 0.6}] [expr {$pad - 2.21}] [expr {$x - 0.3}] $pad
+
+    # Ground the n source on the rail above
+    rect m1 [expr {$source - 0.115}] [dict get $inverter_n top] [expr {$source + 0.115}] [expr {$pad - 0.45}]
+    via via1 $source [expr {$pad - 0.45}]
+    rect m2 [expr {$source - 0.13}] [expr {$pad - 0.45}] [expr {$source + 0.13}] $rail
+    via via1 $source $rail
+
+    # Tie the p source and its well to vdd
+    set tap [expr {$pad - 3.855}]
+    rail ns [expr {$x - 0.3}] [expr {$x + 0.3}] $tap
+    rect nwell [expr {$x - 0.6}] [expr {$tap - 0.43}] [expr {$x + 0.91}] [expr {$pad - 2.835}]
+    extend $inverter_p 0 $tap
+    via via1 [expr {$x - 0.1}] $tap
+    rect m2 [expr {$vdd_drop - 0.15}] [expr {$tap - 0.18}] [expr {$x + 0.03}] [expr {$tap + 0.18}]
+
+    # Join the drains to the inverted line
+    via via1 $drain [middle $inverter_n]
+    via via1 $drain [middle $inverter_p]
+    via via1 $drain $line
+    rect m2 [expr {$drain - 0.13}] $line [expr {$drain + 0.13}] [middle $inverter_n]
+    rect m1 [expr {$x + 0.4}] [expr {$line - 0.115}] $keeper_end($bit) [expr {$line + 0.215}]
 }
 
 # Join the control and ground lines at the left end
