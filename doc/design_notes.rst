@@ -198,6 +198,62 @@ Well and metal rules
    The drawn well now reaches past the contacts and the n-tap end, and the wires
    are sized to their via enclosures.
 
+Floating plates of the off-band capacitors
+   An off bank switch left its capacitor's bottom plate to leakage, so the plate kept
+   whatever level the power-up or the last band change had given it, and the ring's
+   frequency moved with that level. At ss, -40 C, band 0 and vctrl 0.855 V, a ring started
+   from the supply ramp ran 1.05% away from the same ring started from its operating
+   point, which is twice the start bench's 0.5%. A keeper (nfet, 0.42/0.15 um) now ties
+   each bottom plate to its own ring node while its band bit is low, with its gate on the
+   inverted bit (band0b to band2b, from three small inverters). The node averages near
+   mid-rail, so the off plate swings about that level and clears both junctions. In a
+   schematic run by hand at ss_cold (4da69db) with the nine plates started at 0 V, at
+   1.71 V and at the operating point, the ring read 1515.0 MHz within 0.02% from 60 ns on,
+   and the plates swung from 0.01 to 1.58 V about means of 0.73 to 0.75 V.
+
+   The keeper returns to its own ring node and not to a supply, because across the keeper
+   the plate follows the node through its capacitor, so the node sees only the plate's own
+   parasitic. In the layout each keeper sits to the right of its switch, and the inverters
+   sit at the left end of the band rows with vdd brought down on metal 2. The ring side
+   reaches the stage's metal 4 spine on metal 4 through the gaps between the capacitors.
+   Vias to metal 3 in those gaps failed DRC, because metal 3 must keep 1.2 um from a
+   bottom plate (capm.2b_a) and 1.34 um from a MIM (capm.11), and every bottom plate also
+   runs on metal 4 along its capacitor's right edge. The vias therefore stand beyond the
+   switches, and the metal 4 route adds 2.9 fF to each ring node (n1 from 40.6 to 43.5 fF,
+   all wiring from 518.0 to 555.0 fF). The ring keeps its size of 70.90 um by 51.70 um.
+
+   The keepers cost 4.2% of band 0's top at ss and -40 C (1108.6 to 1061.9 MHz, ring and
+   osc benches on the extracted ring), which leaves range_high 6.2% of margin instead of
+   10.9%. The same extraction with the nine keepers deleted ran at 1076.5 MHz, and with the
+   keepers held off and their plate sides grounded at 1065.6 MHz (osc bench by hand). So
+   the metal 4 route takes 2.9%, the keepers' own junctions and gates on the ring
+   nodes 1.0% and the
+   plates' parasitics 0.3%. The osc bench on the extracted ring, before the keepers
+   (4ab8388) and with them (0becd79), read:
+
+   ==========  =======================  =======================  ===============
+   Corner      Lowest (at most 500)     Highest (at least 1000)  Overlap (10%)
+   ==========  =======================  =======================  ===============
+   tt          311.7 to 307.5 MHz       1559.5 to 1488.8 MHz     26.7 to 28.0%
+   ss          225.1 to 222.4 MHz       1108.6 to 1061.9 MHz     24.4 to 25.6%
+   ff          438.6 to 432.1 MHz       2208.5 to 2104.8 MHz     26.5 to 27.7%
+   ss_lowrc    346.4 to 341.1 MHz       1485.0 to 1423.4 MHz     18.3 to 19.8%
+   ff_highrc   274.5 to 271.4 MHz       1872.2 to 1770.6 MHz     23.9 to 28.0%
+   ss_cold     198.4 to 196.2 MHz       1108.6 to 1061.9 MHz     31.7 to 32.5%
+   ff_hot_low  403.9 to 397.8 MHz       2025.6 to 1933.5 MHz     23.5 to 25.1%
+   ==========  =======================  =======================  ===============
+
+   The tt, ss and ff rows are the worst of -40 and 125 C (``signoff sim`` of the osc
+   bench), and the four crossings ran by hand at one temperature each. The lowest
+   frequency keeps 13.6% of margin (ff, -40 C) and the overlap 9.8 points (ss_lowrc).
+
+   An on-band capacitor sees no measurable load from its keeper. With every bit high
+   (band 7) the keepers are off, and moving their plate sides from the plates to ground
+   changed band 7 by at most 0.04% at either end of the window (304.3 and 481.2 MHz at tt
+   and 27 C, 196.2 and 313.4 MHz at ss_cold, osc bench by hand). Band 7 is still 1.1 to
+   1.5% below the ring before the keepers (308.3 and 487.5 MHz at tt), because the metal 4
+   route and the keepers' junctions load the ring node in every band.
+
 Random jitter
 -------------
 

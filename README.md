@@ -89,8 +89,12 @@ that they stay in saturation at the window's top at every corner. The osc bench 
 the extracted ring at the four crossings of the specification's ranges read ss_lowrc
 346.3 to 1485.1 MHz with 18.4% of overlap, ff_highrc 274.7 to 1872.7 MHz with 23.8%
 (-3.8% on the former bank), ss_cold as ss at -40 C, and ff_hot_low 403.9 to 2025.7 MHz
-with 23.6%. The range keeps 10.9% of margin at the top (ss, -40 C) and 12.4% at the bottom
-(ff, -40 C). The bypasses of the ring's bias filters now stay closed until hold's release,
+with 23.6%. The keepers that now hold the off-band plates near mid-rail slow band 0 by
+about 4% and band 7 by 1.1 to 1.5%. With them the osc bench read ss_lowrc 341.1 to
+1423.4 MHz with 19.8% of overlap, ff_highrc 271.4 to 1770.6 MHz with 28.0% and ff_hot_low
+397.8 to 1933.5 MHz with 25.1% by hand, and 1061.9 MHz at the top at ss and -40 C
+(`signoff sim`), so the range keeps 6.2% of margin at the top instead of 10.9%, and 13.6%
+at the bottom (432.1 MHz at ff, -40 C). The design notes (Drawn ring) give every corner. The bypasses of the ring's bias filters now stay closed until hold's release,
 so the band search counts a settled ring from a cold start (start bench). The monitor bench
 with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps set within
 14% at tt, ss, ff and ff_hot_low before the count search. With the search it read 4.2% and
