@@ -9,6 +9,7 @@
 #include "edges.hpp"
 #include "loop_model.hpp"
 #include "phase.hpp"
+#include "power.hpp"
 #include "spice.hpp"
 #include "spur.hpp"
 #include "step_compare.hpp"
@@ -398,7 +399,7 @@ SettlingRun settling_run(const Setting& setting, const BandCurve& curve, double 
 Deck whole_deck(const Setting& setting, const std::string& name, int band, double vctrl, double vzero,
                 double ref_delay, double pfd_on) {
     Deck deck(setting, name);
-    deck.include("circuits/monitor.spice");
+    deck.include("benches/monitor_inputs.spice");
     deck.include("circuits/weylock.spice");
     deck.body("benches/loop.sp");
     deck.param("b0", band & 1);
@@ -544,7 +545,8 @@ StepRun step_run(const std::string& name, const Setting& setting, Deck deck, dou
 struct StepPair {
     bool corrects = false;
     std::vector<double> half;  // half the difference of the late and early runs
-    double power_w = 0;
+    double late_w = 0;
+    double early_w = 0;
 };
 
 // Whole deck started in lock: an open-loop run places the reference, then the feedback runs
@@ -578,8 +580,8 @@ StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero)
     progress(text("whole-deck runs took %.2f CPU min", child_cpu_minutes() - cpu));
 
     StepPair result;
-    result.power_w = 0.5 * (late.power_w + early.power_w);
-    progress(text("power of the late run %.3f mW", late.power_w * 1e3) + text(", early run %.3f mW", early.power_w * 1e3));
+    result.late_w = late.power_w;
+    result.early_w = early.power_w;
     if (!late.counts || !early.counts)
         return result;
     result.half = half_difference(late.errors, early.errors);
@@ -592,6 +594,36 @@ StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero)
              text(", common drift at the last edge %.1f ps", 0.5 * (late.errors.back() + early.errors.back()) * 1e12));
     result.corrects = result.half.front() > 0 && shrinks(result.half);
     return result;
+}
+
+// Supply power of the bias and the monitor from the given file, at their operating point
+double idle_power(const Setting& setting, const std::string& name, const std::string& monitor,
+                  const std::vector<std::string>& lines = {}) {
+    Deck deck(setting, name);
+    deck.include(monitor);
+    deck.body("benches/monitor_idle.sp");
+    for (const auto& line : lines)
+        deck.line(line);
+    deck.control("op");
+    deck.control("let supply_power = -i(vsup) * " + number_text(setting.corner.vdd));
+    deck.control("print supply_power");
+    return measured(measured(deck.run()), "supply_power");
+}
+
+// Whole-deck power with the idle monitor's share, which the whole deck leaves out
+LoopPower power_with_monitor(const Setting& setting, double late_w, double early_w) {
+    double cpu = child_cpu_minutes();
+    // Store a bit in the sampler. An operating point leaves its set-reset latch balanced
+    // near mid-rail (qb at 0.86 V at tt), where it draws about 40 uW that no idle monitor draws.
+    const std::string stored_bit = ".nodeset v(q)=" + number_text(setting.corner.vdd);
+    double monitor_w = idle_power(setting, "loop_monitor_idle", "circuits/monitor.spice", {stored_bit});
+    double inputs_w = idle_power(setting, "loop_monitor_inputs", "benches/monitor_inputs.spice");
+    LoopPower power = loop_power(late_w, early_w, monitor_w, inputs_w);
+    progress(text("idle monitor %.4f mW", power.monitor_w * 1e3) +
+             text(" from operating points with the bias, the whole monitor %.4f mW", monitor_w * 1e3) +
+             text(" less its inputs in the deck %.4f mW", inputs_w * 1e3) +
+             text(", took %.2f CPU min", child_cpu_minutes() - cpu));
+    return power;
 }
 
 // Model against both parts, as the larger percentage of its step
@@ -715,8 +747,11 @@ void split_loop(const Setting& setting) {
     } else {
         progress("the settling run did not lock, so no static phase error or spur is given");
     }
-    figure("power_mw", step.power_w * 1e3);
-    progress("power_mw from the whole deck, mean of the late and early runs over ten reference cycles");
+    LoopPower power = power_with_monitor(setting, step.late_w, step.early_w);
+    figure("power_mw", power.total_w * 1e3);
+    progress(text("power_mw is the whole deck's %.3f mW", power.runs_w * 1e3) +
+             text(" (late run %.3f mW,", step.late_w * 1e3) + text(" early run %.3f mW,", step.early_w * 1e3) +
+             " each over ten reference cycles)" + text(" plus the idle monitor's %.4f mW", power.monitor_w * 1e3));
     if (compared) {
         figure("model_error_pct", model_pct);
         progress("model_error_pct is the larger of the settling run's and the ten-cycle runs' comparisons");
@@ -795,8 +830,11 @@ void whole_loop(const Setting& setting) {
     } else {
         progress("not locked, so no static phase error or spur is given");
     }
-    double current = -average(table["i(vip)"], end - lock_window, end);
-    figure("power_mw", current * setting.corner.vdd * 1e3);
+    double deck_w = -average(table["i(vip)"], end - lock_window, end) * setting.corner.vdd;
+    LoopPower power = power_with_monitor(setting, deck_w, deck_w);
+    figure("power_mw", power.total_w * 1e3);
+    progress(text("power_mw is the whole deck's %.3f mW over the lock window", deck_w * 1e3) +
+             text(" plus the idle monitor's %.4f mW", power.monitor_w * 1e3));
     progress(text("CPU time of the bench and its ngspice runs %.1f min", child_cpu_minutes()));
 }
 

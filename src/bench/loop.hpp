@@ -31,7 +31,7 @@ BandCurve fit_band(const Setting& setting);
 double preset_for(const BandCurve& curve, double hz);
 double gain_at(const BandCurve& curve, double hz);
 
-// benches/loop.sp with every block and the idle monitor, C1 and vctrl preset
+// benches/loop.sp with the loop's blocks and the monitor's inputs, C1 and vctrl preset
 Deck whole_deck(const Setting& setting, const std::string& name, int band, double vctrl, double vzero,
                 double ref_delay, double pfd_on);
 
