@@ -23,5 +23,11 @@ rd6 d6 0 1k
 
 xmonitor ref fdiv en cal d0 d1 d2 d3 d4 d5 d6 imon q mon_clk vdd 0 monitor
 
+* store a bit in the sampler
+* An operating point leaves the sampler's set-reset latch balanced near mid-rail, where it
+* draws 33 to 58 uW that no idle monitor draws. The pull-up sets q high, where it carries
+* under 1 nA.
+rstore q vdd 1k
+
 * The same shunt as the loop deck's, for the monitor's nodes that rest between two off devices
 .options rshunt=1e10

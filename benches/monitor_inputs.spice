@@ -1,8 +1,8 @@
 * Monitor inputs for the whole loop deck
 * The loop and ripple benches include this in place of circuits/monitor.spice. The rest of the
-* monitor is idle in their runs and would only double the solver's device count, so the loop
-* bench adds its power from an operating point instead. Instances and nets keep the monitor's
-* own names, so a state taken from the whole monitor carries over.
+* monitor is idle in their runs, yet it took a third of the whole deck's CPU time, so it is
+* left out and the loop bench adds its power from operating points. Instances and nets keep
+* the monitor's names, so a state taken from the whole monitor carries over.
 .subckt monitor ref fdiv en cal d0 d1 d2 d3 d4 d5 d6 imon q mon_clk vdd vss
 
 * controls, which also shunt imon while idle

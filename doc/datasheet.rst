@@ -934,9 +934,9 @@ the feedback 100 ps late and 100 ps early, against the model's for the same step
 Every corner runs the split form of the loop in CI. The settling run keeps the transistor
 PFD, charge pump, loop filter and bias and replaces the VCO and dividers by a behavioural
 block on the whole measured f(vctrl) curve of the band. The whole transistor deck, with
-every block and the idle monitor, then runs ten reference cycles from the settling run's
-end state with the feedback 100 ps late and 100 ps early, side by side, and half the
-difference of their phase errors must shrink in every cycle with the right sign.
+the loop's blocks and the monitor's input buffers, then runs ten reference cycles from the
+settling run's end state with the feedback 100 ps late and 100 ps early, side by side, and
+half the difference of their phase errors must shrink in every cycle with the right sign.
 
 .. list-table:: Split loop run at N=16 (loop bench, CI)
    :header-rows: 1

@@ -2110,3 +2110,137 @@ Drift of the fixed lines against the time step
    and it was not run. The split loop bench is not touched by it: its settling run holds
    the behavioural ring, and its ten-cycle runs last 200 ns with the common drift
    cancelled.
+
+Whole deck without the idle monitor
+-----------------------------------
+
+The whole decks of the loop and ripple benches, and of ``make loop-whole``, include
+``benches/monitor_inputs.spice`` where they included ``circuits/monitor.spice``. It
+defines a ``monitor`` with the ports of the real one that holds only the parts on ref,
+fdiv and imon: the mon_s2d on the reference and the one on fdiv with the monitor's
+enable, the two mon_mux that they drive, and mon_ctrl, which gives the muxes calb and
+shunts imon while the monitor is idle. That is 45 of the monitor's 337 MOSFETs. The
+other 292 and the DACs' 41 resistors are left out. Instances and nets keep the
+monitor's names. The IP's top level is still ``circuits/weylock.spice`` with
+``circuits/monitor.spice``, and the datasheet's area and every other bench use it.
+
+The loop bench adds the idle monitor's power itself. Two operating points at the
+corner's supply (``benches/monitor_idle.sp``), each with the bias feeding imon and its
+other current outputs sunk, hold the whole monitor and the inputs alone, with enable,
+calibration and code low and ref and fdiv static. Their supply power differs by the
+part that the whole deck leaves out, and power_mw is the mean of the two ten-cycle
+runs plus that difference. Both operating points take about 0.04 CPU minutes, so they
+run at every corner.
+
+The ring in every run below is the drawn ring's extraction. The layout at 4da69db does
+not yet hold that commit's band keepers, so ``make extract`` stops on the mismatch and
+``make loop`` cannot run. The extraction was written by ``signoff extract
+signoff/vco.toml vco`` against the schematic of 4ab8388, which matches the same
+layout, and the benches ran as ``build/bin/weylock-bench BENCH --corner tt``, the
+command that ``make loop`` runs after the extraction. The other blocks are
+schematics. The machine's load average was 4 to 6 on 8 cores.
+
+Cost of the idle monitor
+   The late ten-cycle deck of the loop bench at tt (4da69db, 209 ns from the open-loop
+   state at 32.928 ns, 20 ps maximum step) was run by hand as it is and with the
+   monitor's inputs in place of the monitor, the removed nodes' ``.ic`` lines dropped,
+   side by side at nice 10. The transient CPU time is ngspice's own.
+
+   ==============  =========  ===========  =================  =============  ==============
+   Deck            Equations  Time points  Newton iterations  Transient      CPU s per
+                                                              CPU s          simulated ns
+   ==============  =========  ===========  =================  =============  ==============
+   Whole monitor   5949       11324        44507              141.8          0.679
+   Monitor inputs  4286       11324        44507              91.2           0.436
+   ==============  =========  ===========  =================  =============  ==============
+
+   The idle monitor takes 36% of the deck's CPU time and changes nothing else. The fdiv
+   and clk_out edges of the two runs agree within 1.8 and 3.3 fs, and their supply power
+   from 20 ns to the end is 5.4439 and 5.4431 mW.
+
+Operating point of the sampler
+   The first operating point of the whole monitor read 0.1857 mW at tt against
+   0.1457 mW for its inputs, while the two transient decks above differ by 0.85 uW.
+   The operating point leaves the sampler's set-reset latch balanced near mid-rail (qb
+   at 0.86 V), where it draws 33 to 58 uW over the corners, while every transient
+   finds it in one of its stable states. A ``.nodeset`` on q held it at tt but not at
+   ss or ff. The deck now pulls q up through 1 kOhm, which sets the latch and carries
+   under 1 nA once it is set.
+
+   ======  =============  ===========  ==============  ========
+   Corner  Whole monitor  Inputs       Idle monitor    CPU s
+           and bias, mW   and bias,    share, uW
+                          mW
+   ======  =============  ===========  ==============  ========
+   tt      0.14660        0.14575      0.847           2.1
+   ss      0.11907        0.11788      1.196           2.1
+   ff      0.18516        0.18440      0.763           2.7
+   ======  =============  ===========  ==============  ========
+
+   These are the bench's two decks run by hand at the commit that keeps the pull-up.
+   The bench run after the change (below) used the ``.nodeset``, which gave the same
+   whole monitor at tt to 9 digits and an idle share 0.3 nW larger.
+
+Loop bench at tt
+   Before is commit 4da69db and after is commit 8d5e22b, one run each.
+
+   =================================  ============  ============
+   Figure or CPU line                 Before        After
+   =================================  ============  ============
+   locked                             1             1
+   phase_error_ps                     16.7704       16.7704
+   spur_dbc                           -95.0015      -95.0015
+   power_mw                           5.44589       5.44589
+   Late and early runs, mW            5.452, 5.439  5.452, 5.439
+   Idle monitor, mW                   in the deck   0.0008
+   model_error_pct                    10.6521       10.6521
+   Ten-cycle runs against the model   4.72%         4.73%
+   Block runs, CPU min                1.99          2.06
+   Settling run, CPU min              4.01          4.55
+   Open-loop run, CPU min             0.83          0.55
+   Open-loop and ten-cycle runs, min  6.64          3.88
+   Idle monitor, CPU min              none          0.03
+   Bench, CPU min                     12.64         10.53
+   Process tree, user and sys, min    12.66         10.54
+   Wall time                          9 min 47 s    8 min 53 s
+   =================================  ============  ============
+
+   The half-difference of the late and early runs read 100.4, 94.7, 85.6 ... 18.7 and
+   13.7 ps in both. The settling run's deck did not change, so its 0.54 CPU minutes
+   more show the machine's spread. The ten-cycle runs fell from 5.81 to 3.33 CPU
+   minutes, and the bench now spends 4.55 of its 10.53 minutes in the settling run.
+
+Ripple bench at tt
+   The bench ran after the change (8d5e22b) and once more with the whole monitor
+   included again, which gives the decks of 4da69db.
+
+   ===============================  ==================  ==================
+   Figure or CPU line               Whole monitor       Monitor inputs
+   ===============================  ==================  ==================
+   dj_pp_ps                         334.564             333.786
+   Edge difference, ps              -258.14 to +76.43   -258.40 to +75.38
+   Open-loop output, MHz            798.518             798.523
+   Band search, CPU min             0.21                0.18
+   Open-loop run, CPU min           0.49                0.37
+   Open-loop and pair, CPU min      3.28                1.99
+   Bench, CPU min                   3.49                2.18
+   ===============================  ==================  ==================
+
+   The whole monitor's reading matches the 334.56 ps recorded at 1ccd0e1 and CI's
+   335 ps at 6777fb6, where the bench took 10.9 CPU minutes on CI's loaded machine. dj_pp_ps moved by 0.78 ps, where the loop bench moved by
+   nothing, so it was traced. The lighter pair started by hand from the whole deck's own
+   open-loop state read 334.611 ps (-258.12 to +76.50 ps), so the removed devices
+   themselves move it by 0.05 ps. The rest comes from the start. At the open-loop run's
+   operating point the balanced sampler draws 22 uA, and behind the ripple bench's
+   1 Ohm supply that leaves vdd 22 uV lower and vbpf 18.6 uV lower than in the lighter
+   deck. The fixed lines filter that for microseconds, so at the pair's start vbpf still
+   differs by 4.4 uV and vbnf by 2.8 uV, and the quiet run's mean period is 1251.5620 ps
+   against 1251.5547 ps. The loop bench's supply is 1 mOhm, where the same current moves
+   vdd by 22 nV. A 0.32 pF capacitor on vdd in the lighter pair (the whole monitor's
+   extra supply capacitance near 1 GHz in an AC run) read 333.224 ps, so the move is
+   not a load on the supply either.
+
+Not run
+   ``make loop-whole`` uses the lighter deck but was not run, and neither bench ran at
+   ss or ff. ``signoff sim`` was not run, because the ring's extraction stops on the
+   missing keepers as ``make extract`` does.

@@ -597,13 +597,10 @@ StepPair step_runs(const Setting& setting, int band, double vctrl, double vzero)
 }
 
 // Supply power of the bias and the monitor from the given file, at their operating point
-double idle_power(const Setting& setting, const std::string& name, const std::string& monitor,
-                  const std::vector<std::string>& lines = {}) {
+double idle_power(const Setting& setting, const std::string& name, const std::string& monitor) {
     Deck deck(setting, name);
     deck.include(monitor);
     deck.body("benches/monitor_idle.sp");
-    for (const auto& line : lines)
-        deck.line(line);
     deck.control("op");
     deck.control("let supply_power = -i(vsup) * " + number_text(setting.corner.vdd));
     deck.control("print supply_power");
@@ -613,10 +610,7 @@ double idle_power(const Setting& setting, const std::string& name, const std::st
 // Whole-deck power with the idle monitor's share, which the whole deck leaves out
 LoopPower power_with_monitor(const Setting& setting, double late_w, double early_w) {
     double cpu = child_cpu_minutes();
-    // Store a bit in the sampler. An operating point leaves its set-reset latch balanced
-    // near mid-rail (qb at 0.86 V at tt), where it draws about 40 uW that no idle monitor draws.
-    const std::string stored_bit = ".nodeset v(q)=" + number_text(setting.corner.vdd);
-    double monitor_w = idle_power(setting, "loop_monitor_idle", "circuits/monitor.spice", {stored_bit});
+    double monitor_w = idle_power(setting, "loop_monitor_idle", "circuits/monitor.spice");
     double inputs_w = idle_power(setting, "loop_monitor_inputs", "benches/monitor_inputs.spice");
     LoopPower power = loop_power(late_w, early_w, monitor_w, inputs_w);
     progress(text("idle monitor %.4f mW", power.monitor_w * 1e3) +

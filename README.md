@@ -140,8 +140,9 @@ crossings `ss_lowrc`, `ff_highrc`, `ss_cold` and `ff_hot_low` are corners too (s
 transistors with low passives, fast transistors with high passives, slow and cold, and
 fast and hot at 1.71 V). Runs by hand build the same model set as signoff for each corner
 and leave their decks and waveforms in `build/run/`. `make logic` and `make reset` run the
-logic bench and the reset test, `make loop-whole` runs the whole transistor deck from a
-1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
+logic bench and the reset test, `make loop-whole` runs the loop bench's whole transistor
+deck from a 1 ns phase error until it has held lock for 1 us (199 to 241 CPU minutes a
+corner with the whole monitor, not yet run on the lighter deck), and
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
 and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make ripple`
 runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
@@ -164,12 +165,12 @@ The measurements live in `src/measure/` and have their own unit tests.
 | ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
 | pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 1.8 to 2.1 a corner, and 1.4 to 2.3 for each of the 10 mismatch samples, which run the lock-point deck alone |
 | model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 8.4 / 22.4 / 10.3 at tt / ss / ff |
-| loop | every block | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 35.5 / 34.5 / 37.2 |
+| loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 35.5 / 34.5 / 37.2, and 10.5 at tt by hand on the lighter whole deck (12.6 with the whole monitor on the same machine) |
 | monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 29.4 / 29.0 / 30.9, in two lanes side by side |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
-| ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0 |
+| ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0, and 2.2 at tt by hand on the lighter whole deck (3.5 with the whole monitor on the same machine) |
 | start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.1 / 2.1 / 2.7 |
 | flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
 
@@ -183,15 +184,21 @@ phase from the whole measured f(vctrl) curve of that band. The reference edge is
 before it. The run lasts as long as the loop model takes to settle within 5 ps from the
 same start, plus 0.6 us and the 1 us lock window, and a run that ends neither settled nor
 slipped is repeated over the full 5 us. It gives the lock, the static phase error at the
-PFD inputs and the reference spur of the integrated phase. The whole transistor deck, with
-every block and the idle monitor, then starts from the settling run's final vctrl and C1
-voltage. A 55 ns run with the PFD held in reset places the reference against the
-transistor divider's own feedback edge, and two runs of ten reference cycles follow side by
-side from its state 1 ns ahead of the PFD enable, one with the feedback 100 ps late and one
-100 ps early. Half the difference of their
+PFD inputs and the reference spur of the integrated phase. The whole transistor deck then
+starts from the settling run's final vctrl and C1 voltage. It holds the loop's seven blocks
+and, in place of the monitor, the monitor's two input buffers with their muxes and its
+control cell (`benches/monitor_inputs.spice`), which load fdiv, the reference and imon as
+the whole monitor does. The rest of the monitor is idle in these runs and would take about
+a third of the deck's CPU time. A 55 ns run with the PFD held in reset places the reference
+against the transistor divider's own feedback edge, and two runs of ten reference cycles
+follow side by side from its state 1 ns ahead of the PFD enable, one with the feedback
+100 ps late and one 100 ps early. Half the difference of their
 phase errors must shrink in magnitude in every cycle, with a change of the sign that removes
 the first error (so a loop near the top of the bandwidth window may end just past zero),
 and each run must show sixteen output cycles per reference cycle. Both parts must lock for `locked = 1`.
+`power_mw` is the mean supply power of the two ten-cycle runs plus the idle monitor's share,
+which two operating points give at every corner: the whole monitor less its inputs, each
+with the bias feeding imon.
 `model_error_pct` is the larger of the model's two disagreements with the transistors (the
 settling run's phase step and the ten-cycle correction), as a percentage of each step.
 
