@@ -442,6 +442,86 @@ yet.
      - The ring redesigned for the rail.
      - open: the regulated rail is not built yet
 
+Review of the signed-off design
+-------------------------------
+
+These cases came from a review of the signed-off design: a power-up run of the bias, the
+V-to-I and the extracted ring at ss and -40 C from a supply ramp and from an operating
+point, a short deck of the same blocks with the ring running after hold's release at
+several solver settings, and the CPU and wall time of a clean-clone CI run on a quiet
+machine. The plan revised for them was read once more for findings 52 to 54.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - The bottom plate of an off-band bank capacitor floats behind its off switch. At
+       ss, -40 C, band 0, the ring ran at 947.3 MHz 1.7 us after enable from a supply
+       ramp and at 937.5 MHz from its operating point, 1.05% apart.
+     - Serious
+     - A minimum NMOS keeper from each plate to its own ring node, on while its bit is
+       low, so an off plate sits at the node's average and swings clear of both
+       junctions. Drawn beside each bank switch.
+     - start bench row plate_drift (plates started at 0 V and at vdd, after the band
+       search's wait) at tt, ss and ff (CI) and by hand at ss_cold; the power-up case
+       from the ramp and from the operating point, by hand; osc bench ranges at every
+       corner (CI) and by hand at the four crossings; LVS of ``signoff/vco.toml``
+   * - 49
+     - The budget was set for a two-core machine that CI does not use, and the monitor
+       bench's time-out with its patience reached CI's 120 minutes.
+     - Serious
+     - The whole check ends within 60 minutes of wall time on a quiet 8-core machine.
+       Every bench's minutes times the patience stays under 120 (the monitor bench
+       45 minutes, 90 with the patience).
+     - ``.ci/run``'s wall and CPU time in the README; ``signoff/weylock.toml``
+   * - 50
+     - The idle monitor is almost half of the whole transistor deck, and every device
+       is evaluated at every step.
+     - Serious
+     - The whole decks of the loop and ripple benches hold the loop's seven blocks and
+       the monitor's input buffers with the mux and control that load them.
+     - the loop and ripple benches' CPU lines (CI); loop figures at tt before and after
+       the change, by hand
+   * - 51
+     - The ring's fixed lines drift in a long transient by an amount that the solver
+       sets, so the whole deck's -183 ps at ss and its failure to lock at ff prove
+       nothing either way.
+     - Serious
+     - A short-deck study of the step and tolerances at ss and ff, the lines'
+       capacitance weighed as a design lever, and the lighter whole deck run in lock at
+       the chosen setting.
+     - ``make line-drift`` runs at ss and ff and the locked whole-deck runs, recorded in
+       the design notes (Fixed lines against the solver setting)
+   * - 52
+     - Benches share no results, so the loop bench could not add an idle current that
+       the monitor bench prints.
+     - Serious
+     - The loop bench takes the idle monitor's share itself, from operating points of
+       the whole monitor and of its inputs alone with the bias, at every corner.
+     - loop bench row power at tt (CI), whose progress lines name both parts; unit tests
+       ``LoopPower.*``
+   * - 53
+     - Carrying the ring's own state through the band search from the ramp costs at
+       least 90 CPU minutes a corner.
+     - Serious
+     - The start bench keeps its form and adds short ring runs with every off-band plate
+       at 0 V and at vdd. The full run from the ramp is a make target.
+     - start bench row plate_drift (CI); ``make start-full`` at ss_cold, recorded in the
+       design notes
+   * - 54
+     - The per-bench aims could not be met by the revision's cuts, and 30 minutes of
+       wall time is out of reach at this scope.
+     - Minor
+     - Aims booked from measured costs. The 60-minute line holds, and the specification's
+       30 minutes stays open in ``signoff/pending`` with the measured figure.
+     - ``.ci/run``'s wall and CPU time in the README at every landing
+
 Plan items held by the flow
 ---------------------------
 
