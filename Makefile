@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 BENCH := $(BUILD)/bin/weylock-bench
 
-.PHONY: all deps build check loop loop-whole osc pump bias start monitor monitor-offsets tuning plots signoff clean
+.PHONY: all deps build check loop loop-whole osc pump bias start start-full start-power monitor monitor-offsets tuning plots signoff clean
 
 all: build
 
@@ -18,7 +18,7 @@ build: deps
 check: build
 	cd $(BUILD) && ctest --output-on-failure
 
-loop loop-whole osc pump bias start monitor monitor-offsets tuning: build extract
+loop loop-whole osc pump bias start start-full start-power monitor monitor-offsets tuning: build extract
 	$(BENCH) $@ --corner $(CORNER)
 
 plots:

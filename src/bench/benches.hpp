@@ -24,6 +24,8 @@ void model_case_bench(const std::string& corner);  // writes tests/cases/model_t
 void bias_bench(const std::string& corner);
 void ripple_bench(const std::string& corner);
 void start_bench(const std::string& corner);
+void start_full_bench(const std::string& corner);   // by hand, the running ring from the ramp to the last count
+void start_power_bench(const std::string& corner);  // by hand, band 0 from the ramp and from the operating point
 
 // Early-then-late feedback clock source of the pump decks
 std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each);

@@ -52,6 +52,8 @@ int main(int argc, char** argv) {
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
         {"ripple", weylock::ripple_bench},
         {"start", weylock::start_bench},
+        {"start-full", weylock::start_full_bench},
+        {"start-power", weylock::start_power_bench},
     };
 
     std::string corner = "tt";
@@ -65,7 +67,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning [--corner tt|ss|ff]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|start-full|start-power|tuning [--corner tt|ss|ff]\n");
         return 2;
     }
 

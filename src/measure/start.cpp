@@ -111,6 +111,30 @@ double largest_drift_pct(const std::vector<double>& at_count, const std::vector<
     return largest;
 }
 
+std::vector<std::string> off_plates(int band) {
+    if (band < 0 || band > 7)
+        throw MeasureError("no band " + std::to_string(band));
+    std::vector<std::string> plates;
+    for (int stage = 1; stage <= 3; ++stage)
+        for (int bit = 0; bit < 3; ++bit)
+            if (!((band >> bit) & 1))
+                plates.push_back("bank" + std::to_string(stage) + std::to_string(bit));
+    return plates;
+}
+
+std::size_t plate_count(const std::vector<Count>& counts) {
+    std::size_t chosen = counts.size();
+    for (std::size_t i = 1; i < counts.size(); ++i) {
+        if (counts[i].band < 0 || counts[i].band > 7 || counts[i - 1].band < 0 || counts[i - 1].band > 7)
+            throw MeasureError("a count has no band " + std::to_string(counts[i].band));
+        if (counts[i].band != counts[i - 1].band && (chosen == counts.size() || counts[i].band < counts[chosen].band))
+            chosen = i;
+    }
+    if (chosen == counts.size())
+        throw MeasureError("no count follows a band change");
+    return chosen;
+}
+
 double line_share(double value, double rail, double settled, double least_share) {
     if (!std::isfinite(value) || !std::isfinite(rail) || !std::isfinite(settled))
         throw MeasureError("a line level is not finite");

@@ -1,6 +1,8 @@
 // Band search counts at start-up
 #pragma once
 
+#include <cstddef>
+#include <string>
 #include <vector>
 
 namespace weylock {
@@ -50,6 +52,14 @@ int window_edges(double frequency, int cycles, double reference_period, int n);
 
 // Largest |at_count - settled| / settled over the counts, in percent
 double largest_drift_pct(const std::vector<double>& at_count, const std::vector<double>& settled);
+
+// Nets of the bank capacitors' bottom plates whose bits are low in band, bank<stage><bit> in
+// each of the three stages
+std::vector<std::string> off_plates(int band);
+
+// The count after a band change that leaves the most bank capacitance off, which is the
+// lowest band among them because each bit outweighs the bits below it
+std::size_t plate_count(const std::vector<Count>& counts);
 
 // Share of its settled distance from the rail that a line has reached. A line that has not
 // reached least_share is off, which is an error and never a figure.

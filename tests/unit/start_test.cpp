@@ -7,6 +7,8 @@
 
 #include <cmath>
 #include <functional>
+#include <string>
+#include <vector>
 
 using weylock::BandSearch;
 using weylock::MeasureError;
@@ -121,4 +123,38 @@ TEST(LineShare, RefusesGarbledInput) {
     EXPECT_THROW(weylock::line_share(NAN, 0, 0.89), MeasureError);
     EXPECT_THROW(weylock::line_share(0.5, 0, 0), MeasureError);
     EXPECT_THROW(weylock::line_share(0.5, 0, INFINITY), MeasureError);
+}
+
+TEST(OffPlates, ListsTheLowBitsOfEachStage) {
+    EXPECT_EQ(weylock::off_plates(5), (std::vector<std::string>{"bank11", "bank21", "bank31"}));
+    EXPECT_EQ(weylock::off_plates(6), (std::vector<std::string>{"bank10", "bank20", "bank30"}));
+    EXPECT_EQ(weylock::off_plates(0).size(), 9u);
+    EXPECT_TRUE(weylock::off_plates(7).empty());
+}
+
+TEST(OffPlates, RefusesABandOutsideTheBank) {
+    EXPECT_THROW(weylock::off_plates(-1), MeasureError);
+    EXPECT_THROW(weylock::off_plates(8), MeasureError);
+}
+
+TEST(PlateCount, TakesTheLowestBandAfterAChangeInEitherOrder) {
+    auto at = [](int band) { return weylock::Count{band, Preset::middle, 0, 32}; };
+    EXPECT_EQ(weylock::plate_count({at(4), at(2), at(3), at(3)}), 1u);
+    EXPECT_EQ(weylock::plate_count({at(4), at(3), at(2), at(2)}), 2u);
+    EXPECT_EQ(weylock::plate_count({at(4), at(6), at(5), at(6)}), 2u);
+}
+
+TEST(PlateCount, SkipsTheFirstCountAndCountsWithoutAChange) {
+    auto at = [](int band) { return weylock::Count{band, Preset::middle, 0, 32}; };
+    EXPECT_EQ(weylock::plate_count({at(0), at(4), at(4), at(5)}), 1u);
+    EXPECT_EQ(weylock::plate_count({at(6), at(1), at(1), at(4)}), 1u);
+}
+
+TEST(PlateCount, RefusesMissingOrGarbledInput) {
+    auto at = [](int band) { return weylock::Count{band, Preset::middle, 0, 32}; };
+    EXPECT_THROW(weylock::plate_count({}), MeasureError);
+    EXPECT_THROW(weylock::plate_count({at(4)}), MeasureError);
+    EXPECT_THROW(weylock::plate_count({at(4), at(4), at(4)}), MeasureError);
+    EXPECT_THROW(weylock::plate_count({at(4), at(9)}), MeasureError);
+    EXPECT_THROW(weylock::plate_count({at(-1), at(2)}), MeasureError);
 }
