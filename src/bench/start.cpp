@@ -316,6 +316,7 @@ void start_full_bench(const std::string& corner) {
     deck.line(stepped_source("vctrl_src", "vsrc", search.presets));
     for (int bit = 0; bit < 3; ++bit)
         deck.line(band_source(bit, search.counts, vdd));
+    deck.control("tran 5p " + number_text(stop) + " 0 30p");
     for (std::size_t index = 0; index < search.counts.size(); ++index) {
         const Count& count = search.counts[index];
         std::string from = number_text(at_cycle(count.first_cycle));
@@ -326,7 +327,6 @@ void start_full_bench(const std::string& corner) {
         for (const auto& plate : off_plates(count.band))
             deck.control("meas tran " + plate + suffix + " avg v(xvco." + plate + ") from=" + from + " to=" + to);
     }
-    deck.control("tran 5p " + number_text(stop) + " 0 30p");
     deck.control("wrdata start_full.txt v(out)");
     auto values = measured(deck.run());
     progress(text("full run took %.2f CPU minutes", child_cpu_minutes() - cpu));
@@ -388,10 +388,10 @@ void start_power_bench(const std::string& corner) {
         deck.line("ectrl vsrc 0 vdd 0 " + number_text(preset_share(Preset::middle)));
         for (int bit = 0; bit < 3; ++bit)
             deck.line("vband" + std::to_string(bit) + " sb" + std::to_string(bit) + " 0 0");
+        deck.control("tran 5p " + number_text(plates_at + 1e-9) + " 0 30p");
         for (const auto& plate : plates)
             deck.control("meas tran " + plate + " avg v(xvco." + plate + ") from=" + number_text(plates_at - 10e-9) +
                          " to=" + number_text(plates_at));
-        deck.control("tran 5p " + number_text(plates_at + 1e-9) + " 0 30p");
         deck.control("wrdata " + name + ".txt v(out)");
         auto values = measured(deck.run());
         auto table = Waveforms::read(deck.path(name + ".txt"));

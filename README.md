@@ -170,7 +170,7 @@ The measurements live in `src/measure/` and have their own unit tests.
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
 | ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0 |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times) | 2.1 / 2.1 / 2.7 |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.1 / 2.1 / 2.7 before the plate runs |
 | flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
 
 The loop bench runs the split form of the closed loop at every corner. It first runs
@@ -212,6 +212,24 @@ short runs of the ring from those lines and from their settled levels, at each c
 band and preset, give `start_drift_pct`. The lines move over microseconds and a ring period
 is about a nanosecond, so the ring's frequency at each count follows the lines' state at
 that moment.
+
+The off-band bank capacitors' bottom plates are held by keepers, and the plate runs check
+them. At the count after a band change with the most bank capacitance off, three runs of the
+ring start with the lines settled: one with the plates where the operating point leaves them,
+one with every off plate at 0 V (as a switch leaves it when its bit falls) and one with them
+at vdd. Each is measured over 10 ns from 120 ns after the ring starts, which is the logic's
+wait after a band change, and `plate_drift_pct` is the larger difference from the first run.
+
+`make start-full` carries bias, vco_vi and the extracted ring, running, from the supply ramp
+through the whole band search in one run (about 90 CPU minutes or more a corner). It first
+runs the start bench's counts for the bands and settled frequencies, steps the band bits as
+they chose, counts every window of the long run as the logic does, and fails when those
+counts would choose another band. It prints each count's frequency against its settled
+value and `full_drift_pct`. `make start-power` runs band 0 at the middle preset with hold
+high from reset, once from a 1 us supply ramp and once from the operating point, with the
+enable at the logic's time. It prints the ring's frequency 1.7 us after the enable in both
+runs, their difference and the plates' mean levels 2 us after the enable (about 55 CPU
+minutes on the extracted ring at ss_cold).
 
 ## Logic flow
 
