@@ -295,9 +295,12 @@ void start_bench(const std::string& corner) {
     figure("plate_drift_pct", plates);
 }
 
-// The start bench's counts give the bands and the settled frequencies. One run then carries
-// bias, vco_vi and the running ring from the supply ramp through the whole search, with the
-// band bits stepped as those counts chose them, and its own counts must choose them again.
+// The start bench's counts give the bands. One run then carries bias, vco_vi and the running
+// ring from the supply ramp through the whole search, with the band bits stepped as those
+// counts chose them, and its own counts must choose them again. The short runs' settled
+// frequencies carry the lines' kick from the ring's start, which relaxes over about 300 ns at
+// ss_cold, so each count's settled frequency is taken again from 300 to 400 ns of a ring run
+// with the lines at their DC levels.
 void start_full_bench(const std::string& corner) {
     Setting setting = setting_for("start-full", start_cells, corner);
     const double vdd = setting.corner.vdd;
@@ -305,6 +308,31 @@ void start_full_bench(const std::string& corner) {
     double cpu = child_cpu_minutes();
     Search search = search_counts(setting);
     progress(text("counts took %.2f CPU minutes", child_cpu_minutes() - cpu));
+
+    // Settle the ring at each count's band and preset
+    std::vector<double> settled;
+    for (std::size_t index = 0; index < search.counts.size(); ++index) {
+        const Count& count = search.counts[index];
+        std::string name = "start_settled" + std::to_string(index);
+        Deck deck(setting, name);
+        deck.body("benches/start_ring.sp");
+        deck.control("alterparam b0=" + std::to_string(count.band & 1));
+        deck.control("alterparam b1=" + std::to_string((count.band >> 1) & 1));
+        deck.control("alterparam b2=" + std::to_string((count.band >> 2) & 1));
+        deck.control("alterparam vctrl_v=" + number_text(preset_share(count.preset) * vdd));
+        deck.control("alterparam line_n=" + number_text(search.settled_n));
+        deck.control("alterparam line_p=" + number_text(search.settled_p));
+        deck.control("alterparam line_o=" + number_text(search.settled_o));
+        deck.control("reset");
+        deck.control("tran 5p 400.2n 0 30p");
+        deck.control("wrdata " + name + ".txt v(out)");
+        deck.run();
+        auto table = Waveforms::read(deck.path(name + ".txt"));
+        settled.push_back(window_frequency(table["v(out)"], vdd, 300e-9, 400e-9, "in the settled run of count " + std::to_string(index)));
+        progress("count " + std::to_string(index) + text(" settled at %.3f MHz from 300 to 400 ns", settled.back() / 1e6) +
+                 text(", %.3f MHz from 5 to 15 ns", search.settled[index] / 1e6));
+    }
+    progress(text("settled runs took %.2f CPU minutes so far", child_cpu_minutes() - cpu));
 
     // Run from the ramp to the end of the last count
     const Count& last = search.counts.back();
@@ -353,14 +381,14 @@ void start_full_bench(const std::string& corner) {
             plates += " " + plate + text(" %.3f", measured(values, plate + suffix));
         progress("count " + std::to_string(index) + ", band " + std::to_string(count.band) +
                  text(", vctrl %.3f V", preset_share(count.preset) * vdd) + text(": %.3f MHz", counted.back() / 1e6) +
-                 text(" against %.3f MHz settled", search.settled[index] / 1e6) +
-                 text(" (%+.3f%%)", 100 * (counted.back() / search.settled[index] - 1)) + ", " + std::to_string(fdiv) +
+                 text(" against %.3f MHz settled", settled[index] / 1e6) +
+                 text(" (%+.3f%%)", 100 * (counted.back() / settled[index] - 1)) + ", " + std::to_string(fdiv) +
                  " of " + std::to_string(count.cycles) + text(", vbnf %.4f V", measured(values, "vbnf" + suffix)) +
                  text(", vbpf %.4f V", measured(values, "vbpf" + suffix)) + (plates.empty() ? "" : ", plates" + plates + " V"));
     }
     progress("band " + std::to_string(again.chosen()) + " chosen by the full run");
     progress(text("full start-up run took %.2f CPU minutes", child_cpu_minutes() - cpu));
-    figure("full_drift_pct", largest_drift_pct(counted, search.settled));
+    figure("full_drift_pct", largest_drift_pct(counted, settled));
 }
 
 // Band 0 at the middle preset with hold high from reset, once from the supply ramp and once
