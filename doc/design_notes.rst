@@ -2110,3 +2110,141 @@ Drift of the fixed lines against the time step
    and it was not run. The split loop bench is not touched by it: its settling run holds
    the behavioural ring, and its ten-cycle runs last 200 ns with the common drift
    cancelled.
+
+Off-band plates at start-up
+---------------------------
+
+The bottom plate of an off-band bank capacitor sits behind its off switch, and without a
+keeper only leakage reached it. A supply ramp and an operating point left the plates at
+different levels, and at -40 C leakage did not bring them together within the band
+search. Each of the nine plates now has a minimum NMOS keeper to its own ring node, on
+while its bit is low (``circuits/vco.spice``), and the layout draws them.
+
+Plate runs of the start bench
+   After the counts, the start bench takes the count after a band change whose band
+   leaves the most bank capacitance off (the lowest such band) and runs the ring there
+   three times, with the lines at their DC levels: once with the plates where the
+   operating point leaves them, once with every off plate at 0 V (as a switch leaves it
+   when its bit falls) and once with them at vdd. The plates are set by ``.ic`` on the
+   nets ``bank<stage><bit>`` of ``xvco``. Each run is measured from 120 ns after the
+   ring starts, which is the logic's wait after a band change (BAND_SETTLE, 6 reference
+   cycles), over 10 ns of the count window. ``plate_drift_pct`` is the larger difference
+   of the two plate runs from the first run, and the row plate_drift holds it to 0.3% at
+   every corner.
+
+   The first run is needed because the ring's start kicks the lines and they relax
+   through the closed bypasses over about 300 ns at ss_cold. On the extracted ring
+   without keepers at ss_cold, band 2 at 0.855 V read 565.95 MHz from 5 to 15 ns,
+   563.70 MHz from 121 to 131 ns and 563.31 MHz from 300 to 310 ns, and at band 0 at
+   0.427 V the count's own settled run read 745.06 MHz against 741.06 MHz in the
+   reference run from 121 ns. Against the count's own settled run the plate runs would
+   read about 0.5% of drift that has nothing to do with the plates.
+
+   The plate runs were developed on the schematic (``WEYLOCK_NETLIST=schematic``) until
+   the drawn keepers landed (0becd79). On the schematic at ss_cold they read 0.039%
+   (bench at 68902a1).
+
+Cost
+   Each plate run lasts 131 ns, and the three go to one count only, because the plates
+   weigh most where the most capacitance is off. Runs at every count after a band
+   change would take about four times as long.
+
+Plate runs, results
+   ``build/bin/weylock-bench start --corner C`` (what ``make start`` runs) at 3f0a4c4,
+   extracted ring with keepers and the schematics of bias and vco_vi, one run at a time
+   on a machine with other helpers' runs beside it:
+
+   =========  ===============  ===============  =====  ====================  ===========
+   Corner     start_drift_pct  plate_drift_pct  Band   Worst start           CPU minutes
+   =========  ===============  ===============  =====  ====================  ===========
+   tt         1.1e-6           0.026            2      0 V                   1.88
+   ss         3.3e-6           0.080            1      0 V                   1.67
+   ff         1.0e-7           0.0069           2      0 V                   3.32
+   ss_cold    1.5e-6           0.081            0      vdd                   1.73
+   =========  ===============  ===============  =====  ====================  ===========
+
+   The counts alone took 0.92, 0.78, 1.26 and 0.86 CPU minutes of these, so the plate
+   runs add 0.9 to 2.1. The bench meets its aim of about 3 CPU minutes at tt, ss and
+   ss_cold here and misses it at ff, where the faster ring needs more steps a ns. CI's
+   load took the counts alone to 2.1 to 2.7, so there it is likely to reach 4 to 7.
+   The bench at 3eed2c1 on the extraction without keepers read plate_drift_pct = 2.70 at
+   ss_cold (band 0 at 0.427 V, 761.07 against 741.06 MHz with the plates from vdd), so
+   the runs see a plate that is left to leakage.
+
+Full run from the ramp
+   ``make start-full`` (``build/bin/weylock-bench start-full --corner C``) first runs the
+   start bench's counts, which give the bands that the search chooses. It then settles
+   the ring at each count's band and preset for 400 ns with the lines at their DC
+   levels and takes its frequency from 300 to 400 ns. One run then carries bias, vco_vi
+   and the running extracted ring from the 1 us supply ramp to the end of the last
+   count, with the enable, hold, presets and band bits at the logic's times and at the
+   count runs' 30 ps maximum step. Nothing inside the run is set from an operating
+   point. Every count window of that run is counted as the logic counts it, and the run
+   fails if those counts would choose another band. It prints each window's frequency
+   against the settled one and ``full_drift_pct``, the largest difference.
+
+   At ss_cold at 3f0a4c4 (extracted ring with keepers) the full run chose band 0 through
+   the same bands as the start bench (4, 2, 1, 0, 1, 1, 0), and every count window was
+   within 0.011% of its settled frequency:
+
+   =====  ====  =======  ==============  ===============  ==========  =======================
+   Count  Band  vctrl    Full run (MHz)  Settled (MHz)    Difference  Off plates, mean (V)
+   =====  ====  =======  ==============  ===============  ==========  =======================
+   0      4     0.855 V  342.938         342.952          -0.004%     0.689 to 0.760
+   1      2     0.855 V  548.088         548.123          -0.006%     0.667 to 0.768
+   2      1     0.855 V  717.365         717.444          -0.011%     0.677 to 0.768
+   3      0     0.427 V  704.021         704.077          -0.008%     0.630 to 0.749
+   4      1     0.427 V  558.810         558.844          -0.006%     0.659 to 0.753
+   5      1     1.282 V  855.715         855.794          -0.009%     0.678 to 0.767
+   6      0     1.282 V  1056.403        1056.473         -0.007%     0.647 to 0.767
+   =====  ====  =======  ==============  ===============  ==========  =======================
+
+   The run took 36.95 CPU minutes on one core at nice 10: 1.0 for the counts, 6.0 for
+   the settled runs and about 30 for the 14.7 us of the whole run, 11.7 us of it with
+   the ring running. That is about 0.15 CPU s a simulated ns of the running ring, and
+   the run took well under the 90 CPU minutes that the design review estimated from
+   the whole loop deck's rate (finding 53).
+
+Short runs read the ring fast
+   The short runs of the start bench measure from 5 to 15 ns after the ring starts,
+   while the lines still carry the start's kick. At ss_cold they read 0.32 to 0.60%
+   above the settled runs (344.795 against 342.952 MHz at count 0, 1060.346 against
+   1056.473 MHz at count 6), so count 1 read 22 of 32 edges where the full run counted
+   21, with the same decision. start_drift_pct compares two short runs with the same
+   kick and is not affected. A ring that ran a count near a band boundary could be
+   counted one edge high, so the margin of a band chosen by the short runs should be
+   read with that in mind.
+
+Power-up from the ramp and from the operating point
+   ``make start-power`` (``build/bin/weylock-bench start-power --corner C``) holds band 0
+   at the middle preset with hold high from reset, and runs bias, vco_vi and the
+   extracted ring once from a 1 us supply ramp and once from the operating point at the
+   full supply. The enable rises at the logic's time (2 us after reset, 3 us into the
+   run) in both. It prints the ring's frequency over 20 ns about 1.7 us after the enable
+   and the off plates' mean levels over the 10 ns before 2 us after it. Both runs by
+   hand at ss_cold (ss, -40 C, 1.71 V, vctrl 0.855 V):
+
+   ==========================  ==============  ==============  ==========  =========================
+   Ring                        From the ramp   From the op     Difference  Plates at 2 us (V)
+   ==========================  ==============  ==============  ==========  =========================
+   Extracted, with keepers     894.272 MHz     894.280 MHz     0.0009%     0.651 to 0.761 / 0.652 to 0.767
+   Extracted, without keepers  948.784 MHz     938.980 MHz     1.04%       0.646 to 0.766 / 0.212 to 0.750
+   Schematic, with keepers     1513.996 MHz    1513.995 MHz    0.00006%    0.658 to 0.783 / 0.658 to 0.785
+   ==========================  ==============  ==============  ==========  =========================
+
+   The extracted runs with keepers are at 3f0a4c4, and the schematic runs at 3eed2c1. The
+   runs without keepers used the extraction of the layout at 4da69db, which draws none,
+   with the bench at 3eed2c1, and reproduces the 947.3 and 937.5 MHz
+   that showed the fault. Without keepers the plates of stages 1 and 3 stayed at 0.21 to
+   0.34 V after the operating point. With them every plate sits within 6 mV of the same
+   level in both runs. The two runs took 16.9 CPU minutes, most of it in the 2 us of
+   the running ring, because the whole run keeps the 30 ps maximum step.
+
+   With keepers the extracted ring is slower at the low bands: at ss_cold the start
+   bench read 1060.35 MHz at band 0 and 1.282 V against 1108.05 MHz without them (-4.3%),
+   707.52 against 745.06 MHz at band 0 and 0.427 V (-5.0%), and 344.80 against
+   351.25 MHz at band 4 (-1.8%). An on keeper puts its plate's own parasitic, the
+   switch's junction and the capacitor's bottom plate, on the ring node, so the bands
+   with the most bits low lose the most. The top of band 0 at ss and -40 C keeps about
+   6% of margin over 1000 MHz, against 10.9% before, and the osc bench's ranges should
+   be read again with the keepers.

@@ -70,6 +70,7 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
 | Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (the mismatch samples run the lock-point deck alone) |
 | Ring drift at the band search's counts (project row) | at most 0.5% | 1.6e-6% | 3.1e-6% | 8.3e-6% | start bench, CI, from a 1 us supply ramp at the logic's times |
+| Ring after a band change, plates from 0 V and vdd (project row) | at most 0.3% | 0.026% | 0.080% | 0.0069% | start bench by hand at 3f0a4c4, extracted ring with keepers, 10 ns from the logic's 120 ns wait |
 | Monitor sigma error | at most 20% | 7.2% | 0.4% | 13.6% | monitor bench, CI, count search |
 | Monitor span (project row) | at least 400 ps | 703 ps | 698 ps | 642 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
@@ -143,8 +144,9 @@ and leave their decks and waveforms in `build/run/`. `make logic` and `make rese
 logic bench and the reset test, `make loop-whole` runs the whole transistor deck from a
 1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
-and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make ripple`
-runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
+and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make start-full`
+and `make start-power` run the start-up cases that are too long for the start bench.
+`make ripple` runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
 the datasheet plots from the last `signoff run signoff/weylock.toml` (or from the run
 folder that `RUN` names), and `make layout-png` the drawn ring. The whole
 check is `signoff run signoff/weylock.toml` with `signoff run signoff/vco.toml` for the
@@ -170,7 +172,7 @@ The measurements live in `src/measure/` and have their own unit tests.
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
 | ripple | every block | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0 |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.1 / 2.1 / 2.7 before the plate runs |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.1 / 2.1 / 2.7 before the plate runs, which add 0.96 / 0.89 / 2.06 by hand |
 | flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
 
 The loop bench runs the split form of the closed loop at every corner. It first runs
@@ -221,15 +223,15 @@ at vdd. Each is measured over 10 ns from 120 ns after the ring starts, which is 
 wait after a band change, and `plate_drift_pct` is the larger difference from the first run.
 
 `make start-full` carries bias, vco_vi and the extracted ring, running, from the supply ramp
-through the whole band search in one run (about 90 CPU minutes or more a corner). It first
-runs the start bench's counts for the bands and settled frequencies, steps the band bits as
-they chose, counts every window of the long run as the logic does, and fails when those
-counts would choose another band. It prints each count's frequency against its settled
-value and `full_drift_pct`. `make start-power` runs band 0 at the middle preset with hold
-high from reset, once from a 1 us supply ramp and once from the operating point, with the
-enable at the logic's time. It prints the ring's frequency 1.7 us after the enable in both
-runs, their difference and the plates' mean levels 2 us after the enable (about 55 CPU
-minutes on the extracted ring at ss_cold).
+through the whole band search in one run (37 CPU minutes at ss_cold). It first runs the
+start bench's counts for the bands, settles the ring at each count's band and preset over
+400 ns, steps the band bits as the counts chose, counts every window of the long run as the
+logic does, and fails when those counts would choose another band. It prints each count's
+frequency against its settled value and `full_drift_pct`. `make start-power` runs band 0 at
+the middle preset with hold high from reset, once from a 1 us supply ramp and once from the
+operating point, with the enable at the logic's time. It prints the ring's frequency 1.7 us
+after the enable in both runs, their difference and the plates' mean levels 2 us after the
+enable (17 CPU minutes at ss_cold).
 
 ## Logic flow
 
