@@ -212,15 +212,15 @@ Search search_counts(const Setting& setting) {
     return result;
 }
 
-// A band change leaves the plates of the bits that fell at 0 V, and a plate that has drifted
-// may sit anywhere between the rails, so the plate runs start every off plate at 0 V and at vdd.
-// Each run lasts the logic's wait of 120 ns and then 10 ns of the count window, which gives 7 to
-// 15 ring periods for the frequency. At about 0.6 CPU s a ns of the extracted ring the runs are
-// what the bench can afford, so they go to the one count after a band change with the most bank
-// capacitance off, where a plate's state weighs most. The lines' kick from the ring's start
-// relaxes over the same 120 ns and moved the ring by 0.4% on the schematic at ss_cold, so the
-// settled frequency comes from a third run over the same window with the plates where the
-// operating point leaves them, and the count's own settled run (5 to 15 ns) is not used.
+// A band change leaves the plates of the bits that fell at 0 V, and a plate that has drifted may
+// sit anywhere between the rails, so the plate runs start every off plate at 0 V and at vdd. Each
+// run lasts the logic's wait of 120 ns and then 10 ns of the count window, which gives 3 to 12 ring
+// periods for the frequency. Three such runs cost about as much as all the counts' short runs
+// together, so they go to the one count after a band change with the most bank capacitance off,
+// where a plate's state weighs most. The lines' kick from the ring's start still relaxes during
+// those 120 ns and moved the ring by 0.4% on the schematic at ss_cold, so the settled frequency
+// comes from a third run over the same window with the plates where the operating point leaves
+// them, and the count's own settled run (5 to 15 ns) is not used.
 double plate_drift_pct(const Setting& setting, const Search& search) {
     const double vdd = setting.corner.vdd;
     const std::size_t index = plate_count(search.counts);
@@ -236,7 +236,7 @@ double plate_drift_pct(const Setting& setting, const Search& search) {
         saved += " v(xvco." + plate + ")";
         held += " v(xvco." + plate + ")={plate_v}";
     }
-    const std::vector<std::string> runs{"settled", "0 V", "vdd"};
+    const std::vector<std::string> runs{"the operating point", "0 V", "vdd"};
     std::vector<double> found;
     for (std::size_t run = 0; run < runs.size(); ++run) {
         std::string name = "start_plates" + std::to_string(run);
