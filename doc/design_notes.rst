@@ -2163,13 +2163,15 @@ Plate runs, results
    ss_cold    1.5e-6           0.081            0      vdd                   1.73
    =========  ===============  ===============  =====  ====================  ===========
 
-   The counts alone took 0.92, 0.78, 1.26 and 0.86 CPU minutes of these, so the plate
-   runs add 0.9 to 2.1. The bench meets its aim of about 3 CPU minutes at tt, ss and
-   ss_cold here and misses it at ff, where the faster ring needs more steps a ns. CI's
-   load took the counts alone to 2.1 to 2.7, so there it is likely to reach 4 to 7.
-   The bench at 3eed2c1 on the extraction without keepers read plate_drift_pct = 2.70 at
-   ss_cold (band 0 at 0.427 V, 761.07 against 741.06 MHz with the plates from vdd), so
-   the runs see a plate that is left to leakage.
+   ``signoff sim signoff/weylock.toml start --corner tt`` (and ss and ff) on this branch
+   read the same two figures at each corner, and the rows were met (1.50 CPU minutes at
+   ss). The counts alone took 0.92, 0.78, 1.26 and 0.86 CPU minutes of the runs by hand,
+   so the plate runs add 0.9 to 2.1. The bench meets its aim of about 3 CPU minutes at
+   tt, ss and ss_cold here and misses it at ff, where the faster ring needs more steps a
+   ns. CI's load took the counts alone to 2.1 to 2.7, so there it is likely to reach 4
+   to 7. The bench at 3eed2c1 on the extraction without keepers read plate_drift_pct =
+   2.70 at ss_cold (band 0 at 0.427 V, 761.07 against 741.06 MHz with the plates from
+   vdd), so the runs see a plate that is left to leakage.
 
 Full run from the ramp
    ``make start-full`` (``build/bin/weylock-bench start-full --corner C``) first runs the
@@ -2241,10 +2243,14 @@ Power-up from the ramp and from the operating point
    the running ring, because the whole run keeps the 30 ps maximum step.
 
    With keepers the extracted ring is slower at the low bands: at ss_cold the start
-   bench read 1060.35 MHz at band 0 and 1.282 V against 1108.05 MHz without them (-4.3%),
-   707.52 against 745.06 MHz at band 0 and 0.427 V (-5.0%), and 344.80 against
+   bench read 1060.35 MHz at band 0 and 1.282 V against 1108.05 MHz without them
+   (-4.3%), 707.52 against 745.06 MHz at band 0 and 0.427 V (-5.0%), and 344.80 against
    351.25 MHz at band 4 (-1.8%). An on keeper puts its plate's own parasitic, the
    switch's junction and the capacitor's bottom plate, on the ring node, so the bands
-   with the most bits low lose the most. The top of band 0 at ss and -40 C keeps about
-   6% of margin over 1000 MHz, against 10.9% before, and the osc bench's ranges should
-   be read again with the keepers.
+   with the most bits low lose the most. On the schematic the keepers cost only 0.8 to
+   1.4% at ss_cold (band 1 at 1.282 V read 1277.72 MHz against 1293.38 MHz at 4ab8388,
+   band 4 at 0.855 V 416.12 against 419.47 MHz), so most of the loss on the extraction
+   comes with the drawn keepers' wiring. The same schematic without keepers read
+   plate_drift_pct = 2.50. The top of band 0 at ss and -40 C keeps about 6% of margin
+   over 1000 MHz, against 10.9% before, and the osc bench's ranges should be read again
+   with the keepers.
