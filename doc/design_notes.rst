@@ -2170,11 +2170,10 @@ Drift of the fixed lines against the time step
 Off-band plates at start-up
 ---------------------------
 
-The bottom plate of an off-band bank capacitor sits behind its off switch, and without a
-keeper only leakage reached it. A supply ramp and an operating point left the plates at
-different levels, and at -40 C leakage did not bring them together within the band
-search. Each of the nine plates now has a minimum NMOS keeper to its own ring node, on
-while its bit is low (``circuits/vco.spice``), and the layout draws them.
+Every off-band capacitor's bottom plate has a keeper to its own ring node (Drawn ring,
+Floating plates of the off-band capacitors). The start bench checks that the ring's
+frequency after a band change no longer depends on where the plates start, and two runs
+by hand cover the whole band search from the ramp and the power-up case.
 
 Plate runs of the start bench
    After the counts, the start bench takes the count after a band change whose band
@@ -2227,7 +2226,8 @@ Plate runs, results
    ns. CI's load took the counts alone to 2.1 to 2.7, so there it is likely to reach 4
    to 7. The bench at 3eed2c1 on the extraction without keepers read plate_drift_pct =
    2.70 at ss_cold (band 0 at 0.427 V, 761.07 against 741.06 MHz with the plates from
-   vdd), so the runs see a plate that is left to leakage.
+   vdd), so the runs see a plate that is left to leakage. The schematic without keepers
+   (4ab8388) read 2.50 at ss_cold.
 
 Full run from the ramp
    ``make start-full`` (``build/bin/weylock-bench start-full --corner C``) first runs the
@@ -2298,15 +2298,9 @@ Power-up from the ramp and from the operating point
    level in both runs. The two runs took 16.9 CPU minutes, most of it in the 2 us of
    the running ring, because the whole run keeps the 30 ps maximum step.
 
-   With keepers the extracted ring is slower at the low bands: at ss_cold the start
-   bench read 1060.35 MHz at band 0 and 1.282 V against 1108.05 MHz without them
-   (-4.3%), 707.52 against 745.06 MHz at band 0 and 0.427 V (-5.0%), and 344.80 against
-   351.25 MHz at band 4 (-1.8%). An on keeper puts its plate's own parasitic, the
-   switch's junction and the capacitor's bottom plate, on the ring node, so the bands
-   with the most bits low lose the most. On the schematic the keepers cost only 0.8 to
-   1.4% at ss_cold (band 1 at 1.282 V read 1277.72 MHz against 1293.38 MHz at 4ab8388,
-   band 4 at 0.855 V 416.12 against 419.47 MHz), so most of the loss on the extraction
-   comes with the drawn keepers' wiring. The same schematic without keepers read
-   plate_drift_pct = 2.50. The top of band 0 at ss and -40 C keeps about 6% of margin
-   over 1000 MHz, against 10.9% before, and the osc bench's ranges should be read again
-   with the keepers.
+   With keepers the extracted ring ran 1.8 to 5.0% slower at the start bench's counts at
+   ss_cold (1060.35 against 1108.05 MHz at band 0 and 1.282 V, 344.80 against 351.25 MHz
+   at band 4 and 0.855 V). On the schematic the keepers cost 0.8 to 1.4% at the same
+   corner (1277.72 MHz at band 1 and 1.282 V against 1293.38 MHz at 4ab8388). The osc
+   bench's ranges with the keepers, and the share of the metal 4 route in that loss, are
+   in "Floating plates of the off-band capacitors" under the drawn ring.
