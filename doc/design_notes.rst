@@ -2202,7 +2202,7 @@ Plate runs of the start bench
 Cost
    Each plate run lasts 131 ns, and the three go to one count only, because the plates
    weigh most where the most capacitance is off. Runs at every count after a band
-   change would take about four times as long.
+   change would take four to five times as long.
 
 Plate runs, results
    ``build/bin/weylock-bench start --corner C`` (what ``make start`` runs) at 3f0a4c4,
