@@ -14,9 +14,9 @@ Features
 * Three-stage current-starved ring with a 3-bit capacitor band bank, drawn and extracted
 * Automatic band search, lock detection by cycle slips and restart on loss of lock
 * Loop bandwidth 1.6 to 2.3 MHz at N=16 with at most 1.7 dB of peaking (model)
-* Integrated jitter 10.03 ps rms at ss, 10 kHz to 25 MHz (estimate)
-* Static phase error under 25 ps and reference spur under -90 dBc at every corner
-* 4.0 to 6.3 mW at 800 MHz with the monitor idle (transistors), 6.17 mW more for the logic (flow estimate)
+* Integrated jitter 9.81 ps rms at ss, 10 kHz to 25 MHz (estimate)
+* Static phase error under 30 ps and reference spur under -90 dBc at every corner
+* 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 6.17 mW more for the logic (flow estimate)
 * Jitter monitor with a 7-bit current-starved delay chain spanning 640 to 700 ps,
   self-ranging sweep and ring-mode calibration counted against the reference
 * Register port of sixteen 8-bit addresses on the reference clock
@@ -263,27 +263,27 @@ Summary
      - Run
    * - Lowest frequency (range_low)
      - at most 500 MHz
-     - 293.7 / 311.7
-     - 198.4 / 225.1
-     - 438.6 / 437.9
+     - 289.8 / 307.5
+     - 196.2 / 222.4
+     - 432.1 / 431.3
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Highest frequency (range_high)
      - at least 1000 MHz
-     - 1559.5 / 1803.3
-     - 1108.6 / 1320.6
-     - 2208.5 / 2412.2
+     - 1488.8 / 1719.0
+     - 1061.9 / 1261.4
+     - 2104.8 / 2301.8
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Band overlap (band_overlap)
      - at least 10%
-     - 29.1 / 26.7
-     - 31.7 / 24.4
-     - 26.5 / 27.3
+     - 30.1 / 28.0
+     - 32.5 / 25.6
+     - 27.7 / 28.8
      - osc bench, CI, at -40 / 125 C, extracted ring
    * - Drawn ring's band 0 top (ring_top)
      - at least 1000 MHz
-     - 1559.6 / 1803.5
-     - 1108.7 / 1320.9
-     - 2208.8 / 2412.1
+     - 1488.8 / 1719.0
+     - 1061.9 / 1261.3
+     - 2105.0 / 2301.6
      - ring bench of the ring's configuration, CI, at -40 / 125 C, extracted ring
    * - Lock at N=16 (lock_typical, lock)
      - locked
@@ -293,44 +293,44 @@ Summary
      - loop bench, CI, settling run and ten-cycle whole-deck runs
    * - Static phase error
      - at most 150 ps
-     - 16.8 ps
-     - 32.2 ps
-     - 9.8 ps
+     - 20.8 ps
+     - 26.0 ps
+     - 13.8 ps
      - loop bench, CI, settling run
    * - Reference spur
      - at most -35 dBc
-     - -95.0 dBc
-     - -92.4 dBc
-     - -91.5 dBc
+     - -95.6 dBc
+     - -94.7 dBc
+     - -90.9 dBc
      - loop bench, CI, settling run
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
-     - 5.45 mW
-     - 3.97 mW
-     - 6.78 mW
-     - loop bench, CI, ten-cycle whole-deck runs, extracted ring (held at tt)
+     - 5.01 mW
+     - 4.09 mW
+     - 6.90 mW
+     - loop bench, CI, ten-cycle runs of the whole deck with the monitor's inputs and the idle monitor's operating points, extracted ring (held at tt)
    * - Model against transistors
      - at most 20%
-     - 10.7%
-     - 11.5%
-     - 10.3%
+     - 11.6%
+     - 11.0%
+     - 10.0%
      - loop bench, CI, against the model
    * - Bandwidth at N=16
      - 0.6 to 3 MHz
-     - 1.75 to 2.27 MHz
-     - 2.42 MHz
-     - 1.64 to 1.81 MHz
+     - 1.69 to 2.17 MHz
+     - 2.21 MHz
+     - 1.63 to 1.76 MHz
      - model bench, CI, model
    * - Peaking at N=16
      - at most 3 dB
-     - 1.05 to 1.24 dB
-     - 0.86 dB
-     - 1.48 to 1.59 dB
+     - 1.08 to 1.27 dB
+     - 0.90 dB
+     - 1.51 to 1.59 dB
      - model bench, CI, model
    * - Lock from reset
      - at most 30 us
-     - 20.01 us
-     - 22.31 us
+     - 19.79 us
+     - 21.93 us
      - 18.23 us
      - model bench, CI, model, worst N
    * - Divider miscounts
@@ -342,7 +342,7 @@ Summary
    * - Integrated jitter at ss
      - at most 12 ps
      -
-     - 9.91 ps
+     - 9.81 ps
      -
      - model bench, CI, estimate from the extracted ring's ISF and .noise, n and p stacks apart
    * - Lock point (phase_offset)
@@ -383,10 +383,16 @@ Summary
      - pump bench, CI (the mismatch samples run the lock-point deck alone)
    * - Ring drift at the band search's counts (project row)
      - at most 0.5%
-     - 1.6e-6%
-     - 3.1e-6%
-     - 8.3e-6%
+     - 1.1e-6%
+     - 3.3e-6%
+     - 1.0e-7%
      - start bench, CI, from a 1 us supply ramp
+   * - Ring after a band change, plates from 0 V and vdd (project row)
+     - at most 0.3%
+     - 0.026%
+     - 0.080%
+     - 0.0069%
+     - start bench, CI
    * - Monitor sigma error
      - at most 20%
      - 7.2%
@@ -413,9 +419,9 @@ Summary
      - monitor bench, CI, not met
    * - Supply ripple (stretch)
      - at most 30 ps
-     - 335 ps
-     - 444 ps
-     - 228 ps
+     - 332 ps
+     - 437 ps
+     - 229 ps
      - ripple bench, CI, one ripple period, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
@@ -431,12 +437,12 @@ Summary
      - flow bench, CI, tt_025C_1v80
    * - Total power, loop and logic (goal)
      - at most 14 mW
-     - 11.62 mW
+     - 11.18 mW
      -
      -
      - loop and flow benches, CI, at tt
 
-The CI run is of commit 6777fb6 on a clean clone. Figures of the loop model come from the
+The CI run is of commit ed92bfb on a clean clone. Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
 oscillator simulates its extraction. Every other figure comes from the schematic.
 
@@ -528,11 +534,13 @@ The bank was redrawn for the fast, high-passive crossing, with its capacitors at
 the offset source runs at 1.02 times its diode and Rv is about 7.6 kohm. The V-to-I's
 pass and copy are 144/2 and 288/2, so that both stay in saturation at the window's top at
 every corner and crossing (62 mV of margin at worst, ff_hot_low, and a copy ratio of 2.06
-to 2.10 for 2.00). Band 0 tops at 1108.7 MHz at ss and -40 C (10.9% over range_high) and
-band 7 bottoms at 438.2 MHz at ff and -40 C (12.4% under range_low), with 24.5% overlap at
-worst over the three corners (osc bench, CI, extracted).
+to 2.10 for 2.00). Each off-band capacitor's bottom plate has a keeper to its own ring
+node (Start-up), which with its metal 4 route slows band 0 by about 4% and band 7 by 1.1 to
+1.5%. Band 0 tops at 1061.9 MHz at ss and -40 C (6.2% over range_high, 10.9% before the
+keepers) and band 7 bottoms at 432.1 MHz at ff and -40 C (13.6% under range_low), with 25.6%
+overlap at worst over the three corners (osc bench, CI, extracted).
 
-.. list-table:: Oscillator at the corners (osc bench, CI, extracted ring)
+.. list-table:: Oscillator at the corners (osc bench, CI of ed92bfb, extracted ring with the plate keepers)
    :header-rows: 1
 
    * - Corner
@@ -540,31 +548,31 @@ worst over the three corners (osc bench, CI, extracted).
      - Highest (MHz)
      - Smallest overlap
    * - tt, -40 C
-     - 293.5
-     - 1559.6
-     - 29.2%
+     - 289.8
+     - 1488.8
+     - 30.1%
    * - tt, 125 C
-     - 311.7
-     - 1803.5
-     - 26.6%
+     - 307.5
+     - 1719.0
+     - 28.0%
    * - ss, -40 C
-     - 198.4
-     - 1108.7
-     - 31.7%
+     - 196.2
+     - 1061.9
+     - 32.5%
    * - ss, 125 C
-     - 225.1
-     - 1320.9
-     - 24.5%
+     - 222.4
+     - 1261.4
+     - 25.6%
    * - ff, -40 C
-     - 438.2
-     - 2208.8
-     - 26.7%
+     - 432.1
+     - 2104.8
+     - 27.7%
    * - ff, 125 C
-     - 437.8
-     - 2412.1
-     - 27.3%
+     - 431.3
+     - 2301.8
+     - 28.8%
 
-.. list-table:: Oscillator at the crossings (osc bench, by hand, extracted ring, at each crossing's own temperature)
+.. list-table:: Oscillator at the crossings (osc bench, by hand at 0becd79, extracted ring with the plate keepers, at each crossing's own temperature)
    :header-rows: 1
 
    * - Crossing
@@ -572,28 +580,26 @@ worst over the three corners (osc bench, CI, extracted).
      - Highest (MHz)
      - Smallest overlap
    * - ss_lowrc
-     - 346.3
-     - 1485.1
-     - 18.4%
+     - 341.1
+     - 1423.4
+     - 19.8%
    * - ff_highrc
-     - 274.7
-     - 1872.7
-     - 23.8%
+     - 271.4
+     - 1770.6
+     - 28.0%
    * - ss_cold
-     - 198.4
-     - 1108.7
-     - 31.7%
+     - 196.2
+     - 1061.9
+     - 32.5%
    * - ff_hot_low
-     - 403.9
-     - 2025.7
-     - 23.6%
+     - 397.8
+     - 1933.5
+     - 25.1%
 
 On the former bank (0.85 : 2 : 4 units at 3.78, 5.89 and 8.38 um) bands 1 and 2 missed
 each other by 3.8% at ff_highrc (fast transistors, high passives, -40 C), because the split
 ring bias gives each band a narrower tuning range while the high MIM corner widens the
-steps between the fast bands. The crossings were run by hand on the redrawn ring at the
-commit of the redraw, before the filter bypasses changed, which leave the settled lines
-as they were.
+steps between the fast bands.
 
 .. image:: tuning.png
 
@@ -859,6 +865,44 @@ fails the run.
      - 9.8e-6%
      - by hand, with the filters on res_xhigh_po
 
+Every band capacitor's bottom plate has a keeper, a minimum NMOS to its own ring node
+that is on while the capacitor's bit is low. An off plate then sits at the node's average,
+0.63 to 0.77 V at ss_cold, and swings clear of both junctions, whatever the power-up or the
+last band change left on it. The start bench runs the ring three times at the count after
+a band change that leaves the most capacitance off, with the lines at their DC levels:
+with the plates where the operating point leaves them, with every off plate at 0 V and
+with every off plate at vdd. Each run is measured over 10 ns from the end of the logic's
+120 ns wait after the band change, and plate_drift_pct is the larger difference of the
+two plate runs from the first.
+
+.. list-table:: Ring after a band change with the off plates at 0 V and at vdd (start bench)
+   :header-rows: 1
+
+   * - Corner
+     - plate_drift_pct
+     - Run
+   * - tt
+     - 0.026%
+     - CI
+   * - ss
+     - 0.080%
+     - CI
+   * - ff
+     - 0.0069%
+     - CI
+   * - ss_cold
+     - 0.081%
+     - by hand at 3f0a4c4 (without keepers 2.70%)
+
+``make start-full`` carries bias, vco_vi and the running extracted ring from the supply
+ramp through the whole band search, with nothing set from an operating point. At ss_cold it
+chose the same bands as the start bench, and every count window was within 0.011% of the
+ring's settled frequency (by hand at 3f0a4c4, 36.95 CPU minutes). ``make start-power`` runs
+the power-up case at band 0 and the middle preset with hold high from reset, once from a
+1 us supply ramp and once from an operating point. At ss_cold the ring ran at 894.272 and
+894.280 MHz 1.7 us after enable, 0.0009% apart, where the ring without keepers read 948.8
+and 939.0 MHz, 1.04% apart (by hand, extracted ring).
+
 With the former bypasses (single standard PMOS devices released with the ring's enable)
 the same bench read 3.79% at ss and 0.146% at ff_hot_low, and at tt, ff and ss_cold the
 ring stopped at the fourth count, on lines that were still charging through 4 Mohm
@@ -938,7 +982,7 @@ the loop's blocks and the monitor's input buffers, then runs ten reference cycle
 settling run's end state with the feedback 100 ps late and 100 ps early, side by side, and
 half the difference of their phase errors must shrink in every cycle with the right sign.
 
-.. list-table:: Split loop run at N=16 (loop bench, CI)
+.. list-table:: Split loop run at N=16 (loop bench, CI of ed92bfb)
    :header-rows: 1
 
    * - Figure
@@ -947,52 +991,51 @@ half the difference of their phase errors must shrink in every cycle with the ri
      - ff
      - Run
    * - Band and first error
-     - band 3, 1001 ps late
+     - band 2, 1001 ps late
      - band 1, 1014 ps late
      - band 4, 992 ps late
      - settling run
    * - Settled within 5 ps, then in lock
-     - 2.27 us, 1.72 us
-     - 2.67 us, 1.60 us
-     - 1.75 us, 1.68 us
+     - 2.05 us, 1.84 us
+     - 2.63 us, 1.72 us
+     - 1.77 us, 1.66 us
      - settling run
    * - Static phase error
-     - 16.8 ps
-     - 32.2 ps
-     - 9.8 ps
+     - 20.8 ps
+     - 26.0 ps
+     - 13.8 ps
      - settling run
    * - Reference spur
-     - -95.0 dBc
-     - -92.4 dBc
-     - -91.5 dBc
+     - -95.6 dBc
+     - -94.7 dBc
+     - -90.9 dBc
      - settling run, behavioural oscillator's phase
    * - Half-difference after ten cycles, from 100 ps
-     - 13.7 ps
-     - -2.5 ps
-     - 10.8 ps
+     - -0.6 ps
+     - -1.1 ps
+     - 10.9 ps
      - ten-cycle whole-deck runs, extracted ring
    * - Power, monitor idle
-     - 5.45 mW
-     - 3.97 mW
-     - 6.78 mW
-     - ten-cycle whole-deck runs, extracted ring
+     - 5.01 mW
+     - 4.09 mW
+     - 6.90 mW
+     - ten-cycle whole-deck runs with the monitor's inputs, and the idle monitor's operating points (0.0008, 0.0012 and 0.0008 mW)
    * - Model error (settling, ten-cycle)
-     - 10.7% (10.7, 4.7)
-     - 11.5% (11.5, 6.1)
-     - 10.3% (10.3, 6.6)
+     - 11.6% (11.6, 5.0)
+     - 11.0% (11.0, 3.5)
+     - 10.0% (10.0, 6.2)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 6.8, 12.6, 16.2
-     - 6.6, 12.9, 14.9
-     - 8.9, 11.9, 16.4
-     - CI of 6777fb6, load average 14 to 16 on 8 cores; the whole deck's open-loop run is counted apart (2.9, 3.1, 2.2)
+     - 2.3, 4.5, 5.2
+     - 2.3, 5.1, 4.8
+     - 3.0, 4.3, 5.4
+     - CI of ed92bfb on 8 cores; the whole deck's open-loop run is counted apart (0.7, 0.7, 0.8)
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
 ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
-error. At ss, where the redrawn ring gives 470 MHz/V and the model a bandwidth of
-2.42 MHz, it reaches zero within the ten cycles and ends 2.5 ps past it, where the model
-ends at 0.3 ps (loop bench, CI of 6777fb6). The drift of the ring between the oscillator sweep and the whole
+error. At tt and ss it reaches zero within the ten cycles and ends 0.6 and 1.1 ps past it,
+where the model ends at 4.3 and 5.4 ps (loop bench, CI of ed92bfb). The drift of the ring between the oscillator sweep and the whole
 deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
@@ -1091,66 +1134,66 @@ shift within 3% (by hand, on the schematic).
 
 .. image:: phase_noise.png
 
-.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, CI, extracted ring, estimate)
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, CI of ed92bfb, extracted ring, estimate)
    :header-rows: 1
 
    * - Source
      - ps rms
      - Budget (ps rms)
-   * - Ring n stacks through the ISF (flicker alone 3.06, white of both stacks 4.11)
-     - 4.55
+   * - Ring n stacks through the ISF (flicker alone 3.24, white of both stacks 4.12)
+     - 4.67
      - 6 with the ring's bias
-   * - Ring p stacks through the ISF (flicker alone 0.42)
-     - 2.38
+   * - Ring p stacks through the ISF (flicker alone 0.46)
+     - 2.42
      -
    * - Ring bias diode (the control n mirror)
-     - 4.68
+     - 4.63
      -
    * - Ring p line (control p sink and p diode, common to the stages)
-     - 4.02
+     - 3.80
      -
    * - Filtered fixed lines (everything in vco_vi that reaches vbnf and vbpf)
-     - 1.15
+     - 1.25
      -
    * - V-to-I after the reference filter
-     - 5.38
+     - 5.08
      - 3 with the reference
    * - VCO reference and its filter, through the V-to-I
-     - 0.03
+     - 0.02
      -
    * - Charge pump
-     - 1.14
+     - 1.04
      - 3 with R1 and bias
    * - R1
-     - 2.13
+     - 2.02
      -
    * - Bias block, Icp
      - 0.04
      -
    * - PFD and reference edges
-     - 0.16
+     - 0.15
      - 3 with the dividers
    * - Dividers
      - 0.25
      -
    * - Total
-     - 10.04
+     - 9.81
      - 12 (specification)
 
-The estimate meets the specification's 12 ps with 2.0 ps to spare. The ring's starving
+The estimate meets the specification's 12 ps with 2.2 ps to spare. The ring's starving
 sources are split into a fixed part, whose gate lines are filtered near 10 kHz in vco_vi,
 and a control part with long, high-current mirrors (control diode and p sink 58/2, V-to-I
 pass 144/2 and copy 288/2). The ring bias and the V-to-I each still exceed their budget
 lines, and the total holds because the other sources are small. The n stacks carry most
 of the ring's flicker, so sensing the stacks apart raised the ring's flicker weight only
 1.3 times on this ring, where a synthetic ISF of the same shape reads 20 times low with
-one amplitude for the node. The phase noise is -93.7 dBc/Hz at 1 MHz. The impulse
-sensitivity peaks at 3.00, 3.45 and 2.96 ps/fC on n1, n2 and n3, with cycle means of
--0.21, -0.29 and -0.12 ps/fC. The ring runs 2.19 MHz faster for each uA into its control
-diode and 1.74 MHz slower for each uA into its p line, 868 MHz faster for each volt on vbnf
-and 669 MHz slower for each volt on vbpf.
+one amplitude for the node. The phase noise is -93.6 dBc/Hz at 1 MHz (CI of ed92bfb). The impulse
+sensitivity peaks at 2.72, 3.32 and 2.76 ps/fC on n1, n2 and n3, with cycle means of
+-0.26, -0.24 and -0.11 ps/fC. The ring runs 1.97 MHz faster for each uA into its control
+diode and 1.49 MHz slower for each uA into its p line, 919 MHz faster for each volt on vbnf
+and 606 MHz slower for each volt on vbpf.
 
-With the loop's power at ss (3.97 mW, loop bench, CI), the PLL figure of merit
+With the loop's power at ss (4.09 mW, loop bench, CI of ed92bfb), the PLL figure of merit
 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -214.0 dB.
 
 Jitter monitor
@@ -1394,7 +1437,8 @@ Comparison with the published macro
      - not drawn. About 5100 um\ :sup:`2` for the chains, latch, DACs, converters and
        prescaler, estimated from their devices (Area), without the logic's counters
    * - Power
-     - included, idle, in the loop's power. The active sweep's power was not measured.
+     - 0.8 to 1.2 uW idle, from operating points of the whole monitor and of its inputs
+       alone, added to the loop's power. The active sweep's power was not measured.
 
 The slides' own figures for resolution, self-noise, area and power were not at hand for
 this datasheet, so the comparison with the published macro is by its circuit. The chain
@@ -1423,14 +1467,14 @@ ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to
      - dj_pp_ps
      - Run
    * - tt
-     - 335
-     - ripple bench, CI of 6777fb6
+     - 332
+     - ripple bench, CI of ed92bfb
    * - ss
-     - 444
-     - ripple bench, CI of 6777fb6
+     - 437
+     - ripple bench, CI of ed92bfb
    * - ff
-     - 228
-     - ripple bench, CI of 6777fb6
+     - 229
+     - ripple bench, CI of ed92bfb
 
 The stretch row of 30 ps is missed by eight to fifteen times. The ring's frequency moves
 with its supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz
@@ -1471,7 +1515,7 @@ The worst setup path is the fdiv Gray counter at its 4 ns period at the slow cor
 the worst hold path the reset release into the monitor's period registers at the fast
 corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
 held for it, a third each in its registers, its combinational gates and its clock trees,
-and the total with the loop's power at tt stays under 14 mW (11.17 mW).
+and the total with the loop's power at tt stays under 14 mW (11.18 mW, CI of ed92bfb).
 
 Area
 ----

@@ -35,10 +35,10 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `signoff run` in `.ci/run` on a clean clone of commit 6777fb6, with CI=true and an
-empty HOME on this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole
-design's spec stage passed 32 of 32 rows and the goal, and its three faults were caught. The
-run took 85 min 32 s of wall time and 405.5 CPU minutes (Status).
+"CI" is `.ci/run` on a clean clone of commit ed92bfb, with CI=true and an empty HOME on
+this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole design's spec
+stage passed 33 of 33 items and the goal, and its three faults were caught. The run took
+36 min 13 s of wall time and 158.8 CPU minutes (Status).
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -48,20 +48,20 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 500 MHz | 311.7 MHz | 225.1 MHz | 438.6 MHz | osc bench, CI, worst of -40 and 125 C |
-| Highest frequency (range_high) | at least 1000 MHz | 1559.5 MHz | 1108.6 MHz | 2208.5 MHz | osc bench, CI, worst of -40 and 125 C |
-| Adjacent band overlap | at least 10% | 26.7% | 24.4% | 26.5% | osc bench, CI, worst of -40 and 125 C |
-| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1559.6 MHz | 1108.7 MHz | 2208.8 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
-| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um, 518.0 fF of extracted wiring |
+| Lowest frequency (range_low) | at most 500 MHz | 307.5 MHz | 222.4 MHz | 432.1 MHz | osc bench, CI, worst of -40 and 125 C |
+| Highest frequency (range_high) | at least 1000 MHz | 1488.8 MHz | 1061.9 MHz | 2104.8 MHz | osc bench, CI, worst of -40 and 125 C |
+| Adjacent band overlap | at least 10% | 28.0% | 25.6% | 27.7% | osc bench, CI, worst of -40 and 125 C |
+| Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1488.8 MHz | 1061.9 MHz | 2105.0 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
+| Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um, 555.0 fF of extracted wiring |
 | Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
-| Static phase error | at most 150 ps | 16.8 ps | 32.2 ps | 9.8 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
-| Reference spur at 800 MHz | at most -35 dBc | -95.0 dBc | -92.4 dBc | -91.5 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
-| Power at 800 MHz, monitor idle | at most 14 mW | 5.45 mW | 3.97 mW | 6.78 mW | loop bench, CI, ten-cycle whole-deck runs (held at tt) |
-| Model against transistors (model_agreement) | at most 20% | 10.7% | 11.5% | 10.3% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
-| Bandwidth at N=16 | 0.6 to 3 MHz | 1.75 to 2.27 MHz | 2.42 MHz | 1.64 to 1.81 MHz | model bench, CI, model, each band holding 800 MHz |
-| Peaking at N=16 | at most 3 dB | 1.24 dB | 0.86 dB | 1.59 dB | model bench, CI, model |
-| Lock from reset, band search included | at most 30 us | 20.01 us | 22.31 us | 18.23 us | model bench, CI, worst of N = 10 to 20, model |
-| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 9.91 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise, each stage's n and p stacks apart |
+| Static phase error | at most 150 ps | 20.8 ps | 26.0 ps | 13.8 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
+| Reference spur at 800 MHz | at most -35 dBc | -95.6 dBc | -94.7 dBc | -90.9 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
+| Power at 800 MHz, monitor idle | at most 14 mW | 5.01 mW | 4.09 mW | 6.90 mW | loop bench, CI, ten-cycle runs of the whole deck with the monitor's inputs, plus the idle monitor's operating points (held at tt) |
+| Model against transistors (model_agreement) | at most 20% | 11.6% | 11.0% | 10.0% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
+| Bandwidth at N=16 | 0.6 to 3 MHz | 1.69 to 2.17 MHz | 2.21 MHz | 1.63 to 1.76 MHz | model bench, CI, model, each band holding 800 MHz |
+| Peaking at N=16 | at most 3 dB | 1.27 dB | 0.90 dB | 1.59 dB | model bench, CI, model |
+| Lock from reset, band search included | at most 30 us | 19.79 us | 21.93 us | 18.23 us | model bench, CI, worst of N = 10 to 20, model |
+| Jitter at ss, 10 kHz to 25 MHz | at most 12 ps | | 9.81 ps | | model bench, CI, estimate from the extracted ring's ISF and .noise, each stage's n and p stacks apart |
 | Divider miscounts at 1.3 times band 0's top | 0 | 0 | 0 | 0 | model bench, CI, moduli 5 to 10 |
 | Lock point across the window | at most 150 ps | 39.5 ps | 49.3 ps | 29.0 ps | pump bench, CI |
 | Lock point under mismatch | at most 150 ps | 19.4 to 59.9 ps | | | pump bench, CI, 10 samples at tt |
@@ -69,33 +69,33 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Hold error (project row) | at most 10 mV | 3.00 mV | 3.16 mV | 2.96 mV | pump bench, CI, 2 us after hold and 1 us after a preset step |
 | Bias start on supply ramps (project row) | at most 10% | 0.0005% | 0.0003% | 0.0006% | bias bench, CI, Icp 2 us after a 1 us and a 1 ms ramp |
 | Hold loop phase margin (project row) | at least 45 deg | 57.2 deg | 56.0 deg | 56.2 deg | pump bench, CI, Tian probe on the hold and replica loops at each preset (the mismatch samples run the lock-point deck alone) |
-| Ring drift at the band search's counts (project row) | at most 0.5% | 1.6e-6% | 3.1e-6% | 8.3e-6% | start bench, CI, from a 1 us supply ramp at the logic's times |
-| Ring after a band change, plates from 0 V and vdd (project row) | at most 0.3% | 0.026% | 0.080% | 0.0069% | start bench by hand at 3f0a4c4, extracted ring with keepers, 10 ns from the logic's 120 ns wait |
+| Ring drift at the band search's counts (project row) | at most 0.5% | 1.1e-6% | 3.3e-6% | 1.0e-7% | start bench, CI, from a 1 us supply ramp at the logic's times |
+| Ring after a band change, plates from 0 V and vdd (project row) | at most 0.3% | 0.026% | 0.080% | 0.0069% | start bench, CI, 10 ns from the logic's 120 ns wait after a band change (0.081% at ss_cold by hand) |
 | Monitor sigma error | at most 20% | 7.2% | 0.4% | 13.6% | monitor bench, CI, count search |
 | Monitor span (project row) | at least 400 ps | 703 ps | 698 ps | 642 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
 | Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.46 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
-| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 335 ps | 444 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
+| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 229 ps | ripple bench, CI, one ripple period, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
 | Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
-| Total power, loop and logic | at most 14 mW | 11.62 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
+| Total power, loop and logic | at most 14 mW | 11.18 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
 larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
-that they stay in saturation at the window's top at every corner. The osc bench by hand on
-the extracted ring at the four crossings of the specification's ranges read ss_lowrc
-346.3 to 1485.1 MHz with 18.4% of overlap, ff_highrc 274.7 to 1872.7 MHz with 23.8%
-(-3.8% on the former bank), ss_cold as ss at -40 C, and ff_hot_low 403.9 to 2025.7 MHz
-with 23.6%. The keepers that now hold the off-band plates near mid-rail slow band 0 by
-about 4% and band 7 by 1.1 to 1.5%. With them the osc bench read ss_lowrc 341.1 to
-1423.4 MHz with 19.8% of overlap, ff_highrc 271.4 to 1770.6 MHz with 28.0% and ff_hot_low
-397.8 to 1933.5 MHz with 25.1% by hand, and 1061.9 MHz at the top at ss and -40 C
-(`signoff sim`), so the range keeps 6.2% of margin at the top instead of 10.9%, and 13.6%
-at the bottom (432.1 MHz at ff, -40 C). The design notes (Drawn ring) give every corner. The bypasses of the ring's bias filters now stay closed until hold's release,
+that they stay in saturation at the window's top at every corner. Each off-band
+capacitor's bottom plate has a keeper to its own ring node, so that its level no longer
+depends on how the ring was started. The keepers and their metal 4 route to the ring
+nodes slow band 0 by about 4% and band 7 by 1.1 to 1.5%, so the range keeps 6.2% of
+margin at the top (1061.9 MHz at ss and -40 C) where it kept 10.9%, and 13.6% at the
+bottom (432.1 MHz at ff and -40 C). The osc bench by hand on the extracted ring with the
+keepers at the four crossings of the specification's ranges read ss_lowrc 341.1 to
+1423.4 MHz with 19.8% of overlap, ff_highrc 271.4 to 1770.6 MHz with 28.0%, ss_cold as ss
+at -40 C, and ff_hot_low 397.8 to 1933.5 MHz with 25.1% (design notes, Floating plates of
+the off-band capacitors). The bypasses of the ring's bias filters now stay closed until hold's release,
 so the band search counts a settled ring from a cold start (start bench). The monitor bench
 with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps set within
 14% at tt, ss, ff and ff_hot_low before the count search. With the search it read 4.2% and
@@ -103,10 +103,10 @@ with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps s
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of 6777fb6 every planted fault was caught: the charge pump's output mirror
-four times too wide (bandwidth 6.94 MHz at tt, and 5.82 to 6.94 MHz at every corner,
-against at most 3), band bits 1 and 2 swapped in the ring (overlap -132.8% at ss and 125 C,
--99.4 to -132.8% at every corner and temperature end), the band search comparison inverted
+In the CI run of ed92bfb every planted fault was caught: the charge pump's output mirror
+four times too wide (bandwidth 6.73 MHz at tt, and 5.65 to 6.73 MHz at every corner,
+against at most 3), band bits 1 and 2 swapped in the ring (overlap -123.1% at ss and 125 C,
+-92.7 to -123.1% at every corner and temperature end), the band search comparison inverted
 (15 of 22 logic bench cases failed), and a via left out of one band capacitor's connection
 (LVS of `signoff/vco.toml`).
 
@@ -165,20 +165,20 @@ ngspice decks from `benches/`, includes the header and netlist that signoff give
 `$SIGNOFF_DIR`, and prints each figure as `name = number`. Every transient deck uses KLU.
 The measurements live in `src/measure/` and have their own unit tests.
 
-| Bench | Cells | Figures | CPU minutes a corner in the CI run of 6777fb6 |
+| Bench | Cells | Figures | CPU minutes a corner in the CI run of ed92bfb |
 |---|---|---|---|
-| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 2.1 to 2.5 a temperature end |
-| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | under 0.2 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 1.8 to 2.1 a corner, and 1.4 to 2.3 for each of the 10 mismatch samples, which run the lock-point deck alone |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 8.4 / 22.4 / 10.3 at tt / ss / ff |
-| loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 35.5 / 34.5 / 37.2, and 10.5 at tt by hand on the lighter whole deck (12.6 with the whole monitor on the same machine) |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 29.4 / 29.0 / 30.9, in two lanes side by side |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 0.70 to 1.21 a temperature end |
+| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | 0.19 to 0.27 a temperature end |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 0.68 to 0.78 a corner, and 0.51 to 0.75 for each of the 10 mismatch samples, which run the lock-point deck alone |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 3.26 / 8.77 / 4.11 at tt / ss / ff |
+| loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 11.99 / 12.21 / 12.76 |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 9.39 / 10.05 / 11.08, in two lanes side by side |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
-| bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | under 0.1 |
-| ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 10.9 / 10.8 / 11.0, and 2.2 at tt by hand on the lighter whole deck (3.5 with the whole monitor on the same machine) |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.1 / 2.1 / 2.7 before the plate runs, which add 0.96 / 0.89 / 2.06 by hand |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 39.2 (the flow's own logs), 27.4 of it in detailed routing |
+| bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | 0.01 |
+| ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 3.39 / 3.25 / 3.79 |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.02 / 1.75 / 2.93, with the plate runs |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 20.6 (the flow's own logs) |
 
 The loop bench runs the split form of the closed loop at every corner. It first runs
 the model bench's block runs, with every band at the window's ends and only the band that
@@ -281,49 +281,31 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of 6777fb6 ended `SIGNOFF PASS` on both configurations, with every row of the
-specification and of the project met by its benches and the two stretch rows missed as listed in
-`signoff/pending`. `.ci/run` printed 85 min 32 s of wall time on 8 cores and 405.5 CPU
-minutes (401.7 user and 3.8 system, its children), with the two whole transistor loop runs
-of `make loop-whole` beside it at a lower priority.
+run of ed92bfb ended `SIGNOFF PASS` on both configurations, with every row of the
+specification and of the project met by its benches and the two stretch rows missed as
+listed in `signoff/pending`. `.ci/run` printed 36 min 13 s of wall time on 8 cores and
+158.8 CPU minutes (156.5 user and 2.3 system, its children), with one or two ngspice runs
+of one core each beside it at a lower priority (the fixed lines' study below). The release
+checks (`--release`) were last run on 468ba2b, before the plate keepers, and both ended
+`SIGNOFF PASS`.
 
-The release checks of both configurations ran on a clean clone of 468ba2b (by hand, with
-an empty HOME and CI=true, after `scripts/install-deps`, `make check` and `make layout`,
-with `-j 8`). Their last lines:
+CI runs on 8 cores like the developers' machines and stops at 120 minutes. Machines differ
+by up to two times in speed and load, so the whole of `.ci/run`, faults included, must end
+within 60 minutes of wall time on a quiet machine, and it aims at the specification's 30
+minutes (about 200 CPU minutes). Every bench's minutes times the configuration's
+`patience = 2` stays under CI's 120 minutes; the monitor bench, the longest, has 45. The
+whole decks of the loop and ripple benches hold the loop's blocks and the monitor's input
+buffers, with the idle monitor's share taken from operating points, and the whole deck
+runs about 36% faster for it. The run of ed92bfb holds the 60-minute line and the CPU
+aim, and misses the 30 minutes of wall time by about 6 (`signoff/pending`, ci_cpu_budget).
+`.ci/run` prints its wall and CPU time at its end, and every transistor bench prints its
+own CPU time as its last line.
 
-    SIGNOFF PASS vco: 6 passed; not applicable: lef, rebuilt, goals
-    SIGNOFF PASS weylock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
-
-The weylock check passed 32 of 32 rows, the goal (total power 11.616 mW) and its three
-faults, and printed exactly the figures of the CI run of 6777fb6 (its values.csv compared
-line by line). The release run took 72 min 41 s of wall time and 357.1 CPU minutes (353.3
-user and 3.9 system) for the build, the unit tests, the layout and both checks, with two
-ngspice runs of one core each at nice 10 beside it for most of its first hour. signoff/pending
-still holds the project's own rows that are not met; they are not judged by signoff.
-
-The whole check is over its CPU budget. CI may get a machine of two cores and must finish
-within 120 minutes, so the whole check must stay under 200 CPU minutes with its faults
-(aim 170). CI runs eight benches at once, and the loop, model, monitor and ripple benches
-each run two or three ngspice processes, so the machine holds about fourteen at a time. Its
-load average stood at 14 to 16 during the benches, and the same benches by hand at a load
-of 4 to 8 took about a quarter less CPU time. The configuration sets `patience = 2`, which
-doubles every bench's time-out. The whole transistor deck of the loop and ripple benches,
-the monitor's calibration runs and the flow's routing set most of the time
-(`signoff/pending`, ci_cpu_budget). `.ci/run` prints its wall and CPU time at its end, and
-every transistor bench prints its own CPU time as its last line.
-
-The whole transistor deck from a 1 ns phase error (`make loop-whole`, by hand at 0e77b13)
-failed on the final circuits: at ss its static error read -183.0 ps, over the 150 ps of the
-specification, and at ff it had not locked by the end of its 7 us. The ring's fixed lines
-drift after their bypasses open with the ring running, and short runs by hand at 468ba2b
-showed the drift falling a little faster than the square of the time step, to 0.014 mV at 5 ps,
-so it comes from the integration at the deck's 20 ps step and not from the circuit (design
-notes, Whole transistor loop on the final circuits and Drift of the fixed lines against
-the time step). The whole deck at a 5 ps step was not run.
+WHOLE_DECK_PARAGRAPH
 
 `signoff/pending` lists every figure that the project has not met, each with its reason:
-the CPU budget, the range margin of 15% that the band plan aims at, the whole deck's run
-at a step that resolves its fixed lines, and the two stretch rows.
+the specification's 30 minutes of wall time, the range margin of 15% that the band plan
+aims at, the whole deck in lock, and the two stretch rows.
 
 ## Documents
 
