@@ -212,6 +212,17 @@ Search search_counts(const Setting& setting) {
     return result;
 }
 
+// Set a ring run to a count's band and preset with the lines at their DC levels
+void settled_ring(Deck& deck, const Count& count, const Search& search, double vdd) {
+    deck.control("alterparam b0=" + std::to_string(count.band & 1));
+    deck.control("alterparam b1=" + std::to_string((count.band >> 1) & 1));
+    deck.control("alterparam b2=" + std::to_string((count.band >> 2) & 1));
+    deck.control("alterparam vctrl_v=" + number_text(preset_share(count.preset) * vdd));
+    deck.control("alterparam line_n=" + number_text(search.settled_n));
+    deck.control("alterparam line_p=" + number_text(search.settled_p));
+    deck.control("alterparam line_o=" + number_text(search.settled_o));
+}
+
 // A band change leaves the plates of the bits that fell at 0 V, and a plate that has drifted may
 // sit anywhere between the rails, so the plate runs start every off plate at 0 V and at vdd. Each
 // run lasts the logic's wait of 120 ns and then 10 ns of the count window, which gives 3 to 12 ring
@@ -247,13 +258,7 @@ double plate_drift_pct(const Setting& setting, const Search& search) {
             deck.param("plate_v", run == 1 ? 0 : vdd);
             deck.line(held);
         }
-        deck.control("alterparam b0=" + std::to_string(count.band & 1));
-        deck.control("alterparam b1=" + std::to_string((count.band >> 1) & 1));
-        deck.control("alterparam b2=" + std::to_string((count.band >> 2) & 1));
-        deck.control("alterparam vctrl_v=" + number_text(preset_share(count.preset) * vdd));
-        deck.control("alterparam line_n=" + number_text(search.settled_n));
-        deck.control("alterparam line_p=" + number_text(search.settled_p));
-        deck.control("alterparam line_o=" + number_text(search.settled_o));
+        settled_ring(deck, count, search, vdd);
         deck.control("reset");
         deck.control("tran 5p " + number_text(to + 0.2e-9) + " 0 30p");
         deck.control("wrdata " + name + ".txt " + saved);
@@ -316,13 +321,7 @@ void start_full_bench(const std::string& corner) {
         std::string name = "start_settled" + std::to_string(index);
         Deck deck(setting, name);
         deck.body("benches/start_ring.sp");
-        deck.control("alterparam b0=" + std::to_string(count.band & 1));
-        deck.control("alterparam b1=" + std::to_string((count.band >> 1) & 1));
-        deck.control("alterparam b2=" + std::to_string((count.band >> 2) & 1));
-        deck.control("alterparam vctrl_v=" + number_text(preset_share(count.preset) * vdd));
-        deck.control("alterparam line_n=" + number_text(search.settled_n));
-        deck.control("alterparam line_p=" + number_text(search.settled_p));
-        deck.control("alterparam line_o=" + number_text(search.settled_o));
+        settled_ring(deck, count, search, vdd);
         deck.control("reset");
         deck.control("tran 5p 400.2n 0 30p");
         deck.control("wrdata " + name + ".txt v(out)");
