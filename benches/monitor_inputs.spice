@@ -8,12 +8,13 @@
 * controls, which also shunt imon while idle
 xctrl en cal imon calb vdd vss mon_ctrl
 
-* reference input and its mux
-* The ring return converter is off while cal is low, with retp low and retn high.
+* reference input, ring return and their mux
+* The ring return converter is gated off while cal is low, so its input from the chain's
+* output converter is held low here.
 xs2dr ref en rp rn vdd vss mon_s2d
+xs2dc clk cal retp retn vdd vss mon_s2d
+rclk clk vss 1k
 xmux rp rn retn retp cal calb v0p v0n vdd vss mon_mux
-rretp retp vss 1
-rretn retn vdd 1
 
 * data input and its mux
 xs2dd fdiv en dp dn vdd vss mon_s2d
