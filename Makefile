@@ -34,6 +34,30 @@ model model-case: build extract
 ripple: build extract
 	$(BENCH) $@ --corner $(CORNER)
 
+.PHONY: line-drift
+
+# Fixed-line drift at one solver setting, on the ring that 'make extract' left in build/extracted
+BAND ?= 0
+VCTRL ?=
+STEP ?= 20e-12
+RELTOL ?= 1e-3
+ABSTOL ?= 1e-12
+CHGTOL ?= 1e-14
+VNTOL ?= 1e-6
+METHOD ?= trap
+EXTRA ?= 0
+
+line-drift: build
+	$(BENCH) $@ --corner $(CORNER) --band $(BAND) $(if $(VCTRL),--vctrl $(VCTRL)) --step $(STEP) --reltol $(RELTOL) \
+		--abstol $(ABSTOL) --chgtol $(CHGTOL) --vntol $(VNTOL) --method $(METHOD) --extra $(EXTRA)
+
+.PHONY: loop-locked
+
+# Whole deck from the split bench's locked state, 2 us at one solver setting
+loop-locked: build
+	$(BENCH) $@ --corner $(CORNER) --step $(STEP) --reltol $(RELTOL) --abstol $(ABSTOL) --chgtol $(CHGTOL) \
+		--vntol $(VNTOL) --method $(METHOD)
+
 .PHONY: monitor-supply
 
 monitor-supply: build

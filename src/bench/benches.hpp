@@ -3,6 +3,7 @@
 
 #include "spice.hpp"
 
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -24,6 +25,29 @@ void model_case_bench(const std::string& corner);  // writes tests/cases/model_t
 void bias_bench(const std::string& corner);
 void ripple_bench(const std::string& corner);
 void start_bench(const std::string& corner);
+
+// Options given after the bench's name as --name value
+using BenchOptions = std::map<std::string, std::string>;
+
+// Transient solver setting read from --step, --reltol, --abstol, --chgtol, --vntol and --method
+struct SolverSetting {
+    std::string step = "20e-12";
+    std::string reltol = "1e-3";
+    std::string abstol = "1e-12";
+    std::string chgtol = "1e-14";
+    std::string vntol = "1e-6";
+    std::string method = "trap";
+
+    std::string option_line() const;  // an ngspice control line
+    std::string tag() const;          // for a run folder
+    std::string summary() const;
+};
+SolverSetting solver_from(const BenchOptions& options);
+
+void line_drift_bench(const std::string& corner, const BenchOptions& options);
+
+// Whole transistor deck from the settling run's locked state, at a given solver setting
+void locked_loop_bench(const std::string& corner, const BenchOptions& options);
 
 // Early-then-late feedback clock source of the pump decks
 std::string feedback_source(double vdd, double first_edge, double period, double offset, int cycles_each);

@@ -64,10 +64,15 @@ constexpr double state_lead = 1e-9;       // open-loop state taken this far ahea
 constexpr double driver_guess = 140e-12;  // reference source start to the PFD pin, before one is measured
 constexpr double stage_guess = 120e-12;   // behavioural fdiv output stage
 const std::string transient = "tran 5p %.4fn 0 20p";
+constexpr double locked_length = 2e-6;   // whole deck in lock, after the PFD enable
 
 }  // namespace
 
 std::string run_for(double stop) { return text(transient.c_str(), stop * 1e9); }
+
+std::string run_for(double stop, const std::string& max_step) {
+    return max_step.empty() ? run_for(stop) : text("tran 5p %.4fn 0 ", stop * 1e9) + max_step;
+}
 
 // Measure every band mid-window, then the band nearest 800 MHz on the two points either side of
 // the middle, and on the rest of the nine points across the window only if those miss 800 MHz
@@ -424,7 +429,9 @@ OpenLoop open_loop_run(const Setting& setting, int band, double vctrl, double vz
         deck.line(".save all");
         deck.control("alter @vrefsrc[pulse] = [ 0 " + number_text(vdd) + " 10n 100p 100p 9.9n 1 ]");
     }
-    deck.control(run_for(length));
+    for (const auto& line : options.solver)
+        deck.control(line);
+    deck.control(run_for(length, options.max_step));
     deck.control("wrdata " + name + ".txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl)");
     if (options.keep_state) {
         deck.control("set filetype=binary");
@@ -800,9 +807,105 @@ void whole_loop(const Setting& setting) {
     progress(text("CPU time of the bench and its ngspice runs %.1f min", child_cpu_minutes()));
 }
 
+// Whole deck in lock at a given solver setting. The split bench's block runs and settling run
+// give the locked state, the whole deck runs open loop from it to time its edges, and the
+// closed-loop run starts from that open-loop state with the settling run's final error.
+void locked_loop(const Setting& setting, const SolverSetting& solver) {
+    double cpu = child_cpu_minutes();
+    progress("whole transistor loop in lock at " + setting.corner.name + ", " + solver.summary());
+
+    // Locked state from the split bench's runs
+    int band = 0;
+    model::Parameters parameters = loop_blocks(setting, band);
+    BandCurve curve = curve_from(parameters);
+    if (curve.band != band)
+        throw MeasureError("the model picks band " + std::to_string(curve.band) + " after band " + std::to_string(band) +
+                           " was swept");
+    double preset = model::lock_point(parameters, curve.band, divide_by).vctrl;
+    progress("band " + std::to_string(curve.band) + text(": preset %.4f V", preset));
+    double length = settling_length(parameters, curve.band, preset);
+    SettlingRun settle = settling_run(setting, curve, preset, length);
+    if (!settle.decided && length < run_length)
+        settle = settling_run(setting, curve, preset, run_length);
+    if (!settle.locked)
+        throw MeasureError("the settling run did not lock, so there is no locked state to start from");
+    progress(text("settling run locked at %.2f ps", settle.final_error * 1e12) +
+             text(", block and settling runs took %.2f CPU min", child_cpu_minutes() - cpu));
+
+    // Open loop from the locked state, at the solver setting
+    double open_cpu = child_cpu_minutes();
+    OpenOptions options;
+    options.keep_state = true;
+    options.solver = {solver.option_line()};
+    options.max_step = solver.step;
+    OpenLoop open = open_loop_run(setting, curve.band, settle.vctrl, settle.vzero, step_open_loop, "loop_locked_open", options);
+    progress(text("open-loop run at %.3f MHz", open.output_hz / 1e6) +
+             text(", took %.2f CPU min", child_cpu_minutes() - open_cpu));
+    auto start = closed_start(open, step_start, step_open_loop, 1);
+    NodeState state = open_state(setting.folder + "/loop_locked_open.raw", start.pfd_on - state_lead);
+
+    // Closed loop from the open-loop state with the settling run's error
+    double pfd_on = start.pfd_on - state.time;
+    double stop = pfd_on + locked_length;
+    double reference = start.first_edge - settle.final_error - state.time;
+    Deck deck = state_deck(setting, "loop_locked", curve.band, state, reference - start.driver_delay, pfd_on);
+    deck.control(solver.option_line());
+    deck.control(run_for(stop, solver.step));
+    deck.control("wrdata loop_locked.txt v(ref) v(fdiv) v(clk_out) v(xpll.vctrl) i(vip)");
+    double closed_cpu = child_cpu_minutes();
+    deck.run();
+    double closed_minutes = child_cpu_minutes() - closed_cpu;
+    auto table = Waveforms::read(deck.path("loop_locked.txt"));
+
+    // Phase error over the run and its last microsecond
+    const double half = 0.5 * setting.corner.vdd;
+    auto edges = window(crossings(table["v(ref)"], half, Edge::rising), pfd_on, stop);
+    auto record = phase_errors(edges, crossings(table["v(fdiv)"], half, Edge::rising));
+    if (record.samples.empty())
+        throw MeasureError("no phase sample after the PFD was enabled");
+    write_phase_trace(deck.path("phase_error.csv"), record, table["v(xpll.vctrl)"], pfd_on);
+    for (double slip : record.slips)
+        progress(text("no feedback edge near the reference edge at %.2f ns", slip * 1e9));
+    double end = record.samples.back().time;
+    double first = record.samples.front().error;
+    double last = mean_error(record, end - lock_window, end);
+    double lowest = last, highest = last;
+    for (const auto& sample : record.samples)
+        if (sample.time >= end - lock_window) {
+            lowest = std::min(lowest, sample.error);
+            highest = std::max(highest, sample.error);
+        }
+    auto output = window(crossings(table["v(clk_out)"], half, Edge::rising), end - lock_window, end);
+    double output_hz = frequency(output);
+    double slope = drift_rate(table["v(xpll.vctrl)"], end - lock_window, end);
+    progress(text("first phase error %.2f ps", first * 1e12) + text(", static error over the last 1 us %.2f ps", last * 1e12) +
+             text(" (%.2f", lowest * 1e12) + text(" to %.2f ps, positive: feedback late)", highest * 1e12));
+    progress(text("output %.4f MHz", output_hz / 1e6) + text(", vctrl drifts by %.3f mV/us", slope * 1e-3) +
+             text(" over the last 1 us, %.0f slips", double(record.slips.size())));
+    progress(text("closed-loop run took %.2f CPU min", closed_minutes) +
+             text(", %.3f CPU min per simulated ns", closed_minutes / (locked_length * 1e9)));
+    progress(text("bench took %.2f CPU min in all", child_cpu_minutes() - cpu));
+
+    figure("locked_start_ps", first * 1e12);
+    figure("static_error_ps", last * 1e12);
+    figure("slips", double(record.slips.size()));
+    figure("output_mhz", output_hz / 1e6);
+    figure("vctrl_drift_mv_per_us", slope * 1e-3);
+}
+
 }  // namespace
 
 void loop_bench(const std::string& corner) { loop_bench(corner, false); }
+
+void locked_loop_bench(const std::string& corner, const BenchOptions& options) {
+    for (const auto& entry : options)
+        if (entry.first != "step" && entry.first != "reltol" && entry.first != "abstol" && entry.first != "chgtol" &&
+            entry.first != "vntol" && entry.first != "method")
+            throw MeasureError("loop-locked takes no option --" + entry.first);
+    SolverSetting solver = solver_from(options);
+    Setting setting = setting_for("loop-locked/" + solver.tag(), loop_cells(), corner);
+    locked_loop(setting, solver);
+}
 
 void loop_bench(const std::string& corner, bool whole) {
     Setting setting = setting_for(whole ? "loop-whole" : "loop", loop_cells(), corner);

@@ -45,6 +45,8 @@ struct OpenOptions {
     std::vector<std::pair<std::string, double>> params;  // onto the deck after its own
     double settled = 0;       // output frequency timed from here, from 0.4 of the run when 0
     bool keep_state = false;  // one reference pulse, and every node written to name.raw
+    std::vector<std::string> solver;  // control lines ahead of the run, such as option reltol=1e-5
+    std::string max_step;             // in place of the loop's 20 ps
 };
 
 // Whole deck with the PFD held in reset

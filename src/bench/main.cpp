@@ -36,6 +36,7 @@ void report_cpu(const std::string& bench, const std::string& corner) {
 }  // namespace
 
 int main(int argc, char** argv) {
+    weylock::BenchOptions options;
     const std::map<std::string, std::function<void(const std::string&)>> benches{
         {"osc", weylock::osc_bench},
         {"ring", weylock::ring_bench},
@@ -52,6 +53,8 @@ int main(int argc, char** argv) {
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
         {"ripple", weylock::ripple_bench},
         {"start", weylock::start_bench},
+        {"line-drift", [&options](const std::string& corner) { weylock::line_drift_bench(corner, options); }},
+        {"loop-locked", [&options](const std::string& corner) { weylock::locked_loop_bench(corner, options); }},
     };
 
     std::string corner = "tt";
@@ -59,13 +62,18 @@ int main(int argc, char** argv) {
     for (int i = 1; i < argc; ++i) {
         if (!std::strcmp(argv[i], "--corner") && i + 1 < argc)
             corner = argv[++i];
+        else if (!std::strncmp(argv[i], "--", 2) && i + 1 < argc && !bench.empty())
+        {
+            options[argv[i] + 2] = argv[i + 1];
+            ++i;
+        }
         else if (bench.empty())
             bench = argv[i];
         else
             bench = "?";
     }
-    if (!benches.count(bench)) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning [--corner tt|ss|ff]\n");
+    if (!benches.count(bench) || (!options.empty() && bench != "line-drift" && bench != "loop-locked")) {
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|tuning|line-drift|loop-locked [--corner tt|ss|ff] [--option value ...]\n");
         return 2;
     }
 
