@@ -17,7 +17,8 @@ const std::vector<std::string> drift_cells{"bias", "vco_vi", "vco"};
 constexpr double release = 300e-9;
 constexpr double drift_from = 0.4e-6;
 constexpr double drift_to = 1.08e-6;
-constexpr double frequency_window = 50e-9;
+constexpr double mean_window = 20e-9;  // lines and ring read over the ring periods in this span
+constexpr double run_past = 1e-9;  // so that the last reading falls inside the trace
 
 std::string option_or(const BenchOptions& options, const std::string& name, const std::string& fallback) {
     auto found = options.find(name);
@@ -117,36 +118,42 @@ void line_drift_bench(const std::string& corner, const BenchOptions& options) {
         deck.line("cextra_p vbpf vdd " + extra);
     }
     deck.control(solver.option_line());
-    deck.control("tran " + solver.step + " " + number_text(drift_to) + " 0 " + solver.step);
+    deck.control("tran " + solver.step + " " + number_text(drift_to + run_past) + " 0 " + solver.step);
     deck.control("wrdata line_drift.txt v(out) v(vbnf) v(vbpf)");
     double cpu = child_cpu_minutes();
     deck.run();
     double minutes = child_cpu_minutes() - cpu;
 
-    // Read the lines and the ring
+    // Read the lines over whole ring periods, because each carries about 1 to 2 mV of ripple
+    // at the ring's rate, which a reading at one instant would add to the drift
     auto table = Waveforms::read(deck.path("line_drift.txt"));
     const auto& line_n = table["v(vbnf)"];
     const auto& line_p = table["v(vbpf)"];
     auto edges = crossings(table["v(out)"], 0.5 * vdd, Edge::rising);
-    auto early = window(edges, drift_from - frequency_window, drift_from);
-    auto late = window(edges, drift_to - frequency_window, drift_to);
+    auto early = window(edges, drift_from - mean_window, drift_from);
+    auto late = window(edges, drift_to - mean_window, drift_to);
     if (early.size() < 10 || late.size() < 10)
         throw MeasureError("the ring does not run through the drift window");
+    auto mean = [&](const Trace& line, double end) { return cycle_average(line, edges, end - mean_window, end); };
     double before = release - 10e-9;
-    progress(text("lines before release: vbnf %.5f V", value_at(line_n, before)) +
-             text(", vbpf %.5f V", value_at(line_p, before)));
-    progress(text("lines at %.2f us:", drift_from * 1e6) + text(" vbnf %.5f V", value_at(line_n, drift_from)) +
-             text(", vbpf %.5f V", value_at(line_p, drift_from)) + text(", ring %.3f MHz", frequency(early) / 1e6));
-    progress(text("lines at %.2f us:", drift_to * 1e6) + text(" vbnf %.5f V", value_at(line_n, drift_to)) +
-             text(", vbpf %.5f V", value_at(line_p, drift_to)) + text(", ring %.3f MHz", frequency(late) / 1e6));
+    double n_before = mean(line_n, before), p_before = mean(line_p, before);
+    double n_from = mean(line_n, drift_from), p_from = mean(line_p, drift_from);
+    double n_to = mean(line_n, drift_to), p_to = mean(line_p, drift_to);
+    progress(text("lines before release: vbnf %.5f V", n_before) + text(", vbpf %.5f V", p_before));
+    progress(text("lines at %.2f us:", drift_from * 1e6) + text(" vbnf %.5f V", n_from) + text(", vbpf %.5f V", p_from) +
+             text(", ring %.3f MHz", frequency(early) / 1e6));
+    progress(text("lines at %.2f us:", drift_to * 1e6) + text(" vbnf %.5f V", n_to) + text(", vbpf %.5f V", p_to) +
+             text(", ring %.3f MHz", frequency(late) / 1e6));
+    progress(text("at single instants the drift would read vbnf %+.3f mV", 1e3 * (value_at(line_n, drift_to) - value_at(line_n, drift_from))) +
+             text(", vbpf %+.3f mV", 1e3 * (value_at(line_p, drift_to) - value_at(line_p, drift_from))));
     progress(text("run took %.2f CPU minutes", minutes) +
-             text(", %.4f CPU minutes per simulated ns", minutes / (drift_to * 1e9)));
+             text(", %.4f CPU minutes per simulated ns", minutes / ((drift_to + run_past) * 1e9)));
 
-    figure("vbnf_release_mv", 1e3 * (value_at(line_n, drift_from) - value_at(line_n, before)));
-    figure("vbpf_release_mv", 1e3 * (value_at(line_p, drift_from) - value_at(line_p, before)));
-    figure("vbnf_drift_mv", 1e3 * (value_at(line_n, drift_to) - value_at(line_n, drift_from)));
-    figure("vbpf_drift_mv", 1e3 * (value_at(line_p, drift_to) - value_at(line_p, drift_from)));
-    figure("cpu_min_per_ns", minutes / (drift_to * 1e9));
+    figure("vbnf_release_mv", 1e3 * (n_from - n_before));
+    figure("vbpf_release_mv", 1e3 * (p_from - p_before));
+    figure("vbnf_drift_mv", 1e3 * (n_to - n_from));
+    figure("vbpf_drift_mv", 1e3 * (p_to - p_from));
+    figure("cpu_min_per_ns", minutes / ((drift_to + run_past) * 1e9));
 }
 
 }  // namespace weylock

@@ -127,6 +127,13 @@ double average(const Trace& trace, double from, double to) {
     return area / (to - from);
 }
 
+double cycle_average(const Trace& trace, const std::vector<double>& edges, double from, double to) {
+    auto inside = window(edges, from, to);
+    if (inside.size() < 2)
+        throw MeasureError("a cycle average needs two edges inside its window");
+    return average(trace, inside.front(), inside.back());
+}
+
 double value_at(const Trace& trace, double time) {
     check_trace(trace, 2, "a sampled value");
     auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), time);

@@ -33,6 +33,10 @@ std::vector<double> pulse_widths(const std::vector<double>& rising, const std::v
 // Mean of a trace over [from, to], trapezoidal
 double average(const Trace& trace, double from, double to);
 
+// Mean of a trace over the whole periods between the first and last of the edges inside
+// [from, to], so that a ripple at the edges' rate does not move it
+double cycle_average(const Trace& trace, const std::vector<double>& edges, double from, double to);
+
 // Value at a time inside the trace, linear between samples
 double value_at(const Trace& trace, double time);
 

@@ -67,6 +67,25 @@ TEST(Edges, AverageOfRamp) {
     EXPECT_THROW(average(ramp, 1, 3), MeasureError);
 }
 
+TEST(Edges, CycleAverageRemovesRipple) {
+    Trace trace;
+    std::vector<double> edges;
+    const double period = 1e-9;
+    for (int i = 0; i <= 20000; ++i) {
+        double t = i * 1e-12;
+        trace.time.push_back(t);
+        trace.value.push_back(0.8 + 1e-3 * std::sin(2 * M_PI * t / period));
+    }
+    for (int i = 1; i < 20; ++i)
+        edges.push_back(i * period);
+
+    // A window of 3.25 periods would leave a quarter period of ripple in a plain average
+    EXPECT_NEAR(cycle_average(trace, edges, 2.0e-9, 5.25e-9), 0.8, 1e-7);
+    EXPECT_GT(std::fabs(average(trace, 2.0e-9, 5.25e-9) - 0.8), 3e-5);
+    EXPECT_THROW(cycle_average(trace, edges, 2.1e-9, 2.9e-9), MeasureError);
+    EXPECT_THROW(cycle_average(trace, {}, 0, 10e-9), MeasureError);
+}
+
 TEST(Edges, DriftRateOfFallingRampWithRipple) {
     Trace trace;
     for (int i = 0; i <= 4000; ++i) {
