@@ -2110,3 +2110,118 @@ Drift of the fixed lines against the time step
    and it was not run. The split loop bench is not touched by it: its settling run holds
    the behavioural ring, and its ten-cycle runs last 200 ns with the common drift
    cancelled.
+
+Fixed-line drift and the solver setting
+---------------------------------------
+
+The ring's fixed gate lines vbnf and vbpf each sit on about 4 pF behind a 4 Mohm filter,
+and the running ring kicks charge into them through its sources' gates every cycle. That
+charge returns within the cycle, so any net error of the solver stays on the line. The
+line-drift bench measures how far the lines move in a short deck at one solver setting::
+
+   make line-drift CORNER=ss BAND=0 VCTRL=0.855 STEP=20e-12 RELTOL=1e-6
+
+The deck (``benches/line_drift.sp``) holds bias, vco_vi and the extracted ring with the
+output buffer's and div2's input gates. The control voltage sits behind R1, the ring is
+enabled at 1 ns and hold falls at 300 ns, which opens the line filters. The bench prints
+the lines' change from 0.4 to 1.08 us (``vbnf_drift_mv`` and ``vbpf_drift_mv``), their
+step over the release (from 290 to 400 ns), the ring's frequency at both ends and the run's
+CPU minutes per simulated ns. ``STEP``, ``RELTOL``, ``ABSTOL``, ``CHGTOL``, ``VNTOL`` and
+``METHOD`` set the solver (20e-12, 1e-3, 1e-12, 1e-14, 1e-6 and trap by default), and
+``EXTRA`` adds a capacitor of that value from vbnf to ground and from vbpf to vdd. Give
+the values as plain numbers. Each setting runs in its own folder under
+``build/run/line-drift/``, so two settings can run side by side.
+
+Every line carries a ripple at the ring's rate, 0.95 mV (vbnf) and 1.4 mV (vbpf) peak to
+peak at ss and about 1.75 and 1.8 mV at ff. The bench therefore reads each line as its
+mean over the whole ring periods of the 20 ns before each time. Earlier drift figures that
+were read at single instants (Drift of the fixed lines against the time step, and the
+short deck of the design review's finding 51) carry up to about 0.7 mV of that ripple, so
+their figures under 1 mV do not show convergence either way.
+
+Extracted ring of these runs
+   At 4da69db the ring's schematic holds the band capacitors' keepers, which the layout
+   does not draw yet, so ``make extract`` fails its comparison. The runs below use the
+   layout of 4da69db (``layout/vco.tcl``, unchanged since 4ab8388) extracted and compared
+   against the schematic of 4ab8388, the ring without keepers, by putting that schematic
+   in place for ``signoff extract signoff/vco.toml vco`` and restoring it afterwards.
+
+Convergence at ss and ff
+   The runs were made by hand at c5ad097 and be0d3c1 (same deck), one core each at
+   nice 10, on the extracted ring. At ss (1.71 V, 125 C, high passives) the deck is band 0
+   at 0.855 V, where the ring runs at 1168 MHz. At ff (1.89 V, -40 C, low passives) it
+   is band 4 at 1.08 V, where the ring runs at 799.1 to 799.5 MHz. Runs that ended before
+   c5ad097 were read again from their waveforms in the same way as the bench reads them.
+
+   ======  ============  ======  ======  ===========  ===========  ===========
+   Corner  Maximum step  reltol  vntol   vbnf drift   vbpf drift   CPU min/ns
+   ======  ============  ======  ======  ===========  ===========  ===========
+   ss      20 ps         1e-3    1e-6    +2.827 mV    -3.224 mV    0.0027
+   ss      20 ps         1e-5    1e-6    +0.067 mV    -0.126 mV    0.0093
+   ss      20 ps         1e-6    1e-6    +0.079 mV    -0.039 mV    0.0180
+   ss      10 ps         1e-6    1e-6    +0.077 mV    -0.037 mV    0.0178
+   ss      20 ps         1e-7    1e-7    +0.017 mV    -0.005 mV    0.0381
+   ff      20 ps         1e-5    1e-6    +0.026 mV    -0.161 mV    0.0094
+   ff      20 ps         1e-6    1e-6    +0.016 mV    -0.086 mV    0.0164
+   ======  ============  ======  ======  ===========  ===========  ===========
+
+   Every run kept abstol at 1e-12, chgtol at 1e-14 and the trapezoidal method. The
+   reltol 1e-7 runs tightened vntol with it, because at 1e-6 the voltage test of a
+   0.8 V node (0.8 uV) already meets vntol's 1 uV.
+
+   At ss, 20 ps and reltol 1e-6 is converged by the review's test. Halving the step moved
+   the drift by 0.002 mV on each line, and reltol 1e-7 moved it by 0.062 and 0.034 mV.
+   The drift there is under 0.1 mV on each line, so the circuit's own drift is below what
+   the deck resolves. The drift at the loop's default (20 ps, reltol 1e-3) is the solver's:
+   +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens. The maximum
+   step matters little once reltol is tight.
+
+   At ff, reltol 1e-5 to 1e-6 moved the drift by 0.010 and 0.075 mV.
+
+Line capacitance as the lever
+   More capacitance on each line divides the charge error by the same factor. Deck-level
+   capacitors at the filter outputs (the node beside the ring, since the extraction
+   carries no wire resistance), at ss, 20 ps and reltol 1e-3, run at be0d3c1 and read
+   again over whole periods:
+
+   =========  ===========  ===========  ==================  ==========
+   Added      vbnf drift   vbpf drift   Ripple (n, p p-p)   CPU min/ns
+   =========  ===========  ===========  ==================  ==========
+   none       +2.827 mV    -3.224 mV    0.95, 1.41 mV       0.0027
+   20 pF      +0.625 mV    -0.738 mV    0.21, 0.30 mV       0.0031
+   40 pF      +0.349 mV    -0.413 mV    0.12, 0.17 mV       0.0030
+   =========  ===========  ===========  ==================  ==========
+
+   The drift falls about as the total capacitance rises (4.5 and 8 times for 6 and 11
+   times the capacitance), so at the loop's default setting even 40 pF leaves a drift of
+   0.35 to 0.41 mV, four to eleven times what reltol 1e-6 leaves on the bare lines. The added
+   capacitance at the converged setting was not run.
+
+   ========  ==========================  ==================  =============  =====  ===========
+   Added     MOS capacitance (8 fF/um2)  MIM (2 fF/um2)      Filter corner  kT/C   Release tau
+   ========  ==========================  ==================  =============  =====  ===========
+   none      (today 4 pF of MIM)         2,025 um2 a line    9.9 kHz        37 uV  16 us
+   20 pF     2,500 um2 a line            10,000 um2 a line   1.7 kHz        15 uV  95 us
+   40 pF     5,000 um2 a line            20,000 um2 a line   0.9 kHz        11 uV  174 us
+   ========  ==========================  ==================  =============  =====  ===========
+
+   Areas are for each of the two lines. The corner and time constant use the filter's
+   3.96 Mohm at typical (8400/0.69 squares of res_high_po), and kT/C is at 125 C. The
+   resistor's thermal noise (295 nV/rtHz at 125 C) is flat below the corner and falls
+   as 1/f above it, so a lower corner lowers the lines' noise at every offset above the
+   new corner by the ratio of the capacitances and leaves it unchanged below. An NMOS capacitor on vbnf (0.82 to 0.87 V) is in inversion at every
+   corner only if its threshold stays well below that, which needs a check at ss and
+   -40 C, and the PMOS one on vbpf sees vdd less 0.93 to 1.00 V. A MIM capacitor can sit
+   above the ring's devices, so its area need not add to the block.
+
+   At hold's release the bypasses leave a step on each line, which the dummies cancel to
+   within 0.06 mV at reltol 1e-6 (ss, bare lines). A larger capacitance makes that step
+   smaller by the ratio of the capacitances and its decay slower by the same ratio, so the
+   integrated phase that the loop must absorb is unchanged. At 40 pF the lines take
+   174 us to settle a residual step, which is longer than the 30 us lock time, but the
+   step is then about 11 times smaller than today's.
+
+   The solver setting is the cheaper lever. 20 ps at reltol 1e-6 costs 6.7 times the
+   CPU of reltol 1e-3 on the short deck, while 40 pF more on each line would cost about
+   10,000 um2 of MOS capacitance or 40,000 um2 of MIM for both lines and still leave a
+   drift at the default setting.

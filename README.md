@@ -141,9 +141,12 @@ transistors with low passives, fast transistors with high passives, slow and col
 fast and hot at 1.71 V). Runs by hand build the same model set as signoff for each corner
 and leave their decks and waveforms in `build/run/`. `make logic` and `make reset` run the
 logic bench and the reset test, `make loop-whole` runs the whole transistor deck from a
-1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner), and
-`make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
-and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make ripple`
+1 ns phase error until it has held lock for 1 us (about an hour of CPU a corner).
+`make loop-locked` runs that deck for 2 us from the split bench's locked state at the
+solver setting that `STEP` and `RELTOL` give, and `make line-drift` measures the ring's
+fixed lines against the solver setting on a short deck (design notes, Fixed-line drift and
+the solver setting). `make monitor-offsets` repeats the monitor bench with the edge moved
+by -150 and +150 ps, and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make ripple`
 runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
 the datasheet plots from the last `signoff run signoff/weylock.toml` (or from the run
 folder that `RUN` names), and `make layout-png` the drawn ring. The whole
