@@ -2142,16 +2142,18 @@ their figures under 1 mV do not show convergence either way.
 Extracted ring of these runs
    At 4da69db the ring's schematic holds the band capacitors' keepers, which the layout
    does not draw yet, so ``make extract`` fails its comparison. The runs below use the
-   layout of 4da69db (``layout/vco.tcl``, unchanged since 4ab8388) extracted and compared
-   against the schematic of 4ab8388, the ring without keepers, by putting that schematic
-   in place for ``signoff extract signoff/vco.toml vco`` and restoring it afterwards.
+   layout of 4da69db (``layout/vco.tcl``, unchanged since 4ab8388) extracted and
+   compared against the schematic of 4ab8388, the ring without keepers, by putting that
+   schematic in place for ``signoff extract signoff/vco.toml vco`` and restoring it
+   afterwards.
 
 Convergence at ss and ff
-   The runs were made by hand at c5ad097 and be0d3c1 (same deck), one core each at
-   nice 10, on the extracted ring. At ss (1.71 V, 125 C, high passives) the deck is band 0
-   at 0.855 V, where the ring runs at 1168 MHz. At ff (1.89 V, -40 C, low passives) it
-   is band 4 at 1.08 V, where the ring runs at 799.1 to 799.5 MHz. Runs that ended before
-   c5ad097 were read again from their waveforms in the same way as the bench reads them.
+   The runs were made by hand with ``make line-drift`` from be0d3c1 to c5ad097, whose
+   deck is the same, one core each at nice 10, on the extracted ring. At ss (1.71 V,
+   125 C, high passives) the deck is band 0 at 0.855 V, where the ring runs at 1168 MHz. At
+   ff (1.89 V, -40 C, low passives) it is band 4 at 1.08 V, where the ring runs at 799.1
+   to 799.5 MHz. Runs before c5ad097 read the lines at single instants, and their
+   waveforms were read again over whole periods as the bench now reads them.
 
    ======  ============  ======  ======  ===========  ===========  ===========
    Corner  Maximum step  reltol  vntol   vbnf drift   vbpf drift   CPU min/ns
@@ -2166,15 +2168,15 @@ Convergence at ss and ff
    ======  ============  ======  ======  ===========  ===========  ===========
 
    Every run kept abstol at 1e-12, chgtol at 1e-14 and the trapezoidal method. The
-   reltol 1e-7 runs tightened vntol with it, because at 1e-6 the voltage test of a
-   0.8 V node (0.8 uV) already meets vntol's 1 uV.
+   reltol 1e-7 runs tightened vntol with it, because at 1e-6 the voltage test of a 0.8 V
+   node (0.8 uV) already meets vntol's 1 uV.
 
-   At ss, 20 ps and reltol 1e-6 is converged by the review's test. Halving the step moved
-   the drift by 0.002 mV on each line, and reltol 1e-7 moved it by 0.062 and 0.034 mV.
-   The drift there is under 0.1 mV on each line, so the circuit's own drift is below what
-   the deck resolves. The drift at the loop's default (20 ps, reltol 1e-3) is the solver's:
-   +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens. The maximum
-   step matters little once reltol is tight.
+   At ss, 20 ps and reltol 1e-6 is converged by the review's test. Halving the step
+   moved the drift by 0.002 mV on each line, and reltol 1e-7 moved it by 0.062 and
+   0.034 mV. The drift there is under 0.1 mV on each line, so the circuit's own drift is below
+   what the deck resolves. The drift at the loop's default (20 ps, reltol 1e-3) is the
+   solver's: +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens.
+   The maximum step matters little once reltol is tight.
 
    At ff, reltol 1e-5 to 1e-6 moved the drift by 0.010 and 0.075 mV.
 
@@ -2194,8 +2196,8 @@ Line capacitance as the lever
 
    The drift falls about as the total capacitance rises (4.5 and 8 times for 6 and 11
    times the capacitance), so at the loop's default setting even 40 pF leaves a drift of
-   0.35 to 0.41 mV, four to eleven times what reltol 1e-6 leaves on the bare lines. The added
-   capacitance at the converged setting was not run.
+   0.35 to 0.41 mV, four to eleven times what reltol 1e-6 leaves on the bare lines. The
+   added capacitance at the converged setting was not run.
 
    ========  ==========================  ==================  =============  =====  ===========
    Added     MOS capacitance (8 fF/um2)  MIM (2 fF/um2)      Filter corner  kT/C   Release tau
@@ -2207,21 +2209,22 @@ Line capacitance as the lever
 
    Areas are for each of the two lines. The corner and time constant use the filter's
    3.96 Mohm at typical (8400/0.69 squares of res_high_po), and kT/C is at 125 C. The
-   resistor's thermal noise (295 nV/rtHz at 125 C) is flat below the corner and falls
-   as 1/f above it, so a lower corner lowers the lines' noise at every offset above the
-   new corner by the ratio of the capacitances and leaves it unchanged below. An NMOS capacitor on vbnf (0.82 to 0.87 V) is in inversion at every
-   corner only if its threshold stays well below that, which needs a check at ss and
-   -40 C, and the PMOS one on vbpf sees vdd less 0.93 to 1.00 V. A MIM capacitor can sit
-   above the ring's devices, so its area need not add to the block.
+   resistor's thermal noise (295 nV/rtHz at 125 C) is flat below the corner and falls as
+   1/f above it, so a lower corner lowers the lines' noise at every offset above the new
+   corner by the ratio of the capacitances and leaves it unchanged below. vbnf is held
+   by a diode-connected NMOS and vbpf by a diode-connected PMOS, so a MOS capacitor of
+   the same type is in inversion at every corner, but with little overdrive, and its
+   capacitance per area must be checked at ss and -40 C before 8 fF/um2 is taken. A MIM
+   capacitor can sit above the ring's devices, so its area need not add to the block.
 
    At hold's release the bypasses leave a step on each line, which the dummies cancel to
    within 0.06 mV at reltol 1e-6 (ss, bare lines). A larger capacitance makes that step
-   smaller by the ratio of the capacitances and its decay slower by the same ratio, so the
-   integrated phase that the loop must absorb is unchanged. At 40 pF the lines take
+   smaller by the ratio of the capacitances and its decay slower by the same ratio, so
+   the integrated phase that the loop must absorb is unchanged. At 40 pF the lines take
    174 us to settle a residual step, which is longer than the 30 us lock time, but the
    step is then about 11 times smaller than today's.
 
-   The solver setting is the cheaper lever. 20 ps at reltol 1e-6 costs 6.7 times the
-   CPU of reltol 1e-3 on the short deck, while 40 pF more on each line would cost about
+   The solver setting is the cheaper lever. 20 ps at reltol 1e-6 costs 6.7 times the CPU
+   of reltol 1e-3 on the short deck, while 40 pF more on each line would cost about
    10,000 um2 of MOS capacitance or 40,000 um2 of MIM for both lines and still leave a
    drift at the default setting.
