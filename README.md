@@ -147,7 +147,10 @@ fast and hot at 1.71 V). Runs by hand build the same model set as signoff for ea
 and leave their decks and waveforms in `build/run/`. `make logic` and `make reset` run the
 logic bench and the reset test, `make loop-whole` runs the loop bench's whole transistor
 deck from a 1 ns phase error until it has held lock for 1 us (199 to 241 CPU minutes a
-corner with the whole monitor, not yet run on the lighter deck), and
+corner with the whole monitor, not yet run on the lighter deck). `make loop-locked` runs
+that deck for 2 us from the split bench's locked state at the solver setting that `STEP`
+and `RELTOL` give, and `make line-drift` measures the ring's fixed lines against the
+solver setting on a short deck (design notes, Fixed-line drift and the solver setting).
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
 and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make start-full`
 and `make start-power` run the start-up cases that are too long for the start bench.
