@@ -700,18 +700,34 @@ double settling_length(const model::Parameters& parameters, int band, double pre
     return length;
 }
 
+// Block runs of this corner, the band that the model picks and its lock point
+struct LockBand {
+    model::Parameters parameters;
+    BandCurve curve;
+    double preset = 0;
+};
+
+LockBand lock_band(const Setting& setting) {
+    int band = 0;
+    LockBand lock;
+    lock.parameters = loop_blocks(setting, band);
+    lock.curve = curve_from(lock.parameters);
+    if (lock.curve.band != band)
+        throw MeasureError("the model picks band " + std::to_string(lock.curve.band) + " after band " +
+                           std::to_string(band) + " was swept");
+    lock.preset = model::lock_point(lock.parameters, lock.curve.band, divide_by).vctrl;
+    return lock;
+}
+
 void split_loop(const Setting& setting) {
     double cpu = child_cpu_minutes();
     progress("split loop bench at " + setting.corner.name);
 
     // Block runs of this corner, which the model and the behavioural oscillator share
-    int band = 0;
-    model::Parameters parameters = loop_blocks(setting, band);
-    BandCurve curve = curve_from(parameters);
-    if (curve.band != band)
-        throw MeasureError("the model picks band " + std::to_string(curve.band) + " after band " + std::to_string(band) +
-                           " was swept");
-    double preset = model::lock_point(parameters, curve.band, divide_by).vctrl;
+    LockBand lock = lock_band(setting);
+    const model::Parameters& parameters = lock.parameters;
+    const BandCurve& curve = lock.curve;
+    const double preset = lock.preset;
     progress("band " + std::to_string(curve.band) + text(": preset %.4f V", preset) +
              text(", gain %.0f MHz/V at 800 MHz from the whole curve", gain_at(curve, target_hz) / 1e6));
     progress(text("block runs took %.2f CPU min", child_cpu_minutes() - cpu));
@@ -847,13 +863,10 @@ void locked_loop(const Setting& setting, const SolverSetting& solver) {
     progress("whole transistor loop in lock at " + setting.corner.name + ", " + solver.summary());
 
     // Locked state from the split bench's runs
-    int band = 0;
-    model::Parameters parameters = loop_blocks(setting, band);
-    BandCurve curve = curve_from(parameters);
-    if (curve.band != band)
-        throw MeasureError("the model picks band " + std::to_string(curve.band) + " after band " + std::to_string(band) +
-                           " was swept");
-    double preset = model::lock_point(parameters, curve.band, divide_by).vctrl;
+    LockBand lock = lock_band(setting);
+    const model::Parameters& parameters = lock.parameters;
+    const BandCurve& curve = lock.curve;
+    const double preset = lock.preset;
     progress("band " + std::to_string(curve.band) + text(": preset %.4f V", preset));
     double length = settling_length(parameters, curve.band, preset);
     SettlingRun settle = settling_run(setting, curve, preset, length);
