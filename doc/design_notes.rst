@@ -2165,6 +2165,7 @@ Convergence at ss and ff
    ss      20 ps         1e-7    1e-7    +0.017 mV    -0.005 mV    0.0381
    ff      20 ps         1e-5    1e-6    +0.026 mV    -0.161 mV    0.0094
    ff      20 ps         1e-6    1e-6    +0.016 mV    -0.086 mV    0.0164
+   ff      20 ps         1e-7    1e-7    +0.027 mV    -0.017 mV    0.0331
    ======  ============  ======  ======  ===========  ===========  ===========
 
    Every run kept abstol at 1e-12, chgtol at 1e-14 and the trapezoidal method. The
@@ -2178,7 +2179,11 @@ Convergence at ss and ff
    solver's: +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens.
    The maximum step matters little once reltol is tight.
 
-   At ff, reltol 1e-5 to 1e-6 moved the drift by 0.010 and 0.075 mV.
+   At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
+   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6) was not run,
+   because both cores went to the runs in lock, so at ff the setting passes the reltol
+   half of the test only. The last ff run was read both by the bench and by the script
+   that read the earlier runs again, and the two agree to 0.001 mV.
 
 Line capacitance as the lever
    More capacitance on each line divides the charge error by the same factor. Deck-level
@@ -2228,3 +2233,28 @@ Line capacitance as the lever
    of reltol 1e-3 on the short deck, while 40 pF more on each line would cost about
    10,000 um2 of MOS capacitance or 40,000 um2 of MIM for both lines and still leave a
    drift at the default setting.
+
+Whole deck in lock at the converged setting
+   ``make loop-locked CORNER=ss STEP=20e-12 RELTOL=1e-6`` (and ``CORNER=ff``) runs the
+   lighter whole deck, with the monitor's input buffers in place of the idle monitor
+   (merged from 8d5e22b), on the extracted ring above. The split bench's block runs and
+   behavioural settling run give the locked state (vctrl, C1 and the final phase error).
+   The whole deck then runs open loop for 55 ns from that state, with the ring enabled at
+   2 ns and hold low, so the line filters open with the ring's start. The closed-loop
+   run starts from the open-loop node state on a feedback edge with the settling run's
+   final error, and runs 2 us. The bench prints the static error as the mean phase error
+   over the last 1 us, its spread, the output frequency, the drift of vctrl and any
+   slips. It ran at c5ad097 (ss) and e94759e (ff), whose code is the same, one core each
+   at nice 10.
+
+   ======  ====  =========  ===============  ==================  ==================
+   Corner  Band  vctrl      Settling run     Open loop (55 ns)   Block and settling
+   ======  ====  =========  ===============  ==================  ==================
+   ss      1     0.5919 V   -32.24 ps        798.488 MHz, 3.31   6.70 CPU min
+   ff      4     1.0622 V   -9.76 ps         (see below)         5.60 CPU min
+   ======  ====  =========  ===============  ==================  ==================
+
+   The open-loop run at ss took 3.31 CPU minutes, 0.060 CPU minutes per simulated ns,
+   which is 3.3 times the short deck at the same setting. The closed-loop run at ss
+   advanced by about 20.8 ns of simulated time a CPU minute, so its 2.03 us take about
+   98 CPU minutes.
