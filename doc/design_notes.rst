@@ -2179,6 +2179,12 @@ Convergence at ss and ff
    solver's: +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens.
    The maximum step matters little once reltol is tight.
 
+   The ring itself still sped up after the release in the converged runs, from 1168.3 to
+   1170.5 MHz at ss (0.19% in 0.68 us, at 10 and 20 ps and at reltol 1e-6 and 1e-7 alike)
+   and from 799.4 to 799.6 MHz at ff. The fixed lines hold still there, so this comes from
+   another slow node of the deck (the reference filter's vbo, which the deck does not
+   save, is the likely one) and is the circuit's, not the solver's.
+
    At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
    by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6) was not run,
    because both cores went to the runs in lock, so at ff the setting passes the reltol
@@ -2248,13 +2254,13 @@ Whole deck in lock at the converged setting
    at nice 10.
 
    ======  ====  =========  ===============  ==================  ==================
-   Corner  Band  vctrl      Settling run     Open loop (55 ns)   Block and settling
+   Corner  Band  vctrl      Settling error   Open loop, CPU min  Block and settling
    ======  ====  =========  ===============  ==================  ==================
    ss      1     0.5919 V   -32.24 ps        798.488 MHz, 3.31   6.70 CPU min
-   ff      4     1.0622 V   -9.76 ps         (see below)         5.60 CPU min
+   ff      4     1.0622 V   -9.76 ps         800.610 MHz, 3.56   5.60 CPU min
    ======  ====  =========  ===============  ==================  ==================
 
-   The open-loop run at ss took 3.31 CPU minutes, 0.060 CPU minutes per simulated ns,
-   which is 3.3 times the short deck at the same setting. The closed-loop run at ss
+   The open-loop runs took 0.060 (ss) and 0.065 (ff) CPU minutes per simulated ns, 3.3
+   and 4.0 times the short deck at the same setting. The closed-loop run at ss
    advanced by about 20.8 ns of simulated time a CPU minute, so its 2.03 us take about
    98 CPU minutes.
