@@ -2180,10 +2180,10 @@ Convergence at ss and ff
    The maximum step matters little once reltol is tight.
 
    The ring itself still sped up after the release in the converged runs, from 1168.3 to
-   1170.5 MHz at ss (0.19% in 0.68 us, at 10 ps with reltol 1e-6 and 20 ps with 1e-7 alike)
-   and from 799.4 to 799.6 MHz at ff. The fixed lines hold still there, so this comes from
-   another slow node of the deck (the reference filter's vbo, which the deck does not
-   save, is the likely one) and is the circuit's, not the solver's.
+   1170.5 MHz at ss (0.19% in 0.68 us, at 10 ps with reltol 1e-6 and at 20 ps with 1e-7
+   alike) and from 799.4 to 799.6 MHz at ff. The fixed lines hold still there, so this
+   comes from another slow node of the deck (the reference filter's vbo, which the deck
+   does not save, is the likely one) and is the circuit's, not the solver's.
 
    At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
    by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6) was not run,
