@@ -62,12 +62,10 @@ int main(int argc, char** argv) {
     for (int i = 1; i < argc; ++i) {
         if (!std::strcmp(argv[i], "--corner") && i + 1 < argc)
             corner = argv[++i];
-        else if (!std::strncmp(argv[i], "--", 2) && i + 1 < argc && !bench.empty())
-        {
+        else if (!std::strncmp(argv[i], "--", 2) && i + 1 < argc && !bench.empty()) {
             options[argv[i] + 2] = argv[i + 1];
             ++i;
-        }
-        else if (bench.empty())
+        } else if (bench.empty())
             bench = argv[i];
         else
             bench = "?";
