@@ -2134,10 +2134,12 @@ the values as plain numbers. Each setting runs in its own folder under
 
 Every line carries a ripple at the ring's rate, 0.95 mV (vbnf) and 1.4 mV (vbpf) peak to
 peak at ss and about 1.75 and 1.8 mV at ff. The bench therefore reads each line as its
-mean over the whole ring periods of the 20 ns before each time. Earlier drift figures that
-were read at single instants (Drift of the fixed lines against the time step, and the
-short deck of the design review's finding 51) carry up to about 0.7 mV of that ripple, so
-their figures under 1 mV do not show convergence either way.
+mean over the whole ring periods of the 20 ns before each time. A reading at a single
+instant carries up to about 0.7 mV of that ripple, which lands on the drift at random as
+the ring's phase at the two times moves with the setting. The drift figures of the design
+review's finding 51 and of the note Drift of the fixed lines against the time step were
+read from waveforms by hand, and any of them under about 1 mV that was read at single
+instants shows neither convergence nor its lack.
 
 Extracted ring of these runs
    At 4da69db the ring's schematic holds the band capacitors' keepers, which the layout
