@@ -2263,6 +2263,15 @@ Whole deck in lock at the converged setting
    ======  ====  =========  ===============  ==================  ==================
 
    The open-loop runs took 0.060 (ss) and 0.065 (ff) CPU minutes per simulated ns, 3.3
-   and 4.0 times the short deck at the same setting. The closed-loop run at ss
-   advanced by about 20.8 ns of simulated time a CPU minute, so its 2.03 us take about
-   98 CPU minutes.
+   and 4.0 times the short deck at the same setting. The closed-loop runs advance by
+   about 21.7 (ss) and 16.9 (ff) ns of simulated time a CPU minute, so their 2.03 us
+   take about 94 and 120 CPU minutes. When these notes were written they had reached
+   1.46 us (ss, 67 CPU minutes) and 0.45 us (ff, 27 CPU minutes), so their static error
+   is not recorded here yet. ngspice writes the closed-loop waveform only at the end of
+   the run, and the bench then leaves ``loop_locked.txt`` and ``phase_error.csv`` in
+   ``build/run/loop-locked/s20e-12_r1e-6_a1e-12_q1e-14_n1e-6_trap/<corner>/`` and prints
+   ``static_error_ps``, ``slips``, ``output_mhz`` and ``vctrl_drift_mv_per_us``.
+
+   Not run: the halved step at ff, the added capacitance at the converged setting, and
+   the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
+   the ss deck of finding 51 runs band 0 at 1168 MHz.
