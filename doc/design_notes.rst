@@ -2463,10 +2463,12 @@ the values as plain numbers. Each setting runs in its own folder under
 
 Every line carries a ripple at the ring's rate, 0.95 mV (vbnf) and 1.4 mV (vbpf) peak to
 peak at ss and about 1.75 and 1.8 mV at ff. The bench therefore reads each line as its
-mean over the whole ring periods of the 20 ns before each time. Earlier drift figures that
-were read at single instants (Drift of the fixed lines against the time step, and the
-short deck of the design review's finding 51) carry up to about 0.7 mV of that ripple, so
-their figures under 1 mV do not show convergence either way.
+mean over the whole ring periods of the 20 ns before each time. A reading at a single
+instant carries up to about 0.7 mV of that ripple, which lands on the drift at random as
+the ring's phase at the two times moves with the setting. The drift figures of the design
+review's finding 51 and of the note Drift of the fixed lines against the time step were
+read from waveforms by hand, and any of them under about 1 mV that was read at single
+instants shows neither convergence nor its lack.
 
 Extracted ring of these runs
    At 4da69db the ring's schematic holds the band capacitors' keepers, which the layout
@@ -2494,6 +2496,7 @@ Convergence at ss and ff
    ss      20 ps         1e-7    1e-7    +0.017 mV    -0.005 mV    0.0381
    ff      20 ps         1e-5    1e-6    +0.026 mV    -0.161 mV    0.0094
    ff      20 ps         1e-6    1e-6    +0.016 mV    -0.086 mV    0.0164
+   ff      20 ps         1e-7    1e-7    +0.027 mV    -0.017 mV    0.0331
    ======  ============  ======  ======  ===========  ===========  ===========
 
    Every run kept abstol at 1e-12, chgtol at 1e-14 and the trapezoidal method. The
@@ -2507,7 +2510,17 @@ Convergence at ss and ff
    solver's: +2.8 and -3.2 mV, falling to a few hundredths of a mV as reltol tightens.
    The maximum step matters little once reltol is tight.
 
-   At ff, reltol 1e-5 to 1e-6 moved the drift by 0.010 and 0.075 mV.
+   The ring itself still sped up after the release in the converged runs, from 1168.3 to
+   1170.5 MHz at ss (0.19% in 0.68 us, at 10 ps with reltol 1e-6 and at 20 ps with 1e-7
+   alike) and from 799.4 to 799.6 MHz at ff. The fixed lines hold still there, so this
+   comes from another slow node of the deck (the reference filter's vbo, which the deck
+   does not save, is the likely one) and is the circuit's, not the solver's.
+
+   At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
+   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6) was not run,
+   because both cores went to the runs in lock, so at ff the setting passes the reltol
+   half of the test only. The last ff run was read both by the bench and by the script
+   that read the earlier runs again, and the two agree to 0.001 mV.
 
 Line capacitance as the lever
    More capacitance on each line divides the charge error by the same factor. Deck-level
@@ -2557,3 +2570,37 @@ Line capacitance as the lever
    of reltol 1e-3 on the short deck, while 40 pF more on each line would cost about
    10,000 um2 of MOS capacitance or 40,000 um2 of MIM for both lines and still leave a
    drift at the default setting.
+
+Whole deck in lock at the converged setting
+   ``make loop-locked CORNER=ss STEP=20e-12 RELTOL=1e-6`` (and ``CORNER=ff``) runs the
+   lighter whole deck, with the monitor's input buffers in place of the idle monitor
+   (merged from 8d5e22b), on the extracted ring above. The split bench's block runs and
+   behavioural settling run give the locked state (vctrl, C1 and the final phase error).
+   The whole deck then runs open loop for 55 ns from that state, with the ring enabled at
+   2 ns and hold low, so the line filters open with the ring's start. The closed-loop
+   run starts from the open-loop node state on a feedback edge with the settling run's
+   final error, and runs 2 us. The bench prints the static error as the mean phase error
+   over the last 1 us, its spread, the output frequency, the drift of vctrl and any
+   slips. It ran at c5ad097 (ss) and e94759e (ff), whose code is the same, one core each
+   at nice 10.
+
+   ======  ====  =========  ===============  ==================  ==================
+   Corner  Band  vctrl      Settling error   Open loop, CPU min  Block and settling
+   ======  ====  =========  ===============  ==================  ==================
+   ss      1     0.5919 V   -32.24 ps        798.488 MHz, 3.31   6.70 CPU min
+   ff      4     1.0622 V   -9.76 ps         800.610 MHz, 3.56   5.60 CPU min
+   ======  ====  =========  ===============  ==================  ==================
+
+   The open-loop runs took 0.060 (ss) and 0.065 (ff) CPU minutes per simulated ns, 3.3
+   and 4.0 times the short deck at the same setting. The closed-loop runs advance by
+   about 21.7 (ss) and 16.9 (ff) ns of simulated time a CPU minute, so their 2.03 us
+   take about 94 and 120 CPU minutes. When these notes were written they had reached
+   1.46 us (ss, 67 CPU minutes) and 0.45 us (ff, 27 CPU minutes), so their static error
+   is not recorded here yet. ngspice writes the closed-loop waveform only at the end of
+   the run, and the bench then leaves ``loop_locked.txt`` and ``phase_error.csv`` in
+   ``build/run/loop-locked/s20e-12_r1e-6_a1e-12_q1e-14_n1e-6_trap/<corner>/`` and prints
+   ``static_error_ps``, ``slips``, ``output_mhz`` and ``vctrl_drift_mv_per_us``.
+
+   Not run: the halved step at ff, the added capacitance at the converged setting, and
+   the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
+   the ss deck of finding 51 runs band 0 at 1168 MHz.
