@@ -421,7 +421,7 @@ Summary
      - at most 30 ps
      - 332 ps
      - 437 ps
-     - 229 ps
+     - 228 ps
      - ripple bench, CI, one ripple period, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
@@ -442,7 +442,7 @@ Summary
      -
      - loop and flow benches, CI, at tt
 
-The CI run is of commit ed92bfb on a clean clone. Figures of the loop model come from the
+The CI run is of commit eebbafd on a clean clone. Figures of the loop model come from the
 model fitted to the block runs of the same corner, and every run that holds the ring
 oscillator simulates its extraction. Every other figure comes from the schematic.
 
@@ -540,7 +540,7 @@ node (Start-up), which with its metal 4 route slows band 0 by about 4% and band 
 keepers) and band 7 bottoms at 432.1 MHz at ff and -40 C (13.6% under range_low), with 25.6%
 overlap at worst over the three corners (osc bench, CI, extracted).
 
-.. list-table:: Oscillator at the corners (osc bench, CI of ed92bfb, extracted ring with the plate keepers)
+.. list-table:: Oscillator at the corners (osc bench, CI of eebbafd, extracted ring with the plate keepers)
    :header-rows: 1
 
    * - Corner
@@ -982,7 +982,7 @@ the loop's blocks and the monitor's input buffers, then runs ten reference cycle
 settling run's end state with the feedback 100 ps late and 100 ps early, side by side, and
 half the difference of their phase errors must shrink in every cycle with the right sign.
 
-.. list-table:: Split loop run at N=16 (loop bench, CI of ed92bfb)
+.. list-table:: Split loop run at N=16 (loop bench, CI of eebbafd)
    :header-rows: 1
 
    * - Figure
@@ -1026,16 +1026,16 @@ half the difference of their phase errors must shrink in every cycle with the ri
      - 10.0% (10.0, 6.2)
      - both against the model
    * - CPU minutes (blocks, settling, whole deck)
-     - 2.3, 4.5, 5.2
-     - 2.3, 5.1, 4.8
-     - 3.0, 4.3, 5.4
-     - CI of ed92bfb on 8 cores; the whole deck's open-loop run is counted apart (0.7, 0.7, 0.8)
+     - 2.1, 4.2, 4.3
+     - 2.0, 4.5, 4.1
+     - 2.5, 3.5, 4.7
+     - CI of eebbafd on 8 cores; the whole deck's open-loop run is counted apart (0.6, 0.6, 0.7)
 
 The reference spur of the settling run is pessimistic in the way of its behavioural
 oscillator, which turns the pump's ripple into phase at once. The half-difference of the
 ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
 error. At tt and ss it reaches zero within the ten cycles and ends 0.6 and 1.1 ps past it,
-where the model ends at 4.3 and 5.4 ps (loop bench, CI of ed92bfb). The drift of the ring between the oscillator sweep and the whole
+where the model ends at 4.3 and 5.4 ps (loop bench, CI of eebbafd). The drift of the ring between the oscillator sweep and the whole
 deck cancels in the half-difference.
 
 The whole transistor deck, every block with the idle monitor, was also run from a 1 ns
@@ -1134,7 +1134,7 @@ shift within 3% (by hand, on the schematic).
 
 .. image:: phase_noise.png
 
-.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, CI of ed92bfb, extracted ring, estimate)
+.. list-table:: Jitter by source at ss, 800 MHz, 10 kHz to 25 MHz (model bench, CI of eebbafd, extracted ring, estimate)
    :header-rows: 1
 
    * - Source
@@ -1187,13 +1187,13 @@ pass 144/2 and copy 288/2). The ring bias and the V-to-I each still exceed their
 lines, and the total holds because the other sources are small. The n stacks carry most
 of the ring's flicker, so sensing the stacks apart raised the ring's flicker weight only
 1.3 times on this ring, where a synthetic ISF of the same shape reads 20 times low with
-one amplitude for the node. The phase noise is -93.6 dBc/Hz at 1 MHz (CI of ed92bfb). The impulse
+one amplitude for the node. The phase noise is -93.6 dBc/Hz at 1 MHz (CI of eebbafd). The impulse
 sensitivity peaks at 2.72, 3.32 and 2.76 ps/fC on n1, n2 and n3, with cycle means of
 -0.26, -0.24 and -0.11 ps/fC. The ring runs 1.97 MHz faster for each uA into its control
 diode and 1.49 MHz slower for each uA into its p line, 919 MHz faster for each volt on vbnf
 and 606 MHz slower for each volt on vbpf.
 
-With the loop's power at ss (4.09 mW, loop bench, CI of ed92bfb), the PLL figure of merit
+With the loop's power at ss (4.09 mW, loop bench, CI of eebbafd), the PLL figure of merit
 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) is -214.0 dB.
 
 Jitter monitor
@@ -1468,13 +1468,13 @@ ripple's time-interval error, free of the start's drift. dj_pp_ps is its peak-to
      - Run
    * - tt
      - 332
-     - ripple bench, CI of ed92bfb
+     - ripple bench, CI of eebbafd
    * - ss
      - 437
-     - ripple bench, CI of ed92bfb
+     - ripple bench, CI of eebbafd
    * - ff
-     - 229
-     - ripple bench, CI of ed92bfb
+     - 228
+     - ripple bench, CI of eebbafd
 
 The stretch row of 30 ps is missed by eight to fifteen times. The ring's frequency moves
 with its supply by about 300 MHz/V at 10 MHz, as much as its control gain, and the 1.6 MHz
@@ -1515,7 +1515,7 @@ The worst setup path is the fdiv Gray counter at its 4 ns period at the slow cor
 the worst hold path the reset release into the monitor's period registers at the fast
 corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
 held for it, a third each in its registers, its combinational gates and its clock trees,
-and the total with the loop's power at tt stays under 14 mW (11.18 mW, CI of ed92bfb).
+and the total with the loop's power at tt stays under 14 mW (11.18 mW, CI of eebbafd).
 
 Area
 ----

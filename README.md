@@ -35,10 +35,10 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit ed92bfb, with CI=true and an empty HOME on
+"CI" is `.ci/run` on a clean clone of commit eebbafd, with CI=true and an empty HOME on
 this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole design's spec
 stage passed 33 of 33 items and the goal, and its three faults were caught. The run took
-36 min 13 s of wall time and 158.8 CPU minutes (Status).
+32 min 43 s of wall time and 140.0 CPU minutes (Status).
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -75,7 +75,7 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Monitor span (project row) | at least 400 ps | 703 ps | 698 ps | 642 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
 | Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.46 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
-| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 229 ps | ripple bench, CI, one ripple period, not met (stretch) |
+| Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
@@ -103,7 +103,7 @@ with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps s
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of ed92bfb every planted fault was caught: the charge pump's output mirror
+In the CI run of eebbafd every planted fault was caught: the charge pump's output mirror
 four times too wide (bandwidth 6.73 MHz at tt, and 5.65 to 6.73 MHz at every corner,
 against at most 3), band bits 1 and 2 swapped in the ring (overlap -123.1% at ss and 125 C,
 -92.7 to -123.1% at every corner and temperature end), the band search comparison inverted
@@ -168,20 +168,20 @@ ngspice decks from `benches/`, includes the header and netlist that signoff give
 `$SIGNOFF_DIR`, and prints each figure as `name = number`. Every transient deck uses KLU.
 The measurements live in `src/measure/` and have their own unit tests.
 
-| Bench | Cells | Figures | CPU minutes a corner in the CI run of ed92bfb |
+| Bench | Cells | Figures | CPU minutes a corner in the CI run of eebbafd |
 |---|---|---|---|
-| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 0.70 to 1.21 a temperature end |
-| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | 0.19 to 0.27 a temperature end |
-| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 0.68 to 0.78 a corner, and 0.51 to 0.75 for each of the 10 mismatch samples, which run the lock-point deck alone |
-| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 3.26 / 8.77 / 4.11 at tt / ss / ff |
-| loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 11.99 / 12.21 / 12.76 |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 9.39 / 10.05 / 11.08, in two lanes side by side |
+| osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 0.72 to 1.22 a temperature end |
+| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | 0.21 to 0.28 a temperature end |
+| pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 0.52 to 0.66 a corner, and 0.45 to 0.59 for each of the 10 mismatch samples, which run the lock-point deck alone |
+| model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 2.69 / 7.05 / 3.50 at tt / ss / ff |
+| loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 10.62 / 10.61 / 10.75 |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 8.11 / 8.59 / 9.14, in two lanes side by side |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | 0.01 |
-| ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 3.39 / 3.25 / 3.79 |
-| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 2.02 / 1.75 / 2.93, with the plate runs |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 20.6 (the flow's own logs) |
+| ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 2.77 / 2.68 / 3.14 |
+| start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 1.82 / 1.58 / 2.80, with the plate runs |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 19.5 (the flow's own logs) |
 
 The loop bench runs the split form of the closed loop at every corner. It first runs
 the model bench's block runs, with every band at the window's ends and only the band that
@@ -284,11 +284,13 @@ Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` an
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of ed92bfb ended `SIGNOFF PASS` on both configurations, with every row of the
+run of eebbafd ended `SIGNOFF PASS` on both configurations, with every row of the
 specification and of the project met by its benches and the two stretch rows missed as
-listed in `signoff/pending`. `.ci/run` printed 36 min 13 s of wall time on 8 cores and
-158.8 CPU minutes (156.5 user and 2.3 system, its children), with one or two ngspice runs
-of one core each beside it at a lower priority (the fixed lines' study below). The release
+listed in `signoff/pending`. `.ci/run` printed 32 min 43 s of wall time on 8 cores and
+140.0 CPU minutes (137.9 user and 2.1 system, its children), with two ngspice runs of one
+core each beside it at a lower priority (the whole deck in lock, below). The run of
+ed92bfb, before the last changes to the whole deck's monitor inputs and the loop bench's
+code, took 36 min 13 s and 158.8 CPU minutes with the same verdicts. The release
 checks (`--release`) were last run on 468ba2b, before the plate keepers, and both ended
 `SIGNOFF PASS`.
 
@@ -299,8 +301,8 @@ minutes (about 200 CPU minutes). Every bench's minutes times the configuration's
 `patience = 2` stays under CI's 120 minutes; the monitor bench, the longest, has 45. The
 whole decks of the loop and ripple benches hold the loop's blocks and the monitor's input
 buffers, with the idle monitor's share taken from operating points, and the whole deck
-runs about 36% faster for it. The run of ed92bfb holds the 60-minute line and the CPU
-aim, and misses the 30 minutes of wall time by about 6 (`signoff/pending`, ci_cpu_budget).
+runs about 36% faster for it. The run of eebbafd holds the 60-minute line and the CPU
+aim, and misses the 30 minutes of wall time by about 3 (`signoff/pending`, ci_cpu_budget).
 `.ci/run` prints its wall and CPU time at its end, and every transistor bench prints its
 own CPU time as its last line.
 
