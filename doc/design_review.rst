@@ -497,7 +497,7 @@ machine. The plan revised for them was read once more for findings 52 to 54.
        capacitance weighed as a design lever, and the lighter whole deck run in lock at
        the chosen setting.
      - ``make line-drift`` runs at ss and ff and the locked whole-deck runs, recorded in
-       the design notes (Fixed lines against the solver setting)
+       the design notes (Fixed-line drift and the solver setting)
    * - 52
      - Benches share no results, so the loop bench could not add an idle current that
        the monitor bench prints.
