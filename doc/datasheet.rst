@@ -1101,9 +1101,13 @@ On the final circuits (``make loop-whole`` at 0e77b13, by hand, ss and ff) the w
 failed. At ss it held lock at 800.0008 MHz with a static error of -183.0 ps, over the
 150 ps of the specification, and at ff it had not locked by the end of its 7 us. The
 ring's fixed lines drift once their bypasses open with the ring running, by an amount that
-shrinks with the time step, so part of it is numerical. The figures and the runs are in
-the design notes (Whole transistor loop on the final circuits). The split loop bench's
-rows above do not see this drift.
+the solver sets. On a short deck at ss they moved +2.8 and -3.2 mV in 0.68 us at the loop's
+20 ps step and reltol 1e-3, and under 0.1 mV at reltol 1e-6, where halving the step and
+tightening reltol tenfold moved the drift by 0.002 and 0.06 mV (``make line-drift``, by
+hand). Those failed runs therefore prove nothing either way. The figures and the runs are
+in the design notes (Whole transistor loop on the final circuits, and Fixed-line drift and
+the solver setting). The split loop bench's rows above do not see this drift, because its
+settling run holds the behavioural ring and its ten-cycle runs cancel the common drift.
 
 Random jitter
 -------------
