@@ -2496,6 +2496,7 @@ Convergence at ss and ff
    ss      20 ps         1e-7    1e-7    +0.017 mV    -0.005 mV    0.0381
    ff      20 ps         1e-5    1e-6    +0.026 mV    -0.161 mV    0.0094
    ff      20 ps         1e-6    1e-6    +0.016 mV    -0.086 mV    0.0164
+   ff      10 ps         1e-6    1e-6    +0.014 mV    -0.084 mV    0.0157
    ff      20 ps         1e-7    1e-7    +0.027 mV    -0.017 mV    0.0331
    ======  ============  ======  ======  ===========  ===========  ===========
 
@@ -2517,10 +2518,11 @@ Convergence at ss and ff
    does not save, is the likely one) and is the circuit's, not the solver's.
 
    At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
-   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6) was not run,
-   because both cores went to the runs in lock, so at ff the setting passes the reltol
-   half of the test only. The last ff run was read both by the bench and by the script
-   that read the earlier runs again, and the two agree to 0.001 mV.
+   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6, run later at
+   47dc8fb with the same deck and extraction, 17.0 CPU minutes) moved it by 0.002 mV on
+   each line, so 20 ps and reltol 1e-6 passes both halves of the test at ff too. The
+   reltol 1e-7 run at ff was read both by the bench and by the script that read the
+   earlier runs again, and the two agree to 0.001 mV.
 
 Line capacitance as the lever
    More capacitance on each line divides the charge error by the same factor. Deck-level
@@ -2601,6 +2603,6 @@ Whole deck in lock at the converged setting
    ``build/run/loop-locked/s20e-12_r1e-6_a1e-12_q1e-14_n1e-6_trap/<corner>/`` and prints
    ``static_error_ps``, ``slips``, ``output_mhz`` and ``vctrl_drift_mv_per_us``.
 
-   Not run: the halved step at ff, the added capacitance at the converged setting, and
+   Not run: the added capacitance at the converged setting, and
    the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
    the ss deck of finding 51 runs band 0 at 1168 MHz.

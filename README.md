@@ -310,8 +310,8 @@ The ring's fixed lines vbnf and vbpf (4 pF behind 4 Mohm) drift in a long transi
 amount that the solver sets: on a short deck of bias, vco_vi and the extracted ring at ss
 they moved +2.8 and -3.2 mV in 0.68 us at the loop's 20 ps step and reltol 1e-3, and under
 0.1 mV at reltol 1e-6, where halving the step moved the drift by 0.002 mV and reltol 1e-7
-by 0.06 mV (`make line-drift`, by hand, on the ring without keepers). At ff only the
-reltol half of that test was run. So the whole deck's -183 ps at ss and its failure to lock
+by 0.06 mV, and at ff the same setting moved by 0.002 and 0.07 mV (`make line-drift`, by
+hand, on the ring without keepers). So the whole deck's -183 ps at ss and its failure to lock
 at ff (`make loop-whole` at 0e77b13, at reltol 1e-3) prove nothing either way. The lighter
 whole deck in lock at 20 ps and reltol 1e-6 (`make loop-locked`, 2 us from the split
 bench's locked state) was started at ss and ff and had not ended when these figures were
