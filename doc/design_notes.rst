@@ -2518,8 +2518,8 @@ Convergence at ss and ff
    does not save, is the likely one) and is the circuit's, not the solver's.
 
    At ff, reltol 1e-6 to 1e-7 moved the drift by 0.011 and 0.069 mV, and 1e-5 to 1e-6
-   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6, run later at
-   47dc8fb with the same deck and extraction, 17.0 CPU minutes) moved it by 0.002 mV on
+   by 0.010 and 0.075 mV. The halved step at ff (10 ps, reltol 1e-6, run later with
+   the bench at 5d11ea4 and the same deck and extraction, 17.0 CPU minutes) moved it by 0.002 mV on
    each line, so 20 ps and reltol 1e-6 passes both halves of the test at ff too. The
    reltol 1e-7 run at ff was read both by the bench and by the script that read the
    earlier runs again, and the two agree to 0.001 mV.
