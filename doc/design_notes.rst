@@ -2491,10 +2491,12 @@ Convergence at ss and ff
    ======  ============  ======  ======  ===========  ===========  ===========
    ss      20 ps         1e-3    1e-6    +2.827 mV    -3.224 mV    0.0027
    ss      20 ps         1e-5    1e-6    +0.067 mV    -0.126 mV    0.0093
+   ss      10 ps         1e-5    1e-6    +0.429 mV    -0.308 mV    0.0090
    ss      20 ps         1e-6    1e-6    +0.079 mV    -0.039 mV    0.0180
    ss      10 ps         1e-6    1e-6    +0.077 mV    -0.037 mV    0.0178
    ss      20 ps         1e-7    1e-7    +0.017 mV    -0.005 mV    0.0381
    ff      20 ps         1e-5    1e-6    +0.026 mV    -0.161 mV    0.0094
+   ff      10 ps         1e-5    1e-6    +0.109 mV    -0.140 mV    0.0089
    ff      20 ps         1e-6    1e-6    +0.016 mV    -0.086 mV    0.0164
    ff      10 ps         1e-6    1e-6    +0.014 mV    -0.084 mV    0.0157
    ff      20 ps         1e-7    1e-7    +0.027 mV    -0.017 mV    0.0331
@@ -2597,11 +2599,23 @@ Whole deck in lock at the converged setting
    and 4.0 times the short deck at the same setting. The closed-loop runs advance by
    about 21.7 (ss) and 16.9 (ff) ns of simulated time a CPU minute, so their 2.03 us
    take about 94 and 120 CPU minutes. When these notes were written they had reached
-   1.46 us (ss, 67 CPU minutes) and 0.45 us (ff, 27 CPU minutes), so their static error
-   is not recorded here yet. ngspice writes the closed-loop waveform only at the end of
-   the run, and the bench then leaves ``loop_locked.txt`` and ``phase_error.csv`` in
-   ``build/run/loop-locked/s20e-12_r1e-6_a1e-12_q1e-14_n1e-6_trap/<corner>/`` and prints
-   ``static_error_ps``, ``slips``, ``output_mhz`` and ``vctrl_drift_mv_per_us``.
+   1.46 us (ss, 67 CPU minutes) and 0.45 us (ff, 27 CPU minutes). Both were then ended
+   with the session that had started them, before the closed loop had ended, so they
+   left no static error. ngspice writes the closed-loop waveform only at the end of the
+   run, and the bench then leaves ``loop_locked.txt`` and ``phase_error.csv`` in
+   ``build/run/loop-locked/<setting>/<corner>/`` and prints ``static_error_ps``,
+   ``slips``, ``output_mhz`` and ``vctrl_drift_mv_per_us``. A run like these must be
+   started where it can run for two hours undisturbed.
+
+   The runs were started again at 20 ps and reltol 1e-5, at about half the CPU, on the
+   extracted ring with keepers (bench at eebbafd, by hand, one core each at nice 10),
+   because the short deck moves by 0.012 and 0.087 mV (ss) and 0.010 and 0.075 mV (ff)
+   between reltol 1e-5 and 1e-6. The halved step at reltol 1e-5, run beside them (the two
+   10 ps rows of the table, bench at 5d11ea4), then moved the drift by 0.36 and 0.18 mV
+   at ss and by 0.08 and 0.02 mV at ff, so reltol 1e-5 fails the step half of the test at
+   ss and 20 ps with reltol 1e-6 stays the setting. The runs at 1e-5 need about 70 CPU
+   minutes each and were still running when this session ended, so no static error in
+   lock is recorded at any setting.
 
    Not run: the added capacitance at the converged setting, and
    the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
