@@ -2202,8 +2202,7 @@ Cost of the idle monitor
    monitor's inputs in place of the monitor, the removed nodes' ``.ic`` lines dropped,
    side by side at nice 10. The transient CPU time is ngspice's own.
 
-   ==============  =========  ===========  =================  =============  =======
-
+   ==============  =========  ===========  =================  =============  ==============
    Deck            Equations  Time points  Newton iterations  Transient      CPU s per
                                                               CPU s          simulated ns
    ==============  =========  ===========  =================  =============  ==============
