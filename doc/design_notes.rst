@@ -2300,7 +2300,7 @@ Not run
    ``make loop-whole`` uses the lighter deck but was not run, and neither bench ran at
    ss or ff. ``signoff sim`` was not run, because the ring's extraction stops on the
    missing keepers as ``make extract`` does.
-=======
+
 Off-band plates at start-up
 ---------------------------
 
