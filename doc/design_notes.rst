@@ -2612,9 +2612,12 @@ Whole deck in lock at the converged setting
    between reltol 1e-5 and 1e-6. The halved step at reltol 1e-5, run beside them (the two
    10 ps rows of the table, bench at 5d11ea4), then moved the drift by 0.36 and 0.18 mV
    at ss and by 0.08 and 0.02 mV at ff, so reltol 1e-5 fails the step half of the test at
-   ss and 20 ps with reltol 1e-6 stays the setting. The runs at 1e-5 need about 70 CPU
-   minutes each and were still running when this session ended, so no static error in
-   lock is recorded at any setting.
+   ss and 20 ps with reltol 1e-6 stays the setting. At ss the run at 1e-5 ended: from the
+   settling run's -25.80 ps the whole deck held lock for 2 us with no slip, a static
+   error of -15.44 ps over the last 1 us (-27.46 to -7.29 ps), 799.9833 MHz and vctrl
+   drifting 0.288 mV/us, in 55.9 CPU minutes (47.6 of them in the closed loop, 0.024 CPU
+   minutes a simulated ns). That setting is not converged at ss, so the figure is not
+   taken for the row. The run at ff was still running when this session ended.
 
    Not run: the added capacitance at the converged setting, and
    the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
