@@ -4,6 +4,7 @@
 #include "spice.hpp"
 
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -45,6 +46,9 @@ struct SolverSetting {
     std::string summary() const;
 };
 SolverSetting solver_from(const BenchOptions& options);
+
+// Refuse any option that is neither a solver setting nor one of the bench's own
+void refuse_unknown(const BenchOptions& options, const std::string& bench, const std::set<std::string>& own);
 
 void line_drift_bench(const std::string& corner, const BenchOptions& options);
 

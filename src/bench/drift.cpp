@@ -36,14 +36,14 @@ double number_or_throw(const std::string& name, const std::string& value) {
     throw MeasureError("--" + name + " needs a plain number, not '" + value + "'");
 }
 
+}  // namespace
+
 void refuse_unknown(const BenchOptions& options, const std::string& bench, const std::set<std::string>& own) {
     static const std::set<std::string> solver{"step", "reltol", "abstol", "chgtol", "vntol", "method"};
     for (const auto& entry : options)
         if (!solver.count(entry.first) && !own.count(entry.first))
             throw MeasureError(bench + " takes no option --" + entry.first);
 }
-
-}  // namespace
 
 SolverSetting solver_from(const BenchOptions& options) {
     SolverSetting solver;

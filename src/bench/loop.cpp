@@ -943,10 +943,7 @@ void locked_loop(const Setting& setting, const SolverSetting& solver) {
 void loop_bench(const std::string& corner) { loop_bench(corner, false); }
 
 void locked_loop_bench(const std::string& corner, const BenchOptions& options) {
-    for (const auto& entry : options)
-        if (entry.first != "step" && entry.first != "reltol" && entry.first != "abstol" && entry.first != "chgtol" &&
-            entry.first != "vntol" && entry.first != "method")
-            throw MeasureError("loop-locked takes no option --" + entry.first);
+    refuse_unknown(options, "loop-locked", {});
     SolverSetting solver = solver_from(options);
     Setting setting = setting_for("loop-locked/" + solver.tag(), loop_cells(), corner);
     locked_loop(setting, solver);
