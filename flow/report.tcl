@@ -3,6 +3,8 @@
 set corner $::env(WEYLOCK_CORNER)
 set out $::env(WEYLOCK_OUT)
 
+source [file join [file dirname [info script]] checks.tcl]
+
 read_liberty $::env(WEYLOCK_LIB)
 read_db $::env(WEYLOCK_ODB)
 read_spef $::env(WEYLOCK_SPEF)
@@ -15,7 +17,7 @@ if {$::env(WEYLOCK_MODE) eq "timing"} {
     # Read the parasitics again because the SDC sets port loads after the first read
     read_spef $::env(WEYLOCK_SPEF)
 
-    # Report the paths
+    # Report the paths and checks
     report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > $out.rpt
     report_checks -path_delay min -group_path_count 5 -format full_clock_expanded >> $out.rpt
     report_check_types -max_slew -max_capacitance -max_fanout -violators >> $out.rpt
@@ -23,6 +25,15 @@ if {$::env(WEYLOCK_MODE) eq "timing"} {
 
     puts $results "setup_ns [worst_slack -max]"
     puts $results "hold_ns [worst_slack -min]"
+
+    # Count the design rule violators and the constraint gaps. The counts must follow
+    # report_check_types, which sets up the checkers that they use, or OpenROAD crashes.
+    puts $results "slew_pins [sta::max_slew_violation_count]"
+    puts $results "capacitance_pins [sta::max_capacitance_violation_count]"
+    puts $results "fanout_pins [sta::max_fanout_violation_count]"
+    foreach category {unclocked unconstrained loops} {
+        puts $results "${category}_count [setup_check_count $category]"
+    }
 
     # Count antenna violations once, at the slow corner
     if {$corner eq "slow"} {
