@@ -9,7 +9,9 @@ export DESIGN_NICKNAME = weylock
 export PLATFORM = sky130hd
 
 # Synthesis
-export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+# The RTL's behavioural clock gate becomes the library's gating cell
+export VERILOG_FILES = $(filter-out $(PROJECT_DIR)/rtl/clock_gate.sv,$(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))) \
+    $(FLOW_DIR)/clock_gate.v
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
