@@ -8,6 +8,7 @@ module band_search (
     output logic [2:0] band,
     output logic [1:0] sel,
     output logic       done,
+    output logic       active,
     output logic       out_of_range
 );
 
@@ -135,7 +136,8 @@ module band_search (
     end
   end
 
-  assign done = (state == DONE);
+  assign done   = (state == DONE);
+  assign active = (state != IDLE);
 
   // Step through the search
   always_ff @(posedge clk or negedge rst_n)

@@ -4,26 +4,36 @@ module monitor_fsm (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        release_point,
+    input  logic        locked,
+    input  logic        settled,
     input  logic        mon_bit,
     input  logic [7:0]  mon_delta,
-    input  logic [3:0]  point_index,
     output logic        mon_en,
     output logic        mon_cal,
     output logic [6:0]  mon_code,
     output logic        busy,
+    output logic        waiting,
     output logic        done,
     output logic        cal_error,
     output logic        range_flag,
+    output logic        aborted,
+    output logic        refused_unlocked,
+    output logic        refused_busy,
+    output logic        point_ready,
+    output logic [3:0]  point_index,
     output logic [6:0]  point_code,
     output logic [7:0]  point_ones,
     output logic [15:0] point_cal
 );
 
   localparam logic [2:0] IDLE   = 3'd0;
-  localparam logic [2:0] SETTLE = 3'd1;
-  localparam logic [2:0] PROBE  = 3'd2;
-  localparam logic [2:0] CAL    = 3'd3;
-  localparam logic [2:0] DECIDE = 3'd4;
+  localparam logic [2:0] WAIT   = 3'd1;
+  localparam logic [2:0] SETTLE = 3'd2;
+  localparam logic [2:0] PROBE  = 3'd3;
+  localparam logic [2:0] CAL    = 3'd4;
+  localparam logic [2:0] DECIDE = 3'd5;
+  localparam logic [2:0] READY  = 3'd6;
 
   localparam logic [2:0] HALF         = 3'd0;
   localparam logic [2:0] ONES_WIDEN   = 3'd1;
@@ -61,18 +71,13 @@ module monitor_fsm (
   logic [6:0]  stride;
   logic [6:0]  ones_code;
   logic [6:0]  zeros_code;
-  logic [7:0]  far_ones;
-  logic [7:0]  ones_edge;
-  logic [7:0]  zeros_edge;
   logic [3:0]  point;
   logic [3:0]  remainder;
   logic [7:0]  ones;
   logic [15:0] cal_count;
 
-  logic [6:0]  codes [16];
-  logic [7:0]  shares [16];
-  logic [15:0] periods [16];
-
+  logic        accept;
+  logic        abort;
   logic [7:0]  ones_next;
   logic [15:0] cal_next;
   logic [6:0]  half_next;
@@ -81,6 +86,10 @@ module monitor_fsm (
   logic [7:0]  spread;
   logic        all_ones;
   logic        all_zeros;
+
+  // Take a start only in lock, and drop the sweep when lock falls
+  assign accept = start && !busy && locked;
+  assign abort  = busy && !locked;
 
   // Count and compare
   assign ones_next   = ones + {7'd0, mon_bit};
@@ -94,14 +103,29 @@ module monitor_fsm (
 
   // Drive the monitor
   assign busy     = (state != IDLE);
-  assign mon_en   = busy;
-  assign mon_cal  = busy && (phase == CALIBRATE);
-  assign mon_code = busy ? code : 7'd0;
+  assign waiting  = (state == WAIT);
+  assign mon_en   = busy && !waiting;
+  assign mon_cal  = mon_en && (phase == CALIBRATE) && (state != READY);
+  assign mon_code = mon_en ? code : 7'd0;
 
-  // Read back one point
-  assign point_code = codes[point_index];
-  assign point_ones = shares[point_index];
-  assign point_cal  = periods[point_index];
+  // Present the point that waits for its release
+  assign point_index = point;
+  assign point_code  = point_ready ? code : 7'd0;
+  assign point_ones  = point_ready ? ones : 8'd0;
+  assign point_cal   = point_ready ? cal_count : 16'd0;
+
+  // Note each refused start until the next accepted one
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      refused_unlocked <= 1'b0;
+      refused_busy     <= 1'b0;
+    end else if (accept) begin
+      refused_unlocked <= 1'b0;
+      refused_busy     <= 1'b0;
+    end else if (start) begin
+      if (busy) refused_busy <= 1'b1;
+      else refused_unlocked <= 1'b1;
+    end
 
   // Range, sweep and calibrate
   always_ff @(posedge clk or negedge rst_n)
@@ -119,45 +143,46 @@ module monitor_fsm (
       stride        <= '0;
       ones_code     <= '0;
       zeros_code    <= '0;
-      far_ones      <= '0;
-      ones_edge     <= '0;
-      zeros_edge    <= '0;
       point         <= '0;
       remainder     <= '0;
       ones          <= '0;
       cal_count     <= '0;
+      point_ready   <= 1'b0;
       done          <= 1'b0;
       cal_error     <= 1'b0;
       range_flag    <= 1'b0;
-      for (int i = 0; i < 16; i++) begin
-        codes[i]   <= '0;
-        shares[i]  <= '0;
-        periods[i] <= '0;
-      end
-    end else if (start) begin
-      state         <= SETTLE;
+      aborted       <= 1'b0;
+    end else if (abort) begin
+      state       <= IDLE;
+      point_ready <= 1'b0;
+      aborted     <= 1'b1;
+    end else if (accept) begin
+      state         <= settled ? SETTLE : WAIT;
       phase         <= HALF;
       settle_cycles <= '0;
       sar_bit       <= 3'd6;
       half          <= '0;
       code          <= 7'b1000000;
+      point         <= '0;
+      point_ready   <= 1'b0;
       done          <= 1'b0;
       cal_error     <= 1'b0;
       range_flag    <= 1'b0;
-      for (int i = 0; i < 16; i++) begin
-        codes[i]   <= '0;
-        shares[i]  <= '0;
-        periods[i] <= '0;
-      end
+      aborted       <= 1'b0;
     end else begin
       case (state)
-        // Let the DAC and the ring settle after a change
+        // Hold the start until lock has lasted 5 us
+        WAIT:
+          if (settled) state <= SETTLE;
+
+        // Let the DAC and the ring settle after a change. A calibration keeps the
+        // ones of its point.
         SETTLE: begin
           settle_cycles <= settle_cycles + 1'b1;
           cycles        <= '0;
-          ones          <= '0;
           cal_count     <= '0;
           silent        <= '0;
+          if (phase != CALIBRATE) ones <= '0;
           if (settle_cycles == SETTLE_LAST) state <= (phase == CALIBRATE) ? CAL : PROBE;
         end
 
@@ -175,7 +200,6 @@ module monitor_fsm (
           silent    <= (mon_delta == 8'd0) ? silent + 1'b1 : '0;
           if (silent == STALL_LAST) begin
             cal_error <= 1'b1;
-            done      <= 1'b1;
             state     <= IDLE;
           end else if (cycles == CAL_CYCLES) begin
             state <= DECIDE;
@@ -194,7 +218,6 @@ module monitor_fsm (
                 code    <= half_next | (7'd1 << (sar_bit - 1'b1));
               end else if (half_next == 7'd0 || half_next == CODE_LAST) begin
                 range_flag <= 1'b1;
-                done       <= 1'b1;
                 state      <= IDLE;
               end else begin
                 phase  <= ONES_WIDEN;
@@ -206,14 +229,12 @@ module monitor_fsm (
 
             ONES_WIDEN:
               if (all_ones) begin
-                far      <= code;
-                far_ones <= ones;
+                far <= code;
                 if (code + 7'd1 < near) begin
                   phase <= ONES_BISECT;
                   code  <= 7'((8'(code) + 8'(near)) >> 1);
                 end else begin
                   ones_code <= code;
-                  ones_edge <= ones;
                   phase     <= ZEROS_WIDEN;
                   near      <= half;
                   stride    <= 7'd1;
@@ -221,7 +242,6 @@ module monitor_fsm (
                 end
               end else if (code == 7'd0) begin
                 range_flag <= 1'b1;
-                done       <= 1'b1;
                 state      <= IDLE;
               end else begin
                 near   <= code;
@@ -231,8 +251,7 @@ module monitor_fsm (
 
             ONES_BISECT: begin
               if (all_ones) begin
-                far      <= code;
-                far_ones <= ones;
+                far <= code;
               end else begin
                 near <= code;
               end
@@ -240,7 +259,6 @@ module monitor_fsm (
                 code <= all_ones ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
               end else begin
                 ones_code <= all_ones ? code : far;
-                ones_edge <= all_ones ? ones : far_ones;
                 phase     <= ZEROS_WIDEN;
                 near      <= half;
                 stride    <= 7'd1;
@@ -248,28 +266,23 @@ module monitor_fsm (
               end
             end
 
-            // The end points keep the counts that found the plateaus, because a
+            // The end points take the plateau counts that found them, because a
             // second count at the first plateau code misses it about half the time.
             ZEROS_WIDEN:
               if (all_zeros) begin
-                far      <= code;
-                far_ones <= ones;
+                far <= code;
                 if (near + 7'd1 < code) begin
                   phase <= ZEROS_BISECT;
                   code  <= 7'((8'(code) + 8'(near)) >> 1);
                 end else begin
                   zeros_code <= code;
-                  zeros_edge <= ones;
                   phase      <= CALIBRATE;
-                  point      <= '0;
                   remainder  <= 4'd7;
                   code       <= ones_code;
-                  codes[0]   <= ones_code;
-                  shares[0]  <= ones_edge;
+                  ones       <= ALL_ONES;
                 end
               end else if (code == CODE_LAST) begin
                 range_flag <= 1'b1;
-                done       <= 1'b1;
                 state      <= IDLE;
               end else begin
                 near   <= code;
@@ -279,8 +292,7 @@ module monitor_fsm (
 
             ZEROS_BISECT: begin
               if (all_zeros) begin
-                far      <= code;
-                far_ones <= ones;
+                far <= code;
               end else begin
                 near <= code;
               end
@@ -288,47 +300,47 @@ module monitor_fsm (
                 code <= all_zeros ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
               end else begin
                 zeros_code <= all_zeros ? code : far;
-                zeros_edge <= all_zeros ? ones : far_ones;
                 phase      <= CALIBRATE;
-                point      <= '0;
                 remainder  <= 4'd7;
                 code       <= ones_code;
-                codes[0]   <= ones_code;
-                shares[0]  <= ones_edge;
+                ones       <= ALL_ONES;
               end
             end
 
-            SWEEP: begin
-              codes[point]  <= code;
-              shares[point] <= ones;
-              phase         <= CALIBRATE;
-            end
+            SWEEP: phase <= CALIBRATE;
 
             default:
               if (cal_count < CAL_MIN) begin
                 cal_error <= 1'b1;
-                done      <= 1'b1;
                 state     <= IDLE;
               end else begin
-                periods[point] <= cal_count;
-                if (point == 4'd15) begin
-                  done  <= 1'b1;
-                  state <= IDLE;
-                end else if (point == 4'd14) begin
-                  point      <= 4'd15;
-                  code       <= zeros_code;
-                  codes[15]  <= zeros_code;
-                  shares[15] <= zeros_edge;
-                end else begin
-                  // Spread the 16 codes evenly from plateau to plateau
-                  point     <= point + 1'b1;
-                  code      <= code + 7'(spread / 8'd15);
-                  remainder <= 4'(spread % 8'd15);
-                  phase     <= SWEEP;
-                end
+                point_ready <= 1'b1;
+                state       <= READY;
               end
           endcase
         end
+
+        // Hold the point until it is read and released
+        READY:
+          if (release_point) begin
+            point_ready   <= 1'b0;
+            state         <= SETTLE;
+            settle_cycles <= '0;
+            if (point == 4'd15) begin
+              done  <= 1'b1;
+              state <= IDLE;
+            end else if (point == 4'd14) begin
+              point <= 4'd15;
+              code  <= zeros_code;
+              ones  <= '0;
+            end else begin
+              // Spread the 16 codes evenly from plateau to plateau
+              point     <= point + 1'b1;
+              code      <= code + 7'(spread / 8'd15);
+              remainder <= 4'(spread % 8'd15);
+              phase     <= SWEEP;
+            end
+          end
 
         default: ;
       endcase

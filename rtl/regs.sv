@@ -13,6 +13,12 @@ module regs (
     input  logic              range_flag,
     input  logic              mon_busy,
     input  logic              mon_done,
+    input  logic              mon_aborted,
+    input  logic              mon_waiting,
+    input  logic              refused_unlocked,
+    input  logic              refused_busy,
+    input  logic              point_ready,
+    input  logic [3:0]        point_index,
     input  logic [2:0]        band,
     input  logic signed [7:0] slip_total,
     input  logic [7:0]        restarts,
@@ -23,7 +29,7 @@ module regs (
     output logic [3:0]        m,
     output logic              n_written,
     output logic              mon_start,
-    output logic [3:0]        point_index
+    output logic              point_release
 );
 
   localparam logic [3:0] ADDR_N        = 4'h0;
@@ -47,13 +53,14 @@ module regs (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      m           <= 4'd8;
-      n_written   <= 1'b0;
-      mon_start   <= 1'b0;
-      point_index <= '0;
+      m             <= 4'd8;
+      n_written     <= 1'b0;
+      mon_start     <= 1'b0;
+      point_release <= 1'b0;
     end else begin
-      n_written <= 1'b0;
-      mon_start <= 1'b0;
+      n_written     <= 1'b0;
+      mon_start     <= 1'b0;
+      point_release <= 1'b0;
       if (we) begin
         case (addr)
           ADDR_N:
@@ -61,8 +68,10 @@ module regs (
               m         <= wdata[4:1];
               n_written <= 1'b1;
             end
-          ADDR_MONITOR: mon_start <= wdata[0];
-          ADDR_POINT:   point_index <= wdata[3:0];
+          ADDR_MONITOR: begin
+            mon_start     <= wdata[0];
+            point_release <= wdata[1];
+          end
           default: ;
         endcase
       end
@@ -75,7 +84,8 @@ module regs (
   always_comb
     case (addr)
       ADDR_N:        rdata = {3'd0, m, 1'b0};
-      ADDR_STATUS:   rdata = {1'b0, mon_done, mon_busy, range_flag, cal_error, out_of_range, searching, locked};
+      ADDR_MONITOR:  rdata = {4'd0, refused_busy, refused_unlocked, mon_waiting, point_ready};
+      ADDR_STATUS:   rdata = {mon_aborted, mon_done, mon_busy, range_flag, cal_error, out_of_range, searching, locked};
       ADDR_BAND:     rdata = {5'd0, band};
       ADDR_SLIPS:    rdata = slip_total;
       ADDR_RESTARTS: rdata = restarts;

@@ -23,6 +23,7 @@ module startup_seq (
   localparam logic [2:0] SEARCH  = 3'd2;
   localparam logic [2:0] ACQUIRE = 3'd3;
   localparam logic [2:0] RUN     = 3'd4;
+  localparam logic [2:0] STOPPED = 3'd5;
 
   localparam logic [1:0] PRESET_MIDDLE = 2'd1;
 
@@ -33,23 +34,32 @@ module startup_seq (
   // Lock must follow within 10 us of releasing hold
   localparam logic [8:0] LOCK_CYCLES   = 9'd500;
 
+  // Stop restarting after four attempts in a row time out, so that a target out of range
+  // does not restart the search for ever. The loop stays in acquisition on the last band.
+  localparam logic [1:0] TIMEOUTS_LAST = 2'd3;
+
   logic [2:0] state;
   logic [8:0] cycles;
+  logic [1:0] timeouts;
   logic       restart;
   logic       timeout;
+  logic       give_up;
 
   // Restart on a new N, a timed-out acquisition or a loss of lock
   assign timeout = (state == ACQUIRE) && !locked && (cycles == LOCK_CYCLES - 1'b1);
-  assign restart = (state != BIAS) && (n_written || lock_lost || timeout);
+  assign give_up = timeout && (timeouts == TIMEOUTS_LAST);
+  assign restart = (state != BIAS) && (n_written || lock_lost || (timeout && !give_up));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state    <= BIAS;
       cycles   <= '0;
       restarts <= '0;
+      timeouts <= '0;
     end else if (restart) begin
-      state  <= SETTLE;
-      cycles <= '0;
+      state    <= SETTLE;
+      cycles   <= '0;
+      timeouts <= n_written ? '0 : timeouts + {1'b0, timeout};
       if (restarts != 8'hff) restarts <= restarts + 1'b1;
     end else begin
       cycles <= cycles + 1'b1;
@@ -71,9 +81,20 @@ module startup_seq (
           end
         ACQUIRE:
           if (locked) begin
-            state  <= RUN;
+            state    <= RUN;
+            cycles   <= '0;
+            timeouts <= '0;
+          end else if (give_up) begin
+            state  <= STOPPED;
             cycles <= '0;
           end
+        STOPPED: begin
+          cycles <= '0;
+          if (locked) begin
+            state    <= RUN;
+            timeouts <= '0;
+          end
+        end
         default:
           cycles <= '0;
       endcase
@@ -83,7 +104,7 @@ module startup_seq (
   assign vco_en        = (state != BIAS);
   assign hold          = (state == SETTLE) || (state == SEARCH);
   assign sel           = (state == SEARCH) ? search_sel : PRESET_MIDDLE;
-  assign pfd_en        = (state == ACQUIRE) || (state == RUN);
+  assign pfd_en        = (state == ACQUIRE) || (state == RUN) || (state == STOPPED);
   assign search_enable = (state == SEARCH);
   assign lock_enable   = pfd_en;
   assign searching     = hold;

@@ -29,20 +29,30 @@ module weylock_logic (
   logic [7:0]        mon_delta;
   logic              n_written;
   logic              mon_start;
-  logic [3:0]        point_index;
+  logic              point_release;
+  logic              search_clk;
   logic              search_enable;
   logic              search_done;
+  logic              search_active;
   logic [1:0]        search_sel;
   logic              out_of_range;
   logic              lock_enable;
   logic              lock_lost;
+  logic              lock_settled;
   logic signed [7:0] slip_total;
   logic              searching;
   logic [7:0]        restarts;
+  logic              monitor_clk;
   logic              mon_busy;
+  logic              mon_waiting;
   logic              mon_done;
+  logic              mon_aborted;
+  logic              refused_unlocked;
+  logic              refused_busy;
   logic              cal_error;
   logic              range_flag;
+  logic              point_ready;
+  logic [3:0]        point_index;
   logic [6:0]        point_code;
   logic [7:0]        point_ones;
   logic [15:0]       point_cal;
@@ -98,14 +108,22 @@ module weylock_logic (
       .restarts      (restarts)
   );
 
+  // Stop the search's clock once it has handed over
+  clock_gate search_gate (
+      .clk       (ref_clk),
+      .enable    (search_enable | search_active),
+      .gated_clk (search_clk)
+  );
+
   band_search search (
-      .clk          (ref_clk),
+      .clk          (search_clk),
       .rst_n        (ref_rst_n),
       .enable       (search_enable),
       .fdiv_delta   (fdiv_delta),
       .band         (band),
       .sel          (search_sel),
       .done         (search_done),
+      .active       (search_active),
       .out_of_range (out_of_range)
   );
 
@@ -116,53 +134,74 @@ module weylock_logic (
       .fdiv_delta (fdiv_delta),
       .locked     (locked),
       .lock_lost  (lock_lost),
+      .settled    (lock_settled),
       .slip_total (slip_total)
   );
 
-  // Run the monitor
+  // Clock the monitor only for a start and while it runs
+  clock_gate monitor_gate (
+      .clk       (ref_clk),
+      .enable    (mon_start | mon_busy),
+      .gated_clk (monitor_clk)
+  );
+
   monitor_fsm monitor (
-      .clk         (ref_clk),
-      .rst_n       (ref_rst_n),
-      .start       (mon_start),
-      .mon_bit     (mon_bit),
-      .mon_delta   (mon_delta),
-      .point_index (point_index),
-      .mon_en      (mon_en),
-      .mon_cal     (mon_cal),
-      .mon_code    (mon_code),
-      .busy        (mon_busy),
-      .done        (mon_done),
-      .cal_error   (cal_error),
-      .range_flag  (range_flag),
-      .point_code  (point_code),
-      .point_ones  (point_ones),
-      .point_cal   (point_cal)
+      .clk              (monitor_clk),
+      .rst_n            (ref_rst_n),
+      .start            (mon_start),
+      .release_point    (point_release),
+      .locked           (locked),
+      .settled          (lock_settled),
+      .mon_bit          (mon_bit),
+      .mon_delta        (mon_delta),
+      .mon_en           (mon_en),
+      .mon_cal          (mon_cal),
+      .mon_code         (mon_code),
+      .busy             (mon_busy),
+      .waiting          (mon_waiting),
+      .done             (mon_done),
+      .cal_error        (cal_error),
+      .range_flag       (range_flag),
+      .aborted          (mon_aborted),
+      .refused_unlocked (refused_unlocked),
+      .refused_busy     (refused_busy),
+      .point_ready      (point_ready),
+      .point_index      (point_index),
+      .point_code       (point_code),
+      .point_ones       (point_ones),
+      .point_cal        (point_cal)
   );
 
   regs registers (
-      .clk          (ref_clk),
-      .rst_n        (ref_rst_n),
-      .we           (reg_we),
-      .addr         (reg_addr),
-      .wdata        (reg_wdata),
-      .locked       (locked),
-      .searching    (searching),
-      .out_of_range (out_of_range),
-      .cal_error    (cal_error),
-      .range_flag   (range_flag),
-      .mon_busy     (mon_busy),
-      .mon_done     (mon_done),
-      .band         (band),
-      .slip_total   (slip_total),
-      .restarts     (restarts),
-      .point_code   (point_code),
-      .point_ones   (point_ones),
-      .point_cal    (point_cal),
-      .rdata        (reg_rdata),
-      .m            (m),
-      .n_written    (n_written),
-      .mon_start    (mon_start),
-      .point_index  (point_index)
+      .clk              (ref_clk),
+      .rst_n            (ref_rst_n),
+      .we               (reg_we),
+      .addr             (reg_addr),
+      .wdata            (reg_wdata),
+      .locked           (locked),
+      .searching        (searching),
+      .out_of_range     (out_of_range),
+      .cal_error        (cal_error),
+      .range_flag       (range_flag),
+      .mon_busy         (mon_busy),
+      .mon_done         (mon_done),
+      .mon_aborted      (mon_aborted),
+      .mon_waiting      (mon_waiting),
+      .refused_unlocked (refused_unlocked),
+      .refused_busy     (refused_busy),
+      .point_ready      (point_ready),
+      .point_index      (point_index),
+      .band             (band),
+      .slip_total       (slip_total),
+      .restarts         (restarts),
+      .point_code       (point_code),
+      .point_ones       (point_ones),
+      .point_cal        (point_cal),
+      .rdata            (reg_rdata),
+      .m                (m),
+      .n_written        (n_written),
+      .mon_start        (mon_start),
+      .point_release    (point_release)
   );
 
 endmodule

@@ -37,6 +37,15 @@ constexpr int status_cal_error = 0x08;
 constexpr int status_range_flag = 0x10;
 constexpr int status_busy = 0x20;
 constexpr int status_done = 0x40;
+constexpr int status_aborted = 0x80;
+
+// MONITOR: writes start and release, reads the point handshake and the refusals
+constexpr int monitor_start = 0x01;
+constexpr int monitor_release = 0x02;
+constexpr int monitor_ready = 0x01;
+constexpr int monitor_waiting = 0x02;
+constexpr int monitor_refused_unlocked = 0x04;
+constexpr int monitor_refused_busy = 0x08;
 
 // Logic constants that the checks rest on
 constexpr double period = 20e-9;
@@ -44,9 +53,15 @@ constexpr int samples = 128;
 constexpr int cal_cycles = 1024;
 constexpr double lock_limit = 30e-6;
 constexpr double timeout_cycles = 500;
+constexpr int lock_wait_cycles = 256;
+constexpr int attempts = 4;
 constexpr double first_reference = 10e-9;
 
 std::uint64_t seed = 20261;
+
+// VCD files of the logic in lock and in a sweep, for the flow's power
+std::string lock_trace;
+std::string sweep_trace;
 
 struct Outcome {
     bool pass;
@@ -122,6 +137,8 @@ public:
     int read(int address) {
         int value = loop.read_register(address);
         sample();
+        if (address == address_status && (value & status_done))
+            done_seen = true;
         return value;
     }
 
@@ -140,7 +157,9 @@ public:
     std::vector<double> vco_starts;
     std::vector<double> pfd_starts;
     std::vector<double> band_changes;
+    std::vector<double> monitor_starts;
     int cal_starts = 0;
+    bool done_seen = false;
 
     // Changes of band or preset, with the values after them
     struct Setting {
@@ -159,6 +178,7 @@ private:
         if (controls.locked && !locked) locks.push_back(loop.now());
         if (!controls.locked && locked) losses.push_back(loop.now());
         if (controls.mon_cal && !mon_cal) ++cal_starts;
+        if (controls.mon_en && !mon_en) monitor_starts.push_back(loop.now());
         if (controls.vco_en && !vco_en) vco_starts.push_back(loop.now());
         if (controls.pfd_en && !pfd_en) pfd_starts.push_back(loop.now());
         if (controls.band != band) band_changes.push_back(loop.now());
@@ -171,11 +191,13 @@ private:
         hold = controls.hold;
         locked = controls.locked;
         mon_cal = controls.mon_cal;
+        mon_en = controls.mon_en;
     }
 
     bool hold = false;
     bool locked = false;
     bool mon_cal = false;
+    bool mon_en = false;
     bool vco_en = false;
     bool pfd_en = false;
     int band = 3;
@@ -183,7 +205,8 @@ private:
 };
 
 // Lock from reset at N, checked on the phase record as well as on the flag
-Outcome lock_from_reset(Watch& watch, const Parameters& parameters, int n, double write_at = 0) {
+Outcome lock_from_reset(Watch& watch, const Parameters& parameters, int n, double write_at = 0,
+                        const std::function<void(Watch&)>& at_lock = {}) {
     watch.reset();
     if (write_at > 0)
         watch.run(write_at);
@@ -192,6 +215,8 @@ Outcome lock_from_reset(Watch& watch, const Parameters& parameters, int n, doubl
     if (!watch.run_until(2 * lock_limit, [&] { return watch.loop.locked(); }))
         return fail(format("no lock within %.0f us of reset", 2 * lock_limit * 1e6));
     double lock_time = watch.since_reset();
+    if (at_lock)
+        at_lock(watch);
 
     // Check the phase over 2 us, after 2 us more to settle
     watch.run(2e-6);
@@ -224,16 +249,63 @@ Outcome lock_from_reset(Watch& watch, const Parameters& parameters, int n, doubl
                        mean * 1e12));
 }
 
-// Lock, then check the extra condition
+// Lock, then check the extra condition. At N=16 the trace runs from lock for 20 us.
 Outcome lock_case(const Parameters& parameters, int n) {
     Watch watch(parameters);
-    auto outcome = lock_from_reset(watch, parameters, n);
+    bool tracing = n == 16 && !lock_trace.empty();
+    double traced = 0;
+    auto outcome = lock_from_reset(watch, parameters, n, 0, [&](Watch& locked) {
+        if (tracing) {
+            locked.loop.trace(lock_trace);
+            traced = locked.loop.now();
+        }
+    });
     if (!outcome.pass)
         return outcome;
     int restarts = watch.read(address_restarts);
     if (restarts != 0)
         return fail(format("%d restarts before lock", restarts));
+    if (tracing) {
+        watch.run(traced + 20e-6 - watch.loop.now());
+        watch.loop.end_trace();
+        if (!watch.loop.locked())
+            return fail("lock dropped in the traced 20 us");
+        outcome.reason += format(", %.1f us in lock written to %s", (watch.loop.now() - traced) * 1e6,
+                                 lock_trace.c_str());
+    }
     return outcome;
+}
+
+// Outputs of the logic in reset, empty when every one holds its reset value
+std::string reset_outputs(const Controls& controls) {
+    std::string wrong;
+    auto expect = [&](const char* name, int value, int expected) {
+        if (value != expected)
+            wrong += format(" %s %d (expected %d)", name, value, expected);
+    };
+    expect("vco_en", controls.vco_en, 0);
+    expect("hold", controls.hold, 0);
+    expect("sel", controls.sel, 1);
+    expect("pfd_en", controls.pfd_en, 0);
+    expect("band", controls.band, 3);
+    expect("m", controls.m, 8);
+    expect("mon_en", controls.mon_en, 0);
+    expect("mon_cal", controls.mon_cal, 0);
+    expect("mon_code", controls.mon_code, 0);
+    expect("locked", controls.locked, 0);
+    return wrong;
+}
+
+// Every address after reset, empty when each reads its reset value
+std::string reset_registers(Watch& watch) {
+    const int expected[16] = {16, 0, 0, 3, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    std::string wrong;
+    for (int address = 0; address < 16; ++address) {
+        int value = watch.read(address);
+        if (value != expected[address])
+            wrong += format(" address %d 0x%02x (expected 0x%02x)", address, value, expected[address]);
+    }
+    return wrong;
 }
 
 // Cases
@@ -243,12 +315,9 @@ Outcome registers(const Parameters& parameters) {
     watch.reset();
 
     // Read every address after reset
-    const int expected[16] = {16, 0, 0, 3, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    for (int address = 0; address < 16; ++address) {
-        int value = watch.read(address);
-        if (value != expected[address])
-            return fail(format("address %d reads 0x%02x after reset, expected 0x%02x", address, value, expected[address]));
-    }
+    auto wrong = reset_registers(watch);
+    if (!wrong.empty())
+        return fail("after reset:" + wrong);
 
     // Refuse odd and out-of-range N
     for (int bad : {15, 8, 22, 0xff}) {
@@ -262,14 +331,9 @@ Outcome registers(const Parameters& parameters) {
     if (watch.read(address_n) != 14 || watch.loop.controls().m != 7)
         return fail(format("N of 14 reads back %d with m %d", watch.read(address_n), watch.loop.controls().m));
 
-    // Select a point, keeping four bits
-    watch.write(address_point, 0x35);
-    if (watch.read(address_point) != 5)
-        return fail(format("point index 0x35 reads back %d", watch.read(address_point)));
-
     // Ignore writes to read-only addresses
-    for (int address : {address_status, address_band, address_slips, address_restarts, address_code, address_ones,
-                        address_cal_low, address_cal_high, 0xb, 0xf}) {
+    for (int address : {address_status, address_band, address_slips, address_restarts, address_point, address_code,
+                        address_ones, address_cal_low, address_cal_high, 0xb, 0xf}) {
         watch.write(address, 0xff);
         int value = watch.read(address);
         int allowed = address == address_status ? status_searching : address == address_band ? 7 : 0;
@@ -277,8 +341,8 @@ Outcome registers(const Parameters& parameters) {
             return fail(format("address %d reads 0x%02x after a write of 0xff", address, value));
     }
     if (watch.read(address_monitor) != 0)
-        return fail("the monitor start address reads nonzero");
-    return pass("reset values, N filter, point index and read-only addresses as mapped");
+        return fail("the monitor address reads nonzero with no start written");
+    return pass("reset values, N filter and read-only addresses as mapped");
 }
 
 Outcome startup_sequence(const Parameters& parameters) {
@@ -564,62 +628,76 @@ Outcome fdiv_on_reference(const Parameters& parameters) {
 // Monitor
 
 struct Point {
+    int index;
     int code;
     int ones;
     int cal;
 };
 
 struct Sweep {
-    int status = 0;
+    int status = 0;   // STATUS once the monitor is idle again
+    int monitor = 0;  // MONITOR at the same time
     bool finished = false;
     double time = 0;
     std::vector<Point> points;
 };
 
-Sweep run_monitor(Watch& watch, double limit, const std::function<void(Watch&)>& during = {}) {
+// Take each point as it is presented and release it, until the monitor is idle
+Sweep take_points(Watch& watch, double limit, const std::function<void(Watch&)>& during = {}) {
     Sweep sweep;
-    watch.write(address_monitor, 1);
     double start = watch.loop.now();
     while (watch.loop.now() - start < limit) {
         if (during)
             during(watch);
         watch.run(2e-6);
+        if (watch.read(address_monitor) & monitor_ready) {
+            Point point;
+            point.index = watch.read(address_point);
+            point.code = watch.read(address_code);
+            point.ones = watch.read(address_ones);
+            point.cal = watch.read(address_cal_low) + 256 * watch.read(address_cal_high);
+            sweep.points.push_back(point);
+            watch.write(address_monitor, monitor_release);
+        }
         sweep.status = watch.read(address_status);
-        if (sweep.status & status_done) {
+        if (!(sweep.status & status_busy)) {
             sweep.finished = true;
             break;
         }
     }
     sweep.time = watch.loop.now() - start;
-    for (int index = 0; index < 16; ++index) {
-        watch.write(address_point, index);
-        Point point;
-        point.code = watch.read(address_code);
-        point.ones = watch.read(address_ones);
-        point.cal = watch.read(address_cal_low) + 256 * watch.read(address_cal_high);
-        sweep.points.push_back(point);
-    }
+    sweep.monitor = watch.read(address_monitor);
     return sweep;
 }
 
-Outcome monitor_sweep(const Parameters& parameters) {
-    const double sigma = 10e-12;
-    Watch watch(parameters);
-    watch.loop.monitor_edges(0, sigma);
-    watch.reset();
-    auto sweep = run_monitor(watch, 1e-3);
+Sweep run_monitor(Watch& watch, double limit, const std::function<void(Watch&)>& during = {}) {
+    watch.write(address_monitor, monitor_start);
+    return take_points(watch, limit, during);
+}
+
+// A whole sweep of a distribution of the given mean and sigma
+Outcome check_sweep(const Sweep& sweep, const Parameters& parameters, double expected_mean, double sigma) {
     if (!sweep.finished)
-        return fail("monitor not done within 1 ms");
-    if (sweep.status & (status_cal_error | status_range_flag | status_busy))
+        return fail("monitor not idle within 1 ms of the start");
+    if (sweep.status & (status_cal_error | status_range_flag | status_aborted) || !(sweep.status & status_done))
         return fail(format("status 0x%02x after the sweep", sweep.status));
+    const auto& points = sweep.points;
+    if (points.size() != 16)
+        return fail(format("%zu points presented, expected 16", points.size()));
+    for (std::size_t i = 0; i < points.size(); ++i)
+        if (points[i].index != int(i))
+            return fail(format("point %zu presented with index %d", i, points[i].index));
 
     // Check the plateaus and the order of the points
-    const auto& points = sweep.points;
     if (points.front().ones != samples || points.back().ones != 0)
         return fail(format("end points read %d and %d ones, not both plateaus", points.front().ones, points.back().ones));
-    for (std::size_t i = 1; i < points.size(); ++i)
+    for (std::size_t i = 1; i < points.size(); ++i) {
         if (points[i].code < points[i - 1].code)
             return fail(format("point %zu at code %d below its predecessor", i, points[i].code));
+        if (points[i].ones > points[i - 1].ones + 2 * std::sqrt(double(samples)))
+            return fail(format("point %zu reads %d ones after %d, not a distribution", i, points[i].ones,
+                               points[i - 1].ones));
+    }
 
     // Check each calibration count against the ring period
     for (const auto& point : points) {
@@ -640,21 +718,50 @@ Outcome monitor_sweep(const Parameters& parameters) {
     }
     mean /= total;
     double found = std::sqrt(std::max(0.0, second / total - mean * mean));
-    if (std::fabs(mean) > 5e-12 || std::fabs(found / sigma - 1) > 0.3)
-        return fail(format("mean %.1f ps and sigma %.1f ps from the sweep of a 0 ps, 10 ps distribution", mean * 1e12,
-                           found * 1e12));
+    if (std::fabs(mean - expected_mean) > 5e-12 || std::fabs(found / sigma - 1) > 0.3)
+        return fail(format("mean %.1f ps and sigma %.1f ps from the sweep of a %.0f ps, %.0f ps distribution",
+                           mean * 1e12, found * 1e12, expected_mean * 1e12, sigma * 1e12));
     return pass(format("codes %d to %d, mean %.1f ps, sigma %.1f ps, calibration within 2 counts, %.0f us",
                        points.front().code, points.back().code, mean * 1e12, found * 1e12, sweep.time * 1e6));
 }
 
-Outcome ring_stopped(const Parameters& parameters) {
-    // Stop the ring 5 us into the fourth calibration
+// Lock at N=16 with the latch fed a seeded distribution, then wait out the lock wait
+Outcome lock_for_monitor(Watch& watch, const Parameters& parameters, double mean, double sigma) {
+    watch.loop.monitor_edges(mean, sigma);
+    auto outcome = lock_from_reset(watch, parameters, 16);
+    if (!outcome.pass)
+        return fail("no lock before the sweep: " + outcome.reason);
+    watch.run(2e-6);
+    return outcome;
+}
+
+Outcome monitor_sweep(const Parameters& parameters) {
+    const double sigma = 10e-12;
     Watch watch(parameters);
-    watch.loop.monitor_edges(0, 10e-12);
-    watch.reset();
+    auto locked = lock_for_monitor(watch, parameters, 0, sigma);
+    if (!locked.pass)
+        return locked;
+    if (!sweep_trace.empty())
+        watch.loop.trace(sweep_trace);
+    auto sweep = run_monitor(watch, 1e-3);
+    watch.loop.end_trace();
+    if (watch.done_seen && !(sweep.status & status_done))
+        return fail("done read during the sweep");
+    auto outcome = check_sweep(sweep, parameters, 0, sigma);
+    if (outcome.pass && !sweep_trace.empty())
+        outcome.reason += ", written to " + sweep_trace;
+    return outcome;
+}
+
+Outcome ring_stopped(const Parameters& parameters) {
+    // Stop the ring 5 to 7 us into the fourth calibration
+    Watch watch(parameters);
+    auto locked = lock_for_monitor(watch, parameters, 0, 10e-12);
+    if (!locked.pass)
+        return locked;
     double stopped = -1;
     auto sweep = run_monitor(watch, 1e-3, [&](Watch& running) {
-        if (stopped < 0 && running.run_until(1e-3, [&] { return running.cal_starts >= 4; })) {
+        if (stopped < 0 && running.cal_starts >= 4) {
             stopped = running.loop.now() + 5e-6;
             running.loop.stop_ring(stopped);
         }
@@ -662,30 +769,32 @@ Outcome ring_stopped(const Parameters& parameters) {
     if (stopped < 0)
         return fail("the monitor never reached its fourth calibration");
     if (!sweep.finished)
-        return fail("monitor not done within 1 ms of start after the ring stopped");
-    if (!(sweep.status & status_cal_error))
-        return fail(format("no calibration fault flagged (status 0x%02x)", sweep.status));
-    for (int i = 0; i < 3; ++i)
-        if (sweep.points[i].cal < 64)
-            return fail(format("point %d calibrated to %d before the stop", i, sweep.points[i].cal));
-    if (sweep.points[3].cal != 0)
-        return fail(format("point 3 kept a count of %d from a stopped ring", sweep.points[3].cal));
-    return pass("ring stopped in the fourth calibration, flagged, earlier counts kept");
+        return fail("monitor not idle within 1 ms of start after the ring stopped");
+    if (!(sweep.status & status_cal_error) || (sweep.status & status_done) || watch.done_seen)
+        return fail(format("no calibration fault flagged, or done read (status 0x%02x)", sweep.status));
+    if (sweep.points.size() != 3)
+        return fail(format("%zu points presented, the first three calibrate before the stop", sweep.points.size()));
+    for (const auto& point : sweep.points)
+        if (point.cal < 64)
+            return fail(format("point %d calibrated to %d before the stop", point.index, point.cal));
+    if (watch.read(address_cal_low) || watch.read(address_cal_high))
+        return fail("a calibration count reads after the stop");
+    return pass("ring stopped in the fourth calibration, flagged, three points presented before it");
 }
 
 Outcome ring_never_starts(const Parameters& parameters) {
     Watch watch(parameters);
-    watch.loop.monitor_edges(0, 10e-12);
     watch.loop.stop_ring(0);
-    watch.reset();
+    auto locked = lock_for_monitor(watch, parameters, 0, 10e-12);
+    if (!locked.pass)
+        return locked;
     auto sweep = run_monitor(watch, 1e-3);
     if (!sweep.finished)
-        return fail("monitor not done within 1 ms with a dead ring");
-    if (!(sweep.status & status_cal_error))
+        return fail("monitor not idle within 1 ms with a dead ring");
+    if (!(sweep.status & status_cal_error) || (sweep.status & status_done))
         return fail(format("no calibration fault flagged (status 0x%02x)", sweep.status));
-    for (const auto& point : sweep.points)
-        if (point.cal != 0)
-            return fail("a calibration count from a dead ring");
+    if (!sweep.points.empty())
+        return fail("a point presented from a dead ring");
     return pass(format("dead ring flagged %.0f us after start", sweep.time * 1e6));
 }
 
@@ -696,19 +805,283 @@ Outcome plateau_past_end(const Parameters& parameters) {
                                  parameters.chain_delay[127] - parameters.fixed_delay + sigma};
     for (double mean : means) {
         Watch watch(parameters);
-        watch.loop.monitor_edges(mean, sigma);
-        watch.reset();
+        auto locked = lock_for_monitor(watch, parameters, mean, sigma);
+        if (!locked.pass)
+            return locked;
         auto sweep = run_monitor(watch, 1e-3);
         if (!sweep.finished)
-            return fail(format("monitor not done within 1 ms at a mean of %.0f ps", mean * 1e12));
-        if (!(sweep.status & status_range_flag))
+            return fail(format("monitor not idle within 1 ms at a mean of %.0f ps", mean * 1e12));
+        if (!(sweep.status & status_range_flag) || (sweep.status & status_done))
             return fail(format("no range flag at a mean of %.0f ps (status 0x%02x)", mean * 1e12, sweep.status));
-        for (const auto& point : sweep.points)
-            if (point.code || point.ones || point.cal)
-                return fail(format("a distribution reported at a mean of %.0f ps", mean * 1e12));
+        if (!sweep.points.empty())
+            return fail(format("a point presented at a mean of %.0f ps", mean * 1e12));
     }
-    return pass(format("range flagged at means of %.0f and %.0f ps, nothing reported", means[0] * 1e12,
+    return pass(format("range flagged at means of %.0f and %.0f ps, nothing presented", means[0] * 1e12,
                        means[1] * 1e12));
+}
+
+// Mode changes
+
+// Lock lost in point 4 of a sweep: the sweep must stop with the sticky abort, never read done,
+// and a new start after relock must clear it and give a whole distribution
+Outcome lock_lost_in_sweep(const Parameters& parameters) {
+    const double sigma = 10e-12;
+    Watch watch(parameters);
+    auto locked = lock_for_monitor(watch, parameters, 0, sigma);
+    if (!locked.pass)
+        return locked;
+
+    // Pin the VCO 3% fast once point 4 is under way, and free it 2 us after lock drops
+    double pinned = -1;
+    auto sweep = run_monitor(watch, 1e-3, [&](Watch& running) {
+        if (pinned < 0 && running.loop.controls().mon_en && running.read(address_point) == 4) {
+            pinned = running.loop.now();
+            running.loop.frequency_error(pinned, 0.03);
+        }
+    });
+    if (pinned < 0)
+        return fail("the sweep never reached point 4");
+    if (watch.losses.empty())
+        return fail("lock held with the VCO 3% fast");
+    double lost = watch.losses[0];
+    watch.loop.release_frequency(lost + 2e-6);
+    if (!sweep.finished)
+        return fail("monitor still busy after lock dropped");
+    if (sweep.points.size() != 4)
+        return fail(format("%zu points presented before lock dropped in point 4", sweep.points.size()));
+    if (watch.done_seen || (sweep.status & status_done) || !(sweep.status & status_aborted))
+        return fail(format("status 0x%02x after lock dropped in the sweep", sweep.status));
+    if (watch.loop.controls().mon_en || (sweep.monitor & monitor_ready))
+        return fail("the monitor still runs or presents a point after the abort");
+
+    // Relock, keeping the abort
+    if (!watch.run_until(lock_limit, [&] { return watch.loop.locked(); }))
+        return fail("no relock within 30 us of the loss");
+    double relock = watch.loop.now() - lost;
+    int status = watch.read(address_status);
+    if (status != (status_locked | status_aborted))
+        return fail(format("status 0x%02x after relock, expected locked and aborted", status));
+
+    // An accepted start clears the abort, and the next sweep is whole
+    watch.write(address_monitor, monitor_start);
+    watch.run(2 * period);
+    status = watch.read(address_status);
+    if ((status & status_aborted) || !(status & status_busy))
+        return fail(format("status 0x%02x after a new start in lock", status));
+    auto again = take_points(watch, 1e-3);
+    if (watch.done_seen && !(again.status & status_done))
+        return fail("done read during the second sweep");
+    auto second = check_sweep(again, parameters, 0, sigma);
+    if (!second.pass)
+        return fail("second sweep: " + second.reason);
+    return pass(format("lock dropped %.2f us after the VCO went 3%% fast in point 4, sweep aborted with 4 points "
+                       "taken, status 0x%02x after relocking %.1f us later, second sweep whole",
+                       (lost - pinned) * 1e6, status_locked | status_aborted, relock * 1e6));
+}
+
+// A start during the band search is refused, and the next accepted start clears the refusal
+Outcome monitor_before_lock(const Parameters& parameters) {
+    Watch watch(parameters);
+    watch.loop.monitor_edges(0, 10e-12);
+    watch.reset();
+    if (!watch.run_until(12e-6, [&] { return watch.loop.controls().hold && !watch.band_changes.empty(); }))
+        return fail("no band search within 12 us of reset");
+    watch.write(address_monitor, monitor_start);
+    watch.run(2 * period);
+    int monitor = watch.read(address_monitor);
+    int status = watch.read(address_status);
+    if (monitor != monitor_refused_unlocked || (status & status_busy))
+        return fail(format("monitor 0x%02x and status 0x%02x after a start in the search", monitor, status));
+    if (!watch.run_until(lock_limit, [&] { return watch.loop.locked(); }))
+        return fail("no lock after the refused start");
+    watch.run(lock_wait_cycles * period + 2e-6);
+    if (!watch.monitor_starts.empty())
+        return fail("the monitor ran after a refused start");
+
+    // Start in lock
+    watch.write(address_monitor, monitor_start);
+    watch.run(2 * period);
+    monitor = watch.read(address_monitor);
+    status = watch.read(address_status);
+    if (monitor != 0 || !(status & status_busy) || !watch.loop.controls().mon_en)
+        return fail(format("monitor 0x%02x and status 0x%02x after a start in lock", monitor, status));
+    return pass("refused in the search, not run at lock, taken in lock with the refusal cleared");
+}
+
+// A start written on the cycle that lock is declared is held for the lock wait
+Outcome monitor_at_lock(const Parameters& parameters) {
+    Watch watch(parameters);
+    watch.loop.monitor_edges(0, 10e-12);
+    int held = -1;
+    auto outcome = lock_from_reset(watch, parameters, 16, 0, [&](Watch& locked) {
+        locked.write(address_monitor, monitor_start);
+        held = locked.read(address_monitor);
+    });
+    if (!outcome.pass)
+        return outcome;
+    if (held != monitor_waiting)
+        return fail(format("monitor 0x%02x after a start at lock, expected waiting", held));
+    double declared = watch.locks.at(0);
+    if (!watch.run_until(lock_wait_cycles * period, [&] { return !watch.monitor_starts.empty(); }) &&
+        watch.monitor_starts.empty())
+        return fail("the held start did not begin within the lock wait");
+    double began = watch.monitor_starts.at(0) - declared;
+    if (began < 250 * period || began > (lock_wait_cycles + 4) * period)
+        return fail(format("sweep began %.0f cycles after lock, expected 250 to %d", began / period,
+                           lock_wait_cycles + 4));
+    int status = watch.read(address_status);
+    if (!(status & status_busy) || watch.read(address_monitor) != 0)
+        return fail(format("status 0x%02x once the held start began", status));
+    return pass(format("start held, sweep began %.2f us after lock was declared", began * 1e6));
+}
+
+// A second start while the sweep ranges is refused and leaves the sweep running
+Outcome monitor_second_start(const Parameters& parameters) {
+    Watch watch(parameters);
+    auto locked = lock_for_monitor(watch, parameters, 0, 10e-12);
+    if (!locked.pass)
+        return locked;
+    watch.write(address_monitor, monitor_start);
+    if (!watch.run_until(20e-6, [&] { return watch.loop.controls().mon_code != 64; }))
+        return fail("the sweep never left its first code");
+    int code = watch.loop.controls().mon_code;
+    watch.write(address_monitor, monitor_start);
+    watch.run(20 * period);
+    int monitor = watch.read(address_monitor);
+    int status = watch.read(address_status);
+    if (monitor != monitor_refused_busy || !(status & status_busy))
+        return fail(format("monitor 0x%02x and status 0x%02x after a second start", monitor, status));
+    if (watch.loop.controls().mon_code != code || watch.monitor_starts.size() != 1)
+        return fail(format("the sweep restarted: code %d became %d", code, watch.loop.controls().mon_code));
+    return pass(format("second start refused at code %d, sweep kept its code", code));
+}
+
+// Pulse rst_n and expect every output and register at its reset value at once
+Outcome pulse_reset(Watch& watch) {
+    watch.loop.reset(2);
+    auto wrong = reset_outputs(watch.loop.controls());
+    if (!wrong.empty())
+        return fail("outputs after the reset pulse:" + wrong);
+    watch.run(4 * period);
+    wrong = reset_registers(watch);
+    if (!wrong.empty())
+        return fail("registers after the reset pulse:" + wrong);
+    return pass("");
+}
+
+// Relock at N=16 from a reset pulse within the lock time
+Outcome relock_after_reset(Watch& watch) {
+    if (!watch.run_until(lock_limit, [&] { return watch.loop.locked(); }))
+        return fail("no lock within 30 us of the reset pulse");
+    double relock = watch.since_reset();
+    double frequency = watch.loop.vco_hz();
+    if (watch.read(address_restarts) != 0 || std::fabs(frequency / 800e6 - 1) > 2e-3)
+        return fail(format("relocked at %.1f MHz after restarts", frequency / 1e6));
+    return pass(format("%.1f us", relock * 1e6));
+}
+
+Outcome reset_in_search(const Parameters& parameters) {
+    Watch watch(parameters);
+    watch.reset();
+    watch.write(address_n, 20);
+    if (!watch.run_until(12e-6, [&] { return watch.band_changes.size() >= 2; }))
+        return fail("no band search within 12 us of reset");
+    int band = watch.loop.band();
+    auto pulse = pulse_reset(watch);
+    if (!pulse.pass)
+        return pulse;
+    auto relock = relock_after_reset(watch);
+    if (!relock.pass)
+        return relock;
+    return pass(format("reset on band %d of the search at N=20: reset values at once, relocked at N=16 %s later",
+                       band, relock.reason.c_str()));
+}
+
+Outcome reset_in_sweep(const Parameters& parameters) {
+    Watch watch(parameters);
+    auto locked = lock_for_monitor(watch, parameters, 0, 10e-12);
+    if (!locked.pass)
+        return locked;
+    auto sweep = run_monitor(watch, 1e-3, [&](Watch& running) {
+        if (running.cal_starts >= 2 && running.loop.controls().mon_en) {
+            auto pulse = pulse_reset(running);
+            if (!pulse.pass)
+                throw std::runtime_error(pulse.reason);
+        }
+    });
+    if (watch.cal_starts < 2)
+        return fail("the sweep never reached its second calibration");
+    const int monitor_status = status_busy | status_done | status_aborted | status_cal_error | status_range_flag;
+    if (!sweep.finished || (sweep.status & monitor_status) || sweep.monitor != 0 || watch.done_seen)
+        return fail(format("status 0x%02x and monitor 0x%02x after the reset pulse", sweep.status, sweep.monitor));
+    auto relock = relock_after_reset(watch);
+    if (!relock.pass)
+        return relock;
+    return pass(format("reset in the second point of a sweep: monitor off at once, reset values, relocked %s later",
+                       relock.reason.c_str()));
+}
+
+// N written after hold is released and before lock restarts the search once
+Outcome n_in_acquisition(const Parameters& parameters) {
+    Watch watch(parameters);
+    watch.reset();
+    if (!watch.run_until(20e-6, [&] { return !watch.hold_releases.empty(); }))
+        return fail("hold not released within 20 us of reset");
+    watch.run(0.5e-6);
+    if (watch.loop.locked())
+        return fail("locked within 0.5 us of releasing hold");
+    double written = watch.loop.now();
+    watch.write(address_n, 18);
+    watch.run(2 * period);
+    if (!watch.loop.controls().hold)
+        return fail("the search did not restart on the write");
+    if (!watch.run_until(lock_limit, [&] { return watch.loop.locked(); }))
+        return fail("no lock within 30 us of the write");
+    double relock = watch.loop.now() - written;
+    watch.run(2e-6);
+    int restarts = watch.read(address_restarts);
+    double frequency = watch.loop.vco_hz();
+    if (restarts != 1 || std::fabs(frequency / 900e6 - 1) > 2e-3)
+        return fail(format("%d restarts, VCO at %.1f MHz for N=18", restarts, frequency / 1e6));
+    return pass(format("search restarted at the write, locked at 900 MHz %.1f us later, one restart", relock * 1e6));
+}
+
+// N written in the bias wait is taken without a restart
+Outcome n_in_bias_wait(const Parameters& parameters) {
+    Watch watch(parameters);
+    auto outcome = lock_from_reset(watch, parameters, 12, 1e-6);
+    if (!outcome.pass)
+        return outcome;
+    if (!watch.hold_starts.empty() && watch.hold_starts[0] - watch.loop.reset_release() < 1.5e-6)
+        return fail("hold began before the bias wait ended");
+    int restarts = watch.read(address_restarts);
+    if (restarts != 0)
+        return fail(format("%d restarts for a write of N in the bias wait", restarts));
+    return pass("N=12 taken 1 us into the bias wait, no restart, " + outcome.reason);
+}
+
+// A target that band 0 misses even at the rail stops restarting after four attempts and keeps
+// out_of_range
+Outcome out_of_range_restarts(const Parameters& tt) {
+    auto parameters = scaled(tt, 0.6 * 1e9 / band_high(tt, 0));
+    Watch watch(parameters);
+    watch.reset();
+    watch.write(address_n, 20);
+    watch.run(200e-6);
+    int status = watch.read(address_status);
+    int restarts = watch.read(address_restarts);
+    if (!(status & status_out_of_range) || (status & status_searching))
+        return fail(format("status 0x%02x after 200 us beyond every band", status));
+    if (!watch.locks.empty())
+        return fail(format("locked at %.0f MHz with band 0 topping at 600 MHz", watch.loop.vco_hz() / 1e6));
+    if (restarts != attempts - 1 || int(watch.hold_starts.size()) != attempts)
+        return fail(format("%d restarts and %zu searches in 200 us, expected %d and %d", restarts,
+                           watch.hold_starts.size(), attempts - 1, attempts));
+    double last = watch.hold_starts.back() - watch.loop.reset_release();
+    if (!watch.loop.controls().pfd_en || watch.loop.controls().hold)
+        return fail("the loop left acquisition after the last attempt");
+    return pass(format("%d restarts, the last search %.1f us after reset, then none to 200 us, out of range kept",
+                       restarts, last * 1e6));
 }
 
 }  // namespace
@@ -720,8 +1093,13 @@ int main(int argc, char** argv) {
             path = argv[++i];
         } else if (!std::strcmp(argv[i], "--seed") && i + 1 < argc) {
             seed = std::strtoull(argv[++i], nullptr, 10);
+        } else if (!std::strcmp(argv[i], "--vcd") && i + 1 < argc) {
+            lock_trace = argv[++i];
+        } else if (!std::strcmp(argv[i], "--vcd-sweep") && i + 1 < argc) {
+            sweep_trace = argv[++i];
         } else {
-            std::fprintf(stderr, "usage: weylock-logic-bench [--parameters FILE] [--seed N]\n");
+            std::fprintf(stderr,
+                         "usage: weylock-logic-bench [--parameters FILE] [--seed N] [--vcd FILE] [--vcd-sweep FILE]\n");
             return 2;
         }
     }
@@ -758,6 +1136,15 @@ int main(int argc, char** argv) {
         {"ring_stopped", ring_stopped},
         {"ring_never_starts", ring_never_starts},
         {"plateau_past_end", plateau_past_end},
+        {"lock_lost_in_sweep", lock_lost_in_sweep},
+        {"monitor_before_lock", monitor_before_lock},
+        {"monitor_at_lock", monitor_at_lock},
+        {"monitor_second_start", monitor_second_start},
+        {"reset_in_search", reset_in_search},
+        {"reset_in_sweep", reset_in_sweep},
+        {"n_in_acquisition", n_in_acquisition},
+        {"n_in_bias_wait", n_in_bias_wait},
+        {"out_of_range_restarts", out_of_range_restarts},
     };
 
     // Run every case, keeping the failures in the count

@@ -4,17 +4,48 @@
 
 #include "Vweylock_logic.h"
 #include "verilated.h"
+#include "verilated_vcd_c.h"
+
+#include <cmath>
 
 namespace weylock::model {
 
 namespace {
 
+std::uint64_t picoseconds(double time) { return static_cast<std::uint64_t>(std::llround(time * 1e12)); }
+
 class VerilatedLogic : public Logic {
 public:
-    VerilatedLogic() : context_(new VerilatedContext), top_(new Vweylock_logic(context_.get())) {}
-    ~VerilatedLogic() override { top_->final(); }
+    // Clock out of reset first, so that the loop's first low rst_n is an edge on the internal
+    // reset too. Verilator applies an asynchronous reset only on an edge, and a gated clock
+    // gives no edge in reset.
+    VerilatedLogic() : context_(new VerilatedContext) {
+        context_->traceEverOn(true);
+        top_.reset(new Vweylock_logic(context_.get()));
+        top_->rst_n = 1;
+        for (int edge = 0; edge < 6; ++edge) {
+            top_->ref_clk = edge % 2;
+            top_->eval();
+        }
+        top_->ref_clk = 0;
+        top_->eval();
+    }
 
-    void eval(const LogicInputs& inputs) override {
+    ~VerilatedLogic() override {
+        close_trace();
+        top_->final();
+    }
+
+    // Dump the state that the last instant settled on before taking a later one, because
+    // Verilator drops a second dump at the same time
+    void eval(const LogicInputs& inputs, double time) override {
+        if (trace_) {
+            std::uint64_t now = picoseconds(time);
+            if (now > instant_) {
+                trace_->dump(instant_);
+                instant_ = now;
+            }
+        }
         top_->ref_clk = inputs.ref_clk;
         top_->rst_n = inputs.rst_n;
         top_->fdiv = inputs.fdiv;
@@ -42,9 +73,29 @@ public:
         return controls;
     }
 
+    void open_trace(const std::string& path, double time) override {
+        close_trace();
+        trace_ = std::make_unique<VerilatedVcdC>();
+        top_->trace(trace_.get(), 99);
+        trace_->open(path.c_str());
+        if (!trace_->isOpen())
+            throw ModelError("cannot write " + path);
+        instant_ = picoseconds(time);
+    }
+
+    void close_trace() override {
+        if (!trace_)
+            return;
+        trace_->dump(instant_);
+        trace_->close();
+        trace_.reset();
+    }
+
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vweylock_logic> top_;
+    std::unique_ptr<VerilatedVcdC> trace_;
+    std::uint64_t instant_ = 0;
 };
 
 }  // namespace

@@ -21,6 +21,7 @@ enum Kind {
     override_start,   // value: multiple of the reference frequency
     override_end,
     pin_frequency,    // value: relative error
+    unpin_frequency,
     ring_stop,
 };
 
@@ -154,6 +155,9 @@ void Loop::handle(const Event& event) {
         pinned_ = true;
         pinned_relative_ = event.value;
         break;
+    case unpin_frequency:
+        pinned_ = false;
+        break;
     case ring_stop:
         ring_dead_ = true;
         update_ring();
@@ -209,7 +213,7 @@ void Loop::pfd_edge(bool reference) {
 void Loop::eval_logic() {
     if (bypass_ || !logic_)
         return;
-    logic_->eval(inputs_);
+    logic_->eval(inputs_, now_);
     apply(logic_->outputs());
 }
 
@@ -223,6 +227,17 @@ void Loop::apply(const Controls& next) {
     controls_ = next;
     if (ring_changed)
         update_ring();
+}
+
+void Loop::trace(const std::string& path) {
+    if (bypass_ || !logic_)
+        throw ModelError("a loop with the logic bypassed has nothing to trace");
+    logic_->open_trace(path, now_);
+}
+
+void Loop::end_trace() {
+    if (logic_)
+        logic_->close_trace();
 }
 
 void Loop::update_ring() { ring_running_ = controls_.mon_en && controls_.mon_cal && !ring_dead_; }
@@ -448,6 +463,8 @@ void Loop::frequency_error(double at, double relative) {
         throw ModelError("the relative frequency error must lie between -1 and 1");
     schedule(std::max(at, now_), pin_frequency, relative);
 }
+
+void Loop::release_frequency(double at) { schedule(std::max(at, now_), unpin_frequency); }
 
 void Loop::monitor_edges(double mean, double sigma) {
     if (!(sigma >= 0) || !std::isfinite(mean))

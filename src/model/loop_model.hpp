@@ -154,8 +154,13 @@ public:
     void release_fdiv(double at);                    // back to the divider
     void displace_fdiv(double bound);                // each fdiv edge moved uniformly within +-bound (seeded)
     void frequency_error(double at, double relative);  // VCO pinned at (1 + relative) 2 m reference_hz
+    void release_frequency(double at);               // VCO back on its band curve
     void monitor_edges(double mean, double sigma);   // seeded Gaussian fdiv edge against ref at the latch
     void stop_ring(double at);                       // at <= 0: the ring never starts
+
+    // VCD of the logic's hierarchy from now until end_trace or the loop's end
+    void trace(const std::string& path);
+    void end_trace();
 
 private:
     struct Event {

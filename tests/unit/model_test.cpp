@@ -308,6 +308,59 @@ TEST(Stimuli, StoppedFdivGivesNoEdges) {
     EXPECT_NEAR(quick.back() - quick[quick.size() - 2], 5e-9, 1e-15);
 }
 
+TEST(Stimuli, ReleasedFrequencyReturnsToItsBand) {
+    auto parameters = example();
+    Loop loop(parameters, open_loop(4), 1);
+    loop.start(1.0, 1.0, 0);
+    double curve = loop.vco_hz();
+    loop.frequency_error(0, 0.03);
+    loop.run(100e-9);
+    EXPECT_NEAR(loop.vco_hz(), 1.03 * 800e6, 1);
+    loop.release_frequency(200e-9);
+    loop.run(200e-9);
+    EXPECT_NEAR(loop.vco_hz(), curve, 1);
+}
+
+TEST(Trace, WritesTheHierarchyInOrder) {
+    std::printf("trace: 2 us of the logic from reset\n");
+    auto path = temporary("model_trace.vcd");
+    {
+        Loop loop(example(), 1);
+        loop.reset();
+        loop.trace(path);
+        loop.run(2e-6);
+        loop.end_trace();
+    }
+    auto text = read_all(path);
+    EXPECT_NE(text.find("$timescale 1ps $end"), std::string::npos);
+    EXPECT_NE(text.find("$scope module TOP $end"), std::string::npos);
+    EXPECT_NE(text.find("$scope module weylock_logic $end"), std::string::npos);
+    EXPECT_NE(text.find("$scope module monitor_gate $end"), std::string::npos);
+
+    // Times rise strictly and span the run, 100 ref cycles of two edges each
+    std::istringstream lines(text);
+    std::string line;
+    long long last = -1, first = -1, dumps = 0;
+    bool ordered = true;
+    while (std::getline(lines, line))
+        if (!line.empty() && line[0] == '#') {
+            long long time = std::stoll(line.substr(1));
+            ordered = ordered && time > last;
+            if (first < 0)
+                first = time;
+            last = time;
+            ++dumps;
+        }
+    std::printf("  %lld dumps from %lld to %lld ps\n", dumps, first, last);
+    EXPECT_TRUE(ordered);
+    EXPECT_NEAR(double(last - first), 2e6, 2e4);
+    EXPECT_GE(dumps, 200);
+
+    // A loop without the logic has nothing to trace
+    Loop bypassed(example(), open_loop(4), 1);
+    EXPECT_THROW(bypassed.trace(path), ModelError);
+}
+
 TEST(Pump, ComplianceKeepsVctrlInsideTheRails) {
     std::printf("pump: band 7 cannot reach 800 MHz, vctrl must stop at vdd\n");
     auto parameters = example();
