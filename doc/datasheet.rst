@@ -129,14 +129,16 @@ Registers
      - 0x10
    * - 0x1
      - MONITOR
-     - W
-     - [0] 1 starts the monitor sweep. Reads 0.
+     - R/W
+     - Write: [0] 1 starts the monitor sweep, [1] 1 releases the presented point.
+       Read: [0] point ready, [1] start held for the lock wait, [2] start refused before
+       lock, [3] start refused while busy
      - 0x00
    * - 0x2
      - STATUS
      - R
      - [0] locked, [1] searching, [2] out_of_range, [3] cal_error, [4] range_flag,
-       [5] monitor busy, [6] monitor done
+       [5] monitor busy, [6] monitor done, [7] monitor aborted by a loss of lock
      - 0x00
    * - 0x3
      - BAND
@@ -155,28 +157,38 @@ Registers
      - 0x00
    * - 0x6
      - POINT
-     - R/W
-     - [3:0] index of the monitor point read at 0x7 to 0xA
+     - R
+     - [3:0] index of the point presented or under way
      - 0x00
    * - 0x7
      - CODE
      - R
-     - [6:0] delay code of the point
+     - [6:0] delay code of the presented point, 0 when none is ready
      - 0x00
    * - 0x8
      - ONES
      - R
-     - [7:0] ones counted at the point over 128 cycles
+     - [7:0] ones counted at the presented point over 128 cycles, 0 when none is ready
      - 0x00
    * - 0x9, 0xA
      - CAL
      - R
-     - [15:0] mon_clk edges counted at the point over 1024 reference cycles, low byte first
+     - [15:0] mon_clk edges counted at the presented point over 1024 reference cycles, low
+       byte first, 0 when none is ready
      - 0x00
 
 After reset the logic waits 2 us for the bias, holds vctrl at the middle preset for 2 us,
 searches the band (about 10 us), releases hold and declares lock after four windows of 32
-reference cycles with no slip. Writing N restarts the search.
+reference cycles with no slip. Writing N restarts the search, except during the bias wait. If
+four attempts in a row end without lock, the search stops restarting and the loop stays in
+acquisition until N is written again.
+
+A sweep of the jitter monitor is taken only in lock. A start written before lock is refused,
+and one written within 5.12 us of lock being declared is held until then. Each of the 16
+points is presented in turn: you poll MONITOR until bit 0 is set, read POINT, CODE, ONES and
+CAL, and write 1 to MONITOR bit 1 to take the next. After the last point STATUS reads done.
+If lock falls during the sweep, the sweep stops with STATUS bit 7 set and done clear, and you
+must discard its points. The next accepted start clears the error and refusal bits.
 
 How figures are made
 --------------------

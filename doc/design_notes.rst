@@ -631,6 +631,38 @@ Logic power against its budget
    clock trees take about a third each. The total with the loop's power at tt
    still meets the 14 mW of the specification, so the logic was not reworked.
 
+Sweep through a loss of lock
+   monitor_fsm had no lock input. In the case of the design review (finding 31),
+   lock was declared at 16.4 us, a sweep started at 18.4 us and fdiv ran 3% fast
+   during point 4. Lock fell, the search relocked at 193.9 us, and STATUS read
+   done and locked while points 4 and 5 read 64 and 72 ones for about 93 and 85.
+   The monitor now takes a start only in lock, holds it until lock has lasted
+   5.12 us, and stops with a sticky aborted bit and done clear when lock falls.
+   The logic bench case ``lock_lost_in_sweep`` reads status 0x81 after relocking,
+   and the next accepted start clears the bit.
+
+Restarts beyond every band
+   With a target that no band reaches even at the rail, the timeout restarted the
+   search about every 22 us without end, so RESTARTS climbed to 255. The sequencer
+   now stops after four attempts in a row time out and leaves the loop in
+   acquisition with out_of_range set (logic bench, ``out_of_range_restarts``).
+
+Asynchronous reset behind a clock gate
+   With monitor_fsm and band_search on gated clocks, the Verilated logic read
+   BAND 0 after reset where Icarus read 3. Verilator applies an asynchronous reset
+   only on an edge, the model's rst_n started low, and the gated blocks see no
+   clock edge in reset. The binding in src/model/logic.cpp now clocks the logic
+   out of reset once when it is built, so the loop's first reset is an edge.
+
+Point store
+   The 16-point store took 496 flip-flops, all clocked every reference cycle.
+   Each point is now presented on the registers as soon as it is calibrated, and
+   the sweep waits until the reader releases it, so the sweep keeps only the
+   registers that it counts with. Read with Yosys (``read_slang``, ``proc`` and
+   ``opt``, before mapping), monitor_fsm falls from 633 to 117 flip-flop bits and
+   the whole logic from 850 to 337, with two latches for the clock gates. The
+   monitor and the band search are gated while idle, so in lock their clocks stop.
+
 Supply ripple
 -------------
 

@@ -40,23 +40,73 @@ the slip total. Once locked, a total of three slips either way drops lock and re
 search. The search also restarts on every valid write of N and when no lock is declared within
 10 us of releasing hold. Before lock, slips never restart it.
 
+A write of N during the bias wait is taken without a restart, because the search has not begun.
+A write at any later time restarts the search, in acquisition as well as in lock.
+
+The timeout restarts the search at most three times in a row. When the fourth attempt also
+times out, the sequencer stops restarting and leaves the loop in acquisition on the last band,
+with the PFD enabled and lock detection armed, so a target out of range keeps out_of_range set
+and RESTARTS reads 3 instead of climbing to 255. A declared lock, a valid write of N or reset
+clears the count of attempts.
+
 ## Jitter monitor
 
-A write of 1 to MONITOR starts the sweep, which holds mon_en high until it is done. Every
-code is counted over 128 cycles, after 8 cycles for the DAC to settle.
+A write of 1 to MONITOR bit 0 starts the sweep. The start is taken only in lock, and the sweep
+begins no sooner than 5 us after lock is declared, because the loop's slow pole still carries
+part of the last slip's error when lock is declared.
+
+| Start written | What the monitor does |
+|---|---|
+| Before lock, or while the search runs | Refuses it and sets MONITOR bit 2. Nothing runs. |
+| In lock, within 256 cycles (5.12 us) of lock being declared | Holds it with MONITOR bit 1 set and mon_en low, and begins the sweep when the wait ends |
+| In lock, later | Begins the sweep on the next cycle |
+| While a sweep runs or is held | Refuses it and sets MONITOR bit 3. The running sweep carries on. |
+
+A sweep holds mon_en high until it ends. Every code is counted over 128 cycles, after 8
+cycles for the DAC to settle.
 
 1. A binary search over the seven code bits finds the highest code whose count of ones is
    above 64.
 2. From there the sweep steps down with a stride of 1, 2, 4 and so on until a code reads 128
    ones, and then bisects back to the first such code. It does the same upward for 0 ones.
 3. The 16 points are spread evenly from the all-ones code to the all-zeros code. The end
-   points keep the counts that found the plateaus, and the 14 inner points are counted again.
+   points take the plateau counts that found them (128 and 0 ones), and the 14 inner points
+   are counted again.
 4. Each point is calibrated with mon_cal high, counting mon_clk over 1024 cycles.
 
-If either plateau lies past code 0 or code 127, the sweep stops with range_flag set and
-reports no points. A calibration that sees no mon_clk edge for 64 cycles, or that counts
-fewer than 64 edges in 1024 cycles, stops the sweep with cal_error set. Points that were
-calibrated before the failure keep their counts.
+Each point is presented on the registers as soon as it is calibrated, and the sweep waits
+until it is released. You poll MONITOR until bit 0 (point ready) is set, read POINT, CODE,
+ONES, CAL_LOW and CAL_HIGH, and write 1 to MONITOR bit 1 to release it. Bit 0 falls on the
+second rising edge after the write. After point 15 is released, STATUS reads done and busy
+falls. Note that a reader that never releases a point keeps the monitor busy until lock is
+lost or reset is applied.
+
+A sweep ends early in three ways, and none of them sets done.
+
+| Cause | STATUS | Points |
+|---|---|---|
+| A plateau lies past code 0 or code 127 | range_flag | None presented |
+| A calibration sees no mon_clk edge for 64 cycles, or counts fewer than 64 edges in 1024 cycles | cal_error | Points presented before the failure stay valid |
+| Lock falls while the sweep runs or is held (loss of lock, a write of N) | aborted | Discard every point of the sweep |
+
+mon_en and mon_cal fall on the edge that ends the sweep. The error bits, done and the refusal
+bits are sticky and are cleared by the next accepted start. Reset also clears them. STATUS
+therefore never reads done for a sweep that lost lock, and a new start after relock clears
+aborted.
+
+## Clock gating
+
+monitor_fsm and band_search each run on a gated copy of ref_clk from `clock_gate`, whose ports
+are clk, enable and gated_clk. The module is a latch that is transparent while clk is low,
+followed by an AND, and the flow maps it onto the library's gating cell. The monitor's clock
+runs on the cycle after a start is written and while the monitor is busy. The search's clock
+runs while the sequencer enables it and for one cycle after, to return to idle. In lock, only
+the lock detector, the sequencer, the Gray counters and their sampling flip-flops, and the
+registers are clocked.
+
+Note that Verilator applies an asynchronous reset only on an edge of the reset, and a gated
+block sees no clock edge during reset. The loop model therefore clocks the logic out of reset
+once when it is built, so that its first reset is an edge.
 
 ## Registers
 
@@ -66,20 +116,21 @@ reg_we is high, and reg_rdata follows reg_addr without a clock.
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x0 | N | R/W | [4:0] N, even from 10 to 20. Other values are ignored. A valid write restarts the search. | 0x10 |
-| 0x1 | MONITOR | W | [0] 1 starts the monitor sweep. Reads 0. | 0x00 |
-| 0x2 | STATUS | R | [0] locked, [1] searching, [2] out_of_range, [3] cal_error, [4] range_flag, [5] monitor busy, [6] monitor done | 0x00 |
+| 0x1 | MONITOR | R/W | Write: [0] 1 starts the sweep, [1] 1 releases the presented point. Read: [0] point ready, [1] start held for the lock wait, [2] start refused before lock, [3] start refused while busy. | 0x00 |
+| 0x2 | STATUS | R | [0] locked, [1] searching, [2] out_of_range, [3] cal_error, [4] range_flag, [5] monitor busy, [6] monitor done, [7] monitor aborted by a loss of lock | 0x00 |
 | 0x3 | BAND | R | [2:0] band code | 0x03 |
 | 0x4 | SLIPS | R | [7:0] slip total in two's complement, cleared when lock is declared or the search restarts | 0x00 |
 | 0x5 | RESTARTS | R | [7:0] restarts of the search, held at 255 | 0x00 |
-| 0x6 | POINT | R/W | [3:0] index of the monitor point read at 0x7 to 0xA | 0x00 |
-| 0x7 | CODE | R | [6:0] mon_code of the point | 0x00 |
-| 0x8 | ONES | R | [7:0] ones of the point in 128 cycles | 0x00 |
-| 0x9 | CAL_LOW | R | [7:0] calibration count of the point, low byte | 0x00 |
-| 0xA | CAL_HIGH | R | [7:0] calibration count of the point, high byte | 0x00 |
+| 0x6 | POINT | R | [3:0] index of the point presented or under way | 0x00 |
+| 0x7 | CODE | R | [6:0] mon_code of the presented point, 0 when none is ready | 0x00 |
+| 0x8 | ONES | R | [7:0] ones of the presented point in 128 cycles, 0 when none is ready | 0x00 |
+| 0x9 | CAL_LOW | R | [7:0] calibration count of the presented point, low byte, 0 when none is ready | 0x00 |
+| 0xA | CAL_HIGH | R | [7:0] calibration count of the presented point, high byte, 0 when none is ready | 0x00 |
 | 0xB to 0xF | | R | Read 0 | 0x00 |
 
-STATUS bit 1 reads 1 from the start of hold to the end of the band search. The calibration
-count is the number of mon_clk periods (16 ring periods each) in 1024 reference cycles.
+STATUS bit 1 reads 1 from the start of hold to the end of the band search. STATUS bits 3, 4,
+6 and 7 and MONITOR bits 2 and 3 are cleared by the next accepted start. The calibration count
+is the number of mon_clk periods (16 ring periods each) in 1024 reference cycles.
 
 ## Checks
 
@@ -89,5 +140,12 @@ count is the number of mon_clk periods (16 ring periods each) in 1024 reference 
 | `make reset` | `tests/reset/run`, the Icarus reset test, which prints unknown_bits and checked_bits |
 | `make logic` | `build/bin/weylock-logic-bench`, the self-checking bench around the loop model, which prints PASS or FAIL for each case and then failures and cases |
 
+The reset test reads every output and every register address in reset and five cycles after
+it. unknown_bits counts each bit that is unknown or differs from its reset value, and the test
+prints the name of each such bit.
+
 The bench reads the model's typical parameters from `tests/cases/model_tt.txt`. Another set
-can be given with `--parameters FILE`.
+can be given with `--parameters FILE`. For the flow's power, `--vcd FILE` writes a VCD of the
+logic in case lock_n16 from the moment lock is declared for 20 us, and `--vcd-sweep FILE` one
+of case monitor_sweep over the whole sweep (about 430 us, 6 MB). Times are in ps, and the
+design sits in scope `TOP.weylock_logic`.
