@@ -660,8 +660,9 @@ Point store
    the sweep waits until the reader releases it, so the sweep keeps only the
    registers that it counts with. Read with Yosys (``read_slang``, ``proc`` and
    ``opt``, before mapping), monitor_fsm falls from 633 to 117 flip-flop bits and
-   the whole logic from 850 to 337, with two latches for the clock gates. The
-   monitor and the band search are gated while idle, so in lock their clocks stop.
+   the whole logic from 850 to 337, with three latches for the clock gates. The
+   monitor, the band search and the sequencer are gated while idle, so in lock
+   their clocks stop.
 
 Supply ripple
 -------------

@@ -15,6 +15,7 @@ module startup_seq (
     output logic       search_enable,
     output logic       lock_enable,
     output logic       searching,
+    output logic       running,
     output logic [7:0] restarts
 );
 
@@ -108,5 +109,6 @@ module startup_seq (
   assign search_enable = (state == SEARCH);
   assign lock_enable   = pfd_en;
   assign searching     = hold;
+  assign running       = (state == RUN);
 
 endmodule

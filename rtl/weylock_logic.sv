@@ -28,6 +28,8 @@ module weylock_logic (
   logic [7:0]        fdiv_delta;
   logic [7:0]        mon_delta;
   logic              n_written;
+  logic              sequencer_clk;
+  logic              sequence_locked;
   logic              mon_start;
   logic              point_release;
   logic              search_clk;
@@ -67,8 +69,15 @@ module weylock_logic (
       ref_rst_n   <= reset_stage;
     end
 
+  // Clock the monitor only for a start and while it runs
+  clock_gate monitor_gate (
+      .clk       (ref_clk),
+      .enable    (mon_start | mon_busy),
+      .gated_clk (monitor_clk)
+  );
+
   // Take the latch decision on the ref edge after it
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge monitor_clk or negedge ref_rst_n)
     if (!ref_rst_n) mon_bit <= 1'b0;
     else mon_bit <= mon_q;
 
@@ -81,17 +90,24 @@ module weylock_logic (
       .delta     (fdiv_delta)
   );
 
+  // The ring runs only while the monitor is busy, so its count is sampled on the monitor's clock
   edge_counter #(.WIDTH(8), .SAMPLE_FALLING(1'b0)) mon_counter (
       .clk       (mon_clk),
       .clk_rst_n (rst_n),
-      .ref_clk   (ref_clk),
+      .ref_clk   (monitor_clk),
       .rst_n     (ref_rst_n),
       .delta     (mon_delta)
   );
 
-  // Sequence the loop
+  // Stop the sequencer's clock in lock until N is written or lock is lost
+  clock_gate sequencer_gate (
+      .clk       (ref_clk),
+      .enable    (!sequence_locked | n_written | lock_lost),
+      .gated_clk (sequencer_clk)
+  );
+
   startup_seq sequencer (
-      .clk           (ref_clk),
+      .clk           (sequencer_clk),
       .rst_n         (ref_rst_n),
       .n_written     (n_written),
       .search_done   (search_done),
@@ -105,6 +121,7 @@ module weylock_logic (
       .search_enable (search_enable),
       .lock_enable   (lock_enable),
       .searching     (searching),
+      .running       (sequence_locked),
       .restarts      (restarts)
   );
 
@@ -136,13 +153,6 @@ module weylock_logic (
       .lock_lost  (lock_lost),
       .settled    (lock_settled),
       .slip_total (slip_total)
-  );
-
-  // Clock the monitor only for a start and while it runs
-  clock_gate monitor_gate (
-      .clk       (ref_clk),
-      .enable    (mon_start | mon_busy),
-      .gated_clk (monitor_clk)
   );
 
   monitor_fsm monitor (

@@ -96,13 +96,21 @@ aborted.
 
 ## Clock gating
 
-monitor_fsm and band_search each run on a gated copy of ref_clk from `clock_gate`, whose ports
-are clk, enable and gated_clk. The module is a latch that is transparent while clk is low,
-followed by an AND, and the flow maps it onto the library's gating cell. The monitor's clock
-runs on the cycle after a start is written and while the monitor is busy. The search's clock
-runs while the sequencer enables it and for one cycle after, to return to idle. In lock, only
-the lock detector, the sequencer, the Gray counters and their sampling flip-flops, and the
-registers are clocked.
+The monitor, the band search and the sequencer each run on a gated copy of ref_clk from
+`clock_gate`, whose ports are clk, enable and gated_clk. The module is a latch that is
+transparent while clk is low, followed by an AND, and the flow maps it onto the library's
+gating cell.
+
+| Gated clock | Runs |
+|---|---|
+| monitor_clk (monitor_fsm, the mon_q flip-flop, the ref side of the mon_clk counter) | On the cycle after a start is written, and while the monitor is busy |
+| search_clk (band_search) | While the sequencer enables the search, and one cycle more to return to idle |
+| sequencer_clk (startup_seq) | Always, except in lock, where only a write of N or a loss of lock lets one edge through |
+
+In lock with the monitor idle, only the reset synchronizer, the lock detector, the fdiv
+counter with its sampling flip-flops, and the registers are clocked. The ring runs only while
+the monitor is busy, and each calibration clears its count in the settling cycles, so an
+edge that arrives while the sampling is stopped is never counted.
 
 Note that Verilator applies an asynchronous reset only on an edge of the reset, and a gated
 block sees no clock edge during reset. The loop model therefore clocks the logic out of reset
