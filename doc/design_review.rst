@@ -340,14 +340,20 @@ yet.
    * - 31
      - monitor_fsm has no lock input, so a sweep runs on through a loss of lock.
      - Serious
-     - A sweep refused before lock and aborted when lock falls.
-     - open: the logic in lock is not built yet
+     - A start is refused before lock and while busy, and held until lock has lasted
+       5.12 us. A loss of lock stops the sweep with a sticky aborted bit and done
+       clear.
+     - logic bench cases ``lock_lost_in_sweep`` (status 0x81 after relocking),
+       ``monitor_before_lock`` and ``monitor_second_start`` (signoff sim at tt)
    * - 32
      - The logic's power is taken at the wrong fdiv rate, and 637 of its 854 flip-flops
        are clocked every cycle in the monitor.
      - Serious
-     - Clock gates, a smaller point store, power in lock and in a sweep.
-     - open: the logic in lock is not built yet
+     - Clock gates on the monitor, the band search and the sequencer, and points read
+       one at a time with a handshake, so monitor_fsm keeps 117 flip-flop bits
+       (Yosys before mapping). Power in lock and in a sweep.
+     - logic bench VCD of lock_n16 (``--vcd``), in which the gated clocks do not
+       toggle in lock; open: the flow's power in lock and in a sweep
    * - 33
      - The flow writes report_check_types and check_setup but counts neither.
      - Serious
@@ -435,7 +441,8 @@ yet.
      - A sweep started at lock sees its edge move.
      - Minor
      - The sweep starts 5 us after lock.
-     - open: the logic in lock is not built yet
+     - logic bench case ``monitor_at_lock`` (the held start begins 5.15 us after
+       lock is declared, signoff sim at tt)
    * - 47
      - The regulated rail costs the ring its range.
      - Serious
