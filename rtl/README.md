@@ -36,8 +36,9 @@ and each preset change by 50 cycles before the count starts.
 
 The lock detector counts fdiv over back-to-back windows of 32 cycles and adds up each
 window's count minus 32. Lock is declared after four windows with no slip, which also clears
-the slip total. Once locked, a total of three slips either way drops lock and restarts the
-search. The search also restarts on every valid write of N and when no lock is declared within
+the slip total. Eight windows (5.12 us) after lock is declared, the detector marks lock as
+settled for the monitor. Once locked, a total of three slips either way drops lock and restarts
+the search. The search also restarts on every valid write of N and when no lock is declared within
 10 us of releasing hold. Before lock, slips never restart it.
 
 A write of N during the bias wait is taken without a restart, because the search has not begun.
@@ -45,9 +46,9 @@ A write at any later time restarts the search, in acquisition as well as in lock
 
 The timeout restarts the search at most three times in a row. When the fourth attempt also
 times out, the sequencer stops restarting and leaves the loop in acquisition on the last band,
-with the PFD enabled and lock detection armed, so a target out of range keeps out_of_range set
-and RESTARTS reads 3 instead of climbing to 255. A declared lock, a valid write of N or reset
-clears the count of attempts.
+with the PFD enabled and lock detection armed. A target out of range is therefore searched four
+times in all and keeps out_of_range set. A declared lock, a valid write of N or reset clears
+the count of attempts.
 
 ## Jitter monitor
 
@@ -77,7 +78,7 @@ cycles for the DAC to settle.
 Each point is presented on the registers as soon as it is calibrated, and the sweep waits
 until it is released. You poll MONITOR until bit 0 (point ready) is set, read POINT, CODE,
 ONES, CAL_LOW and CAL_HIGH, and write 1 to MONITOR bit 1 to release it. Bit 0 falls on the
-second rising edge after the write. After point 15 is released, STATUS reads done and busy
+rising edge after the one that takes the write. After point 15 is released, STATUS reads done and busy
 falls. Note that a reader that never releases a point keeps the monitor busy until lock is
 lost or reset is applied.
 
