@@ -249,17 +249,15 @@ Outcome lock_from_reset(Watch& watch, const Parameters& parameters, int n, doubl
                        mean * 1e12));
 }
 
-// Lock, then check the extra condition. At N=16 the trace runs from lock for 20 us.
+// Lock, then check the extra condition. At N=16 the trace runs from reset to 20 us after lock,
+// because the flow replays it on the gate netlist, which can only start from reset.
 Outcome lock_case(const Parameters& parameters, int n) {
     Watch watch(parameters);
     bool tracing = n == 16 && !lock_trace.empty();
     double traced = 0;
-    auto outcome = lock_from_reset(watch, parameters, n, 0, [&](Watch& locked) {
-        if (tracing) {
-            locked.loop.trace(lock_trace);
-            traced = locked.loop.now();
-        }
-    });
+    if (tracing)
+        watch.loop.trace(lock_trace);
+    auto outcome = lock_from_reset(watch, parameters, n, 0, [&](Watch& locked) { traced = locked.loop.now(); });
     if (!outcome.pass)
         return outcome;
     int restarts = watch.read(address_restarts);
@@ -738,11 +736,13 @@ Outcome lock_for_monitor(Watch& watch, const Parameters& parameters, double mean
 Outcome monitor_sweep(const Parameters& parameters) {
     const double sigma = 10e-12;
     Watch watch(parameters);
+
+    // Trace from reset, so that the flow can replay the sweep on the gate netlist
+    if (!sweep_trace.empty())
+        watch.loop.trace(sweep_trace);
     auto locked = lock_for_monitor(watch, parameters, 0, sigma);
     if (!locked.pass)
         return locked;
-    if (!sweep_trace.empty())
-        watch.loop.trace(sweep_trace);
     auto sweep = run_monitor(watch, 1e-3);
     watch.loop.end_trace();
     if (watch.done_seen && !(sweep.status & status_done))

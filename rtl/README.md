@@ -155,6 +155,7 @@ prints the name of each such bit.
 
 The bench reads the model's typical parameters from `tests/cases/model_tt.txt`. Another set
 can be given with `--parameters FILE`. For the flow's power, `--vcd FILE` writes a VCD of the
-logic in case lock_n16 from the moment lock is declared for 20 us, and `--vcd-sweep FILE` one
-of case monitor_sweep over the whole sweep (about 430 us, 6 MB). Times are in ps, and the
-design sits in scope `TOP.weylock_logic`.
+logic in case lock_n16 from reset to 20 us after lock is declared, and `--vcd-sweep FILE` one
+of case monitor_sweep from reset to the end of the sweep (about 460 us, 7 MB). Both start at
+reset because the flow replays their ports on the routed netlist, which has no other way into
+the RTL's state. Times are in ps, and the design sits in scope `TOP.weylock_logic`.
