@@ -7,6 +7,21 @@ source [file join [file dirname [info script]] checks.tcl]
 
 read_liberty $::env(WEYLOCK_LIB)
 read_db $::env(WEYLOCK_ODB)
+
+if {$::env(WEYLOCK_MODE) eq "probes"} {
+    # List every instance output for the replay's dump, which adds the ports itself
+    set probes [open $out.vh w]
+    set count 0
+    foreach pin [get_pins * -filter "direction==output"] {
+        set instance [get_full_name [get_cells -of_objects $pin]]
+        puts $probes "\$dumpvars(0, replay_tb.dut.\\$instance .[get_property $pin lib_pin_name]);"
+        incr count
+    }
+    close $probes
+    puts "probes: $count instance outputs"
+    exit
+}
+
 read_spef $::env(WEYLOCK_SPEF)
 set results [open $out.txt w]
 
@@ -40,18 +55,27 @@ if {$::env(WEYLOCK_MODE) eq "timing"} {
         puts $results "antenna_nets [check_antennas -report_file $out-antenna.rpt]"
     }
 } else {
-    # Clocks for power
+    # Clocks in lock at N=16, with mon_clk left to the trace because it runs only in calibration
     create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
-    create_clock -name fdiv -period 5.0 [get_ports fdiv]
+    create_clock -name fdiv -period 20.0 [get_ports fdiv]
     set_propagated_clock [all_clocks]
 
-    # Activity in lock with the monitor idle. Data inputs toggle 0.1 times a ref_clk cycle (0.005 per ns),
-    # rst_n stays high, mon_clk is stopped, and the register activity is propagated from there. The density
-    # is given in transitions per ns because -activity counts against the fastest clock, which is fdiv.
-    set_power_activity -input -density 0.005
-    set_power_activity -input_ports {rst_n mon_clk} -density 0.0
+    # Take the activity of every driver from the replay on this netlist
+    read_vcd -scope replay_tb/dut $::env(WEYLOCK_VCD)
+
+    # Count the drivers whose activity came from the trace or from a clock
+    set drivers [concat [get_pins * -filter "direction==output"] [get_ports * -filter "direction==input"]]
+    set annotated 0
+    foreach driver $drivers {
+        if {[lindex [get_property $driver activity] 2] in {vcd clock}} {
+            incr annotated
+        }
+    }
+    puts $results "drivers [llength $drivers]"
+    puts $results "annotated_drivers $annotated"
 
     report_power > $out.rpt
+    report_activity_annotation >> $out.rpt
     set total [lindex [sta::design_power [sta::cmd_scene]] 3]
     puts $results "power_mw [expr {$total * 1e3}]"
 }
