@@ -16,7 +16,7 @@ Features
 * Loop bandwidth 1.6 to 2.3 MHz at N=16 with at most 1.7 dB of peaking (model)
 * Integrated jitter 9.81 ps rms at ss, 10 kHz to 25 MHz (estimate)
 * Static phase error under 30 ps and reference spur under -90 dBc at every corner
-* 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 6.17 mW more for the logic (flow estimate)
+* 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 0.52 mW more for the logic in lock (routed logic)
 * Jitter monitor with a 7-bit current-starved delay chain spanning 640 to 700 ps,
   self-ranging sweep and ring-mode calibration counted against the reference
 * Register port of sixteen 8-bit addresses on the reference clock
@@ -437,26 +437,40 @@ Summary
      - ripple bench, CI, one ripple period, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
-     - 0, 0.772 ns, 0.110 ns
+     - 0, 0.703 ns, 0.129 ns
      -
      -
-     - flow bench, CI, sky130hd slow and fast with a 5% derate
-   * - Logic power at 50 MHz
+     - flow bench at 80a192c, sky130hd slow and fast with a 5% derate
+   * - Logic power in lock
      - at most 14 mW
-     - 6.17 mW
+     - 0.516 mW
      -
      -
-     - flow bench, CI, tt_025C_1v80
+     - flow bench at 80a192c, tt_025C_1v80, activity of the logic bench's lock_n16
+   * - Logic power in lock (project row)
+     - at most 1 mW
+     - 0.516 mW
+     -
+     -
+     - the same run
+   * - Logic power in a sweep
+     -
+     - 1.169 mW
+     -
+     -
+     - flow bench at 80a192c, tt_025C_1v80, activity of the logic bench's monitor_sweep
    * - Total power, loop and logic (goal)
      - at most 14 mW
-     - 11.18 mW
+     - 5.53 mW
      -
      -
-     - loop and flow benches, CI, at tt
+     - loop bench (CI of eebbafd) and flow bench (at 80a192c), at tt
 
-The CI run is of commit eebbafd on a clean clone. Figures of the loop model come from the
-model fitted to the block runs of the same corner, and every run that holds the ring
-oscillator simulates its extraction. Every other figure comes from the schematic.
+The CI run is of commit eebbafd on a clean clone. The logic's figures come from one run of
+the flow bench by hand at 80a192c (``signoff sim signoff/weylock.toml flow``) on its routed
+netlist with extracted parasitics. Figures of the loop model come from the model fitted to
+the block runs of the same corner, and every run that holds the ring oscillator simulates
+its extraction. Every other figure comes from the schematic.
 
 Oscillator
 ----------
@@ -1454,7 +1468,8 @@ Comparison with the published macro
        prescaler, estimated from their devices (Area), without the logic's counters
    * - Power
      - 0.8 to 1.2 uW idle, from operating points of the whole monitor and of its inputs
-       alone, added to the loop's power. The active sweep's power was not measured.
+       alone, added to the loop's power. The analog part's power during a sweep was not
+       measured. The logic draws 0.65 mW more in a sweep than in lock (Logic).
 
 The slides' own figures for resolution, self-noise, area and power were not at hand for
 this datasheet, so the comparison with the published macro is by its circuit. The chain
@@ -1506,32 +1521,53 @@ Logic
 
 The logic was taken through the stock OpenROAD flow on sky130hd by ``flow/run`` (``make
 flow``), with timing repaired at ss_100C_1v60 and ff_n40C_1v95 together and a 5% derate.
-The routed design is read once at each corner with its extracted parasitics, and once at
-tt_025C_1v80 for power with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopped.
+The behavioural clock gates of the RTL become the kit's sky130_fd_sc_hd__dlclkp_1 cells
+(``flow/clock_gate.v``) on the monitor, the band search and the sequencer. The routed
+design is read once at each corner with its extracted parasitics, and twice at tt_025C_1v80
+for power.
 
-.. list-table:: Logic after routing (flow bench)
+Power is taken in lock at N=16, with ref_clk and fdiv at 50 MHz, and during a monitor
+sweep. The activity comes from the logic bench. Its traces of cases lock_n16 and
+monitor_sweep run from reset, and their ports are replayed on the routed netlist in Icarus
+with the kit's functional models. The replay must give the RTL's outputs before every
+rising reference edge. OpenSTA then reads the replay's dump, in which every instance output
+and port carries its own activity, over the window in lock (from lock to 20 us after it)
+or over the sweep (mon_en high, about 433 us).
+
+.. list-table:: Logic after routing (flow bench at 80a192c)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Routing DRC and antenna violations
      - 0
+   * - Slew, capacitance and fanout violators, slow and fast
+     - 0
+   * - Unclocked register pins, unconstrained endpoints and combinational loops, slow and fast
+     - 0
    * - Setup slack, slow / fast
-     - 0.772 ns / 2.835 ns
+     - 0.703 ns / 2.813 ns
    * - Hold slack, slow / fast
-     - 0.299 ns / 0.110 ns
-   * - Power at tt, 50 MHz
-     - 6.17 mW
-   * - Flip-flops, synthesised area
-     - 854, 49211 um\ :sup:`2`
+     - 0.423 ns / 0.129 ns
+   * - Power in lock, tt
+     - 0.516 mW (clock trees 58%, flip-flops 35%, other gates 7%)
+   * - Power in a sweep, tt
+     - 1.169 mW
+   * - Drivers with activity from the replay, lock and sweep
+     - 3255 of 3255
+   * - Flip-flops, clock gates, synthesised area
+     - 339, 3, 24702 um\ :sup:`2`
    * - Run time
-     - 39.2 CPU minutes in the CI run of 6777fb6, 27.4 of them in detailed routing
+     - 18.5 CPU minutes (10.7 minutes on two cores), about 12 CPU seconds of them in the
+       traces, the replay and the power runs
 
 The worst setup path is the fdiv Gray counter at its 4 ns period at the slow corner, and
-the worst hold path the reset release into the monitor's period registers at the fast
-corner. The logic draws about ten times the 0.6 mW that the architecture's power budget
-held for it, a third each in its registers, its combinational gates and its clock trees,
-and the total with the loop's power at tt stays under 14 mW (11.18 mW, CI of eebbafd).
+the worst hold path the reset release into the registers that sample the mon_clk counter,
+at the fast corner. In lock only the reset synchronizer, the lock detector, the fdiv
+counter and the registers are clocked, and the logic draws about half of the 1 mW that the
+architecture's budget holds for it. A sweep adds 0.65 mW, about equally in the monitor's
+clock tree and in its flip-flops. The total with the loop's power at tt is 5.53 mW against
+14 mW.
 
 Area
 ----

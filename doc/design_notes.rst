@@ -625,11 +625,41 @@ Monitor end points off the plateau
    counts that found the plateaus.
 
 Logic power against its budget
-   The routed logic draws 6.17 mW at tt with ref_clk at 50 MHz and fdiv at
-   200 MHz (flow bench), about ten times the 0.6 mW that the architecture's
-   budget held for it. Its 854 flip-flops, the gates between them and the two
-   clock trees take about a third each. The total with the loop's power at tt
-   still meets the 14 mW of the specification, so the logic was not reworked.
+   The routed logic drew 6.17 mW at tt with fdiv timed at 200 MHz, where lock
+   runs it at 50 MHz, and with every data input toggling 0.1 times a reference
+   cycle (flow bench), about ten times the budget. Its 854 flip-flops, the gates
+   between them and the two clock trees took about a third each, and 637 of the
+   flip-flops sat in monitor_fsm, clocked every cycle whether the monitor ran or
+   not. With the clock gates and the smaller point store the routed logic holds
+   339 flip-flops, and the flow now takes its power from the logic bench's own
+   activity in lock and in a sweep (Activity from the RTL's names). It draws
+   0.516 mW in lock and 1.169 mW in a sweep (``signoff sim signoff/weylock.toml
+   flow`` at 80a192c, routed netlist with its extracted parasitics at
+   tt_025C_1v80). The clock trees take 58% of the lock figure, the flip-flops 35%
+   and the gates between them 7%. The old settings give 1.04 mW on the same
+   netlist, and 0.84 mW with fdiv at 50 MHz.
+
+Activity from the RTL's names
+   OpenSTA's ``read_vcd`` looks up each variable of a trace as a pin of the
+   netlist. The logic bench's Verilator trace names the RTL's signals
+   (``TOP.weylock_logic.detector.count``), while the routed netlist names each
+   flip-flop after its register (``detector.count[3]$_DFF_PN0_``) and every
+   other net by number. Read onto the routed netlist of 80a192c, the trace of
+   lock_n16 annotated the 48 port pins and none of the 3,237 instance outputs,
+   so every register's activity would have come from OpenSTA's propagation.
+
+   The flow therefore replays the bench's traced ports on ``6_final.v`` in
+   Icarus with the kit's functional models (``flow/replay_tb.v``) and reads that
+   dump, in which every instance output is named as the netlist names it. The
+   replay compares the netlist's outputs with the trace's before every rising
+   reference edge, and a single difference fails the bench (1,889 edges in lock
+   and 22,832 in the sweep, none differing). The dump holds only the drivers, and
+   OpenSTA gives each load its driver's activity. On a synthesised netlist this
+   gave the same power as a dump of every pin. A netlist can't be started in the
+   RTL's state, so both traces now run from reset, and ``replay-stimulus`` finds
+   the window in lock (from the rise of locked to the trace's end) or of the
+   sweep (mon_en high in lock). The traces, the replay and both power runs add
+   about 12 CPU seconds to the flow.
 
 Sweep through a loss of lock
    monitor_fsm had no lock input. In the case of the design review (finding 31),

@@ -352,13 +352,17 @@ yet.
      - Clock gates on the monitor, the band search and the sequencer, and points read
        one at a time with a handshake, so monitor_fsm keeps 117 flip-flop bits
        (Yosys before mapping). Power in lock and in a sweep.
-     - logic bench VCD of lock_n16 (``--vcd``), in which the gated clocks do not
-       toggle in lock; open: the flow's power in lock and in a sweep
+     - flow bench ``power_mw`` 0.516 mW in lock and ``power_sweep_mw`` 1.169 mW in a
+       sweep, from a gate-level replay of the logic bench's traces of lock_n16 and
+       monitor_sweep (``signoff sim`` at 80a192c), against a project row of 1 mW
    * - 33
      - The flow writes report_check_types and check_setup but counts neither.
      - Serious
-     - Both counted into violations.
-     - open: the logic in lock is not built yet
+     - Both counted into violations at both corners from OpenSTA's counters and
+       check_setup's lists, and a report that can't be read fails the bench.
+     - ``tests/flow/checks_test.tcl`` (one unclocked flop, one loop, an output without
+       a delay, a garbled message); flow bench progress lines (``signoff sim`` at
+       80a192c, every count 0)
    * - 34
      - 20 mV at 10 MHz on the supply moves the output 267 to 510 ps.
      - Serious

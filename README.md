@@ -78,11 +78,13 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
-| Logic routing and antenna violations | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
-| Logic setup slack | at least 0 ns | 0.772 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic hold slack | at least 0 ns | 0.110 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic power at 50 MHz | at most 14 mW | 6.17 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics |
-| Total power, loop and logic | at most 14 mW | 11.18 mW | | | goal of `signoff/weylock.toml`, the loop bench's and the flow bench's power at tt |
+| Logic violations (routing, antenna, slew, capacitance, fanout, unclocked, unconstrained, loops) | 0 | 0 | | | flow bench by hand at 80a192c, routed sky130hd layout |
+| Logic setup slack | at least 0 ns | 0.703 ns | | | flow bench by hand at 80a192c, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic hold slack | at least 0 ns | 0.129 ns | | | flow bench by hand at 80a192c, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic power in lock | at most 14 mW | 0.516 mW | | | flow bench by hand at 80a192c, tt_025C_1v80 with routed parasitics, activity of the logic bench's lock_n16 |
+| Logic power in lock (project row) | at most 1 mW | 0.516 mW | | | the same run |
+| Logic power in a sweep | | 1.169 mW | | | the same run, activity of the logic bench's monitor_sweep |
+| Total power, loop and logic | at most 14 mW | 5.53 mW | | | goal of `signoff/weylock.toml`, the loop bench's power at tt (CI of eebbafd) and the flow bench's in lock (at 80a192c) |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
 larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
@@ -181,7 +183,7 @@ The measurements live in `src/measure/` and have their own unit tests.
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | 0.01 |
 | ripple | every loop block, with the monitor's two input buffers in the whole deck | `dj_pp_ps` for 20 mV at 10 MHz on the IP's supply over one ripple period and the ring's lag behind it (stretch) | 2.77 / 2.68 / 3.14 |
 | start | bias, vco_vi, vco (extracted) | `start_drift_pct` (the ring at each band search count against its settled frequency, from a 1 us supply ramp at the logic's times), `plate_drift_pct` (the ring after a band change with the off-band plates started at 0 V and at vdd) | 1.82 / 1.58 / 2.80, with the plate runs |
-| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` | 19.5 (the flow's own logs) |
+| flow | none | `violations`, `setup_slack_ns`, `hold_slack_ns`, `power_mw` (in lock), `power_sweep_mw` | 18.5 (by hand at 80a192c, after the clock gates) |
 
 The loop bench runs the split form of the closed loop at every corner. It first runs
 the model bench's block runs, with every band at the window's ends and only the band that
@@ -256,8 +258,10 @@ the run is written under `build/flow`, which is emptied first, and the seed is f
 is repaired at two corners at once (ss_100C_1v60 and ff_n40C_1v95) with the 5% derate of
 `flow/constraint.sdc`. After the clock tree is built, the SDC is read again before timing
 repair, so that the port delays count from the mean clock arrival at the registers. The
-routed design is then read with its extracted parasitics once at each corner, one corner at
-a time, and once at tt_025C_1v80 for power.
+RTL's clock gate (`rtl/clock_gate.sv`) is replaced in the flow by `flow/clock_gate.v`, which
+holds the kit's sky130_fd_sc_hd__dlclkp_1. The routed design is then read with its
+extracted parasitics once at each corner, one corner at a time, and twice at tt_025C_1v80
+for power.
 
 | Clock | Period | Reason |
 |---|---|---|
@@ -271,15 +275,23 @@ read, and the analog controls must settle within half a reference period.
 
 | Figure | Meaning |
 |---|---|
-| `violations` | Routing DRC and antenna violations of the final layout |
+| `violations` | Routing DRC and antenna violations of the final layout, and at both corners the slew, capacitance and fanout violators, unclocked register pins, unconstrained endpoints and combinational loops |
 | `setup_slack_ns` | Worst setup slack of the slow and fast corners |
 | `hold_slack_ns` | Worst hold slack of the slow and fast corners |
-| `power_mw` | Logic power at tt with ref_clk at 50 MHz, fdiv at 200 MHz and mon_clk stopped |
+| `power_mw` | Logic power at tt in lock at N=16, ref_clk and fdiv at 50 MHz, from 20 us after lock in case lock_n16 |
+| `power_sweep_mw` | Logic power at tt over the sweep of case monitor_sweep |
 
-For power, the data inputs toggle 0.1 times a reference cycle, rst_n stays high, and the
-registers' activity is propagated from there. The run takes about 16 minutes on two cores.
-Its reports are kept in `build/flow`, as `timing-slow.rpt`, `timing-fast.rpt` and
-`power-typical.rpt`.
+The activity comes from the logic bench. `flow/run` runs `build/bin/weylock-logic-bench`
+with `--vcd` and `--vcd-sweep`, and `build/bin/replay-stimulus` turns each trace's ports
+into a stimulus for `flow/replay_tb.v`. Icarus replays it on `6_final.v` with the kit's
+functional models, and the replay fails unless the netlist's outputs equal the trace's
+before every rising reference edge. OpenSTA reads the replay's dump of every instance output
+and port, and every driver must get its activity from it or from a clock. The RTL's own
+names reach only the ports of the routed netlist, hence the replay (design notes, Activity
+from the RTL's names). A report that is missing or that can't be read fails the bench. The
+run takes about 11 minutes on two cores. Its reports are kept in `build/flow`, as
+`timing-slow.rpt`, `timing-fast.rpt`, `power-lock.rpt`, `power-sweep.rpt` and the
+replays' logs.
 
 ## Status
 
