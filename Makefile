@@ -58,9 +58,9 @@ loop-locked: build
 	$(BENCH) $@ --corner $(CORNER) --step $(STEP) --reltol $(RELTOL) --abstol $(ABSTOL) --chgtol $(CHGTOL) \
 		--vntol $(VNTOL) --method $(METHOD)
 
-.PHONY: monitor-supply
+.PHONY: monitor-supply monitor-noise monitor-power
 
-monitor-supply: build
+monitor-supply monitor-noise monitor-power: build
 	$(BENCH) $@ --corner $(CORNER)
 
 .PHONY: lint reset logic

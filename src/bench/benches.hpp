@@ -17,6 +17,8 @@ void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150 and +150 ps
 void monitor_supply_bench(const std::string& corner);   // the supply run of the monitor bench alone
+void monitor_noise_bench(const std::string& corner);    // by hand, self-noise estimate from .noise
+void monitor_power_bench(const std::string& corner);    // by hand, active power in sampling and calibration
 void loop_bench(const std::string& corner);
 void loop_bench(const std::string& corner, bool whole);  // whole: the transistor deck at any corner
 void tuning_bench(const std::string& corner);

@@ -44,6 +44,8 @@ int main(int argc, char** argv) {
         {"monitor", weylock::monitor_bench},
         {"monitor-offsets", weylock::monitor_offsets_bench},
         {"monitor-supply", weylock::monitor_supply_bench},
+        {"monitor-noise", weylock::monitor_noise_bench},
+        {"monitor-power", weylock::monitor_power_bench},
         {"loop", [](const std::string& corner) { weylock::loop_bench(corner); }},
         {"tuning", weylock::tuning_bench},
         {"model", weylock::model_bench},
@@ -73,7 +75,7 @@ int main(int argc, char** argv) {
             bench = "?";
     }
     if (!benches.count(bench) || (!options.empty() && bench != "line-drift" && bench != "loop-locked")) {
-        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|loop|loop-whole|ripple|start|start-full|start-power|tuning|line-drift|loop-locked [--corner tt|ss|ff] [--option value ...]\n");
+        std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|monitor-noise|monitor-power|loop|loop-whole|ripple|start|start-full|start-power|tuning|line-drift|loop-locked [--corner tt|ss|ff] [--option value ...]\n");
         return 2;
     }
 

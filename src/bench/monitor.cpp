@@ -4,6 +4,7 @@
 #include "count_search.hpp"
 #include "edges.hpp"
 #include "monitor.hpp"
+#include "monitor_decks.hpp"
 #include "settling.hpp"
 #include "spice.hpp"
 
@@ -20,13 +21,13 @@
 
 namespace weylock {
 
-namespace {
-
 const std::vector<std::string> monitor_cells{"mon_dac", "mon_dac_fixed", "mon_cell", "mon_bias", "mon_mux",   "mon_latch",
                                              "mon_ctrl", "mon_s2d",  "mon_d2s",  "prescaler", "bias"};
 
-constexpr double period = 20e-9;
-constexpr double first_edge = 10e-9;  // reference source edges cross mid-swing at first_edge + k period
+namespace {
+
+constexpr double period = monitor_period;
+constexpr double first_edge = monitor_first_edge;
 constexpr double sigma_true = 10e-12;
 constexpr int sweep_codes = 16;
 constexpr int highest_code = 127;
@@ -67,6 +68,8 @@ std::vector<double> displacement_set(const Setting& setting) {
         throw MeasureError(path + " is not a set of mean 0 and sigma 10 ps");
     return values;
 }
+
+}  // namespace
 
 Deck monitor_deck(const Setting& setting, const std::string& name) {
     Deck deck(setting, name);
@@ -162,12 +165,7 @@ Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     return deck;
 }
 
-struct Search {
-    int centre;     // first code past the change
-    bool ones_low;  // the bit reads one at code 0
-};
-
-Search coarse_result(const Setting& setting, const std::string& log, double mean) {
+MonitorSearch coarse_result(const Setting& setting, const std::string& log, double mean) {
     const double vdd = setting.corner.vdd;
     auto values = measured(log);
     bool first = measured(values, "search_first") > 0.5 * vdd;
@@ -176,6 +174,10 @@ Search coarse_result(const Setting& setting, const std::string& log, double mean
         throw MeasureError(text("out of range: the code range does not reach the edge at a mean of %+.0f ps", mean * 1e12));
     return {int(std::lround(measured(values, "search_high"))), first};
 }
+
+namespace {
+
+using Search = MonitorSearch;
 
 // Ring period at each code, from the prescaler output as the logic counts it
 class Calibration {

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <map>
 #include <numeric>
 
 namespace weylock::model {
@@ -344,6 +345,30 @@ std::vector<double> edge_timing_density(const std::vector<double>& sweep_hz, con
     for (double& density : timing)
         density = density / (slew * slew) + 2 * folded / reference_hz;
     return timing;
+}
+
+SelfNoise self_noise(const std::vector<StageNoise>& stages, double lines) {
+    require(!stages.empty(), "the monitor's self-noise needs its stages");
+    require(std::isfinite(lines) && lines >= 0, "the bias lines' timing noise must be finite and not negative");
+    std::map<int, double> shared_by_path;
+    double own = 0, shared = 0;
+    for (const auto& stage : stages) {
+        require(std::isfinite(stage.own) && stage.own >= 0 && std::isfinite(stage.shared) && stage.shared >= 0,
+                "stage " + stage.name + " needs finite noise that is not negative");
+        require(std::isfinite(stage.slope) && stage.slope > 0, "stage " + stage.name + " needs a positive slope");
+        require(stage.own + stage.shared > 0, "stage " + stage.name + " carries no noise");
+        own += stage.own / (stage.slope * stage.slope);
+        shared_by_path[stage.path] += std::sqrt(stage.shared) / stage.slope;
+    }
+    for (const auto& [path, seconds] : shared_by_path)
+        shared += seconds * seconds;
+    return {std::sqrt(own), std::sqrt(shared), lines, std::sqrt(own + shared + lines * lines)};
+}
+
+double sigma_bias(double sigma, double self_noise) {
+    require(std::isfinite(sigma) && sigma > 0, "a sigma reading must be positive");
+    require(std::isfinite(self_noise) && self_noise >= 0, "self-noise must be finite and not negative");
+    return std::hypot(sigma, self_noise) / sigma - 1;
 }
 
 }  // namespace weylock::model

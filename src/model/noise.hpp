@@ -99,4 +99,28 @@ double two_line_density(double gain_a, double density_a, double gain_b, double d
 std::vector<double> edge_timing_density(const std::vector<double>& sweep_hz, const std::vector<double>& voltage_density,
                                         double slew, double reference_hz, const std::vector<double>& offsets);
 
+// One switching stage of the monitor held at its switching point: the noise voltage at its
+// output from its own devices and from the rest of the circuit, each integrated over the band
+// (V^2), and the magnitude of the output's slope at its crossing (V/s). The latch gives its
+// input-referred noise and the slope of the data difference at its decision.
+struct StageNoise {
+    std::string name;
+    int path;  // stages of one path hang on the same bias lines
+    double own;
+    double shared;
+    double slope;
+};
+
+// Timing noise of the monitor's sampled edge pair (s rms)
+struct SelfNoise {
+    double own;     // every stage's own noise over its slope, added in power
+    double shared;  // the rest over the slope, added in amplitude along each path and in power across paths
+    double lines;   // the bias lines through the paths' delay gains, as given
+    double total;   // the three in power
+};
+SelfNoise self_noise(const std::vector<StageNoise>& stages, double lines);
+
+// Relative error of a sigma reading when the monitor's own timing noise adds to it in power
+double sigma_bias(double sigma, double self_noise);
+
 }  // namespace weylock::model

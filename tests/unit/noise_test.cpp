@@ -329,3 +329,48 @@ TEST(Noise, RefusesMissingOrGarbledInput) {
     EXPECT_THROW(two_line_density(1, 1e-16, -1, nan, 1e-16), ModelError);
     EXPECT_THROW(two_line_density(1, -1e-16, -1, 1e-16, 1e-16), ModelError);
 }
+
+TEST(Noise, MonitorSelfNoiseFromStages) {
+    // 1 mV rms over 1 V/ns is 1 ps
+    auto one = self_noise({{"cell", 0, 1e-6, 0, 1e9}}, 0);
+    EXPECT_NEAR(one.own, 1e-12, 1e-18);
+    EXPECT_NEAR(one.total, 1e-12, 1e-18);
+
+    // Own noise adds in power, whichever path and order
+    auto two = self_noise({{"a", 0, 1e-6, 0, 1e9}, {"b", 1, 4e-6, 0, 2e9}}, 0);
+    auto swapped = self_noise({{"b", 1, 4e-6, 0, 2e9}, {"a", 0, 1e-6, 0, 1e9}}, 0);
+    EXPECT_NEAR(two.own, std::sqrt(2.0) * 1e-12, 1e-18);
+    EXPECT_NEAR(swapped.own, two.own, 1e-18);
+
+    // Shared noise adds in amplitude along a path and in power across paths
+    auto along = self_noise({{"a", 0, 0, 1e-6, 1e9}, {"b", 0, 0, 1e-6, 1e9}}, 0);
+    auto across = self_noise({{"a", 0, 0, 1e-6, 1e9}, {"b", 1, 0, 1e-6, 1e9}}, 0);
+    EXPECT_NEAR(along.shared, 2e-12, 1e-18);
+    EXPECT_NEAR(across.shared, std::sqrt(2.0) * 1e-12, 1e-18);
+
+    // The bias lines join in power
+    auto all = self_noise({{"a", 0, 9e-6, 0, 1e9}}, 4e-12);
+    EXPECT_NEAR(all.total, 5e-12, 1e-18);
+    EXPECT_NEAR(all.lines, 4e-12, 1e-18);
+}
+
+TEST(Noise, SigmaBiasOfAReading) {
+    // 3 ps of self-noise on a 10 ps reading is 4.4% high, and 0.4 ps is 0.08%
+    EXPECT_NEAR(sigma_bias(10e-12, 3e-12), std::sqrt(109.0) / 10 - 1, 1e-12);
+    EXPECT_NEAR(sigma_bias(10e-12, 0.4e-12), 0.0008, 1e-6);
+    EXPECT_NEAR(sigma_bias(3e-12, 10e-12), std::sqrt(109.0) / 3 - 1, 1e-12);
+    EXPECT_DOUBLE_EQ(sigma_bias(10e-12, 0), 0);
+}
+
+TEST(Noise, MonitorSelfNoiseRefusesGarbledStages) {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_THROW(self_noise({}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, 1e-6, 0, 0}}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, 1e-6, 0, -1e9}}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, nan, 0, 1e9}}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, -1e-6, 0, 1e9}}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, 0, 0, 1e9}}, 0), ModelError);
+    EXPECT_THROW(self_noise({{"a", 0, 1e-6, 0, 1e9}}, nan), ModelError);
+    EXPECT_THROW(sigma_bias(0, 1e-12), ModelError);
+    EXPECT_THROW(sigma_bias(10e-12, -1e-12), ModelError);
+}

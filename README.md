@@ -152,7 +152,9 @@ that deck for 2 us from the split bench's locked state at the solver setting tha
 and `RELTOL` give, and `make line-drift` measures the ring's fixed lines against the
 solver setting on a short deck (design notes, Fixed-line drift and the solver setting).
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
-and `make monitor-supply` runs the monitor's supply-sensitivity run alone. `make start-full`
+`make monitor-supply` runs the monitor's supply-sensitivity run alone, `make monitor-noise`
+estimates the monitor's own timing noise from .noise at bias points, and `make monitor-power`
+runs the active monitor's power while it samples and while it calibrates. `make start-full`
 and `make start-power` run the start-up cases that are too long for the start bench.
 `make ripple` runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
 the datasheet plots from the last `signoff run signoff/weylock.toml` (or from the run
