@@ -72,8 +72,8 @@ struct Hold {
     double value = 0;
 };
 
-// One stage with its inputs held and its output free. Its own devices are those of `instance`,
-// or only the ones listed.
+// One stage with its inputs held and its output free. Its own devices are those of its
+// instances, or only the ones listed (every device of a mux).
 struct Stage {
     std::string name;
     Path path;
@@ -127,9 +127,10 @@ std::vector<Stage> path_stages(Path path) {
     return stages;
 }
 
-// The latch evaluating with both data inputs at mid-rail, where its sense nodes balance. In the
-// edge runs db has fallen before d rises, so the decision follows d alone and the data
-// converter of db is left out.
+// The latch evaluating with both data inputs at mid-rail, where its sense nodes balance. At
+// that operating point its gain from d to the sense nodes is small (0.05 at tt), so the noise
+// referred to its input comes out high rather than low. In the edge runs db has fallen before
+// d rises, so the decision follows d alone and the data converter of db is left out.
 Stage latch_stage() {
     return {"latch",
             latch_path,
@@ -235,26 +236,12 @@ Deck held_deck(const Setting& setting, const std::string& name, int code, const 
 
 std::string hold_source(std::size_t index) { return "vhold" + std::to_string(index); }
 
-// First crossing of level in either direction inside [from, to], with the slope there
-struct Crossing {
-    double time;
-    double slope;
-};
-
-Crossing first_crossing(const Trace& trace, double level, double from, double to, const std::string& what) {
-    double first = NAN;
-    for (Edge edge : {Edge::rising, Edge::falling}) {
-        auto found = window(crossings(trace, level, edge, 0.02), from, to);
-        if (!found.empty() && !(found.front() >= first))
-            first = found.front();
-    }
-    if (std::isnan(first))
+Crossing crossing_after(const Trace& trace, double level, double from, double to, const std::string& what) {
+    try {
+        return first_crossing(trace, level, from, to);
+    } catch (const MeasureError&) {
         throw MeasureError(what + text(" does not cross %.3f V after the edge", level));
-
-    // Take the slope over the samples either side of the crossing
-    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), first);
-    std::size_t i = std::clamp<std::size_t>(std::size_t(upper - trace.time.begin()), 1, trace.time.size() - 1);
-    return {first, std::fabs((trace.value[i] - trace.value[i - 1]) / (trace.time[i] - trace.time[i - 1]))};
+    }
 }
 
 Trace difference(const Waveforms& table, const std::string& first, const std::string& second) {
@@ -487,19 +474,19 @@ void monitor_noise_bench(const std::string& corner) {
                 hold.value = 0.5 * vdd;
             if (hold.level != Level::common)
                 continue;
-            auto crossing = first_crossing(difference(edges, hold.node, hold.sense), 0.0, from, to, hold.node);
+            auto crossing = crossing_after(difference(edges, hold.node, hold.sense), 0.0, from, to, hold.node);
             hold.value = 0.5 * (value_at(edges["v(" + hold.node + ")"], crossing.time) +
                                 value_at(edges["v(" + hold.sense + ")"], crossing.time));
         }
 
     // The latch integrates its input until its sense nodes have fallen a threshold, which
     // sets the bandwidth of the noise that it samples
-    auto clock = first_crossing(edges["v(xmon.clk)"], 0.5 * vdd, from, to, "the latch clock");
+    auto clock = crossing_after(edges["v(xmon.clk)"], 0.5 * vdd, from, to, "the latch clock");
     Trace sense = edges["v(xmon.xlatch.ra)"];
     const auto& other = edges["v(xmon.xlatch.rb)"].value;
     for (std::size_t n = 0; n < sense.value.size(); ++n)
         sense.value[n] = 0.5 * (sense.value[n] + other[n]);
-    auto regeneration = first_crossing(sense, 0.75 * vdd, clock.time, to, "the latch's sense nodes");
+    auto regeneration = crossing_after(sense, 0.75 * vdd, clock.time, to, "the latch's sense nodes");
     double integration = regeneration.time - clock.time;
     double latch_band = 1 / (2 * integration);
     progress(text("  latch integrates for %.1f ps", integration * 1e12) + text(", noise band %.2f GHz", latch_band * 1e-9));
@@ -520,7 +507,7 @@ void monitor_noise_bench(const std::string& corner) {
             output = edges["v(xmon.d)"];
             stage.level = 0.5 * vdd;
         }
-        stage.slope = first_crossing(output, stage.level, from, to, stage.name).slope;
+        stage.slope = crossing_after(output, stage.level, from, to, stage.name).slope;
         found.push_back({stage.name, int(stage.path), noise.own, noise.shared, stage.slope});
         slow.push_back({stage.name, int(stage.path), noise.own_slow, 0, stage.slope});
         progress("  " + stage.name + text(": held at %.3f V,", stage.holds.front().value) +

@@ -157,6 +157,20 @@ double mean_slew(const Trace& trace, double level, Edge edge, double from, doubl
     return sum / found.size();
 }
 
+Crossing first_crossing(const Trace& trace, double level, double from, double to, double hysteresis) {
+    double first = NAN;
+    for (Edge edge : {Edge::rising, Edge::falling}) {
+        auto found = window(crossings(trace, level, edge, hysteresis), from, to);
+        if (!found.empty() && !(found.front() >= first))
+            first = found.front();
+    }
+    if (std::isnan(first))
+        throw MeasureError("no crossing of the level inside the window");
+    auto upper = std::upper_bound(trace.time.begin(), trace.time.end(), first);
+    std::size_t i = std::clamp<std::size_t>(std::size_t(upper - trace.time.begin()), 1, trace.time.size() - 1);
+    return {first, std::fabs((trace.value[i] - trace.value[i - 1]) / (trace.time[i] - trace.time[i - 1]))};
+}
+
 double drift_rate(const Trace& trace, double from, double to) {
     double middle = 0.5 * (from + to);
     return (average(trace, middle, to) - average(trace, from, middle)) / (middle - from);

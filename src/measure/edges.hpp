@@ -43,6 +43,14 @@ double value_at(const Trace& trace, double time);
 // Mean |dv/dt| of the samples around each crossing of level in one direction within [from, to]
 double mean_slew(const Trace& trace, double level, Edge edge, double from, double to);
 
+// First crossing of level in either direction inside [from, to], with |dv/dt| over the
+// samples either side of it
+struct Crossing {
+    double time;
+    double slope;
+};
+Crossing first_crossing(const Trace& trace, double level, double from, double to, double hysteresis = 0.02);
+
 // Drift rate over a window, from the averages of its two halves (units per second)
 double drift_rate(const Trace& trace, double from, double to);
 

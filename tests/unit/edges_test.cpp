@@ -125,6 +125,28 @@ TEST(Edges, MeanSlewOfFastRiseAndSlowFall) {
     EXPECT_THROW(mean_slew(trace, 3.0, Edge::rising, 0, 40e-9), MeasureError);
 }
 
+TEST(Edges, FirstCrossingEitherWay) {
+    // Rises at 2 V/ns through 1 V at 0.5 ns, falls at 0.5 V/ns through it at 7 ns
+    Trace rise_first{{0, 1e-9, 5e-9, 9e-9}, {0, 2, 2, 0}};
+    auto found = first_crossing(rise_first, 1.0, 0, 10e-9);
+    EXPECT_NEAR(found.time, 0.5e-9, 1e-15);
+    EXPECT_NEAR(found.slope, 2e9, 1e3);
+
+    // Falling first, the fall is taken
+    Trace fall_first{{0, 4e-9, 5e-9, 9e-9}, {2, 0, 0, 2}};
+    found = first_crossing(fall_first, 1.0, 0, 10e-9);
+    EXPECT_NEAR(found.time, 2e-9, 1e-15);
+    EXPECT_NEAR(found.slope, 0.5e9, 1e3);
+
+    // A window after the first crossing gives the second
+    found = first_crossing(rise_first, 1.0, 1e-9, 10e-9);
+    EXPECT_NEAR(found.time, 7e-9, 1e-15);
+    EXPECT_NEAR(found.slope, 0.5e9, 1e3);
+
+    EXPECT_THROW(first_crossing(rise_first, 3.0, 0, 10e-9), MeasureError);
+    EXPECT_THROW(first_crossing(Trace{{0, 1e-9}, {0, NAN}}, 1.0, 0, 10e-9), MeasureError);
+}
+
 TEST(Edges, WorstMagnitudeInBothOrders) {
     EXPECT_DOUBLE_EQ(worst_magnitude({-300, 40}), 300);
     EXPECT_DOUBLE_EQ(worst_magnitude({40, -300}), 300);
