@@ -587,7 +587,14 @@ void monitor_power_bench(const std::string& corner) {
                 throw MeasureError(text("the prescaler output is %.2f ring periods, not 16", ratio));
             progress(text("  ring period %.3f ns", mean_period(ring) * 1e9) + text(", prescaler %.2f ring periods", ratio));
         }
+        // Take the quiet draw from the half cycle before each falling reference edge
+        double quiet_w = 0;
+        for (int cycle = power_skip; cycle < power_cycles; ++cycle) {
+            double edge = first_edge + cycle * period;
+            quiet_w -= average(table["i(vmon)"], edge + 0.4 * period, edge + 0.475 * period) * vdd / (power_cycles - power_skip);
+        }
         progress(std::string("  ") + mode.name + text(": monitor supply %.1f uW,", monitor_w * 1e6) +
+                 text(" %.1f uW of it between edges,", quiet_w * 1e6) +
                  text(" imon %.1f uW from the bias block,", imon_w * 1e6) + text(" input drivers and loads %.1f uW", drivers_w * 1e6));
         figure(calibrating_mode ? "cal_power_uw" : "sweep_power_uw", (monitor_w + imon_w) * 1e6);
     }
