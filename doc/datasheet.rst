@@ -1421,38 +1421,160 @@ follower drives vbn until the copy carries exactly that current.
 Comparison with the published macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
+The published macro's figures are quoted as printed in "Jitter and timing measurement
+with CMOS circuits", with the subject of the slide that carries each one. Weylock's
+figures come from its schematics (the monitor is not drawn), in runs by hand at the
+commit given.
+
+.. list-table:: Published macro (0.13 um, 1.2 V) and Weylock monitor (SKY130, 1.8 V)
    :header-rows: 1
 
    * - Item
-     - Weylock monitor
-   * - Resolution
-     - 5.0 to 5.3 ps a code at the corners, 3.5 to 7.5 ps at the crossings (calibrated
-       step, monitor bench)
-   * - Measurable range
-     - 466 to 986 ps of chain span over the corners and crossings, which holds a 10 ps
-       distribution at +-150 ps with 4 sigma to spare everywhere
-   * - Accuracy on a known 10 ps set
-     - within 14% at the corners and at +-150 ps
-   * - Self-noise
-     - not estimated. The transient runs are noiseless, and no .noise estimate of the
-       chains and the latch was made.
-   * - Area
-     - not drawn. About 5100 um\ :sup:`2` for the chains, latch, DACs, converters and
-       prescaler, estimated from their devices (Area), without the logic's counters
+     - Published macro
+     - Slide
+     - Weylock
+     - Weylock run
+   * - Timing floor
+     - 0.4 ps, the reference compared with itself
+     - Resolution test (compare reference to itself), and resolution bandwidth ("0.4 ps
+       corresponds to ~ 850 GHz bandwidth")
+     - Self-noise 5.94 ps rms at tt, 7.09 at ss and 5.04 at ff (estimate)
+     - ``make monitor-noise``, tt at ae9acbf, ss and ff at 52e597f, .noise at bias
+       points
+   * - Delay per mV of the chain's supply
+     - About 0.5 ps/mV
+     - Delay calibration, sample measurement (delay against vdd_var)
+     - 0.045 ps/mV for the variable chain at code 64, 0.30 ps/mV from ref to the latch
+       clock
+     - ``make monitor-supply``, 509540e, tt
    * - Power
-     - 0.8 to 1.2 uW idle, from operating points of the whole monitor and of its inputs
-       alone, added to the loop's power. The active sweep's power was not measured.
+     - P ~1.2 mW at 1.2 V and f=200 MHz, for the reference chain, delay chain, latch
+       and i/o test point together
+     - Size and power
+     - 0.97 mW sampling and 1.15 mW calibrating at tt, at 1.8 V with a 50 MHz reference
+     - ``make monitor-power``, 9ff8fdf, tt
+   * - Area
+     - 3200 um\ :sup:`2` for the delay chains and latch, 3200 um\ :sup:`2` for the
+       counter
+     - Size and power
+     - 1434 um\ :sup:`2` for the chains, converters and latch, 3420 um\ :sup:`2` for
+       the DACs, replica bias and control, and 197 um\ :sup:`2` for the prescaler
+       (estimate from the devices)
+     - ``build/bin/area circuits monitor vco 3665.9``, ae9acbf
 
-The slides' own figures for resolution, self-noise, area and power were not at hand for
-this datasheet, so the comparison with the published macro is by its circuit. The chain
-is starved by a current DAC and built of differential cells with replica bias, where the
-published macro moved a separate supply under inverters, because a system on chip offers
-no such supply and the delay must not follow the common one. The latch is a sense
-amplifier sized for 1.8 V with a set-reset stage behind equal inverters, so that a
+Self-noise
+   Transient devices are noiseless, so no bench measures the monitor's own timing noise,
+   and the figure is an estimate from .noise at bias points. Each stage of both paths
+   (input gate and inverters, the drivers and mux, the five cells, the output converter)
+   is held at its switching point with its inputs on ideal sources, at the 50% code that
+   the coarse search finds. The noise voltage of its output from its own devices,
+   integrated from 1 kHz to 100 GHz, is divided by the output's slope where it crosses
+   that point in the monitor bench's edges, and the stages are added in power. The
+   latch's noise is referred to its input with both data inputs at mid-rail and taken
+   over the data edge's slope. The chains' bias lines join through the clock lead's gain
+   to each line, measured by moving each line 2 mV either way, so that their correlation
+   is kept. Noise below 1 kHz is slower than a whole sweep with its calibration and only
+   moves the mean.
+
+   .. list-table:: Self-noise estimate (``make monitor-noise``, tt at ae9acbf, ss and ff at 52e597f, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - 50% code
+        - Stages (ps rms)
+        - Bias lines (ps rms)
+        - Total (ps rms)
+        - 10 ps reads high by
+        - CPU minutes
+      * - tt
+        - 74
+        - 4.30
+        - 4.08
+        - 5.94
+        - 16.3%
+        - 4.37
+      * - ss
+        - 69
+        - 5.90
+        - 3.86
+        - 7.09
+        - 22.6%
+        - 3.38
+      * - ff
+        - 80
+        - 3.34
+        - 3.75
+        - 5.04
+        - 12.0%
+        - 4.92
+
+   The ten cells carry most of the stages' part, 0.9 to 2.0 ps each, because each
+   crosses its balance point at only 2 to 4 V/ns with 3 to 5 mV rms of its own noise
+   there. Of the totals, 1.2 to 2.0 ps (stages) and 1.35 to 1.54 ps (lines) lie below
+   1 MHz. Self-noise adds in power to the spread that the monitor reads, so a sigma s
+   reads as the square root of s squared plus the self-noise squared. A self-noise above
+   3 ps rms makes a 10 ps reading more than 4% high, and the estimate here makes it 12
+   to 23% high on top of the bench's own error. Readings of the order of the self-noise
+   are therefore upper bounds, and a larger reading can be corrected by subtracting the
+   self-noise in power, within the accuracy of this estimate. The design notes (Jitter
+   monitor, Self-noise of the chains) give the cause.
+
+Supply sensitivity
+   The published chain's delay was set by its own supply (vdd_var), so its 0.5 ps/mV is
+   both its control gain and its sensitivity to that supply. Weylock's chain is set by
+   its DAC current, and its delay moves about a tenth as much with the common supply.
+   The converters at both ends of the reference path add most of the 0.30 ps/mV from ref
+   to the latch clock. The data path holds the same converters, but the clock lead's own
+   sensitivity was not measured.
+
+Power and area
+   The power bench (``make monitor-power``) puts the monitor on a supply of its own in
+   the monitor bench's conditions, at code 64 with edges on ref and fdiv every 20 ns,
+   and averages over five reference cycles after two. The figure is the monitor's
+   supply plus the imon leg of the bias block (18.9 uW at tt). The ref and fdiv drivers
+   and the logic's input loads are left out (4.7 uW at tt). In calibration the ring, its
+   converters and the prescaler run as well.
+
+   .. list-table:: Active monitor power (``make monitor-power``, 9ff8fdf, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Sampling (mW)
+        - Calibrating (mW)
+        - Between edges while sampling (mW)
+        - CPU minutes
+      * - tt
+        - 0.97
+        - 1.15
+        - 0.83
+        - 1.49
+      * - ss
+        - 0.78
+        - 0.92
+        - 0.66
+        - 1.53
+      * - ff
+        - 1.23
+        - 1.46
+        - 1.09
+        - 1.67
+
+   Most of the power flows between edges, in the tails of the cells and converters and
+   in the bias loops, so it hardly depends on the reference rate. The published 1.2 mW
+   at 200 MHz includes its test point's i/o, and the two are of the same order.
+
+   The published chain took its control voltage (vdd_var) from outside the macro, while
+   Weylock's DACs and replica bias are on chip and counted apart in the table. Weylock's counters are part of
+   the logic, whose placed area (Logic) is not split by module.
+
+The chain is starved by a current DAC and built of differential cells with replica bias,
+where the published macro moved a separate supply under inverters, because a system on
+chip offers no such supply and the delay must not follow the common one. The latch is a
+sense amplifier sized for 1.8 V with a set-reset stage behind equal inverters, so that a
 full-swing input cannot hold it half decided. Calibration closes the chain into a ring
 through the clock path's own converters and counts it through a TSPC divide-by-16 against
-the reference, so the delay per code comes from the same path that the sweep uses.
+the reference, so the delay per code comes from the same path that the sweep uses. The
+step, range and accuracy on a known set are given under Monitor figures above.
 
 Supply ripple
 -------------

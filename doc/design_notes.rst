@@ -541,6 +541,28 @@ Chain delay against the supply
    the edge about four codes earlier, so the larger error there has not been
    traced to the bias.
 
+Self-noise of the chains
+   The monitor's own timing noise (``make monitor-noise``, an estimate from
+   .noise with each stage of both paths held at its switching point) is 5.0 to
+   7.1 ps rms over the three corners, where the published macro compared its
+   reference with itself at about 0.4 ps. It adds in power to every reading, so
+   a 10 ps sigma reads 12 to 23% high on top of the bench's own error, which
+   the noiseless transient bench cannot show. Two parts carry it. Each of the
+   ten cells has 3 to 5 mV rms of its own noise at its balance point and
+   crosses it at only 2 to 4 V/ns (a differential edge of 370 ps from 20 to
+   80% at tt), which gives 0.9 to 2.0 ps a cell. The bias lines of both
+   chains carry white noise up to about 20 MHz, where the loops in mon_bias
+   roll off, and at tt the clock lead moves 5.9 ps/mV with vbnv and 5.5 ps/mV
+   with vbnf, so the lines give 3.8 to 4.1 ps.
+
+   Not fixed, because the monitor's circuits are signed off. At a fixed delay
+   a cell's timing noise falls with the square root of its width and current
+   scaled together, which raises the chains' power by the same factor. A
+   filter that holds each line below 1 MHz would leave only the lines' noise
+   below 1 MHz (1.35 to 1.54 ps over the corners), but the sweep would then
+   have to wait out a longer settling after each code step. The input gates,
+   converters and latch add about 1.3 ps at tt whatever is done to the cells.
+
 Loop bench
 ----------
 
