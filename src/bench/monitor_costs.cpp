@@ -191,8 +191,8 @@ std::map<std::string, std::string> monitor_instances(const Setting& setting) {
 
 // Noise vectors of a stage's own transistors
 std::vector<std::string> own_vectors(const Setting& setting, const Stage& stage) {
-    static const auto instances = monitor_instances(setting);
-    static const auto devices = kit_devices(setting);
+    const auto instances = monitor_instances(setting);
+    const auto devices = kit_devices(setting);
     std::vector<std::string> vectors;
     for (const auto& instance : stage.instances) {
         auto cell = instances.find(instance);
@@ -222,7 +222,8 @@ void code_levels(Deck& deck, int code, double vdd, const std::string& prefix) {
                   number_text(vdd * ((code >> bit) & 1)));
 }
 
-// The monitor held for one stage, with ref and fdiv low unless the stage holds them
+// The monitor held for one stage, with ref and fdiv low unless the stage holds them. A deck
+// with no holds takes its .noise from vref, which then needs an AC value.
 Deck held_deck(const Setting& setting, const std::string& name, int code, const std::vector<Hold>& holds) {
     Deck deck(setting, name);
     deck.include("circuits/monitor.spice");
