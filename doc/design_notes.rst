@@ -555,7 +555,7 @@ Self-noise of the chains
    roll off, and at tt the clock lead moves 5.9 ps/mV with vbnv and 5.5 ps/mV
    with vbnf, so the lines give 3.8 to 4.1 ps.
 
-   Not fixed, because the monitor's circuits are signed off. At a fixed delay
+   Not fixed yet, and listed in signoff/pending as monitor_self_noise. At a fixed delay
    a cell's timing noise falls with the square root of its width and current
    scaled together, which raises the chains' power by the same factor. A
    filter that holds each line below 1 MHz would leave only the lines' noise
