@@ -440,13 +440,13 @@ Summary
      - 0, 0.703 ns, 0.129 ns
      -
      -
-     - flow bench at 80a192c, sky130hd slow and fast with a 5% derate
+     - flow bench, CI, sky130hd slow and fast with a 5% derate
    * - Logic power in lock
      - at most 14 mW
      - 0.516 mW
      -
      -
-     - flow bench at 80a192c, tt_025C_1v80, activity of the logic bench's lock_n16
+     - flow bench, CI, tt_025C_1v80, activity of the logic bench's lock_n16
    * - Logic power in lock (project row)
      - at most 1 mW
      - 0.516 mW
@@ -458,17 +458,17 @@ Summary
      - 1.169 mW
      -
      -
-     - flow bench at 80a192c, tt_025C_1v80, activity of the logic bench's monitor_sweep
+     - flow bench, CI, tt_025C_1v80, activity of the logic bench's monitor_sweep
    * - Total power, loop and logic (goal)
      - at most 14 mW
      - 5.53 mW
      -
      -
-     - loop bench (CI of eebbafd) and flow bench (at 80a192c), at tt
+     - loop bench and flow bench, CI, at tt
 
-The CI run is of commit eebbafd on a clean clone. The logic's figures come from one run of
-the flow bench by hand at 80a192c (``signoff sim signoff/weylock.toml flow``) on its routed
-netlist with extracted parasitics. Figures of the loop model come from the model fitted to
+The CI run is of commit 91c3e67 on a clean clone, and every transistor figure above is the
+same in the CI run of eebbafd. The logic's figures come from the flow bench's routed netlist
+with extracted parasitics (the same figures as its run by hand at 80a192c). Figures of the loop model come from the model fitted to
 the block runs of the same corner, and every run that holds the ring oscillator simulates
 its extraction. Every other figure comes from the schematic.
 
@@ -1656,7 +1656,7 @@ rising reference edge. OpenSTA then reads the replay's dump, in which every inst
 and port carries its own activity, over the window in lock (from lock to 20 us after it)
 or over the sweep (mon_en high, about 433 us).
 
-.. list-table:: Logic after routing (flow bench at 80a192c)
+.. list-table:: Logic after routing (flow bench, CI of 91c3e67)
    :header-rows: 1
 
    * - Figure

@@ -354,7 +354,8 @@ yet.
        (Yosys before mapping). Power in lock and in a sweep.
      - flow bench ``power_mw`` 0.516 mW in lock and ``power_sweep_mw`` 1.169 mW in a
        sweep, from a gate-level replay of the logic bench's traces of lock_n16 and
-       monitor_sweep (``signoff sim`` at 80a192c), against a project row of 1 mW
+       monitor_sweep (``signoff sim`` at 80a192c and CI of 91c3e67), against a project
+       row of 1 mW
    * - 33
      - The flow writes report_check_types and check_setup but counts neither.
      - Serious
@@ -362,7 +363,7 @@ yet.
        check_setup's lists, and a report that can't be read fails the bench.
      - ``tests/flow/checks_test.tcl`` (one unclocked flop, one loop, an output without
        a delay, a garbled message); flow bench progress lines (``signoff sim`` at
-       80a192c, every count 0)
+       80a192c and CI of 91c3e67, every count 0)
    * - 34
      - 20 mV at 10 MHz on the supply moves the output 267 to 510 ps.
      - Serious

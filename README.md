@@ -35,10 +35,11 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit eebbafd, with CI=true and an empty HOME on
+"CI" is `.ci/run` on a clean clone of commit 91c3e67, with CI=true and an empty HOME on
 this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole design's spec
-stage passed 33 of 33 items and the goal, and its three faults were caught. The run took
-32 min 43 s of wall time and 140.0 CPU minutes (Status).
+stage passed 34 of 34 items and the goal, and its three faults were caught. The run took
+34 min 16 s of wall time and 158.8 CPU minutes (Status). Figures of the transistor benches
+are the same in the CI run of eebbafd, whose per-bench CPU times are given below.
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -76,15 +77,15 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
 | Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.46 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
 | Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
-| Logic bench | 0 failures, 10 cases or more | 0 of 22 | | | logic bench, CI, around the model with the tt parameter set |
+| Logic bench | 0 failures, 10 cases or more | 0 of 31 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
-| Logic violations (routing, antenna, slew, capacitance, fanout, unclocked, unconstrained, loops) | 0 | 0 | | | flow bench by hand at 80a192c, routed sky130hd layout |
-| Logic setup slack | at least 0 ns | 0.703 ns | | | flow bench by hand at 80a192c, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic hold slack | at least 0 ns | 0.129 ns | | | flow bench by hand at 80a192c, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic power in lock | at most 14 mW | 0.516 mW | | | flow bench by hand at 80a192c, tt_025C_1v80 with routed parasitics, activity of the logic bench's lock_n16 |
+| Logic violations (routing, antenna, slew, capacitance, fanout, unclocked, unconstrained, loops) | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
+| Logic setup slack | at least 0 ns | 0.703 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic hold slack | at least 0 ns | 0.129 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic power in lock | at most 14 mW | 0.516 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics, activity of the logic bench's lock_n16 |
 | Logic power in lock (project row) | at most 1 mW | 0.516 mW | | | the same run |
 | Logic power in a sweep | | 1.169 mW | | | the same run, activity of the logic bench's monitor_sweep |
-| Total power, loop and logic | at most 14 mW | 5.53 mW | | | goal of `signoff/weylock.toml`, the loop bench's power at tt (CI of eebbafd) and the flow bench's in lock (at 80a192c) |
+| Total power, loop and logic | at most 14 mW | 5.53 mW | | | goal of `signoff/weylock.toml`, the loop bench's power at tt and the flow bench's in lock, CI |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
 larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
@@ -105,11 +106,11 @@ with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps s
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of eebbafd every planted fault was caught: the charge pump's output mirror
+In the CI run of 91c3e67 every planted fault was caught: the charge pump's output mirror
 four times too wide (bandwidth 6.73 MHz at tt, and 5.65 to 6.73 MHz at every corner,
 against at most 3), band bits 1 and 2 swapped in the ring (overlap -123.1% at ss and 125 C,
 -92.7 to -123.1% at every corner and temperature end), the band search comparison inverted
-(15 of 22 logic bench cases failed), and a via left out of one band capacitor's connection
+(28 of 31 logic bench cases failed), and a via left out of one band capacitor's connection
 (LVS of `signoff/vco.toml`).
 
 ## Tools
@@ -298,13 +299,14 @@ replays' logs.
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of eebbafd ended `SIGNOFF PASS` on both configurations, with every row of the
+run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
 specification and of the project met by its benches and the two stretch rows missed as
-listed in `signoff/pending`. `.ci/run` printed 32 min 43 s of wall time on 8 cores and
-140.0 CPU minutes (137.9 user and 2.1 system, its children), with two ngspice runs of one
+listed in `signoff/pending`. `.ci/run` printed 34 min 16 s of wall time on 8 cores and
+158.8 CPU minutes (156.4 user and 2.3 system, its children), with two ngspice runs of one
 core each beside it at a lower priority (the whole deck in lock, below). The run of
-ed92bfb, before the last changes to the whole deck's monitor inputs and the loop bench's
-code, took 36 min 13 s and 158.8 CPU minutes with the same verdicts. The release
+509540e, before the logic's clock gates and its power in lock, took 41 min 10 s and
+157.9 CPU minutes with the same verdicts, beside the same two runs and three other jobs,
+and the run of eebbafd on a quieter machine took 32 min 43 s and 140.0 CPU minutes. The release
 checks (`--release`) were last run on 468ba2b, before the plate keepers, and both ended
 `SIGNOFF PASS`.
 
@@ -315,8 +317,8 @@ minutes (about 200 CPU minutes). Every bench's minutes times the configuration's
 `patience = 2` stays under CI's 120 minutes; the monitor bench, the longest, has 45. The
 whole decks of the loop and ripple benches hold the loop's blocks and the monitor's input
 buffers, with the idle monitor's share taken from operating points, and the whole deck
-runs about 36% faster for it. The run of eebbafd holds the 60-minute line and the CPU
-aim, and misses the 30 minutes of wall time by about 3 (`signoff/pending`, ci_cpu_budget).
+runs about 36% faster for it. The run of 91c3e67 holds the 60-minute line and the CPU
+aim, and misses the 30 minutes of wall time by about 4 (`signoff/pending`, ci_cpu_budget).
 `.ci/run` prints its wall and CPU time at its end, and every transistor bench prints its
 own CPU time as its last line.
 
