@@ -1135,6 +1135,12 @@ in the design notes (Whole transistor loop on the final circuits, and Fixed-line
 the solver setting). The split loop bench's rows above do not see this drift, because its
 settling run holds the behavioural ring and its ten-cycle runs cancel the common drift.
 
+At 20 ps and reltol 1e-6, where the drift converges, the lighter whole deck (``make
+loop-locked`` at 509540e, by hand, 2 us from the split bench's locked state with hold
+released at its start) held lock at both corners with no slip. Its static error over the
+last 1 us was -11.10 ps at ss (799.9820 MHz, 130.5 CPU minutes) and +36.66 ps at ff
+(799.9882 MHz, 173.1 CPU minutes), within the specification's 150 ps.
+
 Random jitter
 -------------
 

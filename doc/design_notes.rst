@@ -2704,6 +2704,29 @@ Whole deck in lock at the converged setting
    minutes a simulated ns). That setting is not converged at ss, so the figure is not
    taken for the row. The run at ff was still running when this session ended.
 
+   Both corners were then run again at 20 ps and reltol 1e-6 from start to end (bench at
+   509540e, by hand, one core each at nice 10, on the extracted ring with keepers). Both
+   held lock for 2 us with no slip, within the specification's 150 ps.
+
+   ======  ====  ===============  ===============================  ============  ===========  =====================
+   Corner  Band  Start of run     Static error, last 1 us          Output        vctrl drift  CPU min (closed loop)
+   ======  ====  ===============  ===============================  ============  ===========  =====================
+   ss      1     -25.70 ps        -11.10 ps (-24.07 to -2.35 ps)   799.9820 MHz  0.396 mV/us  130.5 (121.4)
+   ff      4     -13.32 ps        +36.66 ps (+27.39 to +39.99 ps)  799.9882 MHz  1.658 mV/us  173.1 (163.5)
+   ======  ====  ===============  ===============================  ============  ===========  =====================
+
+   Positive means the feedback is late. Releasing hold kicks the phase at both corners
+   (-85.1 ps at ss and -55.3 ps at ff, 0.2 us into the run), and the loop's slow pole then
+   carries it back. At ss the error was -24.1, -11.9 and -4.7 ps at 1.0, 1.4 and 1.8 us, so
+   the mean over the last 1 us still holds part of that tail, and the output's 22 ppm
+   below 800 MHz is the same tail read as a frequency. At ff the error came to rest at
+   +39.8 to +40.0 ps from 1.8 us, about 54 ps later than the settling run's -13.8 ps,
+   where the behavioural ring stands in for the transistor ring and dividers. vctrl still
+   rose by 1.66 mV/us at ff at the end, so something in the ring still settled there
+   after the line bypasses opened. It was not traced. The closed loop cost 0.061 (ss) and
+   0.082 (ff) CPU minutes a simulated ns. At reltol 1e-5 ss had read -15.44 ps, 4.3 ps
+   from the converged run.
+
    Not run: the added capacitance at the converged setting, and
    the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
    the ss deck of finding 51 runs band 0 at 1168 MHz.

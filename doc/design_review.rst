@@ -508,8 +508,9 @@ machine. The plan revised for them was read once more for findings 52 to 54.
      - A short-deck study of the step and tolerances at ss and ff, the lines'
        capacitance weighed as a design lever, and the lighter whole deck run in lock at
        the chosen setting.
-     - ``make line-drift`` runs at ss and ff and the locked whole-deck runs, recorded in
-       the design notes (Fixed-line drift and the solver setting)
+     - ``make line-drift`` runs at ss and ff, and ``make loop-locked`` at 20 ps and
+       reltol 1e-6 (509540e, ss -11.10 ps and ff +36.66 ps over the last 1 us, no
+       slip), recorded in the design notes (Fixed-line drift and the solver setting)
    * - 52
      - Benches share no results, so the loop bench could not add an idle current that
        the monitor bench prints.

@@ -330,13 +330,14 @@ by 0.06 mV, and at ff the same setting moved by 0.002 and 0.07 mV (`make line-dr
 hand, on the ring without keepers). So the whole deck's -183 ps at ss and its failure to lock
 at ff (`make loop-whole` at 0e77b13, at reltol 1e-3) prove nothing either way. The lighter
 whole deck in lock at 20 ps and reltol 1e-6 (`make loop-locked`, 2 us from the split
-bench's locked state) needs about 100 to 120 CPU minutes a corner. Its runs at ss and ff
-were ended before they finished, so no static error in lock is recorded yet (design
-notes, Fixed-line drift and the solver setting).
+bench's locked state with hold released at its start, by hand at 509540e) held lock with
+no slip at both corners. Its static error over the last 1 us was -11.10 ps at ss and
++36.66 ps at ff, in 130.5 and 173.1 CPU minutes (design notes, Fixed-line drift and the
+solver setting).
 
 `signoff/pending` lists every figure that the project has not met, each with its reason:
 the specification's 30 minutes of wall time, the range margin of 15% that the band plan
-aims at, the whole deck in lock, and the two stretch rows.
+aims at, the monitor's estimated self-noise, and the two stretch rows.
 
 ## Documents
 
