@@ -51,6 +51,14 @@ line-drift: build
 	$(BENCH) $@ --corner $(CORNER) --band $(BAND) $(if $(VCTRL),--vctrl $(VCTRL)) --step $(STEP) --reltol $(RELTOL) \
 		--abstol $(ABSTOL) --chgtol $(CHGTOL) --vntol $(VNTOL) --method $(METHOD) --extra $(EXTRA)
 
+.PHONY: rail-sweep
+
+# Ring on its own rail, on the ring that 'make extract' left in build/extracted (CORNER=ss_cold or ff_hot)
+BANDS ?= 0 1 2 3 4 5 6 7
+
+rail-sweep:
+	BANDS="$(BANDS)" scripts/rail-sweep $(CORNER)
+
 .PHONY: loop-locked
 
 # Whole deck from the split bench's locked state, 2 us at one solver setting
