@@ -2730,3 +2730,187 @@ Whole deck in lock at the converged setting
    Not run: the added capacitance at the converged setting, and
    the short deck at ss in the band that the loop locks in (band 1 near 0.59 V), since
    the ss deck of finding 51 runs band 0 at 1168 MHz.
+
+Supply gain of the ring
+-----------------------
+
+The ring is to move to a regulated rail, vring, that carries its three stages, its p
+sources and the p lines' diodes, while the V-to-I stays on vdd and feeds the ring's n diode.
+The rail sweep measures how the extracted ring's frequency, current and swing follow such a
+rail, with nothing else changed::
+
+   make rail-sweep CORNER=ss_cold
+
+``scripts/rail-sweep`` runs ``benches/rail_sweep.sp``, which holds bias, vco_vi and the
+ring that ``make extract`` left in ``build/extracted``, with the input gates of the output
+buffer and div2 on out. The script writes a copy of the extraction into
+``build/run/rail-sweep/<corner>/`` by one rule. A pfet with its drain or source on sp1, sp2
+or sp3 takes vring for every vdd terminal, which moves the 90 fingers of the p sources, the
+42 of the p switches and the enable device. A pfet with its drain or source on vbp (the
+control p line's diode, 6 fingers) takes vring_diode. The copy of vco_vi moves
+Xfixed_p_diode and XCfixed_p to vring_diode as well, because the fixed p sources would turn
+off if their gate line stayed referred to vdd. vring and vring_diode are two sources at the
+same level, so the ring's own current reads apart from the diodes' current. The level
+restore, the band inverters and every extracted capacitance stay on vdd, which makes no
+difference on a DC rail. The bodies of the moved pfets go to vring with them.
+
+``CORNER`` is ``ss_cold`` (ss, high passives, -40 C, 1.71 V) or ``ff_hot`` (ff, low
+passives, 125 C, 1.89 V), and ``BANDS`` chooses the bands (all eight unless you give it).
+vring steps from 1.3 V to the supply by 0.1 V, and vctrl sits behind R1 at 0.25 and 0.75
+of vdd. Each point is a 42 ns transient from its operating point, with the ring enabled at
+1 ns, and is read over the whole periods of out after 16 ns. The frequency comes from the
+rising edges of out, the current is the mean current from vring, and the swing is the
+maximum less the minimum of each ring node, averaged over n1, n2 and n3. The script prints
+its tables and leaves them in the run folder (``rail_sweep.csv``, ``rail_split.csv`` for
+each step and ``vdsat.csv``).
+
+Splitting the gain
+   With f proportional to I / (C Vswing), the gain splits as
+
+   d ln f / d ln vring = d ln I / d ln vring - d ln Vswing / d ln vring + rest.
+
+   The mean current from the rail is the charge that the ring nodes take each period, so
+   the split holds by charge balance, and the rest is the nodes' capacitance moving with
+   voltage and the crossover current. The split shows how much of the gain the current
+   carries, and the sources' drain voltages show why the current moves. The script reads
+   those in the transient as n2 crosses the middle of the rail. A rising n2 gives the
+   control and fixed p sources' Vsd (vring less sp2), a falling n2 the n sources' Vds
+   (sn2), each averaged over the periods. A minimum over the period would tell nothing,
+   because every source drops out of saturation at the end of each edge, when its node
+   reaches the rail and its current stops. The saturation voltages come from an operating
+   point of band 0 at the window's top with the ring stopped (en low), which holds the
+   sources' gate bias. Stage 2 is read because its n stack has no enable device.
+
+Results at ss and -40 C
+   ``scripts/rail-sweep ss_cold`` (what ``make rail-sweep CORNER=ss_cold`` runs) at
+   955ce46, on the extracted ring with the schematics of bias and vco_vi, every band, one
+   core at nice 10 (704 s of ngspice). f, I and swing are given at 1.3 V and at the supply.
+   The exponents (d ln X / d ln vring) and the gain in MHz/V are those of the top step,
+   from 1.6 to 1.71 V, and the exponent of f is that of I less that of the swing plus the
+   rest.
+
+   ====  =========  =============  ============  ==========  =====  ====  ====  =====  =====
+   Band  vctrl (V)  f (MHz)        I (mA)        Swing (V)   MHz/V  f     I     Swing  Rest
+   ====  =========  =============  ============  ==========  =====  ====  ====  =====  =====
+   0     0.427      438.7, 708.2   0.228, 0.444  1.36, 1.63  555    1.36  1.92  0.61   +0.05
+   0     1.282      554.5, 1062.2  0.290, 0.692  1.37, 1.67  957    1.57  2.28  0.68   -0.03
+   1     0.427      362.8, 562.5   0.224, 0.431  1.34, 1.64  379    1.16  1.86  0.71   +0.01
+   1     1.282      461.5, 859.7   0.287, 0.676  1.35, 1.67  706    1.42  2.22  0.75   -0.04
+   2     0.427      285.4, 425.9   0.221, 0.418  1.32, 1.66  243    0.98  1.79  0.80   -0.01
+   2     1.282      365.5, 662.6   0.283, 0.660  1.33, 1.68  492    1.28  2.16  0.83   -0.05
+   3     0.427      251.4, 368.3   0.219, 0.411  1.32, 1.66  193    0.90  1.76  0.84   -0.02
+   3     1.282      322.9, 576.6   0.282, 0.652  1.32, 1.68  405    1.21  2.13  0.86   -0.06
+   4     0.427      185.4, 263.8   0.216, 0.399  1.31, 1.68  118    0.76  1.69  0.89   -0.04
+   4     1.282      239.6, 418.8   0.279, 0.638  1.31, 1.68  269    1.10  2.07  0.91   -0.06
+   5     0.427      170.3, 240.2   0.216, 0.396  1.31, 1.68  103    0.73  1.67  0.90   -0.04
+   5     1.282      220.2, 382.1   0.278, 0.633  1.30, 1.68  239    1.07  2.05  0.92   -0.05
+   6     0.427      151.1, 211.3   0.215, 0.392  1.30, 1.68  86     0.69  1.66  0.92   -0.05
+   6     1.282      195.8, 337.2   0.277, 0.628  1.30, 1.69  204    1.04  2.03  0.94   -0.06
+   7     0.427      141.0, 196.2   0.214, 0.390  1.30, 1.68  77     0.67  1.64  0.93   -0.05
+   7     1.282      182.9, 313.4   0.277, 0.626  1.30, 1.69  186    1.02  2.01  0.94   -0.06
+   ====  =========  =============  ============  ==========  =====  ====  ====  =====  =====
+
+   At 1.71 V the top band reads 1062.2 MHz and band 7 at the window's foot 196.2 MHz,
+   within 0.03% of the osc bench's 1061.9 and 196.2 MHz with the ring on vdd. At 1.5 and 1.4 V the top band reads 845.8 and
+   710.7 MHz, against 874 and 742 MHz in the review's run, whose deck is not in the
+   project. The difference was not traced. The current here leaves out the p lines'
+   diodes, which is why it is lower than the review's 0.99 mA at 1.71 V.
+
+   In every band the current's exponent (1.6 to 2.3) is larger than the frequency's, and
+   the swing takes back 0.6 to 0.9 of it. The swing's exponent is lowest in the fast
+   bands, whose nodes overshoot ground by up to 70 mV and, at the low rails, the rail
+   itself. The rest stays within 0.06. The current's share grows as the rail falls. Over the whole span from 1.3 to 1.71 V the top band
+   splits as 2.37 = 3.17 - 0.73 - 0.07.
+
+Headroom at the top band, ss and -40 C
+   Band 0 at 0.75 of vdd, from the same run. The p and n Vdsat columns give the control
+   source first and then the fixed one. The sink is the n device that feeds the control p
+   line's diode, and vbp Vsg is that diode's gate drive, which the control p sources share.
+
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+   vring (V)  f (MHz)  I (mA)  Swing (V)  p Vsd  p Vdsat       n Vds  n Vdsat       Sink Vds, Vdsat  vbp Vsg
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+   1.30       554.5    0.290   1.368      0.126  0.444, 0.271  0.089  0.153, 0.137  0.112, 0.209     1.188
+   1.40       710.7    0.397   1.450      0.164  0.483, 0.273  0.121  0.153, 0.137  0.158, 0.209     1.242
+   1.50       845.8    0.500   1.528      0.201  0.508, 0.275  0.158  0.153, 0.137  0.225, 0.209     1.275
+   1.60       957.0    0.595   1.598      0.239  0.516, 0.276  0.197  0.153, 0.137  0.314, 0.209     1.286
+   1.71       1062.2   0.692   1.673      0.280  0.520, 0.277  0.240  0.153, 0.137  0.419, 0.209     1.291
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+
+   The n sources leave saturation at mid-swing just below 1.5 V (0.158 V against
+   0.153 V). The sink leaves saturation at about the same rail (0.225 V against 0.209 V at
+   1.5 V, 0.158 V at 1.4 V), and below it the control p line loses gate drive, from
+   1.291 V at 1.71 V to 1.188 V at 1.3 V. The control p sources are below their Vdsat at
+   mid-swing at every rail of the sweep, 0.280 V against 0.520 V even at 1.71 V, and the
+   fixed p sources reach theirs only at 1.71 V. At mid-swing the switches take the rest of
+   the half rail, about 0.58 V on the p side and 0.62 V on the n side at 1.71 V.
+
+Results at ff and 125 C
+   ``scripts/rail-sweep ff_hot`` at 955ce46, as above, every band (923 s of ngspice). The
+   exponents and the gain are those of the top step, from 1.8 to 1.89 V.
+
+   ====  =========  ==============  ============  ==========  =====  =====  ====  =====  =====
+   Band  vctrl (V)  f (MHz)         I (mA)        Swing (V)   MHz/V  f      I     Swing  Rest
+   ====  =========  ==============  ============  ==========  =====  =====  ====  =====  =====
+   0     0.472      1030.5, 1645.4  0.508, 1.104  1.19, 1.51  786    0.90   1.78  0.57   -0.31
+   0     1.417      1233.7, 2297.6  0.626, 1.547  1.22, 1.58  1531   1.27   2.03  0.65   -0.11
+   1     0.472      886.2, 1313.8   0.501, 1.071  1.19, 1.54  386    0.55   1.72  0.67   -0.50
+   1     1.417      1074.3, 1938.8  0.620, 1.524  1.22, 1.59  1177   1.15   2.01  0.67   -0.19
+   2     0.472      711.9, 962.1    0.492, 1.025  1.20, 1.60  64     0.12   1.61  0.81   -0.68
+   2     1.417      877.2, 1504.3   0.613, 1.486  1.22, 1.61  732    0.92   1.96  0.72   -0.32
+   3     0.472      639.9, 829.7    0.488, 1.002  1.20, 1.62  -16    -0.03  1.56  0.86   -0.74
+   3     1.417      793.3, 1314.9   0.609, 1.463  1.22, 1.62  537    0.77   1.92  0.76   -0.39
+   4     0.472      474.2, 575.0    0.479, 0.954  1.22, 1.67  -74    -0.24  1.46  0.92   -0.77
+   4     1.417      596.9, 932.8    0.603, 1.414  1.23, 1.66  255    0.51   1.82  0.84   -0.47
+   5     0.472      440.8, 526.4    0.477, 0.942  1.22, 1.68  -78    -0.27  1.44  0.93   -0.78
+   5     1.417      556.1, 853.8    0.601, 1.399  1.23, 1.67  204    0.45   1.79  0.86   -0.49
+   6     0.472      393.4, 462.0    0.474, 0.926  1.22, 1.69  -76    -0.30  1.41  0.94   -0.77
+   6     1.417      498.1, 749.9    0.598, 1.380  1.23, 1.68  152    0.38   1.76  0.88   -0.50
+   7     0.472      370.7, 431.4    0.472, 0.918  1.23, 1.70  -75    -0.32  1.40  0.95   -0.77
+   7     1.417      470.1, 699.7    0.597, 1.370  1.23, 1.69  127    0.34   1.74  0.89   -0.51
+   ====  =========  ==============  ============  ==========  =====  =====  ====  =====  =====
+
+   Here too the current's exponent (1.4 to 2.0) is larger than the frequency's, but the
+   rest is large and negative (-0.11 to -0.78), most of all at the window's foot in the
+   slow bands. There the mean current rises faster than the nodes' charge, so crossover or
+   leakage current grows with the rail, which was not traced further. At the window's foot
+   bands 3 to 7 run slower as the rail rises over the top steps (-16 to -78 MHz/V), and
+   band 7 peaks at 440.1 MHz at 1.7 V. The nodes stop 0.15 to 0.26 V short of vring at
+   1.89 V and reach ground.
+
+Headroom at the top band, ff and 125 C
+   Band 0 at 0.75 of vdd, from the same run, read as at ss.
+
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+   vring (V)  f (MHz)  I (mA)  Swing (V)  p Vsd  p Vdsat       n Vds  n Vdsat       Sink Vds, Vdsat  vbp Vsg
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+   1.30       1233.7   0.626   1.217      0.244  0.797, 0.533  0.107  0.295, 0.258  0.217, 0.359     1.083
+   1.40       1436.8   0.771   1.286      0.273  0.831, 0.535  0.129  0.295, 0.258  0.269, 0.359     1.131
+   1.50       1634.6   0.924   1.352      0.302  0.856, 0.537  0.152  0.295, 0.258  0.333, 0.359     1.167
+   1.60       1821.9   1.082   1.414      0.335  0.869, 0.539  0.176  0.295, 0.258  0.413, 0.359     1.187
+   1.70       1996.8   1.241   1.473      0.369  0.875, 0.541  0.200  0.295, 0.258  0.504, 0.359     1.196
+   1.80       2159.8   1.401   1.530      0.406  0.879, 0.542  0.226  0.295, 0.258  0.599, 0.359     1.201
+   1.89       2297.6   1.547   1.579      0.440  0.881, 0.543  0.250  0.295, 0.258  0.686, 0.359     1.204
+   =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
+
+   Every source is below its Vdsat at mid-swing at every rail up to 1.89 V (at the supply
+   the n sources 0.250 V against 0.295 and 0.258 V, the p sources 0.440 V against 0.881
+   and 0.543 V). The sink leaves saturation
+   between 1.6 and 1.5 V (0.413 V and 0.333 V against 0.359 V).
+
+What it means for the rail
+   Between the supply and 1.5 V the top band loses 20% at ss and -40 C (1062.2 to
+   845.8 MHz) and 29% at ff and 125 C (2297.6 to 1634.6 MHz), and in every band and at
+   both corners the current's exponent is larger than the frequency's. At ss and -40 C the n sources and
+   the p line's sink stay saturated at mid-swing only above about 1.5 V, the sink needs
+   about 1.6 V at ff and 125 C, and the control p sources are short of saturation at every
+   rail of the sweep, so the ring's gain from vring at the top band grows as the rail falls
+   (957 MHz/V at 1.71 V, 1111 MHz/V from 1.5 to 1.6 V and 1351 MHz/V from 1.4 to 1.5 V at
+   ss). On this ring the rail must sit no lower than about 1.6 V, which leaves the
+   regulator about 0.1 V of dropout at 1.71 V, unless the sources and the p line are
+   resized to stay saturated at a lower rail.
+
+Not run
+   The rail sweep at tt and at the other crossings, the currents of vring_diode, and any
+   change to the ring. The figures are the extracted ring's at DC rails, and say nothing
+   of the rail's rejection at 10 MHz.

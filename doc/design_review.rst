@@ -452,7 +452,9 @@ yet.
      - The regulated rail costs the ring its range.
      - Serious
      - The ring redesigned for the rail.
-     - open: the regulated rail is not built yet
+     - open: the regulated rail is not built yet. The extracted ring's frequency,
+       current and swing against a rail of its own are measured at ss, -40 C and at
+       ff, 125 C (``make rail-sweep``; design notes, Supply gain of the ring)
 
 Review of the signed-off design
 -------------------------------
