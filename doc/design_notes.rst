@@ -2893,22 +2893,22 @@ Headroom at the top band, ff and 125 C
    1.89       2297.6   1.547   1.579      0.440  0.881, 0.543  0.250  0.295, 0.258  0.686, 0.359     1.204
    =========  =======  ======  =========  =====  ============  =====  ============  ===============  =======
 
-   Every source is below its Vdsat at mid-swing at every rail up to 1.89 V (at the supply
-   the n sources 0.250 V against 0.295 and 0.258 V, the p sources 0.440 V against 0.881
-   and 0.543 V). The sink leaves saturation
-   between 1.6 and 1.5 V (0.413 V and 0.333 V against 0.359 V).
+   Every source is below its Vdsat at mid-swing at every rail up to 1.89 V. At the supply
+   the n sources see 0.250 V against 0.295 and 0.258 V, and the p sources 0.440 V against
+   0.881 and 0.543 V. The sink leaves saturation between 1.6 and 1.5 V (0.413 V and
+   0.333 V against 0.359 V).
 
 What it means for the rail
    Between the supply and 1.5 V the top band loses 20% at ss and -40 C (1062.2 to
-   845.8 MHz) and 29% at ff and 125 C (2297.6 to 1634.6 MHz), and in every band and at
-   both corners the current's exponent is larger than the frequency's. At ss and -40 C the n sources and
-   the p line's sink stay saturated at mid-swing only above about 1.5 V, the sink needs
-   about 1.6 V at ff and 125 C, and the control p sources are short of saturation at every
-   rail of the sweep, so the ring's gain from vring at the top band grows as the rail falls
-   (957 MHz/V at 1.71 V, 1111 MHz/V from 1.5 to 1.6 V and 1351 MHz/V from 1.4 to 1.5 V at
-   ss). On this ring the rail must sit no lower than about 1.6 V, which leaves the
-   regulator about 0.1 V of dropout at 1.71 V, unless the sources and the p line are
-   resized to stay saturated at a lower rail.
+   845.8 MHz) and 29% at ff and 125 C (2297.6 to 1634.6 MHz), and in every band at both
+   corners the current's exponent is larger than the frequency's. The n sources and the p
+   line's sink stay saturated at mid-swing only above about 1.5 V at ss and -40 C, the sink
+   needs about 1.6 V at ff and 125 C, and the control p sources are short of saturation at
+   every rail of the sweep, so the top band's gain from vring grows as the rail falls (957,
+   1111 and 1351 MHz/V over the steps that end at 1.71, 1.6 and 1.5 V at ss). On this ring
+   the rail must sit no lower than about 1.6 V, which leaves the regulator about 0.1 V of
+   dropout at 1.71 V, unless the sources and the p line are resized to stay saturated at a
+   lower rail.
 
 Not run
    The rail sweep at tt and at the other crossings, the currents of vring_diode, and any
