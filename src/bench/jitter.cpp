@@ -205,39 +205,13 @@ struct RingDevices {
     std::vector<std::string> p;
 };
 
-std::string lower(std::string word) {
-    std::transform(word.begin(), word.end(), word.begin(), [](unsigned char c) { return std::tolower(c); });
-    return word;
-}
-
 RingDevices ring_devices(const Setting& setting) {
     static const std::string kit_prefix = "sky130_fd_pr__";
-    std::istringstream lines(read_text(setting.netlist));
     RingDevices devices;
-    bool inside = false;
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string first;
-        words >> first;
-        first = lower(first);
-        if (!inside) {
-            std::string name;
-            words >> name;
-            inside = first == ".subckt" && lower(name) == "vco";
-            continue;
-        }
-        if (first == ".ends")
-            break;
-        if (first.empty() || first[0] != 'x')
-            continue;
-        for (std::string word; words >> word && word.find('=') == std::string::npos;) {
-            word = lower(word);
-            if (word.rfind(kit_prefix + "nfet", 0) == 0 || word.rfind(kit_prefix + "pfet", 0) == 0) {
-                auto& group = word[kit_prefix.size()] == 'n' ? devices.n : devices.p;
-                group.push_back("onoise.m.xvco." + first + ".m" + word);
-                break;
-            }
-        }
+    auto cells = kit_devices({setting.netlist});
+    for (const auto& [instance, model] : cells["vco"]) {
+        auto& group = model[kit_prefix.size()] == 'n' ? devices.n : devices.p;
+        group.push_back("onoise.m.xvco." + instance + ".m" + model);
     }
     if (devices.n.empty() || devices.p.empty())
         throw MeasureError("found no n or p transistors of the vco subcircuit in " + setting.netlist);

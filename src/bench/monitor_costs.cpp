@@ -52,11 +52,6 @@ constexpr double power_step = 10e-12;
 
 enum Path { reference_path = 0, divider_path = 1, latch_path = 2 };
 
-std::string lower(std::string word) {
-    std::transform(word.begin(), word.end(), word.begin(), [](unsigned char c) { return std::tolower(c); });
-    return word;
-}
-
 // Where a held node sits
 enum class Level {
     trip,    // the input at which `sense` crosses mid-rail on a slow ramp
@@ -141,41 +136,6 @@ Stage latch_stage() {
             {}};
 }
 
-// Kit devices of each subcircuit, as (instance, model) in the order of the netlist
-std::map<std::string, std::vector<std::pair<std::string, std::string>>> kit_devices(const Setting& setting) {
-    static const std::string kit_prefix = "sky130_fd_pr__";
-    std::map<std::string, std::vector<std::pair<std::string, std::string>>> found;
-    std::string cell;
-    for (const std::string& path : {setting.netlist, setting.root + "/circuits/monitor.spice"}) {
-        std::istringstream lines(read_text(path));
-        for (std::string line; std::getline(lines, line);) {
-            std::istringstream words(line);
-            std::string first;
-            words >> first;
-            first = lower(first);
-            if (first == ".subckt") {
-                words >> cell;
-                cell = lower(cell);
-                continue;
-            }
-            if (first == ".ends") {
-                cell.clear();
-                continue;
-            }
-            if (cell.empty() || first.empty() || first[0] != 'x')
-                continue;
-            for (std::string word; words >> word && word.find('=') == std::string::npos;) {
-                word = lower(word);
-                if (word.rfind(kit_prefix + "nfet", 0) == 0 || word.rfind(kit_prefix + "pfet", 0) == 0) {
-                    found[cell].emplace_back(first, word);
-                    break;
-                }
-            }
-        }
-    }
-    return found;
-}
-
 // Subcircuit of each instance inside the monitor
 std::map<std::string, std::string> monitor_instances(const Setting& setting) {
     std::map<std::string, std::string> found;
@@ -184,7 +144,7 @@ std::map<std::string, std::string> monitor_instances(const Setting& setting) {
         auto words = words_of(line);
         if (words.size() < 2 || std::tolower(static_cast<unsigned char>(words[0][0])) != 'x')
             continue;
-        found["xmon." + lower(words[0])] = lower(words.back());
+        found["xmon." + lowercase(words[0])] = lowercase(words.back());
     }
     return found;
 }
@@ -192,7 +152,7 @@ std::map<std::string, std::string> monitor_instances(const Setting& setting) {
 // Noise vectors of a stage's own transistors
 std::vector<std::string> own_vectors(const Setting& setting, const Stage& stage) {
     const auto instances = monitor_instances(setting);
-    const auto devices = kit_devices(setting);
+    const auto devices = kit_devices({setting.netlist, setting.root + "/circuits/monitor.spice"});
     std::vector<std::string> vectors;
     for (const auto& instance : stage.instances) {
         auto cell = instances.find(instance);

@@ -8,6 +8,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -88,6 +89,46 @@ std::string read_text(const std::string& path) {
     std::stringstream text;
     text << file.rdbuf();
     return text.str();
+}
+
+
+std::string lowercase(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+KitDevices kit_devices(const std::vector<std::string>& paths) {
+    static const std::string kit_prefix = "sky130_fd_pr__";
+    KitDevices found;
+    std::string cell;
+    for (const std::string& path : paths) {
+        std::istringstream lines(read_text(path));
+        for (std::string line; std::getline(lines, line);) {
+            std::istringstream words(line);
+            std::string first;
+            words >> first;
+            first = lowercase(first);
+            if (first == ".subckt") {
+                words >> cell;
+                cell = lowercase(cell);
+                continue;
+            }
+            if (first == ".ends") {
+                cell.clear();
+                continue;
+            }
+            if (cell.empty() || first.empty() || first[0] != 'x')
+                continue;
+            for (std::string word; words >> word && word.find('=') == std::string::npos;) {
+                word = lowercase(word);
+                if (word.rfind(kit_prefix + "nfet", 0) == 0 || word.rfind(kit_prefix + "pfet", 0) == 0) {
+                    found[cell].emplace_back(first, word);
+                    break;
+                }
+            }
+        }
+    }
+    return found;
 }
 
 void write_text(const std::string& path, const std::string& text) {

@@ -53,6 +53,13 @@ private:
 };
 
 std::string read_text(const std::string& path);
+
+// Lower case, as SPICE reads names
+std::string lowercase(std::string text);
+
+// Kit transistors of each subcircuit in the netlists, as (instance, model) in netlist order
+using KitDevices = std::map<std::string, std::vector<std::pair<std::string, std::string>>>;
+KitDevices kit_devices(const std::vector<std::string>& paths);
 void write_text(const std::string& path, const std::string& text);
 
 // Values that ngspice's meas or print wrote as "name = number"
