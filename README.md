@@ -303,9 +303,9 @@ replays' logs.
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of 1632e36, the last commit with code, ended `SIGNOFF PASS` on both configurations
-with the same figures in 33 min 8 s of wall time and 175.9 CPU minutes (173.3 user and 2.6
-system) on a quiet machine. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
+run of 6cc3d06, the last commit with code, ended `SIGNOFF PASS` on both configurations
+with the same figures in 28 min 9 s of wall time and 148.2 CPU minutes (145.9 user and 2.3
+system) on a quiet machine, and the run of 1632e36 in 33 min 8 s and 175.9 CPU minutes. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
 specification and of the project met by its benches and the two stretch rows missed as
 listed in `signoff/pending`. `.ci/run` printed 34 min 16 s of wall time on 8 cores and
 158.8 CPU minutes (156.4 user and 2.3 system, its children), with two ngspice runs of one
@@ -323,8 +323,9 @@ minutes (about 200 CPU minutes). Every bench's minutes times the configuration's
 `patience = 2` stays under CI's 120 minutes; the monitor bench, the longest, has 45. The
 whole decks of the loop and ripple benches hold the loop's blocks and the monitor's input
 buffers, with the idle monitor's share taken from operating points, and the whole deck
-runs about 36% faster for it. The run of 1632e36 holds the 60-minute line and the CPU
-aim, and misses the 30 minutes of wall time by about 3 (`signoff/pending`, ci_cpu_budget).
+runs about 36% faster for it. The run of 6cc3d06 holds the 60-minute line, the CPU aim and
+the 30 minutes, but the run of 1632e36 on the same quiet machine missed the 30 minutes by
+about 3, so the aim is not yet held from run to run (`signoff/pending`, ci_cpu_budget).
 `.ci/run` prints its wall and CPU time at its end, and every transistor bench prints its
 own CPU time as its last line.
 
