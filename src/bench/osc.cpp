@@ -3,9 +3,11 @@
 #include "bands.hpp"
 #include "benches.hpp"
 #include "edges.hpp"
+#include "ripple_fit.hpp"
 #include "spice.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -109,9 +111,12 @@ std::string stepped_bands(const std::string& deck, double vdd, const std::vector
 // differently on alternate periods. A band whose window holds no whole pair is left out.
 std::vector<std::map<int, double>> band_sweeps(const Setting& setting, const std::vector<double>& ends,
                                                const std::vector<int>& bands, double length, const std::string& name,
-                                               const std::vector<std::string>& after = {}, std::string* log = nullptr) {
+                                               const std::vector<std::string>& after = {}, std::string* log = nullptr,
+                                               const std::vector<std::string>& includes = {}) {
     const double vdd = setting.corner.vdd;
     Deck deck(setting, name);
+    for (const auto& path : includes)
+        deck.include(path);
     deck.line(stepped_bands(read_text(setting.root + "/benches/osc.sp"), vdd, bands, length));
     for (std::size_t end = 0; end < ends.size(); ++end) {
         deck.control("alterparam vctrl_v=" + number_text(ends[end]));
@@ -206,6 +211,82 @@ std::vector<BandRange> band_ranges(const Setting& setting, double low, double hi
     return bands;
 }
 
+// Ring on a rippled supply. The fit starts once the ring has settled from its enable and
+// spans two ripple periods.
+constexpr double ring_target_hz = 800e6;
+constexpr double search_low = 0.4;  // control voltages of the band search, as shares of vdd
+constexpr double search_high = 0.6;
+constexpr double supply_ripple = 20e-3;
+constexpr double supply_ripple_hz = 10e6;
+constexpr double ripple_fit_from = 20e-9;
+constexpr double ripple_stop = ripple_fit_from + 2 / supply_ripple_hz + 10e-9;
+
+struct RingPoint {
+    int band = 0;
+    double vctrl = 0;
+};
+
+// Band whose 800 MHz point lies nearest the middle of the window, linear between 0.4 and 0.6
+// of vdd and kept inside the window
+RingPoint nearest_ring_point(const Setting& setting) {
+    const double vdd = setting.corner.vdd;
+    const std::vector<double> ends{search_low * vdd, search_high * vdd};
+    const std::vector<int> every{0, 1, 2, 3, 4, 5, 6, 7};
+    auto found = band_sweeps(setting, ends, every, short_window, "ring_bands", {}, nullptr, ring_neighbours);
+
+    RingPoint best;
+    bool any = false;
+    for (int band : every) {
+        if (!found[0].count(band) || !found[1].count(band))
+            continue;
+        double low = found[0][band], high = found[1][band];
+        progress("band " + std::to_string(band) + text(": %.1f MHz", low / 1e6) + text(" to %.1f MHz", high / 1e6));
+        if (!(high > low))
+            continue;
+        double vctrl = ends[0] + (ring_target_hz - low) * (ends[1] - ends[0]) / (high - low);
+        vctrl = std::clamp(vctrl, 0.25 * vdd, 0.75 * vdd);
+        if (!any || std::fabs(vctrl - 0.5 * vdd) < std::fabs(best.vctrl - 0.5 * vdd))
+            best = {band, vctrl};
+        any = true;
+    }
+    if (!any)
+        throw MeasureError("no band rises with vctrl between 0.4 and 0.6 of vdd");
+    return best;
+}
+
+// Supply gain in MHz/V from a 10 MHz ripple on vco, vco_vi and bias together
+double supply_gain(const Setting& setting) {
+    double cpu = child_cpu_minutes();
+    RingPoint point = nearest_ring_point(setting);
+    progress("band " + std::to_string(point.band) + text(" at vctrl %.4f V", point.vctrl) +
+             text(" (%.3f of vdd) is nearest 800 MHz", point.vctrl / setting.corner.vdd));
+
+    // Run the ring with the ripple on its supply
+    Deck deck(setting, "ring_ripple");
+    for (const auto& path : ring_neighbours)
+        deck.include(path);
+    deck.body("benches/ring_ripple.sp");
+    for (int bit = 0; bit < 3; ++bit)
+        deck.control("alterparam b" + std::to_string(bit) + "=" + std::to_string((point.band >> bit) & 1));
+    deck.control("alterparam vctrl_v=" + number_text(point.vctrl));
+    deck.control("alterparam ripple=" + number_text(supply_ripple));
+    deck.control("alterparam ripple_hz=" + number_text(supply_ripple_hz));
+    deck.control("reset");
+    deck.control("tran 5p " + number_text(ripple_stop) + " 0 20p");
+    deck.control("wrdata ring_ripple.txt v(fout)");
+    deck.run();
+
+    // Fit the frequency of each pair of ring periods, from the divided output
+    auto fit = ripple_fit_file(deck.path("ring_ripple.txt"), "v(fout)", 0.5 * setting.corner.vdd, ripple_fit_from,
+                               supply_ripple_hz, 0, 2);
+    progress(text("ring under ripple: mean %.2f MHz", fit.mean_hz / 1e6) +
+             text(", drift %.3f MHz/us", fit.drift_hz_per_s / 1e12) +
+             text(", ripple %.3f MHz", fit.amplitude_hz / 1e6) + text(" at %.1f degrees", fit.phase_deg) +
+             text(", residual %.3f MHz rms", fit.residual_hz / 1e6) + text(" over %.0f pairs of periods", double(fit.samples)));
+    progress(text("supply gain took %.2f CPU minutes", child_cpu_minutes() - cpu));
+    return fit.signed_amplitude_hz() / 1e6 / supply_ripple;
+}
+
 }  // namespace
 
 void osc_bench(const std::string& corner) {
@@ -246,6 +327,8 @@ void ring_bench(const std::string& corner) {
     auto found = oscillator_sweep(setting, {{0, 0.75 * vdd}, {7, 0.25 * vdd}}, "ring", ring_neighbours);
     progress(text("band 7 at the foot of the window runs at %.1f MHz", found[1] / 1e6));
     figure("f_high_mhz", found[0] / 1e6);
+
+    figure("supply_gain_mhz_per_v", supply_gain(setting));
 }
 
 void tuning_bench(const std::string& corner) {
