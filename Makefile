@@ -31,8 +31,11 @@ model model-case: build extract
 
 .PHONY: ripple
 
+# Supply ripple at 10 MHz, or at the frequency that RIPPLE_HZ gives (in Hz)
+RIPPLE_HZ ?=
+
 ripple: build extract
-	$(BENCH) $@ --corner $(CORNER)
+	$(BENCH) $@ --corner $(CORNER) $(if $(RIPPLE_HZ),--ripple-hz $(RIPPLE_HZ))
 
 .PHONY: line-drift
 

@@ -26,7 +26,6 @@ void model_bench(const std::string& corner);
 void model_full_bench(const std::string& corner);  // by hand, the jitter estimate untrimmed
 void model_case_bench(const std::string& corner);  // writes tests/cases/model_tt.txt
 void bias_bench(const std::string& corner);
-void ripple_bench(const std::string& corner);
 void start_bench(const std::string& corner);
 void start_full_bench(const std::string& corner);   // by hand, the running ring from the ramp to the last count
 void start_power_bench(const std::string& corner);  // by hand, band 0 from the ramp and from the operating point
@@ -52,7 +51,13 @@ SolverSetting solver_from(const BenchOptions& options);
 // Refuse any option that is neither a solver setting nor one of the bench's own
 void refuse_unknown(const BenchOptions& options, const std::string& bench, const std::set<std::string>& own);
 
+// A whole option's value as a number, or MeasureError naming the option
+double number_or_throw(const std::string& name, const std::string& value);
+
 void line_drift_bench(const std::string& corner, const BenchOptions& options);
+
+// Supply ripple on the whole deck, at 10 MHz unless --ripple-hz gives another frequency
+void ripple_bench(const std::string& corner, const BenchOptions& options);
 
 // Whole transistor deck from the settling run's locked state, at a given solver setting
 void locked_loop_bench(const std::string& corner, const BenchOptions& options);

@@ -25,6 +25,8 @@ std::string option_or(const BenchOptions& options, const std::string& name, cons
     return found == options.end() ? fallback : found->second;
 }
 
+}  // namespace
+
 double number_or_throw(const std::string& name, const std::string& value) {
     try {
         std::size_t used = 0;
@@ -35,8 +37,6 @@ double number_or_throw(const std::string& name, const std::string& value) {
     }
     throw MeasureError("--" + name + " needs a plain number, not '" + value + "'");
 }
-
-}  // namespace
 
 void refuse_unknown(const BenchOptions& options, const std::string& bench, const std::set<std::string>& own) {
     static const std::set<std::string> solver{"step", "reltol", "abstol", "chgtol", "vntol", "method"};

@@ -53,7 +53,7 @@ int main(int argc, char** argv) {
         {"model-full", weylock::model_full_bench},
         {"bias", weylock::bias_bench},
         {"loop-whole", [](const std::string& corner) { weylock::loop_bench(corner, true); }},
-        {"ripple", weylock::ripple_bench},
+        {"ripple", [&options](const std::string& corner) { weylock::ripple_bench(corner, options); }},
         {"start", weylock::start_bench},
         {"start-full", weylock::start_full_bench},
         {"start-power", weylock::start_power_bench},
@@ -74,7 +74,7 @@ int main(int argc, char** argv) {
         else
             bench = "?";
     }
-    if (!benches.count(bench) || (!options.empty() && bench != "line-drift" && bench != "loop-locked")) {
+    if (!benches.count(bench) || (!options.empty() && bench != "line-drift" && bench != "loop-locked" && bench != "ripple")) {
         std::fprintf(stderr, "usage: weylock-bench osc|ring|pump|bias|model|model-full|model-case|monitor|monitor-offsets|monitor-supply|monitor-noise|monitor-power|loop|loop-whole|ripple|start|start-full|start-power|tuning|line-drift|loop-locked [--corner tt|ss|ff] [--option value ...]\n");
         return 2;
     }

@@ -27,12 +27,13 @@ constexpr double reference_period = 20e-9;
 constexpr int divide_by = 16;
 constexpr double target_hz = divide_by / reference_period;
 constexpr double ripple_amplitude = 20e-3;  // 40 mV peak to peak, the harder reading of a 20 mV ripple
-constexpr double ripple_hz = 10e6;
+constexpr double default_ripple_hz = 10e6;
 constexpr double supply_resistance = 1.0;
 // The edges are compared over one whole ripple period from its start and the ring's lag behind
-// it. The largest displacement came 1 to 2.5 ns after the period's end in every corner.
+// it. The largest displacement came 1 to 2.5 ns after the period's end in every corner at 10 MHz.
 constexpr double ring_lag = 5e-9;
-constexpr int cycles = 5;  // reference cycles counted, 100 ns from the first enabled edge
+constexpr int fewest_cycles = 5;  // reference cycles counted, 100 ns from the first enabled edge
+constexpr double stop_margin = 3e-9;
 // Ring runs of the band search, at the loop's 20 ps maximum step like the whole deck, since the
 // step moves the ring's period and the preset comes from these runs
 constexpr double ring_length = 15e-9;
@@ -47,6 +48,13 @@ constexpr double state_lead = 1e-9;
 constexpr double retune_share = 2e-3;
 
 double grid_volts(double vdd, int point) { return vdd * (0.25 + 0.0625 * point); }
+
+// Reference cycles that hold the compared edges, which run from the PFD enable, a quarter
+// reference period before the first feedback edge, over one ripple period and the ring's lag
+int cycles_for(double ripple_hz) {
+    double needed = (1 / ripple_hz + ring_lag - 0.25 * reference_period - stop_margin) / reference_period;
+    return std::max(fewest_cycles, int(std::ceil(needed)));
+}
 
 // Ring frequency for each band and control voltage, in one ngspice process of the osc deck
 std::vector<double> ring_frequencies(const Setting& setting, const std::vector<std::pair<int, double>>& runs,
@@ -181,7 +189,7 @@ struct SupplyRun {
 };
 
 // One run of the pair, with its cycle counts and the supply that the IP saw
-SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck, double pfd_on, double stop) {
+SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck, double pfd_on, double stop, int cycles) {
     deck.run();
     auto table = Waveforms::read(deck.path(name + ".txt"));
     auto count = count_cycles(name, table, setting.corner.vdd, pfd_on, stop, cycles);
@@ -205,10 +213,22 @@ SupplyRun supply_run(const std::string& name, const Setting& setting, Deck deck,
 
 }  // namespace
 
-void ripple_bench(const std::string& corner) {
-    Setting setting = setting_for("ripple", loop_cells(), corner);
+void ripple_bench(const std::string& corner, const BenchOptions& bench_options) {
+    for (const auto& entry : bench_options)
+        if (entry.first != "ripple-hz")
+            throw MeasureError("ripple takes no option --" + entry.first);
+    const double ripple_hz = bench_options.count("ripple-hz") ? number_or_throw("ripple-hz", bench_options.at("ripple-hz"))
+                                                              : default_ripple_hz;
+    if (!(ripple_hz > 0) || !std::isfinite(ripple_hz))
+        throw MeasureError("--ripple-hz must be a positive frequency");
+    const int cycles = cycles_for(ripple_hz);
+
+    // A run at another frequency keeps its own folder
+    std::string folder = ripple_hz == default_ripple_hz ? "ripple" : "ripple_" + number_text(ripple_hz / 1e6) + "MHz";
+    Setting setting = setting_for(folder, loop_cells(), corner);
     double cpu = child_cpu_minutes();
-    progress("supply ripple bench at " + setting.corner.name);
+    progress("supply ripple bench at " + setting.corner.name + text(", ripple at %g MHz", ripple_hz / 1e6) +
+             text(" over %.0f reference cycles", double(cycles)));
 
     // Find the band and preset from short runs of the ring
     auto [band, middle_hz] = nearest_band(setting);
@@ -242,7 +262,7 @@ void ripple_bench(const std::string& corner) {
     double enable = first_edge - 0.25 * reference_period;
     NodeState state = open_state(setting.folder + "/" + open_name + ".raw", enable - state_lead);
     double pfd_on = enable - state.time;
-    double stop = first_edge + cycles * reference_period + 3e-9 - state.time;
+    double stop = first_edge + cycles * reference_period + stop_margin - state.time;
     double ref_delay = first_edge - state.time - driver_delay;
     progress(text("reference driver delay %.1f ps", driver_delay * 1e12) + text(", feedback edge at %.3f ns", first_edge * 1e9));
 
@@ -261,8 +281,10 @@ void ripple_bench(const std::string& corner) {
     };
     Deck rippled_deck = prepare("ripple_on", ripple_amplitude);
     Deck quiet_deck = prepare("ripple_off", 0);
-    auto rippled_future = std::async(std::launch::async, supply_run, "ripple_on", std::cref(setting), rippled_deck, pfd_on, stop);
-    auto quiet_future = std::async(std::launch::async, supply_run, "ripple_off", std::cref(setting), quiet_deck, pfd_on, stop);
+    auto rippled_future =
+        std::async(std::launch::async, supply_run, "ripple_on", std::cref(setting), rippled_deck, pfd_on, stop, cycles);
+    auto quiet_future =
+        std::async(std::launch::async, supply_run, "ripple_off", std::cref(setting), quiet_deck, pfd_on, stop, cycles);
     SupplyRun quiet = quiet_future.get();
     SupplyRun rippled = rippled_future.get();
     progress(text("whole-deck runs took %.2f CPU min", child_cpu_minutes() - simulations));
@@ -292,7 +314,8 @@ void ripple_bench(const std::string& corner) {
     }
 
     figure("dj_pp_ps", peak_to_peak(difference) * 1e12);
-    progress("dj_pp_ps from the whole transistor deck, 20 mV 10 MHz ripple on vdd behind 1 Ohm, against the same run without ripple");
+    progress(text("dj_pp_ps from the whole transistor deck, 20 mV %g MHz ripple on vdd behind 1 Ohm,", ripple_hz / 1e6) +
+             " against the same run without ripple");
     progress(text("bench took %.2f CPU min in all", child_cpu_minutes() - cpu));
 }
 
