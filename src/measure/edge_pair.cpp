@@ -36,13 +36,18 @@ std::vector<double> matched_difference(const std::vector<double>& first, const s
     std::nth_element(periods.begin(), periods.begin() + periods.size() / 2, periods.end());
     double period = periods[periods.size() / 2];
 
-    // Pair edge k with edge k
+    // Pair edge k with edge k. A slow ripple can move the edges by more than a period in all,
+    // but only by a few ps from one edge to the next, so a step of a quarter period is an edge
+    // missing from one run or added to it.
     std::vector<double> difference;
+    double previous = 0;
     for (std::size_t k = 0; k < count; ++k) {
         double shift = first[before + k] - second[before + k];
-        if (std::fabs(shift) >= 0.5 * period)
-            throw MeasureError("edge " + std::to_string(k) + " of the window moves by half a period or more, so one run has a missing or an extra edge");
+        if (std::fabs(shift - previous) >= 0.25 * period)
+            throw MeasureError("edge " + std::to_string(k) + " of the window moves by a quarter period or more against " +
+                               (k ? "the edge before it" : "the start") + ", so one run has a missing or an extra edge");
         difference.push_back(shift);
+        previous = shift;
     }
     return difference;
 }

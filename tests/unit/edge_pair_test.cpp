@@ -64,6 +64,16 @@ TEST(EdgePair, SwappedRunsGiveTheSamePeakToPeak) {
     EXPECT_NEAR(backward, forward, 1e-16);
 }
 
+TEST(EdgePair, SlowDisplacementPastHalfAPeriodIsRead) {
+    std::printf("sine of 0.8 ns amplitude, more than half a period, then an edge dropped from it\n");
+    auto difference = matched_difference(rippled_edges(0.8e-9), quiet_edges(), start, window_edges);
+    EXPECT_NEAR(peak_to_peak(difference), 1.6e-9, 0.02e-9);
+
+    auto missing = rippled_edges(0.8e-9);
+    missing.erase(missing.begin() + 90);
+    EXPECT_THROW(matched_difference(missing, quiet_edges(), start, window_edges), MeasureError);
+}
+
 TEST(EdgePair, MissingEdgeFails) {
     std::printf("an edge dropped inside the window, then before the start\n");
     auto inside = rippled_edges(9e-12);
