@@ -2914,3 +2914,92 @@ Not run
    The rail sweep at tt and at the other crossings, the currents of vring_diode, and any
    change to the ring. The figures are the extracted ring's at DC rails, and say nothing
    of the rail's rejection at 10 MHz.
+
+Supply gain before the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulated rail will be judged against the figures below, which were measured on the
+present ring with every block on vdd. They come from the extracted ring with the
+schematics of the other blocks.
+
+The ring bench of ``signoff/vco.toml`` prints ``supply_gain_mhz_per_v`` at each
+temperature end, after ``f_high_mhz``, and has no row until the rail comes. It first runs
+every band at 0.4 and 0.6 of vdd in one ngspice process and takes the band whose 800 MHz
+point, linear between the two, lies nearest the middle of the window. Then
+``benches/ring_ripple.sp`` runs that band with vctrl held behind R1 and a sine of 20 mV
+amplitude at 10 MHz on the one vdd of vco, vco_vi and bias. outbuf and div2 sit on a
+quiet supply of the same level, so the figure holds the ring and its bias paths alone.
+The frequency of each pair of ring periods is read from div2's rising edges over two
+ripple periods from 20 ns, and ``ripple_fit`` (``src/measure/ripple_fit.cpp``) fits a
+mean, a linear drift and a 10 MHz sine in phase and quadrature by least squares. The
+figure is the sine's amplitude in MHz over 0.020 V, and it is negative when the frequency
+falls as the supply rises. Each sample is a mean over its pair of periods, so the fit
+averages its sine columns in the same way, which is worth 0.1% at 800 MHz.
+
+Ring bench at each corner
+   ``signoff sim signoff/vco.toml ring --corner C -j 2`` at 3bcd5b0 (ss) and 8677363 (tt
+   and ff, whose ring bench is the same), one corner at a time at nice 10. The phase is
+   that of the frequency's sine against the supply's. CPU minutes are the whole bench's
+   at that temperature end, of which the supply gain took 1.15 to 1.55.
+
+   ======  =====  ====  =========  ========  ==========  =====  =====  ===
+   Corner  Temp   Band  vctrl (V)  f (MHz)   Ripple      Phase  MHz/V  CPU
+   ======  =====  ====  =========  ========  ==========  =====  =====  ===
+   tt      -40 C  2     0.9068     802.60    8.085 MHz   -5.5   404.2  1.49
+   tt      125 C  3     0.9595     803.12    4.163 MHz   -7.5   208.1  1.41
+   ss      -40 C  1     1.0914     799.45    11.296 MHz  -2.6   564.8  1.41
+   ss      125 C  1     0.6671     799.40    8.292 MHz   -5.9   414.6  1.33
+   ff      -40 C  4     1.1213     801.46    4.212 MHz   -6.3   210.6  1.80
+   ff      125 C  4     1.0355     802.72    0.832 MHz   -23.7  41.6   1.50
+   ======  =====  ====  =========  ========  ==========  =====  =====  ===
+
+   ``build/bin/weylock-bench ring --corner tt`` by hand at 3bcd5b0 (27 C) read band 2 at
+   0.7579 V, 801.38 MHz and 317.9 MHz/V. The fit leaves 0.13 to 0.29 MHz rms over 81
+   samples, which puts about 0.02 to 0.05 MHz of uncertainty on the amplitude (1 to
+   2.3 MHz/V). The largest gain is at ss and -40 C, 16 times the 35 MHz/V that the rail
+   must reach. The gain at ff and 125 C is small, and the rail sweep found the same there
+   with only the ring's own rail moved. Band 4's gain ran from -74 MHz/V at the window's
+   foot to 255 MHz/V at its top, and the bench holds band 4 at 0.55 of vdd.
+
+   At 0.8 ps of peak-to-peak error per MHz/V, the ring's own gain accounts for about three
+   quarters of the ripple bench's error at 10 MHz. It gives 332 ps against the bench's
+   437 ps at ss and 125 C, 168 against 228 ps at ff and -40 C, and 254 against 332 ps at
+   tt and 27 C. The rest comes from the blocks that the ring bench leaves on a quiet supply
+   and from the loop's error transfer. Note that the two benches choose their band by
+   different rules and can differ (band 2 here at tt and 27 C, band 3 in the ripple bench).
+
+Ripple bench by frequency
+   ``build/bin/weylock-bench ripple --corner C --ripple-hz F`` by hand at 2de4ab6, one run
+   at a time at nice 10, on the whole deck as the CI bench runs it. The window is one ripple
+   period from the PFD enable and the ring's 5 ns lag behind it, so a 2 MHz run holds 25
+   reference cycles in place of 5. The 10 MHz figures are those of the CI run of 91c3e67.
+   ``scripts/plots`` draws them as ``doc/ripple.png`` from these figures, written into it
+   with their runs.
+
+   =========  ===========  ===========  ===========  =================================
+   Ripple     tt           ss           ff           CPU minutes (tt, ss, ff)
+   =========  ===========  ===========  ===========  =================================
+   2 MHz      1832 ps      2512 ps      1139 ps      8.11, 7.55, 9.05
+   10 MHz     332 ps       437 ps       228 ps       2.77, 2.68, 3.14 (CI run of eebbafd)
+   50 MHz     61.6 ps      104.0 ps     31.1 ps      2.30, 2.20, 3.26
+   =========  ===========  ===========  ===========  =================================
+
+   At 2 MHz the error is 5.0 (ff) to 5.7 (ss) times that at 10 MHz, about the factor of 5
+   of a ring left to itself, since the ripple sits near the loop's bandwidth (1.63 to
+   2.21 MHz at N=16), where the loop takes little of it out. At 50 MHz the error is 0.19
+   (tt), 0.24 (ss) and 0.14 (ff) of that at 10 MHz.
+
+   The first 2 MHz run at ss (8677363) stopped, because its edges moved by more than half
+   an output period against the quiet run (-1126 to +1386 ps), which the edge-matched
+   difference had taken for a missing or an extra edge. Such an edge steps the difference
+   by a whole period, while the difference of the ss run at 2 MHz moved by 21 ps at most
+   from one edge to the next (read from its waveforms). The difference now fails on a step
+   of a quarter period between neighbouring edges (or from zero at the first), and each
+   run must still hold sixteen output cycles in every reference cycle. At 10 MHz the bench
+   read the CI's figures again by hand at 2de4ab6 (332.2, 436.8 and 227.7 ps at tt, ss and
+   ff).
+
+Not run
+   The ring bench's supply gain at the crossings (ss_cold, ff_hot_low and the others), and
+   the ripple bench at 2 and 50 MHz at any crossing. Nothing in the ring, its bias or the
+   loop was changed.

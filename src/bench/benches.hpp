@@ -12,7 +12,7 @@
 namespace weylock {
 
 void osc_bench(const std::string& corner);
-void ring_bench(const std::string& corner);  // the vco leaf alone, band 0 at the top of the window
+void ring_bench(const std::string& corner);  // the vco leaf alone: band 0 at the window top, supply gain
 void pump_bench(const std::string& corner);
 void monitor_bench(const std::string& corner);
 void monitor_offsets_bench(const std::string& corner);  // the edge moved by -150 and +150 ps

@@ -163,7 +163,8 @@ chooses the bands (design notes, Supply gain of the ring).
 estimates the monitor's own timing noise from .noise at bias points, and `make monitor-power`
 runs the active monitor's power while it samples and while it calibrates. `make start-full`
 and `make start-power` run the start-up cases that are too long for the start bench.
-`make ripple` runs the supply ripple bench and `make flow` the logic's OpenROAD flow. `make plots` draws
+`make ripple` runs the supply ripple bench (`RIPPLE_HZ=2e6` moves its ripple to another
+frequency) and `make flow` the logic's OpenROAD flow. `make plots` draws
 the datasheet plots from the last `signoff run signoff/weylock.toml` (or from the run
 folder that `RUN` names), and `make layout-png` the drawn ring. The whole
 check is `signoff run signoff/weylock.toml` with `signoff run signoff/vco.toml` for the
@@ -180,7 +181,7 @@ The measurements live in `src/measure/` and have their own unit tests.
 | Bench | Cells | Figures | CPU minutes a corner in the CI run of eebbafd |
 |---|---|---|---|
 | osc | vco (extracted), vco_vi, outbuf, div2, bias | `f_low_mhz`, `f_high_mhz`, `overlap_pct` over the 8 bands at 0.25 and 0.75 vdd, and the V-to-I's pass and copy against their saturation voltage at 0.75 vdd (progress) | 0.72 to 1.22 a temperature end |
-| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd | 0.21 to 0.28 a temperature end |
+| ring (`signoff/vco.toml`) | vco alone, extracted, with vco_vi, bias, outbuf and div2 as schematics | `f_high_mhz`, band 0 at 0.75 vdd, and `supply_gain_mhz_per_v` from 20 mV at 10 MHz on the supply of vco, vco_vi and bias (no row yet) | 0.21 to 0.28 a temperature end, and 1.15 to 1.55 more for the supply gain (`signoff sim` at 3bcd5b0 and 8677363) |
 | pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 0.52 to 0.66 a corner, and 0.45 to 0.59 for each of the 10 mismatch samples, which run the lock-point deck alone |
 | model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 2.69 / 7.05 / 3.50 at tt / ss / ff |
 | loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 10.62 / 10.61 / 10.75 |
