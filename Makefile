@@ -59,6 +59,14 @@ BANDS ?= 0 1 2 3 4 5 6 7
 rail-sweep:
 	BANDS="$(BANDS)" scripts/rail-sweep $(CORNER)
 
+.PHONY: ring-rail
+
+# Ring on its regulated rail (MODE=candidates, ac, bands, ripple or start; CORNER=ss_cold, tt or ff_hot)
+MODE ?= ac
+
+ring-rail: build
+	scripts/ring-rail $(MODE) $(CORNER)
+
 .PHONY: loop-locked
 
 # Whole deck from the split bench's locked state, 2 us at one solver setting

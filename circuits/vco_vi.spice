@@ -112,3 +112,50 @@ Xdummy_n vbnf open vbnf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 Xbypass_p vbpd close vbpf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 5 kohm at every corner
 Xdummy_p vbpf open vbpf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of bypass_p
 .ends vco_vi
+
+* Reference and error amplifier of the ring's rail
+* The vco leaf's ring_rail holds the pass, whose diode irail this amplifier pulls down. The
+* study deck benches/ring_rail.sp instances it inside vco_vi, on vco_vi's own vbo, close and open.
+.subckt ring_rail_amp vring irail close open vbo vdd vss
+
+* reference
+* The sink copies half of ivco, which rises with vdd, so vrefraw falls back by about two thirds
+* of a step of vdd and lands within 20 mV of 0.73 V at every corner.
+Xref_sink vrefraw vbo vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 10 uA
+XRref vdd vrefraw vss sky130_fd_pr__res_high_po w=0.69 l=213 $ about 100 kohm, half of vring below vdd
+XRref_filter vrefraw vref vss sky130_fd_pr__res_high_po w=0.69 l=4246 $ about 2 Mohm
+XCref_filter vref vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ about 8 pF, pole near 10 kHz
+Xbypass_ref vrefraw close vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.73 V passes like the fixed lines
+Xdummy_ref vref open vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of bypass_ref
+cw_vrefraw vrefraw vss 2f $ local
+cw_vref vref vss 3f $ filter to pair
+
+* feedback divider
+* The capacitors keep the halving flat past the loop's crossover, where the pair's gate and
+* the 50 kohm source would otherwise add a pole.
+XRsense_top vring vsense vss sky130_fd_pr__res_high_po w=0.69 l=212 $ about 100 kohm, 7 uA from vring
+XRsense_bottom vsense vss vss sky130_fd_pr__res_high_po w=0.69 l=212 $ matches sense_top
+XCsense_top vring vsense sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF
+XCsense_bottom vsense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches sense_top
+cw_vring vring vss 10f $ from the vco leaf
+cw_vsense vsense vss 2f $ local
+
+* error amplifier
+* A weak pair into a series resistor and capacitor gives a proportional path that sets the
+* crossover near 3 MHz and an integral path below the zero for the DC level.
+Xtail_sink vbr vbo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 uA
+Xtail_diode vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sets the tail
+Xtail tail vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 uA
+Xin_ref dref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, gm near 25 uS
+Xin_sense x vsense tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_ref
+Xload_ref dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for offset
+Xload_sense x dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches load_ref
+XRzero x xzero vss sky130_fd_pr__res_high_po w=0.69 l=100 $ about 46 kohm, sets the crossover
+XCzero xzero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ about 13 pF, zero near 270 kHz
+Xrail_sink irail x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 28 uA at 0.7 mA of rail
+cw_vbr vbr vss 2f $ local
+cw_tail tail vss 1.5f $ local
+cw_dref dref vss 1.5f $ local
+cw_x x vss 3f $ local
+cw_irail irail vss 15f $ to the vco leaf's rail diode
+.ends ring_rail_amp
