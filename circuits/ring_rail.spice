@@ -7,8 +7,8 @@
 * vdd by the diode and by gate_cap. It then acts as a current source from vdd above the loop's
 * crossover, and the decoupling takes the ripple current that its output conductance lets through.
 Xrail_diode irail irail vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 1/25 of pass
-* Headroom at ss, -40 C, 1.71 V and 0.64 mA: the pass needs 0.11 V of Vdsat, and its output
-* conductance nearly doubles as Vsd falls from 0.25 to 0.2 V, so vring sits at 1.46 V with 0.25 V
+* Headroom at ss, -40 C, 1.71 V and 0.63 mA: the pass needs 0.11 V of Vdsat, and its output
+* conductance nearly doubles as Vsd falls from 0.25 to 0.2 V, so vring sits at 1.45 V with 0.26 V
 * across the pass. The amplifier's tail limits the rail next, at about 1.56 V.
 Xpass vring irail vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.8 nf=250 ad=145 as=146.16 pd=1072.5 ps=1081.08 $ standard vt, a quarter of the lvt's output conductance
 * Add gate capacitance to vdd, because about 0.1 pF from the gate to vring and vss would

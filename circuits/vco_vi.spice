@@ -119,8 +119,8 @@ Xdummy_p vbpf open vbpf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 .subckt ring_rail_amp vring irail close open vbo vdd vss
 
 * reference
-* The sink copies ivco, which rises with vdd, so vrefraw falls back by about two thirds of a
-* step of vdd and lands near 0.73 V at every corner. The filter capacitor hangs on vrefraw
+* The sink copies ivco, which rises with vdd, so vrefraw moves by a third of a step of vdd or
+* less and lands within 10 mV of 0.73 V at every corner. The filter capacitor hangs on vrefraw
 * while the bypass is closed, so the resistor is kept small enough to settle it within 2 us.
 Xref_sink vrefraw vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 20 uA, copies ref_diode
 XRref vdd vrefraw vss sky130_fd_pr__res_high_po w=0.69 l=106 $ about 50 kohm, 0.4 us with the filter capacitor
@@ -147,15 +147,15 @@ cw_vsense vsense vss 2f $ local
 Xtail_sink vbr vbo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 uA
 Xtail_diode vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sets the tail
 Xtail tail vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.19 V against 0.14 V of Vdsat at ss cold
-Xin_ref dref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, gm near 25 uS
+Xin_ref dref vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, weak inversion
 Xin_sense x vsense tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches in_ref
 Xload_ref dref dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for offset
 Xload_sense x dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches load_ref
 XRzero x xzero vss sky130_fd_pr__res_high_po w=0.69 l=100 $ about 46 kohm, sets the crossover
 XCzero xzero vss sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ about 6.5 pF, zero near 530 kHz, settles the ring's start within 2 us
-Xrail_sink irail x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 28 uA at 0.7 mA of rail
+Xrail_sink irail x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 25 uA at 0.63 mA of rail
 * Pull x up while vring is low. The tail alone charges the zero's capacitor only once the
-* bias is up, which left vring near 0 V until 1.2 us after the enable at ss and -40 C.
+* bias is up, which left vring near 0 V until 1 us after the enable at ss and -40 C.
 Xstart x vring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 nA at ff, 125 C and 1.89 V with vring at 1.45 V
 cw_vbr vbr vss 2f $ local
 cw_tail tail vss 1.5f $ local

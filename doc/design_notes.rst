@@ -2914,3 +2914,313 @@ Not run
    The rail sweep at tt and at the other crossings, the currents of vring_diode, and any
    change to the ring. The figures are the extracted ring's at DC rails, and say nothing
    of the rail's rejection at 10 MHz.
+
+The ring's regulator
+--------------------
+
+The ring's stages, its p sources and the p lines' diodes run from vring, which a
+low-dropout regulator makes from vdd. The pass is a standard pfet, the output of a p mirror
+whose diode sits beside it and is pulled down by an error amplifier in vco_vi. The
+amplifier compares half of vring with a reference made from vco_vi's filtered current,
+filtered near 10 kHz and bypassed with the fixed lines. vring carries 186 pF of MOS gate.
+Below the loop's crossover (about 3 MHz) the loop holds vring. Above it the pass is a
+current source whose gate follows vdd, and the decoupling takes the ripple current that
+the pass's output conductance lets through. The reference and the amplifier are the
+subcircuit ring_rail_amp in ``circuits/vco_vi.spice``, and the mirror, gate capacitor and
+decoupling are ring_rail in ``circuits/ring_rail.spice``. Neither is in the product's
+decks yet. The study instances ring_rail_amp inside a copy of vco_vi on vco_vi's own vbo,
+close and open, and moves the extracted ring's p devices onto vring by the rule of
+``scripts/rail-sweep``::
+
+   make ring-rail MODE=ripple CORNER=ss_cold
+
+``scripts/ring-rail MODE CORNER`` writes its decks and results under
+``build/run/ring-rail/<corner>/<mode>/``. ``CORNER`` is ``ss_cold`` (ss, high passives,
+-40 C, 1.71 V), ``tt`` (27 C, 1.8 V) or ``ff_hot`` (ff, low passives, 125 C, 1.89 V), and
+the AC modes also take the project's ``ss``, ``ff`` and ``ff_hot_low``.
+
+==========  ====================================  ================================================
+Mode        Deck                                  What it does
+==========  ====================================  ================================================
+candidates  ``benches/ring_rail_candidates.sp``   Follower and current-source pass on the ring's
+                                                  load: operating point, rejection, output
+                                                  impedance
+ac          ``benches/ring_rail_ac.sp``           The regulator on the ring's load, with bias and
+                                                  vco_vi: headroom, rejection, output impedance,
+                                                  loop gain
+bands       ``benches/ring_rail.sp``              Every band at 0.5 vdd on the regulated rail
+ripple      ``benches/ring_rail.sp``              20 mV at 2, 10 and 50 MHz on vdd together, with
+                                                  the rail regulated and, if asked, held ideal
+split       ``benches/ring_rail.sp``              The same tones on the vco leaf's own vdd alone,
+                                                  vring held ideal
+tuning      ``benches/ring_rail.sp``              20 mV at 1 and 4 MHz on vctrl, regulated and
+                                                  ideal
+start       ``benches/ring_rail.sp``              1 us supply ramp, en at 3 us, hold high from
+                                                  1 to 5 us
+==========  ====================================  ================================================
+
+In the AC decks the ring is a current and a conductance at 1.45 V: 0.6 mA and 1 mS at
+ss_cold, 0.9 mA and 1.5 mS at tt, 1.1 mA and 2 mS at ff_hot (today's extracted ring near
+the top band with the p lines' diodes, read from the rail sweep), and 0.15 mA and 0.05 mS
+for the stopped ring, whose diodes draw a nearly fixed current. The transient decks hold
+the extracted ring, run it at a 20 ps maximum step from its operating point with en rising
+at 1 ns, and read the ring over 1.5 to 2.5 us (1.4 to 2.6 us for the tuning tones), after the rail has settled from the ring's
+start. ``build/bin/rail-ripple`` fits the tones, an offset and a drift to vdd, vring and the
+ring's frequency (one sample per period of out) together, and prints each tone's
+amplitude and phase. Its fit is ``fit_tones`` and ``frequency_tones`` in
+``src/measure/tone.cpp``, with unit tests in ``tests/unit/tone_test.cpp``. The three tones
+run together because each would need its own 2.6 us run. The fifth harmonic of 10 MHz falls on
+50 MHz, so the 50 MHz figures hold any fifth-order distortion of the lower tones, which
+was not checked.
+
+Candidates
+   ``scripts/ring-rail candidates`` at fb09ee2, from the kit's models with ideal decoupling
+   capacitors. A servo sets each candidate's rail to 1.45 V and is open above 1 Hz, so the
+   rejection and impedance are those of the output device alone. The pass is the chosen
+   regulator's (standard pfet, W = 1000 um, L = 0.8 um) with its gate held to vdd, which is
+   what a slow loop or a replica loop leaves above its crossover. The chosen regulator's
+   figures come from ``scripts/ring-rail ac`` at 46a25a2, on the loaded ring.
+
+   ===============================  ========  =====================  ======================  ============  ============
+   Candidate at ss, -40 C, 1.71 V   Top rail  Rejection (dB) at      abs(Zout) (ohm) at      Decoupling    Current
+                                    (V)       2, 10, 50 MHz          0.1, 1, 2 MHz
+   ===============================  ========  =====================  ======================  ============  ============
+   (a) native n follower            1.44      -19.9, -24.9, -37.4    83, 82, 79              300 pF        none
+   (b) pass held to vdd, slow loop  1.50      -29.7, -42.5, -51.3    918, 604, 365           200 pF        not designed
+   (c) replica-compensated          1.50      as (b)                 as (b)                  200 pF        not designed
+   Chosen: pass with a fast loop    1.45      -29.4, -29.8, -44.1    51, 185, 200            186 pF (MOS)  58 uA
+   ===============================  ========  =====================  ======================  ============  ============
+
+   The follower (sky130_fd_pr__nfet_03v3_nvt, binned at L = 0.5 um only, W = 100 um) has
+   gm of 8.9 to 9.9 mS and gds of 1.29 to 1.38 mS at the three corners, so its rejection is
+   gds over the node's admittance and stays near -20 dB at 2 MHz and -25 dB at 10 MHz with
+   300 pF, at every corner. Its Vgs is 0.168 V at ss and -40 C, 0.090 V at tt and -0.036 V
+   at ff and 125 C, so its gate needs 1.62 V at ss from a 1.71 V supply, and a fixed gate
+   gives a rail that moves by 0.2 V across the corners. With its gate 0.1 V under vdd the
+   rail reaches 1.44 V at ss and -40 C. The pass's gds is 0.090 to 0.096 mS
+   (standard vt, a quarter of an LVT pass of the same size), which gives -42 dB at 10 MHz
+   on 200 pF. The top rail of the pass is where its Vsd at 0.6 mA is about twice its Vdsat
+   (0.11 V at ss and -40 C).
+
+Why the pass with a fast loop
+   The ring's current is its tuning variable: at ss and -40 C band 0 draws 0.29 mA more per
+   volt of vctrl (rail sweep, 0.444 to 0.692 mA from 0.427 to 1.282 V), and its frequency
+   moves by about 1.4 GHz per volt of vring near 1.45 V. The rail's output impedance turns
+   that current into a rail step that opposes the tuning. With the current-source pass of
+   (b) the impedance is 604 ohm at 1 MHz, which takes 0.18 V of rail and about 240 MHz of
+   ring per volt of vctrl, as much as the ring's Kvco (200 to 500 MHz/V), inside the PLL's
+   bandwidth. A replica-compensated regulator (c) has the same output above its local loop,
+   and its replica load would have to follow the ring's band and vctrl to set the DC level.
+   Both were set aside without a transistor design of their loops. The follower's impedance
+   is low at every frequency, but its output conductance caps the rejection near -25 dB at
+   10 MHz with 300 pF, and 29 dB would need about 600 pF. The chosen regulator closes a
+   loop fast enough to bring the impedance to 51 ohm at 100 kHz and 185 to 200 ohm at 1 to
+   2 MHz (a Kvco loss of about 75 MHz/V near the PLL's bandwidth, against 33 MHz/V for the
+   follower), and keeps the pass's low gds above the crossover. It costs 58 to 91 uA and a
+   loop to keep stable.
+
+Schematic
+   ring_rail_amp takes vbo, the 1 Mohm filtered reference line of vco_vi, so its currents
+   follow ivco, which rises with vdd. Its reference sink copies ivco (20 uA) through about
+   50 kohm from vdd, which leaves vrefraw within 10 mV of 0.73 V at ss_cold, tt and
+   ff_hot, because the sink's current grows a little faster than vdd. A 2 Mohm and 8 pF
+   filter follows, and an LVT nfet with its half-size dummy shorts it while close is high,
+   as on the fixed lines. A divider of two 100 kohm res_high_po with 0.5 pF across each
+   halves vring for a p LVT pair with a 4 uA tail. The pair's output x drives a 46 kohm
+   and 6.5 pF series pair to vss, which gives the loop a proportional path that sets the
+   crossover and an integral path below a zero near 530 kHz, and the gate of the n sink
+   that pulls irail. A pfet from vdd with its gate on vring pulls x up while vring is low.
+   In ring_rail, irail is the diode of a 1:25 p mirror (W = 40 and 1000 um, L = 0.8 um),
+   and about 5 pF of pfet gate ties irail to vdd.
+
+   ===============  ============================================  ===================
+   Subcircuit       Ports                                         File
+   ===============  ============================================  ===================
+   ring_rail_amp    vring irail close open vbo vdd vss            circuits/vco_vi.spice
+   ring_rail        irail vring vdd vss                           circuits/ring_rail.spice
+   ===============  ============================================  ===================
+
+Headroom at ss, -40 C, 1.71 V
+   From ``scripts/ring-rail ac ss_cold`` at 46a25a2, on the 0.6 mA load, with vring at
+   1.454 V and 0.630 mA through the pass.
+
+   ================  ========  =========  ==============================================
+   Device            V (V)     Vdsat (V)  Limit
+   ================  ========  =========  ==============================================
+   pass, Vsd         0.256     0.111      gds nearly doubles below 0.2 V, so 1.45 V
+   tail, Vsd         0.194     0.141      leaves saturation near 1.56 V of vring
+   input pair, Vsd   0.723     0.091
+   rail sink, Vds    0.503     0.126
+   reference sink    0.727
+   ================  ========  =========  ==============================================
+
+Loop and rejection on the ring's load
+   ``scripts/ring-rail ac`` at 46a25a2 at each corner, with bias and vco_vi as schematics
+   and the ring as a load. The loop is broken at the pair's sense input, whose gate draws
+   no current. The amplifier's current counts the reference sink, the tail and its bias,
+   the rail sink and the divider.
+
+   ======================================  ===================  ===================  ===================
+   Figure                                  ss_cold              tt                   ff_hot
+   ======================================  ===================  ===================  ===================
+   vring (V), ring load                    1.454                1.472                1.454
+   Rejection at 2, 10, 50 MHz (dB)         -29.4, -29.8, -44.1  -30.4, -30.0, -43.4  -31.1, -31.9, -44.7
+   abs(Zout) at 0.1, 1, 2 MHz (ohm)        51, 185, 200         38, 152, 166         35, 153, 167
+   Loop gain at 1 kHz (dB)                 44.9                 41.8                 35.3
+   Crossover (MHz), phase margin (deg)     3.30, 71.8           3.65, 76.8           3.13, 86.6
+   Amplifier current (uA)                  58.3                 77.5                 90.9
+   vring (V), stopped ring                 1.457                1.478                1.464
+   Rejection, stopped ring (dB)            -31.5, -41.1, -51.5  -34.3, -43.4, -52.5  -36.2, -45.2, -53.4
+   Crossover (MHz), phase margin, stopped  1.47, 51.5           1.39, 46.7           1.23, 41.2
+   vring per volt of vdd, DC               0.652                0.640                0.376
+   ======================================  ===================  ===================  ===================
+
+   The stopped ring is the loop's worst case, because its load is nearly a current source
+   and the rail's pole falls to tens of kHz. Below the reference filter's pole the rail
+   follows vdd (-4.6 dB at 10 kHz at ss and -40 C). The DC figure is a step of 0.1 V either
+   side of the corner's vdd on the ring's load.
+
+   The project's other corners, from the same mode and commit on the same loads (ss_cold's
+   at ss, ff_hot's at ff and ff_hot_low), set the rail's spread and the loop's worst margin.
+
+   ======================================  ===================  ===================  ===================
+   Figure                                  ss (125 C, 1.71 V)   ff (-40 C, 1.89 V)   ff_hot_low (1.71 V)
+   ======================================  ===================  ===================  ===================
+   vring (V), ring load                    1.399                1.535                1.365
+   Pass Vsd, Vdsat (V)                     0.311, 0.146         0.355, 0.148         0.345, 0.175
+   Rejection at 2, 10, 50 MHz (dB)         -29.8, -34.1, -47.0  -32.4, -28.7, -41.2  -28.8, -31.2, -44.1
+   abs(Zout) at 0.1, 1, 2 MHz (ohm)        89, 279, 289         17, 89, 102          43, 178, 192
+   Crossover (MHz), phase margin (deg)     2.04, 81.8           5.90, 69.1           2.40, 94.1
+   Phase margin, stopped ring (deg)        50.0                 43.5                 40.8
+   ======================================  ===================  ===================  ===================
+
+   Across the six corners vring spans 1.365 to 1.535 V on the ring's load, which the
+   ring's band plan must hold. The spread moves with temperature more than with the
+   process (1.454 V at ss and -40 C against 1.399 V at ss and 125 C) and was not traced to
+   its devices.
+
+Extracted ring on the rail
+   ``POINTS=... scripts/ring-rail ripple <corner>``, on the extracted ring with schematics
+   of bias, vco_vi and the regulator. The tt and ff_hot runs and every ideal-rail run are
+   at fb09ee2, and the regulated ss_cold run at 46a25a2. At fb09ee2 that run read -25.8,
+   -27.5 and -43.1 dB and 44.4, 54.5 and 119.1 MHz/V, so the faster integral path of
+   46a25a2 gained 2 dB at 2 MHz and little above, and tt and ff_hot would likely gain the
+   same at 2 MHz. Band 0 runs at 0.75 of vdd, the
+   top of the window, and one band near 800 MHz at 0.5 of vdd, except at ss_cold, where
+   band 0 at 0.75 of vdd is itself the band nearest 800 MHz. Each point is run again with
+   vring held at the regulated run's mean (ideal rail), so that only bias, vco_vi and the
+   vco leaf's own vdd see the ripple. The gain is the ring's frequency swing per volt of vdd.
+
+   =======  ====  =====  ======  =========  ======================  ======================  ======================  =======
+   Corner   Band  vctrl  f       vring (V)  vring (dB) at           Gain, regulated         Gain, ideal rail        Supply
+                  (V)    (MHz)              2, 10, 50 MHz           (MHz/V)                 (MHz/V)                 (mA)
+   =======  ====  =====  ======  =========  ======================  ======================  ======================  =======
+   ss_cold  0     1.283  786.5   1.4519     -27.8, -27.2, -43.0     27.5, 51.5, 119.2       29.3, 40.2, 127.6       1.481
+   tt       0     1.350  1131.9  1.4627     -27.9, -28.3, -43.7     30.9, 56.3, 147.2                               1.880
+   tt       1     0.900  857.8   1.4645     -29.9, -29.9, -41.3     31.8, 59.7, 253.8       9.6, 44.6, 259.4        1.522
+   ff_hot   0     1.418  1514.4  1.4379     -26.7, -29.2, -45.1     53.1, 60.1, 88.8                                2.352
+   ff_hot   3     0.945  873.2   1.4409     -29.8, -31.3, -43.8     30.3, 42.6, 140.0       5.5, 29.9, 144.6        1.898
+   =======  ====  =====  ======  =========  ======================  ======================  ======================  =======
+
+   The supply current is the whole deck's (bias, vco_vi, the regulator, the ring and the
+   loads) averaged over the window.
+
+Supply gain and the path that sets it
+   Subtracting the ideal-rail run from the regulated one as phasors gives the rail's own
+   share. At the band near 800 MHz and 10 MHz it is 59.5 MHz/V at ss_cold, 32.2 at tt and
+   22.5 at ff_hot, against a direct share of 40.2, 44.6 and 29.9 MHz/V, and the two add to
+   51.5, 59.7 and 42.6 MHz/V because they are partly out of phase. Both shares are
+   above what the row of 35 MHz/V leaves, so the regulator alone cannot bring today's ring
+   under it. The rail's share follows from the ring's gain to its own rail near 1.45 V,
+   about 1.4 GHz/V at ss and -40 C (1.19 MHz for 0.871 mV), which the rail sweep gives
+   for the top band below 1.5 V. A ring whose sources stay saturated at 1.45 V would
+   lower it. At 2 MHz the rail's share is the larger (56.0, 31.6 and 27.4 MHz/V), and at
+   50 MHz the direct path sets the figure (128 to 259 MHz/V against 14 to 32 for the rail).
+
+   ``POINTS=0:0.75 scripts/ring-rail split ss_cold`` at 46a25a2 puts the same tones on the
+   vco leaf's own vdd only (its level restore, band inverters and the extracted couplings
+   to vdd), with vring held ideal and bias and vco_vi on a clean supply. It reads 12.7,
+   13.1 and 21.8 MHz/V at 2, 10 and 50 MHz, so bias and vco_vi carry the rest of the
+   direct share, 16.6, 28.4 and 112.7 MHz/V as phasors. At 10 MHz the order at ss_cold is
+   therefore the rail (59.5 MHz/V), then vco_vi and bias (28.4), then the leaf's own vdd
+   (13.1), and at 50 MHz vco_vi and bias lead.
+
+Tuning through the rail
+   ``POINTS=0:0.75 scripts/ring-rail tuning ss_cold`` at 46a25a2 puts 20 mV at 1 and
+   4 MHz on the source behind R1 and reads the ring against vctrl itself (19.5 and
+   14.9 mV there). With the rail regulated the ring's gain is 106.2 MHz/V at 1 MHz and
+   122.2 MHz/V at 4 MHz, with vring moving 51 and 44 mV per volt of vctrl in opposite
+   phase. With vring held ideal it is 173.4 and 175.8 MHz/V. The regulator's output
+   impedance thus takes 39% and 31% of the Kvco of band 0 at the window's top at ss and
+   -40 C, near the PLL's bandwidth, as the candidates' figures predicted (0.29 mA/V
+   through 185 ohm at 1.4 GHz/V is 75 MHz/V). The loop must be designed for the Kvco
+   measured with the rail, or the rail's impedance lowered by a faster loop or more
+   decoupling.
+
+Start-up
+   ``scripts/ring-rail start <corner>`` at 46a25a2: the supply ramps from 0 to its value in
+   1 us, hold is high from 1 to 5 us, so every filter of vco_vi and the reference filter
+   are shorted, and en rises at 3 us with band 0 at 0.75 of vdd. The run starts from 0 V
+   everywhere and lasts 7 us.
+
+   ================  =========================  =========================  =========================
+   Time (us)         ss_cold                    tt                         ff_hot
+   ================  =========================  =========================  =========================
+   1.0               0.077 V, vref 0.812 V      0.527 V, vref 0.999 V                       0.747 V, vref 1.187 V
+   2.0               0.643 V, vref 0.986 V      1.717 V, vref 0.833 V                       1.516 V, vref 0.756 V
+   3.0 (en rises)    1.497 V, vref 0.765 V      1.489 V, vref 0.744 V                       1.462 V, vref 0.729 V
+   4.0               1.450 V                    1.464 V                       1.445 V
+   5.0 (hold falls)  1.453 V, vref 0.7278 V     1.471 V, vref 0.7367 V                       1.453 V, vref 0.7280 V
+   6.5               1.454 V, vref 0.7277 V     1.472 V, vref 0.7367 V                       1.453 V, vref 0.7280 V
+   vring peak        1.517 V at 2.77 us         1.763 V at 1.67 us                       1.854 V at 1.26 us
+   Ring, 3.5-4 us    773.0 MHz                  1113.0 MHz                       1499.9 MHz
+   Ring, 4.5-5 us    784.3 MHz                  1139.6 MHz                       1537.4 MHz
+   Ring, 6.5-7 us    789.4 MHz                  1145.2 MHz                       1541.0 MHz
+   ================  =========================  =========================  =========================
+
+   vring peaks before the enable, while the bias comes up and vrefraw still sits near vdd
+   less a small drop, and stays below vdd, so no device sees more than the supply. From
+   1 us after the enable vring is within 9 mV of its final level at every corner, and
+   vref has settled before the bypass opens at 5 us. The ring still moves by 0.65% at
+   ss_cold, 0.49% at tt and 0.23% at ff_hot from 4.5-5 us to 6.5-7 us while vring moves
+   by 0.9, 1.1 and 0.7 mV (about 1.3 MHz at ss_cold), so that drift does not come from
+   the rail. It was not traced.
+
+Failed attempts
+   A single-stage amplifier into the pass mirror. The pair's drain current went straight
+   into the mirror's diode, so the loop's gain was the pair's gm times the mirror ratio
+   over the ring's conductance, 6.3 dB at DC. vring sat 84 mV above twice the reference at
+   ss and -40 C, and moved with the ring's current by the same ratio. The pair now drives
+   a high-impedance node with a series resistor and capacitor to vss, which keeps the
+   proportional gain for the crossover and adds an integral path (45 dB at 1 kHz).
+
+   A reference made as a p copy of ivco into a resistor to vss. The copy's ratio to vdd
+   moved with the corner (0.425, 0.450 and 0.484 of vdd), so vring was 1.45, 1.61 and
+   1.79 V at ss_cold, tt and ff_hot, and at ff_hot the pass fell into triode with 0.07 V
+   across it and rejected 2 dB. The reference now sinks ivco's current through a resistor
+   from vdd. Both were on an earlier AC deck that is not kept, with the same bias.
+
+   A slow start from the ramp (``scripts/ring-rail start ss_cold`` at fb09ee2). With a
+   10 uA reference sink behind 100 kohm, a 13 pF integrating capacitor and no pull-up,
+   vring stayed under 12 mV until 4.0 us, 1 us after en, because the amplifier's 4 uA tail
+   charged the capacitor only once the bias was up. vring then reached 1.27 V at 4.5 us
+   and 1.455 V at 6.5 us, and the ring read 575.6, 744.8 and 800.1 MHz over 4.5 to 5, 5.5
+   to 6 and 6.5 to 7 us. The reference also settled slowly while bypassed, because the
+   8 pF filter capacitor hangs on vrefraw through its 100 kohm (0.8 us). vref read
+   0.7420 V as the bypass opened at 5 us and 0.7412 V at 6.5 us against 0.7318 V settled,
+   and would have relaxed with the filter's 16 us during the lock. The fix is a pfet from vdd to the amplifier's node x with
+   its gate on vring, which holds x up until vring is within about 0.45 V of vdd and leaks
+   under 1 nA at ff, 125 C and 1.89 V, a 20 uA sink behind 50 kohm (0.4 us), and a
+   6.5 pF integrating capacitor, which moves the zero to about 530 kHz and lowers the
+   stopped ring's phase margin from 54 to 60 degrees to 41 to 51 degrees.
+
+Not run
+   The product's decks are unchanged: vco_vi does not instance ring_rail_amp, the vco leaf
+   and its layout do not hold ring_rail, and no signoff bench sees the rail. The ripple at
+   tt and ff_hot on 46a25a2, the ripple and start-up at the project's ss, ff and
+   ff_hot_low corners, a band change on the rail during the search, the regulator's noise
+   on vring (which reaches the ring at about 1.4 GHz/V), mismatch of the amplifier and the
+   divider, the decoupling's gate leakage, and an area estimate of the new devices (the
+   decoupling alone is 24,000 um2, six and a half times the drawn ring) were not run. Every transient
+   figure comes from today's ring, which the rail slows, and the combination's supply gain
+   must be measured again on the ring redesigned for the rail.

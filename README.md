@@ -157,7 +157,9 @@ and `RELTOL` give, and `make line-drift` measures the ring's fixed lines against
 solver setting on a short deck (design notes, Fixed-line drift and the solver setting).
 `make rail-sweep CORNER=ss_cold` (or `CORNER=ff_hot`, ff at 125 C and 1.89 V) runs the
 extracted ring with its stages on a rail of their own from 1.3 V to the supply, and `BANDS`
-chooses the bands (design notes, Supply gain of the ring).
+chooses the bands (design notes, Supply gain of the ring). `make ring-rail MODE=ripple
+CORNER=ss_cold` puts the ring's regulator in front of that ring, and `MODE` also takes
+`candidates`, `ac`, `bands`, `split`, `tuning` and `start` (design notes, The ring's regulator).
 `make monitor-offsets` repeats the monitor bench with the edge moved by -150 and +150 ps,
 `make monitor-supply` runs the monitor's supply-sensitivity run alone, `make monitor-noise`
 estimates the monitor's own timing noise from .noise at bias points, and `make monitor-power`
