@@ -2932,8 +2932,10 @@ quiet supply of the same level, so the figure holds the ring and its bias paths 
 The frequency of each pair of ring periods is read from div2's rising edges over two
 ripple periods from 20 ns, and ``ripple_fit`` (``src/measure/ripple_fit.cpp``) fits a
 mean, a linear drift and a 10 MHz sine in phase and quadrature by least squares. The
-figure is the sine's amplitude in MHz over 0.020 V, and it is negative when the frequency
-falls as the supply rises. Each sample is a mean over its pair of periods, so the fit
+figure is the sine's amplitude in MHz over 0.020 V. Its sign goes to a progress line
+(negative when the frequency falls as the supply rises), because a row judges the size of
+the gain in either direction. The figures below were printed with the sign, and every one
+was positive. Each sample is a mean over its pair of periods, so the fit
 averages its sine columns in the same way, which is worth 0.1% at 800 MHz.
 
 Ring bench at each corner

@@ -284,7 +284,12 @@ double supply_gain(const Setting& setting) {
              text(", ripple %.3f MHz", fit.amplitude_hz / 1e6) + text(" at %.1f degrees", fit.phase_deg) +
              text(", residual %.3f MHz rms", fit.residual_hz / 1e6) + text(" over %.0f pairs of periods", double(fit.samples)));
     progress(text("supply gain took %.2f CPU minutes", child_cpu_minutes() - cpu));
-    return fit.signed_amplitude_hz() / 1e6 / supply_ripple;
+
+    // Print the sign apart, because a row judges the gain's size in either direction
+    double signed_gain = fit.signed_amplitude_hz() / 1e6 / supply_ripple;
+    progress(text("signed supply gain %.1f MHz/V", signed_gain) +
+             (signed_gain < 0 ? " (the ring slows as its supply rises)" : " (the ring speeds up as its supply rises)"));
+    return std::fabs(signed_gain);
 }
 
 }  // namespace
