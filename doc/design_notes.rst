@@ -3315,3 +3315,36 @@ Not run
    decoupling alone is 24,000 um2, six and a half times the drawn ring) were not run. Every transient
    figure comes from today's ring, which the rail slows, and the combination's supply gain
    must be measured again on the ring redesigned for the rail.
+
+The ring and its rail, drawn but not landed
+-------------------------------------------
+
+The ring redesigned for a rail near 1.45 V and the rail drawn in the vco leaf are kept on
+the repository's branches ``ring-for-rail`` and ``ring-on-rail``, each with its own
+section of these notes ("The ring on its rail" and "The ring drawn on its rail"). Neither
+is on the main line, because each failed a row of the specification at one corner.
+
+The ring alone, on vdd
+   lvt switches and wider control p sources (``ring-for-rail`` at d053417) raise band 0's
+   top at ss, -40 C on a 1.45 V rail from 781.4 to 1134.5 MHz (rail sweep, extracted
+   ring). With the ring still on vdd, the clean-clone CI of ca4d67c (branch
+   ``ring-for-rail-on-vdd``) met 33 of 34 items and failed lock at ss: band 1's gain at
+   800 MHz rose to 481 MHz/V, and the whole deck's ten-cycle step runs crossed zero in the
+   last cycle (half-difference 100.0 ps down to -5.2 ps, model -0.9 ps), which the bench
+   reads as a step not corrected with the right sign. The ring is meant for the rail, where
+   the regulator's output impedance takes 31 to 39% off that gain (section above), so it
+   is not landed on vdd.
+
+The ring drawn on its rail
+   The leaf with the pass mirror, its gate capacitor, 186 pF of MOS decoupling and the
+   ring on vring (``ring-on-rail`` at 05ff5e1 to 4f8188f) is DRC, LVS and extraction clean
+   and still catches the missing via, and it grows from 3949.5 to 36208 um2. It fails
+   ring_top at ss, 125 C (970.9 MHz, ``signoff run signoff/vco.toml`` at 05ff5e1) and the
+   osc bench's overlap at 125 C (-7.5% at ss and -19.6% at ff at 37f8d59). The cause is the
+   regulator's load step: when the ring starts, vring falls from 1.401 to 1.229 V within
+   100 ns at ss, 125 C and is still 15 mV low 1.5 us later, so every bench that starts the
+   ring from an operating point counts a falling rail. With the rail held at the
+   regulator's level the same decks give 1031.1 MHz at the top, 461.4 MHz at the foot and
+   14.8% of overlap. The fix is a regulator whose loop holds the rail through the ring's
+   start (a faster integral path, or a start-up current drawn before the ring is enabled),
+   then the band plan re-centred on the settled rail.

@@ -306,9 +306,10 @@ replays' logs.
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of 6cc3d06, the last commit with code, ended `SIGNOFF PASS` on both configurations
-with the same figures in 28 min 9 s of wall time and 148.2 CPU minutes (145.9 user and 2.3
-system) on a quiet machine, and the run of 1632e36 in 33 min 8 s and 175.9 CPU minutes. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
+run of 340e24b, the last commit with code, ended `SIGNOFF PASS` on both configurations
+(34 of 34 spec items, 3 of 3 faults) in 25 min 30 s of wall time and 133.0 CPU minutes
+(130.8 user and 2.2 system) on a quiet machine. The run of 6cc3d06 took 28 min 9 s and
+148.2 CPU minutes, and the run of 1632e36 33 min 8 s and 175.9 CPU minutes. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
 specification and of the project met by its benches and the two stretch rows missed as
 listed in `signoff/pending`. `.ci/run` printed 34 min 16 s of wall time on 8 cores and
 158.8 CPU minutes (156.4 user and 2.3 system, its children), with two ngspice runs of one
@@ -326,7 +327,7 @@ minutes (about 200 CPU minutes). Every bench's minutes times the configuration's
 `patience = 2` stays under CI's 120 minutes; the monitor bench, the longest, has 45. The
 whole decks of the loop and ripple benches hold the loop's blocks and the monitor's input
 buffers, with the idle monitor's share taken from operating points, and the whole deck
-runs about 36% faster for it. The run of 6cc3d06 holds the 60-minute line, the CPU aim and
+runs about 36% faster for it. The runs of 6cc3d06 and 340e24b hold the 60-minute line, the CPU aim and
 the 30 minutes, but the run of 1632e36 on the same quiet machine missed the 30 minutes by
 about 3, so the aim is not yet held from run to run (`signoff/pending`, ci_cpu_budget).
 `.ci/run` prints its wall and CPU time at its end, and every transistor bench prints its
