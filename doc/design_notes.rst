@@ -3325,7 +3325,7 @@ section of these notes ("The ring on its rail" and "The ring drawn on its rail")
 is on the main line, because each failed a row of the specification at one corner.
 
 The ring alone, on vdd
-   lvt switches and wider control p sources (``ring-for-rail`` at d053417) raise band 0's
+   lvt switches and wider control p sources (``ring-for-rail``, rail sweep at bfd64b2) raise band 0's
    top at ss, -40 C on a 1.45 V rail from 781.4 to 1134.5 MHz (rail sweep, extracted
    ring). With the ring still on vdd, the clean-clone CI of ca4d67c (branch
    ``ring-for-rail-on-vdd``) met 33 of 34 items and failed lock at ss: band 1's gain at

@@ -368,7 +368,9 @@ yet.
      - 20 mV at 10 MHz on the supply moves the output 267 to 510 ps.
      - Serious
      - A regulated ring rail.
-     - open: the ripple bench's stretch row stays on the pending list
+     - open: the ripple bench's stretch row stays on the pending list. The ring bench
+       prints ``supply_gain_mhz_per_v`` (CI of 340e24b), and the ripple bench runs by
+       hand at 2 and 50 MHz (design notes, Supply gain before the rail)
    * - 35
      - The hold amplifier's loop has about 25 degrees of phase margin by estimate,
        and only its DC error is checked.
