@@ -2935,8 +2935,10 @@ mean, a linear drift and a 10 MHz sine in phase and quadrature by least squares.
 figure is the sine's amplitude in MHz over 0.020 V. Its sign goes to a progress line
 (negative when the frequency falls as the supply rises), because a row judges the size of
 the gain in either direction. The figures below were printed with the sign, and every one
-was positive. Each sample is a mean over its pair of periods, so the fit
-averages its sine columns in the same way, which is worth 0.1% at 800 MHz.
+was positive. The fit is the one that ``src/measure/tone.cpp`` gives the rail study
+(``fit_sines``). Each sample is a mean over its pair of periods, so the amplitude is
+divided by the samples' mean of sin(x)/x of half their phase, which is worth 0.1% at
+800 MHz.
 
 Ring bench at each corner
    ``signoff sim signoff/vco.toml ring --corner C -j 2`` at 3bcd5b0 (ss) and 8677363 (tt

@@ -3,9 +3,8 @@
 #include "ripple_fit.hpp"
 
 #include "edges.hpp"
+#include "tone.hpp"
 #include "waveform.hpp"
-
-#include <Eigen/Dense>
 
 #include <algorithm>
 #include <cmath>
@@ -52,32 +51,27 @@ RippleFit ripple_fit(const std::vector<double>& edges, double ripple_hz, double 
             throw MeasureError("interval " + std::to_string(i) + " of the ripple fit is " +
                                std::to_string(intervals[i] / median) + " times the median, so an edge is missing or extra");
 
-    // Build the least-squares system. Each sample is the mean frequency over its interval, so
-    // the sine's columns carry the same mean, sin(x)/x of half the interval's phase.
+    // Fit each interval's mean frequency at its middle. A sample averages the sine over its
+    // interval, so the amplitude is divided by the mean of sin(x)/x of half each interval's phase.
     const double omega = 2 * M_PI * ripple_hz;
-    const double middle = 0.5 * (edges.front() + edges.back());
-    Eigen::MatrixXd basis(count, 4);
-    Eigen::VectorXd hertz(count);
+    std::vector<double> time(count), hertz(count);
+    double mean_share = 0;
     for (std::size_t i = 0; i < count; ++i) {
-        double at = 0.5 * (edges[i] + edges[i + 1]);
+        time[i] = 0.5 * (edges[i] + edges[i + 1]);
+        hertz[i] = cycles / intervals[i];
         double half = 0.5 * omega * intervals[i];
-        double mean_share = std::sin(half) / half;
-        double angle = omega * (at - origin);
-        basis(i, 0) = 1;
-        basis(i, 1) = (at - middle) * ripple_hz;
-        basis(i, 2) = mean_share * std::sin(angle);
-        basis(i, 3) = mean_share * std::cos(angle);
-        hertz(i) = cycles / intervals[i];
+        mean_share += std::sin(half) / half / double(count);
     }
+    SineFit sines = fit_sines(time, hertz, {ripple_hz}, "the ripple fit");
 
-    // Solve and read the sine
-    Eigen::VectorXd solution = basis.colPivHouseholderQr().solve(hertz);
+    // Refer the sine to the ripple's origin and the mean to the span's middle
+    const Tone& tone = sines.tones.front();
     RippleFit fit;
-    fit.mean_hz = solution(0);
-    fit.drift_hz_per_s = solution(1) * ripple_hz;
-    fit.amplitude_hz = std::hypot(solution(2), solution(3));
-    fit.phase_deg = std::atan2(solution(3), solution(2)) * 180 / M_PI;
-    fit.residual_hz = std::sqrt((basis * solution - hertz).squaredNorm() / double(count));
+    fit.mean_hz = sines.offset + sines.drift * (0.5 * (edges.front() + edges.back()) - time.front());
+    fit.drift_hz_per_s = sines.drift;
+    fit.amplitude_hz = tone.amplitude / mean_share;
+    fit.phase_deg = std::remainder(tone.phase + omega * (origin - time.front()), 2 * M_PI) * 180 / M_PI;
+    fit.residual_hz = sines.residual;
     fit.samples = count;
     if (!std::isfinite(fit.mean_hz) || !std::isfinite(fit.amplitude_hz) || !(fit.mean_hz > 0))
         throw MeasureError("the ripple fit gave no finite, positive mean frequency");

@@ -14,8 +14,10 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-std::vector<Tone> solve(const std::vector<double>& time, const std::vector<double>& value,
-                        const std::vector<double>& hertz, const std::string& what) {
+}  // namespace
+
+SineFit fit_sines(const std::vector<double>& time, const std::vector<double>& value,
+                  const std::vector<double>& hertz, const std::string& what) {
     if (hertz.empty())
         throw MeasureError(what + " needs at least one tone");
     for (double f : hertz)
@@ -51,17 +53,20 @@ std::vector<Tone> solve(const std::vector<double>& time, const std::vector<doubl
     }
     Eigen::VectorXd weights = basis.colPivHouseholderQr().solve(target);
 
-    std::vector<Tone> tones;
+    SineFit fit;
+    fit.offset = weights(0);
+    fit.drift = weights(1) / span;
+    fit.residual = std::sqrt((basis * weights - target).squaredNorm() / double(time.size()));
+    if (!std::isfinite(fit.offset) || !std::isfinite(fit.drift))
+        throw MeasureError(what + " gave no finite fit");
     for (std::size_t k = 0; k < hertz.size(); ++k) {
         double s = weights(2 + 2 * k), c = weights(3 + 2 * k);
         if (!std::isfinite(s) || !std::isfinite(c))
             throw MeasureError(what + " gave no finite fit");
-        tones.push_back({hertz[k], std::hypot(s, c), std::atan2(c, s)});
+        fit.tones.push_back({hertz[k], std::hypot(s, c), std::atan2(c, s)});
     }
-    return tones;
+    return fit;
 }
-
-}  // namespace
 
 std::vector<Tone> fit_tones(const Trace& trace, const std::vector<double>& hertz, double from, double to) {
     check_trace(trace, 2, "tone fit");
@@ -73,7 +78,7 @@ std::vector<Tone> fit_tones(const Trace& trace, const std::vector<double>& hertz
             time.push_back(trace.time[i]);
             value.push_back(trace.value[i]);
         }
-    return solve(time, value, hertz, "the tone fit");
+    return fit_sines(time, value, hertz, "the tone fit").tones;
 }
 
 std::vector<Tone> frequency_tones(const std::vector<double>& edges, const std::vector<double>& hertz, double from,
@@ -87,7 +92,7 @@ std::vector<Tone> frequency_tones(const std::vector<double>& edges, const std::v
             time.push_back(0.5 * (edges[i - 1] + edges[i]));
             value.push_back(1.0 / (edges[i] - edges[i - 1]));
         }
-    return solve(time, value, hertz, "the frequency tone fit");
+    return fit_sines(time, value, hertz, "the frequency tone fit").tones;
 }
 
 }  // namespace weylock
