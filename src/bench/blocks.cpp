@@ -367,13 +367,14 @@ void measure_divider(const Setting& setting, double test_hz, BlockRuns& runs) {
 }  // namespace
 
 void synthetic_monitor(model::Parameters& parameters) {
-    // Delay a + b / (code + c) over 400 ps, falling as the DAC current rises
-    const double c = 40, span = 400e-12, base = 800e-12;
-    const double b = span / (1 / c - 1 / (127 + c));
-    for (int code = 0; code < 128; ++code)
-        parameters.chain_delay[code] = base + b / (code + c);
-    for (int code = 0; code < 128; ++code)
-        parameters.ring_period[code] = 4e-9 * parameters.chain_delay[code] / parameters.chain_delay[64];
+    // Delay rising with the code, as each set bit of mon_dac adds its segment's resistance and
+    // takes current from the chain. Start, span and ring period are near the monitor bench's
+    // at tt, where the ring's period is twice the chain's delay.
+    const double base = 1.18e-9, span = 700e-12;
+    for (int code = 0; code < 128; ++code) {
+        parameters.chain_delay[code] = base + span * code / 127;
+        parameters.ring_period[code] = 2 * parameters.chain_delay[code];
+    }
     parameters.fixed_delay = 0.5 * (parameters.chain_delay[0] + parameters.chain_delay[127]);
     parameters.latch_delay = 300e-12;
 }

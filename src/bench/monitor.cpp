@@ -3,6 +3,7 @@
 #include "benches.hpp"
 #include "count_search.hpp"
 #include "edges.hpp"
+#include "loop_model.hpp"
 #include "monitor.hpp"
 #include "monitor_decks.hpp"
 #include "settling.hpp"
@@ -15,6 +16,7 @@
 #include <cstdio>
 #include <fstream>
 #include <future>
+#include <map>
 #include <set>
 #include <sstream>
 #include <vector>
@@ -35,6 +37,8 @@ constexpr int set_size = 32;
 constexpr double slope_tolerance = 0.05;
 constexpr int probes_a_round = 3;
 constexpr int settling_from_rest = 3;
+constexpr int logic_samples = 128;
+constexpr std::uint64_t logic_seed = 1;
 
 double cpu_minutes() {
     struct rusage used;
@@ -441,7 +445,91 @@ Counted count_ones(const Setting& setting, const std::vector<int>& codes, const 
 struct Recovered {
     double sigma;
     double step;
+    int logic_points;     // points that the logic's sweep presented
+    double logic_sigma;   // NaN unless the sweep presented every point and ended done
 };
+
+// Delay of the variable chain at every code: the calibration fit across the sweep, and a straight
+// line from each end of the sweep to the span run's ring at code 0 or 127
+class Chain {
+public:
+    Chain(const DelayFit& fit, const std::vector<int>& codes, const std::vector<double>& span_periods)
+        : fit_(fit), first_(codes.front()), last_(codes.back()), ends_{0.5 * span_periods[0], 0.5 * span_periods[1]} {
+        for (int code = 1; code <= highest_code; ++code)
+            if (!(delay(code) > delay(code - 1)))
+                throw MeasureError("the chain's delay does not rise from code " + std::to_string(code - 1) + " to " +
+                                   std::to_string(code));
+    }
+
+    double delay(int code) const {
+        if (code < first_)
+            return ends_[0] + (fit_.delay(first_) - ends_[0]) * code / first_;
+        if (code > last_)
+            return ends_[1] + (fit_.delay(last_) - ends_[1]) * (highest_code - code) / (highest_code - last_);
+        return fit_.delay(code);
+    }
+
+private:
+    const DelayFit& fit_;
+    int first_, last_;
+    double ends_[2];
+};
+
+// The shipped logic's sweep in the loop model, around a monitor model of this corner. The chain's
+// delay and the ring's period at each code are the transistor chain's, and the latch reads one
+// for an edge ahead of the threshold where the coarse search saw the undisplaced edge turn over.
+// The committed tt parameter set of the loop has only to lock. The latch gets the displacement
+// set in turn, so a count of 128 cycles holds every displacement four times.
+Recovered logic_sweep(const Setting& setting, const std::vector<double>& displacements, double mean, const Chain& chain,
+                      double turnover, Recovered recovered) {
+    auto parameters = model::Parameters::read(setting.root + "/tests/cases/model_tt.txt");
+    for (int code = 0; code <= highest_code; ++code) {
+        parameters.chain_delay[code] = chain.delay(code);
+        parameters.ring_period[code] = 2 * chain.delay(code);
+    }
+    parameters.fixed_delay = turnover - mean;
+    parameters.write(setting.folder + "/logic_sweep_parameters.txt",
+                     "Loop model of the logic's sweep: tt loop, monitor from the monitor bench at " + setting.corner.name);
+    auto sweep = model::monitor_sweep(parameters, mean, displacements, logic_seed);
+    if (!sweep.locked)
+        throw MeasureError("the loop model did not lock before the logic's sweep");
+    if (!sweep.finished)
+        throw MeasureError("the logic's sweep was still busy 1 ms after its start");
+
+    std::string listed;
+    for (const auto& point : sweep.points)
+        listed += " " + std::to_string(point.code) + ":" + std::to_string(point.ones);
+    char status[8];
+    std::snprintf(status, sizeof status, "0x%02x", unsigned(sweep.status));
+    progress("  logic's sweep: STATUS " + std::string(status) + ", " + std::to_string(sweep.points.size()) +
+             " points (code:ones)" + listed + text(", %.0f us", sweep.time * 1e6));
+    recovered.logic_points = int(sweep.points.size());
+    recovered.logic_sigma = NAN;
+    bool whole = (sweep.status & model::status_done) && !(sweep.status & (model::status_cal_error |
+                                                                         model::status_range_flag | model::status_aborted));
+    if (!whole || sweep.points.size() != std::size_t(sweep_codes)) {
+        progress("  the logic's sweep presented no whole distribution");
+        return recovered;
+    }
+
+    // Take a code read twice once, and differentiate on the chain's delays
+    std::map<int, std::vector<int>> by_code;
+    for (const auto& point : sweep.points)
+        by_code[point.code].push_back(point.ones);
+    std::vector<CdfPoint> cdf;
+    for (const auto& [code, ones] : by_code) {
+        double total = 0;
+        for (int count : ones)
+            total += count;
+        cdf.push_back({chain.delay(code), total / ones.size() / logic_samples});
+    }
+    auto distribution = differentiate(cdf, logic_samples);
+    progress(text("  logic's sweep recovers sigma %.2f ps", distribution.sigma * 1e12) +
+             text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12) + ", on " +
+             std::to_string(cdf.size()) + " distinct codes");
+    recovered.logic_sigma = distribution.sigma;
+    return recovered;
+}
 
 struct Plateaus {
     int low, high;
@@ -655,7 +743,8 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
              text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12));
     check_mean(distribution, turnover, 1.5 * step);
     write_distribution(setting.folder + "/" + tag + "_distribution.csv", displacements, cdf, distribution, turnover);
-    return {distribution.sigma, step};
+    Chain chain(fit, codes, span_periods);
+    return logic_sweep(setting, displacements, mean, chain, turnover, {distribution.sigma, step, 0, NAN});
 }
 
 // Delays at code 64 with the monitor's supply moved by -18 and +18 mV, the bias held
@@ -740,7 +829,8 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
     Calibration ends(setting, {0, highest_code}, span_guesses, "monitor_span");
     SupplyRun supply(setting);
     std::vector<double> span_periods;
-    std::vector<double> errors, steps;
+    std::vector<double> errors, steps, logic_errors;
+    std::vector<int> logic_points;
     for (std::size_t i = 0; i < means.size(); ++i) {
         std::string tag = "monitor" + std::to_string(i);
         progress(text("edge offset %+.0f ps", means[i] * 1e12));
@@ -764,6 +854,9 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
         auto recovered = measure_at(setting, displacements, means[i], tag, coarse_log, span_periods);
         errors.push_back(100.0 * (recovered.sigma - sigma_true) / sigma_true);
         steps.push_back(recovered.step);
+        logic_points.push_back(recovered.logic_points);
+        if (!std::isnan(recovered.logic_sigma))
+            logic_errors.push_back(100.0 * (recovered.logic_sigma - sigma_true) / sigma_true);
     }
     double supply_slope = supply_sensitivity(supply);
     progress(text("monitor bench took %.1f CPU minutes", cpu_minutes() - cpu_before));
@@ -771,6 +864,12 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
     for (double step : steps)
         figure("step_ps", step * 1e12);
     figure("sigma_error_pct", worst_magnitude(errors));
+    for (int points : logic_points)
+        figure("logic_points", points);
+    if (logic_errors.size() == means.size())
+        figure("logic_sigma_error_pct", worst_magnitude(logic_errors));
+    else
+        progress("logic_sigma_error_pct is not printed, because a logic sweep presented no whole distribution");
     figure("span_ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12);
     figure("supply_ps_per_mv", supply_slope * 1e9);
 }

@@ -17,36 +17,6 @@ namespace {
 
 using namespace weylock::model;
 
-// Register map of rtl/regs.sv
-constexpr int address_n = 0x0;
-constexpr int address_monitor = 0x1;
-constexpr int address_status = 0x2;
-constexpr int address_band = 0x3;
-constexpr int address_slips = 0x4;
-constexpr int address_restarts = 0x5;
-constexpr int address_point = 0x6;
-constexpr int address_code = 0x7;
-constexpr int address_ones = 0x8;
-constexpr int address_cal_low = 0x9;
-constexpr int address_cal_high = 0xa;
-
-constexpr int status_locked = 0x01;
-constexpr int status_searching = 0x02;
-constexpr int status_out_of_range = 0x04;
-constexpr int status_cal_error = 0x08;
-constexpr int status_range_flag = 0x10;
-constexpr int status_busy = 0x20;
-constexpr int status_done = 0x40;
-constexpr int status_aborted = 0x80;
-
-// MONITOR: writes start and release, reads the point handshake and the refusals
-constexpr int monitor_start = 0x01;
-constexpr int monitor_release = 0x02;
-constexpr int monitor_ready = 0x01;
-constexpr int monitor_waiting = 0x02;
-constexpr int monitor_refused_unlocked = 0x04;
-constexpr int monitor_refused_busy = 0x08;
-
 // Logic constants that the checks rest on
 constexpr double period = 20e-9;
 constexpr int samples = 128;
@@ -625,19 +595,12 @@ Outcome fdiv_on_reference(const Parameters& parameters) {
 
 // Monitor
 
-struct Point {
-    int index;
-    int code;
-    int ones;
-    int cal;
-};
-
 struct Sweep {
     int status = 0;   // STATUS once the monitor is idle again
     int monitor = 0;  // MONITOR at the same time
     bool finished = false;
     double time = 0;
-    std::vector<Point> points;
+    std::vector<MonitorPoint> points;
 };
 
 // Take each point as it is presented and release it, until the monitor is idle
@@ -648,15 +611,9 @@ Sweep take_points(Watch& watch, double limit, const std::function<void(Watch&)>&
         if (during)
             during(watch);
         watch.run(2e-6);
-        if (watch.read(address_monitor) & monitor_ready) {
-            Point point;
-            point.index = watch.read(address_point);
-            point.code = watch.read(address_code);
-            point.ones = watch.read(address_ones);
-            point.cal = watch.read(address_cal_low) + 256 * watch.read(address_cal_high);
+        MonitorPoint point;
+        if (take_point(watch.loop, point))
             sweep.points.push_back(point);
-            watch.write(address_monitor, monitor_release);
-        }
         sweep.status = watch.read(address_status);
         if (!(sweep.status & status_busy)) {
             sweep.finished = true;
@@ -686,13 +643,14 @@ Outcome check_sweep(const Sweep& sweep, const Parameters& parameters, double exp
         if (points[i].index != int(i))
             return fail(format("point %zu presented with index %d", i, points[i].index));
 
-    // Check the plateaus and the order of the points
-    if (points.front().ones != samples || points.back().ones != 0)
+    // Check the plateaus and the order of the points. The latch reads one for a feedback edge
+    // ahead of the delayed reference, whose delay rises with the code, so the ones rise too.
+    if (points.front().ones != 0 || points.back().ones != samples)
         return fail(format("end points read %d and %d ones, not both plateaus", points.front().ones, points.back().ones));
     for (std::size_t i = 1; i < points.size(); ++i) {
         if (points[i].code < points[i - 1].code)
             return fail(format("point %zu at code %d below its predecessor", i, points[i].code));
-        if (points[i].ones > points[i - 1].ones + 2 * std::sqrt(double(samples)))
+        if (points[i].ones < points[i - 1].ones - 2 * std::sqrt(double(samples)))
             return fail(format("point %zu reads %d ones after %d, not a distribution", i, points[i].ones,
                                points[i - 1].ones));
     }
@@ -707,7 +665,7 @@ Outcome check_sweep(const Sweep& sweep, const Parameters& parameters, double exp
     // Differentiate the distribution on the model's chain delays
     double mean = 0, second = 0, total = 0;
     for (std::size_t i = 1; i < points.size(); ++i) {
-        double share = double(points[i - 1].ones - points[i].ones) / samples;
+        double share = double(points[i].ones - points[i - 1].ones) / samples;
         double offset = 0.5 * (parameters.chain_delay[points[i - 1].code] + parameters.chain_delay[points[i].code]) -
                         parameters.fixed_delay;
         mean += share * offset;
@@ -733,7 +691,7 @@ Outcome lock_for_monitor(Watch& watch, const Parameters& parameters, double mean
     return outcome;
 }
 
-Outcome monitor_sweep(const Parameters& parameters) {
+Outcome whole_sweep(const Parameters& parameters) {
     const double sigma = 10e-12;
     Watch watch(parameters);
 
@@ -1132,7 +1090,7 @@ int main(int argc, char** argv) {
         {"fdiv_fourfold", fdiv_fourfold},
         {"fdiv_displaced", fdiv_displaced},
         {"fdiv_on_reference", fdiv_on_reference},
-        {"monitor_sweep", monitor_sweep},
+        {"monitor_sweep", whole_sweep},
         {"ring_stopped", ring_stopped},
         {"ring_never_starts", ring_never_starts},
         {"plateau_past_end", plateau_past_end},

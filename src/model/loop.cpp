@@ -103,7 +103,9 @@ void Loop::handle(const Event& event) {
             // Start a latch decision through the variable chain
             if (controls_.mon_en) {
                 double displacement = std::numeric_limits<double>::quiet_NaN();
-                if (synthetic_edges_)
+                if (!edge_set_.empty())
+                    displacement = edge_mean_ + edge_set_[edge_next_++ % edge_set_.size()];
+                else if (synthetic_edges_)
                     displacement = std::normal_distribution<double>(edge_mean_, edge_sigma_)(random_);
                 schedule(event.time + parameters_.chain_delay[controls_.mon_code & 127], latch_clock, displacement);
             }
@@ -472,6 +474,19 @@ void Loop::monitor_edges(double mean, double sigma) {
     synthetic_edges_ = true;
     edge_mean_ = mean;
     edge_sigma_ = sigma;
+    edge_set_.clear();
+}
+
+void Loop::monitor_set(double mean, const std::vector<double>& displacements) {
+    if (displacements.empty() || !std::isfinite(mean))
+        throw ModelError("the monitor's edge set needs a finite mean and one or more displacements");
+    for (double displacement : displacements)
+        if (!std::isfinite(displacement))
+            throw ModelError("a displacement of the monitor's edge set is not a finite number");
+    synthetic_edges_ = false;
+    edge_mean_ = mean;
+    edge_set_ = displacements;
+    edge_next_ = 0;
 }
 
 void Loop::stop_ring(double at) {

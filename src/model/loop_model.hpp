@@ -104,6 +104,36 @@ struct LogicInputs {
     int reg_wdata = 0;
 };
 
+// Register map of rtl/regs.sv
+constexpr int address_n = 0x0;
+constexpr int address_monitor = 0x1;
+constexpr int address_status = 0x2;
+constexpr int address_band = 0x3;
+constexpr int address_slips = 0x4;
+constexpr int address_restarts = 0x5;
+constexpr int address_point = 0x6;
+constexpr int address_code = 0x7;
+constexpr int address_ones = 0x8;
+constexpr int address_cal_low = 0x9;
+constexpr int address_cal_high = 0xa;
+
+constexpr int status_locked = 0x01;
+constexpr int status_searching = 0x02;
+constexpr int status_out_of_range = 0x04;
+constexpr int status_cal_error = 0x08;
+constexpr int status_range_flag = 0x10;
+constexpr int status_busy = 0x20;
+constexpr int status_done = 0x40;
+constexpr int status_aborted = 0x80;
+
+// MONITOR: writes start and release, reads the point handshake and the refusals
+constexpr int monitor_start = 0x01;
+constexpr int monitor_release = 0x02;
+constexpr int monitor_ready = 0x01;
+constexpr int monitor_waiting = 0x02;
+constexpr int monitor_refused_unlocked = 0x04;
+constexpr int monitor_refused_busy = 0x08;
+
 class Logic;
 
 // Loop around the Verilated weylock_logic, or around fixed controls with the logic bypassed.
@@ -156,6 +186,7 @@ public:
     void frequency_error(double at, double relative);  // VCO pinned at (1 + relative) 2 m reference_hz
     void release_frequency(double at);               // VCO back on its band curve
     void monitor_edges(double mean, double sigma);   // seeded Gaussian fdiv edge against ref at the latch
+    void monitor_set(double mean, const std::vector<double>& displacements);  // the set's edges in turn, one a cycle
     void stop_ring(double at);                       // at <= 0: the ring never starts
 
     // VCD of the logic's hierarchy from now until end_trace or the loop's end
@@ -237,6 +268,8 @@ private:
     bool synthetic_edges_ = false;
     double edge_mean_ = 0;
     double edge_sigma_ = 0;
+    std::vector<double> edge_set_;
+    std::size_t edge_next_ = 0;
 
     std::vector<double> reference_edges_;
     std::vector<double> feedback_edges_;
@@ -306,5 +339,28 @@ LockTime lock_time(const Parameters& parameters, int n, std::uint64_t seed, doub
 
 // Register address of N in the logic's register block, written as N itself
 int n_register();
+
+// One point of a monitor sweep as the registers present it
+struct MonitorPoint {
+    int index = 0;
+    int code = 0;
+    int ones = 0;  // of 128 cycles
+    int cal = 0;   // mon_clk edges in 1024 cycles
+};
+
+// Read the point that the logic presents and release it. False when none is ready.
+bool take_point(Loop& loop, MonitorPoint& point);
+
+// A sweep from reset: lock at N=16, start the monitor, and take every point it presents
+// until it is idle again, with the latch fed the set's displacements about mean in turn
+struct MonitorSweep {
+    bool locked = false;    // lock declared within 60 us of reset
+    bool finished = false;  // monitor idle again within 1 ms of the start
+    int status = 0;         // STATUS at the end
+    double time = 0;        // start to idle
+    std::vector<MonitorPoint> points;
+};
+MonitorSweep monitor_sweep(const Parameters& parameters, double mean, const std::vector<double>& displacements,
+                           std::uint64_t seed);
 
 }  // namespace weylock::model

@@ -1,4 +1,4 @@
-// Phase steps and lock from reset
+// Phase steps, lock from reset and the monitor's sweep
 
 #include "loop_model.hpp"
 
@@ -9,15 +9,16 @@ namespace weylock::model {
 
 namespace {
 
-constexpr int n_address = 0;          // regs: N, written as N itself
 constexpr double settle_band = 10e-12;
 constexpr double final_band = 5e-12;
 constexpr double after_lock = 6e-6;  // run on after the flag, and judge the last microsecond
 constexpr double static_limit = 150e-12;
+constexpr double sweep_lock_limit = 60e-6;
+constexpr double sweep_limit = 1e-3;
 
 }  // namespace
 
-int n_register() { return n_address; }
+int n_register() { return address_n; }
 
 std::vector<double> phase_step(const Parameters& parameters, const StepStart& start, int cycles) {
     if (start.n < 2 || start.n % 2 || cycles < 1)
@@ -116,6 +117,52 @@ LockTime lock_time(const Parameters& parameters, int n, std::uint64_t seed, doub
             break;
         }
     return result;
+}
+
+bool take_point(Loop& loop, MonitorPoint& point) {
+    if (!(loop.read_register(address_monitor) & monitor_ready))
+        return false;
+    point.index = loop.read_register(address_point);
+    point.code = loop.read_register(address_code);
+    point.ones = loop.read_register(address_ones);
+    point.cal = loop.read_register(address_cal_low) + 256 * loop.read_register(address_cal_high);
+    loop.write_register(address_monitor, monitor_release);
+    return true;
+}
+
+MonitorSweep monitor_sweep(const Parameters& parameters, double mean, const std::vector<double>& displacements,
+                           std::uint64_t seed) {
+    Loop loop(parameters, seed);
+    loop.monitor_set(mean, displacements);
+    loop.reset();
+
+    // Lock at N=16
+    double period = 1 / parameters.reference_hz;
+    loop.run(4 * period);
+    loop.write_register(address_n, 16);
+    MonitorSweep sweep;
+    while (!loop.locked() && loop.now() - loop.reset_release() < sweep_lock_limit)
+        loop.run(period);
+    sweep.locked = loop.locked();
+    if (!sweep.locked)
+        return sweep;
+
+    // Start, which the logic holds through its wait after lock, and take each point
+    loop.write_register(address_monitor, monitor_start);
+    double start = loop.now();
+    while (loop.now() - start < sweep_limit) {
+        loop.run(2e-6);
+        MonitorPoint point;
+        if (take_point(loop, point))
+            sweep.points.push_back(point);
+        sweep.status = loop.read_register(address_status);
+        if (!(sweep.status & status_busy)) {
+            sweep.finished = true;
+            break;
+        }
+    }
+    sweep.time = loop.now() - start;
+    return sweep;
 }
 
 }  // namespace weylock::model

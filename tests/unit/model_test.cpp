@@ -30,10 +30,10 @@ Parameters example() {
     parameters.pump_vctrl = {0.3, 1.5};
     parameters.pump_up = {14e-6, 14e-6};
     parameters.pump_down = {14e-6, 14e-6};
-    for (int code = 0; code < 128; ++code)
-        parameters.chain_delay[code] = 800e-12 + 21e-9 / (code + 40);
-    for (int code = 0; code < 128; ++code)
-        parameters.ring_period[code] = 4e-9 * parameters.chain_delay[code] / parameters.chain_delay[64];
+    for (int code = 0; code < 128; ++code) {
+        parameters.chain_delay[code] = 1.2e-9 + 700e-12 * code / 127;
+        parameters.ring_period[code] = 2 * parameters.chain_delay[code];
+    }
     parameters.fixed_delay = 0.5 * (parameters.chain_delay[0] + parameters.chain_delay[127]);
     return parameters;
 }
@@ -319,6 +319,14 @@ TEST(Stimuli, ReleasedFrequencyReturnsToItsBand) {
     loop.release_frequency(200e-9);
     loop.run(200e-9);
     EXPECT_NEAR(loop.vco_hz(), curve, 1);
+}
+
+TEST(Monitor, EdgeSetRefusesGarbledInput) {
+    Loop loop(example(), 1);
+    EXPECT_THROW(loop.monitor_set(0, {}), ModelError);
+    EXPECT_THROW(loop.monitor_set(NAN, {1e-12}), ModelError);
+    EXPECT_THROW(loop.monitor_set(0, {1e-12, INFINITY}), ModelError);
+    EXPECT_THROW(loop.monitor_set(0, {1e-12, NAN}), ModelError);
 }
 
 TEST(Trace, WritesTheHierarchyInOrder) {
