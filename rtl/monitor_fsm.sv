@@ -35,13 +35,13 @@ module monitor_fsm (
   localparam logic [2:0] DECIDE = 3'd5;
   localparam logic [2:0] READY  = 3'd6;
 
-  localparam logic [2:0] HALF         = 3'd0;
-  localparam logic [2:0] ONES_WIDEN   = 3'd1;
-  localparam logic [2:0] ONES_BISECT  = 3'd2;
-  localparam logic [2:0] ZEROS_WIDEN  = 3'd3;
-  localparam logic [2:0] ZEROS_BISECT = 3'd4;
-  localparam logic [2:0] SWEEP        = 3'd5;
-  localparam logic [2:0] CALIBRATE    = 3'd6;
+  localparam logic [2:0] HALF        = 3'd0;
+  localparam logic [2:0] LOW_WIDEN   = 3'd1;
+  localparam logic [2:0] LOW_BISECT  = 3'd2;
+  localparam logic [2:0] HIGH_WIDEN  = 3'd3;
+  localparam logic [2:0] HIGH_BISECT = 3'd4;
+  localparam logic [2:0] SWEEP       = 3'd5;
+  localparam logic [2:0] CALIBRATE   = 3'd6;
 
   // Count 128 cycles a code. The share of ones then carries at most 0.044 of
   // binomial noise, and ranging plus 16 points take about 0.1 ms of the sweep.
@@ -69,8 +69,8 @@ module monitor_fsm (
   logic [6:0]  near;
   logic [6:0]  far;
   logic [6:0]  stride;
-  logic [6:0]  ones_code;
-  logic [6:0]  zeros_code;
+  logic [6:0]  low_code;
+  logic [6:0]  high_code;
   logic [3:0]  point;
   logic [3:0]  remainder;
   logic [7:0]  ones;
@@ -91,14 +91,15 @@ module monitor_fsm (
   assign accept = start && !busy && locked;
   assign abort  = busy && !locked;
 
-  // Count and compare
+  // Count and compare. Each code bit adds delay to the latch clock, so the latch reads more
+  // ones at higher codes: the zeros plateau lies below the 50% code and the ones plateau above.
   assign ones_next   = ones + {7'd0, mon_bit};
   assign cal_next    = cal_count + {8'd0, mon_delta};
-  assign half_next   = (ones > HALF_ONES) ? code : half;
+  assign half_next   = (ones < HALF_ONES) ? code : half;
   assign stride_next = stride[6] ? stride : {stride[5:0], 1'b0};
   assign all_ones    = (ones == ALL_ONES);
   assign all_zeros   = (ones == 8'd0);
-  assign span        = zeros_code - ones_code;
+  assign span        = high_code - low_code;
   assign spread      = {4'd0, remainder} + {1'b0, span};
 
   // Drive the monitor
@@ -141,8 +142,8 @@ module monitor_fsm (
       near          <= '0;
       far           <= '0;
       stride        <= '0;
-      ones_code     <= '0;
-      zeros_code    <= '0;
+      low_code      <= '0;
+      high_code     <= '0;
       point         <= '0;
       remainder     <= '0;
       ones          <= '0;
@@ -220,25 +221,25 @@ module monitor_fsm (
                 range_flag <= 1'b1;
                 state      <= IDLE;
               end else begin
-                phase  <= ONES_WIDEN;
+                phase  <= LOW_WIDEN;
                 near   <= half_next;
                 stride <= 7'd1;
                 code   <= half_next - 1'b1;
               end
             end
 
-            ONES_WIDEN:
-              if (all_ones) begin
+            LOW_WIDEN:
+              if (all_zeros) begin
                 far <= code;
                 if (code + 7'd1 < near) begin
-                  phase <= ONES_BISECT;
+                  phase <= LOW_BISECT;
                   code  <= 7'((8'(code) + 8'(near)) >> 1);
                 end else begin
-                  ones_code <= code;
-                  phase     <= ZEROS_WIDEN;
-                  near      <= half;
-                  stride    <= 7'd1;
-                  code      <= half + 1'b1;
+                  low_code <= code;
+                  phase    <= HIGH_WIDEN;
+                  near     <= half;
+                  stride   <= 7'd1;
+                  code     <= half + 1'b1;
                 end
               end else if (code == 7'd0) begin
                 range_flag <= 1'b1;
@@ -249,37 +250,37 @@ module monitor_fsm (
                 code   <= (code > stride_next) ? code - stride_next : 7'd0;
               end
 
-            ONES_BISECT: begin
-              if (all_ones) begin
+            LOW_BISECT: begin
+              if (all_zeros) begin
                 far <= code;
               end else begin
                 near <= code;
               end
-              if (all_ones ? (code + 7'd1 < near) : (far + 7'd1 < code)) begin
-                code <= all_ones ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
+              if (all_zeros ? (code + 7'd1 < near) : (far + 7'd1 < code)) begin
+                code <= all_zeros ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
               end else begin
-                ones_code <= all_ones ? code : far;
-                phase     <= ZEROS_WIDEN;
-                near      <= half;
-                stride    <= 7'd1;
-                code      <= half + 1'b1;
+                low_code <= all_zeros ? code : far;
+                phase    <= HIGH_WIDEN;
+                near     <= half;
+                stride   <= 7'd1;
+                code     <= half + 1'b1;
               end
             end
 
             // The end points take the plateau counts that found them, because a
             // second count at the first plateau code misses it about half the time.
-            ZEROS_WIDEN:
-              if (all_zeros) begin
+            HIGH_WIDEN:
+              if (all_ones) begin
                 far <= code;
                 if (near + 7'd1 < code) begin
-                  phase <= ZEROS_BISECT;
+                  phase <= HIGH_BISECT;
                   code  <= 7'((8'(code) + 8'(near)) >> 1);
                 end else begin
-                  zeros_code <= code;
-                  phase      <= CALIBRATE;
-                  remainder  <= 4'd7;
-                  code       <= ones_code;
-                  ones       <= ALL_ONES;
+                  high_code <= code;
+                  phase     <= CALIBRATE;
+                  remainder <= 4'd7;
+                  code      <= low_code;
+                  ones      <= '0;
                 end
               end else if (code == CODE_LAST) begin
                 range_flag <= 1'b1;
@@ -290,20 +291,20 @@ module monitor_fsm (
                 code   <= (CODE_LAST - code > stride_next) ? code + stride_next : CODE_LAST;
               end
 
-            ZEROS_BISECT: begin
-              if (all_zeros) begin
+            HIGH_BISECT: begin
+              if (all_ones) begin
                 far <= code;
               end else begin
                 near <= code;
               end
-              if (all_zeros ? (near + 7'd1 < code) : (code + 7'd1 < far)) begin
-                code <= all_zeros ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
+              if (all_ones ? (near + 7'd1 < code) : (code + 7'd1 < far)) begin
+                code <= all_ones ? 7'((8'(code) + 8'(near)) >> 1) : 7'((8'(code) + 8'(far)) >> 1);
               end else begin
-                zeros_code <= all_zeros ? code : far;
-                phase      <= CALIBRATE;
-                remainder  <= 4'd7;
-                code       <= ones_code;
-                ones       <= ALL_ONES;
+                high_code <= all_ones ? code : far;
+                phase     <= CALIBRATE;
+                remainder <= 4'd7;
+                code      <= low_code;
+                ones      <= '0;
               end
             end
 
@@ -331,8 +332,8 @@ module monitor_fsm (
               state <= IDLE;
             end else if (point == 4'd14) begin
               point <= 4'd15;
-              code  <= zeros_code;
-              ones  <= '0;
+              code  <= high_code;
+              ones  <= ALL_ONES;
             end else begin
               // Spread the 16 codes evenly from plateau to plateau
               point     <= point + 1'b1;

@@ -132,7 +132,7 @@ std::string divider_source(const std::vector<double>& offsets, double vdd) {
     return pwl.str();
 }
 
-// Binary search for the code at which the sampled bit changes, as the logic's coarse search does
+// Binary search for the first code at which the latch reads one, as the logic's coarse search does
 Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     const double vdd = setting.corner.vdd;
     Deck deck = monitor_deck(setting, name);
@@ -157,10 +157,10 @@ Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     deck.control("let middle = floor(($low + $high) / 2)");
     deck.control("set middle = \"$&middle\"");
     run_at("$middle", "q_middle");
-    deck.control("if ($q_middle > " + half + ") eq ($q_first > " + half + ")");
-    deck.control("set low = \"$middle\"");
-    deck.control("else");
+    deck.control("if ($q_middle > " + half + ")");
     deck.control("set high = \"$middle\"");
+    deck.control("else");
+    deck.control("set low = \"$middle\"");
     deck.control("end");
     deck.control("end");
     deck.control("echo \"search_first = $q_first\"");
@@ -176,7 +176,10 @@ MonitorSearch coarse_result(const Setting& setting, const std::string& log, doub
     bool last = measured(values, "search_last") > 0.5 * vdd;
     if (first == last)
         throw MeasureError(text("out of range: the code range does not reach the edge at a mean of %+.0f ps", mean * 1e12));
-    return {int(std::lround(measured(values, "search_high"))), first};
+    if (first)
+        throw MeasureError("the latch reads one at code 0 and zero at code 127, where the logic's sweep needs the ones "
+                           "to rise with the code");
+    return {int(std::lround(measured(values, "search_high")))};
 }
 
 namespace {
@@ -538,10 +541,10 @@ struct Plateaus {
 // Widen the stride from the centre until the earliest or latest edge sits on a plateau
 Plateaus find_plateaus(const Setting& setting, const Search& search, double mean, double earliest, double latest,
                        const std::string& tag) {
-    // The zeros plateau holds the earliest edge late, the ones plateau the latest edge early
+    // The zeros plateau below the centre holds the earliest edge late, the ones plateau above
+    // it the latest edge early
     auto settled = [&](int code, const std::vector<bool>& bits) {
-        bool ones_side = (code < search.centre) == search.ones_low;
-        return ones_side ? bool(bits[2]) : !bits[1];
+        return code >= search.centre ? bool(bits[2]) : !bits[1];
     };
     auto probe = [&](const std::vector<int>& codes, const std::string& name) {
         std::vector<std::vector<double>> offsets(codes.size(), {mean, mean + earliest, mean + latest});
@@ -700,14 +703,14 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
         periods.push_back(found);
     DelayFit fit(codes, completed(setting, codes, guesses, periods, tag + "_cal_long"));
 
-    // Place the ones at each code in rising order of delay
+    // Place the ones at each code on its delay, which must rise with the code as the sweep's ones do
+    if (fit.direction() < 0)
+        throw MeasureError("the calibrated delay falls with the code, where the logic's sweep needs it to rise");
     auto ones = counted_low.ones;
     ones.insert(ones.end(), counted_high.ones.begin(), counted_high.ones.end());
     std::vector<CdfPoint> cdf;
     for (std::size_t i = 0; i < codes.size(); ++i)
         cdf.push_back({fit.delay(codes[i]), double(ones[i]) / set_size});
-    if (fit.direction() < 0)
-        std::reverse(cdf.begin(), cdf.end());
     auto distribution = differentiate(cdf, set_size);
 
     // Check the calibrated delay against the clock lead over the data edge in the replay. The

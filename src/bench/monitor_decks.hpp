@@ -24,10 +24,10 @@ void stepped_code(Deck& deck, const std::vector<int>& codes, const std::vector<i
 // Divider output source that crosses mid-swing at each reference edge plus its offset
 std::string divider_source(const std::vector<double>& offsets, double vdd);
 
-// Binary search for the code at which the sampled bit changes, as the logic's coarse search does
+// Binary search for the first code at which the latch reads one, as the logic's coarse search
+// does. The latch must read zero at code 0 and one at code 127.
 struct MonitorSearch {
-    int centre;     // first code past the change
-    bool ones_low;  // the bit reads one at code 0
+    int centre;  // first code that reads one
 };
 Deck coarse_deck(const Setting& setting, double mean, const std::string& name);
 MonitorSearch coarse_result(const Setting& setting, const std::string& log, double mean);

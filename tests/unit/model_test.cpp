@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -327,6 +328,53 @@ TEST(Monitor, EdgeSetRefusesGarbledInput) {
     EXPECT_THROW(loop.monitor_set(NAN, {1e-12}), ModelError);
     EXPECT_THROW(loop.monitor_set(0, {1e-12, INFINITY}), ModelError);
     EXPECT_THROW(loop.monitor_set(0, {1e-12, NAN}), ModelError);
+}
+
+// A skewed set about a mean off the centre, so a swapped sign of either moves the counts
+std::vector<double> skewed_set() {
+    std::vector<double> set;
+    for (int k = 0; k < 32; ++k)
+        set.push_back((k - 12) * 1.5e-12);
+    return set;
+}
+
+TEST(Monitor, SweepCountsEachDisplacementFourTimes) {
+    std::printf("monitor: sweep from reset with a skewed set of 32 edges\n");
+    auto parameters = example();
+    const double mean = 3e-12;
+    auto set = skewed_set();
+    auto sweep = monitor_sweep(parameters, mean, set, 1);
+    ASSERT_TRUE(sweep.locked);
+    ASSERT_TRUE(sweep.finished);
+    EXPECT_EQ(sweep.status & (status_done | status_range_flag | status_cal_error | status_aborted), status_done);
+    ASSERT_EQ(sweep.points.size(), 16u);
+    EXPECT_EQ(sweep.points.front().ones, 0);
+    EXPECT_EQ(sweep.points.back().ones, 128);
+    for (std::size_t i = 0; i < sweep.points.size(); ++i) {
+        const auto& point = sweep.points[i];
+        EXPECT_EQ(point.index, int(i));
+        int ahead = 0;
+        for (double displacement : set)
+            ahead += mean + displacement + parameters.fixed_delay < parameters.chain_delay[point.code];
+        EXPECT_EQ(point.ones, 4 * ahead) << "code " << point.code;
+        double cal = 1024 * 20e-9 / (16 * parameters.ring_period[point.code]);
+        EXPECT_NEAR(point.cal, cal, 2) << "code " << point.code;
+        if (i > 0) {
+            EXPECT_GE(point.code, sweep.points[i - 1].code);
+        }
+    }
+    std::printf("  codes %d to %d, %.0f us\n", sweep.points.front().code, sweep.points.back().code, sweep.time * 1e6);
+}
+
+TEST(Monitor, ChainFallingWithTheCodeIsOutOfRange) {
+    auto parameters = example();
+    std::reverse(parameters.chain_delay.begin(), parameters.chain_delay.end());
+    std::reverse(parameters.ring_period.begin(), parameters.ring_period.end());
+    auto sweep = monitor_sweep(parameters, 0, skewed_set(), 1);
+    ASSERT_TRUE(sweep.finished);
+    EXPECT_TRUE(sweep.status & status_range_flag);
+    EXPECT_FALSE(sweep.status & status_done);
+    EXPECT_TRUE(sweep.points.empty());
 }
 
 TEST(Trace, WritesTheHierarchyInOrder) {
