@@ -16,7 +16,6 @@
 #include <cstdio>
 #include <fstream>
 #include <future>
-#include <map>
 #include <set>
 #include <sstream>
 #include <vector>
@@ -452,39 +451,13 @@ struct Recovered {
     double logic_sigma;   // NaN unless the sweep presented every point and ended done
 };
 
-// Delay of the variable chain at every code: the calibration fit across the sweep, and a straight
-// line from each end of the sweep to the span run's ring at code 0 or 127
-class Chain {
-public:
-    Chain(const DelayFit& fit, const std::vector<int>& codes, const std::vector<double>& span_periods)
-        : fit_(fit), first_(codes.front()), last_(codes.back()), ends_{0.5 * span_periods[0], 0.5 * span_periods[1]} {
-        for (int code = 1; code <= highest_code; ++code)
-            if (!(delay(code) > delay(code - 1)))
-                throw MeasureError("the chain's delay does not rise from code " + std::to_string(code - 1) + " to " +
-                                   std::to_string(code));
-    }
-
-    double delay(int code) const {
-        if (code < first_)
-            return ends_[0] + (fit_.delay(first_) - ends_[0]) * code / first_;
-        if (code > last_)
-            return ends_[1] + (fit_.delay(last_) - ends_[1]) * (highest_code - code) / (highest_code - last_);
-        return fit_.delay(code);
-    }
-
-private:
-    const DelayFit& fit_;
-    int first_, last_;
-    double ends_[2];
-};
-
 // The shipped logic's sweep in the loop model, around a monitor model of this corner. The chain's
 // delay and the ring's period at each code are the transistor chain's, and the latch reads one
 // for an edge ahead of the threshold where the coarse search saw the undisplaced edge turn over.
 // The committed tt parameter set of the loop has only to lock. The latch gets the displacement
 // set in turn, so a count of 128 cycles holds every displacement four times.
-Recovered logic_sweep(const Setting& setting, const std::vector<double>& displacements, double mean, const Chain& chain,
-                      double turnover, Recovered recovered) {
+Recovered logic_sweep(const Setting& setting, const std::vector<double>& displacements, double mean,
+                      const ChainDelay& chain, double turnover, Recovered recovered) {
     auto parameters = model::Parameters::read(setting.root + "/tests/cases/model_tt.txt");
     for (int code = 0; code <= highest_code; ++code) {
         parameters.chain_delay[code] = chain.delay(code);
@@ -515,17 +488,13 @@ Recovered logic_sweep(const Setting& setting, const std::vector<double>& displac
         return recovered;
     }
 
-    // Take a code read twice once, and differentiate on the chain's delays
-    std::map<int, std::vector<int>> by_code;
-    for (const auto& point : sweep.points)
-        by_code[point.code].push_back(point.ones);
-    std::vector<CdfPoint> cdf;
-    for (const auto& [code, ones] : by_code) {
-        double total = 0;
-        for (int count : ones)
-            total += count;
-        cdf.push_back({chain.delay(code), total / ones.size() / logic_samples});
+    // Differentiate on the chain's delays, one point a code
+    std::vector<int> codes, ones;
+    for (const auto& point : sweep.points) {
+        codes.push_back(point.code);
+        ones.push_back(point.ones);
     }
+    auto cdf = sweep_points(codes, ones, logic_samples, chain);
     auto distribution = differentiate(cdf, logic_samples);
     progress(text("  logic's sweep recovers sigma %.2f ps", distribution.sigma * 1e12) +
              text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12) + ", on " +
@@ -701,7 +670,8 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     auto periods = calibration_low.found();
     for (double found : calibration_high.found())
         periods.push_back(found);
-    DelayFit fit(codes, completed(setting, codes, guesses, periods, tag + "_cal_long"));
+    periods = completed(setting, codes, guesses, periods, tag + "_cal_long");
+    DelayFit fit(codes, periods);
 
     // Place the ones at each code on its delay, which must rise with the code as the sweep's ones do
     if (fit.direction() < 0)
@@ -746,7 +716,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
              text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12));
     check_mean(distribution, turnover, 1.5 * step);
     write_distribution(setting.folder + "/" + tag + "_distribution.csv", displacements, cdf, distribution, turnover);
-    Chain chain(fit, codes, span_periods);
+    ChainDelay chain(codes, periods, span_periods[0], span_periods[1]);
     return logic_sweep(setting, displacements, mean, chain, turnover, {distribution.sigma, step, 0, NAN});
 }
 

@@ -92,6 +92,58 @@ double DelayFit::step(double code) const {
     return fit.c1 + 2.0 * fit.c2 * (code - fit.centre);
 }
 
+ChainDelay::ChainDelay(const std::vector<int>& codes, const std::vector<double>& ring_periods, double first_period,
+                       double last_period)
+    : fit_(codes, ring_periods), first_(codes.front()), last_(codes.back()) {
+    if (first_ < 0 || last_ > highest_monitor_code)
+        throw MeasureError("a calibrated code lies outside 0 to 127");
+    if (!(first_period > 0) || !(last_period > 0) || !std::isfinite(first_period) || !std::isfinite(last_period))
+        throw MeasureError("a ring period at the chain's ends is not a positive number");
+    first_delay_ = 0.5 * first_period;
+    last_delay_ = 0.5 * last_period;
+    for (int code = 1; code <= highest_monitor_code; ++code)
+        if (!(delay(code) > delay(code - 1)))
+            throw MeasureError("the chain's delay does not rise from code " + std::to_string(code - 1) + " to " +
+                               std::to_string(code));
+}
+
+double ChainDelay::delay(int code) const {
+    if (code < 0 || code > highest_monitor_code)
+        throw MeasureError("code " + std::to_string(code) + " lies outside 0 to 127");
+    if (code < first_)
+        return first_delay_ + (fit_.delay(first_) - first_delay_) * code / first_;
+    if (code > last_)
+        return last_delay_ + (fit_.delay(last_) - last_delay_) * (highest_monitor_code - code) /
+                                 (highest_monitor_code - last_);
+    return fit_.delay(code);
+}
+
+std::vector<CdfPoint> sweep_points(const std::vector<int>& codes, const std::vector<int>& ones, int samples,
+                                   const ChainDelay& chain) {
+    if (codes.empty() || codes.size() != ones.size())
+        throw MeasureError("a sweep needs one count of ones for each of its codes");
+    if (samples < 1)
+        throw MeasureError("each reading of a sweep needs one or more samples");
+    std::vector<CdfPoint> points;
+    int readings = 0;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        if (ones[i] < 0 || ones[i] > samples)
+            throw MeasureError("a count of ones lies outside 0 to " + std::to_string(samples));
+        if (i > 0 && codes[i] < codes[i - 1])
+            throw MeasureError("the sweep's codes fall at point " + std::to_string(i));
+
+        // Start a point at each new code, and average the readings of one code
+        if (i == 0 || codes[i] != codes[i - 1]) {
+            points.push_back({chain.delay(codes[i]), 0});
+            readings = 0;
+        }
+        ++readings;
+        auto& share = points.back().share;
+        share += (double(ones[i]) / samples - share) / readings;
+    }
+    return points;
+}
+
 EdgeDistribution differentiate(const std::vector<CdfPoint>& cdf, int samples) {
     if (samples < 1)
         throw MeasureError("each point of the distribution needs one or more samples");

@@ -29,11 +29,35 @@ private:
     int direction_ = 0;
 };
 
+constexpr int highest_monitor_code = 127;
+
+// Chain delay at every code from 0 to 127: the calibration fit across a sweep's codes, and a
+// straight line from each end of the sweep to the ring period taken at code 0 or 127. The
+// delay must rise with the code at every step.
+class ChainDelay {
+public:
+    ChainDelay(const std::vector<int>& codes, const std::vector<double>& ring_periods, double first_period,
+               double last_period);
+
+    double delay(int code) const;
+
+private:
+    DelayFit fit_;
+    int first_, last_;
+    double first_delay_, last_delay_;
+};
+
 // One point of the cumulative distribution: the share of ones at one clock delay
 struct CdfPoint {
     double delay;
     double share;
 };
+
+// Cumulative points of a sweep whose codes rise and may repeat, as the logic presents them: one
+// point a code on the chain's delay, with the mean share of the readings at that code. Each
+// reading counts ones of `samples` decisions.
+std::vector<CdfPoint> sweep_points(const std::vector<int>& codes, const std::vector<int>& ones, int samples,
+                                   const ChainDelay& chain);
 
 struct EdgeDistribution {
     double mean;

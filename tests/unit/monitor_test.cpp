@@ -350,6 +350,92 @@ TEST(Monitor, FitRefusesBadInput) {
     EXPECT_THROW(DelayFit({1, 2, 3, 4, 5, 6}, {1e-9, 2e-9, 3e-9, 2e-9, 1e-9, 0.5e-9}), MeasureError);
 }
 
+// Ring periods of a chain at 1.18 ns plus 5.5 ps a code, at sixteen codes from first
+std::vector<double> linear_periods(int first, std::vector<int>& codes) {
+    std::vector<double> periods;
+    for (int i = 0; i < sweep_codes; ++i) {
+        codes.push_back(first + i);
+        periods.push_back(2 * (1.18e-9 + 5.5e-12 * codes.back()));
+    }
+    return periods;
+}
+
+TEST(Monitor, ChainDelayAtEveryCode) {
+    // A straight chain gives its own delay at every code, inside the sweep and beyond it
+    std::vector<int> codes;
+    auto periods = linear_periods(60, codes);
+    ChainDelay chain(codes, periods, 2 * 1.18e-9, 2 * (1.18e-9 + 5.5e-12 * 127));
+    for (int code : {0, 1, 30, 59, 60, 67, 75, 76, 100, 127})
+        EXPECT_NEAR(chain.delay(code), 1.18e-9 + 5.5e-12 * code, 1e-15) << "code " << code;
+
+    // A sweep that reaches either end needs no line there
+    std::vector<int> low_codes;
+    auto low_periods = linear_periods(0, low_codes);
+    ChainDelay low(low_codes, low_periods, low_periods.front(), 2 * (1.18e-9 + 5.5e-12 * 127));
+    EXPECT_NEAR(low.delay(0), 1.18e-9, 1e-15);
+    EXPECT_NEAR(low.delay(90), 1.18e-9 + 5.5e-12 * 90, 1e-15);
+    std::vector<int> high_codes;
+    auto high_periods = linear_periods(112, high_codes);
+    ChainDelay high(high_codes, high_periods, 2 * 1.18e-9, high_periods.back());
+    EXPECT_NEAR(high.delay(127), 1.18e-9 + 5.5e-12 * 127, 1e-15);
+    EXPECT_NEAR(high.delay(20), 1.18e-9 + 5.5e-12 * 20, 1e-15);
+}
+
+TEST(Monitor, ChainDelayRefusesFallingOrGarbledInput) {
+    std::vector<int> codes;
+    auto periods = linear_periods(60, codes);
+    const double first = 2 * 1.18e-9, last = 2 * (1.18e-9 + 5.5e-12 * 127);
+
+    // A chain that falls with the code, and ends that turn the line back
+    auto falling = periods;
+    std::reverse(falling.begin(), falling.end());
+    EXPECT_THROW(ChainDelay(codes, falling, last, first), MeasureError);
+    EXPECT_THROW(ChainDelay(codes, periods, last, last), MeasureError);
+    EXPECT_THROW(ChainDelay(codes, periods, first, first), MeasureError);
+
+    // Ends that are not positive numbers, codes past the chain, a code outside it
+    EXPECT_THROW(ChainDelay(codes, periods, NAN, last), MeasureError);
+    EXPECT_THROW(ChainDelay(codes, periods, first, -last), MeasureError);
+    auto past = codes;
+    for (int& code : past)
+        code += 70;
+    EXPECT_THROW(ChainDelay(past, periods, first, last), MeasureError);
+    ChainDelay chain(codes, periods, first, last);
+    EXPECT_THROW(chain.delay(128), MeasureError);
+    EXPECT_THROW(chain.delay(-1), MeasureError);
+}
+
+TEST(Monitor, SweepPointsTakeTheMeanOfARepeatedCode) {
+    std::vector<int> codes;
+    auto periods = linear_periods(60, codes);
+    ChainDelay chain(codes, periods, 2 * 1.18e-9, 2 * (1.18e-9 + 5.5e-12 * 127));
+
+    // Code 62 read twice, unequal in both orders, and code 64 three times
+    for (auto ones : {std::vector<int>{0, 8, 24, 64, 64, 68, 128}, std::vector<int>{0, 24, 8, 64, 68, 64, 128}}) {
+        auto points = sweep_points({61, 62, 62, 64, 64, 64, 65}, ones, 128, chain);
+        ASSERT_EQ(points.size(), 4u);
+        EXPECT_NEAR(points[0].share, 0, 1e-12);
+        EXPECT_NEAR(points[1].share, 16.0 / 128, 1e-12);
+        EXPECT_NEAR(points[2].share, 196.0 / 3 / 128, 1e-12);
+        EXPECT_NEAR(points[3].share, 1, 1e-12);
+        EXPECT_NEAR(points[1].delay, 1.18e-9 + 5.5e-12 * 62, 1e-15);
+        EXPECT_NEAR(points[2].delay, 1.18e-9 + 5.5e-12 * 64, 1e-15);
+    }
+}
+
+TEST(Monitor, SweepPointsRefuseGarbledInput) {
+    std::vector<int> codes;
+    auto periods = linear_periods(60, codes);
+    ChainDelay chain(codes, periods, 2 * 1.18e-9, 2 * (1.18e-9 + 5.5e-12 * 127));
+    EXPECT_THROW(sweep_points({}, {}, 128, chain), MeasureError);
+    EXPECT_THROW(sweep_points({61, 62}, {0}, 128, chain), MeasureError);
+    EXPECT_THROW(sweep_points({62, 61}, {0, 128}, 128, chain), MeasureError);
+    EXPECT_THROW(sweep_points({61, 62}, {0, 129}, 128, chain), MeasureError);
+    EXPECT_THROW(sweep_points({61, 62}, {-1, 128}, 128, chain), MeasureError);
+    EXPECT_THROW(sweep_points({61, 62}, {0, 128}, 0, chain), MeasureError);
+    EXPECT_THROW(sweep_points({61, 130}, {0, 128}, 128, chain), MeasureError);
+}
+
 TEST(Monitor, LeadsAtTheUndisplacedEdge) {
     // Leads of 30 + 5 code - 0.2 displacement ps, read at early edges at low codes and late ones at high codes
     std::vector<std::vector<LeadSample>> codes;
