@@ -168,7 +168,8 @@ Registers
    * - 0x8
      - ONES
      - R
-     - [7:0] ones counted at the presented point over 128 cycles, 0 when none is ready
+     - [7:0] ones counted at the presented point over 128 cycles, rising with CODE across
+       a sweep, 0 when none is ready
      - 0x00
    * - 0x9, 0xA
      - CAL
@@ -1271,10 +1272,14 @@ bit 3 and in parallel below it, so the bit weights hold over temperature. The mo
 41 kit resistors where the first cut held 258. A DC sweep of all 128 codes is monotonic at
 every corner and crossing, with the DNL of 1/I within -0.27 and +0.21 codes.
 
-The sweep ranges itself. A binary search finds the code where the undisplaced edge flips,
-the plateaus of the displacement set are found with a widening stride, and 16 codes are
-spread from plateau to plateau. A distribution cut off at either end, or a plateau past
-the chain's end, is refused.
+Each code bit adds delay to the reference's path into the latch clock, and the latch reads
+one when the feedback edge arrives ahead of that clock, so ONES rises with CODE. The sweep
+ranges itself. A binary search finds the highest code whose count of ones is below 64, a
+widening stride then finds the all-zeros code below it and the all-ones code above it, and
+the 16 points are spread from the first to the second. The end points keep the counts that
+found them (0 and 128), and the 14 inner points are counted again. When the plateaus lie
+fewer than 15 codes apart, neighbouring points share a code. A plateau past the chain's end
+sets STATUS range_flag, and no point is presented.
 
 .. list-table:: Monitor figures (monitor bench: tt, ss and ff in the CI run of 6777fb6 with the count search, the crossings by hand before it, ff_hot_low on the present circuits and the other crossings at commit 49d67a3, before the replica loop of mon_bias)
    :header-rows: 1

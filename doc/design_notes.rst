@@ -693,6 +693,39 @@ Sweep through a loss of lock
    The logic bench case ``lock_lost_in_sweep`` reads status 0x81 after relocking,
    and the next accepted start clears the bit.
 
+Sweep searched against the chain's sense
+   Each set bit of mon_dac turns off the bypass of its resistor segment, so the
+   DAC's current falls and the variable chain's delay rises with the code (half
+   the ring period is 1.18 ns at code 0 and 1.88 ns at code 127 in the monitor
+   bench's span runs at tt). The latch
+   reads one for a feedback edge ahead of its clock, so its ones rise with the
+   code too. monitor_fsm was written for a delay that falls with the code. Its
+   binary search kept a code whose ones exceeded 64 and then looked for the
+   128-ones plateau below it, so on the transistor monitor it ended at code 0
+   with range_flag set and never presented a point. The monitor bench had passed
+   because its own coarse search compared every probe with the one at code 0,
+   whatever the sense, and the logic bench ran the sweep around the model's
+   synthetic chain, which fell with the code. No bench tied the logic's sense to
+   the circuit's.
+
+   The monitor bench now also runs the logic's sweep in the loop model, around a
+   monitor made from its own transistor runs at the corner: the chain's delay and
+   ring period at every code, and the latch's threshold where the coarse search
+   saw the undisplaced edge turn over. The latch gets the 32 displacements in
+   turn. With the logic as it was, this read no point at tt (STATUS 0x11,
+   ``signoff sim`` of the monitor bench at 9d94992), and the logic bench around
+   a rising synthetic chain failed 5 of its 31 cases. The sweep now searches for
+   the all-zeros code below the 50% code and the all-ones code above it, the
+   monitor bench reads the circuit with that sense and fails on the other, and
+   the model's synthetic chain rises with the code. At tt the logic's sweep then
+   presented 16 points and recovered 9.81 ps, 1.9% from the set's 10 ps, with
+   the transistor figures unchanged (``signoff sim`` at fbcf196).
+
+   The 16 points fell on 10 distinct codes at tt, because the logic spreads its
+   points over the codes between the plateaus, 9 at tt, and repeats a code where
+   they are fewer than 15. The bench's own transistor sweep widens its range to
+   16 distinct codes instead.
+
 Restarts beyond every band
    With a target that no band reaches even at the rail, the timeout restarted the
    search about every 22 us without end, so RESTARTS climbed to 255. The sequencer

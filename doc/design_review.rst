@@ -538,6 +538,12 @@ machine. The plan revised for them was read once more for findings 52 to 54.
      - Aims booked from measured costs. The 60-minute line holds, and the specification's
        30 minutes stays open in ``signoff/pending`` with the measured figure.
      - ``.ci/run``'s wall and CPU time in the README at every landing
+   * - 55
+     - The chain's delay and the latch's ones rise with the code, while monitor_fsm
+       searched for them falling, so no sweep completed.
+     - Serious
+     - Sweep reversed: zeros below, ones above the 50% code.
+     - monitor bench rows monitor_logic_points and monitor_logic_sigma
 
 Plan items held by the flow
 ---------------------------

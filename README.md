@@ -187,7 +187,7 @@ The measurements live in `src/measure/` and have their own unit tests.
 | pump | pfd, charge_pump, loop_filter, bias | `phase_offset_ps` (largest magnitude of the lock point at 0.25, 0.5 and 0.75 vdd and at 0.6 and 0.8 V), `reset_pulse_ps`, `hold_error_mv` (vctrl against its preset 2 us after hold and 1 us after a preset step), `hold_margin_deg` (smallest phase margin of the hold and replica loops, Tian probe in an AC run) | 0.52 to 0.66 a corner, and 0.45 to 0.59 for each of the 10 mismatch samples, which run the lock-point deck alone |
 | model | every block | `bandwidth_mhz` and `peaking_db` for each band that holds 800 MHz, `lock_time_us` for each N, `divider_miscounts`, and at ss `jitter_ps` | 2.69 / 7.05 / 3.50 at tt / ss / ff |
 | loop | every loop block, with the monitor's two input buffers in the whole deck and the idle monitor at its operating point | `locked`, `phase_error_ps`, `spur_dbc`, `power_mw`, `model_error_pct` (split form) | 10.62 / 10.61 / 10.75 |
-| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply) | 8.11 / 8.59 / 9.14, in two lanes side by side |
+| monitor | monitor cells, bias | `sigma_error_pct`, `step_ps`, `span_ps`, `supply_ps_per_mv` (the variable chain at code 64 against its supply), `logic_points` and `logic_sigma_error_pct` (the logic's sweep in the loop model around this corner's chain and latch) | 8.11 / 8.59 / 9.14, in two lanes side by side |
 | logic | none | `failures`, `cases` | under 1 |
 | reset | none | `unknown_bits`, `checked_bits` | under 1 |
 | bias | bias | `start_error_pct` (Icp 2 us after a 1 us and a 1 ms supply ramp against its value at full supply), with the start-up leg current, Icp and the VCO reference | 0.01 |
@@ -223,7 +223,9 @@ with the bias feeding imon.
 `model_error_pct` is the larger of the model's two disagreements with the transistors (the
 settling run's phase step and the ten-cycle correction), as a percentage of each step.
 
-The monitor bench finds the 50% code of the undisplaced edge by a binary search, then both
+The monitor bench finds the first code at which the latch reads the undisplaced edge as a
+one by a binary search, and fails unless the latch reads zero at code 0 and one at code 127,
+which is the sense of the logic's sweep. It then finds both
 plateaus of the 32-displacement set in `tests/cases/monitor_displacements.txt` (sigma
 exactly 10 ps, mean 0), and spreads 16 codes between them. It calibrates each code from
 the ring period taken at the prescaler output, which must be 16 ring periods. Beside the
@@ -231,7 +233,14 @@ calibration, the sampling run finds the count of ones at each code by bisection 
 set in rank order: rounds of 20 ns reference cycles, each with a settling cycle and up to
 three edges a code, in which every reading is a decision of the transistor latch. The recovered mean must sit at the
 undisplaced edge, and a distribution cut off at either end, or whose first and last codes
-do not read exactly none and all of the 32 samples, is refused.
+do not read exactly none and all of the 32 samples, is refused. Last, the bench runs the
+logic's own sweep (`rtl/monitor_fsm.sv`, Verilated) in the loop model around a monitor made
+from these runs: the chain's delay and ring period at every code from the calibration and
+span runs, and the latch's threshold where the coarse search saw the undisplaced edge turn
+over. The loop is the committed tt parameter set, which only has to lock, and the latch gets
+the 32 displacements in turn. `logic_points` counts the points presented with STATUS done,
+and `logic_sigma_error_pct` is the error of the sigma that they recover on the chain's
+delays, with the points of a repeated code averaged.
 
 The start bench ramps the supply over 1 us and drives the enable, hold and presets of bias,
 vco_vi and the extracted ring at the logic's own times. One long run with the ring stopped

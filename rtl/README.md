@@ -64,15 +64,18 @@ part of the last slip's error when lock is declared.
 | While a sweep runs or is held | Refuses it and sets MONITOR bit 3. The running sweep carries on. |
 
 A sweep holds mon_en high until it ends. Every code is counted over 128 cycles, after 8
-cycles for the DAC to settle.
+cycles for the DAC to settle. Each code bit adds delay to the reference's path into the latch
+clock, and mon_q is 1 when the feedback edge arrives ahead of that clock, so the count of ones
+rises with the code.
 
 1. A binary search over the seven code bits finds the highest code whose count of ones is
-   above 64.
-2. From there the sweep steps down with a stride of 1, 2, 4 and so on until a code reads 128
-   ones, and then bisects back to the first such code. It does the same upward for 0 ones.
-3. The 16 points are spread evenly from the all-ones code to the all-zeros code. The end
-   points take the plateau counts that found them (128 and 0 ones), and the 14 inner points
-   are counted again.
+   below 64.
+2. From there the sweep steps down with a stride of 1, 2, 4 and so on until a code reads 0
+   ones, and then bisects back to the first such code. It does the same upward for 128 ones.
+3. The 16 points are spread evenly from the all-zeros code to the all-ones code. The end
+   points take the plateau counts that found them (0 and 128 ones), and the 14 inner points
+   are counted again. When the plateaus lie fewer than 15 codes apart, neighbouring points
+   share a code.
 4. Each point is calibrated with mon_cal high, counting mon_clk over 1024 cycles.
 
 Each point is presented on the registers as soon as it is calibrated, and the sweep waits
@@ -132,7 +135,7 @@ reg_we is high, and reg_rdata follows reg_addr without a clock.
 | 0x5 | RESTARTS | R | [7:0] restarts of the search, held at 255 | 0x00 |
 | 0x6 | POINT | R | [3:0] index of the point presented or under way | 0x00 |
 | 0x7 | CODE | R | [6:0] mon_code of the presented point, 0 when none is ready | 0x00 |
-| 0x8 | ONES | R | [7:0] ones of the presented point in 128 cycles, 0 when none is ready | 0x00 |
+| 0x8 | ONES | R | [7:0] ones of the presented point in 128 cycles, rising with CODE across a sweep, 0 when none is ready | 0x00 |
 | 0x9 | CAL_LOW | R | [7:0] calibration count of the presented point, low byte, 0 when none is ready | 0x00 |
 | 0xA | CAL_HIGH | R | [7:0] calibration count of the presented point, high byte, 0 when none is ready | 0x00 |
 | 0xB to 0xF | | R | Read 0 | 0x00 |
