@@ -683,6 +683,19 @@ Activity from the RTL's names
    sweep (mon_en high in lock). The traces, the replay and both power runs add
    about 12 CPU seconds to the flow.
 
+Flip-flop delay in the gate-level replay
+   The replay compiled the kit's functional models with UNIT_DELAY=#1, which gives
+   every flip-flop 1 ns from clock to output and every gate none. The model places
+   fdiv and mon_clk edges anywhere against ref outside lock, and an edge that comes
+   less than 1 ns ahead of the ref edge that samples its Gray counter was counted a
+   cycle later on the netlist than in the RTL. Where that cycle closes a window,
+   the two disagree from then on. The traces of the logic bench around the
+   regenerated tt parameter set met it in both cases (``signoff run`` in a clean
+   clone at 39a6c08): the netlist declared lock at 17.15 us, two windows before the
+   RTL, with 64 mismatches in the lock replay, and the sweep replay of the same
+   traces had 65. The replay now gives each flip-flop 1 ps, and both traces replay
+   with no mismatch (by hand on the same routed netlist).
+
 Sweep through a loss of lock
    monitor_fsm had no lock input. In the case of the design review (finding 31),
    lock was declared at 16.4 us, a sweep started at 18.4 us and fdiv ran 3% fast
