@@ -1281,7 +1281,7 @@ found them (0 and 128), and the 14 inner points are counted again. When the plat
 fewer than 15 codes apart, neighbouring points share a code. A plateau past the chain's end
 sets STATUS range_flag, and no point is presented.
 
-.. list-table:: Monitor figures (monitor bench: tt, ss and ff in the CI run of 6777fb6 with the count search, the crossings by hand before it, ff_hot_low on the present circuits and the other crossings at commit 49d67a3, before the replica loop of mon_bias)
+.. list-table:: Monitor figures (monitor bench: tt, ss and ff in the CI run of 39a6c08, the crossings by hand at fbcf196, schematic)
    :header-rows: 1
 
    * - Corner
@@ -1290,6 +1290,7 @@ sets STATUS range_flag, and no point is presented.
      - Recovered sigma (ps)
      - Mean error (ps)
      - Sigma error
+     - Logic's sweep, sigma error
      - CPU minutes
    * - tt
      - 703
@@ -1297,87 +1298,78 @@ sets STATUS range_flag, and no point is presented.
      - 10.72
      - -2.1
      - 7.2%
-     - 29.4
+     - 1.9%
+     - 8.0
    * - ss
      - 698
      - 5.46
      - 9.96
      - +0.9
      - 0.4%
-     - 29.0
+     - 1.4%
+     - 8.1
    * - ff
      - 642
      - 4.99
      - 11.36
      - -0.1
      - 13.6%
-     - 30.9
+     - 1.1%
+     - 9.2
+   * - ss_lowrc
+     - 517
+     - 4.00
+     - 10.61
+     - -0.6
+     - 6.1%
+     - 2.5%
+     - 7.8
+   * - ff_highrc
+     - 859
+     - 6.75
+     - 10.76
+     - -9.5
+     - 7.6%
+     - 2.7%
+     - 8.7
+   * - ss_cold
+     - 969
+     - 7.85
+     - 10.92
+     - -0.2
+     - 9.2%
+     - 2.6%
+     - 8.5
    * - ff_hot_low
      - 476
-     - 3.70
-     - 8.30
      -
-     - 17.0%
-     - 24.7
-   * - ss_lowrc
-     - 515
-     - 3.99
-     - 10.62
-     - -1.8
-     - 6.2%
-     - 18.2
-   * - ff_highrc
-     - 839
-     - 6.47
-     - 11.60
-     - -0.3
-     - 16.0%
-     - 26.9
-   * - ss_cold
-     - 986
-     - 7.52
-     - 11.34
-     - +4.6
-     - 13.4%
-     - 23.1
+     -
+     -
+     - refused
+     - not reached
+     - 8.0
 
 The bench holds 32 displacements of sigma exactly 10 ps, and at each of 16 codes its
 sampling run finds the count of ones by bisection over them in rank order, 7 or 8 latch
-decisions a code, beside the calibration. The CPU minutes of the
-crossings were taken with other runs sharing the machine. No row is missed at a crossing.
-The largest error is 17.0% at ff_hot_low, where the recovered sigma is low, and 16.0% at
-ff_highrc, where the step is 6.47 ps a code and a distribution of 10 ps sigma spans only
-about 10 codes. With 32 displacements on 16 codes the error moves by several points from
-one placement of the codes to the next. At tt it was 4.1% before the replica loop of
-mon_bias and 12.6% after it, and 11.1% and 13.1% with the edge at -150 and +150 ps before
-it.
+decisions a code, beside the calibration. The span is half the difference of the ring's
+periods at codes 0 and 127. The column of the logic's sweep comes from its own sweep in the loop
+model, around a monitor with the chain's delay and ring period at every code and the latch's
+threshold from the same run, fed the same 32 displacements in turn. It presented 16 points
+with STATUS done in every run that reached it, on 8 to 14 distinct codes, because the
+logic repeats a code where the plateaus lie fewer than 15 codes apart.
 
-.. list-table:: Span of the variable chain, code 0 to 127 (ring period at both ends, by hand)
-   :header-rows: 1
-
-   * - Corner
-     - Span (ps)
-   * - tt
-     - 695
-   * - ss
-     - 687
-   * - ff
-     - 631
-   * - ss_lowrc
-     - 515
-   * - ff_highrc
-     - 840
-   * - ss_cold
-     - 986
-   * - ff_hot_low
-     - 466
+At ff_hot_low the bench stops without figures. Its count search read one of the 32 edges as
+a one at code 59, the first code of its sweep, where its plateau probe had read the earliest
+edge as a zero, so the distribution starts a count off its plateau and is refused. This is
+not traced yet and is listed in ``signoff/pending``. The earlier figures at that crossing
+(8.30 ps, 17.0%) came from a bench before the count search.
 
 The chain reaches 150 ps of static phase error on either side of the sampling point with
 4 sigma of a 10 ps distribution beyond it wherever the span is 400 ps or more, which holds
 at every corner and crossing. A distribution whose plateau lies past the chain's end is
 flagged out of range and not measured.
 
-The stretch step of 3 ps per code is not reached (5.0 to 5.3 ps at the corners). It
+The stretch step of 3 ps per code is not reached (5.0 to 5.5 ps at the corners). It
 conflicts with the 400 ps span, which 127 steps of 3 ps cannot give.
 
 .. image:: monitor.png
@@ -1386,49 +1378,49 @@ The plot shows the monitor's cumulative points at its 16 codes against the commi
 of 32 displacements, on one axis of displacement from the undisplaced edge, with the
 Gaussian that the recovered mean and sigma give (monitor bench at tt, CI).
 
-.. list-table:: Edge moved by -150 and +150 ps (make monitor-offsets, by hand, at commit 0d7dba7)
+.. list-table:: Edge moved by -150 and +150 ps (weylock-bench monitor-offsets, by hand, at fbcf196)
    :header-rows: 1
 
    * - Corner
-     - Span (ps)
      - Sigma at -150 ps
      - Sigma at +150 ps
      - Step (ps/code)
      - Worst error
+     - Logic's sweep, worst error
      - CPU minutes
    * - tt
-     - 694
-     - 11.10 ps
-     - 11.31 ps
-     - 5.52, 5.26
-     - 13.1%
-     - 44.6
+     - 10.42 ps
+     - 11.77 ps
+     - 5.60, 5.37
+     - 17.7%
+     - 1.4%
+     - 14.1
    * - ss
-     - 687
-     - 10.68 ps
-     - 10.62 ps
-     - 5.41, 5.35
-     - 6.8%
-     - 38.7
+     - 9.97 ps
+     - 10.52 ps
+     - 5.48, 5.28
+     - 5.2%
+     - 1.5%
+     - 13.9
    * - ff
-     - 632
-     - 11.37 ps
-     - 10.57 ps
-     - 5.06, 4.83
-     - 13.7%
-     - 47.6
+     - 10.83 ps
+     - 10.67 ps
+     - 5.03, 5.03
+     - 8.3%
+     - 1.7%
+     - 14.9
    * - ff_hot_low
-     - 468
-     - 10.47 ps
-     - 10.88 ps
-     - 3.87, 3.49
-     - 8.8%
-     - 44.0
+     - refused
+     -
+     -
+     -
+     - not reached
+     - 7.3
 
-Every offset run recovers the 10 ps set within the specification's 20%, with the mean within
-3.3 ps of its place, including the fast, hot, 1.71 V crossing where the span is shortest.
-These runs were made before the replica loop of mon_bias described below. The centred edge
-is run at every corner in CI on the present circuits.
+At tt, ss and ff every offset run recovers the 10 ps set within the specification's 20%,
+with the mean within 3.2 ps of its place, and the logic's sweep within 1.7%. At ff_hot_low
+the run at -150 ps stops as the centred one does, on a last code that read 31 of the 32
+edges.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
@@ -1449,11 +1441,23 @@ follower drives vbn until the copy carries exactly that current.
      - 0.045
      - monitor bench, CI
    * - ss
-     - 0.031
+     - 0.029
      - monitor bench, CI
    * - ff
      - 0.046
      - monitor bench, CI
+   * - ss_lowrc
+     - 0.058
+     - monitor bench by hand at fbcf196, missed
+   * - ff_highrc
+     - 0.047
+     - monitor bench by hand at fbcf196
+   * - ss_cold
+     - 0.276
+     - monitor bench by hand at fbcf196, missed
+
+The chain misses the project's 0.05 ps/mV at ss_lowrc and ss_cold, which the replica loop
+was not checked at. Both are listed in ``signoff/pending``.
 
 Comparison with the published macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

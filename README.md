@@ -76,6 +76,8 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Monitor sigma error | at most 20% | 7.2% | 0.4% | 13.6% | monitor bench, CI, count search |
 | Monitor span (project row) | at least 400 ps | 703 ps | 698 ps | 642 ps | monitor bench, CI |
 | Monitor chain against supply (project row) | at most 0.05 ps/mV | 0.045 | 0.029 | 0.046 | monitor bench, CI, code 64 |
+| Monitor, points of the logic's sweep (project row) | 16 | 16 | 16 | 16 | monitor bench, CI, the logic in the loop model around the corner's chain and latch |
+| Monitor, sigma error of the logic's sweep (project row) | at most 20% | 1.9% | 1.4% | 1.1% | the same run |
 | Monitor step (stretch) | at most 3 ps | 5.54 ps | 5.46 ps | 4.99 ps | monitor bench, CI, not met (stretch) |
 | Supply ripple, 20 mV at 10 MHz (stretch) | at most 30 ps | 332 ps | 437 ps | 228 ps | ripple bench, CI, one ripple period, not met (stretch) |
 | Logic bench | 0 failures, 10 cases or more | 0 of 31 | | | logic bench, CI, around the model with the tt parameter set |
@@ -100,10 +102,12 @@ keepers at the four crossings of the specification's ranges read ss_lowrc 341.1 
 1423.4 MHz with 19.8% of overlap, ff_highrc 271.4 to 1770.6 MHz with 28.0%, ss_cold as ss
 at -40 C, and ff_hot_low 397.8 to 1933.5 MHz with 25.1% (design notes, Floating plates of
 the off-band capacitors). The bypasses of the ring's bias filters now stay closed until hold's release,
-so the band search counts a settled ring from a cold start (start bench). The monitor bench
-with the edge at -150 and +150 ps (`make monitor-offsets`) recovered the 10 ps set within
-14% at tt, ss, ff and ff_hot_low before the count search. With the search it read 4.2% and
-17.7% at tt (by hand at 4c2d216), and it was not rerun at the other corners. The two
+so the band search counts a settled ring from a cold start (start bench). With the edge at
+-150 and +150 ps (`weylock-bench monitor-offsets`, by hand at fbcf196) the monitor bench recovered the
+10 ps set within 17.7% at tt, 5.2% at ss and 8.3% at ff, and the logic's sweep around the
+same chains within 1.7%. At the fast, hot, 1.71 V crossing the bench stops, centred and at
+-150 ps, on a distribution a count off its plateau, and the chain misses the project's
+supply row at ss_lowrc and ss_cold (both in `signoff/pending`). The two
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
