@@ -16,7 +16,7 @@ Features
 * Loop bandwidth 1.6 to 2.3 MHz at N=16 with at most 1.7 dB of peaking (model)
 * Integrated jitter 9.81 ps rms at ss, 10 kHz to 25 MHz (estimate)
 * Static phase error under 30 ps and reference spur under -90 dBc at every corner
-* 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 0.52 mW more for the logic in lock (routed logic)
+* 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 0.51 mW more for the logic in lock (routed logic)
 * Jitter monitor with a 7-bit current-starved delay chain spanning 640 to 700 ps,
   self-ranging sweep and ring-mode calibration counted against the reference
 * Register port of sixteen 8-bit addresses on the reference clock
@@ -438,38 +438,38 @@ Summary
      - ripple bench, CI, one ripple period, not met
    * - Logic violations, setup and hold slack
      - 0, at least 0 ns
-     - 0, 0.703 ns, 0.129 ns
+     - 0, 0.727 ns, 0.143 ns
      -
      -
      - flow bench, CI, sky130hd slow and fast with a 5% derate
    * - Logic power in lock
      - at most 14 mW
-     - 0.516 mW
+     - 0.509 mW
      -
      -
      - flow bench, CI, tt_025C_1v80, activity of the logic bench's lock_n16
    * - Logic power in lock (project row)
      - at most 1 mW
-     - 0.516 mW
+     - 0.509 mW
      -
      -
      - the same run
    * - Logic power in a sweep
      -
-     - 1.169 mW
+     - 1.189 mW
      -
      -
      - flow bench, CI, tt_025C_1v80, activity of the logic bench's monitor_sweep
    * - Total power, loop and logic (goal)
      - at most 14 mW
-     - 5.53 mW
+     - 5.52 mW
      -
      -
      - loop bench and flow bench, CI, at tt
 
-The CI run is of commit 91c3e67 on a clean clone, and every transistor figure above is the
-same in the CI run of eebbafd. The logic's figures come from the flow bench's routed netlist
-with extracted parasitics (the same figures as its run by hand at 80a192c). Figures of the loop model come from the model fitted to
+The CI run is of commit cbdd48b on a clean clone, and every transistor figure above is the
+same in the CI runs of 91c3e67 and eebbafd. The logic's figures come from the flow bench's
+routed netlist with extracted parasitics. Figures of the loop model come from the model fitted to
 the block runs of the same corner, and every run that holds the ring oscillator simulates
 its extraction. Every other figure comes from the schematic.
 
@@ -1493,7 +1493,7 @@ commit given.
        and i/o test point together
      - Size and power
      - 0.97 mW sampling and 1.15 mW calibrating at tt, at 1.8 V with a 50 MHz reference.
-       The logic draws 0.65 mW more in a sweep than in lock (Logic).
+       The logic draws 0.68 mW more in a sweep than in lock (Logic).
      - ``make monitor-power``, 9ff8fdf, tt
    * - Area
      - 3200 um\ :sup:`2` for the delay chains and latch, 3200 um\ :sup:`2` for the
@@ -1671,7 +1671,7 @@ rising reference edge. OpenSTA then reads the replay's dump, in which every inst
 and port carries its own activity, over the window in lock (from lock to 20 us after it)
 or over the sweep (mon_en high, about 433 us).
 
-.. list-table:: Logic after routing (flow bench, CI of 91c3e67)
+.. list-table:: Logic after routing (flow bench, CI of cbdd48b)
    :header-rows: 1
 
    * - Figure
@@ -1683,27 +1683,27 @@ or over the sweep (mon_en high, about 433 us).
    * - Unclocked register pins, unconstrained endpoints and combinational loops, slow and fast
      - 0
    * - Setup slack, slow / fast
-     - 0.703 ns / 2.813 ns
+     - 0.727 ns / 2.833 ns
    * - Hold slack, slow / fast
-     - 0.423 ns / 0.129 ns
+     - 0.364 ns / 0.143 ns
    * - Power in lock, tt
-     - 0.516 mW (clock trees 58%, flip-flops 35%, other gates 7%)
+     - 0.509 mW (clock trees 58%, flip-flops 35%, other gates 7%)
    * - Power in a sweep, tt
-     - 1.169 mW
+     - 1.189 mW
    * - Drivers with activity from the replay, lock and sweep
-     - 3255 of 3255
+     - 3168 of 3168
    * - Flip-flops, clock gates, synthesised area
-     - 339, 3, 24702 um\ :sup:`2`
+     - 339, 3, 24493 um\ :sup:`2`
    * - Run time
-     - 18.5 CPU minutes (10.7 minutes on two cores), about 12 CPU seconds of them in the
-       traces, the replay and the power runs
+     - 18.5 CPU minutes (10.7 minutes on two cores, by hand at 80a192c), about 12 CPU
+       seconds of them in the traces, the replay and the power runs
 
 The worst setup path is the fdiv Gray counter at its 4 ns period at the slow corner, and
 the worst hold path the reset release into the registers that sample the mon_clk counter,
 at the fast corner. In lock only the reset synchronizer, the lock detector, the fdiv
 counter and the registers are clocked, and the logic draws about half of the 1 mW that the
-architecture's budget holds for it. A sweep adds 0.65 mW, about equally in the monitor's
-clock tree and in its flip-flops. The total with the loop's power at tt is 5.53 mW against
+architecture's budget holds for it. A sweep adds 0.68 mW, about equally in the monitor's
+clock tree and in its flip-flops. The total with the loop's power at tt is 5.52 mW against
 14 mW.
 
 Area

@@ -35,12 +35,12 @@ synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. The loop mo
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit 91c3e67, with CI=true and an empty HOME on
+"CI" is `.ci/run` on a clean clone of commit cbdd48b, with CI=true and an empty HOME on
 this machine's 8 cores. Both configurations ended `SIGNOFF PASS`: the whole design's spec
-stage passed 34 of 34 items and the goal, and its three faults were caught. The run took
-34 min 16 s of wall time and 158.8 CPU minutes, and the run of 1632e36, whose figures are
-the same, 33 min 8 s and 175.9 CPU minutes (Status). Figures of the transistor benches
-are the same in the CI run of eebbafd, whose per-bench CPU times are given below.
+stage passed 36 of 36 items and the goal, and its three faults were caught. The run took
+26 min 55 s of wall time and 139.6 CPU minutes on a quiet machine (Status). Figures of the
+transistor benches are the same in the CI runs of 91c3e67 and eebbafd, whose per-bench CPU
+times are given below.
 The ring oscillator is the one block drawn: every figure of a run that holds it comes
 from its extracted layout beside the schematics of the other blocks, which carry junction
 areas and estimated wire loads. Figures of the model come from the loop model fitted to
@@ -83,12 +83,12 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Logic bench | 0 failures, 10 cases or more | 0 of 31 | | | logic bench, CI, around the model with the tt parameter set |
 | Reset test | 0 unknown bits | 0 of 300 | | | Icarus reset test, CI |
 | Logic violations (routing, antenna, slew, capacitance, fanout, unclocked, unconstrained, loops) | 0 | 0 | | | flow bench, CI, routed sky130hd layout |
-| Logic setup slack | at least 0 ns | 0.703 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic hold slack | at least 0 ns | 0.129 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
-| Logic power in lock | at most 14 mW | 0.516 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics, activity of the logic bench's lock_n16 |
-| Logic power in lock (project row) | at most 1 mW | 0.516 mW | | | the same run |
-| Logic power in a sweep | | 1.169 mW | | | the same run, activity of the logic bench's monitor_sweep |
-| Total power, loop and logic | at most 14 mW | 5.53 mW | | | goal of `signoff/weylock.toml`, the loop bench's power at tt and the flow bench's in lock, CI |
+| Logic setup slack | at least 0 ns | 0.727 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic hold slack | at least 0 ns | 0.143 ns | | | flow bench, CI, worst of ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Logic power in lock | at most 14 mW | 0.509 mW | | | flow bench, CI, tt_025C_1v80 with routed parasitics, activity of the logic bench's lock_n16 |
+| Logic power in lock (project row) | at most 1 mW | 0.509 mW | | | the same run |
+| Logic power in a sweep | | 1.189 mW | | | the same run, activity of the logic bench's monitor_sweep |
+| Total power, loop and logic | at most 14 mW | 5.52 mW | | | goal of `signoff/weylock.toml`, the loop bench's power at tt and the flow bench's in lock, CI |
 
 The band bank was redrawn with smaller lower bits (3.37, 5.35 and 8.6 um MIMs) and a
 larger control share, and the V-to-I's pass and copy were widened to 144/2 and 288/2 so
@@ -111,7 +111,7 @@ supply row at ss_lowrc and ss_cold (both in `signoff/pending`). The two
 stretch rows are missed: the ring follows its supply as much as its control at 10 MHz,
 and a 3 ps step cannot give the 400 ps span.
 
-In the CI run of 91c3e67 every planted fault was caught: the charge pump's output mirror
+In the CI run of cbdd48b every planted fault was caught: the charge pump's output mirror
 four times too wide (bandwidth 6.73 MHz at tt, and 5.65 to 6.73 MHz at every corner,
 against at most 3), band bits 1 and 2 swapped in the ring (overlap -123.1% at ss and 125 C,
 -92.7 to -123.1% at every corner and temperature end), the band search comparison inverted
@@ -319,7 +319,9 @@ replays' logs.
 ## Status
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The clean-clone CI
-run of 340e24b, the last commit with code, ended `SIGNOFF PASS` on both configurations
+run of cbdd48b ended `SIGNOFF PASS` on both configurations (36 of 36 spec items, 3 of 3
+faults) in 26 min 55 s of wall time and 139.6 CPU minutes (137.3 user and 2.3 system) on a
+quiet machine. The run of 340e24b ended `SIGNOFF PASS` on both configurations
 (34 of 34 spec items, 3 of 3 faults) in 25 min 30 s of wall time and 133.0 CPU minutes
 (130.8 user and 2.2 system) on a quiet machine. The run of 6cc3d06 took 28 min 9 s and
 148.2 CPU minutes, and the run of 1632e36 33 min 8 s and 175.9 CPU minutes. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
