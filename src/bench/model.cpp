@@ -81,7 +81,7 @@ void write_lock_trace(const model::Parameters& parameters, const std::string& pa
     loop.reset();
     double period = 1 / parameters.reference_hz;
     loop.run(4 * period);
-    loop.write_register(model::n_register(), 16);
+    loop.write_register(model::address_n, 16);
 
     std::string table = "time_us,band,hold,pfd_en,locked,vctrl_v,frequency_mhz\n";
     while (loop.now() - loop.reset_release() < 30e-6) {

@@ -104,7 +104,7 @@ struct LogicInputs {
     int reg_wdata = 0;
 };
 
-// Register map of rtl/regs.sv
+// Register map of rtl/regs.sv. N is written as N itself.
 constexpr int address_n = 0x0;
 constexpr int address_monitor = 0x1;
 constexpr int address_status = 0x2;
@@ -336,9 +336,6 @@ struct LockTime {
     double settle_time = 0;   // reset release to the last phase error more than 5 ps from that mean
 };
 LockTime lock_time(const Parameters& parameters, int n, std::uint64_t seed, double limit = 60e-6);
-
-// Register address of N in the logic's register block, written as N itself
-int n_register();
 
 // One point of a monitor sweep as the registers present it
 struct MonitorPoint {

@@ -18,8 +18,6 @@ constexpr double sweep_limit = 1e-3;
 
 }  // namespace
 
-int n_register() { return address_n; }
-
 std::vector<double> phase_step(const Parameters& parameters, const StepStart& start, int cycles) {
     if (start.n < 2 || start.n % 2 || cycles < 1)
         throw ModelError("a phase step needs an even N and one or more cycles");
@@ -72,8 +70,8 @@ LockTime lock_time(const Parameters& parameters, int n, std::uint64_t seed, doub
     // Write N once the logic's own reset synchronizer has let go, and read it back
     double period = 1 / parameters.reference_hz;
     loop.run(4 * period);
-    loop.write_register(n_register(), n);
-    int readback = loop.read_register(n_register());
+    loop.write_register(address_n, n);
+    int readback = loop.read_register(address_n);
     if (readback != n)
         throw ModelError("the logic reads N back as " + std::to_string(readback) + " after a write of " + std::to_string(n));
 
