@@ -15,7 +15,13 @@ Features
 * Automatic band search, lock detection by cycle slips and restart on loss of lock
 * Loop bandwidth 1.6 to 2.3 MHz at N=16 with at most 1.7 dB of peaking (model)
 * Integrated jitter 9.81 ps rms at ss, 10 kHz to 25 MHz (estimate)
-* Static phase error under 30 ps and reference spur under -90 dBc at every corner
+* Static phase error and reference spur within the specification's 150 ps and -35 dBc at
+  every corner in the loop bench's settling run (behavioural oscillator and dividers, CI).
+  The whole transistor deck read -11.1 ps at ss and +36.7 ps at ff in lock on the present
+  circuits (make loop-locked at 509540e, by hand, no spur read) and spurs of -63.8 to
+  -73.9 dBc where it locked on earlier circuits (make loop-whole, by hand). On the circuits
+  of 0e77b13 it failed at a solver setting that was not converged: -183.0 ps and -58.4 dBc
+  at ss, no lock at ff (Loop)
 * 4.1 to 6.9 mW at 800 MHz with the monitor idle (transistors), 0.51 mW more for the logic in lock (routed logic)
 * Jitter monitor with a 7-bit current-starved delay chain spanning 640 to 700 ps,
   self-ranging sweep and ring-mode calibration counted against the reference
@@ -309,13 +315,13 @@ Summary
      - 20.8 ps
      - 26.0 ps
      - 13.8 ps
-     - loop bench, CI, settling run
+     - loop bench, CI, settling run: behavioural oscillator and dividers, with the ring's f(vctrl) curve measured on the extracted ring; the whole transistor deck read -11.1 ps at ss and +36.7 ps at ff in lock (make loop-locked at 509540e, by hand), 2.75 ps at tt on earlier circuits (make loop-whole at 403897c, by hand), and failed on the circuits of 0e77b13 at a solver setting that was not converged (-183.0 ps at ss, no lock at ff)
    * - Reference spur
      - at most -35 dBc
      - -95.6 dBc
      - -94.7 dBc
      - -90.9 dBc
-     - loop bench, CI, settling run
+     - loop bench, CI, settling run: behavioural oscillator and dividers; the whole transistor deck read -63.8 to -73.9 dBc from clk_out's edges where it locked on earlier circuits (make loop-whole, by hand), -58.4 dBc at ss on the circuits of 0e77b13 in a run that failed with -183.0 ps, and was not read on the present circuits
    * - Power at 800 MHz, monitor idle
      - at most 14 mW
      - 5.01 mW
@@ -1058,8 +1064,10 @@ half the difference of their phase errors must shrink in every cycle with the ri
      - 2.5, 3.5, 4.7
      - CI of eebbafd on 8 cores; the whole deck's open-loop run is counted apart (0.6, 0.6, 0.7)
 
-The reference spur of the settling run is pessimistic in the way of its behavioural
-oscillator, which turns the pump's ripple into phase at once. The half-difference of the
+The settling run's reference spur leaves out the transistor ring's and dividers' coupling
+onto vctrl and the ring, which its behavioural block does not have, and reads far below
+the whole transistor deck's: 22 to 27 dB below the whole-deck runs that locked at the same
+corner on earlier circuits (below). The half-difference of the
 ten-cycle runs must shrink in every cycle with a change of the sign that removes the first
 error. At tt and ss it reaches zero within the ten cycles and ends 0.6 and 1.1 ps past it,
 where the model ends at 4.3 and 5.4 ps (loop bench, CI of eebbafd). The drift of the ring between the oscillator sweep and the whole

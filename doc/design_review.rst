@@ -544,6 +544,12 @@ machine. The plan revised for them was read once more for findings 52 to 54.
      - Serious
      - Sweep reversed: zeros below, ones above the 50% code.
      - monitor bench rows monitor_logic_points and monitor_logic_sigma
+   * - 56
+     - The datasheet gave the settling run's static error and spur, from a behavioural
+       oscillator and dividers, as the chip's.
+     - Minor
+     - Features and results tables add the whole transistor deck's figures and runs.
+     - datasheet Features, Loop and both results tables
 
 Plan items held by the flow
 ---------------------------

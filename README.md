@@ -56,8 +56,8 @@ noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and f
 | Drawn ring's band 0 top (ring_top) | at least 1000 MHz | 1488.8 MHz | 1061.9 MHz | 2105.0 MHz | ring bench of `signoff/vco.toml`, CI, worst of -40 and 125 C |
 | Drawn ring's DRC and LVS | 0 errors, match | 0, match | | | `signoff/vco.toml`, CI, 70.90 um x 51.70 um, 555.0 fF of extracted wiring |
 | Lock at N=16 (lock_typical, lock) | locked | locked | locked | locked | loop bench, CI: settling run and both ten-cycle whole-deck runs |
-| Static phase error | at most 150 ps | 20.8 ps | 26.0 ps | 13.8 ps | loop bench, CI, settling run with the behavioural ring fitted to the extracted ring |
-| Reference spur at 800 MHz | at most -35 dBc | -95.6 dBc | -94.7 dBc | -90.9 dBc | loop bench, CI, settling run, behavioural oscillator's phase |
+| Static phase error | at most 150 ps | 20.8 ps | 26.0 ps | 13.8 ps | loop bench, CI, settling run: behavioural oscillator and dividers, with the ring's f(vctrl) curve measured on the extracted ring; the whole transistor deck read -11.1 ps at ss and +36.7 ps at ff in lock (make loop-locked at 509540e, by hand), 2.75 ps at tt on earlier circuits (make loop-whole at 403897c, by hand), and failed on the circuits of 0e77b13 at a solver setting that was not converged (-183.0 ps at ss, no lock at ff) |
+| Reference spur at 800 MHz | at most -35 dBc | -95.6 dBc | -94.7 dBc | -90.9 dBc | loop bench, CI, settling run: behavioural oscillator and dividers; the whole transistor deck read -63.8 to -73.9 dBc from clk_out's edges where it locked on earlier circuits (make loop-whole, by hand), -58.4 dBc at ss on the circuits of 0e77b13 in a run that failed with -183.0 ps, and was not read on the present circuits |
 | Power at 800 MHz, monitor idle | at most 14 mW | 5.01 mW | 4.09 mW | 6.90 mW | loop bench, CI, ten-cycle runs of the whole deck with the monitor's inputs, plus the idle monitor's operating points (held at tt) |
 | Model against transistors (model_agreement) | at most 20% | 11.6% | 11.0% | 10.0% | loop bench, CI, larger of the settling run and the ten-cycle runs against the model |
 | Bandwidth at N=16 | 0.6 to 3 MHz | 1.69 to 2.17 MHz | 2.21 MHz | 1.63 to 1.76 MHz | model bench, CI, model, each band holding 800 MHz |
