@@ -31,12 +31,10 @@ constexpr double period = monitor_period;
 constexpr double first_edge = monitor_first_edge;
 constexpr double sigma_true = 10e-12;
 constexpr int sweep_codes = 16;
-constexpr int highest_code = 127;
 constexpr int set_size = 32;
 constexpr double slope_tolerance = 0.05;
 constexpr int probes_a_round = 3;
 constexpr int settling_from_rest = 3;
-constexpr int logic_samples = 128;
 constexpr std::uint64_t logic_seed = 1;
 
 double cpu_minutes() {
@@ -149,9 +147,9 @@ Deck coarse_deck(const Setting& setting, double mean, const std::string& name) {
     };
     const std::string half = std::to_string(0.5 * vdd);
     run_at("0", "q_first");
-    run_at(std::to_string(highest_code), "q_last");
+    run_at(std::to_string(highest_monitor_code), "q_last");
     deck.control("set low = 0");
-    deck.control("set high = " + std::to_string(highest_code));
+    deck.control("set high = " + std::to_string(highest_monitor_code));
     deck.control("while $high - $low > 1");
     deck.control("let middle = floor(($low + $high) / 2)");
     deck.control("set middle = \"$&middle\"");
@@ -459,7 +457,7 @@ struct Recovered {
 Recovered logic_sweep(const Setting& setting, const std::vector<double>& displacements, double mean,
                       const ChainDelay& chain, double turnover, Recovered recovered) {
     auto parameters = model::Parameters::read(setting.root + "/tests/cases/model_tt.txt");
-    for (int code = 0; code <= highest_code; ++code) {
+    for (int code = 0; code <= highest_monitor_code; ++code) {
         parameters.chain_delay[code] = chain.delay(code);
         parameters.ring_period[code] = 2 * chain.delay(code);
     }
@@ -494,8 +492,8 @@ Recovered logic_sweep(const Setting& setting, const std::vector<double>& displac
         codes.push_back(point.code);
         ones.push_back(point.ones);
     }
-    auto cdf = sweep_points(codes, ones, logic_samples, chain);
-    auto distribution = differentiate(cdf, logic_samples);
+    auto cdf = sweep_points(codes, ones, model::monitor_cycles, chain);
+    auto distribution = differentiate(cdf, model::monitor_cycles);
     progress(text("  logic's sweep recovers sigma %.2f ps", distribution.sigma * 1e12) +
              text(", mean error %+.2f ps", (distribution.mean - turnover) * 1e12) + ", on " +
              std::to_string(cdf.size()) + " distinct codes");
@@ -524,7 +522,7 @@ Plateaus find_plateaus(const Setting& setting, const Search& search, double mean
 
     // Try sixteen codes about the centre first. Each end runs from its own operating point,
     // as the sweep's first code does, so that no slow bias step decides it.
-    int first = std::clamp(search.centre - sweep_codes / 2, 0, highest_code + 1 - sweep_codes);
+    int first = std::clamp(search.centre - sweep_codes / 2, 0, highest_monitor_code + 1 - sweep_codes);
     int last = first + sweep_codes - 1;
     std::vector<std::vector<double>> extremes{{mean, mean + earliest, mean + latest}};
     Replay below(setting, {first}, extremes, tag + "_first", false);
@@ -538,10 +536,10 @@ Plateaus find_plateaus(const Setting& setting, const Search& search, double mean
     // Probe both sides at strides of 2, 4, 8 and on to the chain's ends
     std::vector<int> codes;
     for (int stride = 2;; stride *= 2) {
-        int below = std::max(0, search.centre - stride), above = std::min(highest_code, search.centre - 1 + stride);
+        int below = std::max(0, search.centre - stride), above = std::min(highest_monitor_code, search.centre - 1 + stride);
         codes.push_back(below);
         codes.push_back(above);
-        if (below == 0 && above == highest_code)
+        if (below == 0 && above == highest_monitor_code)
             break;
     }
     std::sort(codes.begin(), codes.end());
@@ -632,7 +630,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     while (high - low < sweep_codes - 1) {
         if (low > 0)
             --low;
-        if (high - low < sweep_codes - 1 && high < highest_code)
+        if (high - low < sweep_codes - 1 && high < highest_monitor_code)
             ++high;
     }
     std::vector<int> codes;
@@ -645,7 +643,7 @@ Recovered measure_at(const Setting& setting, const std::vector<double>& displace
     // and the first cycle of each block settles it.
     std::vector<double> guesses;
     for (int code : codes)
-        guesses.push_back(1.03 * (span_periods[0] + (span_periods[1] - span_periods[0]) * code / highest_code));
+        guesses.push_back(1.03 * (span_periods[0] + (span_periods[1] - span_periods[0]) * code / highest_monitor_code));
     const std::size_t half = codes.size() / 2;
     auto lower = [&](const auto& all) { return std::vector(all.begin(), all.begin() + half); };
     auto upper = [&](const auto& all) { return std::vector(all.begin() + half, all.end()); };
@@ -799,7 +797,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
     // Take the span from the ring at both ends of the code range, beside the first coarse search
     // and the supply run
     const std::vector<double> span_guesses{3.5e-9, 6e-9};
-    Calibration ends(setting, {0, highest_code}, span_guesses, "monitor_span");
+    Calibration ends(setting, {0, highest_monitor_code}, span_guesses, "monitor_span");
     SupplyRun supply(setting);
     std::vector<double> span_periods;
     std::vector<double> errors, steps, logic_errors;
@@ -819,7 +817,7 @@ void monitor_bench(const std::string& corner, const std::vector<double>& means) 
                 throw;
             }
             other.get();
-            span_periods = completed(setting, {0, highest_code}, span_guesses, ends.found(), "monitor_span_long");
+            span_periods = completed(setting, {0, highest_monitor_code}, span_guesses, ends.found(), "monitor_span_long");
             progress(text("  chain span %.0f ps", std::fabs(span_periods[1] - span_periods[0]) / 2 * 1e12));
         } else {
             coarse_log = coarse.run();

@@ -19,7 +19,7 @@ using namespace weylock::model;
 
 // Logic constants that the checks rest on
 constexpr double period = 20e-9;
-constexpr int samples = 128;
+constexpr int samples = monitor_cycles;
 constexpr int cal_cycles = 1024;
 constexpr double lock_limit = 30e-6;
 constexpr double timeout_cycles = 500;

@@ -337,11 +337,14 @@ struct LockTime {
 };
 LockTime lock_time(const Parameters& parameters, int n, std::uint64_t seed, double limit = 60e-6);
 
+// Reference cycles that the logic counts at each code of a sweep (rtl/monitor_fsm.sv)
+constexpr int monitor_cycles = 128;
+
 // One point of a monitor sweep as the registers present it
 struct MonitorPoint {
     int index = 0;
     int code = 0;
-    int ones = 0;  // of 128 cycles
+    int ones = 0;  // of monitor_cycles
     int cal = 0;   // mon_clk edges in 1024 cycles
 };
 
