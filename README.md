@@ -324,7 +324,9 @@ faults) in 26 min 55 s of wall time and 139.6 CPU minutes (137.3 user and 2.3 sy
 quiet machine, and that of 598ed92, which only renames a constant of the model, with the
 same figures in 27 min 57 s and 145.3 CPU minutes. The run of 2bb4589, which changes only
 documents, ended `SIGNOFF PASS` on both configurations with the same loop figures in 27 min
-22 s and 143.3 CPU minutes (140.9 user and 2.4 system). The run of 340e24b ended `SIGNOFF PASS` on both configurations
+22 s and 143.3 CPU minutes (140.9 user and 2.4 system), and that of b82f5f0, which names
+two constants of the monitor bench once, with the same figures in 27 min 31 s and 140.1 CPU
+minutes. The run of 340e24b ended `SIGNOFF PASS` on both configurations
 (34 of 34 spec items, 3 of 3 faults) in 25 min 30 s of wall time and 133.0 CPU minutes
 (130.8 user and 2.2 system) on a quiet machine. The run of 6cc3d06 took 28 min 9 s and
 148.2 CPU minutes, and the run of 1632e36 33 min 8 s and 175.9 CPU minutes. The run of 91c3e67 ended `SIGNOFF PASS` on both configurations, with every row of the
